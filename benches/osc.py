@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""osc: the oscillator bench (command bench of the sign-off tool; cell = vco and coil).
+
+For each band code 0..15, one transient of the vco with the band code on b0..b3, en = 1, ideal supplies at the
+corner's vdd and vcc, out_p/out_n loaded with 40 fF a side (div2_hbt input plus wire) and buf_p/buf_n with 30 fF
+a side (cml2cmos input). vctrl is a PWL of flat sections at 0.3, 0.7, 0.95, 1.2, 1.45, 1.7, 2.2 V. In each section
+the frequency is the mean over the last NCYC full cycles before the section's end, from the zero crossings of
+out_p - out_n (linear interpolation between time points). A short current kick into out_p starts the oscillator.
+
+Figures (stdout, `name = number`):
+  f_low_ghz          lowest frequency of band 0 over vctrl 0.7..1.7
+  f_high_ghz         highest frequency of band 15 over vctrl 0.7..1.7
+  overlap_pct        least overlap of adjacent bands over 0.7..1.7, as a share of the narrower band
+  stress_margin_v    least device-stress margin (benches/spicelib.py) over all bands and the whole run (0.3..2.2)
+  reach_max_ghz      highest frequency of any band over 0.3..2.2
+  reach_min_ghz      lowest frequency of any band over 0.3..2.2
+  kvco_min_mhz_per_v, kvco_max_mhz_per_v   slope (f(1.45) - f(0.95)) / 0.5 V, least and largest over the bands
+Files in SIGNOFF_DIR: band_NN.cir/.raw/.log (the raw file holds every node of the block's kit devices), bands.csv (band, vctrl, f_ghz), levels.csv (output levels a band and
+section, for the interface: out/buf common mode and least peak a side).
+Any failed measurement exits non-zero and prints no figure.
+
+Settling note: the varactors' source/drain nodes are AC-coupled and biased through 5 kOhm (time constant about
+2 ns), so a vctrl step is followed by a slow tail. With 2 ns sections the frequency at a section's end lags the
+settled value by about 8 to 10 MHz in the direction of the previous step (measured by hand on band 15 at typical
+against 8 ns sections); Kvco from two up-steps of equal size is barely affected. The lengths are fixed (never a
+timer) and were chosen for the bench's budget of about 3 core-minutes a corner.
+rshunt (1 TOhm from every node to ground) keeps the first operating-point iterations from a singular matrix.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicelib  # noqa: E402
+
+VSECT = [0.3, 0.7, 0.95, 1.2, 1.45, 1.7, 2.2]   # vctrl sections, V
+WINDOW = (0.7, 1.7)                            # settled control window
+T_FIRST = 3.0e-9      # first section: start-up and settling, s
+T_SECT = 2.0e-9       # every later section, s (0.2 ns ramp, then flat); see the settling note above
+T_RAMP = 0.2e-9
+TSTEP = 4e-12         # about 50 steps a cycle at 5 GHz (trap, fixed maximum step)
+NCYC = 5              # cycles averaged at the end of each section
+C_OUT, C_BUF = 40e-15, 30e-15
+TOP = "xvco vctrl b0 b1 b2 b3 en out_p out_n buf_p buf_n vcc vdd 0 vco"
+
+
+def section_edges():
+    """(start, end) of each flat section's span (the ramp into it included in the span)."""
+    edges, t = [], 0.0
+    for i in range(len(VSECT)):
+        d = T_FIRST if i == 0 else T_SECT
+        edges.append((t, t + d))
+        t += d
+    return edges
+
+
+def vctrl_pwl():
+    pts, t = [(0.0, VSECT[0])], 0.0
+    for i, (t0, t1) in enumerate(section_edges()):
+        if i > 0:
+            pts.append((t0 + T_RAMP, VSECT[i]))
+        pts.append((t1, VSECT[i]))
+    return " ".join(f"{t:.4e} {v}" for t, v in pts)
+
+
+def write_deck(folder, band, header, netlist, nodes):
+    bits = [(band >> k) & 1 for k in range(4)]
+    tstop = section_edges()[-1][1]
+    lines = [f"* osc bench: band {band}",
+             f".include {header}",
+             f".include {netlist}",
+             "vcc vcc 0 'vcc'",
+             "vdd vdd 0 'vdd'",
+             "ven en 0 'vdd'"]
+    lines += [f"vb{k} b{k} 0 {'vdd' if bits[k] else '0'}" for k in range(4)]
+    lines += [f"vct vctrl 0 pwl({vctrl_pwl()})",
+              TOP,
+              f"cl_outp out_p 0 {C_OUT}", f"cl_outn out_n 0 {C_OUT}",
+              f"cl_bufp buf_p 0 {C_BUF}", f"cl_bufn buf_n 0 {C_BUF}",
+              "* start-up kick: 1 mA for 60 ps into out_p",
+              "ikick 0 out_p pwl(0 0 20p 1m 80p 1m 100p 0)",
+              f".tran {TSTEP} {tstop:.4e} 0 {TSTEP}",
+              ".options method=trap rshunt=1e12",
+              ".control",
+              "save time " + " ".join(f"v({n})" for n in nodes),
+              "run",
+              f"write band_{band:02d}.raw",
+              ".endc",
+              ".end"]
+    path = os.path.join(folder, f"band_{band:02d}.cir")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return path
+
+
+def crossings(t, v):
+    i = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def measure(raw, band):
+    t = raw["time"]
+    vd = raw["v(out_p)"] - raw["v(out_n)"]
+    tc = crossings(t, vd)
+    freqs, levels = [], []
+    for (t0, t1), vc in zip(section_edges(), VSECT):
+        c = tc[(tc > t0) & (tc <= t1)]
+        if len(c) < NCYC + 1:
+            raise spicelib.SimError(f"band {band}, vctrl {vc}: {len(c)} crossings, oscillator not running")
+        c = c[-(NCYC + 1):]
+        if t1 - c[-1] > 2 * (c[-1] - c[0]) / NCYC:
+            raise spicelib.SimError(f"band {band}, vctrl {vc}: oscillation stopped before the section's end")
+        freqs.append(NCYC / (c[-1] - c[0]))
+        m = (t >= c[0]) & (t <= c[-1])
+        lv = []
+        for n in ("out_p", "out_n", "buf_p", "buf_n"):
+            x = raw[f"v({n})"][m]
+            lv += [float(x.mean()), float(min(x.max() - x.mean(), x.mean() - x.min()))]
+        levels.append(lv)
+    return np.array(freqs), levels
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = os.environ["SIGNOFF_DIR"]
+    os.makedirs(folder, exist_ok=True)
+    net_text = open(netlist).read()
+    devices = spicelib.kit_devices(net_text, [TOP])
+    # every node of the block's kit devices (all of the block's own nodes) and the ports
+    nodes = sorted({n for d in devices for n in d.nodes.values() if n != "0"}
+                   | {"out_p", "out_n", "buf_p", "buf_n", "vctrl"})
+
+    f = np.zeros((16, len(VSECT)))
+    margin, worst = np.inf, ""
+    level_rows = []
+    for band in range(16):
+        deck = write_deck(folder, band, header, netlist, nodes)
+        spicelib.run_ngspice(deck, folder)
+        raw = spicelib.read_raw(os.path.join(folder, f"band_{band:02d}.raw"))
+        f[band], levels = measure(raw, band)
+        m, text = spicelib.stress_margin(devices, raw)
+        if m < margin:
+            margin, worst = m, f"band {band}: {text}"
+        level_rows += [[band, vc] + lv for vc, lv in zip(VSECT, levels)]
+
+    with open(os.path.join(folder, "bands.csv"), "w") as fh:
+        fh.write("band,vctrl,f_ghz\n")
+        for b in range(16):
+            for vc, fv in zip(VSECT, f[b]):
+                fh.write(f"{b},{vc},{fv / 1e9:.5f}\n")
+    with open(os.path.join(folder, "levels.csv"), "w") as fh:
+        fh.write("band,vctrl,out_p_cm_v,out_p_pk_v,out_n_cm_v,out_n_pk_v,buf_p_cm_v,buf_p_pk_v,buf_n_cm_v,buf_n_pk_v\n")
+        for r in level_rows:
+            fh.write(",".join(f"{x:.4f}" if isinstance(x, float) else str(x) for x in r) + "\n")
+    with open(os.path.join(folder, "stress.txt"), "w") as fh:
+        fh.write(f"least margin {margin:.4f} V at {worst}\n")
+
+    win = [i for i, v in enumerate(VSECT) if WINDOW[0] <= v <= WINDOW[1]]
+    fw = f[:, win]
+    lo, hi = fw.min(axis=1), fw.max(axis=1)
+    overlap = min((min(hi[b], hi[b + 1]) - max(lo[b], lo[b + 1])) / min(hi[b] - lo[b], hi[b + 1] - lo[b + 1])
+                  for b in range(15)) * 100
+    i095, i145 = VSECT.index(0.95), VSECT.index(1.45)
+    kvco = (f[:, i145] - f[:, i095]) / 0.5
+    figures = {
+        "f_low_ghz": lo[0] / 1e9,
+        "f_high_ghz": hi[15] / 1e9,
+        "overlap_pct": overlap,
+        "stress_margin_v": margin,
+        "reach_max_ghz": f.max() / 1e9,
+        "reach_min_ghz": f.min() / 1e9,
+        "kvco_min_mhz_per_v": kvco.min() / 1e6,
+        "kvco_max_mhz_per_v": kvco.max() / 1e6,
+    }
+    for k, v in figures.items():
+        if not np.isfinite(v):
+            raise spicelib.SimError(f"{k} is not a number")
+    for k, v in figures.items():
+        print(f"{k} = {v:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicelib.SimError, KeyError, OSError, ValueError) as e:
+        print(f"osc: failed: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,124 @@
+* pd: XOR phase detector and bipolar current stage (grelock)
+*
+* Function: a differential MOS current-mode XOR on vdd compares ref (CMOS) with fb (MOS CML) and,
+*   through a current-mirror comparator and two inverters, switches the emitter of an npn13G2v
+*   current sink on vcc. A constant hv-PMOS source gives +I into icp; the sink pulls 2I when the
+*   XOR is low, so icp = +I when ref XOR fb = 1 and -I when it is 0: zero mean at quadrature.
+* Ports: ref_p ref_n  CMOS 0/vdd, complementary, 300-312.5 MHz (from refrx)
+*        fb_p fb_n    MOS CML, common mode 0.8-1.0 V, >= 250 mV pk-pk per side, 300-370 MHz
+*        en           CMOS (vdd level): 1 runs; 0 pulls the mirror rail pg to vcc (source and every
+*                     mirror off) and the sink bases vbr to gnd (sink off): |icp| < 0.1 nA
+*        icp          current output, +-I, I = 0.5 mA, compliance 0.4-2.0 V (stress-safe 0.3-2.2 V)
+*        vdd (1.2 V), vcc (2.5 V), gnd
+* Current at typical (pd_quad, switching at quadrature): vcc 0.94 mA (source 0.5, sink master 0.2,
+*   helper 0.1, reference 0.05, XOR bias 0.05, divider and amplifier 0.04), vdd 0.30 mA: 2.7 mW.
+*   slow 2.2 mW, slow_cold 2.2 mW, fast 3.4 mW (I follows vcc/R, below).
+* Output capacitance at icp about 0.23 pF (sink off) to 0.31 pF (sink on); fb_p/fb_n about 7-10 fF,
+*   ref_p/ref_n about 6 fF each (typical, 100 MHz).
+* Current setting: Iref = V0/Rset with V0 = vcc/3 from a divider of equal rppd units and Rset an rppd
+*   of the same length, so I scales with vcc/R(rppd): I*R1 tracks the filter's rppd R1 and moves with
+*   vcc (+-5%) only. Source = 10 x Iref, sink master = 4 x Iref, sink = 5 x master = 20 x Iref.
+* Assumptions: undrawn block, wire loads as cw_* capacitors (0.2 fF/um, lengths beside each);
+*   the icp port carries this block's output capacitance (0.23-0.31 pF, source drain and sink
+*   collectors) in parallel with the filter's C2: the lead may take it off C2.
+* With en = 0 the sink emitters rest at gnd, so the sink's Vce equals icp: 2.2 V at icp 2.2 V, on the
+*   npn13G2v limit (allowed); with en = 1 it is at most 2.1 V. Device stress: every lv device sits between gnd and vdd except the sink switch
+*   (drain at the sink emitter, below 0.7 V); hv devices carry every node that can reach vcc.
+
+.subckt pd ref_p ref_n fb_p fb_n en icp vdd vcc gnd
+
+* ---------------- reference current: Iref = (vcc/3)/Rset, regulated by a small hv amplifier
+* divider of three equal rppd units (50 kOhm each, 17 uA): v0 = vcc/3
+xrd1 vcc d1 gnd rppd w=0.5u l=96u
+xrd2 d1 v0 gnd rppd w=0.5u l=96u
+xrd3 v0 gnd gnd rppd w=0.5u l=96u
+* Rset: one rppd three units wide (same length), 16.7 kOhm: Iref = 50 uA at typical
+xrset s gnd gnd rppd w=1.5u l=96u
+* Pd: reference PMOS, its drain s is held at v0 by the amplifier driving its gate pg (the mirror rail)
+xrpd vcc sd gnd rppd w=1u l=4u
+xpd s pg sd vcc sg13_hv_pmos w=40u l=1u ng=4
+* amplifier: hv PMOS input pair (inputs near 0.8 V), hv NMOS mirror load, rppd tail (about 20 uA)
+* s on the diode side: s high -> less current in xmi1 -> xmn4 sinks less -> pg up -> less current -> s down
+xrt vcc tt gnd rppd w=1u l=96u
+xmi1 na s tt vcc sg13_hv_pmos w=4u l=1u
+xmi2 pg v0 tt vcc sg13_hv_pmos w=4u l=1u
+xmn3 na na gnd gnd sg13_hv_nmos w=2u l=2u
+xmn4 pg na gnd gnd sg13_hv_nmos w=2u l=2u
+* pg bypass to vcc: holds the mirror gates against icp kicks, dominant pole of the loop (2 pF)
+xcpg vcc pg cap_cmim w=36.5u l=36.5u
+cw_pg pg gnd 20f  ; 100 um route to the source and mirrors
+
+* ---------------- source: 10 x Iref = 0.5 mA, wide to keep 0.3 V of headroom at icp 2.0 V, vcc 2.375 V
+xrpo vcc so gnd rppd w=10u l=4u
+xpo icp pg so vcc sg13_hv_pmos w=400u l=1u ng=40
+
+* ---------------- sink master: 4 x Iref = 0.2 mA into Qr (Nx=4), emitter rppd + always-on replica switch
+xrpq vcc sq gnd rppd w=4u l=4u
+xpq vq pg sq vcc sg13_hv_pmos w=160u l=1u ng=16
+xqr vq vbr er gnd npn13G2v Nx=4 le=2.5u
+* base-current helper: NPN follower biased at 100 uA so vbr stays within about 1 mV while the sink
+* switches (5 uA of base current). Its collector sits under an hv NMOS cascode (gate vcc) so that it
+* never sees more than about 2 V collector-emitter, also when en = 0 pulls vbr to ground.
+xqh hc vq vbr gnd npn13G2v Nx=1 le=2.5u
+xmhc vcc vcc hc gnd sg13_hv_nmos w=10u l=0.5u
+xrh vbr gnd gnd rppd w=1u l=32u
+xrer er er2 gnd rppd w=4u l=3.7u
+xmrep er2 vdd gnd gnd sg13_lv_nmos w=3.2u l=0.13u ng=4
+* local loop vbr -> Qr -> vq -> helper -> vbr: its dominant pole is at vq (1 pF here), vbr itself is
+* left light so the follower's pole stays far above (no bypass on vbr: a large one made it ring)
+xcvq vq gnd cap_cmim w=25.8u l=25.8u
+* vbr pull-down when disabled
+xmvb vbr en_b gnd gnd sg13_lv_nmos w=1u l=0.13u
+cw_vbr vbr gnd 10f  ; 50 um route to the sink bases
+
+* ---------------- sink: 5 x Qr (npn13G2v: icp-to-emitter reaches 2.1 V), 1 mA when the switch is on
+xqs1 icp vbr es gnd npn13G2v Nx=4 le=2.5u
+xqs2 icp vbr es gnd npn13G2v Nx=4 le=2.5u
+xqs3 icp vbr es gnd npn13G2v Nx=4 le=2.5u
+xqs4 icp vbr es gnd npn13G2v Nx=4 le=2.5u
+xqs5 icp vbr es gnd npn13G2v Nx=4 le=2.5u
+xres es es2 gnd rppd w=20u l=3.7u
+* emitter switch: 20 fingers of the replica's 0.8 um finger
+xmsw es2 g gnd gnd sg13_lv_nmos w=16u l=0.13u ng=20
+cw_icp icp gnd 10f  ; 50 um route from source and sink to the port
+
+* ---------------- XOR bias: 1 x Iref into an lv NMOS diode, tail 3 x = 150 uA
+xrpx vcc sx gnd rppd w=1u l=4u
+xpx nb pg sx vcc sg13_hv_pmos w=40u l=1u ng=4
+xnbd nb nb gnd gnd sg13_lv_nmos w=2u l=0.5u
+xnt tc nb gnd gnd sg13_lv_nmos w=6u l=0.5u ng=3
+
+* ---------------- XOR: two fb pairs, ref selects which pair's tail is on
+* pair 1 (ref_p): fb_p -> a, fb_n -> b ; pair 2 (ref_n): fb_p -> b, fb_n -> a
+* a carries the tail current when ref == fb (XOR low), b when ref != fb (XOR high)
+xm1 a fb_p t1 gnd sg13_lv_nmos w=4u l=0.13u ng=2
+xm2 b fb_n t1 gnd sg13_lv_nmos w=4u l=0.13u ng=2
+xm3 b fb_p t2 gnd sg13_lv_nmos w=4u l=0.13u ng=2
+xm4 a fb_n t2 gnd sg13_lv_nmos w=4u l=0.13u ng=2
+xsw1 t1 ref_p tc gnd sg13_lv_nmos w=4u l=0.13u ng=2
+xsw2 t2 ref_n tc gnd sg13_lv_nmos w=4u l=0.13u ng=2
+* current-mirror comparator to CMOS: a pulls o up, b pulls o down (through the NMOS mirror)
+xpa a a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xpb b b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xpa2 o a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xpb2 n b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xnn n n gnd gnd sg13_lv_nmos w=3u l=0.13u
+xnn2 o n gnd gnd sg13_lv_nmos w=3u l=0.13u
+cw_ab a gnd 4f  ; 20 um
+cw_bb b gnd 4f  ; 20 um
+cw_o o gnd 4f   ; 20 um
+* two inverters: g = o (high when XOR low: sink on)
+xi1n ob o gnd gnd sg13_lv_nmos w=1u l=0.13u
+xi1p ob o vdd vdd sg13_lv_pmos w=2u l=0.13u
+xi2n g ob gnd gnd sg13_lv_nmos w=4u l=0.13u
+xi2p g ob vdd vdd sg13_lv_pmos w=8u l=0.13u
+cw_g g gnd 8f  ; 40 um route to the sink switch
+
+* ---------------- enable: en_b (vdd), level shift to vcc (node l), pull pg to vcc when en = 0
+xien en_b en gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xiep en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrls vcc l gnd rppd w=0.5u l=96u
+xmls l en_b gnd gnd sg13_hv_nmos w=10u l=0.5u
+xmpu pg l vcc vcc sg13_hv_pmos w=4u l=0.5u
+
+.ends pd
