@@ -1,8 +1,10 @@
-* div4 bench: feedback div4 at 370 MHz, reference div4 at 312.5 MHz, start from every latch state
+* div4 bench: feedback div4 at 370 MHz, reference div4 at 312.5 MHz, start from eight power-up states
 * The sign-off tool supplies the kit models, .param vdd/vcc, .temp and the div4 cell.
 * Prints: ratio_fb, ratio_ref (q0 period / input period, 4 expected), quad_fb_deg, quad_ref_deg
-* (q1 behind q0, 90 expected), duty_q0_pct, startup_fail (copies of 16 that do not divide),
-* i_vdd_ua (feedback div4 at 370 MHz), stress_v (largest node-to-node spread, <= 1.32).
+* (q1 behind q0, 90 expected), duty_q0_pct, startup_fail (copies of 8 that do not divide),
+* i_vdd_ua (feedback div4 at 370 MHz), stress_v (largest node excursion from the opposite rail,
+* <= 1.32), glitch_v (largest departure of q0/q1 of the feedback div4 from its rail at the clock
+* edge inside a steady half period: the TSPC flops' dip seen at the outputs).
 vdd vdd 0 {vdd}
 * inputs: CMOS squares with 60 ps edges
 vfb infb 0 pulse(0 {vdd} 0.2n 60p 60p {0.5/370e6-60p} {1/370e6})
@@ -15,7 +17,9 @@ cl0fb q0fb 0 10f
 cl1fb q1fb 0 10f
 cl0rf q0rf 0 10f
 cl1rf q1rf 0 10f
-* 16 copies at 370 MHz, each started from one state of the four latches (m0 s0 m1 s1)
+* 8 copies at 370 MHz, each started from one power-up state of the flops' output nodes a, b and
+* their internal nodes x, y: s0-s3 a, b at the four logic states with x, y low; s4-s7 a, b near
+* the threshold (0.45 or 0.75 V) with x, y high
 xs0 infb q0s0 q1s0 vdd 0 div4
 cls0a q0s0 0 10f
 cls0b q1s0 0 10f
@@ -40,53 +44,22 @@ cls6b q1s6 0 10f
 xs7 infb q0s7 q1s7 vdd 0 div4
 cls7a q0s7 0 10f
 cls7b q1s7 0 10f
-xs8 infb q0s8 q1s8 vdd 0 div4
-cls8a q0s8 0 10f
-cls8b q1s8 0 10f
-xs9 infb q0s9 q1s9 vdd 0 div4
-cls9a q0s9 0 10f
-cls9b q1s9 0 10f
-xs10 infb q0s10 q1s10 vdd 0 div4
-cls10a q0s10 0 10f
-cls10b q1s10 0 10f
-xs11 infb q0s11 q1s11 vdd 0 div4
-cls11a q0s11 0 10f
-cls11b q1s11 0 10f
-xs12 infb q0s12 q1s12 vdd 0 div4
-cls12a q0s12 0 10f
-cls12b q1s12 0 10f
-xs13 infb q0s13 q1s13 vdd 0 div4
-cls13a q0s13 0 10f
-cls13b q1s13 0 10f
-xs14 infb q0s14 q1s14 vdd 0 div4
-cls14a q0s14 0 10f
-cls14b q1s14 0 10f
-xs15 infb q0s15 q1s15 vdd 0 div4
-cls15a q0s15 0 10f
-cls15b q1s15 0 10f
-.ic v(xs0.xff0.m)=0 v(xs0.xff0.s)=0 v(xs0.xff1.m)=0 v(xs0.xff1.s)=0
-.ic v(xs1.xff0.m)=1.1 v(xs1.xff0.s)=0 v(xs1.xff1.m)=0 v(xs1.xff1.s)=0
-.ic v(xs2.xff0.m)=0 v(xs2.xff0.s)=1.1 v(xs2.xff1.m)=0 v(xs2.xff1.s)=0
-.ic v(xs3.xff0.m)=1.1 v(xs3.xff0.s)=1.1 v(xs3.xff1.m)=0 v(xs3.xff1.s)=0
-.ic v(xs4.xff0.m)=0 v(xs4.xff0.s)=0 v(xs4.xff1.m)=1.1 v(xs4.xff1.s)=0
-.ic v(xs5.xff0.m)=1.1 v(xs5.xff0.s)=0 v(xs5.xff1.m)=1.1 v(xs5.xff1.s)=0
-.ic v(xs6.xff0.m)=0 v(xs6.xff0.s)=1.1 v(xs6.xff1.m)=1.1 v(xs6.xff1.s)=0
-.ic v(xs7.xff0.m)=1.1 v(xs7.xff0.s)=1.1 v(xs7.xff1.m)=1.1 v(xs7.xff1.s)=0
-.ic v(xs8.xff0.m)=0 v(xs8.xff0.s)=0 v(xs8.xff1.m)=0 v(xs8.xff1.s)=1.1
-.ic v(xs9.xff0.m)=1.1 v(xs9.xff0.s)=0 v(xs9.xff1.m)=0 v(xs9.xff1.s)=1.1
-.ic v(xs10.xff0.m)=0 v(xs10.xff0.s)=1.1 v(xs10.xff1.m)=0 v(xs10.xff1.s)=1.1
-.ic v(xs11.xff0.m)=1.1 v(xs11.xff0.s)=1.1 v(xs11.xff1.m)=0 v(xs11.xff1.s)=1.1
-.ic v(xs12.xff0.m)=0 v(xs12.xff0.s)=0 v(xs12.xff1.m)=1.1 v(xs12.xff1.s)=1.1
-.ic v(xs13.xff0.m)=1.1 v(xs13.xff0.s)=0 v(xs13.xff1.m)=1.1 v(xs13.xff1.s)=1.1
-.ic v(xs14.xff0.m)=0 v(xs14.xff0.s)=1.1 v(xs14.xff1.m)=1.1 v(xs14.xff1.s)=1.1
-.ic v(xs15.xff0.m)=1.1 v(xs15.xff0.s)=1.1 v(xs15.xff1.m)=1.1 v(xs15.xff1.s)=1.1
+.ic v(xs0.a)=0 v(xs0.b)=0 v(xs0.xff0.x)=0 v(xs0.xff0.y)=0 v(xs0.xff1.x)=0 v(xs0.xff1.y)=0
+.ic v(xs1.a)=1.1 v(xs1.b)=0 v(xs1.xff0.x)=0 v(xs1.xff0.y)=0 v(xs1.xff1.x)=0 v(xs1.xff1.y)=0
+.ic v(xs2.a)=0 v(xs2.b)=1.1 v(xs2.xff0.x)=0 v(xs2.xff0.y)=0 v(xs2.xff1.x)=0 v(xs2.xff1.y)=0
+.ic v(xs3.a)=1.1 v(xs3.b)=1.1 v(xs3.xff0.x)=0 v(xs3.xff0.y)=0 v(xs3.xff1.x)=0 v(xs3.xff1.y)=0
+.ic v(xs4.a)=0.45 v(xs4.b)=0.45 v(xs4.xff0.x)=1.1 v(xs4.xff0.y)=1.1 v(xs4.xff1.x)=1.1 v(xs4.xff1.y)=1.1
+.ic v(xs5.a)=0.75 v(xs5.b)=0.45 v(xs5.xff0.x)=1.1 v(xs5.xff0.y)=1.1 v(xs5.xff1.x)=1.1 v(xs5.xff1.y)=1.1
+.ic v(xs6.a)=0.45 v(xs6.b)=0.75 v(xs6.xff0.x)=1.1 v(xs6.xff0.y)=1.1 v(xs6.xff1.x)=1.1 v(xs6.xff1.y)=1.1
+.ic v(xs7.a)=0.75 v(xs7.b)=0.75 v(xs7.xff0.x)=1.1 v(xs7.xff0.y)=1.1 v(xs7.xff1.x)=1.1 v(xs7.xff1.y)=1.1
 .tran 54p 48n
 .control
 run
 let vh = v(vdd)[0]/2
+let vsup = v(vdd)[0]
 let tin = 1/370e6
 let tinr = 1/312.5e6
-* ratio: mean q0 period over 8 output periods after 10 ns, in input periods
+* ratio: mean q0 period over 2 output periods after its second rise, in input periods
 meas tran ta when v(q0fb)=$&vh rise=2
 meas tran tb when v(q0fb)=$&vh rise=4
 let ratio_fb = (tb-ta)/2/tin
@@ -94,6 +67,7 @@ meas tran tc when v(q1fb)=$&vh rise=1 from=$&ta
 let quad_fb_deg = 360*(tc-ta)/((tb-ta)/2)
 meas tran tf when v(q0fb)=$&vh fall=1 from=$&ta
 let duty_q0_pct = 100*(tf-ta)/((tb-ta)/2)
+meas tran tg when v(q1fb)=$&vh fall=1 from=$&tc
 meas tran tra when v(q0rf)=$&vh rise=2
 meas tran trb when v(q0rf)=$&vh rise=3
 let ratio_ref = (trb-tra)/1/tinr
@@ -101,11 +75,35 @@ meas tran trc when v(q1rf)=$&vh rise=1 from=$&tra
 let quad_ref_deg = 360*(trc-tra)/((trb-tra)/1)
 meas tran iav avg i(vdfb) from=$&ta to=$&tb
 let i_vdd_ua = -1e6*iav
+* glitch: each output is steady for two input periods between its edges, with one rising clock
+* edge in the middle; look from 0.5 input period after an output edge to 0.3 before the next
+let w1 = ta + 0.5*tin
+let w2 = tf - 0.3*tin
+meas tran g1 min v(q0fb) from=$&w1 to=$&w2
+let w1 = tf + 0.5*tin
+let w2 = ta + (tb-ta)/2 - 0.3*tin
+meas tran g2 max v(q0fb) from=$&w1 to=$&w2
+let w1 = tc + 0.5*tin
+let w2 = tg - 0.3*tin
+meas tran g3 min v(q1fb) from=$&w1 to=$&w2
+let w1 = tg + 0.5*tin
+let w2 = tg + 1.7*tin
+meas tran g4 max v(q1fb) from=$&w1 to=$&w2
+let glitch_v = vsup - g1
+if g2 gt glitch_v
+  let glitch_v = g2
+end
+if vsup - g3 gt glitch_v
+  let glitch_v = vsup - g3
+end
+if g4 gt glitch_v
+  let glitch_v = g4
+end
 * start-up: each copy must show a q0 period of 4 input periods and q1 90 degrees behind,
 * measured from its second rising edge (within 3 output periods of the start)
 let startup_fail = 0
 let k = 0
-repeat 16
+repeat 8
   let n = k
   meas tran s1 when v(q0s$&n)=$&vh rise=2
   meas tran s2 when v(q0s$&n)=$&vh rise=3
@@ -118,11 +116,10 @@ repeat 16
   let s1 = 1
   let k = k + 1
 end
-* stress: every MOS has a terminal on a rail or on a watched node; the worst drain-source or
-* gate-bulk voltage is a node's excursion above gnd (NMOS) or below vdd (PMOS)
-let vsup = v(vdd)[0]
+* stress: every MOS has its terminals on a rail or on these nodes; the worst drain-source or
+* gate-to-any-terminal voltage is at most a node's excursion above gnd or below vdd
 let stress_v = 0
-foreach nd q0fb q1fb xfb.ck xfb.ckb xfb.s0 xfb.sb0 xfb.s1 xfb.sb1 xfb.xff0.m xfb.xff0.mb xfb.xff0.mf xfb.xff0.sf xfb.xff1.m xfb.xff1.mb xfb.xff1.mf xfb.xff1.sf
+foreach nd q0fb q1fb xfb.a xfb.b xfb.xff0.n1 xfb.xff0.x xfb.xff0.n2 xfb.xff0.y xfb.xff0.n3 xfb.xff1.n1 xfb.xff1.x xfb.xff1.n2 xfb.xff1.y xfb.xff1.n3
   let hi = maximum(v($nd))
   let lo = vsup - minimum(v($nd))
   if hi gt stress_v
@@ -140,5 +137,6 @@ echo duty_q0_pct = $&duty_q0_pct
 echo startup_fail = $&startup_fail
 echo i_vdd_ua = $&i_vdd_ua
 echo stress_v = $&stress_v
+echo glitch_v = $&glitch_v
 .endc
 .end

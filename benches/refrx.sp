@@ -1,6 +1,7 @@
 * refrx bench: skew of ref_p and ref_n edges, duty, current (312.5 MHz, 50% input, 100 ps edges)
 * The sign-off tool supplies the kit models, .param vdd/vcc, .temp and the refrx and div4 cells.
-* Loads: the pd's ref inputs (15 fF each side) and the reference div4 on ref_p; wire is in refrx.
+* Loads as in grelock_core: the pd's ref inputs (6 fF each side), the routes (80 um to the pd and
+* the reference div4 on ref_p, 16 fF; 60 um to the pd on ref_n, 12 fF) and the reference div4 on ref_p.
 * Prints: skew_ps (largest |ref_p - ref_n| crossing time difference over both edges, 4 cycles),
 * duty_pct (ref_p), duty_n_pct (ref_n, its low time share), i_vdd_ma (refrx only),
 * stress_v (worst node excursion from the opposite rail, <= 1.32).
@@ -9,8 +10,10 @@ vdd vdd 0 {vdd}
 vdr vddr 0 {vdd}
 vin ref_in 0 pulse(0 {vdd} 0.5n {tedge} {tedge} {0.5/fref-tedge} {1/fref})
 xrx ref_in ref_p ref_n vddr 0 refrx
-cpdp ref_p 0 15f
-cpdn ref_n 0 15f
+cpdp ref_p 0 6f
+cpdn ref_n 0 6f
+crtp ref_p 0 16f
+crtn ref_n 0 12f
 xdv ref_p q0 q1 vdd 0 div4
 cq0 q0 0 10f
 cq1 q1 0 10f

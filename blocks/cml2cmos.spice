@@ -1,101 +1,102 @@
-* cml2cmos: AC-coupled sine/CML to CMOS converter (first cut, see "status" below)
+* cml2cmos: AC-coupled differential (sine or CML) to CMOS converter, used twice (clk_out s = 1, feedback s = 0.25)
 *
-* What it does: in_p and in_n are each coupled through a MIM capacitor onto the base of an npn13G2
-* common-emitter stage on vdd, self-biased by a resistor from its collector to its base (collector
-* at one Vbe, about 0.75-0.95 V over the corners). That stage gives the gain the lv inverters lack
-* at 5-6 GHz (an lv inverter at its threshold has a small-signal gain below 1 at 5.9 GHz at the
-* slow corner). Its collector is coupled through a second MIM onto a self-biased lv inverter (resistor
-* from output to input), followed by two inverters and the output driver. The p and n chains are
-* tied by weak cross-coupled inverters at the second and third inverter, so they stay complementary;
-* out is driven from the n chain (in phase with in_p - in_n), the p chain ends in a matched dummy.
-* en = 1 runs; en = 0 pulls the n chain's first inverter input to gnd and the p chain's to vdd:
-* every inverter node then sits at a rail, out is held low and cannot chatter (design review DR-7).
+* What it does: each input side is coupled through a MIM capacitor onto the base of an npn13G2 common-emitter
+*   stage on vdd (pseudo-differential pair, emitters to gnd), its base current-mirror biased from a diode-connected
+*   npn reference; the HBT stage limits 150 mV into about 0.7-0.8 V peak-to-peak a side with fast edges. HBT gain
+*   stages were added to the plan's inverter chain because an sg13_lv inverter self-biased at vdd/2 has a
+*   small-signal gain near 1 at 5.9 GHz at the slow corner: the inverters must be driven with a large swing.
+*   Each collector is coupled through a second MIM onto a self-biased inverter (rppd from output to input), then one
+*   more inverter a side; the two third-stage nodes a3p/a3n are tied by a cross-coupled inverter pair, so the p and n
+*   chains switch together at the crossing of the two sides (the p/n symmetry sets the duty, not the clipping of
+*   one side). out is taken from a3n through a fourth inverter and the output driver; a3p carries a MIM dummy equal
+*   to the fourth inverter's gate. The fourth inverter and the driver have skewed P:N ratios (1.8 and 2.2) that were
+*   set for duty 50% at typical 4.8-5.9 GHz.
+*   en = 0: enb turns the reference's PMOS switch off (every HBT current stops), g2p is pulled to vdd and g2n to gnd,
+*   so a2p = 0, a2n = 1, a3p = 1, a3n = 0, a4 = 1 and out is held low with no crowbar path (design review DR-7).
 *
 * Ports: in_p in_n en out vdd gnd
-*   in_p, in_n : differential input, AC-coupled; any common mode from 0.4 to 1.5 V (only the MIM sees it)
-*   en         : CMOS enable, 1 = run, 0 = out held low
+*   in_p, in_n : differential input, AC-coupled (any common mode 0.6-1.2 V); clk_out: >= 150 mV peak a side,
+*                4.8-5.9 GHz; feedback: >= 125 mV peak a side (250 mV pp), 250-370 MHz
+*   en         : CMOS enable, 1 = run, 0 = out held low and bias off
 *   out        : CMOS output, in phase with in_p - in_n
-*   vdd, gnd   : 1.2 V supply, ground (substrate)
-* Parameter: s = width scale of the inverters (1: clk_out, 50 fF at 4.0-5.9 GHz; 0.25: feedback,
-*   the feedback div4 at 0.3-0.37 GHz); the npn load resistor scales as 1/s (same gain, current x s).
-* Current at typical (vdd 1.2 V), from benches/clkout.sp: s = 1 about 2.2 mA at 5 GHz into 50 fF
-*   (about 0.7 mA of it static in the two npn stages and the self-biased inverters).
-* Levels: input >= 150 mV peak per side (clk_out), >= 125 mV peak per side (feedback); out 0/vdd.
-* Stress: everything sits between gnd and vdd; npn Vce <= vdd (limit 1.6 V).
-* Assumptions: MIM bottom plate (MINUS) on the amplifier side, its parasitic to the substrate is in
-*   the cw_* estimates; wire loads are estimates for an undrawn block.
-* Status (first cut): meets the clk_out case at typical 4.8-5.0 GHz except duty (about 43%); does NOT
-*   meet 5.9 GHz at the slow corners, nor duty 45-55%; see the helper report.
+*   vdd, gnd   : 1.2 V supply, ground (substrate, npn bn, NMOS bulks)
+* Parameter: s = size scale: widths, MIMs and currents scale with s, resistors with 1/s (s = 1 clk_out into 50 fF;
+*   s = 0.25 feedback into the div4). The first MIM scales with sqrt(s) (input capacitance of the feedback use).
+* Current at typical (hand runs, see the report): s = 1 about 2.6 mA at 4.8 GHz and 2.8 mA at 5.9 GHz into 50 fF
+*   (about 0.55 mA of it static in the npn stage and reference); s = 0.25 about 0.36 mA at 300 MHz. en = 0: leakage.
+* Levels: out 0/vdd; HBT collectors 0.3 V to vdd; every node between gnd and vdd except the edge overshoot of fast
+*   edges (checked by the benches).
+* Device count: 21 sg13_lv MOS, 3 npn13G2, 8 rppd, 5 cap_cmim (above the 16 MOS aim: see the helper report).
+* Stress: npn Vce <= vdd (limit 1.6 V); MOS terminals between the rails plus overshoot.
+* Assumptions: undrawn block; internal routes as cw_* at 0.2 fF/um (lengths beside each); the route from the source
+*   block to the input pins is in grelock_core. MIM without substrate parasitic (kit model).
+* Status: clk_out meets duty/levels at typical and fast (4.8-5.9 GHz) and at slow 4.8-5.0 GHz; at slow_cold duty is
+*   about 45% and at slow/slow_cold 5.9 GHz it FAILS (no full-swing output). See the helper report.
 
 .subckt cml2cmos in_p in_n en out vdd gnd s=1
 
-* enable inverter: enb = not en (drives two switch gates only)
-xenp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u     ; small: static, two gates of load
-xenn enb en gnd gnd sg13_lv_nmos w=0.15u l=0.13u    ; minimum width
+* enable inverter: enb = not en (drives the reference switch and the n-side squelch only)
+xenp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u        ; small: static, two gates of load
+xenn enb en gnd gnd sg13_lv_nmos w=0.15u l=0.13u       ; minimum width
 
-* npn gain stage, p side
-xc1p in_p b1p cap_cmim w=8u l=8u                     ; 96 fF: passes ~0.9 of the input onto the base
-xf1p c1p b1p gnd rppd w=0.4u l=40u                   ; ~26 kohm collector-base: self-bias at one Vbe
-xq1p c1p b1p gnd gnd npn13G2 Nx=1                    ; gain Ic*R/VT ~ 10; one emitter is enough current
-xr1p vdd c1p gnd rppd w=1u l={8u/s}                  ; ~2.1 kohm at s=1: Ic ~ 0.15-0.2 mA, pole ~6 GHz
-* npn gain stage, n side
-xc1n in_n b1n cap_cmim w=8u l=8u                     ; as the p side
-xf1n c1n b1n gnd rppd w=0.4u l=40u
+* bias reference: I = (vdd - Vbe)/1.2k/s, about 0.2-0.3 mA at s = 1, mirrored 1:1 into each npn
+xsw ns enb vdd vdd sg13_lv_pmos w={6u*s} l=0.13u       ; wide: about 40 mV drop at 0.3 mA; off with en = 0
+xrr ns nr gnd rppd w=1u l={(1200/s-70)/260*1u}         ; 1.2 kOhm/s sets the reference current
+xqr nr nbr gnd gnd npn13G2 Nx=1                        ; same device as the gain npn: 1:1 mirror
+xrbr nr nbr gnd rppd w=0.5u l={50u/sqrt(s)}            ; the same base resistor as the gain npn: equal Ib drops
+
+* npn gain stage (pseudo-differential common emitter)
+xc1p in_p b1p cap_cmim w={sqrt(80*sqrt(s)/1.5)*1u} l={sqrt(80*sqrt(s)/1.5)*1u}   ; 80 fF (s = 1): ~0.65 of the input on the base
+xc1n in_n b1n cap_cmim w={sqrt(80*sqrt(s)/1.5)*1u} l={sqrt(80*sqrt(s)/1.5)*1u}   ; 40 fF at s = 0.25: input capacitance
+xrbp nr b1p gnd rppd w=0.5u l={50u/sqrt(s)}            ; ~26 kOhm at s = 1: bias settles in ~3 ns, high-pass ~60 MHz
+xrbn nr b1n gnd rppd w=0.5u l={50u/sqrt(s)}
+xq1p c1p b1p gnd gnd npn13G2 Nx=1                      ; one emitter: least Cbc (Miller on the input)
 xq1n c1n b1n gnd gnd npn13G2 Nx=1
-xr1n vdd c1n gnd rppd w=1u l={8u/s}
+xrlp vdd c1p gnd rppd w=1u l={(1000/s-70)/260*1u}      ; 1 kOhm/s: gain ~10, pole above 6 GHz with ~25 fF
+xrln vdd c1n gnd rppd w=1u l={(1000/s-70)/260*1u}
 
-* second coupling onto the self-biased inverters
-xc2p c1p g3p cap_cmim w=6u l=6u                      ; 54 fF against ~12 fF at the inverter input
-xc2n c1n g3n cap_cmim w=6u l=6u
+* second coupling onto the self-biased first inverters
+xc2p c1p g2p cap_cmim w={sqrt(120*s/1.5)*1u} l={sqrt(120*s/1.5)*1u}   ; 120 fF x s against ~20 fF x s gate: ~0.85
+xc2n c1n g2n cap_cmim w={sqrt(120*s/1.5)*1u} l={sqrt(120*s/1.5)*1u}
+xi2pp a2p g2p vdd vdd sg13_lv_pmos w={6u*s} l=0.13u ng=2   ; P:N 2:1: threshold near vdd/2
+xi2pn a2p g2p gnd gnd sg13_lv_nmos w={3u*s} l=0.13u ng=2   ; fanout 1 to the next stage: most gain at 5.9 GHz
+xi2np a2n g2n vdd vdd sg13_lv_pmos w={6u*s} l=0.13u ng=2
+xi2nn a2n g2n gnd gnd sg13_lv_nmos w={3u*s} l=0.13u ng=2
+xf2p a2p g2p gnd rppd w=0.4u l={30u/s}                 ; ~20 kOhm/s self-bias; short: little parasitic capacitance
+xf2n a2n g2n gnd rppd w=0.4u l={30u/s}
 
-* first inverters, self-biased at their threshold (narrow rppd: little parasitic capacitance)
-xi3pp o3p g3p vdd vdd sg13_lv_pmos w={4u*s} l=0.13u ng=2   ; P:N 2:1 for a mid-rail threshold
-xi3pn o3p g3p gnd gnd sg13_lv_nmos w={2u*s} l=0.13u ng=2   ; 2 um: drives the 2 um next stage (gain)
-xi3np o3n g3n vdd vdd sg13_lv_pmos w={4u*s} l=0.13u ng=2
-xi3nn o3n g3n gnd gnd sg13_lv_nmos w={2u*s} l=0.13u ng=2
-xf3p o3p g3p gnd rppd w=0.4u l=200u                  ; ~130 kohm output-to-input: bias, high-pass ~30 MHz
-xf3n o3n g3n gnd rppd w=0.4u l=200u
+* squelch (en = 0): p chain input to vdd, n chain input to gnd (out low, no crowbar current)
+xsqp g2p en vdd vdd sg13_lv_pmos w=1u l=0.13u          ; overrides the self-bias resistor at once
+xsqn g2n enb gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
-* squelch switches (en = 0): n chain input to gnd (out low), p chain input to vdd (complementary)
-xsqn g3n enb gnd gnd sg13_lv_nmos w=0.5u l=0.13u     ; overrides the 130 kohm bias resistor at once
-xsqp g3p en vdd vdd sg13_lv_pmos w=1u l=0.13u
+* second inverters (fanout 1)
+xi3pp a3p a2p vdd vdd sg13_lv_pmos w={6u*s} l=0.13u ng=2
+xi3pn a3p a2p gnd gnd sg13_lv_nmos w={3u*s} l=0.13u ng=2
+xi3np a3n a2n vdd vdd sg13_lv_pmos w={6u*s} l=0.13u ng=2
+xi3nn a3n a2n gnd gnd sg13_lv_nmos w={3u*s} l=0.13u ng=2
 
-* second inverters and their weak cross-coupling
-xi4pp o4p o3p vdd vdd sg13_lv_pmos w={4u*s} l=0.13u ng=2   ; fanout 1: still some gain at 5.9 GHz
-xi4pn o4p o3p gnd gnd sg13_lv_nmos w={2u*s} l=0.13u ng=2
-xi4np o4n o3n vdd vdd sg13_lv_pmos w={4u*s} l=0.13u ng=2
-xi4nn o4n o3n gnd gnd sg13_lv_nmos w={2u*s} l=0.13u ng=2
-xk4ap o4n o4p vdd vdd sg13_lv_pmos w={0.3u*s} l=0.13u      ; keeper 1/13 of the stage: aligns, never latches
-xk4an o4n o4p gnd gnd sg13_lv_nmos w={0.15u*s} l=0.13u
-xk4bp o4p o4n vdd vdd sg13_lv_pmos w={0.3u*s} l=0.13u
-xk4bn o4p o4n gnd gnd sg13_lv_nmos w={0.15u*s} l=0.13u
+* cross-coupled pair on a3p/a3n: one third of the stage, holds the two chains complementary
+xkap a3n a3p vdd vdd sg13_lv_pmos w={2u*s} l=0.13u
+xkan a3n a3p gnd gnd sg13_lv_nmos w={1u*s} l=0.13u
+xkbp a3p a3n vdd vdd sg13_lv_pmos w={2u*s} l=0.13u
+xkbn a3p a3n gnd gnd sg13_lv_nmos w={1u*s} l=0.13u
 
-* third inverters and cross-coupling (full swing here)
-xi5pp o5p o4p vdd vdd sg13_lv_pmos w={8u*s} l=0.13u ng=2   ; taper x2 towards the driver
-xi5pn o5p o4p gnd gnd sg13_lv_nmos w={4u*s} l=0.13u ng=2
-xi5np o5n o4n vdd vdd sg13_lv_pmos w={8u*s} l=0.13u ng=2
-xi5nn o5n o4n gnd gnd sg13_lv_nmos w={4u*s} l=0.13u ng=2
-xk5ap o5n o5p vdd vdd sg13_lv_pmos w={2u*s} l=0.13u        ; keeper 1/4 of the stage: holds o5p/o5n opposite
-xk5an o5n o5p gnd gnd sg13_lv_nmos w={1u*s} l=0.13u
-xk5bp o5p o5n vdd vdd sg13_lv_pmos w={2u*s} l=0.13u
-xk5bn o5p o5n gnd gnd sg13_lv_nmos w={1u*s} l=0.13u
+* fourth inverter (n chain only) and its gate-load dummy on a3p
+xi4p a4 a3n vdd vdd sg13_lv_pmos w={7.2u*s} l=0.13u ng=2   ; P:N 1.8: set with the driver for 50% duty
+xi4n a4 a3n gnd gnd sg13_lv_nmos w={4u*s} l=0.13u ng=2     ; fanout ~1.6 to the driver
+xcd a3p gnd cap_cmim w={2.85u*sqrt(s)} l={2.85u*sqrt(s)}   ; ~12 fF x s: the fourth inverter's gate
 
-* output driver from the n chain, and its dummy gate load on the p chain
-xdrp out o5n vdd vdd sg13_lv_pmos w={24u*s} l=0.13u ng=8   ; 60 fF at 5.9 GHz: full swing in a half period
-xdrn out o5n gnd gnd sg13_lv_nmos w={12u*s} l=0.13u ng=4
-xdmp vdd o5p vdd vdd sg13_lv_pmos w={24u*s} l=0.13u ng=8   ; dummy: same gate load on o5p as on o5n
-xdmn gnd o5p gnd gnd sg13_lv_nmos w={12u*s} l=0.13u ng=4
+* output driver
+xdp out a4 vdd vdd sg13_lv_pmos w={13.2u*s} l=0.13u ng=4   ; P:N 2.2; 50 fF full swing in a half period at 5 GHz
+xdn out a4 gnd gnd sg13_lv_nmos w={6u*s} l=0.13u ng=2
 
 * wire loads (estimates, 0.2 fF/um)
-cw_inp in_p gnd 10f   ; 50 um route from the source block, p side
-cw_inn in_n gnd 10f   ; 50 um, n side
 cw_c1p c1p gnd 2f     ; 10 um collector to the second MIM
 cw_c1n c1n gnd 2f     ; 10 um
-cw_g3p g3p gnd 2f     ; 10 um MIM to the first inverter
-cw_g3n g3n gnd 2f     ; 10 um
-cw_o4p o4p gnd 2f     ; 10 um
-cw_o4n o4n gnd 2f     ; 10 um
-cw_o5p o5p gnd 4f     ; 20 um to the dummy
-cw_o5n o5n gnd 4f     ; 20 um to the wide driver
-cw_out out gnd 10f    ; 50 um to the output pin or the next block
+cw_a2p a2p gnd 2f     ; 10 um
+cw_a2n a2n gnd 2f     ; 10 um
+cw_a3p a3p gnd 2f     ; 10 um to the cross pair and the dummy
+cw_a3n a3n gnd 2f     ; 10 um
+cw_a4 a4 gnd 2f       ; 10 um to the driver
+cw_out out gnd 4f     ; 20 um to the output pin
 .ends cml2cmos

@@ -6,27 +6,31 @@
 *   a third level (tail source under a clock pair) left the tail with 0.2 V and did not divide.
 * Ports: in_p in_n   clock in, MOS CML (from div2_hbt or the previous div2_cml); AC-coupled here, so
 *                    any common mode from 0.6 to 1.2 V works; designed for >= 150 mV peak per side.
-*        out_p out_n  fin/2, MOS CML: common mode 0.81-0.93 V, 0.32-0.87 V per side over the corners.
+*                    Input capacitance per side: 20 fF at s=1, 12 fF at s=0.4 (AC run, typical).
+*        out_p out_n  fin/2, MOS CML: common mode 0.815-0.93 V, 0.32-0.64 V per side at the
+*                    chain's end over the corners (bench div_range).
 *        vdd gnd     1.2 V MOS supply, ground (substrate and every NMOS bulk).
 * Parameter: s  current scale (1 for 2.5 GHz in, 0.5 for 1.25 GHz, 0.4 for 625 MHz). Widths and
 *   capacitors scale with s, resistors with 1/s, so levels and gain do not change with s.
-*   rppd lengths come from R = 514 l/um + 140 Ohm (w = 0.5 um) and R = 128.5 l/um + 35 Ohm
-*   (w = 2 um): the kit's rppd at typical, measured in the design runs.
-* Current at typical: about 0.58 mA x s from vdd (chain 1 + 0.5 + 0.4: 1.07-1.16 mA, 1.3-1.4 mW).
+*   rppd lengths come from R = 514 l/um + 140 Ohm (w = 0.5 um): the kit's rppd at typical,
+*   measured in the design runs.
+* Current at typical: about 0.6 mA x s from vdd (chain 1 + 0.5 + 0.4: about 1.1 mA, 1.35 mW).
 * Levels: loads r_l from vdd; out high = vdd, low = vdd - I r_l. The tails' current at the clock
 *   crossing is mirrored (6x) from (vdd - Vgs)/r_ref; on the clock's crest the track tail carries
-*   several times that, so the swing grows with the clock amplitude and the mobility (fast corner
-*   about 0.87 V per side, slow corner about 0.32 V at the chain's end). r_l is sized so the chain
-*   restores its swing stage to stage at 105 C; the common mode (vdd - swing/2) stays 0.81-0.93 V.
+*   several times that, so the swing grows with the clock amplitude and the mobility. r_l is sized
+*   so the chain restores its swing stage to stage at 105 C; NMOS diode clamps (mk_*) cap the low
+*   level near vdd - Vth where the swing is largest (fast, cold). At the chain's end (s=0.4, 50 fF
+*   load) the swing is 0.32-0.64 V per side and the common mode 0.815-0.93 V over the corners.
 * Assumptions: outputs carry the next stage or the pd fb gates and cml2cmos; routes outside the
 *   block are in the loop netlist or bench. Internal routes carry cw_* loads.
-*   All devices sg13_lv at <= 1.26 V: every gate-to-terminal and drain-to-source voltage stays
-*   below vdd (checked in the bench run at the fast corner).
+*   All devices sg13_lv. Latch nodes overshoot vdd a little on switching: the widest span between
+*   any two nodes of the three cells (an upper bound on any gate-to-terminal or drain-to-source
+*   voltage) is 1.29 V at the fast corner against the 1.32 V limit (bench div_range).
 
 .subckt div2_cml in_p in_n out_p out_n vdd gnd s=1
 
 * ---- bias: I_ref = (vdd - Vgs)/r_ref; the clocked tails are 6x m_ref at the clock crossing ------
-xr_ref vdd nb gnd rppd w=0.5u l={(34.2e3/s-140)/514*1e-6}   ; 34 kOhm/s: 19 uA x s reference
+xr_ref vdd nb gnd rppd w=0.5u l={(34.2e3/s-140)/514*1e-6}   ; 34 kOhm/s: ~18 uA x s reference
 xm_ref nb nb gnd gnd sg13_lv_nmos w={0.5u*s} l=0.2u          ; mirror input: narrow, so nb sits ~0.1 V above Vth
 xc_b nb gnd cap_cmim w=6u l=6u                               ; 54 fF: holds nb against the clock's feedthrough
 xrb_p ckp nb gnd rppd w=0.5u l={40u/s}                       ; 20 kOhm/s: bias feed, high-pass 50 MHz
@@ -53,6 +57,12 @@ xml_sp out_p out_n bs gnd sg13_lv_nmos w={8u*s} l=0.13u      ; hold pair
 xml_sn out_n out_p bs gnd sg13_lv_nmos w={8u*s} l=0.13u      ; hold pair
 xmt_as as ckn gnd gnd sg13_lv_nmos w={3u*s} l=0.2u           ; clocked tail (opposite phase to the master)
 xmt_bs bs ckp gnd gnd sg13_lv_nmos w={3u*s} l=0.2u           ; clocked tail
+
+* ---- swing clamps: limit the low level to about vdd - Vth where the swing is largest (fast, cold) ----
+xmk_mp vdd vdd mp gnd sg13_lv_nmos w={4u*s} l=0.13u          ; diode clamp: keeps the fb common mode >= 0.8 V and the
+xmk_mn vdd vdd mn gnd sg13_lv_nmos w={4u*s} l=0.13u          ;   overshoot above vdd (gate to bulk) below 1.32 V at fast
+xmk_sp vdd vdd out_p gnd sg13_lv_nmos w={4u*s} l=0.13u       ; same, on the slave outputs
+xmk_sn vdd vdd out_n gnd sg13_lv_nmos w={4u*s} l=0.13u       ; same
 
 * ---- wire loads (undrawn block; 0.2 fF/um) ------------------------------------------------------
 cw_mp mp gnd 4f                                              ; 20 um: master to slave track pair

@@ -4,6 +4,7 @@
 *   whole reach) by two and shifts the result down to the MOS CML level for the first div2_cml.
 * Ports: in_p in_n  oscillator follower outputs; sine, common mode 1.3-1.9 V, >= 200 mV peak per side.
 *                   AC-coupled here (cc_*), so the follower common mode does not matter.
+*                   Input capacitance 18.5 fF per side (AC run, 2-6 GHz, typical).
 *        out_p out_n  square wave at fin/2, MOS CML level: common mode 0.89-0.98 V, >= 380 mV per side.
 *        vcc gnd    2.5 V HBT supply, ground (also the substrate of every device).
 * Current: 1.91 mA from vcc at typical (4.8 mW; budget 7.5 mW); 1.47 mA slow_cold, 1.66 mA slow,

@@ -1,0 +1,53 @@
+# grelock
+
+grelock is a clock-multiplier IP for the general clock generator of a system on chip in IHP SG13G2: it multiplies a
+300 to 312.5 MHz reference by 16 to give 4.8 to 5.0 GHz. It is a wide-bandwidth phase-locked loop: an XOR phase
+detector driving a bipolar current stage into an on-chip passive third-order filter (crossover about 7 MHz), an NPN
+cross-coupled LC oscillator with MOS varactors and a 16-band MIM bank, an HBT divide-by-2 and three MOS CML
+divide-by-2 stages; a counter band search (logic, to come) puts the oscillator into the right band before the loop
+closes. Every block is hand-written SPICE on the kit's devices (the coil is a stated pi model), simulated in ngspice 45.
+Status: the whole loop is built on transistors and locks at the typical corner (the specification's first step); the
+logic, the loop model, the jitter and spur benches and the detector's layout are not built yet (signoff/pending).
+
+## Block diagram
+
+```
+ref_in ─► refrx ─ref_p/n──────────────────────► pd: XOR (1.2 V) │ bipolar current stage (2.5 V) ─icp─► lpf ─vctrl─► vco ═ coil (pi)
+ 300-312.5 MHz │                                   ▲ fb_p/n                                        ▲ hold          ▲ b0..b3     │ out_p/n
+               └─► div4 ─clk_ref (78 MHz)          │                                               │               │            ▼
+                                              div2_cml ◄── div2_cml ◄── div2_cml ◄── div2_hbt ◄────────────────────────────────────┘
+                                              └─fb 306 MHz─► cml2cmos ─► div4 ─fb_q0, fb_q1           vco buf_p/n ─► cml2cmos ─► clk_out
+```
+
+One block a file in blocks/ (ports as in the plan's block table), and blocks/grelock_core.spice, the analog top that
+connects them with the routes' wire loads. Controls (en, fb_en, pd_en, hold, b0..b3) come from the logic; the benches
+drive them directly until the logic is built.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Tools the project needs on PATH: ngspice 45, `signoff` (the project's sign-off: its last line is the verdict, and only
+SIGNOFF PASS is signed off; SIGNOFF OPEN means all that failed is on the pending list), and the IHP SG13G2 kit under
+$PDK_ROOT. Each command below sets up what it needs first (a local Python environment, .venv, from requirements.txt).
+
+    make         # the main job: the transistor loop at the typical corner; prints its figures, writes docs/plots/lock.png
+    make test    # the tests: pytest (behavioural loop, block benches at four corners), then `signoff run` on all
+                 # four corners, then the open items (signoff/pending)
+
+`make plots` rewrites the tuning-curve plot from the oscillator bench at typical. While designing, one bench at one
+corner: `signoff sim signoff/grelock.toml loop --corner typ`.
+
+## Layout of the repository
+
+- blocks/: refrx, vco, coil, div2_hbt, div2_cml, pd, lpf, div4, cml2cmos, and grelock_core (the analog top)
+- benches/: osc.py (oscillator bench), loop.py (loop bench; its model stage comes with the model), spicelib.py (raw
+  files, flattening, device stress), the block decks (pd_icp, pd_quad, lpf_ac, div_range, cml2cmos_quiet, clkout,
+  c2c_fb, refrx, div4) and the plot scripts
+- signoff/: grelock.limits.toml (locked, the specification's limits), grelock.toml (cells, benches, faults), pending
+- tests/: behavioural/ (the loop on ideal blocks, a few seconds), test_blocks.py (block benches at every corner),
+  faults/ (planted test bugs), block_misses.txt (block cases that miss today)
+- docs/: datasheet.md, review.md (design-review findings and their tests), failures.md, plots/
+- rtl/, model/: not built yet; their READMEs hold the rules they must keep

@@ -1,0 +1,70 @@
+# Design failures
+
+Each failure met while building grelock: what failed, its cause, its fix. Newest at the end of each block's list.
+
+## Behavioural loop (tests/behavioural)
+- **pi in .param.** ngspice 45 has no `pi` in a `.param` expression (fatal "Undefined parameter"). Fix: the deck
+  defines its own constant.
+- **Under-resolved edges gave false jitter.** A 32.7 ps step with 40 ps edges gave about 16 ps of false jitter in
+  the measured lag and a false settle time of 370 ns. Fix: symmetric 77 ps edges and a 16.33 ps step.
+- **Start lag read from edges.** The first feedback edge comes up to a cycle after the start, by when the lag has moved
+  about 3 degrees. Fix: read the start from the oscillator's phase state at t = 0.
+
+## Oscillator (vco, coil)
+- **Tuning folded back above vctrl of about 1.9 V.** hv PMOS varactors with source, drain and well tied together have
+  an accumulation branch (a U-shaped C-V), so Kvco changed sign; a loop pushed there would latch at the rail. Fix:
+  inversion-mode varactors with the n-well held above the source/drain biases: tuning is monotonic over 0.3-2.2 V.
+- **Varactor Q of 2 to 5.** The kit's hv MOS bulk resistance grows with the number of fingers. Fix: single-finger
+  devices in parallel (m = 12), Q 25 to 150.
+- **Tank above the substrate junction limit (2.73 V against 2.625 V) and npn13G2 Vce 1.62 V at the fast corner.** The
+  centre tap sat too close to vcc with the amplitude up by the fast corner's 24% more current. Fix: the centre tap fed
+  through 180 ohm; npn13G2v for the core and the followers.
+- **Bank switch gate-drain 1.318 V at typical.** The bottom plates sat at 0 V and swung below it while the gate was at
+  vdd. Fix: plates held at 0.2 V, and gate capacitors against the coupling.
+- **Singular-matrix warnings at the slow corner with KLU.** Fix: the sparse solver and rshunt = 1e12 in the bench.
+- **Frequencies read low after a vctrl step.** The varactors' bias feed (5 kOhm) settles in about 2 ns; with 2 ns
+  sections the frequencies lag by 8 to 10 MHz. Stated in benches/osc.py; the sections are set accordingly.
+
+## Dividers (div2_hbt, div2_cml)
+- **A three-level MOS CML latch did not divide.** With a mirrored tail under a DC-coupled clock pair, Vth near 0.5 V
+  plus body effect at vdd 1.14 to 1.2 V left the tail about 0.2 V: the clock pair sat in triode and the cell only
+  self-oscillated. Fix: a two-level latch with clocked tails and an AC-coupled clock.
+- **The dividers stayed balanced in simulation.** An exactly symmetric latch stays at its balanced point in ngspice, and
+  a start with unsettled coupling biases hid the kick. Fix: start from the operating point and kick each stage's output
+  at 0.5 ns in the bench.
+- **A replica-biased three-level version stuck at the slow corner.** Its balanced state was stable at 105 C and a low
+  input frequency, so the third stage stopped. Fix: that version dropped.
+- **Swing decayed down the chain** (to 214 mV at fb at slow, 5.9 GHz): with clocked tails the swing follows the clock
+  amplitude. Fix: loads of 2.5 kOhm/s straight to vdd, enough gain that each stage restores the swing.
+- **Too much swing at the fast and cold corners** (fb common mode 0.79 V, node span 1.35 V against 1.32 V). Fix: NMOS
+  diode clamps (w = 4 um times s).
+- **First resistor values 15 to 30% off.** The rppd head resistance (about 70 ohm um / w) was left out. Fix: sized from
+  a measured fit, R = 514 ohm x l/um + 140 ohm at w = 0.5 um.
+- **div2_hbt output common mode at 0.76 V.** The follower's Vbe is above that of the reference diodes, which run at a
+  lower current density. Fix: the level-shift resistor from 2.16 to 1.71 kOhm.
+
+## Detector and filter (pd, lpf)
+- **Reference amplifier polarity.** The current reference's amplifier had its inputs swapped: positive feedback, 5.4 mA.
+  Fix: inputs swapped back.
+- **Sink mirror ratio off by up to 8%, differently at each corner.** One 0.8 um replica against a 16 um switch, and
+  Nx = 1 against Nx = 4. Fix: both sides built from identical units (Nx = 4 master, 5 x Nx = 4 sink, a 20-finger switch
+  of the replica's finger).
+- **Sink base node droop and ringing.** 5 uA of base current through an hv NMOS helper drooped 11 mV with the duty
+  (+-5% on the sink); an NPN helper with 2 pF on the base rang to 25 mV. Fix: an NPN helper at 100 uA and the bypass
+  capacitor moved to the master's collector (the dominant pole).
+- **Helper over-stress when disabled.** An NPN with its collector at vcc sees Vce = vcc (2.625 V at fast) once
+  disabled. Fix: an hv NMOS cascode in its collector.
+- **Vbe-stacked bias does not fit.** Three Vbe (2.3 to 2.5 V cold) exceed vcc = 2.375 V; two leave 0.2 V of Vce. Fix:
+  a regulated V0/Rset reference (V0 = vcc/3), so I follows vcc/R and I*R1 tracks.
+- **A stacked Gilbert XOR has no headroom** at fb common mode 1.0 V with vdd at 1.14 V, and its output cannot fall
+  below its tail node to turn an NMOS off. Fix: ref-switched tails on two fb pairs and a mirror comparator to CMOS.
+
+## CMOS blocks (refrx, div4, cml2cmos)
+- **div4 over-stress at the fast corner.** Latch nodes went about 0.1 V past the rails (1.37 V against 1.32 V): the
+  Miller kick of fast edges on light nodes. Fix: internal wire loads and 2 to 3 fF capacitors on the latch nodes.
+- **refrx skew 8 to 10 ps.** The always-on transmission gate passed the rising edge slower than the inverter path.
+  Fix: its PMOS widened from 1.0 to 1.3 um, keepers kept weak: skew at most 4.2 ps.
+- **cml2cmos: a self-biased sg13_lv inverter chain cannot amplify at 5 to 6 GHz.** Gain of 1.2 (typical) and 0.8
+  (slow) a stage at 5.9 GHz: at Vgs = vdd/2 the devices' fT is 15 to 22 GHz. An npn13G2 common-emitter stage on vdd
+  gave gain about 10 but clipped asymmetrically, passed on as 28 to 41% duty; keepers on near-linear stages latched at
+  the slow corners. Fix: redesign in progress (a differential front end with a symmetric threshold).
