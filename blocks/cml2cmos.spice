@@ -12,7 +12,8 @@
 *   to the fourth inverter's gate. The fourth inverter and the driver have skewed P:N ratios (1.8 and 2.2) that were
 *   set for duty 50% at typical 4.8-5.9 GHz.
 *   en = 0: enb turns the reference's PMOS switch off (every HBT current stops), g2p is pulled to vdd and g2n to gnd,
-*   so a2p = 0, a2n = 1, a3p = 1, a3n = 0, a4 = 1 and out is held low with no crowbar path (design review DR-7).
+*   so a2p = 0, a2n = 1, a3p = 1, a3n = 0, a4 = 1 and out is held low, no inverter at its threshold (design review
+*   DR-7); the two self-bias resistors then carry vdd/20 kOhm x s each (the en = 0 current below).
 *
 * Ports: in_p in_n en out vdd gnd
 *   in_p, in_n : differential input, AC-coupled (any common mode 0.6-1.2 V); clk_out: >= 150 mV peak a side,
@@ -22,16 +23,19 @@
 *   vdd, gnd   : 1.2 V supply, ground (substrate, npn bn, NMOS bulks)
 * Parameter: s = size scale: widths, MIMs and currents scale with s, resistors with 1/s (s = 1 clk_out into 50 fF;
 *   s = 0.25 feedback into the div4). The first MIM scales with sqrt(s) (input capacitance of the feedback use).
-* Current at typical (hand runs, see the report): s = 1 about 2.6 mA at 4.8 GHz and 2.8 mA at 5.9 GHz into 50 fF
-*   (about 0.55 mA of it static in the npn stage and reference); s = 0.25 about 0.36 mA at 300 MHz. en = 0: leakage.
+* Current at typical (benches clkout, c2c_fb): s = 1 2.62 mA at 5.0 GHz, 2.83 mA at 5.9 GHz into 50 fF (about
+*   0.55 mA of it static in the npn stage and reference); s = 0.25 0.36 mA at 300 MHz. en = 0: about 0.11 mA at s = 1
+*   (vdd across the two self-bias resistors held apart by the squelch; the HBT bias itself is off).
 * Levels: out 0/vdd; HBT collectors 0.3 V to vdd; every node between gnd and vdd except the edge overshoot of fast
 *   edges (checked by the benches).
 * Device count: 21 sg13_lv MOS, 3 npn13G2, 8 rppd, 5 cap_cmim (above the 16 MOS aim: see the helper report).
 * Stress: npn Vce <= vdd (limit 1.6 V); MOS terminals between the rails plus overshoot.
 * Assumptions: undrawn block; internal routes as cw_* at 0.2 fF/um (lengths beside each); the route from the source
 *   block to the input pins is in grelock_core. MIM without substrate parasitic (kit model).
-* Status: clk_out meets duty/levels at typical and fast (4.8-5.9 GHz) and at slow 4.8-5.0 GHz; at slow_cold duty is
-*   about 45% and at slow/slow_cold 5.9 GHz it FAILS (no full-swing output). See the helper report.
+* Status (hand runs of the benches, all four corners): feedback use meets duty (51.5-53.6%), levels and cin (17-18 fF)
+*   everywhere; clk_out meets at typical and fast (50.2-51.8%), at slow 4.8-5.0 GHz (46.7-48.1%); FAILS at slow_cold
+*   4.8-5.0 GHz (42-44.7% duty) and at slow and slow_cold 5.9 GHz (no output); fast corner MOS stress 1.34-1.35 V
+*   (limit 1.32); power and device count above the plan. See the helper report.
 
 .subckt cml2cmos in_p in_n en out vdd gnd s=1
 

@@ -9,16 +9,18 @@
 * states of two flops lie on this cycle, and every internal node is rewritten within one input
 * period, so from any power-up state it divides from the first edges on (benches/div4.sp starts
 * copies from eight power-up states).
-* Dynamic storage: every node is refreshed each input half period while the clock runs; it holds
-* at 25 MHz and 105 C (hand runs). With the clock stopped low (feedback converter disabled) the
-* output nodes float but hold: they drift about 30 mV in 5 us at the slow corner.
+* Dynamic storage: every node is refreshed each input half period while the clock runs; hand runs
+* divide from 25 MHz at the slow corner (105 C) up to 600 MHz at both slow corners. With the clock
+* stopped low (feedback converter disabled) the output nodes float but hold: they drift about 30 mV
+* in 5 us at the slow corner, so q0 and q1 stay put.
 * A TSPC output node dips at a rising edge when it stays high (its stage-3 pull-down conducts until
-* stage 2 has discharged y): about 0.4 V at the fast corner on a and b; the output inverters
+* stage 2 has discharged y): about 0.4 V at the fast corner on a and b
+* (0.47 V with 25 ps clock edges); the output inverters
 * (threshold near vdd/2) pass under 10 mV of it to q0 and q1.
 *
 * Ports: in q0 q1 vdd gnd
 *   in       : CMOS clock 0/vdd, up to 370 MHz (feedback) or 312.5 MHz (reference); it drives the
-*              clocked gates of both flops directly: about 1.5 um of gate width plus 2 fF of wire
+*              clocked gates of both flops directly: about 1.3 um of gate width and 2 fF of wire, ~4 fF in all
 *   q0, q1   : CMOS outputs at in/4, q1 lags q0 by one input period
 *   vdd, gnd : 1.2 V MOS supply, ground
 * Current at typical: about 14 uA from vdd at 370 MHz, 12 uA at 312.5 MHz, with 10 fF + wire on
@@ -58,7 +60,7 @@ cw_q1 q1 gnd 10f      ; 50 um to the logic
 .subckt div4_tspc d qb ck vdd gnd
 * stage 1: d on top, ck next to x (so a d edge while ck is high cannot share n1's charge into x)
 xp1 n1 d vdd vdd sg13_lv_pmos w=0.15u l=0.13u     ; minimum: least kick into n1 from d's edges; 1.35 ns to charge x
-xp2 x ck n1 vdd sg13_lv_pmos w=0.3u l=0.13u       ; clocked; a little wider than xp1 so the pair charges x in ~0.3 ns
+xp2 x ck n1 vdd sg13_lv_pmos w=0.2u l=0.13u       ; clocked, near minimum: its turn-off kicks x; with xp1 charges x in ~0.3 ns
 xn1 x d gnd gnd sg13_lv_nmos w=0.15u l=0.13u      ; minimum: x falls within the half period at every corner
 * stage 2: y precharged high while ck is low, evaluated when ck rises
 xp3 y ck vdd vdd sg13_lv_pmos w=0.15u l=0.13u     ; minimum: precharge has the whole low half period

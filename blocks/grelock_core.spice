@@ -28,8 +28,8 @@ xd1 out_p out_n d1_p d1_n vcc gnd div2_hbt
 xd2 d1_p d1_n d2_p d2_n vdd gnd div2_cml s=1
 xd3 d2_p d2_n d3_p d3_n vdd gnd div2_cml s=0.5
 xd4 d3_p d3_n fb_p fb_n vdd gnd div2_cml s=0.4
-xcout buf_p buf_n en clk_out vdd gnd cml2cmos
-xcfb fb_p fb_n fb_en fbc vdd gnd cml2cmos
+xcout buf_p buf_n en clk_out vdd gnd cml2cmos s=1
+xcfb fb_p fb_n fb_en fbc vdd gnd cml2cmos s=0.25
 xdfb fbc fb_q0 fb_q1 vdd gnd div4
 xdref ref_p clk_ref ref_q1 vdd gnd div4
 * wire loads of the routes between blocks (each side of a differential pair the same)

@@ -32,7 +32,7 @@ xi0n x ref_in gnd gnd sg13_lv_nmos w=0.5u l=0.13u    ; drives the gate and xi1: 
 * in-phase path: always-on transmission gate (delay of one inverter), then output inverter
 xtgn x vdd y gnd sg13_lv_nmos w=0.4u l=0.13u         ; trimmed with xtgp: y and z cross within about 4 ps at all corners
 xtgp x gnd y vdd sg13_lv_pmos w=0.9u l=0.13u         ; gate at gnd: always on; carries y's rise
-xopp ref_p y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  ; drives ~35 fF with ~30 ps edges at slow
+xopp ref_p y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  ; drives ~30 fF: 20-80% edges ~50 ps at fast, ~90 ps at slow
 xopn ref_p y gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2  ; same as the ref_n driver: equal edges
 
 * inverted path: two inverters

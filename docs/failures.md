@@ -67,4 +67,19 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
 - **cml2cmos: a self-biased sg13_lv inverter chain cannot amplify at 5 to 6 GHz.** Gain of 1.2 (typical) and 0.8
   (slow) a stage at 5.9 GHz: at Vgs = vdd/2 the devices' fT is 15 to 22 GHz. An npn13G2 common-emitter stage on vdd
   gave gain about 10 but clipped asymmetrically, passed on as 28 to 41% duty; keepers on near-linear stages latched at
-  the slow corners. Fix: redesign in progress (a differential front end with a symmetric threshold).
+  the slow corners. Fix: each input side through a MIM onto an npn13G2 common-emitter stage on vdd, then self-biased
+  inverters, with a cross-coupled pair keeping the two sides complementary so that the duty follows p/n symmetry.
+- **cml2cmos gave no output from the AC-coupled chain.** The 150 um self-bias resistors carried about 12 fF and the
+  stages had a fanout of 2.5. Fix: 30 um resistors, fanout-1 stages, a 120 fF first MIM.
+- **cml2cmos duty irregular from cycle to cycle.** The input bias time constant (about 12 ns) was longer than the
+  window. Fix: a 26 kOhm base resistor, and the bench's window starting at 8 ns.
+- **cml2cmos reference switch dropped 0.19 V** and starved the bias. Fix: 2 um PMOS widened to 6 um.
+- **First TSPC div4 over the stress limit** (1.48 V and -0.17 V at fast): clock and data charge injection into the
+  floating stack nodes. Fix: minimum clocked devices, the data device at the top of stage 1, the clocked NMOS next to
+  the output in stage 3, small MIMs on the floating nodes.
+- **A MIM on the TSPC stage-3 foot stopped the division at fast**: it shared charge with the floating output. Fix: the
+  capacitor on the output node instead.
+- **refrx without keepers 16 to 27 ps out of skew.** Fix: the transmission gate trimmed to 0.4/0.9 um: 2 to 4 ps.
+- **Loop simulation time.** The whole-loop deck took 3.7 ms a Newton iteration: 252 sg13_lv and hv MOS at about
+  11 us each dominate (an HBT costs 5.5 us, an rppd 1.5 us). Fix: div4 from 40 to 22 MOS (TSPC flip-flops), refrx
+  from 16 to 10, the band search on the oscillator alone.
