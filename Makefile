@@ -36,7 +36,7 @@ plots: setup
 test: setup pytest signoff
 
 pytest: setup
-	$(PY) -m pytest -q tests
+	JOBS=$(JOBS) $(PY) -m pytest -q -rxX tests
 
 # signoff's own exit code decides: SIGNOFF PASS or OPEN passes, FAIL or ERROR fails.
 signoff: setup

@@ -100,7 +100,7 @@ def deck(c, band, tstop, ref_delay, stress=None, title="loop"):
         f"cload_q0 fb_q0 0 {C_LOGIC}",
         f"cload_q1 fb_q1 0 {C_LOGIC}",
         # start-up kick: a 0.1 mA, 100 ps current pulse into one side of the tank (a bench source, not a block part)
-        "ikick 0 xcore.xvco.tp pulse(0 100u 10p 10p 10p 100p 1)",
+        "ikick 0 xcore.xvco.tp pulse(0 1m 10p 10p 10p 60p 1)",
         ".options method=trap",
         ".control",
         f"tran {STEP:.3e} {tstop:.4e} 0 {STEP:.3e}",
@@ -110,6 +110,7 @@ def deck(c, band, tstop, ref_delay, stress=None, title="loop"):
     vecs = " ".join(f"v(xcore.{s})" for s in SIGNALS)
     lines += [
         f"write {title}.raw time {vecs} v(clk_out) v(ref_in) i(vvcc) i(vvdd)",
+        "rusage time totiter traniter tranpoints accept rejected loadtime",
         ".endc",
         ".end",
     ]
@@ -308,7 +309,6 @@ def stage_loop(c):
     locked = int(bool(stayed and freq_ok and clk_ok and margin >= 0))
 
     with open(os.path.join(c.dir, "lock.csv"), "w") as f:
-        f.write("# grelock loop bench lock run: time_ns, lag_error_ps (feedback edges); vctrl sampled at each\n")
         f.write("time_ns,lag_err_ps,vctrl_v\n")
         vc = np.interp(t_fb, t, raw["v(xcore.vctrl)"])
         for a, b, v in zip(t_fb, err, vc):

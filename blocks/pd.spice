@@ -6,8 +6,8 @@
 *   XOR is low, so icp = +I when ref XOR fb = 1 and -I when it is 0: zero mean at quadrature.
 * Ports: ref_p ref_n  CMOS 0/vdd, complementary, 300-312.5 MHz (from refrx)
 *        fb_p fb_n    MOS CML, common mode 0.8-1.0 V, >= 250 mV pk-pk per side, 300-370 MHz
-*        en           CMOS (vdd level): 1 runs; 0 pulls the mirror rail pg to vcc (source and every
-*                     mirror off) and the sink bases vbr to gnd (sink off): |icp| < 0.1 nA
+*        en           CMOS (vdd level): 1 runs; 0 steers the source's current into vdd and holds the sink's
+*                     emitter switch off, while the bias stays on (the stage is ready within a few ns)
 *        icp          current output, +-I, I = 0.5 mA, compliance 0.4-2.0 V (stress-safe 0.3-2.2 V)
 *        vdd (1.2 V), vcc (2.5 V), gnd
 * Current at typical (pd_quad, switching at quadrature): vcc 0.94 mA (source 0.5, sink master 0.2,
@@ -21,8 +21,8 @@
 * Assumptions: undrawn block, wire loads as cw_* capacitors (0.2 fF/um, lengths beside each);
 *   the icp port carries this block's output capacitance (0.23-0.31 pF, source drain and sink
 *   collectors) in parallel with the filter's C2: the lead may take it off C2.
-* With en = 0 the sink emitters rest at gnd, so the sink's Vce equals icp: 2.2 V at icp 2.2 V, on the
-*   npn13G2v limit (allowed); with en = 1 it is at most 2.1 V. Device stress: every lv device sits between gnd and vdd except the sink switch
+* With en = 0 the sink's emitter switch is off and its emitters float near gnd, so the sink's Vce is at
+*   most icp: 2.2 V at icp 2.2 V, on the npn13G2v limit; with en = 1 it is at most 2.1 V. Device stress: every lv device sits between gnd and vdd except the sink switch
 *   (drain at the sink emitter, below 0.7 V); hv devices carry every node that can reach vcc.
 
 .subckt pd ref_p ref_n fb_p fb_n en icp vdd vcc gnd
@@ -50,7 +50,13 @@ cw_pg pg gnd 20f  ; 100 um route to the source and mirrors
 
 * ---------------- source: 10 x Iref = 0.5 mA, wide to keep 0.3 V of headroom at icp 2.0 V, vcc 2.375 V
 xrpo vcc so gnd rppd w=10u l=4u
-xpo icp pg so vcc sg13_hv_pmos w=400u l=1u ng=40
+xpo so2 pg so vcc sg13_hv_pmos w=400u l=1u ng=40
+* output switch: the source runs always (its gate rail pg undisturbed); en steers its current into icp through
+* a transmission gate, or to gnd through the dump switch below. Wide, so that it costs the source under 40 mV of
+* headroom: the PMOS (gate gnd when enabled, 2 V of drive near icp 2 V) carries the top of the range, the NMOS the
+* bottom.
+xtgp icp lb so2 vcc sg13_hv_pmos w=160u l=0.45u ng=16
+xtgn icp l so2 gnd sg13_hv_nmos w=80u l=0.45u ng=8
 
 * ---------------- sink master: 4 x Iref = 0.2 mA into Qr (Nx=4), emitter rppd + always-on replica switch
 xrpq vcc sq gnd rppd w=4u l=4u
@@ -67,8 +73,6 @@ xmrep er2 vdd gnd gnd sg13_lv_nmos w=3.2u l=0.13u ng=4
 * local loop vbr -> Qr -> vq -> helper -> vbr: its dominant pole is at vq (1 pF here), vbr itself is
 * left light so the follower's pole stays far above (no bypass on vbr: a large one made it ring)
 xcvq vq gnd cap_cmim w=25.8u l=25.8u
-* vbr pull-down when disabled
-xmvb vbr en_b gnd gnd sg13_lv_nmos w=1u l=0.13u
 cw_vbr vbr gnd 10f  ; 50 um route to the sink bases
 
 * ---------------- sink: 5 x Qr (npn13G2v: icp-to-emitter reaches 2.1 V), 1 mA when the switch is on
@@ -107,18 +111,29 @@ xnn2 o n gnd gnd sg13_lv_nmos w=3u l=0.13u
 cw_ab a gnd 4f  ; 20 um
 cw_bb b gnd 4f  ; 20 um
 cw_o o gnd 4f   ; 20 um
-* two inverters: g = o (high when XOR low: sink on)
-xi1n ob o gnd gnd sg13_lv_nmos w=1u l=0.13u
-xi1p ob o vdd vdd sg13_lv_pmos w=2u l=0.13u
+* a NAND and an inverter: g = o and en (high when XOR low and enabled: sink on)
+xi1n ob o nx gnd sg13_lv_nmos w=2u l=0.13u      ; NAND pull-down, two in series: twice the inverter's 1 um
+xi1ne nx en gnd gnd sg13_lv_nmos w=2u l=0.13u   ; NAND pull-down, en side
+xi1p ob o vdd vdd sg13_lv_pmos w=2u l=0.13u     ; NAND pull-up, as the inverter's
+xi1pe ob en vdd vdd sg13_lv_pmos w=2u l=0.13u   ; NAND pull-up, en side
 xi2n g ob gnd gnd sg13_lv_nmos w=4u l=0.13u
 xi2p g ob vdd vdd sg13_lv_pmos w=8u l=0.13u
 cw_g g gnd 8f  ; 40 um route to the sink switch
 
-* ---------------- enable: en_b (vdd), level shift to vcc (node l), pull pg to vcc when en = 0
-xien en_b en gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xiep en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xrls vcc l gnd rppd w=0.5u l=96u
-xmls l en_b gnd gnd sg13_hv_nmos w=10u l=0.5u
-xmpu pg l vcc vcc sg13_hv_pmos w=4u l=0.5u
-
+* ---------------- enable: the bias stays on whatever en is, so that the current stage is ready within a
+* few ns of en rising (a first cut pulled the mirror rail pg to vcc when disabled: pg then took about 40 ns to come
+* back through the amplifier and its 2 pF, and the loop ran open for that long after each release of hold).
+* en = 0 steers the source's current into vdd and holds the sink's emitter switch off: |icp| is leakage only.
+xien en_b en gnd gnd sg13_lv_nmos w=0.5u l=0.13u   ; en inverter, static: minimum size
+xiep en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u     ; en inverter, static
+* level shifter to vcc: cross-coupled hv PMOS over hv NMOS pull-downs (no static current, a few ns)
+xls1 lb en gnd gnd sg13_hv_nmos w=4u l=0.5u         ; en = 1 pulls lb to gnd: 4x the PMOS so it wins at vdd 1.14 V
+xls2 l en_b gnd gnd sg13_hv_nmos w=4u l=0.5u        ; en = 0 pulls l to gnd
+xlp1 lb l vcc vcc sg13_hv_pmos w=1u l=0.5u          ; cross-coupled pull-up: lb = vcc when l is low
+xlp2 l lb vcc vcc sg13_hv_pmos w=1u l=0.5u          ; cross-coupled pull-up: l = vcc when lb is low
+* dump switch: the source's 0.5 mA into vdd while disabled (gate lb = vcc), so it stays in saturation and its
+* drain so2 rests near 1.2 V, where icp sits at the release of hold: enabling then moves no node of the source
+* (dumped to gnd, so2 swung 1.2 V at enable and its coupling into pg cost 4% for 30 ns); the vdd rail's own loads
+* (the dividers, about 1.4 mA) take the 0.5 mA
+xdmp so2 lb vdd gnd sg13_hv_nmos w=20u l=0.45u ng=2
 .ends pd

@@ -58,6 +58,13 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   a regulated V0/Rset reference (V0 = vcc/3), so I follows vcc/R and I*R1 tracks.
 - **A stacked Gilbert XOR has no headroom** at fb common mode 1.0 V with vdd at 1.14 V, and its output cannot fall
   below its tail node to turn an NMOS off. Fix: ref-switched tails on two fb pairs and a mirror comparator to CMOS.
+- **The loop ran open for about 40 ns after each release of hold** (first loop run at typical, lead's hand run of
+  benches/loop.py: vctrl did not move for 30 ns, then overshot to 1.6 V and slipped a cycle). The pd's en pulled its
+  mirror rail to vcc, and the rail took about 40 ns to return through the reference amplifier and its 2 pF. Fix: the
+  bias stays on; en steers the source's current into vdd (the dump keeps the source's drain near 1.2 V, so enabling
+  moves no node of it) or into icp through a transmission gate, and gates the sink's switch with a NAND; a
+  cross-coupled hv level shifter replaces the resistor pull-up (whose 50 kOhm took about 12 ns). The current is
+  within 10% of its value 5 ns after en rises and within 3% after 10 ns (lead's run of the pd alone at typical).
 
 ## CMOS blocks (refrx, div4, cml2cmos)
 - **div4 over-stress at the fast corner.** Latch nodes went about 0.1 V past the rails (1.37 V against 1.32 V): the
@@ -74,6 +81,13 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
 - **cml2cmos duty irregular from cycle to cycle.** The input bias time constant (about 12 ns) was longer than the
   window. Fix: a 26 kOhm base resistor, and the bench's window starting at 8 ns.
 - **cml2cmos reference switch dropped 0.19 V** and starved the bias. Fix: 2 um PMOS widened to 6 um.
+- **cml2cmos duty 42% at slow_cold.** Stage 3 and the cross pair shift the threshold when PMOS is weak; stage 2's
+  self-bias held 50% at its own output, not at the converter's. Fix: stage 2 biased from the fourth stage's output,
+  so the duty loop covers stages 2 to 4 (42.4% to 49.2% at 5.0 GHz). A low-passed loop node was too slow and
+  wandered (35 to 50%); a loop from out was unstable at slow; at s = 0.25 the loop resistor scales as 1/s^2.
+- **cml2cmos over the stress limit at the fast corner** (1.344 V and 1.352 V against 1.32 V): the Miller kick of
+  fast edges. Slower edges cut it but broke the slow_cold duty. Fix: small neutralisation MIMs from the antiphase
+  nodes.
 - **First TSPC div4 over the stress limit** (1.48 V and -0.17 V at fast): clock and data charge injection into the
   floating stack nodes. Fix: minimum clocked devices, the data device at the top of stage 1, the clocked NMOS next to
   the output in stage 3, small MIMs on the floating nodes.
