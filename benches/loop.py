@@ -20,10 +20,13 @@ The loop stage, in order:
     value (mean of the last 100 ns), settle_ns (last excursion beyond 5 ps, from the release), the locked window's
     power per supply, clk_out's cycles, levels and duty into 50 fF, and every device's stress over the whole run.
     locked = 1 only if the lag settles, stays within 5 ps for at least 100 ns to the end of the run, the feedback
-    runs at fref, clk_out is a clean CMOS clock every cycle (45 to 55% duty, levels within 10% of the rails), and no
-    device of any block exceeds its stress limit (spicelib, architecture: Device stress).
+    runs at fref, and no device of any block exceeds its stress limit (spicelib, architecture: Device stress;
+    second review, case 2). clk_out (second review, case 5) is judged by rows of its own over the locked window:
+    every cycle, duty 45 to 55%, levels within 10% of the rails (clkout_* figures), so that a loop that locks with
+    an unusable output clock fails a row at that corner.
 Printed figures (unit in the name): locked, settle_ns, power_mw, power_vcc_mw, power_vdd_mw, band, lock_phase_deg,
-vctrl_v, stress_margin_v, clkout_duty_min_pct, clkout_duty_max_pct, clkout_missing, fvco_ghz.
+vctrl_v, stress_margin_v, clkout_duty_min_pct, clkout_duty_max_pct, clkout_vlow_pct, clkout_vhigh_pct,
+clkout_missing, fvco_ghz, fheld_ghz, start_error_deg.
 Writes lock.csv (time, vctrl, lag error) in SIGNOFF_DIR for the lock-transient plot (benches/plot_lock.py).
 Every count and time below is fixed; nothing depends on a timer. A failed simulation or measurement exits non-zero.
 """
@@ -306,7 +309,7 @@ def stage_loop(c):
               and 45 <= ck["duty_min"] and ck["duty_max"] <= 55
               and ck["vlow_max"] <= 0.1 * c.vdd and ck["vhigh_min"] >= 0.9 * c.vdd)
     phase_deg = final / tref * 360.0
-    locked = int(bool(stayed and freq_ok and clk_ok and margin >= 0))
+    locked = int(bool(stayed and freq_ok and margin >= 0))
 
     with open(os.path.join(c.dir, "lock.csv"), "w") as f:
         f.write("time_ns,lag_err_ps,vctrl_v\n")
@@ -327,7 +330,9 @@ def stage_loop(c):
     print(f"clkout_duty_max_pct = {ck['duty_max']:.2f}")
     print(f"clkout_vlow_max_v = {ck['vlow_max']:.4f}")
     print(f"clkout_vhigh_min_v = {ck['vhigh_min']:.4f}")
-    print(f"clkout_missing = {ck['missing'] + ck['bad_cycles']}")
+    print(f"clkout_vlow_pct = {ck['vlow_max'] / c.vdd * 100:.2f}")
+    print(f"clkout_vhigh_pct = {ck['vhigh_min'] / c.vdd * 100:.2f}")
+    print(f"clkout_missing = {abs(ck['missing']) + ck['bad_cycles']}")
     print(f"power_vcc_mw = {p_vcc:.3f}")
     print(f"power_vdd_mw = {p_vdd:.3f}")
     print(f"power_mw = {p_vcc + p_vdd:.3f}")

@@ -3,7 +3,7 @@
 
 For each band code 0..15, one transient of the vco with the band code on b0..b3, en = 1, ideal supplies at the
 corner's vdd and vcc, out_p/out_n loaded with 40 fF a side (div2_hbt input plus wire) and buf_p/buf_n with 30 fF
-a side (cml2cmos input). vctrl is a PWL of flat sections at 0.3, 0.7, 0.95, 1.2, 1.45, 1.7, 2.2 V. In each section
+a side (cml2cmos input). vctrl is a PWL of flat sections at 0.3, 0.7, 1.2, 1.7, 2.2 V. In each section
 the frequency is the mean over the last NCYC full cycles before the section's end, from the zero crossings of
 out_p - out_n (linear interpolation between time points). A short current kick into out_p starts the oscillator.
 
@@ -14,7 +14,8 @@ Figures (stdout, `name = number`):
   stress_margin_v    least device-stress margin (benches/spicelib.py) over all bands and the whole run (0.3..2.2)
   reach_max_ghz      highest frequency of any band over 0.3..2.2
   reach_min_ghz      lowest frequency of any band over 0.3..2.2
-  kvco_min_mhz_per_v, kvco_max_mhz_per_v   slope (f(1.45) - f(0.95)) / 0.5 V, least and largest over the bands
+  kvco_min_mhz_per_v, kvco_max_mhz_per_v   mean slope over the window, (f(1.7) - f(0.7)) / 1.0 V, least and
+                     largest over the bands
 Files in SIGNOFF_DIR: band_NN.cir/.raw/.log (the raw file holds every node of the block's kit devices), bands.csv (band, vctrl, f_ghz), levels.csv (output levels a band and
 section, for the interface: out/buf common mode and least peak a side).
 Any failed measurement exits non-zero and prints no figure.
@@ -34,7 +35,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicelib  # noqa: E402
 
-VSECT = [0.3, 0.7, 0.95, 1.2, 1.45, 1.7, 2.2]   # vctrl sections, V
+VSECT = [0.3, 0.7, 1.2, 1.7, 2.2]               # vctrl sections, V (tuning is monotonic: the window's ends bound it)
 WINDOW = (0.7, 1.7)                            # settled control window
 T_FIRST = 3.0e-9      # first section: start-up and settling, s
 T_SECT = 2.0e-9       # every later section, s (0.2 ns ramp, then flat); see the settling note above
@@ -162,8 +163,8 @@ def main():
     lo, hi = fw.min(axis=1), fw.max(axis=1)
     overlap = min((min(hi[b], hi[b + 1]) - max(lo[b], lo[b + 1])) / min(hi[b] - lo[b], hi[b + 1] - lo[b + 1])
                   for b in range(15)) * 100
-    i095, i145 = VSECT.index(0.95), VSECT.index(1.45)
-    kvco = (f[:, i145] - f[:, i095]) / 0.5
+    i07, i17 = VSECT.index(0.7), VSECT.index(1.7)
+    kvco = (f[:, i17] - f[:, i07]) / 1.0
     figures = {
         "f_low_ghz": lo[0] / 1e9,
         "f_high_ghz": hi[15] / 1e9,

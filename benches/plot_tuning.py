@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 def main():
     src = sys.argv[1]
     out = sys.argv[2] if len(sys.argv) > 2 else "docs/plots/tuning.png"
-    title = sys.argv[3] if len(sys.argv) > 3 else "vco tuning, 16 bands"
+    title = sys.argv[3] if len(sys.argv) > 3 else "vco tuning, 16 bands (oscillator bench, typical corner)"
     curves = defaultdict(list)
     with open(src) as f:
         for row in csv.DictReader(f):
