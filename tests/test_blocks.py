@@ -69,12 +69,12 @@ def run_bench(bench):
         p = subprocess.run(["signoff", "sim", "signoff/grelock.toml", bench, "--corner", corner],
                            cwd=ROOT, capture_output=True, text=True)
         text = p.stdout + p.stderr
-        m = re.search(rf"^{re.escape(bench)} {corner}: (.*)$", text, re.M)
+        # the figures as the bench printed them, from its run's log (the tool's summary line is shortened)
+        log = os.path.join(ROOT, "build", "signoff", f"grelock.sim.{bench}", "spec", bench, corner, "run.log")
         figs = {}
-        if m:
-            # a figure printed more than once reads "low..high": both ends are judged
-            for k, v in re.findall(r"([a-z_0-9]+)=([-+0-9.eE]+(?:\.\.[-+0-9.eE]+)?|nan|inf)", m.group(1)):
-                figs[k] = [float(x) for x in re.split(r"\.\.(?=[-+0-9])", v)]
+        if os.path.exists(log):
+            for k, v in re.findall(r"^([a-z_0-9]+) = ([-+0-9.eE]+|nan|inf)\s*$", open(log).read(), re.M):
+                figs.setdefault(k, []).append(float(v))
         out[corner] = (figs, text)
     return bench, out
 
