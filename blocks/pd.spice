@@ -53,10 +53,10 @@ xrpo vcc so gnd rppd w=10u l=4u
 xpo so2 pg so vcc sg13_hv_pmos w=400u l=1u ng=40
 * output switch: the source runs always (its gate rail pg undisturbed); en steers its current into icp through
 * a transmission gate, or to gnd through the dump switch below. Wide, so that it costs the source under 40 mV of
-* headroom: the PMOS (gate gnd when enabled, 2 V of drive near icp 2 V) carries the top of the range, the NMOS the
-* bottom.
+* headroom: the PMOS (gate gnd when enabled, 2 V of drive near icp 2 V) carries the top of the range, the NMOS
+* (gate ln, about 1.7 V) the bottom.
 xtgp icp lb so2 vcc sg13_hv_pmos w=160u l=0.45u ng=16
-xtgn icp l so2 gnd sg13_hv_nmos w=80u l=0.45u ng=8
+xtgn icp ln so2 gnd sg13_hv_nmos w=80u l=0.45u ng=8
 
 * ---------------- sink master: 4 x Iref = 0.2 mA into Qr (Nx=4), emitter rppd + always-on replica switch
 xrpq vcc sq gnd rppd w=4u l=4u
@@ -127,10 +127,17 @@ cw_g g gnd 8f  ; 40 um route to the sink switch
 xien en_b en gnd gnd sg13_lv_nmos w=0.5u l=0.13u   ; en inverter, static: minimum size
 xiep en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u     ; en inverter, static
 * level shifter to vcc: cross-coupled hv PMOS over hv NMOS pull-downs (no static current, a few ns)
-xls1 lb en gnd gnd sg13_hv_nmos w=4u l=0.5u         ; en = 1 pulls lb to gnd: 4x the PMOS so it wins at vdd 1.14 V
-xls2 l en_b gnd gnd sg13_hv_nmos w=4u l=0.5u        ; en = 0 pulls l to gnd
-xlp1 lb l vcc vcc sg13_hv_pmos w=1u l=0.5u          ; cross-coupled pull-up: lb = vcc when l is low
-xlp2 l lb vcc vcc sg13_hv_pmos w=1u l=0.5u          ; cross-coupled pull-up: l = vcc when lb is low
+xls1 lb en gnd gnd sg13_hv_nmos w=10u l=0.5u        ; en = 1 pulls lb to gnd: 5x the PMOS so it wins at vdd 1.14 V
+xls2 l en_b gnd gnd sg13_hv_nmos w=10u l=0.5u       ; en = 0 pulls l to gnd
+xlp1 lb l vcc vcc sg13_hv_pmos w=2u l=0.5u          ; cross-coupled pull-up: lb = vcc when l is low
+xlp2 l lb vcc vcc sg13_hv_pmos w=2u l=0.5u          ; cross-coupled pull-up: l = vcc when lb is low
+xclb lb gnd cap_cmim w=8.2u l=8.2u                  ; 100 fF: holds lb at gnd against the PMOS gates' coupling
+* the transmission gate's NMOS gate ln: a follower of l, about 1.7 V when enabled, enough to pass icp up to 1 V
+* (the PMOS takes the rest). The gate's coupling of the icp ripple lifts ln, not a node at vcc: driven at vcc, it
+* rose 0.12 to 0.15 V above vcc, past the 2.625 V substrate limit at the fast corner.
+xfl vcc l ln gnd sg13_hv_nmos w=2u l=0.5u           ; follower: ln = vcc less a threshold with body effect
+xrfl ln gnd gnd rppd w=0.5u l=192u                  ; 100 kOhm pull-down: ln = 0 when disabled, 17 uA enabled
+xcln ln gnd cap_cmim w=11.5u l=11.5u                ; 200 fF: holds ln against the gate's coupling
 * dump switch: the source's 0.5 mA into vdd while disabled (gate lb = vcc), so it stays in saturation and its
 * drain so2 rests near 1.2 V, where icp sits at the release of hold: enabling then moves no node of the source
 * (dumped to gnd, so2 swung 1.2 V at enable and its coupling into pg cost 4% for 30 ns); the vdd rail's own loads
