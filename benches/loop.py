@@ -73,28 +73,34 @@ class Corner:
         self.dir = env("SIGNOFF_DIR")
 
 
+crossings = spicelib.crossings
+
+
+def deck_head(c, title, band, core=True):
+    """The lines every deck of this bench starts with: title, kit, cells, supplies, the band code."""
+    bits = [(band >> k) & 1 for k in range(4)]
+    lines = [f"* grelock loop bench, {title}, corner {c.name}, band {band}",
+             f".include {c.header}",
+             f".include {c.netlist}"]
+    lines += [f".include {CORE}"] if core else []
+    lines += [f"vvcc vcc 0 {c.vcc}", f"vvdd vdd 0 {c.vdd}", f"ven en 0 {c.vdd}"]
+    lines += [f"vb{k} b{k} 0 {c.vdd if b else 0}" for k, b in enumerate(bits)]
+    return lines
+
+
 TOP = "xcore ref_in en fb_en pd_en hold b0 b1 b2 b3 clk_out clk_ref ref_q1 fb_q0 fb_q1 vcc vdd 0 grelock_core"
 SIGNALS = ["ref_p", "ref_n", "fb_p", "fb_n", "vctrl", "icp", "out_p", "out_n"]
 
 
 def deck(c, band, tstop, ref_delay, stress=None, title="loop"):
-    bits = [(band >> k) & 1 for k in range(4)]
     tref = 1.0 / FREF
-    lines = [
-        f"* grelock loop bench, {title}, corner {c.name}, band {band}",
-        f".include {c.header}",
-        f".include {c.netlist}",
-        f".include {CORE}",
-        f"vvcc vcc 0 {c.vcc}",
-        f"vvdd vdd 0 {c.vdd}",
+    lines = deck_head(c, title, band) + [
         # the reference: a CMOS square, 100 ps edges, 50% duty
         f"vref ref_in 0 pulse(0 {c.vdd} {ref_delay:.6e} 100p 100p {tref / 2 - 100e-12:.6e} {tref:.6e})",
-        f"ven en 0 {c.vdd}",
         f"vfben fb_en 0 {c.vdd}",
         f"vpden pd_en 0 pwl(0 0 {T_REL:.4e} 0 {T_REL + 100e-12:.4e} {c.vdd})",
         f"vhold hold 0 pwl(0 {c.vdd} {T_REL:.4e} {c.vdd} {T_REL + 100e-12:.4e} 0)",
     ]
-    lines += [f"vb{k} b{k} 0 {c.vdd if b else 0}" for k, b in enumerate(bits)]
     lines += [
         TOP,
         f"cload_out clk_out 0 {C_CLKOUT}",
@@ -102,7 +108,7 @@ def deck(c, band, tstop, ref_delay, stress=None, title="loop"):
         f"cload_rq1 ref_q1 0 {C_LOGIC}",
         f"cload_q0 fb_q0 0 {C_LOGIC}",
         f"cload_q1 fb_q1 0 {C_LOGIC}",
-        # start-up kick: a 0.1 mA, 100 ps current pulse into one side of the tank (a bench source, not a block part)
+        # start-up kick: a 1 mA, 60 ps current pulse into one side of the tank (a bench source, not a block part)
         "ikick 0 xcore.xvco.tp pulse(0 1m 10p 10p 10p 60p 1)",
         ".options method=trap",
         ".control",
@@ -123,13 +129,6 @@ def deck(c, band, tstop, ref_delay, stress=None, title="loop"):
     return path
 
 
-def crossings(t, v, level, rising=True):
-    """Times where v crosses level (linear interpolation)."""
-    s = v - level
-    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
-
-
 def run(c, band, tstop, ref_delay, title, stress=None):
     path = deck(c, band, tstop, ref_delay, stress, title)
     log = spicelib.run_ngspice(path, c.dir)
@@ -140,22 +139,12 @@ def run(c, band, tstop, ref_delay, title, stress=None):
 def band_deck(c, band, title):
     """The oscillator alone with the loads of its next blocks (as the oscillator bench loads it), its vctrl held at
     vmid by the filter (hold = 1), for a short run."""
-    bits = [(band >> k) & 1 for k in range(4)]
-    lines = [
-        f"* grelock loop bench, band search run, corner {c.name}, band {band}",
-        f".include {c.header}",
-        f".include {c.netlist}",
-        f"vvcc vcc 0 {c.vcc}",
-        f"vvdd vdd 0 {c.vdd}",
-        f"vhold hold 0 {c.vdd}",
-        f"ven en 0 {c.vdd}",
-    ]
-    lines += [f"vb{k} b{k} 0 {c.vdd if b else 0}" for k, b in enumerate(bits)]
+    lines = deck_head(c, "band search run", band, core=False) + [f"vhold hold 0 {c.vdd}"]
     lines += [
         "xlpf icp vctrl hold vcc 0 lpf",
         "xvco vctrl b0 b1 b2 b3 en out_p out_n buf_p buf_n vcc vdd 0 vco",
         "cl_op out_p 0 40f", "cl_on out_n 0 40f", "cl_bp buf_p 0 30f", "cl_bn buf_n 0 30f",
-        "ikick 0 xvco.tp pulse(0 100u 10p 10p 10p 100p 1)",
+        "ikick 0 xvco.tp pulse(0 1m 10p 10p 10p 60p 1)",
         ".options method=trap",
         ".control",
         f"tran {STEP:.3e} {T_BAND:.4e} 0 {STEP:.3e}",

@@ -95,15 +95,10 @@ def write_deck(folder, band, header, netlist, nodes):
     return path
 
 
-def crossings(t, v):
-    i = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
-    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-
-
 def measure(raw, band):
     t = raw["time"]
     vd = raw["v(out_p)"] - raw["v(out_n)"]
-    tc = crossings(t, vd)
+    tc = spicelib.crossings(t, vd)
     freqs, levels = [], []
     for (t0, t1), vc in zip(section_edges(), VSECT):
         c = tc[(tc > t0) & (tc <= t1)]

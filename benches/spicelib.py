@@ -84,6 +84,16 @@ def run_ngspice(deck_path, folder, log_name=None):
     return text
 
 
+def crossings(t, v, level=0.0, rising=True):
+    """Times where v crosses level, rising or falling (linear interpolation between time points)."""
+    s = v - level
+    if rising:
+        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
 def _join_lines(text):
     out = []
     for raw in text.splitlines():
