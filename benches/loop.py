@@ -88,6 +88,14 @@ def deck_head(c, title, band, core=True):
     return lines
 
 
+def write_deck(c, title, lines):
+    """Close the control block and write the deck into the run folder."""
+    path = os.path.join(c.dir, f"{title}.sp")
+    with open(path, "w") as f:
+        f.write("\n".join(lines + [".endc", ".end"]) + "\n")
+    return path
+
+
 TOP = "xcore ref_in en fb_en pd_en hold b0 b1 b2 b3 clk_out clk_ref ref_q1 fb_q0 fb_q1 vcc vdd 0 grelock_core"
 SIGNALS = ["ref_p", "ref_n", "fb_p", "fb_n", "vctrl", "icp", "out_p", "out_n"]
 
@@ -120,13 +128,8 @@ def deck(c, band, tstop, ref_delay, stress=None, title="loop"):
     lines += [
         f"write {title}.raw time {vecs} v(clk_out) v(ref_in) i(vvcc) i(vvdd)",
         "rusage time totiter traniter tranpoints accept rejected loadtime",
-        ".endc",
-        ".end",
     ]
-    path = os.path.join(c.dir, f"{title}.sp")
-    with open(path, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    return path
+    return write_deck(c, title, lines)
 
 
 def run(c, band, tstop, ref_delay, title, stress=None):
@@ -149,13 +152,8 @@ def band_deck(c, band, title):
         ".control",
         f"tran {STEP:.3e} {T_BAND:.4e} 0 {STEP:.3e}",
         f"write {title}.raw time v(out_p) v(out_n) v(vctrl)",
-        ".endc",
-        ".end",
     ]
-    path = os.path.join(c.dir, f"{title}.sp")
-    with open(path, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    return path
+    return write_deck(c, title, lines)
 
 
 def vco_freq(raw, t0, p="v(xcore.out_p)", n="v(xcore.out_n)"):
