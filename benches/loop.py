@@ -29,6 +29,8 @@ vctrl_v, stress_margin_v, clkout_duty_min_pct, clkout_duty_max_pct, clkout_vlow_
 clkout_missing, fvco_ghz, fheld_ghz, start_error_deg.
 Writes lock.csv (time, vctrl, lag error) in SIGNOFF_DIR for the lock-transient plot (benches/plot_lock.py).
 Every count and time below is fixed; nothing depends on a timer. A failed simulation or measurement exits non-zero.
+rshunt (1 TOhm from every node to ground) keeps the first operating-point iterations from a singular matrix, which
+the slow corner met in the band-search runs (as the oscillator bench does).
 """
 import os
 import sys
@@ -118,7 +120,7 @@ def deck(c, band, tstop, ref_delay, stress=None, title="loop"):
         f"cload_q1 fb_q1 0 {C_LOGIC}",
         # start-up kick: a 1 mA, 60 ps current pulse into one side of the tank (a bench source, not a block part)
         "ikick 0 xcore.xvco.tp pulse(0 1m 10p 10p 10p 60p 1)",
-        ".options method=trap",
+        ".options method=trap rshunt=1e12",
         ".control",
         f"tran {STEP:.3e} {tstop:.4e} 0 {STEP:.3e}",
     ]
@@ -148,7 +150,7 @@ def band_deck(c, band, title):
         "xvco vctrl b0 b1 b2 b3 en out_p out_n buf_p buf_n vcc vdd 0 vco",
         "cl_op out_p 0 40f", "cl_on out_n 0 40f", "cl_bp buf_p 0 30f", "cl_bn buf_n 0 30f",
         "ikick 0 xvco.tp pulse(0 1m 10p 10p 10p 60p 1)",
-        ".options method=trap",
+        ".options method=trap rshunt=1e12",
         ".control",
         f"tran {STEP:.3e} {T_BAND:.4e} 0 {STEP:.3e}",
         f"write {title}.raw time v(out_p) v(out_n) v(vctrl)",
