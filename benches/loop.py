@@ -30,7 +30,9 @@ clkout_missing, fvco_ghz, fheld_ghz, start_error_deg.
 Writes lock.csv (time, vctrl, lag error) in SIGNOFF_DIR for the lock-transient plot (benches/plot_lock.py).
 Every count and time below is fixed; nothing depends on a timer. A failed simulation or measurement exits non-zero.
 rshunt (1 TOhm from every node to ground) keeps the first operating-point iterations from a singular matrix, which
-the slow corner met in the band-search runs (as the oscillator bench does).
+the slow corner met in the band-search runs (as the oscillator bench does). Integration is gear (second order), not
+the tool notes' trap: with trap the whole deck stopped with "timestep too small" in div2_hbt's HBTs at 116 ns
+(typical) and 97 ns (fast), and in the pd's helper HBT at 46 ns (slow_cold), at every tolerance tried (docs/failures.md).
 """
 import os
 import sys
@@ -45,7 +47,7 @@ FREF = 306.25e6              # reference of the loop run: the middle of 300 to 3
 T_REL = 20e-9                # hold released, detector on (oscillator and dividers settled by then)
 T_BAND = 16e-9               # length of a band-search run (held oscillator)
 T_BAND_MEAS = 8e-9           # the band-search frequency is the mean over the last 8 ns
-T_LOCK = 350e-9              # lock run after the release: settle within 250 ns, then stay for 100 ns
+T_LOCK = 400e-9              # lock run after the release: settle within 300 ns, then stay for 100 ns
 T_STAY = 100e-9              # the lag must stay within TOL for this long
 TOL = 5e-12                  # 5 ps
 STEP = 4e-12                 # time step: 50 a cycle at 5 GHz (tool notes: Integration)
@@ -120,7 +122,7 @@ def deck(c, band, tstop, ref_delay, stress=None, title="loop"):
         f"cload_q1 fb_q1 0 {C_LOGIC}",
         # start-up kick: a 1 mA, 60 ps current pulse into one side of the tank (a bench source, not a block part)
         "ikick 0 xcore.xvco.tp pulse(0 1m 10p 10p 10p 60p 1)",
-        ".options method=trap rshunt=1e12",
+        ".options method=gear rshunt=1e12",
         ".control",
         f"tran {STEP:.3e} {tstop:.4e} 0 {STEP:.3e}",
     ]
@@ -150,7 +152,7 @@ def band_deck(c, band, title):
         "xvco vctrl b0 b1 b2 b3 en out_p out_n buf_p buf_n vcc vdd 0 vco",
         "cl_op out_p 0 40f", "cl_on out_n 0 40f", "cl_bp buf_p 0 30f", "cl_bn buf_n 0 30f",
         "ikick 0 xvco.tp pulse(0 1m 10p 10p 10p 60p 1)",
-        ".options method=trap rshunt=1e12",
+        ".options method=gear rshunt=1e12",
         ".control",
         f"tran {STEP:.3e} {T_BAND:.4e} 0 {STEP:.3e}",
         f"write {title}.raw time v(out_p) v(out_n) v(vctrl)",

@@ -19,7 +19,7 @@ b.axhline(5, color="r", lw=0.6)
 b.axhline(-5, color="r", lw=0.6)
 b.set_ylim(-60, 60) if np.nanmax(np.abs(d["lag_err_ps"])) > 60 else None
 b.set_ylabel("phase error (ps)")
-b.set_xlabel("time (ns); hold released at 30 ns")
+b.set_xlabel("time (ns); hold released at 20 ns; phase error clipped at +-60 ps (it starts at 45 degrees, 408 ps)")
 b.grid(alpha=0.3)
 fig.suptitle("grelock loop bench, typical corner: lock from a 45 degree phase error", fontsize=10)
 fig.tight_layout()

@@ -97,3 +97,22 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
 - **Loop simulation time.** The whole-loop deck took 3.7 ms a Newton iteration: 252 sg13_lv and hv MOS at about
   11 us each dominate (an HBT costs 5.5 us, an rppd 1.5 us). Fix: div4 from 40 to 22 MOS (TSPC flip-flops), refrx
   from 16 to 10, the band search on the oscillator alone.
+
+## The whole loop (blocks/grelock_core.spice, benches/loop.py)
+- **First loop run did not lock** (lead's hand run at typical): the detector's slow enable (above) let the phase run
+  for 40 ns, vctrl then overshot and the loop slipped a cycle; the last divider's swing was 203 mV (a 0.25 scale and
+  the first converter's 92 fF Miller load on it), and the lock sat at 70 degrees. Fix: the pd's fast enable, the last
+  divider at scale 0.4, the converter redesigned (17 fF). The second run (typical) settled in 237 ns at 86 degrees.
+- **Level shifter over the substrate limit in the loop** (second run: 2.650 V against 2.625 V, at typical). The
+  output switches' gates couple the icp ripple into the shifter's output held at vcc. Fix: the transmission gate's
+  NMOS driven from a follower (about 1.4 V), a MIM on the other output.
+- **trap stopped with "timestep too small"** in the third runs: in div2_hbt's HBTs at 116.0 ns (typical; the same
+  instant with itl4 = 50) and 97 ns (fast), in the pd's helper HBT at 46 ns (slow_cold); slow ran through and locked
+  (settle 249 ns). Each device evaluation had warned of a NaN in the HBT model's temperature limiting at the operating
+  point. Fix: gear (second order) integration in the loop bench, which ran through at typical; trap is kept in the
+  other benches.
+- **The loop bench takes about twice its 15 core-minute budget** (25 to 34 CPU minutes a corner on this machine, with
+  other runs beside it). The matrix load dominates: about 4.5 Newton iterations a time point, 2.2 to 3 ms an iteration,
+  set by the sg13_lv MOS count (about 11 us each). Done: div4 and refrx slimmed (42 MOS fewer), the band search on the
+  oscillator alone. Not yet done: fewer MOS in the converters and dividers, a shorter lock window once the model
+  gives the settle time.

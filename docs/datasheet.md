@@ -1,0 +1,48 @@
+# grelock datasheet (first build: the whole loop on transistors)
+
+grelock multiplies a 300 to 312.5 MHz CMOS reference by 16 to give 4.8 to 5.0 GHz in IHP SG13G2, on a 2.5 V supply
+(HBT blocks, vcc) and a 1.2 V supply (MOS blocks, vdd), each +-5%, from -40 to 105 C. This first build has every
+analog block on transistors and the loop closed at every corner; the logic, the loop model, jitter, spur and layout
+are not built yet (signoff/pending). Every figure below names the run that made it.
+
+## Pins (blocks/grelock_core.spice)
+
+| pin | dir | level | function |
+|---|---|---|---|
+| ref_in | in | CMOS 0/vdd | reference, 300 to 312.5 MHz, 50% duty |
+| en | in | CMOS | oscillator and clk_out converter on |
+| fb_en | in | CMOS | feedback converter on (the feedback counters start after the oscillator settles) |
+| pd_en | in | CMOS | detector current on; the bias stays on, so the current is within 10% 5 ns after pd_en rises |
+| hold | in | CMOS | filter held at vmid = 0.48 vcc |
+| b0..b3 | in | CMOS | band code, b0 least significant; frequency rises with the code |
+| clk_out | out | CMOS | 4.8 to 5.0 GHz into 50 fF |
+| clk_ref, ref_q1 | out | CMOS | reference divided by 4 (the logic's clock) and its quadrature |
+| fb_q0, fb_q1 | out | CMOS | feedback divided by 4, quadrature (the logic's feedback counters) |
+| vcc, vdd, gnd | supply | 2.5 V, 1.2 V, 0 | gnd is the substrate |
+
+## Sign-off figures at the four corners
+
+CI_TABLE
+
+## Blocks at typical (block benches, tests/test_blocks.py, and the blocks' own headers)
+
+| block | what | current / power at typical |
+|---|---|---|
+| refrx | inverter pair, skew 2 to 4 ps, duty 50.0 to 50.3% (refrx bench, four corners) | 36 uA on vdd |
+| vco | npn13G2v cross-coupled LC, 1.0 nH coil (pi model, Q about 12), three-segment hv PMOS varactors, 4-bit MIM bank; tail 3.5 mA | 14.1 mW on vcc |
+| div2_hbt | HBT CML master-slave, divides 4.0 to 5.9 GHz at every corner (div_range bench) | 4.8 mW on vcc |
+| div2_cml (x3) | MOS CML, clocked tails, scales 1, 0.5, 0.4 | 1.37 mW on vdd for the three |
+| pd | MOS XOR steering an npn13G2v sink (2I) against a constant hv PMOS source (I = 0.5 mA, set as vcc/3 over rppd so I*R1 tracks); +I and -I flat within 2.5% over icp 0.4 to 2.0 V at every corner (pd_icp bench) | 2.6 mW |
+| lpf | R1 3.0 kOhm + C1 34 pF, C2 0.72 pF drawn (1.0 pF with the pd), R3 2.0 kOhm, C3 0.32 pF drawn (0.6 pF with the varactors) | 0 (0.3 mW while held) |
+| div4 (x2) | TSPC Johnson divide-by-4, starts from every state (div4 bench) | 14 uA each |
+| cml2cmos (x2) | npn13G2 gain stages on vdd, self-biased inverters with a duty loop; clk_out duty 49 to 53% at 4.8 and 5.0 GHz into 50 fF at every corner (clkout bench) | 3.2 mW (clk_out) + 0.45 mW (feedback) |
+
+## Plots
+
+- docs/plots/tuning.png: the 16 bands against vctrl at typical (oscillator bench; `make plots`).
+- docs/plots/lock.png: vctrl and the feedback's phase error during lock at typical (loop bench; `make`).
+
+## Not characterised yet
+
+Relock time, cold start, closed-loop bandwidth, peaking, phase margin (the model), integrated jitter, the spurs at
+fref and 2 fref, and the drawn detector: each stands in signoff/pending with its reason.
