@@ -25,7 +25,14 @@ drive them directly until the logic is built.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI sign-off run (`signoff run signoff/grelock.toml` in `.ci/run` on a clean clone, commit
+CI_COMMIT; its build/signoff/grelock/spec/values.csv through benches/corner_table.py). Only SIGNOFF PASS is signed
+off: this build ends SIGNOFF OPEN, and every row not met stands in signoff/pending with its reason.
+
+CI_TABLE
+
+The lock transient (docs/plots/lock.png) and the tuning curves (docs/plots/tuning.png) are from the loop and
+oscillator benches at typical (the lead's runs of benches/loop.py and `make plots`).
 
 ## Use
 
