@@ -15,4 +15,4 @@ print("| row | unit | " + " | ".join(CORNERS) + " |")
 print("|---|---|" + "---|" * len(CORNERS))
 for name in wanted:
     vals = rows.get(name, {})
-    print(f"| {name} | {units.get(name, '')} | " + " | ".join(vals.get(c, "not run") for c in CORNERS) + " |")
+    print(f"| {name} | {units.get(name, '')} | " + " | ".join(vals.get(c, "-") for c in CORNERS) + " |")

@@ -31,6 +31,8 @@ off: this build ends SIGNOFF OPEN, and every row not met stands in signoff/pendi
 
 CI_TABLE
 
+"-": a row that binds at typical only, or a loop figure of a run that stopped (signoff/pending says where and why).
+
 The lock transient (docs/plots/lock.png) and the tuning curves (docs/plots/tuning.png) are from the loop and
 oscillator benches at typical (the lead's runs of benches/loop.py and `make plots`).
 

@@ -22,6 +22,10 @@ are not built yet (signoff/pending). Every figure below names the run that made 
 
 ## Sign-off figures at the four corners
 
+From the CI sign-off run (`.ci/run` on a clean clone, commit CI_COMMIT; its spec/values.csv through
+benches/corner_table.py). "-" is a row that binds at typical only, or a loop figure of a run that stopped
+(signoff/pending says which and why).
+
 CI_TABLE
 
 ## Blocks at typical (block benches, tests/test_blocks.py, and the blocks' own headers)
