@@ -20,7 +20,7 @@
 *   vcc (+-5%) only. Source = 10 x Iref, sink master = 4 x Iref, sink = 5 x master = 20 x Iref.
 * Assumptions: undrawn block, wire loads as cw_* capacitors (0.2 fF/um, lengths beside each);
 *   the icp port carries this block's output capacitance (0.23-0.31 pF, source drain and sink
-*   collectors) in parallel with the filter's C2: the lead may take it off C2.
+*   collectors) in parallel with the filter's C2: lpf draws C2 net of it.
 * With en = 0 the sink's emitter switch is off and its emitters float near gnd, so the sink's Vce is at
 *   most icp: 2.2 V at icp 2.2 V, on the npn13G2v limit; with en = 1 it is at most 2.1 V. Device stress: every lv device sits between gnd and vdd except the sink switch
 *   (drain at the sink emitter, below 0.7 V); hv devices carry every node that can reach vcc.

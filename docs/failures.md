@@ -58,13 +58,13 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   a regulated V0/Rset reference (V0 = vcc/3), so I follows vcc/R and I*R1 tracks.
 - **A stacked Gilbert XOR has no headroom** at fb common mode 1.0 V with vdd at 1.14 V, and its output cannot fall
   below its tail node to turn an NMOS off. Fix: ref-switched tails on two fb pairs and a mirror comparator to CMOS.
-- **The loop ran open for about 40 ns after each release of hold** (first loop run at typical, lead's hand run of
+- **The loop ran open for about 40 ns after each release of hold** (first loop run at typical, a hand run of
   benches/loop.py: vctrl did not move for 30 ns, then overshot to 1.6 V and slipped a cycle). The pd's en pulled its
   mirror rail to vcc, and the rail took about 40 ns to return through the reference amplifier and its 2 pF. Fix: the
   bias stays on; en steers the source's current into vdd (the dump keeps the source's drain near 1.2 V, so enabling
   moves no node of it) or into icp through a transmission gate, and gates the sink's switch with a NAND; a
   cross-coupled hv level shifter replaces the resistor pull-up (whose 50 kOhm took about 12 ns). The current is
-  within 10% of its value 5 ns after en rises and within 3% after 10 ns (lead's run of the pd alone at typical).
+  within 10% of its value 5 ns after en rises and within 3% after 10 ns (a run of the pd alone at typical).
 
 ## CMOS blocks (refrx, div4, cml2cmos)
 - **div4 over-stress at the fast corner.** Latch nodes went about 0.1 V past the rails (1.37 V against 1.32 V): the
@@ -99,7 +99,7 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   from 16 to 10, the band search on the oscillator alone.
 
 ## The whole loop (blocks/grelock_core.spice, benches/loop.py)
-- **First loop run did not lock** (lead's hand run at typical): the detector's slow enable (above) let the phase run
+- **First loop run did not lock** (a hand run at typical): the detector's slow enable (above) let the phase run
   for 40 ns, vctrl then overshot and the loop slipped a cycle; the last divider's swing was 203 mV (a 0.25 scale and
   the first converter's 92 fF Miller load on it), and the lock sat at 70 degrees. Fix: the pd's fast enable, the last
   divider at scale 0.4, the converter redesigned (17 fF). The second run (typical) settled in 237 ns at 86 degrees.

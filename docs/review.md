@@ -10,7 +10,7 @@ says what was run; "pending" names the part that will cover it, and the item sta
 |---|---|---|
 | DR-1 Filter poles misplaced by C3's loading | model bench rows bandwidth_min, bandwidth_max, peaking, phase_margin at every corner; a pytest that the model's Z(s) matches an ngspice AC run of lpf (benches/lpf_ac.sp gives the transistor-level filter's impedance) | pending: the model (model/loop.py) is not built. The behavioural loop's pytest (tests/behavioural/test_loop.py) checks the planned element values' exact Z(s) against an ngspice AC run of the same elements, and the crossover and phase margin against the plan |
 | DR-2 The zero squeezed between peaking and relock | rows relock and peaking at every corner from the model with the corner's measured values | pending: the model is not built |
-| DR-3 Current-stage compliance and ripple | benches/pd_icp.sp: +I and -I against icp from 0.3 to 2.2 V, run at all four corners by tests/test_blocks.py | met at all four corners: +I and -I flat within 0.6 to 2.5% of their value at 1.2 V over icp 0.4 to 2.0 V, off-current under 0.2 uA, stress margin 0.06 V or more (tests/test_blocks.py, pd_icp cases; lead's signoff sim runs after the pd's enable change). Covered statically; a run with the ripple present is the loop bench (icp swings 0.86 to 1.23 V around lock at typical) |
+| DR-3 Current-stage compliance and ripple | benches/pd_icp.sp: +I and -I against icp from 0.3 to 2.2 V, run at all four corners by tests/test_blocks.py | met at all four corners: +I and -I flat within 0.6 to 2.5% of their value at 1.2 V over icp 0.4 to 2.0 V, off-current under 0.2 uA, stress margin 0.06 V or more (tests/test_blocks.py, pd_icp cases; signoff sim runs after the pd's enable change). Covered statically; a run with the ripple present is the loop bench (icp swings 0.86 to 1.23 V around lock at typical) |
 | DR-4 The logic's clock came from the oscillator | cocotb scenarios: enable low then high through the registers; start-up with en low; loss and return of the reference (row logic_scenarios) | pending: the logic (rtl/) is not built; the analog top already gives clk_ref from the reference div4 (blocks/grelock_core.spice) |
 | DR-5 Count resolution, aliasing, a lock that accepts slipping | cocotb cases (half-rate, 280 and 330 MHz references, legal extremes, a loop slipping 0.05%) and the coldstart row | pending: the logic and the model are not built |
 | DR-6 Device stress at the control window | row osc_stress at every corner (benches/osc.py: every band over vctrl 0.3 to 2.2 V) | met at all four corners (row osc_stress; figures in README's table from the CI sign-off run) |
