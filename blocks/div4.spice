@@ -40,7 +40,7 @@ xff1 a b in vdd gnd div4_tspc
 xq0p q0 b vdd vdd sg13_lv_pmos w=1u l=0.13u        ; ~20 fF load plus flop 0's input, edges ~60 ps
 xq0n q0 b gnd gnd sg13_lv_nmos w=0.5u l=0.13u      ; P:N 2:1, threshold near vdd/2 (hides the dip on b)
 xq1p q1 a vdd vdd sg13_lv_pmos w=1u l=0.13u        ; same as q0's: equal delays keep the quadrature
-xq1n q1 a gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xq1n q1 a gnd gnd sg13_lv_nmos w=0.5u l=0.13u      ; same as q0's
 
 * wire loads (estimates, 0.2 fF/um)
 cw_in in gnd 2f       ; 10 um clock stub to both flops

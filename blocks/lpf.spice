@@ -24,35 +24,35 @@
 
 * ---------------- filter
 * R1 3.0 kOhm: 11.5 squares of 2 um (contacts included)
-xr1 icp c1t gnd rppd w=2u l=22.95u
+xr1 icp c1t gnd rppd w=2u l=22.95u                             ; R1 3.0 kOhm: 11.5 squares of 2 um (contacts included)
 * C1 34 pF: 150.5 um square (area 33.98 pF + edge 0.02 pF)
-xc1 c1t gnd cap_cmim w=150.5u l=150.5u
+xc1 c1t gnd cap_cmim w=150.5u l=150.5u                         ; C1 34 pF: 150.5 um square
 * C2 0.72 pF: 21.9 um square (1.0 pF at icp with the pd's 0.27 pF and the route)
-xc2 icp gnd cap_cmim w=21.9u l=21.9u
+xc2 icp gnd cap_cmim w=21.9u l=21.9u                           ; C2 0.72 pF: 21.9 um square (1.0 pF at icp with the pd's 0.27 pF and the route)
 * R3 2.0 kOhm: 7.7 squares of 2 um
-xr3 icp vctrl gnd rppd w=2u l=15.2u
+xr3 icp vctrl gnd rppd w=2u l=15.2u                            ; R3 2.0 kOhm: 7.7 squares of 2 um
 * C3 0.32 pF: 14.6 um square (0.6 pF at vctrl with the varactors' 0.25 pF, the route and the switch)
-xc3 vctrl gnd cap_cmim w=14.6u l=14.6u
+xc3 vctrl gnd cap_cmim w=14.6u l=14.6u                         ; C3 0.32 pF: 14.6 um square (0.6 pF at vctrl with the varactors' 0.25 pF, the route and the switch)
 cw_c1t c1t gnd 10f   ; 50 um between R1 and C1
 cw_r3 vctrl gnd 4f   ; 20 um from R3 to the C3 plate
 
 * ---------------- hold level shifter (vcc domain)
 * hb: vcc when hold = 0 (no current), near gnd when hold = 1 (22 uA through the 100 kOhm pull-up)
-xrls vcc hb gnd rppd w=0.5u l=192u
-xmls hb hold gnd gnd sg13_hv_nmos w=20u l=0.5u
+xrls vcc hb gnd rppd w=0.5u l=192u                             ; 100 kOhm pull-up of the hold level shifter: 22 uA while held, none otherwise
+xmls hb hold gnd gnd sg13_hv_nmos w=20u l=0.5u                 ; level shifter pull-down, 20/0.5 um hv: wins over 100 kOhm at hold = 1.14 V
 * hh = not hb, an hv CMOS inverter (no static current)
-xmhp hh hb vcc vcc sg13_hv_pmos w=4u l=0.5u
-xmhn hh hb gnd gnd sg13_hv_nmos w=2u l=0.5u
+xmhp hh hb vcc vcc sg13_hv_pmos w=4u l=0.5u                    ; hv inverter pull-up, 4/0.5 um: static
+xmhn hh hb gnd gnd sg13_hv_nmos w=2u l=0.5u                    ; hv inverter pull-down, 2/0.5 um: static
 
 * ---------------- vmid divider, switched at the top by an hv PMOS (gate hb), 100 uA while held
 * ratio 12/25 = 0.48: vmid = 1.20 V at vcc 2.5 V (1.14 V slow, 1.26 V fast)
-xpdv dv hb vcc vcc sg13_hv_pmos w=100u l=0.5u ng=10
-xrtop dv vmid gnd rppd w=2u l=98.9u
-xrbot vmid gnd gnd rppd w=2u l=92.0u
+xpdv dv hb vcc vcc sg13_hv_pmos w=100u l=0.5u ng=10            ; divider's top switch, 100/0.5 um hv: small drop at 100 uA
+xrtop dv vmid gnd rppd w=2u l=98.9u                            ; vmid divider top, 12 parts of 25: vmid = 0.48 vcc
+xrbot vmid gnd gnd rppd w=2u l=92.0u                           ; vmid divider bottom, 13 parts of 25
 cw_vmid vmid gnd 10f  ; 50 um to the two switches
 
 * ---------------- hold switches: hv NMOS, gate hh = vcc when held (about 1 kOhm at 1.2 V)
-xsv vctrl hh vmid gnd sg13_hv_nmos w=10u l=0.5u
-xsc c1t hh vmid gnd sg13_hv_nmos w=10u l=0.5u
+xsv vctrl hh vmid gnd sg13_hv_nmos w=10u l=0.5u                ; hold switch on vctrl, 10/0.5 um hv: about 1 kOhm with vcc on the gate
+xsc c1t hh vmid gnd sg13_hv_nmos w=10u l=0.5u                  ; hold switch on C1's top, as xsv
 
 .ends lpf

@@ -37,9 +37,9 @@ xopn ref_p y gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2  ; same as the ref_n driver:
 
 * inverted path: two inverters
 xi1p z x vdd vdd sg13_lv_pmos w=1u l=0.13u           ; same as the input inverter
-xi1n z x gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xi1n z x gnd gnd sg13_lv_nmos w=0.5u l=0.13u         ; same as the input inverter
 xonp ref_n z vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  ; output driver, same as xopp/xopn
-xonn ref_n z gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2
+xonn ref_n z gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2   ; output driver, same as xopn
 
 * dummy load on ref_n: the reference div4's clock input (~4 fF with its stub) and 20 um more route
 xcd ref_n gnd cap_cmim w=2u l=2u                     ; ~6 fF (kit MIM, 1.5 fF/um^2)
