@@ -6,8 +6,10 @@ detector driving a bipolar current stage into an on-chip passive third-order fil
 cross-coupled LC oscillator with MOS varactors and a 16-band MIM bank, an HBT divide-by-2 and three MOS CML
 divide-by-2 stages; a counter band search (logic, to come) puts the oscillator into the right band before the loop
 closes. Every block is hand-written SPICE on the kit's devices (the coil is a stated pi model), simulated in ngspice 45.
-Status: the whole loop is built on transistors and locks at the typical corner (the specification's first step); the
-logic, the loop model, the jitter and spur benches and the detector's layout are not built yet (signoff/pending).
+Status: the whole loop is built on transistors; in hand runs of the loop bench it settles to within 5 ps in 249 to
+300 ns at typical, slow and slow_cold, and stops early at the fast corner on a simulator error (signoff/pending); no
+CI run has judged the loop rows yet (below). The logic, the loop model, the jitter and spur benches and the detector's
+layout are not built yet.
 
 ## Block diagram
 
@@ -26,10 +28,30 @@ drive them directly until the logic is built.
 ## Results
 
 Figures from the CI sign-off run (`signoff run signoff/grelock.toml` in `.ci/run` on a clean clone, commit
-CI_COMMIT; its build/signoff/grelock/spec/values.csv through benches/corner_table.py). Only SIGNOFF PASS is signed
-off: this build ends SIGNOFF OPEN, and every row not met stands in signoff/pending with its reason.
+4cb6df1; its build/signoff/grelock/spec/values.csv through benches/corner_table.py). Only SIGNOFF PASS is signed
+off. That CI run ended SIGNOFF FAIL: the oscillator rows and the planted fault were judged at all four corners (met,
+and caught), but the loop bench was stopped at the tool's 30-minute default at every corner (a corner takes 30 to 45
+CPU minutes), so the loop rows have no CI figure. The loop bench now has a 60-minute limit (commit 4c616d2); a CI
+run with it has not been made yet. The loop's figures at typical so far come from a hand run of benches/loop.py
+(docs/plots/lock.png; gear, a 350 ns window): it settled to within 5 ps in 252 ns and held to the run's end, 98 ns,
+just short of the 100 ns the bench asks, so that run printed locked = 0 (the window is now 450 ns); power 25.8 mW
+(20.4 on vcc, 5.4 on vdd), clk_out duty 52.0 to 52.2%, stress margin 0.042 V.
 
-CI_TABLE
+| row | unit | typ | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| band_low | GHz | 4.4893 | 4.3393 | 4.3148 | 4.6643 |
+| band_high | GHz | 5.3602 | 5.2089 | 5.1773 | 5.5088 |
+| band_overlap | % | 55.1606 | 50.1988 | 50.7614 | 60.6133 |
+| osc_stress | V | 0.0957 | 0.1547 | 0.1618 | 0.0278 |
+| lock_typ |  | - | - | - | - |
+| lock |  | - | - | - | - |
+| power |  | - | - | - | - |
+| loop_stress |  | - | - | - | - |
+| clkout_duty_min |  | - | - | - | - |
+| clkout_duty_max |  | - | - | - | - |
+| clkout_low |  | - | - | - | - |
+| clkout_high |  | - | - | - | - |
+| clkout_cycles |  | - | - | - | - |
 
 "-": a row that binds at typical only, or a loop figure of a run that stopped (signoff/pending says where and why).
 

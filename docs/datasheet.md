@@ -22,11 +22,29 @@ are not built yet (signoff/pending). Every figure below names the run that made 
 
 ## Sign-off figures at the four corners
 
-From the CI sign-off run (`.ci/run` on a clean clone, commit CI_COMMIT; its spec/values.csv through
-benches/corner_table.py). "-" is a row that binds at typical only, or a loop figure of a run that stopped
-(signoff/pending says which and why).
+From the CI sign-off run (`.ci/run` on a clean clone, commit 4cb6df1; its spec/values.csv through
+benches/corner_table.py). "-" is a row that binds at typical only, or a loop figure with none: that CI run stopped
+the loop bench at the tool's 30-minute default at every corner (it now has 60 minutes, commit 4c616d2; not rerun in CI
+yet). Loop figures from hand runs of benches/loop.py with gear integration (commit 082bd27's blocks): typical settled
+in 252 ns (a 350 ns window: held 98 ns of the 100 asked, so it printed locked = 0), 25.8 mW (20.4 vcc, 5.4 vdd), clk_out duty 52.0 to 52.2%, stress margin 0.042 V; slow
+settle 300 ns (just past a 400 ns window's 300), 20.1 mW, clk_out 50.7 to 51.9%; slow_cold settle 265 ns; fast stopped at
+288 ns ("timestep too small" in div2_hbt).
 
-CI_TABLE
+| row | unit | typ | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| band_low | GHz | 4.4893 | 4.3393 | 4.3148 | 4.6643 |
+| band_high | GHz | 5.3602 | 5.2089 | 5.1773 | 5.5088 |
+| band_overlap | % | 55.1606 | 50.1988 | 50.7614 | 60.6133 |
+| osc_stress | V | 0.0957 | 0.1547 | 0.1618 | 0.0278 |
+| lock_typ |  | - | - | - | - |
+| lock |  | - | - | - | - |
+| power |  | - | - | - | - |
+| loop_stress |  | - | - | - | - |
+| clkout_duty_min |  | - | - | - | - |
+| clkout_duty_max |  | - | - | - | - |
+| clkout_low |  | - | - | - | - |
+| clkout_high |  | - | - | - | - |
+| clkout_cycles |  | - | - | - | - |
 
 ## Blocks at typical (block benches, tests/test_blocks.py, and the blocks' own headers)
 
