@@ -116,3 +116,6 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   set by the sg13_lv MOS count (about 11 us each). Done: div4 and refrx slimmed (42 MOS fewer), the band search on the
   oscillator alone. Not yet done: fewer MOS in the converters and dividers, a shorter lock window once the model
   gives the settle time.
+- **The CI run at 4cb6df1 stopped the loop bench at every corner** after the sign-off tool's 30-minute default: the
+  corners take 30 to 45 CPU minutes. Fix: `minutes = 60` on the loop bench (commit 4c616d2); the real fix is a faster
+  deck (above).
