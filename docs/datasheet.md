@@ -46,7 +46,10 @@ settle 300 ns (just past a 400 ns window's 300), 20.1 mW, clk_out 50.7 to 51.9%;
 | clkout_high |  | - | - | - | - |
 | clkout_cycles |  | - | - | - | - |
 
-## Blocks at typical (block benches, tests/test_blocks.py, and the blocks' own headers)
+## Blocks
+
+Figures from hand runs of the block decks in benches/ at the four corners; the same decks passed tests/test_blocks.py
+in the CI run at 4cb6df1, one listed miss aside (tests/block_misses.txt); currents from the blocks' headers.
 
 | block | what | current / power at typical |
 |---|---|---|
