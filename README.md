@@ -56,7 +56,7 @@ just short of the 100 ns the bench asks, so that run printed locked = 0 (the win
 "-": no CI figure: the loop rows (the loop bench timed out in that run), or a corner where a row does not bind.
 
 The lock transient (docs/plots/lock.png) and the tuning curves (docs/plots/tuning.png) are from the loop and
-oscillator benches at typical (a hand run of benches/loop.py on the blocks of commit 082bd27, gear, 350 ns window, settling in 252 ns; and `make plots`).
+oscillator benches at typical (a hand run of benches/loop.py on the blocks of commit 082bd27, gear, 350 ns window, settling in 252 ns; and `signoff sim signoff/grelock.toml osc --corner typ` at commit 77fb1ea, through benches/plot_tuning.py).
 
 ## Use
 
