@@ -105,7 +105,14 @@ foreach k 0 1 2 3 4 5
   foreach nd ns enb g2p g2n a2p a2n a3p a3n a4
     let sv = maximum(abs(v(x{$k}.{$nd}))*win)
     let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+  end
+  foreach nd ns enb g2p g2n a3n a4
     let sv = maximum(abs(vs - v(x{$k}.{$nd}))*win)
+    let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+  end
+  * stages 2 and 3 run from the converter's filtered rail vi
+  foreach nd g2p g2n a2p a2n a3p a3n
+    let sv = maximum(abs(v(x{$k}.vi) - v(x{$k}.{$nd}))*win)
     let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
   end
   let sv = maximum(abs(v(x{$k}.ns) - v(x{$k}.enb))*win)

@@ -1,11 +1,12 @@
 grelock cml2cmos as clk_out: duty, levels and missing cycles into 50 fF
 
-* power three converters, each from its own source
+* power four converters, each from its own source
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vs0 vdd0 0 {vdd}
 vs1 vdd1 0 {vdd}
 vs2 vdd2 0 {vdd}
+vs3 vdd3 0 {vdd}
 
 * drive them at 4.8, 5.0 and 5.6 GHz, 150 mV peak a side about 1.1 V
 .param amp=0.15 cm=1.1
@@ -18,6 +19,12 @@ vn2 inn2 0 sin({cm} {amp} 5.6e9 0 0 180)
 x0 inp0 inn0 en out0 vdd0 0 cml2cmos s=1
 x1 inp1 inn1 en out1 vdd1 0 cml2cmos s=1
 x2 inp2 inn2 en out2 vdd2 0 cml2cmos s=1
+
+* a fourth at 5.0 GHz with 350 mV a side, above the buffer's largest swing, for the stress check only
+vp3 inp3 0 sin({cm} 0.35 5.0e9 0 0 0)
+vn3 inn3 0 sin({cm} 0.35 5.0e9 0 0 180)
+x3 inp3 inn3 en out3 vdd3 0 cml2cmos s=1
+cl3 out3 0 50f
 cl0 out0 0 50f
 cl1 out1 0 50f
 cl2 out2 0 50f
@@ -77,13 +84,19 @@ foreach k 0 1 2
   echo vhigh_pct_$&fm = $&vhigh_pct
   echo missing_cycles_$&fm = $&missing
 end
-* check each sg13_lv terminal pair and each npn's Vce
+* check each sg13_lv terminal pair and each npn's Vce; stages 2 and 3 run from the filtered rail vi
 let win = time ge t0
 let mos_stress_v = 0
 foreach nd out0 x0.ns x0.enb x0.g2p x0.g2n x0.a2p x0.a2n x0.a3p x0.a3n x0.a4
   let sv = maximum(abs(v($nd))*win)
   let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+end
+foreach nd out0 x0.ns x0.enb x0.g2p x0.g2n x0.a3n x0.a4
   let sv = maximum(abs(v(vdd0) - v($nd))*win)
+  let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+end
+foreach nd x0.g2p x0.g2n x0.a2p x0.a2n x0.a3p x0.a3n
+  let sv = maximum(abs(v(x0.vi) - v($nd))*win)
   let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
 end
 let sv = maximum(abs(v(x0.enb) - v(vdd0))*win)
@@ -109,7 +122,13 @@ let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
 foreach nd out1 x1.ns x1.enb x1.g2p x1.g2n x1.a2p x1.a2n x1.a3p x1.a3n x1.a4
   let sv = maximum(abs(v($nd))*win)
   let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+end
+foreach nd out1 x1.ns x1.enb x1.g2p x1.g2n x1.a3n x1.a4
   let sv = maximum(abs(v(vdd1) - v($nd))*win)
+  let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+end
+foreach nd x1.g2p x1.g2n x1.a2p x1.a2n x1.a3p x1.a3n
+  let sv = maximum(abs(v(x1.vi) - v($nd))*win)
   let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
 end
 let sv = maximum(abs(v(x1.enb) - v(vdd1))*win)
@@ -135,7 +154,13 @@ let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
 foreach nd out2 x2.ns x2.enb x2.g2p x2.g2n x2.a2p x2.a2n x2.a3p x2.a3n x2.a4
   let sv = maximum(abs(v($nd))*win)
   let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+end
+foreach nd out2 x2.ns x2.enb x2.g2p x2.g2n x2.a3n x2.a4
   let sv = maximum(abs(v(vdd2) - v($nd))*win)
+  let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+end
+foreach nd x2.g2p x2.g2n x2.a2p x2.a2n x2.a3p x2.a3n
+  let sv = maximum(abs(v(x2.vi) - v($nd))*win)
   let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
 end
 let sv = maximum(abs(v(x2.enb) - v(vdd2))*win)
@@ -158,7 +183,39 @@ let sv = maximum(abs(v(x2.a4) - v(x2.a3n))*win)
 let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
 let sv = maximum(abs(v(out2) - v(x2.a4))*win)
 let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-foreach nd x0.c1p x0.c1n x0.nr x1.c1p x1.c1n x1.nr x2.c1p x2.c1n x2.nr
+foreach nd out3 x3.ns x3.enb x3.g2p x3.g2n x3.a2p x3.a2n x3.a3p x3.a3n x3.a4
+  let sv = maximum(abs(v($nd))*win)
+  let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+end
+foreach nd out3 x3.ns x3.enb x3.g2p x3.g2n x3.a3n x3.a4
+  let sv = maximum(abs(v(vdd3) - v($nd))*win)
+  let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+end
+foreach nd x3.g2p x3.g2n x3.a2p x3.a2n x3.a3p x3.a3n
+  let sv = maximum(abs(v(x3.vi) - v($nd))*win)
+  let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+end
+let sv = maximum(abs(v(x3.enb) - v(vdd3))*win)
+let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+let sv = maximum(abs(v(x3.ns) - v(x3.enb))*win)
+let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+let sv = maximum(abs(v(x3.g2p) - v(x3.a2p))*win)
+let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+let sv = maximum(abs(v(x3.g2n) - v(x3.a2n))*win)
+let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+let sv = maximum(abs(v(x3.g2n) - v(x3.enb))*win)
+let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+let sv = maximum(abs(v(x3.a3p) - v(x3.a2p))*win)
+let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+let sv = maximum(abs(v(x3.a3n) - v(x3.a2n))*win)
+let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+let sv = maximum(abs(v(x3.a3n) - v(x3.a3p))*win)
+let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+let sv = maximum(abs(v(x3.a4) - v(x3.a3n))*win)
+let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+let sv = maximum(abs(v(out3) - v(x3.a4))*win)
+let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+foreach nd x0.c1p x0.c1n x0.nr x1.c1p x1.c1n x1.nr x2.c1p x2.c1n x2.nr x3.c1p x3.c1n x3.nr
   let a = maximum(v($nd)*win)
   let vce_max_v = (a gt vce_max_v) ? a : vce_max_v
 end

@@ -19,7 +19,7 @@ T_SHIFT = (10e-9, 17e-9)     # the reference's phase placed after the dividers' 
 T_BAND = 16e-9               # length of a band-search run (held oscillator)
 T_BAND_MEAS = 8e-9           # the band-search frequency is the mean over the last 8 ns
 DV_KVCO = 0.3                # vctrl offset of the second run on the chosen band (its slope gives the lock voltage)
-T_LOCK = 450e-9              # lock window after the release: settle within 350 ns, then stay for 100 ns
+T_LOCK = 370e-9              # lock window after the release: settle within 270 ns, then stay for 100 ns
 T_STAY = 100e-9              # the lag must stay within TOL for this long
 T_RESP = 100e-9              # window of the reference phase step's response
 TOL = 5e-12                  # 5 ps
@@ -298,7 +298,8 @@ def model_params(c):
         return None
     workdir = os.path.join(c.dir, "model")
     os.makedirs(workdir, exist_ok=True)
-    return params.measure(workdir)
+    # the step needs no release spread, and one run at a time beside the lock run
+    return params.measure(workdir, release=False, workers=1)
 
 
 def model_error(c, p, t_fb, err, t0):

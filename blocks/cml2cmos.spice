@@ -12,6 +12,10 @@ xrr ns nr gnd rppd w=1u l={(1200/s-70)/260*1u}         ; 1.2 kOhm/s: the referen
 xqr nr nbr gnd gnd npn13G2 Nx=1                        ; same device as the gain npn
 xrbr nr nbr gnd rppd w=0.5u l={50u/sqrt(s)}            ; as xrbp: equal Ib drops
 
+* feed stages 2 and 3 from a filtered rail
+xrv vdd vi gnd rppd w={20u*s} l=0.9u                   ; 15 Ohm/s: ~20 mV below vdd keeps their edges' kicks under vdd + 60 mV
+xcv vi gnd cap_cmim w={sqrt(5000*s/1.5)*1u} l={sqrt(5000*s/1.5)*1u}   ; 5 pF x s: ripple under 10 mV at 5 GHz
+
 * amplify with the npn pair
 xc1p in_p b1p cap_cmim w={sqrt(80*sqrt(s)/1.5)*1u} l={sqrt(80*sqrt(s)/1.5)*1u}   ; 80 fF at s = 1: ~0.65 on the base
 xc1n in_n b1n cap_cmim w={sqrt(80*sqrt(s)/1.5)*1u} l={sqrt(80*sqrt(s)/1.5)*1u}   ; as xc1p
@@ -25,9 +29,9 @@ xrln vdd c1n gnd rppd w=1u l={(1000/s-70)/260*1u}      ; as xrlp
 * couple onto stage 2
 xc2p c1p g2p cap_cmim w={sqrt(120*s/1.5)*1u} l={sqrt(120*s/1.5)*1u}   ; 120 fF x s: ~0.85 onto the gate
 xc2n c1n g2n cap_cmim w={sqrt(120*s/1.5)*1u} l={sqrt(120*s/1.5)*1u}   ; as xc2p
-xi2pp a2p g2p vdd vdd sg13_lv_pmos w={6u*s} l={0.13u*pow(s,-0.8)} ng=2   ; P:N 2:1: threshold near vdd/2
+xi2pp a2p g2p vi vi sg13_lv_pmos w={6u*s} l={0.13u*pow(s,-0.8)} ng=2     ; P:N 2:1: threshold near vdd/2
 xi2pn a2p g2p gnd gnd sg13_lv_nmos w={3u*s} l={0.13u*pow(s,-0.8)} ng=2   ; fanout ~1.3
-xi2np a2n g2n vdd vdd sg13_lv_pmos w={6u*s} l={0.13u*pow(s,-0.8)} ng=2   ; as the p side
+xi2np a2n g2n vi vi sg13_lv_pmos w={6u*s} l={0.13u*pow(s,-0.8)} ng=2     ; as the p side
 xi2nn a2n g2n gnd gnd sg13_lv_nmos w={3u*s} l={0.13u*pow(s,-0.8)} ng=2   ; as the p side
 
 * close the duty-cycle loop
@@ -39,15 +43,15 @@ xsqp g2p en vdd vdd sg13_lv_pmos w=1u l=0.13u          ; overrides the duty-loop
 xsqn g2n enb gnd gnd sg13_lv_nmos w=0.5u l=0.13u       ; holds g2n against vdd/20 kOhm from a4
 
 * drive stage 3
-xi3pp a3p a2p vdd vdd sg13_lv_pmos w={6u*s} l={0.13u*pow(s,-0.8)} ng=2   ; P:N 2:1 as stage 2
+xi3pp a3p a2p vi vi sg13_lv_pmos w={6u*s} l={0.13u*pow(s,-0.8)} ng=2     ; P:N 2:1 as stage 2
 xi3pn a3p a2p gnd gnd sg13_lv_nmos w={3u*s} l={0.13u*pow(s,-0.8)} ng=2   ; same width as stage 2: fanout 1
-xi3np a3n a2n vdd vdd sg13_lv_pmos w={6u*s} l={0.13u*pow(s,-0.8)} ng=2   ; same as the p side
+xi3np a3n a2n vi vi sg13_lv_pmos w={6u*s} l={0.13u*pow(s,-0.8)} ng=2     ; same as the p side
 xi3nn a3n a2n gnd gnd sg13_lv_nmos w={3u*s} l={0.13u*pow(s,-0.8)} ng=2   ; same as the p side
 
 * tie the chains in antiphase
-xkap a3n a3p vdd vdd sg13_lv_pmos w={2u*s} l={0.13u*pow(s,-0.8)}   ; weaker pairs raise the overshoot (less damping)
+xkap a3n a3p vi vi sg13_lv_pmos w={2u*s} l={0.13u*pow(s,-0.8)}     ; weaker pairs raise the overshoot (less damping)
 xkan a3n a3p gnd gnd sg13_lv_nmos w={1u*s} l={0.13u*pow(s,-0.8)}   ; P:N 2:1
-xkbp a3p a3n vdd vdd sg13_lv_pmos w={2u*s} l={0.13u*pow(s,-0.8)}   ; same as xkap
+xkbp a3p a3n vi vi sg13_lv_pmos w={2u*s} l={0.13u*pow(s,-0.8)}     ; same as xkap
 xkbn a3p a3n gnd gnd sg13_lv_nmos w={1u*s} l={0.13u*pow(s,-0.8)}   ; same as xkan
 
 * neutralise the gate kicks

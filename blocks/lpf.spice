@@ -23,6 +23,8 @@ xmhp hh hb vcc vcc sg13_hv_pmos w=4u l=0.5u
 xmhn hh hb gnd gnd sg13_hv_nmos w=8u l=0.5u                    ; low threshold: hh falls early as hb rises
 xmbp hd hh vcc vcc sg13_hv_pmos w=4u l=0.5u
 xmbn hd hh gnd gnd sg13_hv_nmos w=2u l=0.5u
+xrbh hb gnd gnd rppd w=0.5u l=385u                            ; 200 kOhm bleed: hb rests 2.4% below vcc, not at it (substrate limit)
+xrbd hd gnd gnd rppd w=0.5u l=385u                            ; 200 kOhm bleed: hd rests about 10 mV below vcc
 
 * divide vcc to vmid while held
 xpdv dv hd vcc vcc sg13_hv_pmos w=100u l=0.5u ng=10

@@ -3,6 +3,7 @@ import json
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -207,13 +208,14 @@ def measure_release(c):
     return echoed(log, "release_error_deg")
 
 
-def measure(workdir):
+def measure(workdir, release=True, workers=2):
+    """The model's parameters at the corner; release=False leaves out the release spread (relock's only input).
+    Up to `workers` ngspice runs at a time: the release deck beside the band runs."""
     c = Corner(workdir)
     fref = FREF_HZ[c.name]
     p = {"corner": c.name, "fref_hz": fref, "n": N, "window_v": WINDOW_V}
-
-    # release spread about quadrature, at most the whole cycle
-    p["release_spread_deg"] = min(measure_release(c), 180.0)
+    pool = ThreadPoolExecutor(max_workers=workers)
+    rel = pool.submit(measure_release, c) if release else None
 
     # filter and vmid
     lpf, vmid = measure_filter(c)
@@ -221,7 +223,7 @@ def measure(workdir):
     p["lpf"] = lpf
 
     # coarse curves of every band
-    coarse = np.array([band_run(c, b, COARSE_V, T_START, T_COARSE, 1.5e-9) for b in range(16)])
+    coarse = np.array(list(pool.map(lambda b: band_run(c, b, COARSE_V, T_START, T_COARSE, 1.5e-9), range(16))))
     curves = np.array([np.interp(GRID_V, COARSE_V, coarse[b]) for b in range(16)])
     # pick the band as the search does: held at vmid, nearest N fref
     f_vmid = np.array([np.interp(vmid, COARSE_V, coarse[b]) for b in range(16)])
@@ -255,6 +257,11 @@ def measure(workdir):
     p["r1_ohm"], p["c1_f"], p["r3_ohm"] = lpf["r1_ohm"], lpf["c1_f"], lpf["r3_ohm"]
     p["c2_f"] = lpf["c2_f"] + c_pd + route_capacitance("icp")
     p["c3_f"] = lpf["c3_f"] + c_vco + route_capacitance("vctrl")
+
+    # release spread about quadrature, at most the whole cycle
+    if rel is not None:
+        p["release_spread_deg"] = min(rel.result(), 180.0)
+    pool.shutdown()
     return p
 
 

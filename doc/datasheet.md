@@ -805,6 +805,7 @@ feedback divider.
 | stage 3 | one more inverter a side; a cross-coupled inverter pair ties a3p and a3n, so both chains switch together |
 | stage 4 and driver | out is taken from a3n through a fourth inverter (a4) and the output driver; a3p carries a MIM dummy for the fourth inverter's gate |
 | duty-cycle loop | the stage-2 inputs are biased from a4 (three inversions after g2n) through a large rppd; with the second MIM this low-passes a4, so the stage-2 bias sits at vdd x (1 - duty of a4) and pulls the duty of stages 2-4 toward 50% at every corner (without it the threshold shifts of stage 3 and the cross pair gave 42% at slow_cold); the driver's own skew is outside the loop, its P:N sets the residual |
+| filtered rail | stages 2 and 3 and the cross pair run from vi, 15 Ohm / s and 5 pF x s from vdd, about 20 mV below it: a gate edge's kick through a stage's own Cgd (60 mV at the fast corner with the buffer's full swing) then peaks under vdd + 60 mV; stage 4 and the driver stay on vdd, so clk_out keeps its levels at the slow corners |
 | neutralisation | MIMs of about the Cgd they cancel couple the antiphase signal onto the nodes a gate edge kicks: a2p to a3n, a2n to a3p (stage 3), a3p to a4 (stage 4), a3n to out (driver, partly: a3n leads a4 by one stage); this holds the overshoot within the device limits at the fast corner |
 | en = 0 | enb turns the reference's PMOS switch off (every HBT current stops), g2p is pulled to vdd and g2n to gnd: a2p = 0, a2n = 1, a3p = 1, a3n = 0, a4 = 1, out low, no inverter at its threshold (design review DR-7); the bias resistor from a4 to g2n carries vdd / 20 kOhm at s = 1 |
 
@@ -812,6 +813,7 @@ feedback divider.
 |---|---|---|
 | widths, MIMs, currents | s | |
 | load resistors | 1/s | |
+| rail resistor and MIM | 1/s and s | 15 Ohm and 5 pF at s = 1, 60 Ohm and 1.25 pF at s = 0.25 |
 | duty-loop resistor | 1/s^2 | 20 kOhm at s = 1, 320 kOhm at s = 0.25; with the second MIM a 2.4-9.6 ns low-pass, its corner 20x below 250 MHz |
 | channel length of the chain | s^-0.8 | 0.13 um at s = 1, 0.39 um at s = 0.25: 370 MHz needs no fast edges, and slower edges kick less |
 | driver P:N | s^0.31 | 2.45 at s = 1 for 50 fF, 1.6 at s = 0.25 for 15 fF |

@@ -363,6 +363,14 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   end (vwin's hysteresis and threshold spread) may lock or raise out_of_range, but never lock outside the window.
 - **The loop bench's lock window** from the 45 degree start: the model gives 305 ns at slow_cold for +45 degrees,
   past the 300 ns that a 400 ns window leaves. Fix: a 450 ns window (settle within 350 ns, then stay 100).
+- **DR-11 attempt 5: the window and the model's runs.** The CI run at commit c0f1328 settled in 193 to 227 ns (45
+  degree start) and the sign-off took 101 minutes, of which 20 went to the planted faults, where the model bench (16
+  minutes a corner on the loaded machine, 10 of them the release deck at slow_cold) was the longest. Read again from
+  that run's lock.csv with a 370 ns window: settle 177 to 211 ns, stay 139 to 173 ns, the final lag within 1.5 ps of
+  the 450 ns window's. Done: a 370 ns window (settle within 270 ns, then stay 100; the run ends 80 ns sooner, 14%
+  fewer points); the loop bench's measurement of the model's parameters leaves out the release deck, which only
+  relock uses; the model bench runs the release deck beside the band runs, two ngspice runs at a time. Not met: the
+  plan's 20 CPU minutes a corner (pending: loop_time).
 - **The pd's level shifter over the substrate limit at fast** (CI run at commit bdcf40e, loop bench at fast): the hv
   NMOS xls1 took its drain 2.639 V above the substrate against 2.625 V at vcc 2.625 V, so the bench printed locked =
   0 although the loop settled in 204 ns and stayed. Cause (a 30 ns cut of the fast lock deck, the detector enabled
@@ -388,6 +396,25 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   an ideal source, reads 2.2 mV of margin at fast (out 1.318 V). Attempt 1: 2 fF x s neutralisation from g2n onto
   a2p and g2p onto a2n: clkout at fast unchanged (2.2 mV, out's overshoot), and at slow_cold 5 GHz one cycle missed
   and the high level fell to 91% at slow: not kept. Not mended; listed (lock and loop_stress at fast).
+  Attempt 2 (a copy of the clkout deck at each corner, the drive raised to 0.3 and 0.5 V a side, as the oscillator's
+  buffer gives 0.23 to 0.31 V at fast where the bench drives 0.15 V: 0.3 V reproduces the loop's 1.324 V on xi3pp):
+  the kick comes when g2p rises 0.1 to 0.6 V in 14 ps as the first stage's npn leaves saturation, 25 ps before g2n
+  falls, which is why the g2n neutralisation of attempt 1 missed it. A smaller stage 2 (4/2 um) or 3 to 10 fF more
+  on a2p cut the kick but dropped clk_out's high level at slow and slow_cold to 63 to 79% at 5 GHz (cycles missed);
+  a 3 fF output neutraliser did the same (84 to 88%). Fix: stages 2 and 3 and the cross pair run from a rail vi
+  filtered from vdd by 15 Ohm and 5 pF (scaled by s), about 20 mV lower, so their kicks peak under vdd + 60 mV;
+  stage 4 and the driver stay on vdd so clk_out keeps its levels. The clkout deck at fast with 0.3 and 0.5 V drive:
+  the worst pair is now out's NMOS, 1.318 V (2.5 mV, as before), xi3pp 1.30 V; `signoff sim signoff/grelock.toml
+  clkout c2c_fb cml2cmos_quiet` at the four corners: clkout_stress 2.5 mV at fast, c2c_fb_stress 27 mV, high level at
+  5 GHz 92.6% at slow (92.7 before), 93.5% at slow_cold (94.9), low level 7.5% at slow (5.5).
+- **The filter's hold level shifter at the substrate limit in the loop at fast** (`signoff sim signoff/grelock.toml
+  loop --corner fast` with the converter's filtered rail above: settle 200.5 ns, model_error_pct 1.98, 50.5 CPU
+  minutes, locked = 0 on stress_margin_v -0.25 mV): with hold low, hb (5 kOhm to vcc) and hd (an on PMOS to vcc)
+  rest at vcc itself, 2.625 V at fast, which is the junctions' limit to the substrate, and vctrl's ripple through the
+  hold switches' gates lifts them 0.25 and 0.08 mV above it. The converter's output NMOS is next, 3.7 mV inside its
+  limit. Fix: 200 kOhm bleeds from hb and hd to gnd (26 uA in all): a 40 ns cut of the same deck gives hb 2.560 V and
+  hd 2.606 V at most; lpf_ac's rows at the four corners and the release bench at fast (hold_open 0.25 ns) read as
+  before.
 - **The landing sign-off of commit 9651cbd failed** (SIGNOFF FAIL after 92 minutes): the fault patch
   pd_current_halved no longer applied, because the comments-only style pass had changed the lines around Rset in
   blocks/pd.spice that the patch carried as context, and a fault that can't be planted fails the faults check. Fix:
