@@ -25,49 +25,49 @@ Reviews of the plan and of the first build
      - high
      - size from the exact Z(s); the model builds Z(s) from the netlist's elements at the corner.
      - model rows bandwidth_min, bandwidth_max, peaking, phase_margin at every corner; tests/test_model.py compares
-       the model's Z(s) with an ngspice AC run of lpf. Met at every corner in the CI sign-off run at commit c0f1328 (rows bandwidth_min, bandwidth_max, peaking, phase_margin); tests/test_model.py passes (the model's Z(s) against the AC run of lpf; the element values are fitted to an AC run of the same filter, so this check is partly circular).
+       the model's Z(s) with an ngspice AC run of lpf. Met at every corner in the CI sign-off run at commit dc5671d (rows bandwidth_min, bandwidth_max, peaking, phase_margin); tests/test_model.py passes (the model's Z(s) against the AC run of lpf; the element values are fitted to an AC run of the same filter, so this check is partly circular).
    * - DR-2
      - The filter zero sits between peaking (too high) and relock (too slow).
      - high
      - flat varactor gain; zero placed with the model at each corner; fixed-phase release (DR-9).
-     - model rows relock and peaking at every corner. Peaking and relock met at every corner in the CI sign-off run at commit c0f1328 (relock over the release spread that the release deck measures at the corner).
+     - model rows relock and peaking at every corner. Peaking and relock met at every corner in the CI sign-off run at commit dc5671d (relock over the release spread that the release deck measures at the corner).
    * - DR-3
      - The current stage's compliance and the 2fref ripple clip -I below vctrl 1.0 V at -40 C.
      - high
      - XOR steers an npn13G2v sink against a mirrored source; +-I within 5% over icp 0.4 to 2.0 V.
-     - rows pd_iup_flat, pd_idn_flat, pd_off, pd_stress (benches/pd_icp.sp) at every corner. Met at every corner in the CI sign-off run at commit c0f1328 (pd_iup_flat, pd_idn_flat, pd_off, pd_stress).
+     - rows pd_iup_flat, pd_idn_flat, pd_off, pd_stress (benches/pd_icp.sp) at every corner. Met at every corner in the CI sign-off run at commit dc5671d (pd_iup_flat, pd_idn_flat, pd_off, pd_stress).
    * - DR-4
      - The logic's clock came from the oscillator, so disabling it froze the registers.
      - high
      - main domain on clk_ref = fref/4; en acts asynchronously.
-     - cocotb scenarios enable through the registers and start-up with en low (row logic_scenarios). Met: logic bench scenarios en_regs and en_low_start (the CI sign-off run at commit c0f1328, scenario_failures = 0).
+     - cocotb scenarios enable through the registers and start-up with en low (row logic_scenarios). Met: logic bench scenarios en_regs and en_low_start (the CI sign-off run at commit dc5671d, scenario_failures = 0).
    * - DR-5
      - Count resolution, aliasing at half rate and a lock test that accepted slipping.
      - high
      - four 10-bit Gray counters on the feedback div4's edges; W = 84; lock within +-2 counts.
-     - cocotb scenarios at 156.25, 280 and 330 MHz, a slow slip, the legal extremes; row coldstart. Met in the logic bench (the CI sign-off run at commit c0f1328): half_rate, far_280, beyond_low, beyond_high, slow_slip flagged and never locked; 300 and 312.5 MHz lock. 330 MHz lies inside the oscillator's reach at typical (band 15 reaches 5.366 GHz at vctrl 1.7 V) and locks, as 280 MHz does at slow_cold: the counts carry no absolute frequency, so the scenario judges each of these two against the bands' reach (the specification flags a reference outside the search's reach). Cold start met at every corner (row coldstart).
+     - cocotb scenarios at 156.25, 280 and 330 MHz, a slow slip, the legal extremes; row coldstart. Met in the logic bench (the CI sign-off run at commit dc5671d): half_rate, far_280, beyond_low, beyond_high, slow_slip flagged and never locked; 300 and 312.5 MHz lock. 330 MHz lies inside the oscillator's reach at typical (band 15 reaches 5.366 GHz at vctrl 1.7 V) and locks, as 280 MHz does at slow_cold: the counts carry no absolute frequency, so the scenario judges each of these two against the bands' reach (the specification flags a reference outside the search's reach). Cold start met at every corner (row coldstart).
    * - DR-6
      - A grounded-bulk lv varactor at the window's top overstressed its oxide.
      - high
      - hv PMOS varactors in their own well; stress over vctrl 0.3 to 2.2 V in every band.
-     - row osc_stress at every corner. Met at every corner in the CI sign-off run at commit c0f1328 (row osc_stress).
+     - row osc_stress at every corner. Met at every corner in the CI sign-off run at commit dc5671d (row osc_stress).
    * - DR-7
      - Dividers and converters did not cover the oscillator's full reach; the converter chattered with no input.
      - medium
      - div2_hbt 4.0 to 5.9 GHz; cml2cmos with an enable, squelched.
      - rows div_ratio_* (benches/div_range.sp) and c2c_quiet (benches/cml2cmos_quiet.sp) at every corner.
-       Met at every corner in the CI sign-off run at commit c0f1328 (div_ratio_4g0, div_ratio_5g9, div_swing_*, c2c_quiet, c2c_squelch).
+       Met at every corner in the CI sign-off run at commit dc5671d (div_ratio_4g0, div_ratio_5g9, div_swing_*, c2c_quiet, c2c_squelch).
    * - DR-8
      - The power budget was understated (38 to 42 mW against 40).
      - medium
      - I = 0.5 mA with R1 doubled; two emitter followers.
-     - loop bench power per supply; row power at typ. Met: 27.7 mW at typ (22.9 on vcc, 4.8 on vdd), the CI sign-off run at commit c0f1328, loop bench.
+     - loop bench power per supply; row power at typ. Met: 27.8 mW at typ (23.0 on vcc, 4.8 on vdd), the CI sign-off run at commit dc5671d, loop bench.
    * - DR-9
      - Relock from an arbitrary phase took 560 to 845 ns.
      - high
      - fixed-phase release of the four dividers with hold and pd_en, retimed by ref_p; filter retuned.
      - model row relock (worst over the release spread and both offset signs) at every corner; row release_phase
-       (benches/release.sp). Fixed: the release is retimed on refrx's early reference tap, two inverters ahead of the detector's ref_p, the dividers leave reset at full swing and the filter is retuned; the first feedback rise lies 12.5 (typ), 23.1 (slow), 27.4 (slow_cold) and 26.6 degrees (fast) from quadrature (row release_phase met at every corner, the CI sign-off run at commit c0f1328). The early tap is a fifth port of refrx, ref_e, which the plan's block table does not have (pending: refrx_ports). The model's relock takes the spread the release deck measures at each corner: 221 to 334 ns (row relock, same run).
+       (benches/release.sp). Fixed: the release is retimed on refrx's early reference tap, two inverters ahead of the detector's ref_p, the dividers leave reset at full swing and the filter is retuned; the first feedback rise lies 12.5 (typ), 23.1 (slow), 27.4 (slow_cold) and 26.6 degrees (fast) from quadrature (row release_phase met at every corner, the CI sign-off run at commit dc5671d). The early tap is a fifth port of refrx, ref_e, which the plan's block table does not have (pending: refrx_ports). The model's relock takes the spread the release deck measures at each corner: 221 to 334 ns (row relock, same run).
    * - DR-10
      - The loop deck stopped with "timestep too small" in div2_hbt's HBTs at legal conditions; the latch swing
        was 0.645 V at fast.
@@ -75,17 +75,17 @@ Reviews of the plan and of the first build
      - tolerances that carry every corner, shown not to move the typical settle time and lock phase; latch swing
        held to the plan.
      - row lock at every corner at its hardest reference; the smallest failing deck in tests/cases/; div_range
-       bench's latch swing row. The deck with gear, abstol 1e-10, vntol 1e-5 and smooth sources ran through at every corner in the CI sign-off run at commit c0f1328 (settle 193 to 227 ns; locked at typ, slow and slow_cold; at fast the loop settles and stays but the output converter's stage-3 PMOS sees 1.324 V against 1.32 V: pending lock and loop_stress at fast). The stopping deck is tests/cases/hbt_stop_typ300.sp. A short typical pair of tolerances (150 ns after the release) differed by at most 1.8 ps; a full pair of settle time and lock phase was not run. The latch swing is 0.378 to 0.441 V at every corner (row hbt_latch_swing).
+       bench's latch swing row. The deck with gear, abstol 1e-10, vntol 1e-5 and smooth sources ran through at every corner in the CI sign-off run at commit dc5671d and locked at all four (row lock; settle 183 to 218 ns). The stopping deck is tests/cases/hbt_stop_typ300.sp. A short typical pair of tolerances (150 ns after the release) differed by at most 1.8 ps; a full pair of settle time and lock phase was not run. The latch swing is 0.378 to 0.441 V at every corner (row hbt_latch_swing).
    * - DR-11
      - The loop bench cost 30 to 45 CPU minutes a corner.
      - medium
      - C1 and vctrl preset near lock from the band runs; start from 45 deg; fewer devices.
-     - the loop bench's CPU minutes in its log (README). Not met: the loop bench took 63 (typ), 60 (slow), 87 (slow_cold) and 79 (fast) CPU minutes in the CI sign-off run at commit c0f1328, against 20 (pending: loop_time); the model's settling from the 45 degree start is 207 to 305 ns, so the window can't shrink, the lock run already leaves out the logic's side of the top, and no solver setting saves more than about 10% (the failure notes, DR-11 attempt 4).
+     - the loop bench's CPU minutes in its log (README). Not met: the loop bench took 47.6 (typ), 43.8 (slow), 63.8 (slow_cold) and 55.6 (fast) CPU minutes in the CI sign-off run at commit dc5671d, against 20, and the sign-off 76 minutes against 60 (pending: loop_time). The lock window is down to 370 ns (the transistor loop settles in 183 to 218 ns from the 45 degree start), the lock run leaves out the logic's side of the top, the loop's own model measurement skips the release deck, and no solver setting saves more than about 10% (the failure notes, DR-11 attempts 4 and 5).
    * - DR-12
      - With en low the follower sinks saw 1.9 to 2.2 V; at enable the bank switches saw 1.4 V.
      - high
      - sinks that stand the voltage or stay biased; plate bias independent of en.
-     - osc bench: an en-low operating point and an enable transient inside osc_stress at every corner. Met at every corner in the CI sign-off run at commit c0f1328 (osc_stress includes the en-low points and the enable transient).
+     - osc bench: an en-low operating point and an enable transient inside osc_stress at every corner. Met at every corner in the CI sign-off run at commit dc5671d (osc_stress includes the en-low points and the enable transient).
    * - DR-13
      - The tank followed vcc above the loop's reach (about -100 MHz/V).
      - medium
@@ -100,7 +100,7 @@ Reviews of the plan and of the first build
      - A window exit during a temperature rise ended a good lock.
      - medium
      - vwin gates only the rise of locked; an exit while locked sets drift.
-     - cocotb temperature-ramp scenario. Met: logic bench scenario temp_ramp (the CI sign-off run at commit c0f1328).
+     - cocotb temperature-ramp scenario. Met: logic bench scenario temp_ramp (the CI sign-off run at commit dc5671d).
    * - DR-16
      - The watchdog ran on the feedback that fb_rst stops.
      - high
@@ -111,7 +111,7 @@ Reviews of the plan and of the first build
      - Hold and reset were not released together (hold switches 16 to 21 ns late).
      - high
      - release retimed by a flop on ref_p; hold switches open within 1 ns.
-     - release bench (first feedback edge within +-30 deg, hold opening time) at every corner. Met: hold switches open 0.20 to 0.25 ns after hold falls and the three retimed outputs lie within 0.03 ns (rows hold_open, release_spread, every corner); the first feedback rise lies within 27.4 degrees of quadrature at every corner (row release_phase, the CI sign-off run at commit c0f1328).
+     - release bench (first feedback edge within +-30 deg, hold opening time) at every corner. Met: hold switches open 0.25 to 0.32 ns after hold falls and the three retimed outputs lie within 0.03 ns (rows hold_open, release_spread, every corner); the first feedback rise lies within 27.4 degrees of quadrature at every corner (row release_phase, the CI sign-off run at commit dc5671d).
    * - DR-18
      - Relock after a lost reference started from vmid.
      - medium
@@ -121,7 +121,7 @@ Reviews of the plan and of the first build
      - Cold start to the locked flag reached the limit.
      - high
      - lock windows start at the release; two lock windows; shorter coarse search windows.
-     - row coldstart at every corner (RTL in cocotb against the model). Met at every corner in the CI sign-off run at commit c0f1328: coldstart 6.44 to 6.71 us to the locked flag.
+     - row coldstart at every corner (RTL in cocotb against the model). Met at every corner in the CI sign-off run at commit dc5671d: coldstart 6.44 to 6.71 us to the locked flag.
 
 Second review of the plan
 -------------------------
@@ -139,24 +139,24 @@ Second review of the plan
      - Relock was judged from one favourable phase; from 90 deg off it misses 400 ns.
      - high
      - fixed-phase release (DR-9); the relock row is the worst over the remaining spread and both offset signs.
-     - model row relock; release bench. Fixed: the fixed-phase release (DR-9) and the relock row over the measured spread and both offset signs at every corner; the release row is met at every corner (27.4 degrees at most, the CI sign-off run at commit c0f1328).
+     - model row relock; release bench. Fixed: the fixed-phase release (DR-9) and the relock row over the measured spread and both offset signs at every corner; the release row is met at every corner (27.4 degrees at most, the CI sign-off run at commit dc5671d).
    * - 2
      - The detector's npn13G2 sink had to exceed its 1.6 V limit.
      - high
      - npn13G2v sink; the loop bench judges every device and sets locked = 0 on any excess.
-     - rows pd_stress and loop_stress. The sink is fixed (npn13G2v; row pd_stress met at every corner); row loop_stress, which the loop bench judges over every device in its deck, missed at fast on the detector's level shifter (2.639 V to the substrate against 2.625 V, the CI run at bdcf40e), which now runs 0.1 V below vcc; it now misses at fast on the output converter's stage-3 PMOS (1.324 V against 1.32 V, the CI run at c0f1328; pending).
+     - rows pd_stress and loop_stress. The sink is fixed (npn13G2v; row pd_stress met at every corner); row loop_stress, which the loop bench judges over every device in its deck, missed at fast on the detector's level shifter (2.639 V to the substrate against 2.625 V, the CI run at bdcf40e), which now runs 0.1 V below vcc; then at fast on the output converter's stage-3 PMOS (1.324 V against 1.32 V, the CI run at c0f1328), now on a filtered rail, and on the filter's hold shifter (0.25 mV over vcc), now bled below it. Met at every corner in the CI sign-off run at commit dc5671d (0.0 V at fast, where the hv PMOS wells on vcc sit at the 2.625 V limit itself; the next pair 3.7 mV inside its limit).
    * - 3
      - locked stayed high with the reference dead (its clock stops with it).
      - high
      - ref_ok clears locked asynchronously and keeps it clear until the lock detector passes again.
-     - cocotb outage scenario checks the locked pin during the outage. Fixed: ref_ok clears locked at once; the ref_loss scenario checks the locked pin through the outage and while fb_rst is held (the CI sign-off run at commit c0f1328).
+     - cocotb outage scenario checks the locked pin during the outage. Fixed: ref_ok clears locked at once; the ref_loss scenario checks the locked pin through the outage and while fb_rst is held (the CI sign-off run at commit dc5671d).
    * - 4
      - A reference just beyond band 15's reach slips slowly and reads as locked.
      - high
      - vwin comparators gate locked; a window limit in band 0 or 15 raises out_of_range.
-     - cocotb slow-slip scenario; vwin bench rows. Fixed: vwin gates the rise of locked; the slow_slip scenario ends out of range in band 15 and never locked (the CI sign-off run at commit c0f1328); vwin rows met at every corner.
+     - cocotb slow-slip scenario; vwin bench rows. Fixed: vwin gates the rise of locked; the slow_slip scenario ends out of range in band 15 and never locked (the CI sign-off run at commit dc5671d); vwin rows met at every corner.
    * - 5
      - No row checked clk_out; the jitter estimate left out its converter.
      - medium
      - rows on clk_out's cycles, levels and duty into 50 fF; the jitter bench holds the output converter.
-     - rows clkout_* (loop bench) and clkout_* (benches/clkout.sp) at every corner; jitter pending. Fixed for clk_out: rows clkout_* of the clkout deck and of the loop bench met at every corner in the CI sign-off run at commit c0f1328 (duty 47.8 to 52.7% in the loop); the jitter part is not built yet (pending: jitter).
+     - rows clkout_* (loop bench) and clkout_* (benches/clkout.sp) at every corner; jitter pending. Fixed for clk_out: rows clkout_* of the clkout deck and of the loop bench met at every corner in the CI sign-off run at commit dc5671d (duty 47.3 to 52.5% in the loop); the jitter part is not built yet (pending: jitter).

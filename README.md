@@ -24,24 +24,25 @@ ref_in ─► refrx ─ref_p/n────────────────�
 
 ## Results
 
-Figures from the CI run: `.ci/run` on a clean clone of commit c0f1328, which runs pytest and then `signoff run
+Figures from the CI run: `.ci/run` on a clean clone of commit dc5671d, which runs pytest and then `signoff run
 signoff/grelock.toml -j 8` on every row at every corner (its spec/values.csv through benches/corner_table.py). Only
-SIGNOFF PASS is signed off; that run ended SIGNOFF OPEN, every row it found missed being on the pending list: lock and
-loop_stress at fast, where the loop settles in 204 ns and stays but the output converter's stage-3 PMOS sees 1.324 V
-gate to drain against 1.32 V (its stage-2 output overshoots vdd by 60 mV), and the rows of the parts not built yet.
-Each corner runs the loop at its hardest reference (typ 306.25 MHz, slow and slow_cold 312.5 MHz, fast 300 MHz). "-"
-is a corner where a row does not bind. The loop bench leaves the logic's side of the top (vwin, retime, both div4
-and the feedback converter) out of its lock run, each replaced by its input load; their own benches judge them at
-every corner. The jitter and spur benches, the drawn detector and the logic's flow are not built yet
-(signoff/pending).
+SIGNOFF PASS is signed off; that run ended SIGNOFF OPEN (87 of 92 rows met), every row it found missed being on the
+pending list: the rows of the parts not built yet (jitter, spur_2fref, flow_setup, flow_hold, flow_drc). The loop
+locks at all four corners. Each corner runs the loop at its hardest reference (typ 306.25 MHz, slow and slow_cold
+312.5 MHz, fast 300 MHz). "-" is a corner where a row does not bind. The loop bench leaves the logic's side of the
+top (vwin, retime, both div4 and the feedback converter) out of its lock run, each replaced by its input load; their
+own benches judge them at every corner. loop_stress reads 0.0 V at fast because every hv PMOS well tied to vcc sits
+at vcc itself, 2.625 V there, which is the junctions' limit to the substrate; the least margin of any other pair at
+fast is 3.7 mV (the output converter's driver NMOS, 1.316 V drain to source). The jitter and spur benches, the drawn
+detector and the logic's flow are not built yet (signoff/pending).
 
-CPU minutes a corner in that run (from each bench's log): loop 63.1 (typ), 59.8 (slow), 86.5 (slow_cold), 78.9 (fast), against the
-plan's 20 (pending: loop_time); osc 4.1 to 5.5 (its logs). The other benches print no CPU time; wall minutes a corner in that run, from the
-file times of their run folders on the loaded machine (an upper bound): model 15.6 to 17.5 (the release deck
-included), release 4.1 to 4.7, div_range 1.3 to 1.4, refrx 1.1 to 1.3, logic 2.7 (once), every other block deck
-under 1. The
-sign-off took 101 minutes on 8 cores (the rows 4873 s, the three planted faults 1186 s, each caught), against the
-plan's 30 (60 at most), set by the loop bench; the whole of `.ci/run` took 102 minutes.
+CPU minutes a corner in that run (from each bench's log): loop 47.6 (typ), 43.8 (slow), 63.8 (slow_cold), 55.6
+(fast), against the plan's 20 (pending: loop_time); osc 4.2, 3.6, 4.8, 4.8. The other benches print no CPU time;
+wall minutes a corner in that run, from the file times of their run folders on the loaded machine (an upper bound):
+model 9.2 to 10.0 (the release deck beside the band runs), release 3.9 to 5.2, div_range 1.1 to 1.4, refrx 0.8 to
+1.2, logic 2.6 (once), every other block deck under 1. The sign-off took 76 minutes on 8 cores (the rows 3843 s, the
+three planted faults 733 s, each caught), against the plan's 30 (60 at most), set by the loop bench at slow_cold;
+the whole of `.ci/run` took 77 minutes.
 
 | row | unit | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -49,15 +50,15 @@ plan's 30 (60 at most), set by the loop bench; the whole of `.ci/run` took 102 m
 | band_high | GHz | 5.3302 | 5.1597 | 5.1572 | 5.4644 |
 | band_overlap | % | 56.2357 | 51.7941 | 52.4881 | 60.5699 |
 | lock_typ |  | 1.0 | - | - | - |
-| lock |  | 1.0 | 1.0 | 1.0 | 0.0 |
-| model_agreement | % | 5.19 | 4.39 | 1.88 | 1.81 |
+| lock |  | 1.0 | 1.0 | 1.0 | 1.0 |
+| model_agreement | % | 4.87 | 4.1 | 2.59 | 1.97 |
 | relock | ns | 245.707 | 311.201 | 333.591 | 220.833 |
 | coldstart | us | 6.573 | 6.442 | 6.442 | 6.71 |
 | bandwidth_min | MHz | 15.021 | 15.093 | 14.401 | 15.182 |
 | bandwidth_max | MHz | 15.021 | 15.093 | 14.401 | 15.182 |
 | peaking | dB | 1.573 | 1.459 | 1.384 | 1.856 |
 | phase_margin | deg | 56.187 | 54.112 | 57.162 | 55.199 |
-| power | mW | 27.727 | - | - | - |
+| power | mW | 27.774 | - | - | - |
 | osc_stress | V | 0.0978 | 0.1638 | 0.1608 | 0.0341 |
 | logic_scenarios |  | 0.0 | - | - | - |
 | pd_iup_flat | % | 0.767712 | 1.89511 | 1.06341 | 0.57859 |
@@ -68,29 +69,29 @@ plan's 30 (60 at most), set by the loop bench; the whole of `.ci/run` took 102 m
 | lpf_z1m | % | -0.297876 | -4.35953 | -5.00043 | 6.27952 |
 | lpf_z10m | % | -0.337404 | 9.50965 | 7.13956 | -9.58876 |
 | lpf_z100m | % | -2.12757 | -5.60657 | -6.17428 | 1.31094 |
-| lpf_vmid | V | 1.20138 | 1.14034 | 1.14131 | 1.26225 |
+| lpf_vmid | V | 1.20139 | 1.14033 | 1.14132 | 1.26223 |
 | c2c_quiet |  | 0.0 | 0.0 | 0.0 | 0.0 |
 | c2c_squelch |  | 0.0 | 0.0 | 0.0 | 0.0 |
-| clkout_duty_min_4800 | % | 51.9989 | 51.9704 | 49.6736 | 52.8475 |
-| clkout_duty_max_4800 | % | 52.0088 | 52.0628 | 49.7057 | 52.8632 |
-| clkout_low_4800 | % | -3.01289 | 2.64865 | -2.8534 | -3.17654 |
-| clkout_high_4800 | % | 104.249 | 96.2297 | 99.1168 | 104.458 |
+| clkout_duty_min_4800 | % | 51.8571 | 52.4984 | 49.7024 | 52.6876 |
+| clkout_duty_max_4800 | % | 51.8648 | 52.6296 | 49.7341 | 52.7074 |
+| clkout_low_4800 | % | -2.93237 | 3.82062 | -2.46832 | -3.12042 |
+| clkout_high_4800 | % | 104.212 | 95.9692 | 98.3468 | 104.446 |
 | clkout_missing_4800 |  | 0.0 | 0.0 | 0.0 | 0.0 |
-| clkout_duty_min_5000 | % | 51.92 | 51.9474 | 48.93 | 52.7912 |
-| clkout_duty_max_5000 | % | 51.93 | 52.0645 | 48.9611 | 52.8074 |
-| clkout_low_5000 | % | -2.89766 | 5.53365 | -1.94212 | -3.16231 |
-| clkout_high_5000 | % | 104.074 | 92.7408 | 94.9134 | 104.459 |
+| clkout_duty_min_5000 | % | 51.78 | 52.875 | 48.8876 | 52.627 |
+| clkout_duty_max_5000 | % | 51.793 | 52.9981 | 48.9603 | 52.6476 |
+| clkout_low_5000 | % | -2.82019 | 7.49937 | -1.29347 | -3.09939 |
+| clkout_high_5000 | % | 104.027 | 92.5843 | 93.4731 | 104.436 |
 | clkout_missing_5000 |  | 0.0 | 0.0 | 0.0 | 0.0 |
-| clkout_duty_min_5600 | % | - | - | - | 52.639 |
-| clkout_duty_max_5600 | % | - | - | - | 52.6516 |
-| clkout_low_5600 | % | - | - | - | -3.11513 |
-| clkout_high_5600 | % | - | - | - | 104.422 |
+| clkout_duty_min_5600 | % | - | - | - | 52.4722 |
+| clkout_duty_max_5600 | % | - | - | - | 52.4863 |
+| clkout_low_5600 | % | - | - | - | -3.04969 |
+| clkout_high_5600 | % | - | - | - | 104.41 |
 | clkout_missing_5600 |  | - | - | - | 0.0 |
-| clkout_stress | V | 0.0681099 | 0.161034 | 0.131987 | 0.0022299 |
-| c2c_fb_duty_min | % | 52.2342 | 51.4498 | 52.1993 | 51.9335 |
-| c2c_fb_duty_max | % | 53.063 | 52.7755 | 53.2916 | 52.7384 |
+| clkout_stress | V | 0.0685322 | 0.159536 | 0.141873 | 0.00246043 |
+| c2c_fb_duty_min | % | 52.2943 | 51.3951 | 52.1165 | 51.9779 |
+| c2c_fb_duty_max | % | 53.0235 | 52.7445 | 53.227 | 52.672 |
 | c2c_fb_missing |  | 0.0 | 0.0 | 0.0 | 0.0 |
-| c2c_fb_stress | V | 0.0824136 | 0.153519 | 0.127125 | 0.0213796 |
+| c2c_fb_stress | V | 0.0873099 | 0.153703 | 0.131044 | 0.0267384 |
 | refrx_skew | ps | 5.84 | 4.25 | 4.25 | 3.73 |
 | refrx_duty_p | % | 50.3425 | 50.2894 | 50.3916 | 50.0653 |
 | refrx_duty_n | % | 50.1875 | 50.275 | 50.4459 | 50.0303 |
@@ -114,11 +115,11 @@ plan's 30 (60 at most), set by the loop bench; the whole of `.ci/run` took 102 m
 | vwin_off_lo | V | 7.72863e-08 | 3.20169e-07 | 1.38167e-09 | 4.91053e-08 |
 | vwin_off_hi | V | 7.72862e-08 | 3.20168e-07 | 1.38167e-09 | 4.91053e-08 |
 | vwin_stress | V | 0.0387038 | 0.116576 | 0.120056 | 0.0283788 |
-| loop_stress | V | 0.0452 | 0.1246 | 0.0769 | -0.0037 |
-| clkout_duty_min | % | 51.79 | 50.23 | 47.75 | 52.53 |
-| clkout_duty_max | % | 51.99 | 51.89 | 48.76 | 52.69 |
-| clkout_low | % | -2.81 | 4.27 | -2.29 | -3.21 |
-| clkout_high | % | 104.07 | 93.2 | 95.11 | 104.44 |
+| loop_stress | V | 0.0573 | 0.1284 | 0.0884 | 0.0 |
+| clkout_duty_min | % | 51.61 | 50.37 | 47.34 | 52.35 |
+| clkout_duty_max | % | 51.81 | 52.46 | 48.64 | 52.52 |
+| clkout_low | % | -2.74 | 5.52 | -1.77 | -3.1 |
+| clkout_high | % | 104.03 | 92.58 | 93.64 | 104.39 |
 | clkout_cycles |  | 0.0 | 0.0 | 0.0 | 0.0 |
 | div_ratio_4g0 |  | 15.997 | 15.9966 | 15.9987 | 15.9972 |
 | div_ratio_5g9 |  | 15.997 | 16.0011 | 15.9969 | 15.9956 |
@@ -131,7 +132,7 @@ plan's 30 (60 at most), set by the loop bench; the whole of `.ci/run` took 102 m
 | div_stress_mos | V | 1.20454 | 1.14 | 1.14479 | 1.26737 |
 | release_phase | deg | 12.4729 | 23.0543 | 27.424 | 26.5858 |
 | release_spread | ns | 0.023292 | 0.029584 | 0.027139 | 0.017908 |
-| hold_open | ns | 0.224614 | 0.24967 | 0.227207 | 0.197386 |
+| hold_open | ns | 0.289339 | 0.32105 | 0.298493 | 0.252408 |
 
 The plots in doc/plots/ are older than this run and say so in their stamps: tuning.png is the oscillator bench at
 typical at commit 77fb1ea (before the bias filtering, bands within 30 MHz of today's), lock.png the loop bench at
@@ -146,10 +147,10 @@ environment, .venv, from requirements.txt).
 
 | command | what it does | wall time (8 cores) |
 |---|---|---|
-| `make` | the main job: the whole transistor loop at typical, with progress lines as it runs; prints the loop's figures, draws build/main/lock.typ.png, then the verdict of `signoff sim` | about 65 minutes (the loop bench at typ took 63 CPU minutes in the CI run; `make` itself was not timed) |
-| `make test` | the tests: pytest (the behavioural loop, the model against ngspice), then `signoff run` on every row at every corner, then the open items (signoff/pending) | about 102 minutes (pytest under a minute; the sign-off 101) |
-| `make plots` | rewrites doc/plots/tuning.png and doc/plots/lock.png, stamped with the commit | about 85 minutes |
-| `make plant` | rewrites tests/cases/plant_typ.json, the logic bench's plant parameters, from the model bench at typ | about 10 minutes |
+| `make` | the main job: the whole transistor loop at typical, with progress lines as it runs; prints the loop's figures, draws build/main/lock.typ.png, then the verdict of `signoff sim` | about 50 minutes (the loop bench at typ took 47.6 CPU minutes in the CI run; `make` itself was not timed) |
+| `make test` | the tests: pytest (the behavioural loop, the model against ngspice), then `signoff run` on every row at every corner, then the open items (signoff/pending) | about 77 minutes (pytest under a minute; the sign-off 76) |
+| `make plots` | rewrites doc/plots/tuning.png and doc/plots/lock.png, stamped with the commit | about 55 minutes (the osc and loop benches at typ; not timed) |
+| `make plant` | rewrites tests/cases/plant_typ.json, the logic bench's plant parameters, from the model bench at typ | about 5 minutes (a `signoff sim` of the model bench at typ on a quiet machine took 5; `make plant` itself was not timed) |
 | `make crossings` | the block benches at five crossing corners, outside CI (doc/crossings.md) | about an hour of CPU |
 
 While designing, run one bench at one corner: `signoff sim signoff/grelock.toml loop --corner typ`.

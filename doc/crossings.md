@@ -37,6 +37,7 @@ stress limits at the high supplies (fast transistors at the low supplies are fas
 | 9 | `signoff sim signoff/crossings.toml vwin --corner ff_wcs_cold` | 54a95ab | vwin at ff_wcs_cold, each sg13_lv terminal pair printed | under 1 min |
 | 10 | `signoff sim signoff/crossings.toml release --corner fast_hot_low,ss_bcs_hot,ff_wcs_hot -j 3` | c0f1328 | the release with retime on refrx's early tap, at the three hot crossing corners | about 15 min |
 | 11 | `signoff sim signoff/crossings.toml release --corner ss_bcs_cold,ff_wcs_cold -j 2` | c0f1328 | the same at the two cold crossing corners | about 10 min |
+| 12 | `signoff sim signoff/crossings.toml clkout c2c_fb cml2cmos_quiet lpf_ac --corner fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 1` | dc5671d | the converters on their filtered rail (clkout with its 350 mV stress drive) and the filter with its bleeds | about 8 min |
 
 All runs are on the schematics, with the kit's models at each corner. Every figure below names its run by number. The
 tables are the runs' spec/values.csv, one column a corner, with each row's limit beside it.
@@ -45,7 +46,7 @@ tables are the runs' spec/values.csv, one column a corner, with each row's limit
 
 A row in **bold** is missed at that corner; the misses are listed below the tables.
 
-### Oscillator, detector, filter, converters, reference, div4 (run 1)
+### Oscillator, detector, filter, converters, reference, div4 (run 1; the filter and converter rows run 12)
 
 | row | limit | fast_hot_low | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|
@@ -64,26 +65,26 @@ A row in **bold** is missed at that corner; the misses are listed below the tabl
 | lpf_vmid | 1.1 to 1.3 V | 1.141 | 1.141 | 1.139 | 1.263 | 1.262 |
 | c2c_quiet | <= 0 | 0 | 0 | 0 | 0 | 0 |
 | c2c_squelch | <= 0 | 0 | 0 | 0 | 0 | 0 |
-| clkout_duty_min_4800 | >= 45 % | 53.25 | 50.65 | 52.28 | 52.47 | 53.22 |
-| clkout_duty_max_4800 | <= 55 % | 53.26 | 50.67 | 52.3 | 52.57 | 53.24 |
-| clkout_low_4800 | <= 10 % | -2.27 | -2.809 | 1.801 | -3.098 | -2.219 |
-| clkout_high_4800 | >= 90 % | 103.5 | 101.2 | 98.29 | 104.4 | 103.3 |
+| clkout_duty_min_4800 | >= 45 % | 53.15 | 50.57 | 52.48 | 52.32 | 53.14 |
+| clkout_duty_max_4800 | <= 55 % | 53.15 | 50.6 | 52.49 | 52.42 | 53.16 |
+| clkout_low_4800 | <= 10 % | -2.217 | -2.565 | 2.37 | -3.018 | -2.169 |
+| clkout_high_4800 | >= 90 % | 103.5 | 100.8 | 98.1 | 104.4 | 103.2 |
 | clkout_missing_4800 | <= 0 | 0 | 0 | 0 | 0 | 0 |
-| clkout_duty_min_5000 | >= 45 % | 53.22 | 50.22 | 52.34 | 52.39 | 53.17 |
-| clkout_duty_max_5000 | <= 55 % | 53.23 | 50.27 | 52.36 | 52.47 | 53.19 |
-| clkout_low_5000 | <= 10 % | -2.124 | -1.985 | 3.896 | -3.082 | -2.172 |
-| clkout_high_5000 | >= 90 % | 103.4 | 98.61 | 95.95 | 104.4 | 103.2 |
+| clkout_duty_min_5000 | >= 45 % | 53.12 | 50.16 | 52.72 | 52.23 | 53.08 |
+| clkout_duty_max_5000 | <= 55 % | 53.12 | 50.23 | 52.74 | 52.33 | 53.11 |
+| clkout_low_5000 | <= 10 % | -2.055 | -1.564 | 4.828 | -3.013 | -2.122 |
+| clkout_high_5000 | >= 90 % | 103.4 | 97.98 | 95.77 | 104.4 | 103.2 |
 | clkout_missing_5000 | <= 0 | 0 | 0 | 0 | 0 | 0 |
-| clkout_duty_min_5600 | >= 45 % | 53.24 | 45.42 | 51.46 | 52.16 | 53.07 |
-| clkout_duty_max_5600 | <= 55 % | 53.25 | 45.67 | 51.71 | 52.23 | 53.08 |
-| clkout_low_5600 | <= 10 % | -1.356 | 1.289 | **12.57** | -3.058 | -1.912 |
-| clkout_high_5600 | >= 90 % | 103 | **82.27** | **84.89** | 104.3 | 103.1 |
+| clkout_duty_min_5600 | >= 45 % | 53.17 | 45.26 | 53.12 | 52 | 53 |
+| clkout_duty_max_5600 | <= 55 % | 53.17 | 45.61 | 53.37 | 52.07 | 53.01 |
+| clkout_low_5600 | <= 10 % | -1.255 | 2.691 | **15.46** | -2.957 | -1.846 |
+| clkout_high_5600 | >= 90 % | 102.9 | 80.48 | **85.42** | 104.3 | 103.1 |
 | clkout_missing_5600 | <= 0 | 0 | 0 | 0 | 0 | 0 |
-| clkout_stress | >= 0 V | 0.1395 | 0.1235 | 0.1409 | 0.003131 | 0.01794 |
-| c2c_fb_duty_min | >= 45 % | 51.92 | 52.43 | 51.78 | 52.15 | 51.53 |
-| c2c_fb_duty_max | <= 55 % | 52.55 | 53.09 | 52.61 | 53.02 | 52.57 |
+| clkout_stress | >= 0 V | 0.1377 | 0.1291 | 0.1431 | 0.003352 | 0.01804 |
+| c2c_fb_duty_min | >= 45 % | 51.87 | 52.37 | 51.75 | 52.1 | 51.65 |
+| c2c_fb_duty_max | <= 55 % | 52.52 | 53.04 | 52.59 | 52.95 | 52.54 |
 | c2c_fb_missing | <= 0 | 0 | 0 | 0 | 0 | 0 |
-| c2c_fb_stress | >= 0 V | 0.1343 | 0.09717 | 0.1281 | -0.00603 (run 1, a bound); 0.0193 (run 8, each device) | 0.01182 |
+| c2c_fb_stress | >= 0 V | 0.1572 | 0.1329 | 0.1535 | 0.02547 | 0.03567 |
 | refrx_skew | <= 10 ps | 5.55 | 6.36 | 4.56 | 3.18 | 6.42 |
 | refrx_duty_p | 49 to 51 % | 49.88 | 50.19 | 50.1 | 50.02 | 49.91 |
 | refrx_duty_n | 49 to 51 % | 49.93 | 50.38 | 50.25 | 50.01 | 49.91 |
@@ -137,11 +138,11 @@ Each stands in signoff/pending under a key with no colon, and in the failure not
 | corner | row | figure | limit | cause |
 |---|---|---|---|---|
 | ff_wcs_hot | pd_quad | +7.36% of I (offset 57 ps) | -5 to 5% | the sink's turn-on trim is a MOS inverter's delay, short at ff; the sink's switching and current follow the wcs HBT and passives. Over the nine corners the mean spans -3.6% (slow_cold, ss_bcs_cold) to +7.4%, wider than the row's 10%, so no delay trim holds them all |
-| ss_bcs_hot | clkout_low_5600, clkout_high_5600 | low 12.6%, high 84.9% of vdd | 10% at most, 90% at least | these rows bind the fast corner only, as no other corner's oscillator reached 5.6 GHz; with fast passives the ss oscillator does (reach_max_ghz 5.604), and the ss converter does not swing fully at 5.6 GHz |
+| ss_bcs_hot | clkout_low_5600, clkout_high_5600 | low 15.5%, high 85.4% of vdd (run 12; 12.6% and 84.9% in run 1, before the filtered rail) | 10% at most, 90% at least | these rows bind the fast corner only, as no other corner's oscillator reached 5.6 GHz; with fast passives the ss oscillator does (reach_max_ghz 5.604), and the ss converter does not swing fully at 5.6 GHz |
 | ff_wcs_cold | vwin_stress | -26.5 mV | 0 at least | ld, a down-shift node, falls 87 mV below gnd when lcb's fall kicks it through xls1's gate-drain capacitance, so the lv PMOS xlp1 sees 1.347 V drain to source at vdd 1.26 V (run 9, each terminal pair read); 15 fF in place of 10 fF on the down-shift nodes was tried and its operating point did not converge at ff_wcs_cold, so it was not kept |
 | ss_bcs_cold | release_phase, release_spread, hold_open | not measured | | the release deck's operating point fails there ("timestep too small" in the operating point, run 11), as it did at slow before the refrx node set; the cause is not found yet |
 
-At ss_bcs_cold clkout_high_5600 reads 82.3% of vdd, but there the oscillator reaches only 5.554 GHz (osc bench), so
+At ss_bcs_cold clkout_high_5600 reads 80.5% of vdd (run 12; 82.3% in run 1), but there the oscillator reaches only 5.554 GHz (osc bench), so
 the converter never sees 5.6 GHz at that corner; it is not listed.
 
 ## What was not run

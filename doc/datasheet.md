@@ -7,10 +7,10 @@ searches the band by counting, releases the loop at a fixed phase of the referen
 6.5 us. If the reference stops, locked falls at once and the loop holds its control voltage (holdover) until the
 reference returns; it then relocks from the same band.
 
-Every figure below names the run that made it. "The CI run" is `.ci/run` on a clean clone of commit c0f1328
+Every figure below names the run that made it. "The CI run" is `.ci/run` on a clean clone of commit dc5671d
 (`signoff run signoff/grelock.toml -j 8`, its spec/values.csv through benches/corner_table.py). Only SIGNOFF PASS is
-signed off; that run ended SIGNOFF OPEN, with every miss on the pending list (signoff/pending): lock and loop_stress at
-fast, where the output converter's stage-3 PMOS sees 1.324 V against 1.32 V, and the parts not built yet.
+signed off; that run ended SIGNOFF OPEN (87 of 92 rows met), with every miss on the pending list (signoff/pending):
+the rows of the parts not built yet. The transistor loop locks at all four corners.
 
 ## Pins of the analog top (blocks/grelock_core.spice)
 
@@ -46,15 +46,15 @@ their reasons.
 | band_high | GHz | 5.3302 | 5.1597 | 5.1572 | 5.4644 |
 | band_overlap | % | 56.2357 | 51.7941 | 52.4881 | 60.5699 |
 | lock_typ |  | 1.0 | - | - | - |
-| lock |  | 1.0 | 1.0 | 1.0 | 0.0 |
-| model_agreement | % | 5.19 | 4.39 | 1.88 | 1.81 |
+| lock |  | 1.0 | 1.0 | 1.0 | 1.0 |
+| model_agreement | % | 4.87 | 4.1 | 2.59 | 1.97 |
 | relock | ns | 245.707 | 311.201 | 333.591 | 220.833 |
 | coldstart | us | 6.573 | 6.442 | 6.442 | 6.71 |
 | bandwidth_min | MHz | 15.021 | 15.093 | 14.401 | 15.182 |
 | bandwidth_max | MHz | 15.021 | 15.093 | 14.401 | 15.182 |
 | peaking | dB | 1.573 | 1.459 | 1.384 | 1.856 |
 | phase_margin | deg | 56.187 | 54.112 | 57.162 | 55.199 |
-| power | mW | 27.727 | - | - | - |
+| power | mW | 27.774 | - | - | - |
 | osc_stress | V | 0.0978 | 0.1638 | 0.1608 | 0.0341 |
 | logic_scenarios |  | 0.0 | - | - | - |
 | pd_iup_flat | % | 0.767712 | 1.89511 | 1.06341 | 0.57859 |
@@ -65,29 +65,29 @@ their reasons.
 | lpf_z1m | % | -0.297876 | -4.35953 | -5.00043 | 6.27952 |
 | lpf_z10m | % | -0.337404 | 9.50965 | 7.13956 | -9.58876 |
 | lpf_z100m | % | -2.12757 | -5.60657 | -6.17428 | 1.31094 |
-| lpf_vmid | V | 1.20138 | 1.14034 | 1.14131 | 1.26225 |
+| lpf_vmid | V | 1.20139 | 1.14033 | 1.14132 | 1.26223 |
 | c2c_quiet |  | 0.0 | 0.0 | 0.0 | 0.0 |
 | c2c_squelch |  | 0.0 | 0.0 | 0.0 | 0.0 |
-| clkout_duty_min_4800 | % | 51.9989 | 51.9704 | 49.6736 | 52.8475 |
-| clkout_duty_max_4800 | % | 52.0088 | 52.0628 | 49.7057 | 52.8632 |
-| clkout_low_4800 | % | -3.01289 | 2.64865 | -2.8534 | -3.17654 |
-| clkout_high_4800 | % | 104.249 | 96.2297 | 99.1168 | 104.458 |
+| clkout_duty_min_4800 | % | 51.8571 | 52.4984 | 49.7024 | 52.6876 |
+| clkout_duty_max_4800 | % | 51.8648 | 52.6296 | 49.7341 | 52.7074 |
+| clkout_low_4800 | % | -2.93237 | 3.82062 | -2.46832 | -3.12042 |
+| clkout_high_4800 | % | 104.212 | 95.9692 | 98.3468 | 104.446 |
 | clkout_missing_4800 |  | 0.0 | 0.0 | 0.0 | 0.0 |
-| clkout_duty_min_5000 | % | 51.92 | 51.9474 | 48.93 | 52.7912 |
-| clkout_duty_max_5000 | % | 51.93 | 52.0645 | 48.9611 | 52.8074 |
-| clkout_low_5000 | % | -2.89766 | 5.53365 | -1.94212 | -3.16231 |
-| clkout_high_5000 | % | 104.074 | 92.7408 | 94.9134 | 104.459 |
+| clkout_duty_min_5000 | % | 51.78 | 52.875 | 48.8876 | 52.627 |
+| clkout_duty_max_5000 | % | 51.793 | 52.9981 | 48.9603 | 52.6476 |
+| clkout_low_5000 | % | -2.82019 | 7.49937 | -1.29347 | -3.09939 |
+| clkout_high_5000 | % | 104.027 | 92.5843 | 93.4731 | 104.436 |
 | clkout_missing_5000 |  | 0.0 | 0.0 | 0.0 | 0.0 |
-| clkout_duty_min_5600 | % | - | - | - | 52.639 |
-| clkout_duty_max_5600 | % | - | - | - | 52.6516 |
-| clkout_low_5600 | % | - | - | - | -3.11513 |
-| clkout_high_5600 | % | - | - | - | 104.422 |
+| clkout_duty_min_5600 | % | - | - | - | 52.4722 |
+| clkout_duty_max_5600 | % | - | - | - | 52.4863 |
+| clkout_low_5600 | % | - | - | - | -3.04969 |
+| clkout_high_5600 | % | - | - | - | 104.41 |
 | clkout_missing_5600 |  | - | - | - | 0.0 |
-| clkout_stress | V | 0.0681099 | 0.161034 | 0.131987 | 0.0022299 |
-| c2c_fb_duty_min | % | 52.2342 | 51.4498 | 52.1993 | 51.9335 |
-| c2c_fb_duty_max | % | 53.063 | 52.7755 | 53.2916 | 52.7384 |
+| clkout_stress | V | 0.0685322 | 0.159536 | 0.141873 | 0.00246043 |
+| c2c_fb_duty_min | % | 52.2943 | 51.3951 | 52.1165 | 51.9779 |
+| c2c_fb_duty_max | % | 53.0235 | 52.7445 | 53.227 | 52.672 |
 | c2c_fb_missing |  | 0.0 | 0.0 | 0.0 | 0.0 |
-| c2c_fb_stress | V | 0.0824136 | 0.153519 | 0.127125 | 0.0213796 |
+| c2c_fb_stress | V | 0.0873099 | 0.153703 | 0.131044 | 0.0267384 |
 | refrx_skew | ps | 5.84 | 4.25 | 4.25 | 3.73 |
 | refrx_duty_p | % | 50.3425 | 50.2894 | 50.3916 | 50.0653 |
 | refrx_duty_n | % | 50.1875 | 50.275 | 50.4459 | 50.0303 |
@@ -111,11 +111,11 @@ their reasons.
 | vwin_off_lo | V | 7.72863e-08 | 3.20169e-07 | 1.38167e-09 | 4.91053e-08 |
 | vwin_off_hi | V | 7.72862e-08 | 3.20168e-07 | 1.38167e-09 | 4.91053e-08 |
 | vwin_stress | V | 0.0387038 | 0.116576 | 0.120056 | 0.0283788 |
-| loop_stress | V | 0.0452 | 0.1246 | 0.0769 | -0.0037 |
-| clkout_duty_min | % | 51.79 | 50.23 | 47.75 | 52.53 |
-| clkout_duty_max | % | 51.99 | 51.89 | 48.76 | 52.69 |
-| clkout_low | % | -2.81 | 4.27 | -2.29 | -3.21 |
-| clkout_high | % | 104.07 | 93.2 | 95.11 | 104.44 |
+| loop_stress | V | 0.0573 | 0.1284 | 0.0884 | 0.0 |
+| clkout_duty_min | % | 51.61 | 50.37 | 47.34 | 52.35 |
+| clkout_duty_max | % | 51.81 | 52.46 | 48.64 | 52.52 |
+| clkout_low | % | -2.74 | 5.52 | -1.77 | -3.1 |
+| clkout_high | % | 104.03 | 92.58 | 93.64 | 104.39 |
 | clkout_cycles |  | 0.0 | 0.0 | 0.0 | 0.0 |
 | div_ratio_4g0 |  | 15.997 | 15.9966 | 15.9987 | 15.9972 |
 | div_ratio_5g9 |  | 15.997 | 16.0011 | 15.9969 | 15.9956 |
@@ -128,11 +128,11 @@ their reasons.
 | div_stress_mos | V | 1.20454 | 1.14 | 1.14479 | 1.26737 |
 | release_phase | deg | 12.4729 | 23.0543 | 27.424 | 26.5858 |
 | release_spread | ns | 0.023292 | 0.029584 | 0.027139 | 0.017908 |
-| hold_open | ns | 0.224614 | 0.24967 | 0.227207 | 0.197386 |
+| hold_open | ns | 0.289339 | 0.32105 | 0.298493 | 0.252408 |
 
 ## Loop
 
-Model figures from the CI run at c0f1328 (model bench at each corner's hardest reference).
+Model figures from the CI run at dc5671d (model bench at each corner's hardest reference).
 
 | quantity | value | source |
 |---|---|---|
@@ -153,8 +153,8 @@ bench compares a 10 degree reference step on transistors with the model (row mod
 
 ## Power
 
-Locked, over the last 100 ns of the loop bench's lock window (the CI run): 27.7 mW at typical (22.9 on vcc, 4.8 on
-vdd) against the 40 mW limit; 21.7 mW at slow, 21.5 at slow_cold, 35.7 at fast. The loop bench leaves out the
+Locked, over the last 100 ns of the loop bench's lock window (the CI run): 27.8 mW at typical (23.0 on vcc, 4.8 on
+vdd) against the 40 mW limit; 21.7 mW at slow, 21.5 at slow_cold, 35.9 at fast. The loop bench leaves out the
 logic's side of the top (vwin, retime, both div4 and the feedback converter: about 0.6 mW together at typical, from
 their own benches) and the logic itself (not characterised yet).
 
@@ -172,7 +172,7 @@ Block currents at typical, from each block's bench (named with its commit in the
 | refrx | 108 uA from vdd | refrx bench, commit 7e63077 |
 | vwin | 0.063 mW | vwin bench; the same with en low |
 | div4 (two) | 14 uA from vdd each | div4 bench |
-| lpf | 0 running; 0.6 mA from vcc while hold is high | shifter and vmid divider |
+| lpf | 26 uA from vcc running (the shifter's two bleeds); 0.6 mA while hold is high | shifter and vmid divider |
 
 ## Plots
 
@@ -581,23 +581,25 @@ of every converter (each node against both rails, and each pair of nodes that on
 
 #### The other block benches at four corners
 
+From the CI run at commit dc5671d (each bench's run.log at the corner).
+
 ##### pd_icp
 
 | figure | typ | slow | slow_cold | fast | row |
 |---|---|---|---|---|---|
 | iup_flat_pct | 0.7677 | 1.895 | 1.063 | 0.5786 | pd_iup_flat (5 max) |
-| idn_flat_pct | 1.399 | 2.404 | 1.582 | 1.229 | pd_idn_flat (5 max) |
-| ioff_ua | 0.02721 | 0.1834 | 0.002731 | 0.002802 | pd_off (1 max) |
+| idn_flat_pct | 1.399 | 2.403 | 1.582 | 1.229 | pd_idn_flat (5 max) |
+| ioff_ua | 0.02721 | 0.1834 | 0.002731 | 0.002799 | pd_off (1 max) |
 | stress_margin_v | 0.09875 | 0.1035 | 0.09379 | 0.06 | pd_stress (0 min) |
 
 ##### lpf_ac
 
 | figure | typ | slow | slow_cold | fast | row |
 |---|---|---|---|---|---|
-| z1m_err_pct | -0.09255 | -2.744 | -3.568 | 5.143 | lpf_z1m (+-15) |
-| z10m_err_pct | -0.128 | 9.809 | 7.453 | -9.555 | lpf_z10m (+-15) |
-| z100m_err_pct | -1.502 | -5.573 | -6.07 | 2.543 | lpf_z100m (+-20) |
-| vmid_v | 1.201 | 1.141 | 1.142 | 1.262 | lpf_vmid (1.1-1.3) |
+| z1m_err_pct | -0.2979 | -4.36 | -5 | 6.28 | lpf_z1m (+-15) |
+| z10m_err_pct | -0.3374 | 9.51 | 7.14 | -9.589 | lpf_z10m (+-15) |
+| z100m_err_pct | -2.128 | -5.607 | -6.174 | 1.311 | lpf_z100m (+-20) |
+| vmid_v | 1.201 | 1.14 | 1.141 | 1.262 | lpf_vmid (1.1-1.3) |
 
 ##### cml2cmos_quiet
 
@@ -610,36 +612,36 @@ of every converter (each node against both rails, and each pair of nodes that on
 
 | figure | typ | slow | slow_cold | fast | row |
 |---|---|---|---|---|---|
-| duty_min_pct_4800 | 52 | 51.97 | 49.67 | 52.85 | clkout_duty_min (45 min) |
-| duty_max_pct_4800 | 52.01 | 52.06 | 49.71 | 52.86 | clkout_duty_max (55 max) |
-| vlow_pct_4800 | -3.013 | 2.649 | -2.853 | -3.177 | clkout_low (10 max) |
-| vhigh_pct_4800 | 104.2 | 96.23 | 99.12 | 104.5 | clkout_high (90 min) |
+| duty_min_pct_4800 | 51.86 | 52.5 | 49.7 | 52.69 | clkout_duty_min (45 min) |
+| duty_max_pct_4800 | 51.86 | 52.63 | 49.73 | 52.71 | clkout_duty_max (55 max) |
+| vlow_pct_4800 | -2.932 | 3.821 | -2.468 | -3.12 | clkout_low (10 max) |
+| vhigh_pct_4800 | 104.2 | 95.97 | 98.35 | 104.4 | clkout_high (90 min) |
 | missing_cycles_4800 | 0 | 0 | 0 | 0 | clkout_missing (0) |
-| duty_min_pct_5000 | 51.92 | 51.95 | 48.93 | 52.79 | clkout_duty_min (45 min) |
-| duty_max_pct_5000 | 51.93 | 52.06 | 48.96 | 52.81 | clkout_duty_max (55 max) |
-| vlow_pct_5000 | -2.898 | 5.534 | -1.942 | -3.162 | clkout_low (10 max) |
-| vhigh_pct_5000 | 104.1 | 92.74 | 94.91 | 104.5 | clkout_high (90 min) |
+| duty_min_pct_5000 | 51.78 | 52.88 | 48.89 | 52.63 | clkout_duty_min (45 min) |
+| duty_max_pct_5000 | 51.79 | 53 | 48.96 | 52.65 | clkout_duty_max (55 max) |
+| vlow_pct_5000 | -2.82 | 7.499 | -1.293 | -3.099 | clkout_low (10 max) |
+| vhigh_pct_5000 | 104 | 92.58 | 93.47 | 104.4 | clkout_high (90 min) |
 | missing_cycles_5000 | 0 | 0 | 0 | 0 | clkout_missing (0) |
-| duty_min_pct_5600 | 51.83 | 48.83 | 38.29 | 52.64 | clkout_duty_min (45 min) |
-| duty_max_pct_5600 | 51.85 | 49.79 | 38.84 | 52.65 | clkout_duty_max (55 max) |
-| vlow_pct_5600 | -2.287 | 16.05 | 1.306 | -3.115 | clkout_low (10 max) |
-| vhigh_pct_5600 | 103.1 | 76.73 | 68.54 | 104.4 | clkout_high (90 min) |
+| duty_min_pct_5600 | 51.73 | 51.92 | 36.87 | 52.47 | clkout_duty_min (45 min) |
+| duty_max_pct_5600 | 51.75 | 52.68 | 37.43 | 52.49 | clkout_duty_max (55 max) |
+| vlow_pct_5600 | -2.165 | 20.25 | 3.045 | -3.05 | clkout_low (10 max) |
+| vhigh_pct_5600 | 103 | 78.2 | 65.58 | 104.4 | clkout_high (90 min) |
 | missing_cycles_5600 | 0 | 0 | 0 | 0 | clkout_missing (0) |
-| mos_stress_v | 1.252 | 1.159 | 1.188 | 1.318 |  |
-| vce_max_v | 1.167 | 1.08 | 1.092 | 1.243 |  |
-| stress_margin_v | 0.06811 | 0.161 | 0.132 | 0.00223 | clkout_stress (0 min) |
-| i_vdd_ma | 2.671 | 2.102 | 2.176 | 3.125 |  |
+| mos_stress_v | 1.251 | 1.16 | 1.178 | 1.318 |  |
+| vce_max_v | 1.203 | 1.122 | 1.128 | 1.252 |  |
+| stress_margin_v | 0.06853 | 0.1595 | 0.1419 | 0.00246 | clkout_stress (0 min) |
+| i_vdd_ma | 2.658 | 2.074 | 2.148 | 3.112 |  |
 
 ##### c2c_fb
 
 | figure | typ | slow | slow_cold | fast | row |
 |---|---|---|---|---|---|
-| duty_pct_min | 52.23 | 51.45 | 52.2 | 51.93 | c2c_fb_duty_min (45 min) |
-| duty_pct_max | 53.06 | 52.78 | 53.29 | 52.74 | c2c_fb_duty_max (55 max) |
+| duty_pct_min | 52.29 | 51.4 | 52.12 | 51.98 | c2c_fb_duty_min (45 min) |
+| duty_pct_max | 53.02 | 52.74 | 53.23 | 52.67 | c2c_fb_duty_max (55 max) |
 | missing_cycles | 0 | 0 | 0 | 0 | c2c_fb_missing (0) |
-| stress_margin_v | 0.05518 | 0.1282 | 0.09505 | -0.004041 | c2c_fb_stress (0 min) |
+| stress_margin_v | 0.08731 | 0.1537 | 0.131 | 0.02674 | c2c_fb_stress (0 min) |
 | cin_ff | 17.4 | 17.7 | 18.12 | 17.15 |  |
-| i_vdd_ma | 0.373 | 0.305 | 0.298 | 0.4598 |  |
+| i_vdd_ma | 0.373 | 0.3049 | 0.298 | 0.4597 |  |
 
 ##### div4
 
@@ -1071,7 +1073,7 @@ run, the band found, the lock run's start and its expected CPU minutes) and ends
 | deck | grelock_core less the logic's side (vwin, retime, both div4, the feedback converter), each replaced by its input load; the release requests wired straight to the detector, filter and dividers |
 | pre-run | the deck to 21 ns: C1, icp and vctrl preset by .ic, the filter not held, the detector off |
 | placement | the lock run is the pre-run's deck up to 10 ns; the reference's phase then moves smoothly (10 to 17 ns) so the feedback lags it by 90 - 45 or 90 + 45 degrees at the release (the side the pre-run's feedback frequency favours) |
-| lock run | detector on at 20 ns; a 450 ns lock window (settle within 350 ns, then stay within 5 ps for 100 ns); the reference advanced 10 degrees; 100 ns of its response |
+| lock run | detector on at 20 ns; a 370 ns lock window (settle within 270 ns, then stay within 5 ps for 100 ns); the reference advanced 10 degrees; 100 ns of its response |
 | sources | reference tanh(9 sin), enable a tanh ramp: no breakpoints (design review DR-10) |
 | integration | gear, 4 ps step, abstol 1e-10, vntol 1e-5, rshunt 1e12 |
 | model | the reference step's lag error against the model's phase_step over 100 ns from the first moved reference edge at the detector (model_error_pct, RMS as a share of the step) |
@@ -1088,17 +1090,18 @@ run, the band found, the lock run's start and its expected CPU minutes) and ends
 | locked | 1 when the lag settled and stayed 100 ns, the feedback ran at fref and no device exceeded its limit |
 | model_error_pct | the model comparison (above) |
 
-The CI run at commit c0f1328 (each corner at its hardest reference):
+The CI run at commit dc5671d (each corner at its hardest reference):
 
 | corner | band | start | settle_ns | lock_phase_deg | stress_margin_v (worst device) | power_mw (vcc + vdd) | clk_out duty % | model_error_pct | locked | cpu_min |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 9 | -45 | 227.3 | 78.53 | 0.045 (xcout.xi2pn d-s 1.275 V) | 27.73 (22.91 + 4.82) | 51.79-51.99 | 5.19 | 1 | 63.1 |
-| slow | 14 | -45 | 193.0 | 69.71 | 0.125 (xcout.xi2nn d-s 1.195 V) | 21.65 (17.85 + 3.80) | 50.23-51.89 | 4.39 | 1 | 59.8 |
-| slow_cold | 14 | -45 | 216.1 | 83.41 | 0.077 (xcout.xi2nn d-s 1.243 V) | 21.49 (17.58 + 3.91) | 47.75-48.76 | 1.88 | 1 | 86.5 |
-| fast | 3 | -45 | 203.9 | 84.59 | -0.004 (xcout.xi3pp g-d 1.324 V) | 35.74 (29.64 + 6.11) | 52.53-52.69 | 1.81 | 0 | 78.9 |
+| typ | 9 | -45 | 217.5 | 78.62 | 0.057 (xcout.xi2pn d-s 1.263 V) | 27.77 (22.97 + 4.80) | 51.61-51.81 | 4.87 | 1 | 47.6 |
+| slow | 14 | -45 | 183.4 | 69.79 | 0.128 (xpd.xi2n g-s 1.192 V) | 21.68 (17.91 + 3.77) | 50.37-52.46 | 4.10 | 1 | 43.8 |
+| slow_cold | 14 | -45 | 203.3 | 83.53 | 0.088 (xcout.xi2nn d-s 1.232 V) | 21.52 (17.64 + 3.88) | 47.34-48.64 | 2.59 | 1 | 63.8 |
+| fast | 3 | -45 | 200.5 | 84.63 | 0.000 (xpd.xpd n-well to substrate 2.625 V) | 35.88 (29.71 + 6.17) | 52.35-52.52 | 1.97 | 1 | 55.6 |
 
-At fast the loop settles and stays, but a device exceeds its limit, so the bench prints locked = 0 (pending: lock,
-loop_stress). Earlier runs, before the release blocks: commit 2b12211 at typ settled in 229.2 ns at 85.28 degrees,
+The loop locks at every corner. At fast the least margin reads 0.000 V because every hv PMOS well on vcc sits at
+vcc itself, 2.625 V there, the junctions' limit to the substrate; the next is the output converter's driver NMOS,
+1.316 V drain to source (3.7 mV). Earlier runs, before the release blocks: commit 2b12211 at typ settled in 229.2 ns at 85.28 degrees,
 25.80 mW, 52.5 CPU minutes (the source of doc/plots/lock.png); the runs at commit 925584d placed the start 180
 degrees off and did not settle (Design failures: The whole loop).
 

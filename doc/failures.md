@@ -369,8 +369,11 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   that run's lock.csv with a 370 ns window: settle 177 to 211 ns, stay 139 to 173 ns, the final lag within 1.5 ps of
   the 450 ns window's. Done: a 370 ns window (settle within 270 ns, then stay 100; the run ends 80 ns sooner, 14%
   fewer points); the loop bench's measurement of the model's parameters leaves out the release deck, which only
-  relock uses; the model bench runs the release deck beside the band runs, two ngspice runs at a time. Not met: the
-  plan's 20 CPU minutes a corner (pending: loop_time).
+  relock uses; the model bench runs the release deck beside the band runs, two ngspice runs at a time. The CI run at
+  commit dc5671d: the loop bench 47.6 (typ), 43.8 (slow), 63.8 (slow_cold) and 55.6 (fast) CPU minutes (63.1, 59.8,
+  86.5 and 78.9 before), settle 183 to 218 ns, the model bench 9.2 to 10.0 wall minutes a corner (15.6 to 17.5), the
+  sign-off 76 minutes (the rows 3843 s, the faults 733 s; 101 minutes before). Not met: the plan's 20 CPU minutes a
+  corner and the sign-off's 60 minutes (pending: loop_time).
 - **The pd's level shifter over the substrate limit at fast** (CI run at commit bdcf40e, loop bench at fast): the hv
   NMOS xls1 took its drain 2.639 V above the substrate against 2.625 V at vcc 2.625 V, so the bench printed locked =
   0 although the loop settled in 204 ns and stayed. Cause (a 30 ns cut of the fast lock deck, the detector enabled
