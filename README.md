@@ -134,9 +134,9 @@ the whole of `.ci/run` took 77 minutes.
 | release_spread | ns | 0.023292 | 0.029584 | 0.027139 | 0.017908 |
 | hold_open | ns | 0.289339 | 0.32105 | 0.298493 | 0.252408 |
 
-The plots in doc/plots/ are older than this run and say so in their stamps: tuning.png is the oscillator bench at
-typical at commit 77fb1ea (before the bias filtering, bands within 30 MHz of today's), lock.png the loop bench at
-typical at commit 2b12211 (before the release blocks). `make plots` rewrites both.
+The plots in doc/plots/ come from `make plots` at commit ce647bb (the blocks of the CI run): tuning.png is the
+oscillator bench at typical, lock.png the loop bench at typical (settle 217.5 ns, model_error_pct 4.87, 45.4 CPU
+minutes, as in the CI run). `make plots` rewrites both.
 
 ## Use
 

@@ -569,7 +569,7 @@ figure, at every corner unless the row says otherwise:
 | pd_quad | pd_quad (imean_pct within +-5%) |
 | lpf_ac | lpf_z1m, lpf_z10m (+-15%), lpf_z100m (+-20%), lpf_vmid (1.1-1.3 V) |
 | cml2cmos_quiet | c2c_quiet, c2c_squelch (no edge) |
-| clkout | clkout_duty_min/max, clkout_low/high, clkout_missing at 4800 and 5000 MHz; the same at 5600 MHz at the fast corner only (the only corner whose oscillator reaches it); clkout_stress |
+| clkout | clkout_duty_min/max, clkout_low/high, clkout_missing at 4800 and 5000 MHz; the same at 5600 MHz at the fast corner only (the only corner whose oscillator reaches it), each converter driven with 150 mV a side; clkout_stress over those three and a fourth at 5000 MHz with 350 mV a side, above the oscillator buffer's largest swing |
 | c2c_fb | c2c_fb_duty_min/max, c2c_fb_missing, c2c_fb_stress |
 | refrx | refrx_skew, refrx_duty_p, refrx_duty_n, refrx_stress, refok_fall, refok_rise, refok_falls |
 | div4 | div4_ratio_fb, div4_ratio_ref, div4_startup, div4_stress |
@@ -1102,7 +1102,7 @@ The CI run at commit dc5671d (each corner at its hardest reference):
 The loop locks at every corner. At fast the least margin reads 0.000 V because every hv PMOS well on vcc sits at
 vcc itself, 2.625 V there, the junctions' limit to the substrate; the next is the output converter's driver NMOS,
 1.316 V drain to source (3.7 mV). Earlier runs, before the release blocks: commit 2b12211 at typ settled in 229.2 ns at 85.28 degrees,
-25.80 mW, 52.5 CPU minutes (the source of doc/plots/lock.png); the runs at commit 925584d placed the start 180
+25.80 mW, 52.5 CPU minutes (doc/plots/lock.png is now the loop bench at typ of `make plots` at commit ce647bb); the runs at commit 925584d placed the start 180
 degrees off and did not settle (Design failures: The whole loop).
 
 The tolerances (design review DR-10): the typical lock run of commit 2b12211, cut at 170 ns (150 ns after the release),

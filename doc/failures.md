@@ -373,7 +373,10 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   commit dc5671d: the loop bench 47.6 (typ), 43.8 (slow), 63.8 (slow_cold) and 55.6 (fast) CPU minutes (63.1, 59.8,
   86.5 and 78.9 before), settle 183 to 218 ns, the model bench 9.2 to 10.0 wall minutes a corner (15.6 to 17.5), the
   sign-off 76 minutes (the rows 3843 s, the faults 733 s; 101 minutes before). Not met: the plan's 20 CPU minutes a
-  corner and the sign-off's 60 minutes (pending: loop_time).
+  corner and the sign-off's 60 minutes (pending: loop_time). Read again from that run's lock.csv and step.csv (no
+  new simulation): a lock window ending at 330 ns keeps 109 to 143 ns of stay, and a 60 ns response window raises
+  model_error_pct by 0.5 to 1.1 points (5.74% at most); together they would cut the run by about a fifth, to about 51
+  CPU minutes at slow_cold and a sign-off of about 66 minutes: still short of both aims, so not made.
 - **The pd's level shifter over the substrate limit at fast** (CI run at commit bdcf40e, loop bench at fast): the hv
   NMOS xls1 took its drain 2.639 V above the substrate against 2.625 V at vcc 2.625 V, so the bench printed locked =
   0 although the loop settled in 204 ns and stayed. Cause (a 30 ns cut of the fast lock deck, the detector enabled
