@@ -33,7 +33,7 @@ $(VENV)/.done: requirements.txt
 # the main job: the loop bench at one corner, its progress, figures and lock plot, then the verdict
 loop: check setup
 	@rm -rf build/signoff/grelock.sim.loop; mkdir -p build/main
-	@echo "loop bench at $(CORNER): about an hour on a quiet machine; progress below"
+	@echo "loop bench at $(CORNER): about 50 minutes (45 to 65 CPU minutes a corner); progress below"
 	@signoff sim signoff/grelock.toml loop --corner $(CORNER) > build/main/loop.$(CORNER).txt 2>&1 & pid=$$!; \
 	  until [ -f $(SIM)/command.log ] || ! kill -0 $$pid 2>/dev/null; do sleep 2; done; \
 	  tail -n +1 -F --pid=$$pid $(SIM)/command.log 2>/dev/null | grep --line-buffered '^#'; \

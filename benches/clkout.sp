@@ -19,15 +19,15 @@ vn2 inn2 0 sin({cm} {amp} 5.6e9 0 0 180)
 x0 inp0 inn0 en out0 vdd0 0 cml2cmos s=1
 x1 inp1 inn1 en out1 vdd1 0 cml2cmos s=1
 x2 inp2 inn2 en out2 vdd2 0 cml2cmos s=1
+cl0 out0 0 50f
+cl1 out1 0 50f
+cl2 out2 0 50f
 
 * a fourth at 5.0 GHz with 350 mV a side, above the buffer's largest swing, for the stress check only
 vp3 inp3 0 sin({cm} 0.35 5.0e9 0 0 0)
 vn3 inn3 0 sin({cm} 0.35 5.0e9 0 0 180)
 x3 inp3 inn3 en out3 vdd3 0 cml2cmos s=1
 cl3 out3 0 50f
-cl0 out0 0 50f
-cl1 out1 0 50f
-cl2 out2 0 50f
 
 .tran 3.4p 13.3n
 .control
@@ -87,137 +87,45 @@ end
 * check each sg13_lv terminal pair and each npn's Vce; stages 2 and 3 run from the filtered rail vi
 let win = time ge t0
 let mos_stress_v = 0
-foreach nd out0 x0.ns x0.enb x0.g2p x0.g2n x0.a2p x0.a2n x0.a3p x0.a3n x0.a4
-  let sv = maximum(abs(v($nd))*win)
+foreach k 0 1 2 3
+  let sv = maximum(abs(v(out{$k}))*win)
   let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-end
-foreach nd out0 x0.ns x0.enb x0.g2p x0.g2n x0.a3n x0.a4
-  let sv = maximum(abs(v(vdd0) - v($nd))*win)
+  let sv = maximum(abs(v(vdd{$k}) - v(out{$k}))*win)
   let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-end
-foreach nd x0.g2p x0.g2n x0.a2p x0.a2n x0.a3p x0.a3n
-  let sv = maximum(abs(v(x0.vi) - v($nd))*win)
+  foreach nd ns enb g2p g2n a2p a2n a3p a3n a4
+    let sv = maximum(abs(v(x{$k}.{$nd}))*win)
+    let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+  end
+  foreach nd ns enb g2p g2n a3n a4
+    let sv = maximum(abs(v(vdd{$k}) - v(x{$k}.{$nd}))*win)
+    let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+  end
+  foreach nd g2p g2n a2p a2n a3p a3n
+    let sv = maximum(abs(v(x{$k}.vi) - v(x{$k}.{$nd}))*win)
+    let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
+  end
+  let sv = maximum(abs(v(x{$k}.ns) - v(x{$k}.enb))*win)
   let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-end
-let sv = maximum(abs(v(x0.enb) - v(vdd0))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x0.ns) - v(x0.enb))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x0.g2p) - v(x0.a2p))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x0.g2n) - v(x0.a2n))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x0.g2n) - v(x0.enb))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x0.a3p) - v(x0.a2p))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x0.a3n) - v(x0.a2n))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x0.a3n) - v(x0.a3p))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x0.a4) - v(x0.a3n))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(out0) - v(x0.a4))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-foreach nd out1 x1.ns x1.enb x1.g2p x1.g2n x1.a2p x1.a2n x1.a3p x1.a3n x1.a4
-  let sv = maximum(abs(v($nd))*win)
+  let sv = maximum(abs(v(x{$k}.g2p) - v(x{$k}.a2p))*win)
   let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-end
-foreach nd out1 x1.ns x1.enb x1.g2p x1.g2n x1.a3n x1.a4
-  let sv = maximum(abs(v(vdd1) - v($nd))*win)
+  let sv = maximum(abs(v(x{$k}.g2n) - v(x{$k}.a2n))*win)
   let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-end
-foreach nd x1.g2p x1.g2n x1.a2p x1.a2n x1.a3p x1.a3n
-  let sv = maximum(abs(v(x1.vi) - v($nd))*win)
+  let sv = maximum(abs(v(x{$k}.g2n) - v(x{$k}.enb))*win)
   let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-end
-let sv = maximum(abs(v(x1.enb) - v(vdd1))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x1.ns) - v(x1.enb))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x1.g2p) - v(x1.a2p))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x1.g2n) - v(x1.a2n))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x1.g2n) - v(x1.enb))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x1.a3p) - v(x1.a2p))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x1.a3n) - v(x1.a2n))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x1.a3n) - v(x1.a3p))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x1.a4) - v(x1.a3n))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(out1) - v(x1.a4))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-foreach nd out2 x2.ns x2.enb x2.g2p x2.g2n x2.a2p x2.a2n x2.a3p x2.a3n x2.a4
-  let sv = maximum(abs(v($nd))*win)
+  let sv = maximum(abs(v(x{$k}.a3p) - v(x{$k}.a2p))*win)
   let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-end
-foreach nd out2 x2.ns x2.enb x2.g2p x2.g2n x2.a3n x2.a4
-  let sv = maximum(abs(v(vdd2) - v($nd))*win)
+  let sv = maximum(abs(v(x{$k}.a3n) - v(x{$k}.a2n))*win)
   let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-end
-foreach nd x2.g2p x2.g2n x2.a2p x2.a2n x2.a3p x2.a3n
-  let sv = maximum(abs(v(x2.vi) - v($nd))*win)
+  let sv = maximum(abs(v(x{$k}.a3n) - v(x{$k}.a3p))*win)
   let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-end
-let sv = maximum(abs(v(x2.enb) - v(vdd2))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x2.ns) - v(x2.enb))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x2.g2p) - v(x2.a2p))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x2.g2n) - v(x2.a2n))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x2.g2n) - v(x2.enb))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x2.a3p) - v(x2.a2p))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x2.a3n) - v(x2.a2n))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x2.a3n) - v(x2.a3p))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x2.a4) - v(x2.a3n))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(out2) - v(x2.a4))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-foreach nd out3 x3.ns x3.enb x3.g2p x3.g2n x3.a2p x3.a2n x3.a3p x3.a3n x3.a4
-  let sv = maximum(abs(v($nd))*win)
+  let sv = maximum(abs(v(x{$k}.a4) - v(x{$k}.a3n))*win)
   let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-end
-foreach nd out3 x3.ns x3.enb x3.g2p x3.g2n x3.a3n x3.a4
-  let sv = maximum(abs(v(vdd3) - v($nd))*win)
+  let sv = maximum(abs(v(out{$k}) - v(x{$k}.a4))*win)
   let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-end
-foreach nd x3.g2p x3.g2n x3.a2p x3.a2n x3.a3p x3.a3n
-  let sv = maximum(abs(v(x3.vi) - v($nd))*win)
-  let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-end
-let sv = maximum(abs(v(x3.enb) - v(vdd3))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x3.ns) - v(x3.enb))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x3.g2p) - v(x3.a2p))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x3.g2n) - v(x3.a2n))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x3.g2n) - v(x3.enb))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x3.a3p) - v(x3.a2p))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x3.a3n) - v(x3.a2n))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x3.a3n) - v(x3.a3p))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(x3.a4) - v(x3.a3n))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-let sv = maximum(abs(v(out3) - v(x3.a4))*win)
-let mos_stress_v = (sv gt mos_stress_v) ? sv : mos_stress_v
-foreach nd x0.c1p x0.c1n x0.nr x1.c1p x1.c1n x1.nr x2.c1p x2.c1n x2.nr x3.c1p x3.c1n x3.nr
-  let a = maximum(v($nd)*win)
-  let vce_max_v = (a gt vce_max_v) ? a : vce_max_v
+  foreach nd c1p c1n nr
+    let a = maximum(v(x{$k}.{$nd})*win)
+    let vce_max_v = (a gt vce_max_v) ? a : vce_max_v
+  end
 end
 meas tran ib avg i(vs1) from=8n to=13.3n
 let i_vdd_ma = -1000*ib

@@ -2,16 +2,11 @@
 
 .subckt lpf icp vctrl hold vcc gnd
 
-* ---------------- filter
-* R1 3.6 kOhm: 13.8 squares of 2 um (contacts included)
+* filter
 xr1 icp c1t gnd rppd w=2u l=27.55u                             ; R1 3.6 kOhm: 13.8 squares of 2 um (contacts included)
-* C1 23.8 pF: 126 um square
 xc1 c1t gnd cap_cmim w=126u l=126u                             ; C1 23.8 pF: 126 um square
-* C2 0.50 pF: 18.3 um square (about 0.93 pF at icp with the pd's output and the route)
 xc2 icp gnd cap_cmim w=18.3u l=18.3u                           ; C2 0.50 pF: 18.3 um square (about 0.93 pF at icp with the pd's output and the route)
-* R3 2.0 kOhm: 7.7 squares of 2 um
 xr3 icp vctrl gnd rppd w=2u l=15.2u                            ; R3 2.0 kOhm: 7.7 squares of 2 um
-* C3 0.32 pF: 14.6 um square (0.6 pF at vctrl with the varactors' 0.25 pF, the route and the switch)
 xc3 vctrl gnd cap_cmim w=14.6u l=14.6u                         ; C3 0.32 pF: 14.6 um square (0.6 pF at vctrl with the varactors' 0.25 pF, the route and the switch)
 cw_c1t c1t gnd 10f   ; 50 um between R1 and C1
 cw_r3 vctrl gnd 4f   ; 20 um from R3 to the C3 plate
@@ -23,8 +18,8 @@ xmhp hh hb vcc vcc sg13_hv_pmos w=4u l=0.5u
 xmhn hh hb gnd gnd sg13_hv_nmos w=8u l=0.5u                    ; low threshold: hh falls early as hb rises
 xmbp hd hh vcc vcc sg13_hv_pmos w=4u l=0.5u
 xmbn hd hh gnd gnd sg13_hv_nmos w=2u l=0.5u
-xrbh hb gnd gnd rppd w=0.5u l=385u                            ; 200 kOhm bleed: hb rests 2.4% below vcc, not at it (substrate limit)
-xrbd hd gnd gnd rppd w=0.5u l=385u                            ; 200 kOhm bleed: hd rests about 10 mV below vcc
+xrbh hb gnd gnd rppd w=0.5u l=385u                            ; 200 kOhm bleed: hb rests 2.5% below vcc, not at it (substrate limit)
+xrbd hd gnd gnd rppd w=0.5u l=385u                            ; 200 kOhm bleed: hd rests about 20 mV below vcc (2.606 V at fast)
 
 * divide vcc to vmid while held
 xpdv dv hd vcc vcc sg13_hv_pmos w=100u l=0.5u ng=10

@@ -654,19 +654,26 @@ From the CI run at commit dc5671d (each bench's run.log at the corner).
 
 #### Run time
 
-Wall seconds a run on this machine (one ngspice; other work ran beside it):
+Wall seconds a corner in the CI run at commit dc5671d, from the file times of each bench's run folder (the first file
+written to the last; eight benches at a time on 8 cores, so an upper bound). The deck benches run one ngspice
+thread each and their logs print no CPU time; the osc bench's log gives 4.2 (typ), 3.6 (slow), 4.8 (slow_cold) and
+4.8 (fast) CPU minutes, the loop bench's 47.6, 43.8, 63.8 and 55.6; the model bench runs two ngspice at a time.
 
 | bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|
-| refrx | 34 | 45 | 45 | 39 |
-| vwin | 31 | 32 | 26 | 32 |
-| pd_quad | 34 | 31 | 32 | 31 |
-| pd_icp | 4 | 4 | 5 | 5 |
-| lpf_ac | 3 | 3 | 2 | 3 |
-| cml2cmos_quiet | 10 | 11 | 12 | 13 |
-| clkout | 13 | 11 | 15 | 18 |
-| c2c_fb | 22 | 20 | 25 | 24 |
-| div4 | 15 | 17 | 30 | 12 |
+| refrx | 69 | 47 | 53 | 49 |
+| vwin | 23 | 23 | 28 | 35 |
+| pd_quad | 32 | 32 | 31 | 29 |
+| pd_icp | 2 | 3 | 6 | 4 |
+| lpf_ac | 1 | 1 | 1 | 2 |
+| cml2cmos_quiet | 12 | 12 | 11 | 12 |
+| clkout | 21 | 22 | 29 | 34 |
+| c2c_fb | 20 | 14 | 20 | 23 |
+| div4 | 10 | 11 | 18 | 16 |
+| div_range | 67 | 66 | 82 | 81 |
+| release | 237 | 282 | 306 | 313 |
+| model | 550 | 569 | 577 | 601 |
+| osc | 314 | 257 | 362 | 355 |
 
 ### Release: dividers with reset, retime, hold switches
 
