@@ -18,7 +18,6 @@ xmn3 na na gnd gnd sg13_hv_nmos w=2u l=2u                      ; long for matchi
 xmn4 pg na gnd gnd sg13_hv_nmos w=2u l=2u                      ; as xmn3
 * bypass the mirror rail
 xcpg vcc pg cap_cmim w=36.5u l=36.5u                           ; 2 pF: the loop's dominant pole
-cw_pg pg gnd 20f  ; 100 um route to the source and mirrors
 
 * source 0.5 mA
 xrpo vcc so gnd rppd w=10u l=4u                                ; 10x the unit
@@ -40,7 +39,6 @@ xrer er er2 gnd rppd w=4u l=3.7u                               ; xres scaled 1:5
 xmrep er2 vdd gnd gnd sg13_lv_nmos w=3.2u l=0.13u ng=4         ; always-on replica of a switch group
 * set the master loop's pole
 xcvq vq gnd cap_cmim w=25.8u l=25.8u                           ; 1 pF here: a cap on vbr rang
-cw_vbr vbr gnd 10f  ; 50 um route to the sink bases
 
 * sink 1 mA
 xqs1 icp vbr es gnd npn13G2v Nx=4 le=2.5u                      ; npn13G2v: Vce up to 2.1 V
@@ -51,7 +49,6 @@ xqs5 icp vbr es gnd npn13G2v Nx=4 le=2.5u                      ; as xqs1
 xres es es2 gnd rppd w=20u l=3.7u                              ; 5x xrer: compliance to 0.4 V
 * switch the sink's emitter
 xmsw es2 g gnd gnd sg13_lv_nmos w=16u l=0.13u ng=20            ; 20 replica fingers: 1 mA, small drop
-cw_icp icp gnd 10f  ; 50 um route from source and sink to the port
 
 * bias the XOR tail
 xrpx vcc sx gnd rppd w=1u l=4u                                 ; as the reference's
@@ -73,9 +70,6 @@ xpa2 o a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2                ; pulls o up
 xpb2 n b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2                ; into the NMOS mirror
 xnn n n gnd gnd sg13_lv_nmos w=3u l=0.13u                      ; mirror diode
 xnn2 o n gnd gnd sg13_lv_nmos w=3u l=0.13u                     ; pulls o down
-cw_ab a gnd 4f  ; 20 um
-cw_bb b gnd 4f  ; 20 um
-cw_o o gnd 4f   ; 20 um
 * gate the sink with en
 xi1n ob o nx gnd sg13_lv_nmos w=2u l=0.13u      ; two in series: twice 1 um
 xi1ne nx en gnd gnd sg13_lv_nmos w=2u l=0.13u   ; en side
@@ -83,7 +77,6 @@ xi1p ob o vdd vdd sg13_lv_pmos w=2u l=0.13u     ; pull-up
 xi1pe ob en vdd vdd sg13_lv_pmos w=2u l=0.13u   ; en side
 xi2n g ob gnd gnd sg13_lv_nmos w=4u l=0.13u                    ; drives the 20-finger switch
 xi2p g ob vdd vdd sg13_lv_pmos w=4.4u l=0.13u                  ; weak: delays turn-on, zero mean at quadrature
-cw_g g gnd 8f  ; 40 um route to the sink switch
 
 * invert en
 * The bias stays on with en = 0: the stage is ready within a few ns.
