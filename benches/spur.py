@@ -1,0 +1,314 @@
+"""grelock spur bench: the detector, filter and receiver in lock with the oscillator's gain."""
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import spicelib  # noqa: E402
+from model import params  # noqa: E402
+
+N = params.N
+T_SAR, T_SAR_MEAS = 6e-9, 3e-9      # a band-search run and its measured tail (held vctrl, no step to settle)
+T_FIRST, T_EACH = 14e-9, 10e-9      # settled sections (tool notes: 10 ns or more after a vctrl step)
+T_RX = 4                            # reference periods of the receiver's delay run
+T_SETTLE = 120e-9                   # lock run before the record
+M = 16                              # reference periods recorded
+SAMPLES = 256                       # samples a reference period in the resampled record
+MAX_STEP = 10e-12                   # the lock run's step; about 330 a reference period
+EDGE_K = 9.0                        # the reference's tanh(sin) square, as the loop bench's (about 80 ps edges)
+FB_EDGE = 0.4e-9                    # 20-80% edge of the last divider stage at the detector (loop bench, typ)
+LOCK_DEG = 90.0                     # the XOR's lock point: the feedback lags ref_p by a quarter cycle
+LOCK_TOL_DEG = 30.0                 # a locked record stays this close to quadrature
+SLIP_DEG = 3.0                      # and moves less than this over the record
+# gear, and the loop bench's tolerances for the HBTs (design review DR-10)
+OPTIONS = ".options method=gear rshunt=1e12 abstol=1e-10 vntol=1e-5"
+
+
+def cpu_min():
+    """CPU minutes of this script and its ngspice runs so far."""
+    r = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(x.ru_utime + x.ru_stime for x in r) / 60
+
+
+def say(text):
+    print(f"# {text}", flush=True)
+
+
+def fm_sideband_dbc(kvco_hz_per_v, vm_v, fm_hz):
+    """Narrowband FM: a tone Vm at fm on vctrl gives sidebands of 20 log10(Kvco Vm / (2 fm)) dBc."""
+    if not kvco_hz_per_v > 0:
+        raise ValueError(f"Kvco must be positive (the oscillator tunes upwards), not {kvco_hz_per_v}")
+    if not (vm_v >= 0 and fm_hz > 0):
+        raise ValueError(f"a tone needs Vm >= 0 and fm > 0, not {vm_v} and {fm_hz}")
+    return 20 * np.log10(max(kvco_hz_per_v * vm_v / (2 * fm_hz), 1e-30))
+
+
+def spur_figures(t, v, fref_hz, kvco_hz_per_v, t0, periods=M, samples=SAMPLES):
+    """vctrl's tones at fref and 2fref over `periods` reference periods from t0, and the spurs they make.
+
+    Window: rectangular over exactly `periods` periods, resampled uniformly (linear interpolation, `samples` a
+    period). Resolution fref / periods; fref falls on bin `periods` and 2fref on bin 2 `periods`, so the periodic
+    ripple has no leakage. The mean and a linear drift are removed first: the drift is fitted to the means of
+    each period, which hold none of the ripple's harmonics, so the fit does not take part of a tone away. What
+    stays of a non-linear settling tail leaks into the bins; the record starts after the loop has settled."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise ValueError("time and vctrl must be vectors of one length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("the record holds a value that is not a number")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not rise")
+    tref = 1.0 / fref_hz
+    t1 = t0 + periods * tref
+    if t0 < t[0] or t1 > t[-1] + 1e-15:
+        raise ValueError(f"the record {t[0]:.4e}-{t[-1]:.4e} s does not hold {periods} periods from {t0:.4e} s")
+    # resample uniformly over the whole periods
+    ts = t0 + np.arange(periods * samples) * (tref / samples)
+    vs = np.interp(ts, t, v)
+    # remove the mean and the drift of the period means
+    means = vs.reshape(periods, samples).mean(axis=1)
+    centres = ts.reshape(periods, samples).mean(axis=1)
+    slope = np.polyfit(centres - ts.mean(), means, 1)[0]
+    ripple = vs - vs.mean() - slope * (ts - ts.mean())
+    # tone amplitudes on the bins of fref and 2fref
+    spectrum = np.fft.rfft(ripple) * 2 / len(ripple)
+    vm1, vm2 = abs(spectrum[periods]), abs(spectrum[2 * periods])
+    return {
+        "vm_fref_v": float(vm1),
+        "vm_2fref_v": float(vm2),
+        "spur1_dbc": float(fm_sideband_dbc(kvco_hz_per_v, vm1, fref_hz)),
+        "spur2_dbc": float(fm_sideband_dbc(kvco_hz_per_v, vm2, 2 * fref_hz)),
+        "drift_v_per_s": float(slope),
+        "mean_v": float(vs.mean()),
+    }
+
+
+def lag_degrees(t_ref, t_fb, fref_hz):
+    """Lag of each feedback rise behind the latest ref_p rise before it, in degrees of the reference."""
+    k = np.searchsorted(t_ref, t_fb) - 1
+    ok = k >= 0
+    return t_fb[ok], (t_fb[ok] - t_ref[k[ok]]) * fref_hz * 360.0
+
+
+def lock_check(lag_deg):
+    """Raise unless the record is locked: every feedback rise near quadrature, and no slip over the record."""
+    if len(lag_deg) < 8:
+        raise spicelib.SimError(f"only {len(lag_deg)} feedback rises in the record")
+    worst = float(np.max(np.abs(lag_deg - LOCK_DEG)))
+    slip = float(abs(np.mean(lag_deg[-4:]) - np.mean(lag_deg[:4])))
+    if worst > LOCK_TOL_DEG or slip > SLIP_DEG:
+        raise spicelib.SimError(f"the loop is not locked in the record: lag {worst:.1f} deg from quadrature at worst, "
+                                f"moving {slip:.2f} deg over it")
+
+
+class Corner(params.Corner):
+    def __init__(self):
+        for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if name not in os.environ:
+                sys.exit(f"spur bench: {name} is not set (the sign-off tool sets it)")
+        super().__init__(os.environ["SIGNOFF_DIR"])
+        if self.name not in params.FREF_HZ:
+            sys.exit(f"spur bench: no reference frequency for corner {self.name}")
+        self.fref = params.FREF_HZ[self.name]
+
+
+def band_lines(c, band):
+    return [f"ven en 0 {c.vdd}"] + [f"vb{k} b{k} 0 {c.vdd if (band >> k) & 1 else 0}" for k in range(4)]
+
+
+def band_search(c, vmid):
+    """The logic's search at vmid: b3..b0 set in turn (a bit stays where the band runs slow), then the nearer
+    of the last trial and its neighbour. The same choice as the counter search with one oscillator run a trial
+    (five runs; the model's own pick would run all sixteen bands), read from the run's frequency rather than a
+    count of 0.3% steps."""
+    target = N * c.fref
+    runs = {}
+
+    def error(b):
+        if b not in runs:
+            runs[b] = params.band_run(c, b, [vmid], T_SAR, T_SAR, T_SAR_MEAS)[0]
+            say(f"band {b}: {runs[b] / 1e9:.4f} GHz at vctrl {vmid:.3f} V")
+        return runs[b] - target
+
+    res, trial = 0, 8
+    for step in range(4):
+        if error(trial) < 0:
+            res = trial
+        if step < 3:
+            trial = res | (4 >> step)
+    if error(trial) < 0 and trial == 15:
+        return 15
+    other = trial + 1 if error(trial) < 0 else trial - 1
+    return trial if abs(error(other)) >= abs(error(trial)) else other
+
+
+def lock_point(c, band):
+    """The lock voltage and Kvco on the band from one run of settled sections, as the model measures them."""
+    grid = params.GRID_V
+    f = params.band_run(c, band, grid, params.T_START + params.T_SETTLE, params.T_SETTLE, 2e-9)
+    target = N * c.fref
+    if not f[0] < target < f[-1]:
+        raise spicelib.SimError(f"band {band} spans {f[0] / 1e9:.4f}-{f[-1] / 1e9:.4f} GHz over the window, "
+                                f"not {target / 1e9:.4f}")
+    v_lock = float(np.interp(target, f, grid))
+    # take Kvco across one grid step centred on the lock voltage
+    half = (grid[1] - grid[0]) / 2
+    kvco = float((np.interp(v_lock + half, grid, f) - np.interp(v_lock - half, grid, f)) / (2 * half))
+    return v_lock, kvco
+
+
+def vco_capacitance(c, band, v_lock):
+    return params.port_capacitance(c, "vco_cap", band_lines(c, band) + [
+        f"vct vctrl 0 dc {v_lock:.4f} ac 1", params.VCO,
+        "cl_op out_p 0 40f", "cl_on out_n 0 40f", "cl_bp buf_p 0 30f", "cl_bn buf_n 0 30f"], "vct")
+
+
+def reference(c):
+    """The reference at ref_in: a CMOS square of 50% duty, low at the start, rising a quarter period in and at
+    each whole period after."""
+    return f"bref ref_in 0 v = {c.vdd / 2}*(1+tanh({EDGE_K}*sin({2 * np.pi * c.fref:.8e}*time-{np.pi / 2:.8f})))"
+
+
+def run_deck(c, name, lines):
+    """Write and run one of this bench's own decks in the run folder."""
+    path = os.path.join(c.dir, f"{name}.sp")
+    head = [f"* grelock spur bench, {name}, corner {c.name}",
+            f".include {c.header}", f".include {c.netlist}",
+            f"vcc vcc 0 {c.vcc}", f"vdd vdd 0 {c.vdd}"]
+    with open(path, "w") as f:
+        f.write("\n".join(head + lines + [".end"]) + "\n")
+    say(f"run {name}")
+    return spicelib.run_ngspice(path, c.dir)
+
+
+def receiver(c):
+    """refrx with the loads of the top: its routes, the reference div4, the retime clock and the logic."""
+    route = params.route_capacitance
+    return [
+        reference(c),
+        "xrefrx ref_in ref_p ref_n ref_e ref_ok vdd 0 refrx",
+        f"cl_refp ref_p 0 {route('ref_p') + 3e-15:.4e}",      # route and the reference div4's clock
+        f"cl_refn ref_n 0 {route('ref_n'):.4e}",
+        f"cl_refe ref_e 0 {route('ref_e') + 4e-15:.4e}",      # route and the retime's clock buffer
+        f"cl_ok ref_ok 0 {route('ref_ok') + 10e-15:.4e}",     # route and a logic input
+    ]
+
+
+def receiver_delay(c):
+    """ref_in to ref_p, the mean of both edges, from a short run of the receiver alone."""
+    tref = 1 / c.fref
+    run_deck(c, "refrx_delay", receiver(c) + [
+        ".options method=gear rshunt=1e12",
+        ".control",
+        f"tran 2e-12 {T_RX * tref:.4e} 0 2e-12",
+        "write refrx_delay.raw time v(ref_in) v(ref_p)",
+        ".endc"])
+    raw = spicelib.read_raw(os.path.join(c.dir, "refrx_delay.raw"))
+    t, half = raw["time"], c.vdd / 2
+    delays = []
+    for rising in (True, False):
+        a = spicelib.crossings(t, raw["v(ref_in)"], half, rising)
+        b = spicelib.crossings(t, raw["v(ref_p)"], half, rising)
+        a = a[a > tref / 2]
+        k = np.searchsorted(b, a)
+        ok = k < len(b)
+        delays += list(b[k[ok]] - a[ok])
+    if len(delays) < 4:
+        raise spicelib.SimError("the receiver gave too few edges in its delay run")
+    return float(np.mean(delays))
+
+
+def lock_run(c, band, v_lock, kvco, c_vctrl, delay, tstop):
+    """The detector, filter and receiver with a behavioural oscillator, preset at the lock point."""
+    tref = 1 / c.fref
+    k_fb = np.log(4) / 2 / np.sin(np.pi * c.fref * FB_EDGE)   # tanh(k sin) crosses 20% and 80% FB_EDGE apart
+    fb = f"{params.FB_SWING / np.tanh(k_fb):.5f}*tanh({k_fb:.4f}*sin({2 * np.pi:.8f}*({c.fref:.8e}*time-v(th))))"
+    lag0 = (delay + tref / 4) * c.fref + LOCK_DEG / 360
+    route = params.route_capacitance
+    lines = receiver(c) + [
+        # detect and filter
+        f"ven en 0 {c.vdd}",
+        "vhold hold 0 0",
+        "xpd ref_p ref_n fb_p fb_n en icp vdd vcc 0 pd",
+        "xlpf icp vctrl hold vcc 0 lpf",
+        f"cl_icp icp 0 {route('icp'):.4e}",
+        # route, vwin's gates (vwin bench) and the oscillator's port
+        f"cl_vctrl vctrl 0 {route('vctrl') + 10.5e-15 + c_vctrl:.4e}",
+        # integrate the feedback's lag in its cycles: the oscillator runs Kvco (vctrl - v_lock) above N fref
+        f"bth 0 th i = {-kvco / N:.6e}*(v(vctrl)-{v_lock:.5f})",
+        "cth th 0 1",
+        # drive the feedback at the MOS CML level, edges as the divider's
+        f"bfbp fb_p 0 v = {params.FB_CM}+{fb}",
+        f"bfbn fb_n 0 v = {params.FB_CM}-{fb}",
+        # preset the filter at the lock voltage and the feedback at quadrature
+        f".ic v(th)={lag0:.6f} v(vctrl)={v_lock:.5f} v(icp)={v_lock:.5f} v(xlpf.c1t)={v_lock:.5f}",
+        OPTIONS,
+        ".control",
+        f"tran {MAX_STEP:.3e} {tstop:.5e} 0 {MAX_STEP:.3e}",
+        "write spur.raw time v(ref_p) v(fb_p) v(fb_n) v(vctrl) v(icp) v(th)",
+        ".endc"]
+    run_deck(c, "spur", lines)
+    return spicelib.read_raw(os.path.join(c.dir, "spur.raw"))
+
+
+def main():
+    c = Corner()
+    tref = 1 / c.fref
+    target = N * c.fref
+    say(f"corner {c.name}, reference {c.fref / 1e6:.2f} MHz, oscillator {target / 1e9:.4f} GHz")
+    try:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            # the receiver's delay beside the band search
+            delay = pool.submit(receiver_delay, c)
+            vmid = 0.48 * c.vcc       # the filter's hold level (lpf)
+            band = band_search(c, vmid)
+            say(f"band {band} chosen; settled sections next ({cpu_min():.2f} CPU minutes so far)")
+            v_lock, kvco = lock_point(c, band)
+            c_vco = vco_capacitance(c, band, v_lock)
+            delay = delay.result()
+        say(f"lock at {v_lock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, oscillator port {c_vco * 1e15:.1f} fF, "
+            f"receiver delay {delay * 1e12:.1f} ps ({cpu_min():.2f} CPU minutes so far)")
+
+        # settle from the lock point, then record M whole periods
+        t0 = np.ceil(T_SETTLE / tref) * tref + tref / 4
+        tstop = t0 + M * tref + 0.2e-9
+        say(f"lock run: 0 to {tstop * 1e9:.1f} ns, record from {t0 * 1e9:.1f} ns over {M} periods "
+            f"(started {time.strftime('%H:%M:%S')})")
+        c_run = cpu_min()
+        raw = lock_run(c, band, v_lock, kvco, c_vco, delay, tstop)
+        say(f"lock run done in {cpu_min() - c_run:.2f} CPU minutes")
+
+        # check lock over the record
+        t = raw["time"]
+        t_ref = spicelib.crossings(t, raw["v(ref_p)"], c.vdd / 2)
+        t_fb = spicelib.crossings(t, raw["v(fb_p)"] - raw["v(fb_n)"], 0.0)
+        t_fb, lag = lag_degrees(t_ref, t_fb[t_fb >= t0], c.fref)
+        lock_check(lag)
+        fig = spur_figures(t, raw["v(vctrl)"], c.fref, kvco, t0)
+    except spicelib.SimError as e:
+        sys.exit(f"spur bench: {e}")
+
+    print(f"lock_band = {band}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"v_lock_v = {v_lock:.4f}")
+    print(f"c_vco_ff = {c_vco * 1e15:.2f}")
+    print(f"refrx_delay_ps = {delay * 1e12:.2f}")
+    print(f"vctrl_mean_v = {fig['mean_v']:.4f}")
+    print(f"static_phase_deg = {np.mean(lag) - LOCK_DEG:.3f}")
+    print(f"drift_uv_per_ns = {fig['drift_v_per_s'] * 1e-3:.3f}")
+    print(f"vm_fref_uv = {fig['vm_fref_v'] * 1e6:.2f}")
+    print(f"vm_2fref_uv = {fig['vm_2fref_v'] * 1e6:.2f}")
+    print(f"spur1_dbc = {fig['spur1_dbc']:.2f}")
+    print(f"spur2_dbc = {fig['spur2_dbc']:.2f}")
+    print(f"cpu_min = {cpu_min():.2f}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
