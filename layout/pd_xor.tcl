@@ -1,0 +1,347 @@
+# Detector pd: the XOR half (cell pd_xor)
+
+namespace eval pdx {
+    variable W 64.0
+    variable H 83.5
+    # first device column of both rows
+    variable x0 9.6
+    # NMOS column bottoms, PMOS column tops
+    variable yn 9.2
+    variable yp 49.0
+    # channel tracks, bottom to top: n above the NMOS row, p below the PMOS row
+    variable tracks
+    array set tracks {
+        n {ref_p ref_n fb_p fb_n t1 t2 tc nx o n a b ob en en_b g nb lb l lr vcc}
+        p {a b o n ob en en_b g nb lr sx vls ln lb l pg}
+    }
+    variable ty0
+    array set ty0 {n 15.5 p 28.6}
+    variable tp 0.6
+}
+
+proc pdx::rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# a pad of 0.3 by 0.5 um, long side vertical (v) or horizontal (h)
+proc pdx::pad {layer x y dir} {
+    if {$dir eq "v"} { set a 0.15; set b 0.25 } else { set a 0.25; set b 0.15 }
+    rect $layer [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]
+}
+
+# a via with its pads, centred on x y
+proc pdx::via {kind x y {dlo v} {dhi v}} {
+    set lo [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4} $kind]
+    set hi [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5} $kind]
+    pad $lo $x $y $dlo
+    pad $hi $x $y $dhi
+    rect $kind [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+
+# stack vias from metal a to metal b
+proc pdx::stack {x y a b} {
+    for {set m $a} {$m < $b} {incr m} { via via$m $x $y }
+}
+
+proc pdx::ty {net ch} {
+    variable tracks; variable ty0; variable tp
+    set i [lsearch $tracks($ch) $net]
+    if {$i < 0} { error "no $ch track for $net" }
+    return [expr {$ty0($ch) + $i * $tp}]
+}
+
+# place a generated cell with its origin at x y
+proc pdx::gen {inst gen params x y} {
+    box 0 0 0 0
+    eval magic::gencell sg13g2::$gen $inst $params
+    select cell $inst
+    set cd [instance list celldef $inst]
+    delete
+    getcell $cd child 0 0 parent ${x}um ${y}um
+    identify $inst
+    select clear
+}
+
+# a MOS with column 0 at x; row n: gates on top, bottoms at yn; row p: gates below, tops at yp
+proc pdx::mos {inst gen w l nf x row cols gnet tap bus} {
+    variable yn; variable yp
+    set wf [expr {$w / $nf}]
+    set p [expr {$l + 0.38}]
+    set ox [expr {$x + $nf * $p / 2.0}]
+    if {$row eq "n"} {
+        set oy [expr {$yn + $wf / 2.0 + 0.025}]
+        set c1 $yn
+        set c2 [expr {$oy + $wf / 2.0 - 0.165}]
+        set yg [expr {$oy + $wf / 2.0 + 0.125}]
+        set gc {topc 1 botc 0}
+    } else {
+        set oy [expr {$yp - $wf / 2.0 - 0.025}]
+        set c1 [expr {$oy - $wf / 2.0 + 0.165}]
+        set c2 $yp
+        set yg [expr {$oy - $wf / 2.0 - 0.125}]
+        set gc {topc 0 botc 1}
+    }
+    gen $inst $gen "w $wf l $l nf $nf $gc viasrc 0 viadrn 0 viagate 0 conn_gates 1" $ox $oy
+    set yc [expr {($c1 + $c2) / 2.0}]
+    # keep the column vias clear of the gate strap
+    if {$row eq "n"} { set yc [expr {min($yc, $yg - 0.51)}] } else { set yc [expr {max($yc, $yg + 0.51)}] }
+    # join the sources to the row's tap strip, the rest to the channel
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [expr {$x + $k * $p}]
+        set net [lindex $cols $k]
+        if {$net eq $bus} {
+            if {$row eq "n"} { rect metal1 [expr {$cx-0.13}] [expr {$yn-0.65}] [expr {$cx+0.13}] $c1 } \
+            else { rect metal1 [expr {$cx-0.13}] $c2 [expr {$cx+0.13}] [expr {$yp+0.65}] }
+        } else {
+            jog $cx $yc $net $row
+        }
+    }
+    # tap the gate beside the device
+    set x1 [expr {$x + $nf * $p}]
+    if {$tap eq "r"} { set gx [expr {$x1 + 0.6}] } else { set gx [expr {$x - 0.6}] }
+    rect metal1 [expr {min($x,$gx)}] [expr {$yg-0.08}] [expr {max($x1,$gx)}] [expr {$yg+0.08}]
+    if {$row eq "n"} { set gy [expr {$yg + 0.07}] } else { set gy [expr {$yg - 0.07}] }
+    jog $gx $gy $gnet $row
+}
+
+# from metal1 at x y up to metal3 and along it to the net's track in channel ch
+proc pdx::jog {x y net ch} {
+    set t [ty $net $ch]
+    stack $x $y 1 3
+    if {abs($y - $t) < 0.8} { rect metal2 [expr {$x-0.15}] [expr {min($y,$t)}] [expr {$x+0.15}] [expr {max($y,$t)}] }
+    rect metal3 [expr {$x-0.15}] [expr {min($y,$t)-0.15}] [expr {$x+0.15}] [expr {max($y,$t)+0.15}]
+    via via2 $x $t h v
+    track $net $ch $x
+}
+
+# from metal m at x y down to an upper track at yu, along it to xc, down to the net's p track
+proc pdx::drop {x y m net yu xc} {
+    set t [ty $net p]
+    if {$m == 1} { stack $x $y 1 3 } else { stack $x $y 3 $m }
+    rect metal3 [expr {$x-0.15}] [expr {min($y,$yu)-0.15}] [expr {$x+0.15}] [expr {max($y,$yu)+0.15}]
+    via via2 $x $yu h v
+    rect metal2 [expr {min($x,$xc)-0.15}] [expr {$yu-0.15}] [expr {max($x,$xc)+0.15}] [expr {$yu+0.15}]
+    via via2 $xc $yu h v
+    rect metal3 [expr {$xc-0.15}] [expr {$t-0.15}] [expr {$xc+0.15}] [expr {$yu+0.15}]
+    via via2 $xc $t h v
+    track $net p $xc
+}
+
+# remember each track's extent
+proc pdx::track {net ch x} {
+    variable span
+    set k $ch,$net
+    if {![info exists span($k)]} { set span($k) [list $x $x]; return }
+    lassign $span($k) a b
+    set span($k) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+}
+
+proc pdx::draw_tracks {} {
+    variable span
+    foreach k [array names span] {
+        lassign [split $k ,] ch net
+        lassign $span($k) a b
+        set y [ty $net $ch]
+        rect metal2 [expr {$a-0.25}] [expr {$y-0.15}] [expr {$b+0.25}] [expr {$y+0.15}]
+    }
+}
+
+# tap strip: substrate (p) or n-well (n), metal1 over it
+proc pdx::tapstrip {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
+    rect $d $x1 $y1 $x2 $y2
+    rect $c [expr {$x1+0.07}] [expr {$y1+0.07}] [expr {$x2-0.07}] [expr {$y2-0.07}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# a MIM cap centred on x y, its top plate taken by topmetal1 to an island at xi yi
+proc pdx::cap {inst w x y xi yi} {
+    gen $inst cap_cmim "w $w l $w" $x $y
+    set h [expr {$w / 2.0 - 0.2}]
+    rect metal6 [expr {min($x,$xi)-0.9}] [expr {$yi-0.9}] [expr {max($x,$xi)+0.9}] [expr {$yi+0.9}]
+    rect metal6 [expr {$x-0.9}] [expr {min($y,$yi)-0.9}] [expr {$x+0.9}] [expr {max($y,$yi)+0.9}]
+    rect metal5 [expr {$xi-1.0}] [expr {$yi-1.0}] [expr {$xi+1.0}] [expr {$yi+1.0}]
+    rect via5 [expr {$xi-0.35}] [expr {$yi-0.35}] [expr {$xi+0.35}] [expr {$yi+0.35}]
+}
+
+proc pdx::pin {net layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $net c $layer
+    port make
+}
+
+proc pdx::draw {} {
+    variable W; variable H; variable x0; variable yn; variable yp; variable span; variable tracks
+    array unset span
+    load pd_xor -silent
+
+    # place the NMOS row
+    # The quad mirrors about its centre: the mirror swaps a/b and ref_p/ref_n, fb_p and fb_n see equal loads.
+    set x $x0
+    set prev ""
+    foreach {inst gen w l nf cols g tap} {
+        xnbd sg13_lv_nmos 2 0.5 1 {nb gnd} nb r
+        xnt sg13_lv_nmos 6 0.5 3 {tc gnd tc gnd} nb r
+        xm1 sg13_lv_nmos 4 0.13 2 {a t1 a} fb_p l
+        xm2 sg13_lv_nmos 4 0.13 2 {b t1 b} fb_n l
+        xsw1 sg13_lv_nmos 4 0.13 2 {t1 tc t1} ref_p l
+        xsw2 sg13_lv_nmos 4 0.13 2 {t2 tc t2} ref_n r
+        xm4 sg13_lv_nmos 4 0.13 2 {a t2 a} fb_n r
+        xm3 sg13_lv_nmos 4 0.13 2 {b t2 b} fb_p r
+        xnn sg13_lv_nmos 3 0.13 1 {n gnd} n r
+        xnn2 sg13_lv_nmos 3 0.13 1 {o gnd} n r
+        xi1n sg13_lv_nmos 2 0.13 1 {ob nx} o r
+        xi1ne sg13_lv_nmos 2 0.13 1 {nx gnd} en r
+        xi2n sg13_lv_nmos 4 0.13 1 {g gnd} ob r
+        xien sg13_lv_nmos 0.5 0.13 1 {en_b gnd} en r
+        xls1 sg13_hv_nmos 10 0.5 2 {lb gnd lb} en r
+        xls2 sg13_hv_nmos 10 0.5 2 {l gnd l} en_b r
+        xfl sg13_hv_nmos 8 0.5 2 {vcc lr vcc} vcc r
+    } {
+        if {[string match *hv* $gen] && ![string match *hv* $prev]} { set x [expr {$x + 1.5}] }
+        if {$tap eq "l"} { set x [expr {$x + 0.6}] }
+        mos $inst $gen $w $l $nf $x n $cols $g $tap gnd
+        set x [expr {$x + $nf * ($l + 0.38) + ($tap eq "r" ? 0.6 : 0)}]
+        set x [expr {$x + ([string match *hv* $gen] ? 1.2 : 0.6)}]
+        set prev $gen
+    }
+    puts "pd_xor: NMOS row ends at $x"
+    # tie the substrate under the NMOS row
+    tapstrip p 1.0 [expr {$yn-1.25}] [expr {$W-1.0}] [expr {$yn-0.65}]
+    foreach gx [list 9.0 20.0 32.0 44.0 [expr {$W-3.0}]] {
+        stack $gx [expr {$yn-0.95}] 1 3
+        rect metal3 [expr {$gx-0.15}] 1.0 [expr {$gx+0.15}] [expr {$yn-0.8}]
+        via via3 $gx 1.5
+    }
+
+    # place the PMOS row: the vdd group, then the vcc group in its own well
+    set x $x0
+    set prev ""
+    foreach {inst gen w l nf cols g bus} {
+        xpa sg13_lv_pmos 8 0.13 2 {a vdd a} a vdd
+        xpa2 sg13_lv_pmos 8 0.13 2 {o vdd o} a vdd
+        xpb2 sg13_lv_pmos 8 0.13 2 {n vdd n} b vdd
+        xpb sg13_lv_pmos 8 0.13 2 {b vdd b} b vdd
+        xi1p sg13_lv_pmos 2 0.13 1 {ob vdd} o vdd
+        xi1pe sg13_lv_pmos 2 0.13 1 {ob vdd} en vdd
+        xi2p sg13_lv_pmos 4.4 0.13 1 {g vdd} ob vdd
+        xiep sg13_lv_pmos 1 0.13 1 {en_b vdd} en vdd
+        xpx sg13_hv_pmos 40 1 4 {nb sx nb sx nb} pg vcc
+        xlp1 sg13_hv_pmos 2 0.5 1 {lb vls} l vcc
+        xlp2 sg13_hv_pmos 2 0.5 1 {l vls} lb vcc
+        xsl sg13_hv_pmos 16 0.5 2 {ln lr ln} lb vcc
+    } {
+        if {$bus ne $prev} {
+            if {$prev ne ""} { set xw($prev) [list $xs [expr {$x - 0.3}]]; set x [expr {$x + 3.0}] }
+            set xs [expr {$x - 1.0}]
+        }
+        mos $inst $gen $w $l $nf $x p $cols $g r $bus
+        set x [expr {$x + $nf * ($l + 0.38) + 0.6 + ([string match *hv* $gen] ? 1.2 : 0.6)}]
+        set prev $bus
+    }
+    set xw($prev) [list $xs [expr {$x - 0.3}]]
+    puts "pd_xor: PMOS row ends at $x"
+    # tie each well to its rail
+    lset xw(vdd) 0 0.0
+    foreach bus {vdd vcc} {
+        lassign $xw($bus) a b
+        rect nwell $a [expr {$yp-11.0}] $b [expr {$yp+2.05}]
+        tapstrip n [expr {$a+0.4}] [expr {$yp+0.65}] [expr {$b-0.4}] [expr {$yp+1.65}]
+    }
+    # join vdd to its strap on the left, vcc to its strap and down to its track
+    rect metal4 0.4 3.5 1.4 [expr {$yp+1.65}]
+    stack 0.9 [expr {$yp+1.15}] 1 4
+    lassign $xw(vcc) a b
+    set vx [expr {$b - 0.9}]
+    stack $vx [expr {$yp+1.15}] 1 4
+    rect metal4 [expr {$vx-0.5}] [expr {$yp+1.15}] [expr {$vx+0.5}] $H
+    set vx [expr {$b + 0.6}]
+    rect metal1 [expr {$b-0.5}] [expr {$yp+0.65}] [expr {$vx+0.15}] [expr {$yp+1.65}]
+    jog $vx [expr {$yp+1.15}] vcc n
+
+    # link the nets that use both channels, left of the rows
+    set lx 1.9
+    foreach net $tracks(p) {
+        if {[lsearch $tracks(n) $net] < 0} { continue }
+        set y1 [ty $net n]
+        set y2 [ty $net p]
+        via via2 $lx $y1 h v
+        via via2 $lx $y2 h v
+        rect metal3 [expr {$lx-0.15}] [expr {$y1-0.15}] [expr {$lx+0.15}] [expr {$y2+0.15}]
+        track $net n $lx
+        track $net p $lx
+        set lx [expr {$lx + 0.6}]
+    }
+
+    # place the long resistors as one array of 24 um segments in series
+    # Order lr (16), vls (4), ln (8): the three signal ends sit together.
+    set ya [expr {$yp + 17.6}]
+    set xa [expr {$x0 + 16.0}]
+    gen xrarr rppd "w 0.5 l 24 nx 28 bar 0 vias 0" [expr {$xa + 13.5 * 0.98}] $ya
+    set yt [expr {$ya + 12.24}]
+    set yb [expr {$ya - 12.24}]
+    set xc [expr {$x + 1.2}]
+    array set yu [list lr [expr {$yp + 2.6}] vls [expr {$yp + 3.2}] ln [expr {$yp + 3.8}] lb [expr {$yp + 4.4}]]
+    array set xu [list lr $xc vls [expr {$xc + 0.6}] ln [expr {$xc + 1.2}] lb [expr {$xc + 1.8}]]
+    foreach {first n sig} {0 16 lr 16 4 vls 20 8 ln} {
+        set last [expr {$first + $n - 1}]
+        if {$sig eq "lr"} { set s $last; set g $first } else { set s $first; set g $last }
+        for {set k $first} {$k < $last} {incr k} {
+            set y [expr {($k - $first) % 2 == 0 ? $yt : $yb}]
+            rect metal1 [expr {$xa + $k * 0.98}] [expr {$y-0.1}] [expr {$xa + ($k+1) * 0.98}] [expr {$y+0.1}]
+        }
+        rect metal1 [expr {$xa + $g * 0.98 - 0.115}] [expr {$yb - 0.8}] [expr {$xa + $g * 0.98 + 0.115}] $yb
+        drop [expr {$xa + $s * 0.98}] $yb 1 $sig $yu($sig) $xu($sig)
+    }
+    # join the array's ring to the gnd spine
+    set rx [expr {$xa + 27 * 0.98 + 0.75}]
+    rect metal1 $rx [expr {$yb - 0.99}] [expr {$W - 1.0}] [expr {$yb - 0.67}]
+    stack [expr {$W - 1.25}] [expr {$yb - 0.83}] 1 5
+
+    # place the two short resistors beside it, vcc at the top
+    set x [expr {$W - 4.5}]
+    foreach {inst l sig} {xrvl 9.4 vls xrpx 4 sx} {
+        gen $inst rppd "w 1 l $l bar 0 vias 0" $x $ya
+        stack $x [expr {$ya + $l / 2 + 0.24}] 1 4
+        rect metal4 [expr {$x-0.3}] [expr {$ya + $l / 2}] [expr {$x+0.3}] $H
+        jog $x [expr {$ya - $l / 2 - 0.24}] $sig p
+        set x [expr {$x - 3.0}]
+    }
+
+    # place the caps over the array (vls, ln) and left of it (lb), plates on gnd
+    # xcln's island on its right, clear of the vcc strap
+    foreach {inst w x sig side} [list xcvls 14.2 [expr {$xa + 7.8}] vls -1 xcln 11.5 [expr {$xa + 22.4}] ln 1 xclb 8.2 [expr {$xa - 8.0}] lb -1] {
+        set xi [expr {$x + $side * ($w / 2.0 - 1.2)}]
+        set yi [expr {$ya - $w / 2.0 - 2.4}]
+        cap $inst $w $x [expr {$ya + 2.0}] $xi $yi
+        drop $xi $yi 5 $sig $yu($sig) $xu($sig)
+    }
+    rect metal5 [expr {$xa - 12.0}] [expr {$ya + 1.0}] [expr {$W - 0.5}] [expr {$ya + 3.0}]
+
+    # draw the rails
+    rect metal4 0 0 $W 3.0
+    rect metal4 0 3.5 $W 6.5
+    rect metal4 0 [expr {$H-3.0}] $W $H
+    rect metal5 [expr {$W-2.0}] 0 [expr {$W-0.5}] $H
+    stack [expr {$W-1.25}] 1.5 4 5
+
+    # take the ports to the edges
+    foreach net {ref_p ref_n fb_p fb_n en} { track $net n 0.25 }
+    track g n [expr {$W - 0.25}]
+    foreach net {ln lb l pg} { track $net p [expr {$W - 0.25}] }
+    draw_tracks
+    foreach net {ref_p ref_n fb_p fb_n en} {
+        set y [ty $net n]
+        pin $net metal2 0 [expr {$y-0.15}] 0.3 [expr {$y+0.15}]
+    }
+    set y [ty g n]
+    pin g metal2 [expr {$W-0.3}] [expr {$y-0.15}] $W [expr {$y+0.15}]
+    foreach net {ln lb l pg} {
+        set y [ty $net p]
+        pin $net metal2 [expr {$W-0.3}] [expr {$y-0.15}] $W [expr {$y+0.15}]
+    }
+    pin gnd metal4 0 0 $W 3.0
+    pin vdd metal4 0 3.5 $W 6.5
+    pin vcc metal4 0 [expr {$H-3.0}] $W $H
+}
