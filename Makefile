@@ -9,7 +9,7 @@ SIM := build/signoff/grelock.sim.loop/spec/loop/$(CORNER)
 OSC := build/signoff/grelock.sim.osc/spec/osc/typ
 STAMP = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
-.PHONY: all check setup loop plots plant crossings test pytest signoff pending clean
+.PHONY: all check setup loop plots plant crossings layout layout-png test pytest signoff pending clean
 
 all: loop
 
@@ -65,6 +65,23 @@ crossings: check setup
 	  > build/crossings.txt 2>&1; rc=$$?; \
 	  grep -E '^row ' build/crossings.txt; tail -n 2 build/crossings.txt; \
 	  $(PY) benches/corner_table.py --corners $(CROSSINGS) build/signoff/crossings/spec/values.csv; exit $$rc
+
+# the drawn detector pd: the kit's npn cells, Magic, then the EXTBlock layer Magic leaves out of rppd;
+# outputs in build/layout/ (pd.gds, pd.mag and the device cells), never committed
+KPY ?= $(or $(PYTHON_EXE),python3)
+MAGICRC = $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: check
+	@rm -rf build/layout; mkdir -p build/layout
+	$(KPY) layout/npn.py build/layout/npn.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pd.tcl < /dev/null > build/layout/magic.log 2>&1; \
+	  test -s build/layout/pd.gds || { cat build/layout/magic.log; echo "layout: Magic wrote no pd.gds"; exit 1; }
+	$(KPY) layout/extblock.py build/layout/pd.gds
+	@echo "layout: build/layout/pd.gds"
+
+# the committed picture of the layout, stamped with the commit
+layout-png: layout
+	$(KPY) layout/plot.py build/layout/pd.gds doc/plots/pd_layout.png "commit $(STAMP)"
 
 test: check setup pytest signoff
 

@@ -11,7 +11,7 @@ namespace eval pdx {
     # channel tracks, bottom to top: n above the NMOS row, p below the PMOS row
     variable tracks
     array set tracks {
-        n {ref_p ref_n fb_p fb_n t1 t2 tc nx o n a b ob en en_b g nb lb l lr vcc}
+        n {ref_p ref_n fb_p fb_n shd t1 t2 tc nx o n a b ob en en_b g nb lb l lr vcc}
         p {a b o n ob en en_b g nb lr sx vls ln lb l pg}
     }
     variable ty0
@@ -208,12 +208,18 @@ proc pdx::draw {} {
     }
     puts "pd_xor: NMOS row ends at $x"
     # tie the substrate under the NMOS row
-    tapstrip p 1.0 [expr {$yn-1.25}] [expr {$W-1.0}] [expr {$yn-0.65}]
+    tapstrip p 0.2 [expr {$yn-1.25}] [expr {$W-0.2}] [expr {$yn-0.65}]
     foreach gx [list 9.0 20.0 32.0 44.0 [expr {$W-3.0}]] {
         stack $gx [expr {$yn-0.95}] 1 3
         rect metal3 [expr {$gx-0.15}] 1.0 [expr {$gx+0.15}] [expr {$yn-0.8}]
         via via3 $gx 1.5
     }
+    # ring the cell with the substrate tie
+    tapstrip p 0.2 [expr {$yn-1.25}] 0.8 [expr {$H-2.3}]
+    tapstrip p [expr {$W-0.8}] [expr {$yn-1.25}] [expr {$W-0.2}] [expr {$H-2.3}]
+    tapstrip p 0.2 [expr {$H-2.9}] [expr {$W-0.2}] [expr {$H-2.3}]
+    # ground the shield track between the ref/fb lines and the rest
+    jog 9.0 [expr {$yn-0.95}] shd n
 
     # place the PMOS row: the vdd group, then the vcc group in its own well
     set x $x0
@@ -243,7 +249,7 @@ proc pdx::draw {} {
     set xw($prev) [list $xs [expr {$x - 0.3}]]
     puts "pd_xor: PMOS row ends at $x"
     # tie each well to its rail
-    lset xw(vdd) 0 0.0
+    lset xw(vdd) 0 1.6
     foreach bus {vdd vcc} {
         lassign $xw($bus) a b
         rect nwell $a [expr {$yp-11.0}] $b [expr {$yp+2.05}]
@@ -251,7 +257,8 @@ proc pdx::draw {} {
     }
     # join vdd to its strap on the left, vcc to its strap and down to its track
     rect metal4 0.4 3.5 1.4 [expr {$yp+1.65}]
-    stack 0.9 [expr {$yp+1.15}] 1 4
+    rect metal4 0.4 [expr {$yp+0.65}] 2.8 [expr {$yp+1.65}]
+    stack 2.5 [expr {$yp+1.15}] 1 4
     lassign $xw(vcc) a b
     set vx [expr {$b - 0.9}]
     stack $vx [expr {$yp+1.15}] 1 4
@@ -326,8 +333,11 @@ proc pdx::draw {} {
     rect metal5 [expr {$W-2.0}] 0 [expr {$W-0.5}] $H
     stack [expr {$W-1.25}] 1.5 4 5
 
-    # take the ports to the edges
-    foreach net {ref_p ref_n fb_p fb_n en} { track $net n 0.25 }
+    # take the ports to the edges, the ref and fb pairs to equal lengths
+    foreach net {ref_p ref_n fb_p fb_n en shd} { track $net n 0.25 }
+    foreach {p q} {ref_p ref_n fb_p fb_n} {
+        foreach x [concat $span(n,$p) $span(n,$q)] { track $p n $x; track $q n $x }
+    }
     track g n [expr {$W - 0.25}]
     foreach net {ln lb l pg} { track $net p [expr {$W - 0.25}] }
     draw_tracks

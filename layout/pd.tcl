@@ -1,0 +1,99 @@
+# Detector pd: the top, pd_xor on the left and pd_stage on the right
+
+source layout/pd_xor.tcl
+source layout/pd_stage.tcl
+
+namespace eval pdt {
+    # room between the halves for the five joins and the vcc strap
+    variable gap 8.0
+}
+
+# the centre of a labelled pin of an instance
+proc pdt::at {inst lab} {
+    if {[catch {goto $inst/$lab}]} { error "pd: no pin $lab in $inst" }
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# the metal and the box of an instance's pin
+proc pdt::pinbox {inst lab} {
+    foreach m {metal1 metal2 metal3 metal4 metal5} {
+        at $inst $lab
+        set b [box values]
+        select area $m
+        set found [llength [lindex [what -list] 0]]
+        select clear
+        if {$found} { return [list $m $b] }
+    }
+    error "pd: pin $lab of $inst is on no metal"
+}
+
+# the top edge of a cell's vcc strap, from its port label
+proc pdt::vcc_y {inst} {
+    goto $inst/vcc
+    lassign [box values] x1 y1 x2 y2
+    return [list $y1 $y2]
+}
+
+proc pdt::draw {} {
+    variable gap
+    pdx::draw
+    draw_pd_stage
+    load pd -silent
+    set xs [expr {$pdx::W + $gap}]
+    getcell pd_xor child 0 0 parent 0 0
+    identify xor
+    getcell pd_stage child 0 0 parent ${xs}um 0
+    identify stage
+    select clear
+    expand
+
+    # join the five interface nets, each on metal2 with a metal3 step where the heights differ
+    set k 0
+    foreach net {g ln lb l pg} {
+        lassign [at xor $net] xa ya
+        lassign [at stage $net] xb yb
+        set xm [expr {$pdx::W + 1.5 + $k * 0.8}]
+        pdx::rect metal2 [expr {$xa - 0.15}] [expr {$ya - 0.15}] [expr {$xm + 0.15}] [expr {$ya + 0.15}]
+        pdx::rect metal2 [expr {$xm - 0.15}] [expr {$yb - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
+        if {abs($ya - $yb) > 0.001} {
+            pdx::via via2 $xm $ya h v
+            pdx::via via2 $xm $yb h v
+            pdx::rect metal3 [expr {$xm - 0.15}] [expr {min($ya,$yb) - 0.15}] [expr {$xm + 0.15}] [expr {max($ya,$yb) + 0.15}]
+        }
+        incr k
+    }
+
+    # join the rails: gnd and vdd straight, vcc by a vertical strap in the gap
+    pdx::rect metal4 $pdx::W 0 $xs 3.0
+    pdx::rect metal4 $pdx::W 3.5 $xs 6.5
+    lassign [vcc_y stage] s1 s2
+    set v1 [expr {$pdx::H - 3.0}]
+    set xv [expr {$xs - 2.0}]
+    pdx::rect metal4 $xv [expr {min($v1, $s1)}] $xs [expr {max($pdx::H, $s2)}]
+    pdx::rect metal4 [expr {$pdx::W - 0.5}] $v1 $xv $pdx::H
+    pdx::rect metal4 $xv $s1 [expr {$xs + 0.5}] $s2
+
+    # label the ports of pd
+    foreach net {ref_p ref_n fb_p fb_n en} {
+        lassign [at xor $net] x y
+        pdx::pin $net metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+    lassign [pinbox stage icp] layer b
+    box {*}[lmap v $b {string cat $v um}]
+    paint $layer
+    label icp c $layer
+    port make
+    pdx::pin gnd metal4 0 0 1.0 3.0
+    pdx::pin vdd metal4 0 3.5 1.0 6.5
+    pdx::pin vcc metal4 0 $v1 1.0 $pdx::H
+}
+
+pdt::draw
+select top cell
+file mkdir build/layout
+cd build/layout
+writeall force
+gds write pd.gds
+cd ../..
+quit -noprompt
