@@ -2,20 +2,20 @@
 
 namespace eval pdx {
     variable W 64.0
-    variable H 83.5
+    variable H 85.3
     # first device column of both rows
     variable x0 9.6
     # NMOS column bottoms, PMOS column tops
     variable yn 9.2
-    variable yp 49.0
+    variable yp 50.8
     # channel tracks, bottom to top: n above the NMOS row, p below the PMOS row
     variable tracks
     array set tracks {
-        n {ref_p ref_n fb_p fb_n shd t1 t2 tc nx o n a b ob en en_b g nb lb l lr vcc}
+        n {shd0 ref_p ref_n shd1 fb_p fb_n shd t1 t2 tc nx o n a b ob en en_b g nb lb l lr vcc}
         p {a b o n ob en en_b g nb lr sx vls ln lb l pg}
     }
     variable ty0
-    array set ty0 {n 15.5 p 28.6}
+    array set ty0 {n 15.5 p 30.4}
     variable tp 0.6
 }
 
@@ -218,8 +218,8 @@ proc pdx::draw {} {
     tapstrip p 0.2 [expr {$yn-1.25}] 0.8 [expr {$H-2.3}]
     tapstrip p [expr {$W-0.8}] [expr {$yn-1.25}] [expr {$W-0.2}] [expr {$H-2.3}]
     tapstrip p 0.2 [expr {$H-2.9}] [expr {$W-0.2}] [expr {$H-2.3}]
-    # ground the shield track between the ref/fb lines and the rest
-    jog 9.0 [expr {$yn-0.95}] shd n
+    # ground the shield tracks beside the ref and fb pairs
+    foreach net {shd0 shd1 shd} { jog 9.0 [expr {$yn-0.95}] $net n }
 
     # place the PMOS row: the vdd group, then the vcc group in its own well
     set x $x0
@@ -334,9 +334,14 @@ proc pdx::draw {} {
     stack [expr {$W-1.25}] 1.5 4 5
 
     # take the ports to the edges, the ref and fb pairs to equal lengths
-    foreach net {ref_p ref_n fb_p fb_n en shd} { track $net n 0.25 }
+    foreach net {ref_p ref_n fb_p fb_n en} { track $net n 0.25 }
+    set xs [concat $span(n,ref_p) $span(n,ref_n) $span(n,fb_p) $span(n,fb_n)]
     foreach {p q} {ref_p ref_n fb_p fb_n} {
         foreach x [concat $span(n,$p) $span(n,$q)] { track $p n $x; track $q n $x }
+    }
+    foreach net {shd0 shd1 shd} {
+        track $net n [expr {[tcl::mathfunc::min {*}$xs] + 0.3}]
+        track $net n [expr {[tcl::mathfunc::max {*}$xs] + 0.6}]
     }
     track g n [expr {$W - 0.25}]
     foreach net {ln lb l pg} { track $net p [expr {$W - 0.25}] }

@@ -1,14 +1,32 @@
-"""Generates doc/plots/pd_layout.png from build/layout/pd.gds (make layout-png)."""
+"""Generates doc/plots/pd_layout.png from build/layout/pd.gds with KLayout (make layout-png)."""
 import sys
+
+import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
-title = sys.argv[3] if len(sys.argv) > 3 else ""
+caption = sys.argv[3] if len(sys.argv) > 3 else ""
+
+# copy the layout and write the caption below it on a spare layer
+layout = db.Layout()
+layout.read(gds)
+top = layout.top_cell()
+box = top.dbbox()
+if caption:
+    text = db.DText(f"pd, build/layout/pd.gds, {caption}", db.DTrans(box.left, box.bottom - 6.0))
+    text.size = 3.0
+    top.shapes(layout.layer(255, 0)).insert(text)
+tmp = png + ".gds"
+layout.write(tmp)
+
+# draw every level at a width of 1100 pixels
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-view.load_layout(gds, True)
+view.set_config("text-font", "1")
+view.set_config("apply-text-trans", "true")
+view.load_layout(tmp, True)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, int(sys.argv[4]) if len(sys.argv) > 4 else 900, int(sys.argv[5]) if len(sys.argv) > 5 else 900)
+b = view.box()
+view.save_image(png, 1100, int(1100 * b.height() / b.width()))
