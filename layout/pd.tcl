@@ -10,27 +10,14 @@ namespace eval pdt {
 
 # the centre of a labelled pin of an instance
 proc pdt::at {inst lab} {
-    if {[catch {goto $inst/$lab}]} { error "pd: no pin $lab in $inst" }
+    if {[goto $inst/$lab] eq ""} { error "pd: no pin $lab in $inst" }
     lassign [box values] x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-# the metal and the box of an instance's pin
-proc pdt::pinbox {inst lab} {
-    foreach m {metal1 metal2 metal3 metal4 metal5} {
-        at $inst $lab
-        set b [box values]
-        select area $m
-        set found [llength [lindex [what -list] 0]]
-        select clear
-        if {$found} { return [list $m $b] }
-    }
-    error "pd: pin $lab of $inst is on no metal"
-}
-
 # the top edge of a cell's vcc strap, from its port label
 proc pdt::vcc_y {inst} {
-    goto $inst/vcc
+    at $inst vcc
     lassign [box values] x1 y1 x2 y2
     return [list $y1 $y2]
 }
@@ -79,8 +66,8 @@ proc pdt::draw {} {
         lassign [at xor $net] x y
         pdx::pin $net metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     }
-    lassign [pinbox stage icp] layer b
-    box {*}[lmap v $b {string cat $v um}]
+    set layer [goto stage/icp]
+    if {$layer eq ""} { error "pd: no pin icp in stage" }
     paint $layer
     label icp c $layer
     port make
