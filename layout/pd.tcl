@@ -15,11 +15,10 @@ proc pdt::at {inst lab} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-# the top edge of a cell's vcc strap, from its port label
+# a band 2 um high inside a cell's vcc strap, from its port label
 proc pdt::vcc_y {inst} {
-    at $inst vcc
-    lassign [box values] x1 y1 x2 y2
-    return [list $y1 $y2]
+    lassign [at $inst vcc] x y
+    return [list [expr {$y - 1.0}] [expr {$y + 1.0}]]
 }
 
 proc pdt::draw {} {
@@ -77,10 +76,10 @@ proc pdt::draw {} {
 }
 
 pdt::draw
-select top cell
+load pd
 file mkdir build/layout
+gds write build/layout/pd.gds
 cd build/layout
 writeall force
-gds write pd.gds
 cd ../..
 quit -noprompt
