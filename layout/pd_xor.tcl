@@ -9,10 +9,11 @@ namespace eval pdx {
     variable yn 9.2
     variable yp 50.8
     # channel tracks, bottom to top: n above the NMOS row, p below the PMOS row
+    # The fast nets (a b o n ob g) sit next to the rows, each between static ones.
     variable tracks
     array set tracks {
-        n {shd0 ref_p ref_n shd1 fb_p fb_n shd t1 t2 tc nx o n a b ob en en_b g nb lb l lr vcc}
-        p {a b o n ob en en_b g nb lr sx vls ln lb l pg}
+        n {t1 t2 tc a en b en_b n lb o l nx ob shd0 ref_p ref_n shd1 fb_p fb_n shd g nb lr vcc}
+        p {sx vls lr en g nb ob en_b n ln o lb a l b pg}
     }
     variable ty0
     array set ty0 {n 15.5 p 30.4}
@@ -83,19 +84,32 @@ proc pdx::mos {inst gen w l nf x row cols gnet tap bus} {
         set gc {topc 0 botc 1}
     }
     gen $inst $gen "w $wf l $l nf $nf $gc viasrc 0 viadrn 0 viagate 0 conn_gates 1" $ox $oy
-    set yc [expr {($c1 + $c2) / 2.0}]
-    # keep the column vias clear of the gate strap
-    if {$row eq "n"} { set yc [expr {min($yc, $yg - 0.51)}] } else { set yc [expr {max($yc, $yg + 0.51)}] }
-    # join the sources to the row's tap strip, the rest to the channel
+        # join the sources to the row's tap strip; strap each other net's columns on metal2, one jog a net
+    set lvl 0
+    set done {}
     for {set k 0} {$k <= $nf} {incr k} {
         set cx [expr {$x + $k * $p}]
         set net [lindex $cols $k]
         if {$net eq $bus} {
             if {$row eq "n"} { rect metal1 [expr {$cx-0.13}] [expr {$yn-0.65}] [expr {$cx+0.13}] $c1 } \
             else { rect metal1 [expr {$cx-0.13}] $c2 [expr {$cx+0.13}] [expr {$yp+0.65}] }
-        } else {
-            jog $cx $yc $net $row
+            continue
         }
+        if {[lsearch $done $net] >= 0} { continue }
+        lappend done $net
+        if {$row eq "n"} {
+            set yv [expr {min($c1 + 0.25 + $lvl * 0.65, $yg - 0.51)}]
+        } else {
+            set yv [expr {max($c2 - 0.25 - $lvl * 0.65, $yg + 0.51)}]
+        }
+        set xs {}
+        for {set j 0} {$j <= $nf} {incr j} {
+            if {[lindex $cols $j] eq $net} { lappend xs [expr {$x + $j * $p}] }
+        }
+        foreach xx $xs { via via1 $xx $yv }
+        rect metal2 [expr {[lindex $xs 0]-0.15}] [expr {$yv-0.15}] [expr {[lindex $xs end]+0.15}] [expr {$yv+0.15}]
+        jog [lindex $xs 0] $yv $net $row
+        incr lvl
     }
     # tap the gate beside the device
     set x1 [expr {$x + $nf * $p}]
@@ -267,10 +281,9 @@ proc pdx::draw {} {
     rect metal1 [expr {$b-0.5}] [expr {$yp+0.65}] [expr {$vx+0.15}] [expr {$yp+1.65}]
     jog $vx [expr {$yp+1.15}] vcc n
 
-    # link the nets that use both channels, left of the rows
+    # link the nets that use both channels, left of the rows, each fast one between static ones
     set lx 1.9
-    foreach net $tracks(p) {
-        if {[lsearch $tracks(n) $net] < 0} { continue }
+    foreach net {a en b en_b o lb n l ob lr g nb} {
         set y1 [ty $net n]
         set y2 [ty $net p]
         via via2 $lx $y1 h v
