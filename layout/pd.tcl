@@ -79,6 +79,7 @@ pdt::draw
 load pd
 file mkdir build/layout
 gds write build/layout/pd.gds
+catch {cellname delete "(UNNAMED)"}
 cd build/layout
 writeall force
 cd ../..
