@@ -16,6 +16,11 @@ namespace eval pdx {
         p {sx vls lr en g nb ob en_b n ln o lb a l b pg}
     }
     variable ty0
+    variable xend 0
+    variable xa 0
+    variable ya 0
+    variable yu
+    variable xu
     array set ty0 {n 15.5 p 30.4}
     variable tp 0.6
 }
@@ -172,7 +177,6 @@ proc pdx::tapstrip {kind x1 y1 x2 y2} {
 # a MIM cap centred on x y, its top plate taken by topmetal1 to an island at xi yi
 proc pdx::cap {inst w x y xi yi} {
     gen $inst cap_cmim "w $w l $w" $x $y
-    set h [expr {$w / 2.0 - 0.2}]
     rect metal6 [expr {min($x,$xi)-0.9}] [expr {$yi-0.9}] [expr {max($x,$xi)+0.9}] [expr {$yi+0.9}]
     rect metal6 [expr {$x-0.9}] [expr {min($y,$yi)-0.9}] [expr {$x+0.9}] [expr {max($y,$yi)+0.9}]
     rect metal5 [expr {$xi-1.0}] [expr {$yi-1.0}] [expr {$xi+1.0}] [expr {$yi+1.0}]
@@ -185,11 +189,10 @@ proc pdx::pin {net layer x1 y1 x2 y2} {
     port make
 }
 
-proc pdx::draw {} {
+# draw the NMOS row, its tap strip and the substrate ring
+proc pdx::nmos_row {} {
     variable W; variable H; variable x0; variable yn; variable yp; variable span; variable tracks
-    array unset span
-    load pd_xor -silent
-
+    variable xend; variable xa; variable ya; variable yu; variable xu
     # place the NMOS row
     # The quad mirrors about its centre: the mirror swaps a/b and ref_p/ref_n, fb_p and fb_n see equal loads.
     set x $x0
@@ -220,7 +223,6 @@ proc pdx::draw {} {
         set x [expr {$x + ([string match *hv* $gen] ? 1.2 : 0.6)}]
         set prev $gen
     }
-    puts "pd_xor: NMOS row ends at $x"
     # tie the substrate under the NMOS row
     tapstrip p 0.2 [expr {$yn-1.25}] [expr {$W-0.2}] [expr {$yn-0.65}]
     foreach gx [list 9.0 20.0 32.0 44.0 [expr {$W-3.0}]] {
@@ -234,7 +236,12 @@ proc pdx::draw {} {
     tapstrip p 0.2 [expr {$H-2.9}] [expr {$W-0.2}] [expr {$H-2.3}]
     # ground the shield tracks beside the ref and fb pairs
     foreach net {shd0 shd1 shd} { jog 9.0 [expr {$yn-0.95}] $net n }
+}
 
+# draw the PMOS row in its two wells
+proc pdx::pmos_row {} {
+    variable W; variable H; variable x0; variable yn; variable yp; variable span; variable tracks
+    variable xend; variable xa; variable ya; variable yu; variable xu
     # place the PMOS row: the vdd group, then the vcc group in its own well
     set x $x0
     set prev ""
@@ -261,7 +268,7 @@ proc pdx::draw {} {
         set prev $bus
     }
     set xw($prev) [list $xs [expr {$x - 0.3}]]
-    puts "pd_xor: PMOS row ends at $x"
+    set xend $x
     # tie each well to its rail
     lset xw(vdd) 0 1.6
     foreach bus {vdd vcc} {
@@ -280,7 +287,12 @@ proc pdx::draw {} {
     set vx [expr {$b + 0.6}]
     rect metal1 [expr {$b-0.5}] [expr {$yp+0.65}] [expr {$vx+0.15}] [expr {$yp+1.65}]
     jog $vx [expr {$yp+1.15}] vcc n
+}
 
+# link the two channels
+proc pdx::links {} {
+    variable W; variable H; variable x0; variable yn; variable yp; variable span; variable tracks
+    variable xend; variable xa; variable ya; variable yu; variable xu
     # link the nets that use both channels, left of the rows, each fast one between static ones
     set lx 1.9
     foreach net {a en b en_b o lb n l ob lr g nb} {
@@ -293,7 +305,12 @@ proc pdx::draw {} {
         track $net p $lx
         set lx [expr {$lx + 0.6}]
     }
+}
 
+# draw the resistors
+proc pdx::resistors {} {
+    variable W; variable H; variable x0; variable yn; variable yp; variable span; variable tracks
+    variable xend; variable xa; variable ya; variable yu; variable xu
     # place the long resistors as one array of 24 um segments in series
     # Order lr (16), vls (4), ln (8): the three signal ends sit together.
     set ya [expr {$yp + 17.6}]
@@ -301,7 +318,7 @@ proc pdx::draw {} {
     gen xrarr rppd "w 0.5 l 24 nx 28 bar 0 vias 0" [expr {$xa + 13.5 * 0.98}] $ya
     set yt [expr {$ya + 12.24}]
     set yb [expr {$ya - 12.24}]
-    set xc [expr {$x + 1.2}]
+    set xc [expr {$xend + 1.2}]
     array set yu [list lr [expr {$yp + 2.6}] vls [expr {$yp + 3.2}] ln [expr {$yp + 3.8}] lb [expr {$yp + 4.4}]]
     array set xu [list lr $xc vls [expr {$xc + 0.6}] ln [expr {$xc + 1.2}] lb [expr {$xc + 1.8}]]
     foreach {first n sig} {0 16 lr 16 4 vls 20 8 ln} {
@@ -328,7 +345,12 @@ proc pdx::draw {} {
         jog $x [expr {$ya - $l / 2 - 0.24}] $sig p
         set x [expr {$x - 3.0}]
     }
+}
 
+# draw the caps
+proc pdx::caps {} {
+    variable W; variable H; variable x0; variable yn; variable yp; variable span; variable tracks
+    variable xend; variable xa; variable ya; variable yu; variable xu
     # place the caps over the array (vls, ln) and left of it (lb), plates on gnd
     # xcln's island on its right, clear of the vcc strap
     foreach {inst w x sig side} [list xcvls 14.2 [expr {$xa + 7.8}] vls -1 xcln 11.5 [expr {$xa + 22.4}] ln 1 xclb 8.2 [expr {$xa - 8.0}] lb -1] {
@@ -338,14 +360,24 @@ proc pdx::draw {} {
         drop $xi $yi 5 $sig $yu($sig) $xu($sig)
     }
     rect metal5 [expr {$xa - 12.0}] [expr {$ya + 1.0}] [expr {$W - 0.5}] [expr {$ya + 3.0}]
+}
 
+# draw the rails
+proc pdx::rails {} {
+    variable W; variable H; variable x0; variable yn; variable yp; variable span; variable tracks
+    variable xend; variable xa; variable ya; variable yu; variable xu
     # draw the rails
     rect metal4 0 0 $W 3.0
     rect metal4 0 3.5 $W 6.5
     rect metal4 0 [expr {$H-3.0}] $W $H
     rect metal5 [expr {$W-2.0}] 0 [expr {$W-0.5}] $H
     stack [expr {$W-1.25}] 1.5 4 5
+}
 
+# draw the tracks and label the ports
+proc pdx::ports {} {
+    variable W; variable H; variable x0; variable yn; variable yp; variable span; variable tracks
+    variable xend; variable xa; variable ya; variable yu; variable xu
     # take the ports to the edges, the ref and fb pairs to equal lengths
     foreach net {ref_p ref_n fb_p fb_n en} { track $net n 0.25 }
     set xs [concat $span(n,ref_p) $span(n,ref_n) $span(n,fb_p) $span(n,fb_n)]
@@ -372,4 +404,17 @@ proc pdx::draw {} {
     pin gnd metal4 0 0 $W 3.0
     pin vdd metal4 0 3.5 $W 6.5
     pin vcc metal4 0 [expr {$H-3.0}] $W $H
+}
+
+proc pdx::draw {} {
+    variable span
+    array unset span
+    load pd_xor -silent
+    nmos_row
+    pmos_row
+    links
+    resistors
+    caps
+    rails
+    ports
 }
