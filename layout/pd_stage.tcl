@@ -1,547 +1,568 @@
 # Detector current stage pd_stage: bias, mirror, source, steering and sink
 
-# all lengths in um on a 5 nm grid
-set stage_grid 0.005
+# all lengths in um on a 5 nm grid; the top calls stage::draw and reads stage::ports
+# Device strips leave their rings upward on Metal2, so routes run Metal2 vertical and Metal3 horizontal;
+# gnd and vcc straps on Metal1 to Metal4, vdd on Metal4 alone so gnd's Metal2 drops cross it.
+namespace eval stage {
+    proc snap {v} { expr {round($v / 0.005) * 0.005} }
 
-proc snap {v} { expr {round($v / 0.005) * 0.005} }
-
-# paint a rectangle on one layer
-proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-# draw a via with its metal pads (n = 1..4: Via1..Via4)
-proc via {n x y} {
-    set lo [lindex {m1 m2 m3 m4} [expr {$n - 1}]]
-    set hi [lindex {m2 m3 m4 m5} [expr {$n - 1}]]
-    set cut [lindex {via1 via2 via3 via4} [expr {$n - 1}]]
-    rect $lo [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect $hi [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect $cut [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# stack vias from metal a up to metal b
-proc stack {x y a b} {
-    for {set n $a} {$n < $b} {incr n} { via $n $x $y }
-}
-
-# draw a horizontal wire of width w centred on y
-proc hw {layer y x1 x2 {w 0.4}} {
-    rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
-}
-
-# draw a vertical wire of width w centred on x
-proc vw {layer x y1 y2 {w 0.4}} {
-    rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
-}
-
-# place a kit device with its lower-left corner at x y
-proc dev {name gen x y args} {
-    box 0um 0um 0um 0um
-    magic::gencell $gen $name {*}$args
-    select cell $name
-    set b [box values]
-    move e [snap [expr {$x - [lindex $b 0]}]]um
-    move n [snap [expr {$y - [lindex $b 1]}]]um
-    select clear
-}
-
-# return the bounding box of a placed device
-proc bb {name} {
-    select cell $name
-    set b [box values]
-    select clear
-    return $b
-}
-
-# return the position of a device's terminal label
-proc pin {name lab} {
-    goto $name/$lab
-    set b [box values]
-    return [list [lindex $b 0] [lindex $b 1]]
-}
-
-# return the x of strip k of a MOS device (one finger: D is 0, S is 1)
-proc strip {name k {nf 2}} {
-    if {$nf == 1} { return [lindex [pin $name [lindex {D S} $k]] 0] }
-    set d0 [lindex [pin $name D0] 0]
-    set s1 [lindex [pin $name S1] 0]
-    return [snap [expr {$d0 + $k * ($s1 - $d0)}]]
-}
-
-# return the y of a MOS device's centre and of its bottom gate bar
-proc midy {name} { return [lindex [pin $name G] 1] }
-proc gatey {name nf} {
-    set yc [lindex [pin $name [expr {$nf == 1 ? "D" : "D0"}]] 1]
-    return [snap [expr {2 * $yc - [lindex [pin $name G] 1]}]]
-}
-
-# run strip k of a MOS device up on Metal2 to a Metal3 line at y
-proc up {name k nf y {cut 1}} {
-    set x [strip $name $k $nf]
-    set y0 [lindex [pin $name [expr {$nf == 1 ? "D" : "D0"}]] 1]
-    rect m2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$y + 0.19}]
-    if {$cut} {
-        rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-        rect via2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    # paint a rectangle on one layer
+    proc rect {layer x1 y1 x2 y2} {
+        box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+        paint $layer
     }
-}
 
-# take a MOS gate out past the open left side of its ring: via1 at the left of the bottom bar
-proc gateout {name nf} {
-    set y [gatey $name $nf]
-    set x [snap [expr {[lindex [bb $name] 0] - 0.4}]]
-    rect m1 [expr {$x - 0.19}] [expr {$y - 0.08}] [strip $name 0 $nf] [expr {$y + 0.08}]
-    via 1 $x $y
-    return [list $x $y]
-}
-
-# tie a PMOS well ring's right side up to y on Metal1
-proc welltie {name y} {
-    set b [bb $name]
-    set x [snap [expr {[lindex $b 2] - 0.77}]]
-    vw m1 $x [expr {[lindex $b 1] + 1}] $y 0.16
-}
-
-# device options: gate bars at both ends, ring open on the left for the gate, strips on Metal2
-set mos {guard 1 topc 1 botc 1 conn_gates 1 glc 0 viagate 0 full_metal 0}
-set res {bar 0 guard 0}
-
-# draw a strap on Metals a..b with via arrays between them
-proc strap {y1 y2 x1 x2 a b} {
-    for {set n $a} {$n <= $b} {incr n} { rect m$n $x1 $y1 $x2 $y2 }
-    for {set n $a} {$n < $b} {incr n} {
-        rect [lindex {via1 via2 via3 via4} [expr {$n - 1}]] [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] \
-            [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+    # draw a via with its metal pads (n = 1..4: Via1..Via4)
+    proc via {n x y} {
+        set lo [lindex {m1 m2 m3 m4} [expr {$n - 1}]]
+        set hi [lindex {m2 m3 m4 m5} [expr {$n - 1}]]
+        set cut [lindex {via1 via2 via3 via4} [expr {$n - 1}]]
+        rect $lo [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+        rect $hi [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+        rect $cut [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
-}
 
-# label a port on metal at a point
-proc pinlabel {name layer x y} {
-    box [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
-    label $name c $layer
-    port make
-}
-
-# draw the mirror array: xpd, xpo, xpq as groups of four 10 um fingers, each with its source resistor above
-# Interdigitated (O = xpo, Q = xpq, D = xpd in the centre) so the 1:10:4 ratios share one gradient;
-# the units of one device join on a source line, so xrpo and xpo stay one resistor and one transistor.
-proc mirror {x0 y0} {
-    global mos res
-    set pattern {O O Q O O Q O D O Q O O Q O O}
-    set net [dict create O so2 Q vq D s]
-    set x $x0
-    set k 0
-    foreach u $pattern {
-        set n mp$k
-        dev $n sg13g2::sg13_hv_pmos $x $y0 w 10 l 1 nf 4 {*}$mos
-        set b [bb $n]
-        if {$k == 0} {
-            set top [lindex $b 3]
-            set ybus [dict create s [expr {$top + 0.6}] so2 [expr {$top + 1.4}] vq [expr {$top + 2.2}]]
-            set ysrc [dict create O [expr {$top + 3.0}] Q [expr {$top + 3.8}] D [expr {$top + 4.6}]]
-            set ystrap [expr {$top + 11}]
-        } else {
-            # join the wells
-            rect nwell $xprev [lindex $b 1] [lindex $b 0] [lindex $b 3]
-        }
-        set yb [dict get $ybus [dict get $net $u]]
-        set ys [dict get $ysrc $u]
-        foreach s {0 2 4} { up $n $s 4 $yb }
-        foreach s {1 3} { up $n $s 4 $ys }
-        if {$u eq "D"} { hw m3 $ys [strip $n 1] [strip $n 3] }
-        set xc [strip $n 2]
-        dev rp$k sg13g2::rppd [expr {$xc - 0.5}] [expr {$top + 5.4}] w 1 l 4 {*}$res
-        vw m2 $xc [expr {$ys - 0.19}] [lindex [pin rp$k R2] 1]
-        via 2 $xc $ys
-        vw m2 $xc [lindex [pin rp$k R1] 1] [expr {$ystrap + 1}]
-        welltie $n [expr {$ystrap + 1}]
-        set g [gateout $n 4]
-        via 2 {*}$g
-        set xprev [lindex $b 2]
-        set x [expr {$xprev + 0.8}]
-        incr k
+    # stack vias from metal a up to metal b
+    proc stack {x y a b} {
+        for {set n $a} {$n < $b} {incr n} { via $n $x $y }
     }
-    set x1 $xprev
-    foreach {u y} $ybus { hw m3 $y [expr {$x0 - 3}] [expr {$x1 + 3}] }
-    foreach u {O Q} { hw m3 [dict get $ysrc $u] [strip mp0 1] [strip mp[expr {$k - 1}] 3] }
-    hw m3 [lindex $g 1] 0 [lindex $g 0]
-    return [list $x1 [lindex $g 1] $ybus $ystrap]
-}
 
-# draw the sink's emitter switches xmsw and xmrep (one finger size) with their emitter resistors above
-proc sinkswitch {x0 y0} {
-    global mos res
-    dev msw sg13g2::sg13_lv_nmos $x0 $y0 w 0.8 l 0.13 nf 20 {*}$mos
-    set b [bb msw]
-    dev mrep sg13g2::sg13_lv_nmos [expr {[lindex $b 2] + 2}] $y0 w 0.8 l 0.13 nf 4 {*}$mos
-    set b2 [bb mrep]
-    set top [lindex $b 3]
-    set ygnd [expr {$top + 0.6}]
-    set yes2 [expr {$top + 1.4}]
-    set yer2 [expr {$top + 2.2}]
-    for {set s 0} {$s <= 20} {incr s} { up msw $s 20 [expr {$s % 2 ? $ygnd : $yes2}] }
-    for {set s 0} {$s <= 4} {incr s} { up mrep $s 4 [expr {$s % 2 ? $ygnd : $yer2}] }
-    set xa [expr {$x0 - 3.5}]
-    set xe [expr {$x0 - 1.6}]
-    hw m3 $ygnd $xa [lindex $b2 2]
-    hw m3 $yes2 $xe [lindex $b 2]
-    # sources down to the gnd strap
-    vw m2 $xa 1.5 $ygnd
-    via 2 $xa $ygnd
-    # g in from the left edge
-    set g [gateout msw 20]
-    via 2 {*}$g
-    hw m3 [lindex $g 1] 0 [lindex $g 0]
-    # replica gate to the vdd strap
-    set g [gateout mrep 4]
-    vw m2 [lindex $g 0] 5 [lindex $g 1]
-    stack [lindex $g 0] 5 2 4
-    # emitter resistors: five units for xres, one for xrer, side by side
-    set yr [expr {$top + 3.2}]
-    dev rs sg13g2::rppd [expr {$x0 + 1}] $yr w 4 l 3.7 nx 6 {*}$res
-    set y2 [lindex [pin rs R2_0] 1]
-    set y1 [lindex [pin rs R1_0] 1]
-    for {set i 0} {$i < 6} {incr i} { via 2 [lindex [pin rs R2_$i] 0] $y2 }
-    hw m3 $y2 $xe [lindex [pin rs R2_4] 0]
-    set xr [expr {[lindex [pin rs R2_5] 0] + 1}]
-    hw m3 $yer2 [lindex $b2 0] $xr
-    hw m3 $y2 [lindex [pin rs R2_5] 0] $xr
-    vw m2 $xe $yes2 $y2
-    via 2 $xe $yes2
-    via 2 $xe $y2
-    vw m2 $xr $yer2 $y2
-    via 2 $xr $yer2
-    via 2 $xr $y2
-    # tops: er on a line below es
-    set yer [expr {$y1 + 0.9}]
-    set yes [expr {$y1 + 1.7}]
-    for {set i 0} {$i < 5} {incr i} {
-        set x [lindex [pin rs R1_$i] 0]
-        vw m2 $x $y1 $yes
-        via 2 $x $yes
+    # draw a horizontal wire of width w centred on y
+    proc hw {layer y x1 x2 {w 0.4}} {
+        rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
     }
-    set x [lindex [pin rs R1_5] 0]
-    vw m2 $x $y1 $yer
-    via 2 $x $yer
-    return [list $yer $yes [lindex [pin rs R1_0] 0] $x]
-}
 
-# draw the sink: xqs1..xqs5 with the master xqr in the middle of the row
-proc sink {x0 y0 yer yes xes xer} {
-    set order {qs1 qs2 qs3 qr qs4 qs5}
-    set x $x0
-    foreach q $order {
+    # draw a vertical wire of width w centred on x
+    proc vw {layer x y1 y2 {w 0.4}} {
+        rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
+    }
+
+    # place a kit device with its lower-left corner at x y
+    proc dev {name gen x y args} {
         box 0um 0um 0um 0um
-        getcell npn13G2v_x4
-        identify $q
-        select cell $q
+        magic::gencell $gen $name {*}$args
+        select cell $name
         set b [box values]
         move e [snap [expr {$x - [lindex $b 0]}]]um
-        move n [snap [expr {$y0 - [lindex $b 1]}]]um
+        move n [snap [expr {$y - [lindex $b 1]}]]um
         select clear
-        set xc [expr {$x + 7.38}]
-        dict set xs $q $xc
-        # emitter down to its line
-        if {$q eq "qr"} { set ye $yer } else { set ye $yes }
-        vw m2 $xc $ye [expr {$y0 + 3}]
-        via 2 $xc $ye
-        # collector up a level
-        via 1 $xc [expr {$y0 + 6.925}]
-        if {$q ne "qr"} { via 2 $xc [expr {$y0 + 6.925}] }
-        set x [expr {$x + 15.76}]
     }
-    set x1 [expr {$x - 1}]
-    # join the bases
-    rect m1 [expr {$x0 + 3.345}] [expr {$y0 + 1.45}] [expr {$x1 - 3.345}] [expr {$y0 + 2.1}]
-    # join the sink collectors into icp over the master
-    hw m3 [expr {$y0 + 6.925}] [expr {[dict get $xs qs1] - 0.2}] [expr {[dict get $xs qs5] + 0.2}] 0.65
-    hw m3 $yes [expr {$xes - 0.2}] [expr {[dict get $xs qs5] + 0.2}]
-    hw m3 $yer [expr {$xer - 0.2}] [expr {[dict get $xs qr] + 0.2}]
-    return [list $x1 [dict get $xs qr] [dict get $xs qs5]]
-}
 
-# draw the steering pair xtgp, xtgn and the dump xdmp, their gates in from the left edge on lines at yl
-proc steer {x0 y0 yl} {
-    global mos
-    dev dmp sg13g2::sg13_hv_pmos $x0 $y0 w 10 l 0.45 nf 6 {*}$mos
-    dev tgn sg13g2::sg13_hv_nmos [expr {[lindex [bb dmp] 2] + 2}] $y0 w 10 l 0.45 nf 8 {*}$mos
-    dev tgp sg13g2::sg13_hv_pmos [expr {[lindex [bb tgn] 2] + 2}] $y0 w 10 l 0.45 nf 16 {*}$mos
-    set top [lindex [bb dmp] 3]
-    set yso2 [expr {$top + 0.6}]
-    set yicp [expr {$top + 1.4}]
-    set yvdd [expr {$top + 2.2}]
-    set yvcc [expr {$top + 3.0}]
-    for {set s 0} {$s <= 6} {incr s} { up dmp $s 6 [expr {$s % 2 ? $yvdd : $yso2}] }
-    for {set s 0} {$s <= 8} {incr s} { up tgn $s 8 [expr {$s % 2 ? $yso2 : $yicp}] }
-    for {set s 0} {$s <= 16} {incr s} { up tgp $s 16 [expr {$s % 2 ? $yso2 : $yicp}] }
-    set x1 [lindex [bb tgp] 2]
-    hw m3 $yso2 [expr {$x0 - 3.2}] $x1
-    hw m3 $yicp [lindex [bb tgn] 0] $x1
-    hw m3 $yvdd [expr {$x0 - 5.2}] [lindex [bb dmp] 2]
-    # wells up to a vcc line
-    foreach n {dmp tgp} {
-        welltie $n $yvcc
-        set x [snap [expr {[lindex [bb $n] 2] - 0.77}]]
-        via 1 $x $yvcc
-        via 2 $x $yvcc
+    # return the bounding box of a placed device
+    proc bb {name} {
+        select cell $name
+        set b [box values]
+        select clear
+        return $b
     }
-    hw m3 $yvcc [expr {[lindex [bb dmp] 2] - 0.96}] $x1
-    # gates in from the left edge: l, ln, lb
-    foreach n {dmp tgn tgp} nf {6 8 16} y $yl {
-        set g [gateout $n $nf]
-        vw m2 [lindex $g 0] $y [lindex $g 1]
-        via 2 [lindex $g 0] $y
-        hw m3 $y 0 [lindex $g 0]
+
+    # return the position of a device's terminal label
+    proc pin {name lab} {
+        if {[goto $name/$lab] eq ""} { error "pd_stage: no label $lab in $name" }
+        set b [box values]
+        return [list [lindex $b 0] [lindex $b 1]]
     }
-    return [list $x1 $yso2 $yicp $yvdd $yvcc]
-}
 
-# join a resistor's unit segments in series, alternating bottom and top pads
-proc chain {name n} {
-    for {set i 0} {$i < $n - 1} {incr i} {
-        set t [expr {$i % 2 ? "R1" : "R2"}]
-        set a [pin $name ${t}_$i]
-        set b [pin $name ${t}_[expr {$i + 1}]]
-        hw m2 [lindex $a 1] [lindex $a 0] [lindex $b 0] 0.36
+    # return the x of strip k of a MOS device (one finger: D is 0, S is 1)
+    proc strip {name k {nf 2}} {
+        if {$nf == 1} { return [lindex [pin $name [lindex {D S} $k]] 0] }
+        set d0 [lindex [pin $name D0] 0]
+        set s1 [lindex [pin $name S1] 0]
+        return [snap [expr {$d0 + $k * ($s1 - $d0)}]]
+    }
+
+    # return the y of a MOS device's centre and of its bottom gate bar
+    proc gatey {name nf} {
+        set yc [lindex [pin $name [expr {$nf == 1 ? "D" : "D0"}]] 1]
+        return [snap [expr {2 * $yc - [lindex [pin $name G] 1]}]]
+    }
+
+    # run strip k of a MOS device up on Metal2 to a Metal3 line at y
+    proc up {name k nf y {cut 1}} {
+        set x [strip $name $k $nf]
+        set y0 [lindex [pin $name [expr {$nf == 1 ? "D" : "D0"}]] 1]
+        rect m2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$y + 0.19}]
+        if {$cut} {
+            rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+            rect via2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        }
+    }
+
+    # take a MOS gate out past the open left side of its ring: via1 at the left of the bottom bar
+    proc gateout {name nf} {
+        set y [gatey $name $nf]
+        set x [snap [expr {[lindex [bb $name] 0] - 0.4}]]
+        rect m1 [expr {$x - 0.19}] [expr {$y - 0.08}] [strip $name 0 $nf] [expr {$y + 0.08}]
+        via 1 $x $y
+        return [list $x $y]
+    }
+
+    # tie a PMOS well ring's right side up to y on Metal1
+    proc welltie {name y} {
+        set b [bb $name]
+        set x [snap [expr {[lindex $b 2] - 0.77}]]
+        vw m1 $x [expr {[lindex $b 1] + 1}] $y 0.16
+    }
+
+    # device options: gate bars at both ends, ring open on the left for the gate, strips on Metal2
+    variable mos {guard 1 topc 1 botc 1 conn_gates 1 glc 0 viagate 0 full_metal 0}
+    variable res {bar 0 guard 0}
+
+    # draw a strap on Metals a..b with via arrays between them
+    proc strap {y1 y2 x1 x2 a b} {
+        for {set n $a} {$n <= $b} {incr n} { rect m$n $x1 $y1 $x2 $y2 }
+        for {set n $a} {$n < $b} {incr n} {
+            rect [lindex {via1 via2 via3 via4} [expr {$n - 1}]] [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] \
+                [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+        }
+    }
+
+    # label a port on metal at a point
+    proc pinlabel {name layer x y} {
+        box [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+        label $name c $layer
+        port make
+        variable ports
+        dict set ports $name [list $x $y $layer]
+    }
+
+    # draw the mirror array: xpd, xpo, xpq as groups of four 10 um fingers, each with its source resistor above
+    # Interdigitated (O = xpo, Q = xpq, D = xpd in the centre) so the 1:10:4 ratios share one gradient;
+    # the units of one device join on a source line, so xrpo and xpo stay one resistor and one transistor.
+    proc mirror {x0 y0} {
+        variable mos
+        variable res
+        set pattern {O O Q O O Q O D O Q O O Q O O}
+        set net [dict create O so2 Q vq D s]
+        set x $x0
+        set k 0
+        foreach u $pattern {
+            set n mp$k
+            dev $n sg13g2::sg13_hv_pmos $x $y0 w 10 l 1 nf 4 {*}$mos
+            set b [bb $n]
+            if {$k == 0} {
+                set top [lindex $b 3]
+                set ybus [dict create s [expr {$top + 0.6}] so2 [expr {$top + 1.4}] vq [expr {$top + 2.2}]]
+                set ysrc [dict create O [expr {$top + 3.0}] Q [expr {$top + 3.8}] D [expr {$top + 4.6}]]
+                set ystrap [expr {$top + 11}]
+            } else {
+                # join the wells
+                rect nwell $xprev [lindex $b 1] [lindex $b 0] [lindex $b 3]
+            }
+            set yb [dict get $ybus [dict get $net $u]]
+            set ys [dict get $ysrc $u]
+            foreach s {0 2 4} { up $n $s 4 $yb }
+            foreach s {1 3} { up $n $s 4 $ys }
+            if {$u eq "D"} { hw m3 $ys [strip $n 1] [strip $n 3] }
+            set xc [strip $n 2]
+            dev rp$k sg13g2::rppd [expr {$xc - 0.5}] [expr {$top + 5.4}] w 1 l 4 {*}$res
+            vw m2 $xc [expr {$ys - 0.19}] [lindex [pin rp$k R2] 1]
+            via 2 $xc $ys
+            vw m2 $xc [lindex [pin rp$k R1] 1] [expr {$ystrap + 1}]
+            welltie $n [expr {$ystrap + 1}]
+            set g [gateout $n 4]
+            via 2 {*}$g
+            set xprev [lindex $b 2]
+            set x [expr {$xprev + 0.8}]
+            incr k
+        }
+        set x1 $xprev
+        foreach {u y} $ybus { hw m3 $y [expr {$x0 - 3}] [expr {$x1 + 3}] }
+        foreach u {O Q} { hw m3 [dict get $ysrc $u] [strip mp0 1] [strip mp[expr {$k - 1}] 3] }
+        hw m3 [lindex $g 1] 0 [lindex $g 0]
+        return [list $x1 [lindex $g 1] $ybus $ystrap]
+    }
+
+    # draw the sink's emitter switches xmsw and xmrep (one finger size) with their emitter resistors above
+    proc sinkswitch {x0 y0} {
+        variable mos
+        variable res
+        dev msw sg13g2::sg13_lv_nmos $x0 $y0 w 0.8 l 0.13 nf 20 {*}$mos
+        set b [bb msw]
+        dev mrep sg13g2::sg13_lv_nmos [expr {[lindex $b 2] + 2}] $y0 w 0.8 l 0.13 nf 4 {*}$mos
+        set b2 [bb mrep]
+        set top [lindex $b 3]
+        set ygnd [expr {$top + 0.6}]
+        set yes2 [expr {$top + 1.4}]
+        set yer2 [expr {$top + 2.2}]
+        for {set s 0} {$s <= 20} {incr s} { up msw $s 20 [expr {$s % 2 ? $ygnd : $yes2}] }
+        for {set s 0} {$s <= 4} {incr s} { up mrep $s 4 [expr {$s % 2 ? $ygnd : $yer2}] }
+        set xa [expr {$x0 - 3.5}]
+        set xe [expr {$x0 - 1.6}]
+        hw m3 $ygnd $xa [lindex $b2 2]
+        hw m3 $yes2 $xe [lindex $b 2]
+        # sources down to the gnd strap
+        vw m2 $xa 1.5 $ygnd
+        via 2 $xa $ygnd
+        # g in from the left edge
+        set g [gateout msw 20]
+        via 2 {*}$g
+        hw m3 [lindex $g 1] 0 [lindex $g 0]
+        # replica gate to the vdd strap
+        set g [gateout mrep 4]
+        vw m2 [lindex $g 0] 5 [lindex $g 1]
+        stack [lindex $g 0] 5 2 4
+        # emitter resistors: five units for xres, one for xrer, side by side
+        set yr [expr {$top + 3.2}]
+        dev rs sg13g2::rppd [expr {$x0 + 1}] $yr w 4 l 3.7 nx 6 {*}$res
+        set y2 [lindex [pin rs R2_0] 1]
+        set y1 [lindex [pin rs R1_0] 1]
+        for {set i 0} {$i < 6} {incr i} { via 2 [lindex [pin rs R2_$i] 0] $y2 }
+        hw m3 $y2 $xe [lindex [pin rs R2_4] 0]
+        set xr [expr {[lindex [pin rs R2_5] 0] + 1}]
+        hw m3 $yer2 [lindex $b2 0] $xr
+        hw m3 $y2 [lindex [pin rs R2_5] 0] $xr
+        vw m2 $xe $yes2 $y2
+        via 2 $xe $yes2
+        via 2 $xe $y2
+        vw m2 $xr $yer2 $y2
+        via 2 $xr $yer2
+        via 2 $xr $y2
+        # tops: er on a line below es
+        set yer [expr {$y1 + 0.9}]
+        set yes [expr {$y1 + 1.7}]
+        for {set i 0} {$i < 5} {incr i} {
+            set x [lindex [pin rs R1_$i] 0]
+            vw m2 $x $y1 $yes
+            via 2 $x $yes
+        }
+        set x [lindex [pin rs R1_5] 0]
+        vw m2 $x $y1 $yer
+        via 2 $x $yer
+        return [list $yer $yes [lindex [pin rs R1_0] 0] $x]
+    }
+
+    # draw the sink: xqs1..xqs5 and the master xqr in one row, one orientation
+    # Six cells have no middle one: xqr fourth, 0.6 of a pitch from the sinks' centroid.
+    proc sink {x0 y0 yer yes xes xer} {
+        set order {qs1 qs2 qs3 qr qs4 qs5}
+        set x $x0
+        foreach q $order {
+            box 0um 0um 0um 0um
+            getcell npn13G2v_x4
+            identify $q
+            select cell $q
+            set b [box values]
+            move e [snap [expr {$x - [lindex $b 0]}]]um
+            move n [snap [expr {$y0 - [lindex $b 1]}]]um
+            select clear
+            set xc [expr {$x + 7.38}]
+            dict set xs $q $xc
+            # emitter down to its line
+            if {$q eq "qr"} { set ye $yer } else { set ye $yes }
+            vw m2 $xc $ye [expr {$y0 + 3}]
+            via 2 $xc $ye
+            # collector up a level
+            via 1 $xc [expr {$y0 + 6.925}]
+            if {$q ne "qr"} { via 2 $xc [expr {$y0 + 6.925}] }
+            set x [expr {$x + 15.76}]
+        }
+        set x1 [expr {$x - 1}]
+        # join the bases
+        rect m1 [expr {$x0 + 3.345}] [expr {$y0 + 1.45}] [expr {$x1 - 3.345}] [expr {$y0 + 2.1}]
+        # join the sink collectors into icp over the master
+        hw m3 [expr {$y0 + 6.925}] [expr {[dict get $xs qs1] - 0.2}] [expr {[dict get $xs qs5] + 0.2}] 0.65
+        hw m3 $yes [expr {$xes - 0.2}] [expr {[dict get $xs qs5] + 0.2}]
+        hw m3 $yer [expr {$xer - 0.2}] [expr {[dict get $xs qr] + 0.2}]
+        return [list $x1 [dict get $xs qr] [dict get $xs qs5]]
+    }
+
+    # draw the steering pair xtgp, xtgn and the dump xdmp, their gates in from the left edge on lines at yl
+    proc steer {x0 y0 yl} {
+        variable mos
+        dev dmp sg13g2::sg13_hv_pmos $x0 $y0 w 10 l 0.45 nf 6 {*}$mos
+        dev tgn sg13g2::sg13_hv_nmos [expr {[lindex [bb dmp] 2] + 2}] $y0 w 10 l 0.45 nf 8 {*}$mos
+        dev tgp sg13g2::sg13_hv_pmos [expr {[lindex [bb tgn] 2] + 2}] $y0 w 10 l 0.45 nf 16 {*}$mos
+        set top [lindex [bb dmp] 3]
+        set yso2 [expr {$top + 0.6}]
+        set yicp [expr {$top + 1.4}]
+        set yvdd [expr {$top + 2.2}]
+        set yvcc [expr {$top + 3.0}]
+        for {set s 0} {$s <= 6} {incr s} { up dmp $s 6 [expr {$s % 2 ? $yvdd : $yso2}] }
+        for {set s 0} {$s <= 8} {incr s} { up tgn $s 8 [expr {$s % 2 ? $yso2 : $yicp}] }
+        for {set s 0} {$s <= 16} {incr s} { up tgp $s 16 [expr {$s % 2 ? $yso2 : $yicp}] }
+        set x1 [lindex [bb tgp] 2]
+        hw m3 $yso2 [expr {$x0 - 3.2}] $x1
+        hw m3 $yicp [lindex [bb tgn] 0] $x1
+        hw m3 $yvdd [expr {$x0 - 5.2}] [lindex [bb dmp] 2]
+        # wells up to a vcc line
+        foreach n {dmp tgp} {
+            welltie $n $yvcc
+            set x [snap [expr {[lindex [bb $n] 2] - 0.77}]]
+            via 1 $x $yvcc
+            via 2 $x $yvcc
+        }
+        hw m3 $yvcc [expr {[lindex [bb dmp] 2] - 0.96}] $x1
+        # gates in from the left edge: l, ln, lb
+        foreach n {dmp tgn tgp} nf {6 8 16} y $yl {
+            set g [gateout $n $nf]
+            vw m2 [lindex $g 0] $y [lindex $g 1]
+            via 2 [lindex $g 0] $y
+            hw m3 $y 0 [lindex $g 0]
+        }
+        return [list $x1 $yso2 $yicp $yvdd $yvcc]
+    }
+
+    # join a resistor's unit segments in series, alternating bottom and top pads
+    proc chain {name n} {
+        for {set i 0} {$i < $n - 1} {incr i} {
+            set t [expr {$i % 2 ? "R1" : "R2"}]
+            set a [pin $name ${t}_$i]
+            set b [pin $name ${t}_[expr {$i + 1}]]
+            hw m2 [lindex $a 1] [lindex $a 0] [lindex $b 0] 0.36
+        }
+    }
+
+    # take a pad down (or up) on Metal2 to a Metal3 line at y
+    proc drop {p y} {
+        vw m2 [lindex $p 0] [lindex $p 1] $y
+        via 2 [lindex $p 0] $y
+    }
+
+    # tie a MIM plate out to a via stack: top plate on TopMetal1 through TopVia1, or bottom plate on Metal5
+    proc mimtop {x y xc yc} {
+        rect m6 [expr {min($x, $xc) - 1}] [expr {min($y, $yc) - 1}] [expr {max($x, $xc) + 1}] [expr {max($y, $yc) + 1}]
+        rect m5 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
+        rect via5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    }
+
+    # draw the bias: the vcc divider, Rset, the regulation loop and its 2 pF pole cap
+    # The divider, Rset and Rt are 32 um segments of one resistor row so R1's tracking holds.
+    proc bias {x0 ytop ypg ys} {
+        variable mos
+        variable res
+        set h 32.86
+        set y0 [expr {$ytop - $h}]
+        dev rd sg13g2::rppd $x0 $y0 w 0.5 l 32 nx 9 {*}$res
+        dev rset sg13g2::rppd [expr {[lindex [bb rd] 2] + 2}] $y0 w 1.5 l 32 nx 3 {*}$res
+        dev rt sg13g2::rppd [expr {[lindex [bb rset] 2] + 2}] $y0 w 1 l 32 nx 3 {*}$res
+        chain rd 9
+        chain rset 3
+        chain rt 3
+        # vcc ends up to the strap, gnd ends down to the gnd strap
+        foreach p [list [pin rd R1_0] [pin rt R1_0]] { vw m2 [lindex $p 0] [lindex $p 1] [expr {$ytop + 2}] }
+        foreach p [list [pin rd R2_8] [pin rset R2_2]] { vw m2 [lindex $p 0] 1.5 [lindex $p 1] }
+        # the loop's four transistors in one row
+        set xt [expr {[lindex [bb rt] 2] + 4}]
+        set yr [expr {$ytop - 13}]
+        dev mn3 sg13g2::sg13_hv_nmos $xt $yr w 2 l 2 {*}$mos
+        dev mi1 sg13g2::sg13_hv_pmos [expr {[lindex [bb mn3] 2] + 2}] $yr w 4 l 1 {*}$mos
+        dev mi2 sg13g2::sg13_hv_pmos [expr {[lindex [bb mi1] 2] + 1}] $yr w 4 l 1 {*}$mos
+        dev mn4 sg13g2::sg13_hv_nmos [expr {[lindex [bb mi2] 2] + 2}] $yr w 2 l 2 {*}$mos
+        # join the PMOS wells
+        rect nwell [lindex [bb mi1] 2] [lindex [bb mi1] 1] [lindex [bb mi2] 0] [lindex [bb mi1] 3]
+        set top [lindex [bb mi1] 3]
+        set ytt [expr {$top + 0.6}]
+        set yna [expr {$top + 1.4}]
+        set ypgr [expr {$top + 2.2}]
+        set ygnd [expr {$top + 3.0}]
+        up mn3 0 1 $yna
+        up mn3 1 1 $ygnd
+        up mi1 0 1 $yna
+        up mi1 1 1 $ytt
+        up mi2 0 1 $ypgr
+        up mi2 1 1 $ytt
+        up mn4 0 1 $ypgr
+        up mn4 1 1 $ygnd
+        set x1 [expr {[lindex [bb mn4] 2] + 1.5}]
+        hw m3 $ytt [lindex [pin rt R2_2] 0] [strip mi2 1 1]
+        hw m3 $yna [expr {$xt - 2}] [strip mi1 0 1]
+        hw m3 $ypgr [expr {$xt - 3}] $x1
+        hw m3 $ygnd [strip mn3 1 1] $x1
+        foreach n {mi1 mi2} { welltie $n [expr {$ytop + 2}] }
+        # tt up from Rt's end
+        drop [pin rt R2_2] $ytt
+        # gnd of the NMOS sources down the right side
+        vw m2 $x1 1.5 $ygnd
+        via 2 $x1 $ygnd
+        # gates on lines below the row: s, v0, na
+        set yg [expr {$yr - 0.8}]
+        foreach n {mi1 mi2 mn3 mn4} y [list [expr {$yg - 1.6}] [expr {$yg - 0.8}] $yg $yg] {
+            set g [gateout $n 1]
+            vw m2 [lindex $g 0] $y [lindex $g 1]
+            via 2 [lindex $g 0] $y
+            dict set gx $n [lindex $g 0]
+        }
+        hw m3 $yg [dict get $gx mn3] [dict get $gx mn4]
+        # na: its gate line up to its drain line
+        vw m2 [expr {$xt - 2}] $yg $yna
+        via 2 [expr {$xt - 2}] $yg
+        via 2 [expr {$xt - 2}] $yna
+        hw m3 $yg [expr {$xt - 2}] [dict get $gx mn3]
+        # s: from the mirror's s bus and Rset's top to xmi1's gate
+        set xs [expr {$xt - 3.8}]
+        hw m3 $ys [expr {$x0 - 6}] $xs
+        vw m2 $xs [expr {$yg - 1.6}] $ys
+        via 2 $xs $ys
+        via 2 $xs [expr {$yg - 1.6}]
+        hw m3 [expr {$yg - 1.6}] $xs [dict get $gx mi1]
+        drop [pin rset R1_0] $ys
+        # v0: the divider's tap to xmi2's gate
+        set pv [pin rd R1_5]
+        drop $pv [expr {$yg - 0.8}]
+        hw m3 [expr {$yg - 0.8}] [lindex $pv 0] [dict get $gx mi2]
+        # pg: the mirror's gate line up to the loop's output line
+        set xp [expr {$xt - 3}]
+        hw m3 $ypg [expr {$x0 - 16}] $xp
+        vw m2 $xp $ypg $ypgr
+        via 2 $xp $ypg
+        via 2 $xp $ypgr
+        # the 2 pF cap over the bias: bottom plate pg, top plate vcc
+        dev cpg sg13g2::cap_cmim $x0 [expr {$ytop - 40}] w 36.5 l 36.5 lmax 40 wmax 40
+        set b [bb cpg]
+        rect m5 [expr {[lindex $b 0] - 2.5}] [expr {$ypg - 1}] [expr {[lindex $b 0] + 0.5}] [expr {$ypg + 1}]
+        stack [expr {[lindex $b 0] - 1.5}] $ypg 3 5
+        set xm [expr {([lindex $b 0] + [lindex $b 2]) / 2}]
+        mimtop $xm [expr {$ytop + 2.5}] $xm [expr {[lindex $b 3] - 2}]
+        via 4 $xm [expr {$ytop + 2.5}]
+        return [list $x1 [expr {max($x1 + 1.5, [lindex $b 2])}] [list [lindex [pin rd R2_8] 0] [lindex [pin rset R2_2] 0] $x1]]
+    }
+
+    # draw the sink master's helpers: xqh beside the sink row, xmhc capping its Vce, xrh loading vbr
+    proc helper {xq yq yline yvcc ybase} {
+        variable mos
+        variable res
+        box 0um 0um 0um 0um
+        getcell npn13G2v_x1
+        identify qh
+        select cell qh
+        set b [box values]
+        move e [snap [expr {$xq - [lindex $b 0]}]]um
+        move n [snap [expr {$yq - [lindex $b 1]}]]um
+        select clear
+        # vbr: the sink row's base bar round to the helper's emitter
+        set xb [expr {$xq - 5.6}]
+        via 1 $xb $ybase
+        hw m2 $ybase $xb [expr {$xq - 0.5}]
+        vw m2 [expr {$xq - 0.5}] $ybase [expr {$yq + 4.35}]
+        hw m2 [expr {$yq + 4.35}] [expr {$xq - 0.7}] [expr {$xq + 3}]
+        # vbr up to xrh's top
+        set xe [expr {$xq + 2.9}]
+        dev rh sg13g2::rppd [expr {$xq + 10}] 8 w 1 l 32 {*}$res
+        set pt [pin rh R1]
+        vw m2 $xe [expr {$yq + 4.35}] [expr {[lindex $pt 1] + 1.2}]
+        via 2 $xe [expr {[lindex $pt 1] + 1.2}]
+        drop $pt [expr {[lindex $pt 1] + 1.2}]
+        hw m3 [expr {[lindex $pt 1] + 1.2}] $xe [lindex $pt 0]
+        set pb [pin rh R2]
+        vw m2 [lindex $pb 0] 1.5 [lindex $pb 1]
+        # hc: the helper's collector to xmhc's source, on a line at yline
+        set xc [expr {$xq + 4.7}]
+        via 1 $xc [expr {$yq + 6.925}]
+        dev mhc sg13g2::sg13_hv_nmos [expr {$xq + 14}] [expr {$yline + 0.5}] w 10 l 0.5 {*}$mos
+        drop [list $xc [expr {$yq + 6.925}]] $yline
+        drop [pin mhc S] $yline
+        hw m3 $yline $xc [strip mhc 1 1]
+        # xmhc's drain and gate to the vcc line
+        up mhc 0 1 $yvcc
+        set g [gateout mhc 1]
+        vw m2 [lindex $g 0] [lindex $g 1] $yvcc
+        via 2 [lindex $g 0] $yvcc
+        # vq: the helper's base down to a line below the row
+        set xbq [expr {$xq + 3.87}]
+        set yvq [expr {$yq - 1}]
+        rect m1 [expr {$xbq - 0.3}] $yvq [expr {$xbq + 0.3}] [expr {$yq + 1.775}]
+        via 1 $xbq $yvq
+        via 2 $xbq $yvq
+        return [list $xbq $yvq [lindex [bb mhc] 2]]
+    }
+
+    # draw the cell
+    proc draw {} {
+        variable ports
+        gds readonly true
+        gds read build/layout/npn.gds
+        cellname create pd_stage
+        load pd_stage
+        units microns
+        # sink switches, emitter resistors and the npn row
+        set a [sinkswitch 14 8]
+        set yq [expr {[lindex $a 1] + 2}]
+        set c [sink 12 $yq {*}$a]
+        set yc [lindex [bb qs1] 3]
+        set ycol [expr {$yq + 6.925}]
+        # steering and dump, gates on lines l, ln, lb above the npn row
+        set d [steer 12 [expr {$yc + 4.4}] [list [expr {$yc + 2.4}] [expr {$yc + 0.8}] [expr {$yc + 1.6}]]]
+        lassign $d x1d yso2 yicp yvdd yvcc
+        set m [mirror 12 [expr {$yvcc + 3.5}]]
+        lassign $m x1m ypg ybus ystrap
+        set h [helper [expr {[lindex $c 0] + 2}] $yq [expr {$yc + 3.9}] $yvcc [expr {$yq + 1.775}]]
+        set bi [bias [expr {$x1m + 6}] [expr {$ystrap - 1}] $ypg [dict get $ybus s]]
+        set xend [expr {[lindex $bi 1] + 2}]
+        # the master's 1 pF cap over its helpers: top plate vq, bottom plate gnd
+        set xcap [expr {[lindex $c 0] + 1}]
+        dev cvq sg13g2::cap_cmim $xcap 6.5 w 25.8 l 25.8
+        set b [bb cvq]
+        rect m5 [expr {[lindex $b 0] + 2}] 0.5 [expr {[lindex $b 0] + 4}] 7
+        via 4 [expr {[lindex $b 0] + 3}] 1.5
+        set yvq [lindex $h 1]
+        set xt [expr {[lindex $b 2] + 2.5}]
+        mimtop $xt $yvq [expr {[lindex $b 2] - 2}] $yvq
+        stack $xt $yvq 3 5
+        # so2: steering bus up to the mirror's bus on the left
+        vw m2 9.2 $yso2 [dict get $ybus so2]
+        via 2 9.2 $yso2
+        via 2 9.2 [dict get $ybus so2]
+        # vdd: the dump's source bus down to the vdd strap
+        vw m2 7 5 $yvdd
+        via 2 7 $yvdd
+        stack 7 5 2 4
+        # icp: the sink collectors up to the steering drains, and out at the right edge
+        set xi [expr {$x1d + 1}]
+        hw m3 $yicp $x1d [expr {$xi + 0.2}]
+        vw m2 $xi $ycol $yicp
+        via 2 $xi $ycol
+        via 2 $xi $yicp
+        hw m3 $ycol [lindex $c 2] $xend 0.65
+        # vq: the master's collector, the helper's base, the 1 pF cap and the mirror's xpq drains
+        set xq [lindex $c 1]
+        set xv [expr {$x1m + 2.1}]
+        vw m2 $xq $ycol [expr {$yc + 3.2}]
+        via 2 $xq [expr {$yc + 3.2}]
+        hw m3 [expr {$yc + 3.2}] $xq $xv
+        hw m3 $yvq [lindex $h 0] $xv
+        vw m2 $xv $yvq [dict get $ybus vq]
+        foreach y [list $yvq [expr {$yc + 3.2}] [dict get $ybus vq]] { via 2 $xv $y }
+        # vcc: the wells' line of the steering row up to the strap
+        set xw [expr {$x1m + 3.6}]
+        hw m3 $yvcc [expr {$x1d - 1}] $xw
+        vw m2 $xw $yvcc [expr {$ystrap + 1.5}]
+        via 2 $xw $yvcc
+        # shield icp from ln and lb: gnd lines beside it on Metal3, a gnd strip over it on Metal4
+        set xs0 [expr {[lindex [bb qs1] 0] + 2}]
+        set xs1 [expr {$xend - 0.6}]
+        foreach dy {-1.1 1.1} { hw m3 [expr {$ycol + $dy}] $xs0 $xs1 }
+        rect m4 $xs0 [expr {$ycol - 1.3}] $xs1 [expr {$ycol + 1.3}]
+        for {set x [expr {$xs0 + 1}]} {$x < $xs1 - 0.5} {set x [expr {$x + 8}]} {
+            foreach dy {-1.1 1.1} { via 3 $x [expr {$ycol + $dy}] }
+        }
+        foreach x [lindex $bi 2] {
+            foreach dy {-1.1 1.1} { via 2 $x [expr {$ycol + $dy}] }
+        }
+        # tie the substrate to gnd under its strap and up both sides
+        rect psubdiff 1 0.9 [expr {$xend - 1}] 2.1
+        rect psubdiffcont 1.2 1.35 [expr {$xend - 1.2}] 1.65
+        foreach x [list 1.5 [expr {$xend - 1.5}]] {
+            rect psubdiff [expr {$x - 0.6}] 0.9 [expr {$x + 0.6}] [expr {$ystrap - 1}]
+            rect psubdiffcont [expr {$x - 0.15}] 1.35 [expr {$x + 0.15}] [expr {$ystrap - 1.45}]
+            rect m1 [expr {$x - 0.2}] 1.35 [expr {$x + 0.2}] [expr {$ystrap - 1.3}]
+        }
+        # rails across the whole cell
+        strap $ystrap [expr {$ystrap + 3}] 0 $xend 1 4
+        strap 0 3 0 $xend 1 4
+        strap 3.5 6.5 0 $xend 4 4
+        # ports: the left edge on Metal2 stubs, icp on the right edge, rails on their straps
+        foreach name {g ln lb l pg} y [list [lindex [gatey msw 20] 0] [expr {$yc + 0.8}] [expr {$yc + 1.6}] [expr {$yc + 2.4}] $ypg] {
+            rect m2 0 [expr {$y - 0.2}] 0.9 [expr {$y + 0.2}]
+            via 2 0.6 $y
+            pinlabel $name m2 0.2 $y
+        }
+        pinlabel icp m3 [expr {$xend - 0.2}] $ycol
+        pinlabel gnd m1 1 1.5
+        pinlabel vdd m4 1 5
+        pinlabel vcc m1 1 [expr {$ystrap + 1.5}]
     }
 }
 
-# take a pad down (or up) on Metal2 to a Metal3 line at y
-proc drop {p y} {
-    vw m2 [lindex $p 0] [lindex $p 1] $y
-    via 2 [lindex $p 0] $y
-}
-
-# tie a MIM plate out to a via stack: top plate on TopMetal1 through TopVia1, or bottom plate on Metal5
-proc mimtop {x y xc yc} {
-    rect m6 [expr {min($x, $xc) - 1}] [expr {min($y, $yc) - 1}] [expr {max($x, $xc) + 1}] [expr {max($y, $yc) + 1}]
-    rect m5 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
-    rect via5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-}
-
-# draw the bias: the vcc divider, Rset, the regulation loop and its 2 pF pole cap
-# The divider, Rset and Rt are 32 um segments of one resistor row so R1's tracking holds.
-proc bias {x0 ytop ypg ys} {
-    global mos res
-    set h 32.86
-    set y0 [expr {$ytop - $h}]
-    dev rd sg13g2::rppd $x0 $y0 w 0.5 l 32 nx 9 {*}$res
-    dev rset sg13g2::rppd [expr {[lindex [bb rd] 2] + 2}] $y0 w 1.5 l 32 nx 3 {*}$res
-    dev rt sg13g2::rppd [expr {[lindex [bb rset] 2] + 2}] $y0 w 1 l 32 nx 3 {*}$res
-    chain rd 9
-    chain rset 3
-    chain rt 3
-    # vcc ends up to the strap, gnd ends down to the gnd strap
-    foreach p [list [pin rd R1_0] [pin rt R1_0]] { vw m2 [lindex $p 0] [lindex $p 1] [expr {$ytop + 2}] }
-    foreach p [list [pin rd R2_8] [pin rset R2_2]] { vw m2 [lindex $p 0] 1.5 [lindex $p 1] }
-    # the loop's four transistors in one row
-    set xt [expr {[lindex [bb rt] 2] + 4}]
-    set yr [expr {$ytop - 13}]
-    dev mn3 sg13g2::sg13_hv_nmos $xt $yr w 2 l 2 {*}$mos
-    dev mi1 sg13g2::sg13_hv_pmos [expr {[lindex [bb mn3] 2] + 2}] $yr w 4 l 1 {*}$mos
-    dev mi2 sg13g2::sg13_hv_pmos [expr {[lindex [bb mi1] 2] + 1}] $yr w 4 l 1 {*}$mos
-    dev mn4 sg13g2::sg13_hv_nmos [expr {[lindex [bb mi2] 2] + 2}] $yr w 2 l 2 {*}$mos
-    # join the PMOS wells
-    rect nwell [lindex [bb mi1] 2] [lindex [bb mi1] 1] [lindex [bb mi2] 0] [lindex [bb mi1] 3]
-    set top [lindex [bb mi1] 3]
-    set ytt [expr {$top + 0.6}]
-    set yna [expr {$top + 1.4}]
-    set ypgr [expr {$top + 2.2}]
-    set ygnd [expr {$top + 3.0}]
-    up mn3 0 1 $yna
-    up mn3 1 1 $ygnd
-    up mi1 0 1 $yna
-    up mi1 1 1 $ytt
-    up mi2 0 1 $ypgr
-    up mi2 1 1 $ytt
-    up mn4 0 1 $ypgr
-    up mn4 1 1 $ygnd
-    set x1 [expr {[lindex [bb mn4] 2] + 1.5}]
-    hw m3 $ytt [lindex [pin rt R2_2] 0] [strip mi2 1 1]
-    hw m3 $yna [expr {$xt - 2}] [strip mi1 0 1]
-    hw m3 $ypgr [expr {$xt - 3}] $x1
-    hw m3 $ygnd [strip mn3 1 1] $x1
-    foreach n {mi1 mi2} { welltie $n [expr {$ytop + 2}] }
-    # tt up from Rt's end
-    drop [pin rt R2_2] $ytt
-    # gnd of the NMOS sources down the right side
-    vw m2 $x1 1.5 $ygnd
-    via 2 $x1 $ygnd
-    # gates on lines below the row: s, v0, na
-    set yg [expr {$yr - 0.8}]
-    foreach n {mi1 mi2 mn3 mn4} y [list [expr {$yg - 1.6}] [expr {$yg - 0.8}] $yg $yg] {
-        set g [gateout $n 1]
-        vw m2 [lindex $g 0] $y [lindex $g 1]
-        via 2 [lindex $g 0] $y
-        dict set gx $n [lindex $g 0]
-    }
-    hw m3 $yg [dict get $gx mn3] [dict get $gx mn4]
-    # na: its gate line up to its drain line
-    vw m2 [expr {$xt - 2}] $yg $yna
-    via 2 [expr {$xt - 2}] $yg
-    via 2 [expr {$xt - 2}] $yna
-    hw m3 $yg [expr {$xt - 2}] [dict get $gx mn3]
-    # s: from the mirror's s bus and Rset's top to xmi1's gate
-    set xs [expr {$xt - 3.8}]
-    hw m3 $ys [expr {$x0 - 6}] $xs
-    vw m2 $xs [expr {$yg - 1.6}] $ys
-    via 2 $xs $ys
-    via 2 $xs [expr {$yg - 1.6}]
-    hw m3 [expr {$yg - 1.6}] $xs [dict get $gx mi1]
-    drop [pin rset R1_0] $ys
-    # v0: the divider's tap to xmi2's gate
-    set pv [pin rd R1_5]
-    drop $pv [expr {$yg - 0.8}]
-    hw m3 [expr {$yg - 0.8}] [lindex $pv 0] [dict get $gx mi2]
-    # pg: the mirror's gate line up to the loop's output line
-    set xp [expr {$xt - 3}]
-    hw m3 $ypg [expr {$x0 - 16}] $xp
-    vw m2 $xp $ypg $ypgr
-    via 2 $xp $ypg
-    via 2 $xp $ypgr
-    # the 2 pF cap: bottom plate pg, top plate vcc
-    set xcap [expr {$x1 + 5}]
-    dev cpg sg13g2::cap_cmim $xcap [expr {$ytop - 40}] w 36.5 l 36.5 lmax 40 wmax 40
-    set b [bb cpg]
-    set yb [expr {([lindex $b 1] + [lindex $b 3]) / 2}]
-    rect m5 [expr {[lindex $b 0] - 2}] [expr {$yb - 1}] [expr {[lindex $b 0] + 0.5}] [expr {$yb + 1}]
-    stack [expr {[lindex $b 0] - 1.2}] $yb 3 5
-    set xpc [expr {$x1 + 1.2}]
-    hw m3 $ypgr $x1 $xpc
-    hw m3 $yb $xpc [expr {[lindex $b 0] - 1.2}]
-    vw m2 $xpc $yb $ypgr
-    via 2 $xpc $yb
-    via 2 $xpc $ypgr
-    set xm [expr {([lindex $b 0] + [lindex $b 2]) / 2}]
-    mimtop $xm [expr {$ytop + 2.5}] $xm [expr {[lindex $b 3] - 1}]
-    via 4 $xm [expr {$ytop + 2.5}]
-    return [list $x1 [lindex $b 2]]
-}
-
-# draw the sink master's helpers: xqh beside the sink row, xmhc capping its Vce, xrh loading vbr
-proc helper {xq yq yline yvcc ybase} {
-    global mos res
-    box 0um 0um 0um 0um
-    getcell npn13G2v_x1
-    identify qh
-    select cell qh
-    set b [box values]
-    move e [snap [expr {$xq - [lindex $b 0]}]]um
-    move n [snap [expr {$yq - [lindex $b 1]}]]um
-    select clear
-    # vbr: the sink row's base bar round to the helper's emitter
-    set xb [expr {$xq - 5.6}]
-    via 1 $xb $ybase
-    hw m2 $ybase $xb [expr {$xq - 0.5}]
-    vw m2 [expr {$xq - 0.5}] $ybase [expr {$yq + 4.35}]
-    hw m2 [expr {$yq + 4.35}] [expr {$xq - 0.7}] [expr {$xq + 3}]
-    # vbr up to xrh's top
-    set xe [expr {$xq + 2.9}]
-    dev rh sg13g2::rppd [expr {$xq + 10}] 8 w 1 l 32 {*}$res
-    set pt [pin rh R1]
-    vw m2 $xe [expr {$yq + 4.35}] [expr {[lindex $pt 1] + 1.2}]
-    via 2 $xe [expr {[lindex $pt 1] + 1.2}]
-    drop $pt [expr {[lindex $pt 1] + 1.2}]
-    hw m3 [expr {[lindex $pt 1] + 1.2}] $xe [lindex $pt 0]
-    set pb [pin rh R2]
-    vw m2 [lindex $pb 0] 1.5 [lindex $pb 1]
-    # hc: the helper's collector to xmhc's source, on a line at yline
-    set xc [expr {$xq + 4.7}]
-    via 1 $xc [expr {$yq + 6.925}]
-    dev mhc sg13g2::sg13_hv_nmos [expr {$xq + 14}] [expr {$yline + 0.5}] w 10 l 0.5 {*}$mos
-    drop [list $xc [expr {$yq + 6.925}]] $yline
-    drop [pin mhc S] $yline
-    hw m3 $yline $xc [strip mhc 1 1]
-    # xmhc's drain and gate to the vcc line
-    up mhc 0 1 $yvcc
-    set g [gateout mhc 1]
-    vw m2 [lindex $g 0] [lindex $g 1] $yvcc
-    via 2 [lindex $g 0] $yvcc
-    # vq: the helper's base down to a line below the row
-    set xbq [expr {$xq + 3.87}]
-    set yvq [expr {$yq - 1}]
-    rect m1 [expr {$xbq - 0.3}] $yvq [expr {$xbq + 0.3}] [expr {$yq + 1.775}]
-    via 1 $xbq $yvq
-    via 2 $xbq $yvq
-    return [list $xbq $yvq [lindex [bb mhc] 2]]
-}
-
-# draw the cell
-proc draw_pd_stage {} {
-    gds readonly true
-    gds read build/layout/npn.gds
-    cellname create pd_stage
-    load pd_stage
-    units microns
-    # sink switches, emitter resistors and the npn row
-    set a [sinkswitch 14 8]
-    set yq [expr {[lindex $a 1] + 2}]
-    set c [sink 12 $yq {*}$a]
-    set yc [lindex [bb qs1] 3]
-    set ycol [expr {$yq + 6.925}]
-    # steering and dump, gates on lines l, ln, lb above the npn row
-    set d [steer 12 [expr {$yc + 4.4}] [list [expr {$yc + 2.4}] [expr {$yc + 0.8}] [expr {$yc + 1.6}]]]
-    lassign $d x1d yso2 yicp yvdd yvcc
-    set m [mirror 12 [expr {$yvcc + 3.5}]]
-    lassign $m x1m ypg ybus ystrap
-    set h [helper [expr {[lindex $c 0] + 2}] $yq [expr {$yc + 3.9}] $yvcc [expr {$yq + 1.775}]]
-    set bi [bias [expr {$x1m + 6}] [expr {$ystrap - 1}] $ypg [dict get $ybus s]]
-    set xend [expr {[lindex $bi 1] + 2}]
-    # the master's 1 pF cap below the 2 pF one: top plate vq, bottom plate gnd
-    set xcap [expr {[lindex $bi 1] - 37.7}]
-    dev cvq sg13g2::cap_cmim $xcap 6.5 w 25.8 l 25.8
-    set b [bb cvq]
-    rect m5 [expr {[lindex $b 0] + 2}] 0.5 [expr {[lindex $b 0] + 4}] 7
-    via 4 [expr {[lindex $b 0] + 3}] 1.5
-    set yvq [lindex $h 1]
-    mimtop [expr {$xcap - 2.5}] $yvq [expr {$xcap + 2}] $yvq
-    stack [expr {$xcap - 2.5}] $yvq 3 5
-    # so2: steering bus up to the mirror's bus on the left
-    vw m2 9.2 $yso2 [dict get $ybus so2]
-    via 2 9.2 $yso2
-    via 2 9.2 [dict get $ybus so2]
-    # vdd: the dump's source bus down to the vdd strap
-    vw m2 7 5 $yvdd
-    via 2 7 $yvdd
-    stack 7 5 2 4
-    # icp: the sink collectors up to the steering drains, and out at the right edge
-    set xi [expr {$x1d + 1}]
-    hw m3 $yicp $x1d [expr {$xi + 0.2}]
-    vw m2 $xi $ycol $yicp
-    via 2 $xi $ycol
-    via 2 $xi $yicp
-    hw m3 $ycol [lindex $c 2] $xend 0.65
-    # vq: the master's collector, the helper's base, the 1 pF cap and the mirror's xpq drains
-    set xq [lindex $c 1]
-    set xv [expr {$x1m + 2.1}]
-    vw m2 $xq $ycol [expr {$yc + 3.2}]
-    via 2 $xq [expr {$yc + 3.2}]
-    hw m3 [expr {$yc + 3.2}] $xq $xv
-    hw m3 $yvq [lindex $h 0] [expr {$xcap - 2.5}]
-    vw m2 $xv $yvq [dict get $ybus vq]
-    foreach y [list $yvq [expr {$yc + 3.2}] [dict get $ybus vq]] { via 2 $xv $y }
-    # vcc: the wells' line of the steering row up to the strap
-    set xw [expr {$x1m + 3.6}]
-    hw m3 $yvcc [expr {$x1d - 1}] $xw
-    vw m2 $xw $yvcc [expr {$ystrap + 1.5}]
-    via 2 $xw $yvcc
-    # tie the substrate to gnd under its strap
-    rect psubdiff 1 0.9 [expr {$xend - 1}] 2.1
-    rect psubdiffcont 1.2 1.35 [expr {$xend - 1.2}] 1.65
-    # rails across the whole cell
-    strap $ystrap [expr {$ystrap + 3}] 0 $xend 1 4
-    strap 0 3 0 $xend 1 4
-    strap 3.5 6.5 0 $xend 4 4
-    # ports: the left edge on Metal2 stubs, icp on the right edge, rails on their straps
-    foreach name {g ln lb l pg} y [list [lindex [gatey msw 20] 0] [expr {$yc + 0.8}] [expr {$yc + 1.6}] [expr {$yc + 2.4}] $ypg] {
-        rect m2 0 [expr {$y - 0.2}] 0.9 [expr {$y + 0.2}]
-        via 2 0.6 $y
-        pinlabel $name m2 0.2 $y
-    }
-    pinlabel icp m3 [expr {$xend - 0.2}] $ycol
-    pinlabel gnd m1 1 1.5
-    pinlabel vdd m4 1 5
-    pinlabel vcc m1 1 [expr {$ystrap + 1.5}]
-}
+# draw the cell under the name the top calls
+proc draw_pd_stage {} { stage::draw }
