@@ -17,6 +17,7 @@ namespace eval pdx {
     }
     variable ty0
     variable xend 0
+    variable gl 0
     variable xa 0
     variable ya 0
     variable yu
@@ -192,7 +193,7 @@ proc pdx::pin {net layer x1 y1 x2 y2} {
 # draw the NMOS row, its tap strip and the substrate ring
 proc pdx::nmos_row {} {
     variable W; variable H; variable x0; variable yn; variable yp; variable span; variable tracks
-    variable xend; variable xa; variable ya; variable yu; variable xu
+    variable xend; variable xa; variable ya; variable yu; variable xu; variable gl
     # place the NMOS row
     # The quad mirrors about its centre: the mirror swaps a/b and ref_p/ref_n, fb_p and fb_n see equal loads.
     set x $x0
@@ -206,6 +207,7 @@ proc pdx::nmos_row {} {
         xsw2 sg13_lv_nmos 4 0.13 2 {t2 tc t2} ref_n r
         xm4 sg13_lv_nmos 4 0.13 2 {a t2 a} fb_n r
         xm3 sg13_lv_nmos 4 0.13 2 {b t2 b} fb_p r
+        gap - 0 0 0 {} - -
         xnn sg13_lv_nmos 3 0.13 1 {n gnd} n r
         xnn2 sg13_lv_nmos 3 0.13 1 {o gnd} n r
         xi1n sg13_lv_nmos 2 0.13 1 {ob nx} o r
@@ -216,6 +218,7 @@ proc pdx::nmos_row {} {
         xls2 sg13_hv_nmos 10 0.5 2 {l gnd l} en_b r
         xfl sg13_hv_nmos 8 0.5 2 {vcc lr vcc} vcc r
     } {
+        if {$inst eq "gap"} { set gl $x; set x [expr {$x + 2.4}]; continue }
         if {[string match *hv* $gen] && ![string match *hv* $prev]} { set x [expr {$x + 1.5}] }
         if {$tap eq "l"} { set x [expr {$x + 0.6}] }
         mos $inst $gen $w $l $nf $x n $cols $g $tap gnd
@@ -241,7 +244,7 @@ proc pdx::nmos_row {} {
 # draw the PMOS row in its two wells
 proc pdx::pmos_row {} {
     variable W; variable H; variable x0; variable yn; variable yp; variable span; variable tracks
-    variable xend; variable xa; variable ya; variable yu; variable xu
+    variable xend; variable xa; variable ya; variable yu; variable xu; variable gl
     # place the PMOS row: the vdd group, then the vcc group in its own well
     set x $x0
     set prev ""
@@ -260,7 +263,7 @@ proc pdx::pmos_row {} {
         xsl sg13_hv_pmos 16 0.5 2 {ln lr ln} lb vcc
     } {
         if {$bus ne $prev} {
-            if {$prev ne ""} { set xw($prev) [list $xs [expr {$x - 0.3}]]; set x [expr {$x + 3.0}] }
+            if {$prev ne ""} { set xw($prev) [list $xs [expr {$x - 0.3}]]; set x [expr {max($x + 3.0, $gl + 3.4)}] }
             set xs [expr {$x - 1.0}]
         }
         mos $inst $gen $w $l $nf $x p $cols $g r $bus
@@ -292,10 +295,11 @@ proc pdx::pmos_row {} {
 # link the two channels
 proc pdx::links {} {
     variable W; variable H; variable x0; variable yn; variable yp; variable span; variable tracks
-    variable xend; variable xa; variable ya; variable yu; variable xu
-    # link the nets that use both channels, left of the rows, each fast one between static ones
-    set lx 1.9
-    foreach net {a en b en_b o lb n l ob lr g nb} {
+    variable xend; variable xa; variable ya; variable yu; variable xu; variable gl
+    # link the nets that use both channels: the inverters' nets in the gap after the quad, the rest left of the rows
+    # In the gap o, n, ob and g run a few um; the others' fast ones sit between static ones.
+    foreach net {a en b en_b lb l lr nb o n ob g} lx {1.9 2.5 3.1 3.7 4.3 4.9 5.5 6.1 0 0.6 1.2 1.8} {
+        if {[lsearch {o n ob g} $net] >= 0} { set lx [expr {$gl + $lx}] }
         set y1 [ty $net n]
         set y2 [ty $net p]
         via via2 $lx $y1 h v
@@ -303,14 +307,13 @@ proc pdx::links {} {
         rect metal3 [expr {$lx-0.15}] [expr {$y1-0.15}] [expr {$lx+0.15}] [expr {$y2+0.15}]
         track $net n $lx
         track $net p $lx
-        set lx [expr {$lx + 0.6}]
     }
 }
 
 # draw the resistors
 proc pdx::resistors {} {
     variable W; variable H; variable x0; variable yn; variable yp; variable span; variable tracks
-    variable xend; variable xa; variable ya; variable yu; variable xu
+    variable xend; variable xa; variable ya; variable yu; variable xu; variable gl
     # place the long resistors as one array of 24 um segments in series
     # Order lr (16), vls (4), ln (8): the three signal ends sit together.
     set ya [expr {$yp + 17.6}]
@@ -350,7 +353,7 @@ proc pdx::resistors {} {
 # draw the caps
 proc pdx::caps {} {
     variable W; variable H; variable x0; variable yn; variable yp; variable span; variable tracks
-    variable xend; variable xa; variable ya; variable yu; variable xu
+    variable xend; variable xa; variable ya; variable yu; variable xu; variable gl
     # place the caps over the array (vls, ln) and left of it (lb), plates on gnd
     # xcln's island on its right, clear of the vcc strap
     foreach {inst w x sig side} [list xcvls 14.2 [expr {$xa + 7.8}] vls -1 xcln 11.5 [expr {$xa + 22.4}] ln 1 xclb 8.2 [expr {$xa - 8.0}] lb -1] {
@@ -365,7 +368,7 @@ proc pdx::caps {} {
 # draw the rails
 proc pdx::rails {} {
     variable W; variable H; variable x0; variable yn; variable yp; variable span; variable tracks
-    variable xend; variable xa; variable ya; variable yu; variable xu
+    variable xend; variable xa; variable ya; variable yu; variable xu; variable gl
     # draw the rails
     rect metal4 0 0 $W 3.0
     rect metal4 0 3.5 $W 6.5
@@ -377,7 +380,7 @@ proc pdx::rails {} {
 # draw the tracks and label the ports
 proc pdx::ports {} {
     variable W; variable H; variable x0; variable yn; variable yp; variable span; variable tracks
-    variable xend; variable xa; variable ya; variable yu; variable xu
+    variable xend; variable xa; variable ya; variable yu; variable xu; variable gl
     # take the ports to the edges, the ref and fb pairs to equal lengths
     foreach net {ref_p ref_n fb_p fb_n en} { track $net n 0.25 }
     set xs [concat $span(n,ref_p) $span(n,ref_n) $span(n,fb_p) $span(n,fb_n)]
