@@ -436,3 +436,13 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   deck holds refrx and the reference div4; at the other four crossing corners it runs and release_phase is met
   (27.9, 28.2, 16.2, 13.9 deg). It is the kit's HBT operating-point failure met at slow before the refrx node set.
   Not found yet; listed (crossing_ss_bcs_cold_release).
+- **The extracted detector's mean at quadrature spread over mismatch** (`signoff sim signoff/pd.toml pd_quad --corner
+  typ -j 2`, 10 samples, the layout of `make layout`; the schematic in the same bench with `--schematic`: -5.3 to
+  +8.2% of I, sigma 4.0, 2 outside +-5%). Attempt 1 (commit 19b597c): -26.3 to +27.4%, sigma 14.3, static offset sigma
+  116 ps, with the up and down currents as spread as the schematic's: the spread is in the timing. Cause: the wiring
+  of the inverter nets between the XOR and the sink switch (o, n, ob 30 to 37 fF, g 39 fF), long because their links
+  between the two routing channels sat left of the rows. Copies of the schematic with 30 fF more on a and b (5
+  samples) read as the schematic, with 30 fF more on o, n, ob and g -9.7 to -1.4%. Attempt 2 (commit a30e03e, one
+  jog a net, a and b at 27.6 and 28.7 fF): -19.7 to +15.3%, sigma 9.3. Attempt 3 (commit a7c7c9b, o, n, ob and g
+  linked beside their devices: 23.3, 18.0, 23.8 and 26.6 fF): -6.8 to +6.4%, sigma 4.1, 2 of 10 outside, as the
+  schematic. Not met: the miss left is the schematic's own spread.
