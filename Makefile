@@ -5,6 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 CORNER ?= typ
+KPY ?= $(or $(PYTHON_EXE),python3)
 SIM := build/signoff/grelock.sim.loop/spec/loop/$(CORNER)
 OSC := build/signoff/grelock.sim.osc/spec/osc/typ
 STAMP = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
@@ -21,6 +22,10 @@ check:
 	  || { echo "check: signoff is missing (the project's sign-off must be on PATH)"; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" && echo "check: IHP SG13G2 kit in $${PDK_ROOT:-/opt/pdk}" \
 	  || { echo "check: the IHP SG13G2 kit is missing under $${PDK_ROOT:-/opt/pdk}"; exit 1; }
+	@command -v magic >/dev/null && echo "check: magic found" \
+	  || { echo "check: magic is missing (it draws the detector, layout/pd.tcl)"; exit 1; }
+	@$(KPY) -c "import klayout.db" 2>/dev/null && echo "check: klayout module in $(KPY)" \
+	  || { echo "check: $(KPY) has no klayout module (set PYTHON_EXE to a Python that has it)"; exit 1; }
 
 setup: $(VENV)/.done
 
@@ -31,7 +36,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # the main job: the loop bench at one corner, its progress, figures and lock plot, then the verdict
-loop: check setup
+loop: check setup layout
 	@rm -rf build/signoff/grelock.sim.loop; mkdir -p build/main
 	@echo "loop bench at $(CORNER): about 50 minutes (45 to 65 CPU minutes a corner); progress below"
 	@signoff sim signoff/grelock.toml loop --corner $(CORNER) > build/main/loop.$(CORNER).txt 2>&1 & pid=$$!; \
@@ -51,7 +56,7 @@ plots: check setup
 	cp build/main/lock.typ.png doc/plots/lock.png
 
 # the logic bench's plant parameters, from the model bench at typ (tests/cases/plant_typ.json is generated)
-plant: setup
+plant: setup layout
 	signoff sim signoff/grelock.toml model --corner typ
 	cp build/signoff/grelock.sim.model/spec/model/typ/params.json tests/cases/plant_typ.json
 
@@ -68,7 +73,6 @@ crossings: check setup
 
 # the drawn detector pd: the kit's npn cells, Magic, then the EXTBlock layer Magic leaves out of rppd;
 # outputs in build/layout/ (pd.gds, pd.mag and the device cells), never committed
-KPY ?= $(or $(PYTHON_EXE),python3)
 MAGICRC = $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: check
@@ -88,10 +92,13 @@ test: check setup pytest signoff
 pytest: setup
 	JOBS=$(JOBS) $(PY) -m pytest -q -rxX tests
 
-# signoff's exit code decides: PASS or OPEN passes, FAIL or ERROR fails
-signoff: setup
+# signoff's exit codes decide: PASS or OPEN passes, FAIL or ERROR fails; the drawn detector's run goes beside the loop's
+signoff: setup layout
+	@signoff run signoff/pd.toml -j 2 > build/signoff.pd.txt 2>&1 & pid=$$!; \
 	signoff run signoff/grelock.toml -j $(JOBS); rc=$$?; \
-	echo "--- open items (signoff/pending) ---"; cat signoff/pending; exit $$rc
+	wait $$pid; rcpd=$$?; echo "--- signoff/pd.toml (exit $$rcpd) ---"; cat build/signoff.pd.txt; \
+	echo "--- open items (signoff/pending) ---"; cat signoff/pending; \
+	[ $$rc -eq 0 ] && [ $$rcpd -eq 0 ]
 
 pending:
 	@echo "--- open items (signoff/pending) ---"
