@@ -436,13 +436,29 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   deck holds refrx and the reference div4; at the other four crossing corners it runs and release_phase is met
   (27.9, 28.2, 16.2, 13.9 deg). It is the kit's HBT operating-point failure met at slow before the refrx node set.
   Not found yet; listed (crossing_ss_bcs_cold_release).
-- **The extracted detector's mean at quadrature spread over mismatch** (`signoff sim signoff/pd.toml pd_quad --corner
-  typ -j 2`, 10 samples, the layout of `make layout`; the schematic in the same bench with `--schematic`: -5.3 to
-  +8.2% of I, sigma 4.0, 2 outside +-5%). Attempt 1 (commit 19b597c): -26.3 to +27.4%, sigma 14.3, static offset sigma
-  116 ps, with the up and down currents as spread as the schematic's: the spread is in the timing. Cause: the wiring
-  of the inverter nets between the XOR and the sink switch (o, n, ob 30 to 37 fF, g 39 fF), long because their links
-  between the two routing channels sat left of the rows. Copies of the schematic with 30 fF more on a and b (5
-  samples) read as the schematic, with 30 fF more on o, n, ob and g -9.7 to -1.4%. Attempt 2 (commit a30e03e, one
-  jog a net, a and b at 27.6 and 28.7 fF): -19.7 to +15.3%, sigma 9.3. Attempt 3 (commit a7c7c9b, o, n, ob and g
-  linked beside their devices: 23.3, 18.0, 23.8 and 26.6 fF): -6.8 to +6.4%, sigma 4.1, 2 of 10 outside, as the
-  schematic. Not met: the miss left is the schematic's own spread.
+
+## The drawn detector (layout/, signoff/pd.toml)
+- **The quadrature bench did not load the detector as the loop does.** benches/pd_quad.sp held icp at 1.2 V by a source
+  and drove fb at 1.0 V, 0.125 V a side with 60 ps edges; in the loop icp carries the filter's ripple (about 0.4 V p-p
+  at 2fref) and fb comes from the last CML divider at 0.9 V, 0.24 V a side with 0.4 ns edges (the loop bench at typ).
+  The loop at typ locks about 11 degrees from quadrature, where the old bench read -0.8% of I. Fix: the bench reads +-I
+  with icp held, then runs at quadrature into the filter's elements with the divider's feedback. A first version put
+  fb_p's rise at the other quadrature point and read +12%; the bench now keeps the old bench's side (fb_p rising a
+  quarter period after ref_p), where the spur bench's loop settles (79 degrees, typ). Schematic, nominal (`signoff sim
+  signoff/grelock.toml pd_quad`, commit 0179e5d): typ +3.9, slow +9.7, slow_cold +0.4, fast +0.9% of I; with icp held,
+  typ -3.6% (0.4 ns edges) and -6.1% (60 ps edges): the ripple adds about +7 points.
+- **The mean at quadrature drifts with temperature.** Hand runs of the loaded deck (C2 then 0.93 pF) at typ with one
+  factor of the slow corner at a time (schematic, nominal): 105 C moves the mean from +1.6 to +6.0%, ss MOS -0.9, low
+  supplies -0.6, wcs HBT +1.3, wcs passives +0.4 points. The static part (iup - idn)/2 stays under 0.6% of I at both
+  temperatures, so the drift is in the sink's switching: its turn-on trim is a delay of the weak PMOS xi2p, which does
+  not follow the HBT sink and its emitter switch. Not fixed (attempts below).
+- **The drawn detector's mean at quadrature spread over mismatch** (the bench of that time, before it loaded the
+  detector as in the loop) (`signoff sim signoff/pd.toml pd_quad --corner typ -j 2`, 10 samples, the layout of `make
+  layout`; the schematic in the same bench with `--schematic`: -5.3 to +8.2% of I, sigma 4.0, 2 outside +-5%). Attempt 1
+  (commit 19b597c): -26.3 to +27.4%, sigma 14.3, static offset sigma 116 ps, with the up and down currents as spread as
+  the schematic's: the spread is in the timing. Cause: the wiring of the inverter nets between the XOR and the sink
+  switch (o, n, ob 30 to 37 fF, g 39 fF), long because their links between the two routing channels sat left of the
+  rows. Copies of the schematic with 30 fF more on a and b (5 samples) read as the schematic, with 30 fF more on o, n,
+  ob and g -9.7 to -1.4%. Attempt 2 (commit a30e03e, one jog a net, a and b at 27.6 and 28.7 fF): -19.7 to +15.3%, sigma
+  9.3. Attempt 3 (commit a7c7c9b, o, n, ob and g linked beside their devices: 23.3, 18.0, 23.8 and 26.6 fF): -6.8 to
+  +6.4%, sigma 4.1, 2 of 10 outside, as the schematic. Not met: the miss left is the schematic's own spread.
