@@ -179,14 +179,7 @@ def reference(c):
 
 def run_deck(c, name, lines):
     """Write and run one of this bench's own decks in the run folder."""
-    path = os.path.join(c.dir, f"{name}.sp")
-    head = [f"* grelock spur bench, {name}, corner {c.name}",
-            f".include {c.header}", f".include {c.netlist}",
-            f"vcc vcc 0 {c.vcc}", f"vdd vdd 0 {c.vdd}"]
-    with open(path, "w") as f:
-        f.write("\n".join(head + lines + [".end"]) + "\n")
-    say(f"run {name}")
-    return spicelib.run_ngspice(path, c.dir)
+    return params.run_deck(c, name, lines, title="grelock spur bench")
 
 
 def receiver(c):

@@ -34,9 +34,9 @@ class Corner:
         self.dir = workdir
 
 
-def run_deck(c, name, lines):
+def run_deck(c, name, lines, title="grelock model parameters"):
     path = os.path.join(c.dir, f"{name}.sp")
-    head = [f"* grelock model parameters, {name}, corner {c.name}",
+    head = [f"* {title}, {name}, corner {c.name}",
             f".include {c.header}", f".include {c.netlist}",
             f"vcc vcc 0 {c.vcc}", f"vdd vdd 0 {c.vdd}"]
     with open(path, "w") as f:

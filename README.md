@@ -140,15 +140,17 @@ minutes, as in the CI run). `make plots` rewrites both.
 
 ## Use
 
-Tools the project needs on PATH: ngspice 45, Icarus Verilog, `signoff` (the project's sign-off: its last line is
-the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands on the pending list),
-and the IHP SG13G2 kit under $PDK_ROOT. Each command checks the tools first and sets up what it needs (a local Python
+Tools the project needs on PATH: ngspice 45, Icarus Verilog, Magic and netgen (the drawn detector), `signoff` (the
+project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all
+that failed stands on the pending list), a Python with the klayout module ($PYTHON_EXE), and the IHP SG13G2 kit under
+$PDK_ROOT. Each command checks the tools first and sets up what it needs (a local Python
 environment, .venv, from requirements.txt).
 
 | command | what it does | wall time (8 cores) |
 |---|---|---|
 | `make` | the main job: the whole transistor loop at typical, with progress lines as it runs; prints the loop's figures, draws build/main/lock.typ.png, then the verdict of `signoff sim` | about 50 minutes (the loop bench at typ took 47.6 CPU minutes in the CI run; `make` itself was not timed) |
 | `make test` | the tests: pytest (the behavioural loop, the model against ngspice), then `signoff run` on every row at every corner, then the open items (signoff/pending) | about 77 minutes (pytest under a minute; the sign-off 76) |
+| `make layout` | draws the detector: layout/pd.tcl in Magic writes build/layout/pd.gds (the npn cells from the kit's KLayout PCell first); every bench that holds pd simulates its extraction, so `make`, `make test` and `make plant` run it first | about 10 seconds (9 s wall, timed once) |
 | `make plots` | rewrites doc/plots/tuning.png and doc/plots/lock.png, stamped with the commit | about 55 minutes (the osc and loop benches at typ; not timed) |
 | `make plant` | rewrites tests/cases/plant_typ.json, the logic bench's plant parameters, from the model bench at typ | about 5 minutes (`signoff sim signoff/grelock.toml model --corner typ` on a quiet machine took 5, on the blocks of dc5671d before the filter's bleeds, which the model does not see; `make plant` itself was not timed) |
 | `make crossings` | the block benches at five crossing corners, outside CI (doc/crossings.md) | about an hour of CPU |
@@ -159,10 +161,11 @@ While designing, run one bench at one corner: `signoff sim signoff/grelock.toml 
 
 | folder | what |
 |---|---|
+| layout/ | pd.tcl (the detector's top), pd_xor.tcl and pd_stage.tcl (its two halves), npn.py (the npn cells), extblock.py (the layer Magic leaves out), plot.py (the layout picture) |
 | blocks/ | one block a file (refrx, vco, coil, div2_hbt, div2_cml, retime, pd, lpf, vwin, div4, cml2cmos) and grelock_core.spice, the analog top |
 | rtl/ | the logic in SystemVerilog |
 | model/ | the loop model (loop.py) and its parameter runs at the corner (params.py) |
-| benches/ | osc.py (oscillator bench), loop.py (model and loop benches), spicelib.py (raw files, device stress), the block decks, the plot scripts |
-| tests/ | behavioural/ (the loop on ideal blocks), logic/ (the cocotb bench), test_model.py, cases/, faults/ (planted test bugs) |
-| signoff/ | grelock.limits.toml and pd.limits.toml (locked), grelock.toml (cells, benches, rows, faults), crossings.toml, pending |
+| benches/ | osc.py (oscillator bench), loop.py (model and loop benches), spur.py (the spur bench), spicelib.py (raw files, device stress), the block decks, the plot scripts |
+| tests/ | behavioural/ (the loop on ideal blocks), logic/ (the cocotb bench), test_model.py, test_spur.py (the spur measurement), cases/, faults/ (planted test bugs) |
+| signoff/ | grelock.limits.toml and pd.limits.toml (locked), grelock.toml (cells, benches, rows, faults), pd.toml (the drawn detector: DRC, LVS, extraction, its row over mismatch, its layout fault), crossings.toml, pending |
 | doc/ | datasheet.md, design_review.rst (the reviews' findings and the runs that cover them), failures.md, crossings.md, plots/ |

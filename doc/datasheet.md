@@ -176,9 +176,11 @@ Block currents at typical, from each block's bench (named with its commit in the
 
 ## Plots
 
-- doc/plots/tuning.png: the 16 bands against vctrl at typical (oscillator bench, `make plots`).
-- doc/plots/lock.png: vctrl and the feedback's phase error during lock at typical (loop bench; written by `make
-  plots`, stamped with its commit; the committed one is from the run at commit 2b12211, before the release blocks).
+- doc/plots/tuning.png: the 16 bands against vctrl at typical (oscillator bench, `make plots`, stamped with its
+  commit: ce647bb).
+- doc/plots/lock.png: vctrl and the feedback's phase error during lock at typical (loop bench, `make plots`, at
+  ce647bb: the schematic detector).
+- doc/plots/pd_layout.png: the drawn detector (`make layout-png`, stamped with its commit).
 
 ## What is simulated and what is estimated
 
@@ -190,7 +192,9 @@ Block currents at typical, from each block's bench (named with its commit in the
 | logic scenarios | RTL in Icarus against the loop model (cocotb) |
 | block rows | transistors, each block's bench |
 | coil | a stated pi model (the kit has no inductor model) |
-| jitter, spurs, drawn detector | not built yet (signoff/pending) |
+| spurs at fref and 2fref | the extracted detector, the filter and the receiver on transistors in lock, with a behavioural oscillator of the gain measured at the corner (spur bench); vctrl's tones as narrowband FM |
+| the detector in every bench | its extracted netlist (Magic, capacitance only) from layout/pd.tcl |
+| jitter | not built yet (signoff/pending) |
 
 ## Logic
 
@@ -674,6 +678,38 @@ thread each and their logs print no CPU time; the osc bench's log gives 4.2 (typ
 | release | 237 | 282 | 306 | 313 |
 | model | 550 | 569 | 577 | 601 |
 | osc | 314 | 257 | 362 | 355 |
+
+### Detector layout (layout/, signoff/pd.toml)
+
+![pd layout](plots/pd_layout.png)
+
+pd is the one drawn block. `make layout` runs layout/pd.tcl in Magic with the kit's device generators (MOS, rppd,
+cap_cmim) and the npn13G2v cells from the kit's KLayout PCell (layout/npn.py), and writes build/layout/pd.gds; no
+GDS is committed. signoff/pd.toml checks it (DRC in the kit's KLayout deck, LVS by Magic and netgen, extraction with
+capacitance) and judges row pd_zero_mean on the extracted netlist over 10 mismatch samples at typ, slow and fast.
+grelock.toml gives pd the same layout, so every grelock bench that holds pd (pd_icp, pd_quad, model, loop, spur)
+simulates the extracted detector. The other blocks are schematics with stated wire loads.
+
+| figure | value | run |
+|---|---|---|
+| DRC | PDRC | PRUN |
+| LVS | PLVS | PRUN |
+| area | PAREA um2 (274.7 x 85.3 um, the GDS's bounding box) | PRUN |
+| wiring capacitance | PWIRE fF | PRUN |
+
+| part | drawn as |
+|---|---|
+| floorplan | pd_xor (left: the XOR, its CMOS conversion, the enable gates, the en level shifter and ln's driver; 37 devices) and pd_stage (right: the bias and its loop, the source, the steering switches, the sink master and the sink; 33 devices), joined by five nets (g, ln, lb, l, pg) and the rails |
+| XOR quad | mirror-symmetric about its centre: the mirror swaps a and b and ref_p and ref_n, so fb_p and fb_n see equal loads; xpa, xpa2 and xpb2, xpb mirrored too |
+| ref and fb lines | pairs of equal length with a grounded track on each side (extracted 10.2 and 10.4 fF on ref, 15.2 and 15.5 fF on fb at commit 8a4c4af) |
+| fast nets | each net's device columns strapped inside the device; o, n, ob and g linked beside their devices (extracted at a7c7c9b: a 27.6, b 28.7, o 23.3, n 18.0, ob 23.8, g 26.6 fF) |
+| mirror array | xpd, xpo, xpq with their source resistors as 15 groups of four 10 um, 1 um fingers in one orientation, interdigitated O O Q O O Q O D O Q O O Q O O (O source, Q sink master, D reference), each group over its own 1 x 4 um rppd |
+| sink | xqs1 to xqs5 and the master xqr in one row of six Nx = 4 cells, the master fourth (six cells have no middle); the emitter resistors as six equal segments side by side; xmsw and its replica xmrep of one 0.8 um finger |
+| long resistors | series segments of equal length (24 um in pd_xor, 32 um in pd_stage), merged by LVS; Magic's snake option extracted wrongly (a resistor shorted to itself) |
+| icp | shielded by gnd lines on Metal3 beside it and a gnd strip on Metal4 above; about 95 um from the last sink to the right edge, where the bias block sits beside the sink |
+| caps | the 2 pF and 1 pF MIMs over the bias and the sink's helpers (MIM above the wiring) |
+| rings | a substrate ring round each half, every MOS in its own kit ring, n-well ties as the source buses |
+| ports | ref_p, ref_n, fb_p, fb_n, en on the left edge (Metal2), icp on the right edge (Metal3), gnd (Metal4, y 0 to 3 um), vdd (Metal4, y 3.5 to 6.5 um), vcc (Metal4, along the top) |
 
 ### Release: dividers with reset, retime, hold switches
 
