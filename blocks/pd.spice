@@ -35,6 +35,7 @@ xqr vq vbr er gnd npn13G2v Nx=4 le=2.5u                        ; Nx = 4: the sin
 xqh hc vq vbr gnd npn13G2v Nx=1 le=2.5u                        ; 100 uA: vbr within 1 mV
 xmhc vcc vcc hc gnd sg13_hv_nmos w=10u l=0.5u                  ; caps the helper's Vce near 2 V
 xrh vbr gnd gnd rppd w=1u l=32u                                ; 8 kOhm: 100 uA
+xcvbr vbr gnd cap_cmim w=25.8u l=25.8u                        ; 1 pF: holds vbr while the sink switches
 xrer er er2 gnd rppd w=4u l=3.7u                               ; xres scaled 1:5
 xmrep er2 vdd gnd gnd sg13_lv_nmos w=3.2u l=0.13u ng=4         ; always-on replica of a switch group
 * set the master loop's pole
