@@ -55,29 +55,29 @@ xmsw es2 g gnd gnd sg13_lv_nmos w=16u l=0.13u ng=20            ; 20 replica fing
 xrpx vcc sx gnd rppd w=1u l=4u                                 ; as the reference's
 xpx nb pg sx vcc sg13_hv_pmos w=40u l=1u ng=4                  ; 1x: 50 uA
 xnbd nb nb gnd gnd sg13_lv_nmos w=2u l=0.5u                    ; long for a steady tail
-xnt tc nb gnd gnd sg13_lv_nmos w=6u l=0.5u ng=3                ; 3x: 150 uA
+xnt tc nb gnd gnd sg13_lv_nmos w=12u l=0.5u ng=6               ; 6x: 300 uA
 
 * select a pair by ref
-xm1 a fb_p t1 gnd sg13_lv_nmos w=4u l=0.13u ng=2               ; switches 150 uA at 250 mV a side
-xm2 b fb_n t1 gnd sg13_lv_nmos w=4u l=0.13u ng=2               ; as xm1
-xm3 b fb_p t2 gnd sg13_lv_nmos w=4u l=0.13u ng=2               ; as xm1
-xm4 a fb_n t2 gnd sg13_lv_nmos w=4u l=0.13u ng=2               ; as xm1
-xsw1 t1 ref_p tc gnd sg13_lv_nmos w=4u l=0.13u ng=2            ; full CMOS drive
-xsw2 t2 ref_n tc gnd sg13_lv_nmos w=4u l=0.13u ng=2            ; as xsw1
+xm1 a fb_p t1 gnd sg13_lv_nmos w=8u l=0.13u ng=4               ; switches 300 uA at 250 mV a side
+xm2 b fb_n t1 gnd sg13_lv_nmos w=8u l=0.13u ng=4               ; as xm1
+xm3 b fb_p t2 gnd sg13_lv_nmos w=8u l=0.13u ng=4               ; as xm1
+xm4 a fb_n t2 gnd sg13_lv_nmos w=8u l=0.13u ng=4               ; as xm1
+xsw1 t1 ref_p tc gnd sg13_lv_nmos w=8u l=0.13u ng=4            ; full CMOS drive
+xsw2 t2 ref_n tc gnd sg13_lv_nmos w=8u l=0.13u ng=4            ; as xsw1
 * convert to CMOS
-xpa a a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2                 ; diode load of a
-xpb b b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2                 ; diode load of b
-xpa2 o a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2                ; pulls o up
-xpb2 n b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2                ; into the NMOS mirror
-xnn n n gnd gnd sg13_lv_nmos w=3u l=0.13u                      ; mirror diode
-xnn2 o n gnd gnd sg13_lv_nmos w=3u l=0.13u                     ; pulls o down
+xpa a a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4                ; diode load of a
+xpb b b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4                ; diode load of b
+xpa2 o a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4               ; pulls o up
+xpb2 n b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4               ; into the NMOS mirror
+xnn n n gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2                 ; mirror diode
+xnn2 o n gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2                ; pulls o down
 * gate the sink with en
 xi1n ob o nx gnd sg13_lv_nmos w=2u l=0.13u      ; two in series: twice 1 um
 xi1ne nx en gnd gnd sg13_lv_nmos w=2u l=0.13u   ; en side
 xi1p ob o vdd vdd sg13_lv_pmos w=2u l=0.13u     ; pull-up
 xi1pe ob en vdd vdd sg13_lv_pmos w=2u l=0.13u   ; en side
 xi2n g ob gnd gnd sg13_lv_nmos w=4u l=0.13u                    ; drives the 20-finger switch
-xi2p g ob vdd vdd sg13_lv_pmos w=4.4u l=0.13u                  ; weak: delays turn-on, zero mean at quadrature
+xi2p g ob vdd vdd sg13_lv_pmos w=5.6u l=0.13u                  ; weak: delays turn-on, zero mean at quadrature
 
 * invert en
 * The bias stays on with en = 0: the stage is ready within a few ns.
