@@ -30,23 +30,41 @@ xtgn icp ln so2 gnd sg13_hv_nmos w=80u l=0.45u ng=8            ; passes icp belo
 * mirror the sink master
 xrpq vcc sq gnd rppd w=4u l=4u                                 ; 4x the unit
 xpq vq pg sq vcc sg13_hv_pmos w=160u l=1u ng=16                ; 4x: 0.2 mA
-xqr vq vbr er gnd npn13G2v Nx=4 le=2.5u                        ; Nx = 4: the sink's unit, 1:5
+xqr1 vq vbr er gnd npn13G2v Nx=1 le=2.5u                       ; four Nx = 1: the kit's area spread is per device
+xqr2 vq vbr er gnd npn13G2v Nx=1 le=2.5u                       ; as xqr1
+xqr3 vq vbr er gnd npn13G2v Nx=1 le=2.5u                       ; as xqr1
+xqr4 vq vbr er gnd npn13G2v Nx=1 le=2.5u                       ; as xqr1
 * supply the sink's base current
 xqh hc vq vbr gnd npn13G2v Nx=1 le=2.5u                        ; 100 uA: vbr within 1 mV
 xmhc vcc vcc hc gnd sg13_hv_nmos w=10u l=0.5u                  ; caps the helper's Vce near 2 V
 xrh vbr gnd gnd rppd w=1u l=32u                                ; 8 kOhm: 100 uA
-xcvbr vbr gnd cap_cmim w=25.8u l=25.8u                        ; 1 pF: holds vbr while the sink switches
+xcvbr vbr gnd cap_cmim w=25.8u l=25.8u                         ; 1 pF: holds vbr while the sink switches
 xrer er er2 gnd rppd w=4u l=3.7u                               ; xres scaled 1:5
 xmrep er2 vdd gnd gnd sg13_lv_nmos w=3.2u l=0.13u ng=4         ; always-on replica of a switch group
 * set the master loop's pole
-xcvq vq gnd cap_cmim w=25.8u l=25.8u                           ; 1 pF here: a cap on vbr rang
+xcvq vq gnd cap_cmim w=25.8u l=25.8u                           ; 1 pF: the master loop's pole
 
 * sink 1 mA
-xqs1 icp vbr es gnd npn13G2v Nx=4 le=2.5u                      ; npn13G2v: Vce up to 2.1 V
-xqs2 icp vbr es gnd npn13G2v Nx=4 le=2.5u                      ; as xqs1
-xqs3 icp vbr es gnd npn13G2v Nx=4 le=2.5u                      ; as xqs1
-xqs4 icp vbr es gnd npn13G2v Nx=4 le=2.5u                      ; as xqs1
-xqs5 icp vbr es gnd npn13G2v Nx=4 le=2.5u                      ; as xqs1
+xqs1 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; npn13G2v: Vce up to 2.1 V; 20 units of xqr1
+xqs2 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; as xqs1
+xqs3 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; as xqs1
+xqs4 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; as xqs1
+xqs5 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; as xqs1
+xqs6 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; as xqs1
+xqs7 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; as xqs1
+xqs8 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; as xqs1
+xqs9 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; as xqs1
+xqs10 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs11 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs12 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs13 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs14 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs15 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs16 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs17 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs18 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs19 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs20 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
 xres es es2 gnd rppd w=20u l=3.7u                              ; 5x xrer: compliance to 0.4 V
 * switch the sink's emitter
 xmsw es2 g gnd gnd sg13_lv_nmos w=16u l=0.13u ng=20            ; 20 replica fingers: 1 mA, small drop
