@@ -35,9 +35,9 @@ xqr2 vq vbr er gnd npn13G2v Nx=1 le=2.5u                       ; as xqr1
 xqr3 vq vbr er gnd npn13G2v Nx=1 le=2.5u                       ; as xqr1
 xqr4 vq vbr er gnd npn13G2v Nx=1 le=2.5u                       ; as xqr1
 * supply the sink's base current
-xqh hc vq vbr gnd npn13G2v Nx=1 le=2.5u                        ; 100 uA: vbr within 1 mV
+xqh hc vq vbr gnd npn13G2v Nx=1 le=2.5u                        ; 200 uA: vbr within 1 mV
 xmhc vcc vcc hc gnd sg13_hv_nmos w=10u l=0.5u                  ; caps the helper's Vce near 2 V
-xrh vbr gnd gnd rppd w=1u l=32u                                ; 8 kOhm: 100 uA
+xrh vbr gnd gnd rppd w=2u l=32u                                ; 4 kOhm: 200 uA, stiff against the icp ripple
 xcvbr vbr gnd cap_cmim w=25.8u l=25.8u                         ; 1 pF: holds vbr while the sink switches
 xrer er er2 gnd rppd w=4u l=3.7u                               ; xres scaled 1:5
 xmrep er2 vdd gnd gnd sg13_lv_nmos w=3.2u l=0.13u ng=4         ; always-on replica of a switch group
@@ -95,7 +95,7 @@ xi1ne nx en gnd gnd sg13_lv_nmos w=2u l=0.13u   ; en side
 xi1p ob o vdd vdd sg13_lv_pmos w=2u l=0.13u     ; pull-up
 xi1pe ob en vdd vdd sg13_lv_pmos w=2u l=0.13u   ; en side
 xi2n g ob gnd gnd sg13_lv_nmos w=4u l=0.13u                    ; drives the 20-finger switch
-xi2p g ob vdd vdd sg13_lv_pmos w=5.6u l=0.13u                  ; weak: delays turn-on, zero mean at quadrature
+xi2p g ob vdd vdd sg13_lv_pmos w=4.4u l=0.13u                  ; weak: delays turn-on, zero mean at quadrature
 
 * invert en
 * The bias stays on with en = 0: the stage is ready within a few ns.

@@ -889,11 +889,11 @@ The header was a title already. The longer reasons moved out of the file:
 | pg bypass | 2 pF from pg to vcc: the reference loop's dominant pole, and it holds the mirror gates against icp kicks |
 | source | 10 x Iref = 0.5 mA, wide to keep 0.3 V of headroom at icp 2.0 V and vcc 2.375 V; the 10:1 ratio is set by the degeneration resistors too |
 | output switch | the source runs always (its gate rail pg undisturbed); en steers its current into icp through a transmission gate, or away through the dump switch; the PMOS (gate at gnd when enabled, 2 V of drive near icp 2 V) carries the top of the range, the NMOS (gate ln, about 1.7 V) the bottom, and together they cost the source under 40 mV of headroom |
-| sink master | 4 x Iref = 0.2 mA into the master npn (Nx = 4), the unit of the five sink devices (ratio 1:5 by identical units); emitter rppd and an always-on replica of the sink switch match the sink's emitter drop |
-| base-current helper | an npn follower at 100 uA keeps vbr within about 1 mV while the sink switches (5 uA of base current); an hv NMOS cascode (gate at vcc) keeps its collector-emitter voltage under about 2 V, also when en = 0 pulls vbr to gnd |
-| master loop | the loop vbr, master, vq, helper, vbr has its dominant pole at vq (1 pF); vbr is left light so the follower's pole stays far above (a large bypass on vbr made it ring) |
-| sink | 5 x the master (npn13G2v, since icp to emitter reaches 2.1 V), 1 mA when the switch is on; the emitter switch is 20 fingers of the replica's 0.8 um finger |
-| XOR | a tail of 3 x 50 uA = 150 uA; ref_p selects pair 1 (fb_p to a, fb_n to b), ref_n pair 2 (fb_p to b, fb_n to a); a carries the tail when ref equals fb (XOR low), b when they differ (XOR high) |
+| sink master | 4 x Iref = 0.2 mA into four npn13G2v of Nx = 1, the unit of the twenty sink devices (ratio 4:20 by identical units). The kit spreads each HBT's area by 10% whatever its Nx, so many small devices match better than a few large: one master of Nx = 4 against five sink devices spread the static sink current by 2.6% (sigma, 12 samples at typ), four against twenty by 1.4%; emitter rppd and an always-on replica of the sink switch match the sink's emitter drop |
+| base-current helper | an npn follower at 200 uA with 1 pF on vbr supplies the sink's base current. The follower only sources: with no capacitor, each turn-off of the sink lifted vbr 50 to 90 mV through the base-emitter capacitance, and the master loop, which holds vbr's average, then held vbr 15 to 20 mV low while the sink was on (mean at quadrature +9.7% of I at slow); at 200 uA it also holds vbr against the icp ripple coupled through the sink's collector-base capacitance, which set most of the spread of the mean over the corners; an hv NMOS cascode (gate at vcc) keeps its collector-emitter voltage under about 2 V, also when en = 0 pulls vbr to gnd |
+| master loop | the loop vbr, master, vq, helper, vbr has its dominant pole at vq (1 pF); with 1 pF on vbr a 20 uA kick into vbr settles as it did without it (slow corner), while 2 pF on the base of an earlier npn helper rang |
+| sink | 5 x the master, twenty npn13G2v of Nx = 1 (npn13G2v since icp to emitter reaches 2.1 V), 1 mA when the switch is on; the emitter switch is 20 fingers of the replica's 0.8 um finger |
+| XOR | a tail of 6 x 50 uA = 300 uA, the pairs and the conversion's mirrors twice the width of the earlier 150 uA design (the same current density, so fixed wire loads weigh half as much; not yet run with wire loads); ref_p selects pair 1 (fb_p to a, fb_n to b), ref_n pair 2 (fb_p to b, fb_n to a); a carries the tail when ref equals fb (XOR low), b when they differ (XOR high) |
 | comparator | a current-mirror comparator: a pulls o up, b pulls o down through an NMOS mirror; a NAND and an inverter give g = o and en (high when the XOR is low and en is 1: sink on) |
 | xi2p weak | it delays the sink's turn-on by the turn-off path's extra mirror, so the mean current at quadrature is zero |
 | bias on with en = 0 | the stage is ready within a few ns of en rising; an earlier version pulled pg to vcc when disabled, and pg then took about 40 ns to come back through the amplifier and its 2 pF, so the loop ran open that long after each release of hold |

@@ -436,3 +436,37 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   deck holds refrx and the reference div4; at the other four crossing corners it runs and release_phase is met
   (27.9, 28.2, 16.2, 13.9 deg). It is the kit's HBT operating-point failure met at slow before the refrx node set.
   Not found yet; listed (crossing_ss_bcs_cold_release).
+
+## Detector mean at quadrature (pd, pd_quad bench)
+The pd_quad bench loads the detector as in the loop (the filter's elements on icp, the divider's feedback at 0.9 V,
+0.24 V a side, 0.4 ns edges). Rows: pd_quad (nominal, four corners) and pd_zero_mean (10 mismatch samples at typ,
+slow and fast). Runs: `signoff sim signoff/grelock.toml pd_quad pd_icp --corner typ,slow,slow_cold,fast` and
+`signoff sim signoff/pd.toml pd_quad --corner typ,slow,fast`. Figures are imean_pct, % of I; nominal as typ / slow /
+slow_cold / fast, samples as mean, sigma, least and greatest.
+
+- **Mean at quadrature +9.7% of I at slow, +3.9% at typ, with the filter on icp** (commit 0179e5d; nominal +3.9 /
+  +9.7 / +0.4 / +0.9; samples typ +3.7, sigma 2.6, +1.0 to +10.0 (sample 9); slow +9.4, sigma 2.9, +6.2 to +16.2
+  (sample 9); fast +0.6, sigma 2.5, -2.3 to +6.5 (sample 9)). Cause, read from the waveforms at slow: each turn-off
+  of the sink lifts the sink's base rail vbr by 50 to 90 mV (the emitters rise under the base-emitter capacitance, and
+  the follower xqh can only source, so only the 8 kOhm xrh pulls vbr back, over about 1 ns); the master loop holds
+  vbr's average, so vbr sits 15 to 20 mV low while the sink is on, and the sink then carries about 730 instead of
+  855 uA. The filter's icp ripple (0.2 to 0.4 V p-p) adds to it through the sink's collector-base capacitance. The
+  sink's on-time (54% of the half period) no longer offsets the shortfall. Fix: attempt 1.
+- **Attempt 1: 1 pF on vbr** (xcvbr, commit 6b3b774): nominal +0.9 / -1.3 / -3.0 / +1.2 (pd_quad met); pd_icp rows
+  met (flatness 1.9 and 2.4% at slow, off 0.18 uA, stress margin 0.06 V at fast). A 20 uA kick into vbr settles as
+  before (no ringing, slow corner). Samples: typ -0.1, sigma 2.7, -5.4 (sample 6) to +3.9; slow -2.5, sigma 3.1,
+  -8.6 (sample 6) to +1.7; fast +0.5, sigma 2.2, -3.7 to +4.0. pd_zero_mean still missed, on the spread.
+- **Attempt 2: XOR and conversion at twice the current** (commit 8d3f0e4; tail xnt 6 fingers, 300 uA; xm1-xm4 and
+  xsw1, xsw2 8 um in 4 fingers; xpa, xpb, xpa2, xpb2 16 um in 4 fingers; xnn, xnn2 6 um in 2 fingers; xi2p 5.6 um):
+  nominal +1.5 / -0.5 / -1.8 / +1.7; samples typ +0.2, sigma 2.8, -4.3 to +6.6 (sample 9); slow -2.2, sigma 3.3,
+  -7.8 (sample 8) to +4.8; fast +0.7, sigma 2.3, -2.8 to +6.1 (sample 9). The spread did not fall: split sample by
+  sample, the static part (iup - idn)/(iup + idn) spreads by 2.6 to 3% of I by itself, and the timing part by about
+  1.5%. Static runs of 12 samples at typ with one library's mismatch at a time: HBT 1.8%, MOS 0.6%, resistors 0.3%.
+  The kit spreads an npn13G2v's area by 10% per device whatever its Nx, and the master was one device against five
+  sink devices.
+- **Attempt 3: master and sink of Nx = 1 units** (commit c94bfee; xqr1-xqr4 and xqs1-xqs20, npn13G2v Nx = 1, were
+  xqr and xqs1-xqs5 of Nx = 4): static spread at typ 2.5 to 1.4% of I (12 samples). Nominal +1.6 / -0.4 / -1.7 /
+  +1.8; samples typ +0.9, sigma 1.6, -1.0 to +4.6 (sample 1); slow -1.1, sigma 1.6, -2.6 to +2.7; fast +1.1, sigma
+  1.5, -0.8 to +4.6 (sample 1). pd_zero_mean met (-2.6 to +4.6), pd_quad met, pd_icp rows as before. Sample 1's
+  conversion turns the sink on 19 ps later and off 10 ps sooner than nominal (+6 points of timing). The nominal
+  spread over corners (3.5 points) still came from vbr: vbr is 10 mV below its static value while the sink is on.
