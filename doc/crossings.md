@@ -38,6 +38,7 @@ stress limits at the high supplies (fast transistors at the low supplies are fas
 | 10 | `signoff sim signoff/crossings.toml release --corner fast_hot_low,ss_bcs_hot,ff_wcs_hot -j 3` | c0f1328 | the release with retime on refrx's early tap, at the three hot crossing corners | about 15 min |
 | 11 | `signoff sim signoff/crossings.toml release --corner ss_bcs_cold,ff_wcs_cold -j 2` | c0f1328 | the same at the two cold crossing corners | about 10 min |
 | 12 | `signoff sim signoff/crossings.toml clkout c2c_fb cml2cmos_quiet lpf_ac --corner fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 1` | dc5671d | the converters on their filtered rail (clkout with its 350 mV stress drive) and the filter with its bleeds | about 8 min |
+| 13 | `signoff sim signoff/crossings.toml pd_quad pd_icp --corner fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 3` | a1dd6d0 | the detector with 1 pF on vbr, its 200 uA base follower and the sink of Nx = 1 units: pd_quad +1.28, +2.32, +0.95, -0.49 and +2.11% in the corners' order; pd_icp rows met (flatness 2.5 and 3.0% at ss_bcs_hot, stress margin 0.06 V at ff_wcs_cold) | about 7 min |
 
 All runs are on the schematics, with the kit's models at each corner. Every figure below names its run by number. The
 tables are the runs' spec/values.csv, one column a corner, with each row's limit beside it.
@@ -137,10 +138,13 @@ Each stands in signoff/pending under a key with no colon, and in the failure not
 
 | corner | row | figure | limit | cause |
 |---|---|---|---|---|
-| ff_wcs_hot | pd_quad | +7.36% of I (offset 57 ps) | -5 to 5% | the sink's turn-on trim is a MOS inverter's delay, short at ff; the sink's switching and current follow the wcs HBT and passives. Over the nine corners the mean spans -3.6% (slow_cold, ss_bcs_cold) to +7.4%, wider than the row's 10%, so no delay trim holds them all |
 | ss_bcs_hot | clkout_low_5600, clkout_high_5600 | low 15.5%, high 85.4% of vdd (run 12; 12.6% and 84.9% in run 1, before the filtered rail) | 10% at most, 90% at least | these rows bind the fast corner only, as no other corner's oscillator reached 5.6 GHz; with fast passives the ss oscillator does (reach_max_ghz 5.604), and the ss converter does not swing fully at 5.6 GHz |
 | ff_wcs_cold | vwin_stress | -26.5 mV | 0 at least | ld, a down-shift node, falls 87 mV below gnd when lcb's fall kicks it through xls1's gate-drain capacitance, so the lv PMOS xlp1 sees 1.347 V drain to source at vdd 1.26 V (run 9, each terminal pair read); 15 fF in place of 10 fF on the down-shift nodes was tried and its operating point did not converge at ff_wcs_cold, so it was not kept |
 | ss_bcs_cold | release_phase, release_spread, hold_open | not measured | | the release deck's operating point fails there ("timestep too small" in the operating point, run 11), as it did at slow before the refrx node set; the cause is not found yet |
+
+pd_quad at ff_wcs_hot, +7.36% of I in run 1, reads +2.11% in run 13: the spread over the corners came from the sink's
+base rail vbr, held low while the sink was on, not from the turn-on trim (failure notes, the detector's mean at
+quadrature). It is no longer listed.
 
 At ss_bcs_cold clkout_high_5600 reads 80.5% of vdd (run 12; 82.3% in run 1), but there the oscillator reaches only 5.554 GHz (osc bench), so
 the converter never sees 5.6 GHz at that corner; it is not listed.

@@ -166,7 +166,7 @@ Block currents at typical, from each block's bench (named with its commit in the
 | vco | 6.2 mA from vcc (15.5 mW) | en low still draws 6.1 mA: every node stays biased (design review DR-12) |
 | div2_hbt | 2.0 mA from vcc (5.0 mW) | about 1 mA more while in reset (master sink) |
 | div2_cml (three) | 0.97 mA from vdd (1.2 mW) | about 10 uA x s more in reset |
-| pd | 2.7 mW | both supplies |
+| pd | 3.4 mW | both supplies; pd_quad at a1dd6d0 |
 | cml2cmos, clk_out | 2.7 mA from vdd (3.2 mW) | clkout bench |
 | cml2cmos, feedback | 0.37 mA from vdd (0.45 mW) | c2c_fb bench |
 | refrx | 108 uA from vdd | refrx bench, commit 7e63077 |
@@ -532,18 +532,34 @@ low is the running power.
 
 #### pd: mean at quadrature
 
-The sink turns off through one more mirror than it turns on, so it stayed on longer than off: at slow_cold the
-mean at quadrature was -30.5 uA (-7.2% of I). The inverter that drives the sink switch now pulls up with 4.4 um
-(was 8 um), which delays the turn-on by about 28 ps at the slow corners.
+With the filter's elements on icp (pd_quad bench), the sink's on-current fell short of its static value: each
+turn-off of the sink lifted its base rail vbr, and the master loop, which holds vbr's average, held it low while the
+sink was on; the icp ripple through the sink's collector-base capacitance added to it. 1 pF on vbr and a 200 uA base
+follower hold vbr (the failure notes, the detector's mean at quadrature, attempts 1 and 4). The sink still turns off
+through one more mirror than it turns on; xi2p (4.4 um, weak) delays the turn-on to balance it. The static spread of
+the sink ratio came from the kit's 10% area spread per HBT: the master and sink are now 4 and 20 npn13G2v of
+Nx = 1.
+
+Nominal, `signoff sim signoff/grelock.toml pd_quad pd_icp --corner typ,slow,slow_cold,fast` at commit a1dd6d0:
 
 | figure (pd_quad bench) | typ | slow | slow_cold | fast | row |
 |---|---|---|---|---|---|
-| imean_ua | -2.797 | 16.01 | -15.33 | -9.466 |  |
-| imean_pct | -0.577 | 4.06 | -3.606 | -1.626 | pd_quad (+-5) |
-| iup_ua | 484.5 | 400.8 | 420.1 | 579.8 |  |
-| idn_ua | 485 | 387.7 | 430.1 | 584.3 |  |
-| offset_ps | -4.618 | 31.95 | -29.19 | -13.06 |  |
-| power_mw | 2.744 | 2.206 | 2.265 | 3.415 |  |
+| imean_ua | -0.773 | 0.082 | -2.723 | -4.252 |  |
+| imean_pct | -0.155 | 0.019 | -0.627 | -0.722 | pd_quad (+-5) |
+| iup_ua | 502.8 | 427.4 | 436.8 | 592.8 |  |
+| idn_ua | 496.5 | 424.0 | 432.3 | 584.3 |  |
+| offset_ps | -1.23 | 0.15 | -4.99 | -5.74 |  |
+| power_mw | 3.379 | 2.699 | 2.799 | 4.221 |  |
+
+Over mismatch, `signoff sim signoff/pd.toml pd_quad --corner typ,slow,fast` (10 samples each) at commit a1dd6d0, the
+row pd_zero_mean (+-5%):
+
+| imean_pct over 10 samples | typ | slow | fast |
+|---|---|---|---|
+| mean | -0.91 | -0.62 | -1.47 |
+| sigma | 1.60 | 1.57 | 1.63 |
+| least | -2.71 | -2.18 | -3.48 |
+| greatest | 2.82 | 3.14 | 2.32 |
 
 The pd's ports, currents and assumptions (from its former header):
 
