@@ -474,5 +474,6 @@ slow_cold / fast, samples as mean, sigma, least and greatest.
   +0.02 / -0.63 / -0.72 (spread 0.74 points, was 3.5); samples typ -0.9, sigma 1.6, -2.7 (sample 3) to +2.8 (sample
   1); slow -0.6, sigma 1.6, -2.2 (sample 5) to +3.1 (sample 1); fast -1.5, sigma 1.6, -3.5 (sample 3) to +2.3. Both
   rows met; pd_icp rows met (flatness 1.9 and 2.4% at slow, off 0.18 uA, stress margin 0.06 V at fast). vbr still
-  sits 5 to 11 mV below its static value while the sink is on, and the sink is on for 52 to 55% of the half period. At the
-  five crossing corners (Crossings, run 13) pd_quad reads -0.49 to +2.32%, ff_wcs_hot +2.11% (+7.36% in run 1).
+  sits 5 to 11 mV below its static value while the sink is on, and the sink is on for 52 to 55% of the half
+  period. At the five crossing corners (Crossings, run 13) pd_quad reads -0.49 to +2.32%, ff_wcs_hot +2.11% (+7.36%
+  in run 1).
