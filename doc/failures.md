@@ -450,8 +450,7 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
 - **The mean at quadrature drifts with temperature.** Hand runs of the loaded deck (C2 then 0.93 pF) at typ with one
   factor of the slow corner at a time (schematic, nominal): 105 C moves the mean from +1.6 to +6.0%, ss MOS -0.9, low
   supplies -0.6, wcs HBT +1.3, wcs passives +0.4 points. The static part (iup - idn)/2 stays under 0.6% of I at both
-  temperatures, so the drift is in the sink's switching: its turn-on trim is a delay of the weak PMOS xi2p, which does
-  not follow the HBT sink and its emitter switch. Not fixed (attempts below).
+  temperatures, so the drift is dynamic: its cause is the sink's base rail vbr (Detector mean at quadrature, below).
 - **The drawn detector's mean at quadrature spread over mismatch** (the bench of that time, before it loaded the
   detector as in the loop) (`signoff sim signoff/pd.toml pd_quad --corner typ -j 2`, 10 samples, the layout of `make
   layout`; the schematic in the same bench with `--schematic`: -5.3 to +8.2% of I, sigma 4.0, 2 outside +-5%). Attempt 1
@@ -462,3 +461,48 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   ob and g -9.7 to -1.4%. Attempt 2 (commit a30e03e, one jog a net, a and b at 27.6 and 28.7 fF): -19.7 to +15.3%, sigma
   9.3. Attempt 3 (commit a7c7c9b, o, n, ob and g linked beside their devices: 23.3, 18.0, 23.8 and 26.6 fF): -6.8 to
   +6.4%, sigma 4.1, 2 of 10 outside, as the schematic. Not met: the miss left is the schematic's own spread.
+
+## Detector mean at quadrature (pd, pd_quad bench)
+The pd_quad bench loads the detector as in the loop (the filter's elements on icp, the divider's feedback at 0.9 V,
+0.24 V a side, 0.4 ns edges). Rows: pd_quad (nominal, four corners) and pd_zero_mean (10 mismatch samples at typ,
+slow and fast). Runs: `signoff sim signoff/grelock.toml pd_quad pd_icp --corner typ,slow,slow_cold,fast` and
+`signoff sim signoff/pd.toml pd_quad --corner typ,slow,fast`. Figures are imean_pct, % of I; nominal as typ / slow /
+slow_cold / fast, samples as mean, sigma, least and greatest.
+
+- **Mean at quadrature +9.7% of I at slow, +3.9% at typ, with the filter on icp** (commit 0179e5d; nominal +3.9 /
+  +9.7 / +0.4 / +0.9; samples typ +3.7, sigma 2.6, +1.0 to +10.0 (sample 9); slow +9.4, sigma 2.9, +6.2 to +16.2
+  (sample 9); fast +0.6, sigma 2.5, -2.3 to +6.5 (sample 9)). Cause, read from the waveforms at slow: each turn-off
+  of the sink lifts the sink's base rail vbr by 50 to 90 mV (the emitters rise under the base-emitter capacitance, and
+  the follower xqh can only source, so only the 8 kOhm xrh pulls vbr back, over about 1 ns); the master loop holds
+  vbr's average, so vbr sits 15 to 20 mV low while the sink is on, and the sink then carries about 730 instead of
+  855 uA. The filter's icp ripple (0.2 to 0.4 V p-p) adds to it through the sink's collector-base capacitance. The
+  sink's on-time (54% of the half period) no longer offsets the shortfall. Fix: attempt 1.
+- **Attempt 1: 1 pF on vbr** (xcvbr, commit 6b3b774): nominal +0.9 / -1.3 / -3.0 / +1.2 (pd_quad met); pd_icp rows
+  met (flatness 1.9 and 2.4% at slow, off 0.18 uA, stress margin 0.06 V at fast). A 20 uA kick into vbr settles as
+  before (no ringing, slow corner). Samples: typ -0.1, sigma 2.7, -5.4 (sample 6) to +3.9; slow -2.5, sigma 3.1,
+  -8.6 (sample 6) to +1.7; fast +0.5, sigma 2.2, -3.7 to +4.0. pd_zero_mean still missed, on the spread.
+- **Attempt 2: XOR and conversion at twice the current** (commit 8d3f0e4; tail xnt 6 fingers, 300 uA; xm1-xm4 and
+  xsw1, xsw2 8 um in 4 fingers; xpa, xpb, xpa2, xpb2 16 um in 4 fingers; xnn, xnn2 6 um in 2 fingers; xi2p 5.6 um):
+  nominal +1.5 / -0.5 / -1.8 / +1.7; samples typ +0.2, sigma 2.8, -4.3 to +6.6 (sample 9); slow -2.2, sigma 3.3,
+  -7.8 (sample 8) to +4.8; fast +0.7, sigma 2.3, -2.8 to +6.1 (sample 9). The spread did not fall: split sample by
+  sample, the static part (iup - idn)/(iup + idn) spreads by 2.6 to 3% of I by itself, and the timing part by about
+  1.5%. Static runs of 12 samples at typ with one library's mismatch at a time: HBT 1.8%, MOS 0.6%, resistors 0.3%.
+  The kit spreads an npn13G2v's area by 10% per device whatever its Nx, and the master was one device against five
+  sink devices.
+- **Attempt 3: master and sink of Nx = 1 units** (commit c94bfee; xqr1-xqr4 and xqs1-xqs20, npn13G2v Nx = 1, were
+  xqr and xqs1-xqs5 of Nx = 4): static spread at typ 2.5 to 1.4% of I (12 samples). Nominal +1.6 / -0.4 / -1.7 /
+  +1.8; samples typ +0.9, sigma 1.6, -1.0 to +4.6 (sample 1); slow -1.1, sigma 1.6, -2.6 to +2.7; fast +1.1, sigma
+  1.5, -0.8 to +4.6 (sample 1). pd_zero_mean met (-2.6 to +4.6), pd_quad met, pd_icp rows as before. Sample 1's
+  conversion turns the sink on 19 ps later and off 10 ps sooner than nominal (+6 points of timing). The nominal
+  spread over corners (3.5 points) still came from vbr: vbr is 10 mV below its static value while the sink is on.
+- **Attempt 4: base follower at 200 uA** (commit a1dd6d0; xrh 4 kOhm, was 8; xi2p back to 4.4 um): nominal -0.15 /
+  +0.02 / -0.63 / -0.72 (spread 0.74 points, was 3.5); samples typ -0.9, sigma 1.6, -2.7 (sample 3) to +2.8 (sample
+  1); slow -0.6, sigma 1.6, -2.2 (sample 5) to +3.1 (sample 1); fast -1.5, sigma 1.6, -3.5 (sample 3) to +2.3. Both
+  rows met; pd_icp rows met (flatness 1.9 and 2.4% at slow, off 0.18 uA, stress margin 0.06 V at fast). vbr still
+  sits 5 to 11 mV below its static value while the sink is on, and the sink is on for 52 to 55% of the half
+  period. At the five crossing corners (`signoff sim signoff/crossings.toml pd_quad pd_icp` at a1dd6d0) pd_quad reads
+  -0.49 to +2.32%, ff_wcs_hot +2.11% (+7.36% in the crossings' run 1).
+- **Attempt 4 is not drawn yet.** The drawn detector (layout/) follows the design of commit 0179e5d, the one the
+  attempts started from, and so does every bench of this tree: attempt 4's 24 HBT units, its new MIM and its wider
+  XOR need the drawing redone. Until then rows pd_quad and pd_zero_mean stand in signoff/pending with the extracted
+  detector's figures. The schematic of attempt 4 is at commit a1dd6d0 (`git show a1dd6d0:blocks/pd.spice`).
