@@ -36,7 +36,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # the main job: the loop bench at one corner, its progress, figures and lock plot, then the verdict
-loop: check setup layout
+loop: check setup
 	@rm -rf build/signoff/grelock.sim.loop; mkdir -p build/main
 	@echo "loop bench at $(CORNER): about 50 minutes (45 to 65 CPU minutes a corner); progress below"
 	@signoff sim signoff/grelock.toml loop --corner $(CORNER) > build/main/loop.$(CORNER).txt 2>&1 & pid=$$!; \
@@ -56,7 +56,7 @@ plots: check setup
 	cp build/main/lock.typ.png doc/plots/lock.png
 
 # the logic bench's plant parameters, from the model bench at typ (tests/cases/plant_typ.json is generated)
-plant: setup layout
+plant: setup
 	signoff sim signoff/grelock.toml model --corner typ
 	cp build/signoff/grelock.sim.model/spec/model/typ/params.json tests/cases/plant_typ.json
 

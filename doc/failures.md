@@ -461,6 +461,13 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   ob and g -9.7 to -1.4%. Attempt 2 (commit a30e03e, one jog a net, a and b at 27.6 and 28.7 fF): -19.7 to +15.3%, sigma
   9.3. Attempt 3 (commit a7c7c9b, o, n, ob and g linked beside their devices: 23.3, 18.0, 23.8 and 26.6 fF): -6.8 to
   +6.4%, sigma 4.1, 2 of 10 outside, as the schematic. Not met: the miss left is the schematic's own spread.
+- **The drawn detector misses pd_quad at slow_cold** (CI run at b8102f8, extracted pd of commit a7c7c9b): -11.7% of I
+  at slow_cold, against +0.4% for the schematic in the same bench (typ +0.7, slow +2.2, fast -1.9, met). A hand run of
+  the CI's slow_cold deck with the fast nets written out: ob is high for 32% of the cycle and the sink's gate g for 68%,
+  with a and b swinging 0.17 and 0.20 V. The first drawing (19b597c) read -42.7% at slow with g stuck high; a copy of
+  that slow deck with the wiring of a, b, o, n, ob, g, t1, t2 and tc left out read +11.4%, near the schematic's +9.7%:
+  the conversion's wiring (o, n, ob 18 to 24 fF extracted now) is what slows it. Not fixed in this tree; the redrawing
+  for attempt 4 (below) is where it goes next.
 
 ## Detector mean at quadrature (pd, pd_quad bench)
 The pd_quad bench loads the detector as in the loop (the filter's elements on icp, the divider's feedback at 0.9 V,
