@@ -24,17 +24,28 @@ ref_in ─► refrx ─ref_p/n────────────────�
 
 ## Results
 
-Figures from the CI run: `.ci/run` on a clean clone of commit dc5671d, which runs pytest and then `signoff run
-signoff/grelock.toml -j 8` on every row at every corner (its spec/values.csv through benches/corner_table.py). Only
-SIGNOFF PASS is signed off; that run ended SIGNOFF OPEN (87 of 92 rows met), every row it found missed being on the
-pending list: the rows of the parts not built yet (jitter, spur_2fref, flow_setup, flow_hold, flow_drc). The loop
-locks at all four corners. Each corner runs the loop at its hardest reference (typ 306.25 MHz, slow and slow_cold
-312.5 MHz, fast 300 MHz). "-" is a corner where a row does not bind. The loop bench leaves the logic's side of the
-top (vwin, retime, both div4 and the feedback converter) out of its lock run, each replaced by its input load; their
-own benches judge them at every corner. loop_stress reads 0.0 V at fast because every hv PMOS well tied to vcc sits
-at vcc itself, 2.625 V there, which is the junctions' limit to the substrate; the least margin of any other pair at
-fast is 3.7 mV (the output converter's driver NMOS, 1.316 V drain to source). The jitter and spur benches, the drawn
-detector and the logic's flow are not built yet (signoff/pending).
+The table below is from the CI run of commit dc5671d: `.ci/run` on a clean clone, which runs pytest and then `signoff
+run signoff/grelock.toml -j 8` on every row at every corner (its spec/values.csv through benches/corner_table.py).
+Only SIGNOFF PASS is signed off; that run ended SIGNOFF OPEN (87 of 92 rows met), every row it found missed being on
+the pending list. The loop locks at all four corners. Each corner runs the loop at its hardest reference (typ 306.25
+MHz, slow and slow_cold 312.5 MHz, fast 300 MHz). "-" is a corner where a row does not bind. The loop bench leaves
+the logic's side of the top (vwin, retime, both div4 and the feedback converter) out of its lock run, each replaced
+by its input load; their own benches judge them at every corner. loop_stress reads 0.0 V at fast because every hv
+PMOS well tied to vcc sits at vcc itself, 2.625 V there, which is the junctions' limit to the substrate.
+
+Since then (figures from the CI run of b8102f8, stopped in the loop bench, and the runs named):
+- The detector is drawn (layout/, `make layout`) and checked by signoff/pd.toml: DRC clean, LVS matched (70 devices,
+  9 ports), 23430 um2, 1423 fF of extracted wiring; its fault ln_not_joined is caught by LVS. Its row pd_zero_mean
+  (10 mismatch samples at typ) reads -0.56 to +5.75% of I, 2 outside +-5%: not met (pending).
+- The spur bench runs at every corner: spur_2fref -50.84 (typ), -55.16 (slow), -53.00 (slow_cold), -48.16 (fast)
+  dBc against -40, spur_fref -72.88 to -81.72 dBc against -45 (stretch), on the extracted detector.
+- pd_quad's bench now loads the detector as in the loop; pd_quad misses at slow (+9.65% on the schematic, the sink's
+  base rail; pending) where the former bench read +4.06.
+- grelock's benches still simulate the schematic detector (without its former wire loads): with the extraction in the
+  loop bench, its lock run needed 82 to 116 CPU minutes a corner, past the bench's 110-minute limit (pending:
+  pd_extracted_loop). The CI run of commit 7bbc26a, which holds that choice, had not ended when this README was
+  written.
+- Jitter and the logic's flow are not built yet (signoff/pending).
 
 CPU minutes a corner in that run (from each bench's log): loop 47.6 (typ), 43.8 (slow), 63.8 (slow_cold), 55.6
 (fast), against the plan's 20 (pending: loop_time); osc 4.2, 3.6, 4.8, 4.8. The other benches print no CPU time;

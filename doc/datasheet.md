@@ -193,7 +193,7 @@ Block currents at typical, from each block's bench (named with its commit in the
 | block rows | transistors, each block's bench |
 | coil | a stated pi model (the kit has no inductor model) |
 | spurs at fref and 2fref | the extracted detector, the filter and the receiver on transistors in lock, with a behavioural oscillator of the gain measured at the corner (spur bench); vctrl's tones as narrowband FM |
-| the detector in every bench | its extracted netlist (Magic, capacitance only) from layout/pd.tcl |
+| the drawn detector | its extracted netlist (Magic, capacitance only): pd.toml's pd_quad over mismatch, and the spur figures of the CI run at b8102f8; grelock's other benches simulate the schematic (pending: pd_extracted_loop) |
 | jitter | not built yet (signoff/pending) |
 
 ## Logic
@@ -536,18 +536,19 @@ low is the running power.
 
 #### pd: mean at quadrature
 
-The sink turns off through one more mirror than it turns on, so it stayed on longer than off: at slow_cold the
-mean at quadrature was -30.5 uA (-7.2% of I). The inverter that drives the sink switch now pulls up with 4.4 um
-(was 8 um), which delays the turn-on by about 28 ps at the slow corners.
+benches/pd_quad.sp loads the detector as in the loop: it reads +I and -I with icp held at 1.2 V, then runs ref and
+fb a quarter period apart into the filter's elements (C2 with the route, R1 C1, R3 C3 with the varactors), the
+feedback at the last divider's level (0.9 V, 0.24 V a side, 0.4 ns edges). The former bench (icp held, 60 ps edges)
+read -0.6% at typ where the loop locks about 11 degrees off quadrature. Row pd_quad (+-5%) is not met (pending):
 
-| figure (pd_quad bench) | typ | slow | slow_cold | fast | row |
+| figure (pd_quad bench) | typ | slow | slow_cold | fast | run |
 |---|---|---|---|---|---|
-| imean_ua | -2.797 | 16.01 | -15.33 | -9.466 |  |
-| imean_pct | -0.577 | 4.06 | -3.606 | -1.626 | pd_quad (+-5) |
-| iup_ua | 484.5 | 400.8 | 420.1 | 579.8 |  |
-| idn_ua | 485 | 387.7 | 430.1 | 584.3 |  |
-| offset_ps | -4.618 | 31.95 | -29.19 | -13.06 |  |
-| power_mw | 2.744 | 2.206 | 2.265 | 3.415 |  |
+| imean_pct, schematic | +3.91 | +9.65 | +0.37 | +0.88 | `signoff sim signoff/grelock.toml pd_quad` at 0179e5d |
+| imean_pct, drawn (extracted) | +0.70 | +2.23 | -11.66 | -1.92 | CI run at b8102f8 |
+
+The cause at slow (schematic) is the sink's base rail vbr, kicked up at each turn-off of the sink; the drawn
+detector's miss at slow_cold is the conversion's wiring (doc/failures.md, the drawn detector and the detector's mean
+at quadrature). A design that meets both rows on the schematic (attempt 4 there) is not drawn yet.
 
 The pd's ports, currents and assumptions (from its former header):
 
@@ -687,15 +688,19 @@ pd is the one drawn block. `make layout` runs layout/pd.tcl in Magic with the ki
 cap_cmim) and the npn13G2v cells from the kit's KLayout PCell (layout/npn.py), and writes build/layout/pd.gds; no
 GDS is committed. signoff/pd.toml checks it (DRC in the kit's KLayout deck, LVS by Magic and netgen, extraction with
 capacitance) and judges row pd_zero_mean on the extracted netlist over 10 mismatch samples at typ, slow and fast.
-grelock.toml gives pd the same layout, so every grelock bench that holds pd (pd_icp, pd_quad, model, loop, spur)
-simulates the extracted detector. The other blocks are schematics with stated wire loads.
+grelock's benches still simulate the schematic pd (without its former wire loads): with the extracted detector in
+the loop bench, the lock run needs 82 to 116 CPU minutes a corner, past the bench's 110-minute limit (pending:
+pd_extracted_loop). The spur figures below come from the one CI run that gave grelock the layout (b8102f8), so they
+are the extracted detector's. The other blocks are schematics with stated wire loads.
 
 | figure | value | run |
 |---|---|---|
-| DRC | PDRC | PRUN |
-| LVS | PLVS | PRUN |
-| area | PAREA um2 (274.7 x 85.3 um, the GDS's bounding box) | PRUN |
-| wiring capacitance | PWIRE fF | PRUN |
+| DRC | clean (the kit's KLayout deck; density and antenna rules not run) | CI run at b8102f8 (`signoff run signoff/pd.toml -j 2`) |
+| LVS | matched: 70 devices, 9 ports | CI run at b8102f8 (`signoff run signoff/pd.toml -j 2`) |
+| area | 23430 um2 (274.7 x 85.3 um, the GDS's bounding box) | CI run at b8102f8 (`signoff run signoff/pd.toml -j 2`) |
+| wiring capacitance | 1423 fF (capacitance only, no wire resistance) | `signoff run signoff/pd.toml --only drawn` at a7c7c9b |
+| pd_zero_mean (10 mismatch samples at typ) | -0.56 to +5.75% of I, 2 outside +-5%: not met (pending) | CI run at b8102f8 (`signoff run signoff/pd.toml -j 2`) |
+| planted fault ln_not_joined | caught by lvs | CI run at b8102f8 (`signoff run signoff/pd.toml -j 2`) |
 
 | part | drawn as |
 |---|---|
@@ -710,6 +715,33 @@ simulates the extracted detector. The other blocks are schematics with stated wi
 | caps | the 2 pF and 1 pF MIMs over the bias and the sink's helpers (MIM above the wiring) |
 | rings | a substrate ring round each half, every MOS in its own kit ring, n-well ties as the source buses |
 | ports | ref_p, ref_n, fb_p, fb_n, en on the left edge (Metal2), icp on the right edge (Metal3), gnd (Metal4, y 0 to 3 um), vdd (Metal4, y 3.5 to 6.5 um), vcc (Metal4, along the top) |
+
+### Spurs (benches/spur.py)
+
+The spur bench trims the band as the logic's search does (successive approximation on the four band bits at vmid,
+five short oscillator runs), takes the lock voltage and Kvco on that band from settled sections and vctrl's load from
+the oscillator's port capacitance, then runs refrx, pd and lpf on transistors in lock with a behavioural oscillator of
+that gain (its phase integrated, divided by 16, the feedback at the divider's CML level with 0.4 ns edges), C1, icp
+and vctrl preset at the lock voltage. After 120 ns it records vctrl over 16 reference periods, resamples them
+uniformly (256 samples a period, rectangular window: fref and 2fref fall on bins, no leakage), removes the mean and a
+drift fitted to the period means, and converts each tone of amplitude Vm at fm into narrowband FM sidebands,
+20 log10(Kvco Vm / (2 fm)) dBc. tests/test_spur.py checks that measurement on synthetic records.
+
+CI run at b8102f8 (grelock with the drawn detector's extraction; each corner at its own reference):
+
+| figure | typ | slow | slow_cold | fast | row |
+|---|---|---|---|---|---|
+| spur2_dbc | -50.84 | -55.16 | -53.00 | -48.16 | spur_2fref (at most -40) |
+| spur1_dbc | -81.61 | -81.64 | -81.72 | -72.88 | spur_fref (at most -45, stretch) |
+| vm_2fref_uv | 26491 | 15765 | 20640 | 38838 |  |
+| kvco_mhz_per_v | 132.75 | 138.36 | 135.52 | 120.72 |  |
+| lock_band | 8 | 13 | 13 | 2 |  |
+| v_lock_v | 1.3096 | 1.3338 | 1.3206 | 1.4277 |  |
+| static_phase_deg | -5.05 | -1.23 | +5.52 | -4.44 |  |
+| cpu_min | 4.98 | 4.75 | 5.09 | 4.83 |  |
+
+The plan's budget is 3 core-minutes a corner; with the schematic detector the bench took 2.1 to 2.4 (its runs at
+commit 64564f4).
 
 ### Release: dividers with reset, retime, hold switches
 
@@ -937,7 +969,7 @@ The header was a title already. The longer reasons moved out of the file:
 | level shifter | cross-coupled hv PMOS over hv NMOS pull-downs, no static current, a few ns; the pull-downs are 5x the PMOS so they win at vdd 1.14 V. The latch runs from vls, 0.1 V below vcc (2.5 kOhm from vcc, 40 uA of bleed, 300 fF), so the node that rests high (lb disabled, l enabled) has 0.1 V beside the 2.625 V substrate limit: run from vcc itself, en's edge through the pull-down's gate lifted lb 14 mV above vcc at the enable, past the limit at the fast corner (the loop bench at fast) |
 | ln switch | ln, the transmission gate's NMOS gate, is passed from lr (an hv NMOS diode from vcc with 200 kOhm of bleed, about 1.55 V at fast) by a 16 um PMOS on lb while enabled (1.3 V 5 ns after the enable), enough to pass icp up to 1 V. Driven at vcc it rose 0.12 to 0.15 V above vcc by the gate's coupling of the icp ripple; a follower from l lifted l 12 mV above vcc through its gate-source capacitance as ln rose. ln at vls instead would turn the NMOS switch fully on and join so2's capacitance to icp (the detector's capacitance at icp 0.97 pF against 0.42, peaking 1.83 dB at typ against 1.57) |
 | dump switch | a PMOS with its gate on l: the source's 0.5 mA goes into vdd while disabled, so the source stays in saturation and its drain so2 rests near 1.2 V, where icp sits at the release of hold: enabling moves no node of the source (dumped to gnd, so2 swung 1.2 V at enable and its coupling into pg cost 4% for 30 ns); the vdd rail's own loads (the dividers, about 1.4 mA) take the 0.5 mA |
-| wire loads | pg 100 um (20 fF), vbr 50 um (10 fF), icp 50 um (10 fF), a, b, o 20 um (4 fF each), g 40 um (8 fF) |
+| wire loads | none in the schematic since the detector is drawn: its extraction gives them (pd.toml) |
 
 #### benches/cml2cmos_quiet.sp: converter quiet with en low (design review DR-7)
 
@@ -1155,5 +1187,5 @@ at 158 ns (797.2 against 796.2 ps); both ran through. A full pair (settle time a
 
 ## Not built yet
 
-Integrated jitter, the spurs at fref and 2 fref, the drawn detector and the logic's OpenROAD flow: each stands in
-signoff/pending with its reason.
+Integrated jitter and the logic's OpenROAD flow: each stands in signoff/pending with its reason. The drawn detector
+is built and checked (signoff/pd.toml) but not yet in grelock's loop benches (pending: pd_extracted_loop).

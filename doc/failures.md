@@ -469,6 +469,16 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   the conversion's wiring (o, n, ob 18 to 24 fF extracted now) is what slows it. Not fixed in this tree; the redrawing
   for attempt 4 (below) is where it goes next.
 
+- **The loop bench on the extracted detector runs past its limit** (CI run at b8102f8, grelock.toml with pd's layout
+  key): the lock run's rate from its pre-run gave 82 (slow, fast), 100 (typ) and 116 (slow_cold) CPU minutes, where the
+  same estimate gave 46 to 65 with the schematic detector (CI run at dc5671d), and after 57 to 59 CPU minutes at each
+  corner none had ended; on the loaded machine every corner would have passed the bench's 110-minute limit, so the run
+  was stopped. The extracted pd holds about 1,100 capacitors (1,423 fF) and the long resistors as series segments. The
+  single extracted pd_quad run takes about 3 CPU minutes against 0.3 for the schematic. Not fixed: grelock's benches
+  keep the schematic pd (pending: pd_extracted_loop). Ways on: a reduced extraction (small capacitors merged to ground,
+  signed off as the project's own netlist, which must hold at least half of Magic's capacitance), or the loop bench's
+  window shortened further (DR-11).
+
 ## Detector mean at quadrature (pd, pd_quad bench)
 The pd_quad bench loads the detector as in the loop (the filter's elements on icp, the divider's feedback at 0.9 V,
 0.24 V a side, 0.4 ns edges). Rows: pd_quad (nominal, four corners) and pd_zero_mean (10 mismatch samples at typ,
