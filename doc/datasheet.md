@@ -10,7 +10,10 @@ reference returns; it then relocks from the same band.
 Every figure below names the run that made it. "The CI run" is `.ci/run` on a clean clone of commit dc5671d
 (`signoff run signoff/grelock.toml -j 8`, its spec/values.csv through benches/corner_table.py). Only SIGNOFF PASS is
 signed off; that run ended SIGNOFF OPEN (87 of 92 rows met), with every miss on the pending list (signoff/pending):
-the rows of the parts not built yet. The transistor loop locks at all four corners.
+the rows of the parts not built yet. The transistor loop locks at all four corners. Since that run the detector is
+drawn, pd_quad's bench loads the detector as in the loop and the spur bench is built; their figures name the CI run
+of b8102f8 (stopped in the loop bench, whose lock run on the extracted detector ran past its limit) or their own
+runs, and the table below keeps dc5671d's pd_quad row (the former bench).
 
 ## Pins of the analog top (blocks/grelock_core.spice)
 
