@@ -160,7 +160,7 @@ environment, .venv, from requirements.txt).
 | command | what it does | wall time (8 cores) |
 |---|---|---|
 | `make` | the main job: the whole transistor loop at typical, with progress lines as it runs; prints the loop's figures, draws build/main/lock.typ.png, then the verdict of `signoff sim` | about 50 minutes (the loop bench at typ took 47.6 CPU minutes in the CI run; `make` itself was not timed) |
-| `make test` | the tests: pytest (the behavioural loop, the model against ngspice), then `signoff run` on every row at every corner, then the open items (signoff/pending) | about 77 minutes (pytest under a minute; the sign-off 76) |
+| `make test` | the tests: pytest (the behavioural loop, the model against ngspice, the spur measurement), `make layout`, then `signoff run` of signoff/pd.toml (the drawn detector, two runs at a time) beside signoff/grelock.toml (every row at every corner), then the open items (signoff/pending) | 77 minutes at dc5671d, before pd.toml ran beside it; pd.toml's own run took 66 minutes beside grelock's in the CI run at b8102f8 |
 | `make layout` | draws the detector: layout/pd.tcl in Magic writes build/layout/pd.gds (the npn cells from the kit's KLayout PCell first), which signoff/pd.toml checks and extracts; `make test` runs it first | about 10 seconds (9 s wall, timed once) |
 | `make plots` | rewrites doc/plots/tuning.png and doc/plots/lock.png, stamped with the commit | about 55 minutes (the osc and loop benches at typ; not timed) |
 | `make plant` | rewrites tests/cases/plant_typ.json, the logic bench's plant parameters, from the model bench at typ | about 5 minutes (`signoff sim signoff/grelock.toml model --corner typ` on a quiet machine took 5, on the blocks of dc5671d before the filter's bleeds, which the model does not see; `make plant` itself was not timed) |
