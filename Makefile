@@ -26,6 +26,10 @@ check:
 	  || { echo "check: magic is missing (it draws the detector, layout/pd.tcl)"; exit 1; }
 	@$(KPY) -c "import klayout.db" 2>/dev/null && echo "check: klayout module in $(KPY)" \
 	  || { echo "check: $(KPY) has no klayout module (set PYTHON_EXE to a Python that has it)"; exit 1; }
+	@command -v iverilog >/dev/null && echo "check: $$(iverilog -V 2>/dev/null | head -1)" \
+	  || { echo "check: iverilog is missing (Icarus runs the logic bench, tests/logic)"; exit 1; }
+	@command -v netgen >/dev/null && echo "check: netgen found" \
+	  || { echo "check: netgen is missing (it runs the detector's LVS, signoff/pd.toml)"; exit 1; }
 
 setup: $(VENV)/.done
 
@@ -45,8 +49,10 @@ loop: check setup
 	  wait $$pid; rc=$$?; \
 	  grep -qE '^locked = ' $(SIM)/command.log 2>/dev/null || { cat build/main/loop.$(CORNER).txt; exit 1; }; \
 	  echo "--- loop bench figures ($(CORNER)) ---"; grep -E '^[a-z_0-9]+ = ' $(SIM)/command.log; \
-	  $(PY) benches/plot_lock.py $(SIM)/lock.csv build/main/lock.$(CORNER).png "commit $(STAMP), corner $(CORNER)"; \
-	  echo "--- verdict of signoff sim (exit $$rc) ---"; tail -n 3 build/main/loop.$(CORNER).txt
+	  $(PY) benches/plot_lock.py $(SIM)/lock.csv build/main/lock.$(CORNER).png "commit $(STAMP), corner $(CORNER)" \
+	    || { echo "loop: the lock plot was not drawn"; [ $$rc -ne 0 ] || rc=1; }; \
+	  echo "--- verdict of signoff sim (exit $$rc) ---"; tail -n 3 build/main/loop.$(CORNER).txt; \
+	  exit $$rc
 
 # the committed plots, stamped with the commit
 plots: check setup

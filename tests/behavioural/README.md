@@ -15,7 +15,8 @@ Loop (design point)). It uses B sources and includes no kit models; no sign-off 
   settling to 5 ps held for 100 ns, the ripple, and the filter's numbers from its exact Z(s) (numpy,
   also checked against an ngspice AC run of the same element lines). All values come from `loop.sp`.
 
-Run (about 4 s): `/work/main/.venv/bin/python -m pytest tests/behavioural -rP` (`-rP` prints the figures).
+Run from the clone after `make setup` (about 4 s): `.venv/bin/python -m pytest tests/behavioural -rP` (`-rP` prints
+the figures).
 Needs `ngspice` on PATH; if it is missing the tests fail, they do not skip.
 
 Figures from the run (Kvco 125 MHz/V): fc 7.11 MHz, PM 61.0° (63.1° without the XOR's lag), peaking
