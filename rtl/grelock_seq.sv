@@ -31,6 +31,8 @@ module grelock_seq (
   localparam logic [7:0] T_PRE    = 8'd6;   // dividers held before a release
   localparam logic [2:0] MAX_QUAL = 3'd4;   // release attempts after a search
   localparam logic [1:0] L_SYNC   = 2'd2;   // count latency after a release
+  // The steady span holds 1020 counts, so a loop that slips by 0.1% or more moves the count by at least one.
+  localparam logic [7:0] T_STEADY = 8'd255;
 
   typedef enum logic [2:0] {
     S_OFF, S_START, S_SEARCH, S_PRE, S_QUAL, S_LOCKED, S_HOLDOVER, S_FAIL
@@ -45,6 +47,7 @@ module grelock_seq (
   logic [3:0]         trial, res, band_a;
   logic signed [10:0] d_a;
   logic               relock, qwin;
+  logic signed [9:0]  acc_ref;
   logic [2:0]         tries;
   logic               vlo_seen, vhi_seen;
   logic [9:0]         expect_sum;
@@ -54,7 +57,7 @@ module grelock_seq (
   logic [9:0]         count;
   logic signed [10:0] diff;
   logic signed [9:0]  acc;
-  logic               acc_ok;
+  logic               acc_ok, steady;
   logic [7:0]         step_len;
   logic [3:0]         res_n;
   logic               lo, hi;
@@ -67,6 +70,7 @@ module grelock_seq (
   // accumulate phase since the release
   assign acc    = $signed(fbsum - expect_sum);
   assign acc_ok = (acc >= -10'sd2) && (acc <= 10'sd2);
+  assign steady = !qwin || (acc == acc_ref);
 
   // shorten the coarse search windows
   always_comb
@@ -99,6 +103,7 @@ module grelock_seq (
       d_a         <= '0;
       relock      <= 1'b0;
       qwin        <= 1'b0;
+      acc_ref     <= '0;
       tries       <= '0;
       vlo_seen    <= 1'b0;
       vhi_seen    <= 1'b0;
@@ -122,10 +127,11 @@ module grelock_seq (
 
       // run the window and the expected count
       if (in_win) wcnt <= wcnt + 8'd1;
-      if (wend) begin
-        in_win    <= 1'b0;
+      if (wend) in_win <= 1'b0;
+
+      // the steady span's count can pass the counter's range: report windows only
+      if (wend && !(st == S_QUAL && qwin))
         last_diff <= (diff > 11'sd127) ? 8'sd127 : (diff < -11'sd128) ? -8'sd128 : diff[7:0];
-      end
       if (dly != 0) dly <= dly - 2'd1;
       else expect_sum <= expect_sum + 10'd4;
 
@@ -249,7 +255,8 @@ module grelock_seq (
               dly        <= L_SYNC;
               in_win     <= 1'b1;
               wcnt       <= 8'd1;
-              wlen       <= winlen;
+              // The settling half window outlasts the 400 ns relock, so the steady span starts settled.
+              wlen       <= winlen >> 1;
               s0         <= fbsum;
               qwin       <= 1'b0;
               vlo_seen   <= 1'b0;
@@ -258,7 +265,7 @@ module grelock_seq (
             end
           end
 
-          // qualify the lock over two windows
+          // qualify: a settling half window, then a steady span with the count unmoved
           S_QUAL: begin
             vlo_seen <= lo;
             vhi_seen <= hi;
@@ -269,14 +276,15 @@ module grelock_seq (
                 hold_q   <= 1'b1;
                 pd_en_q  <= 1'b0;
                 fb_rst_q <= 1'b1;
-              end else if (acc_ok && !lo && !hi) begin
+              end else if (acc_ok && steady && !lo && !hi) begin
                 in_win   <= 1'b1;
                 wcnt     <= 8'd1;
-                wlen     <= winlen;
+                wlen     <= qwin ? winlen : T_STEADY;
                 s0       <= fbsum;
                 vlo_seen <= 1'b0;
                 vhi_seen <= 1'b0;
                 qwin     <= 1'b1;
+                acc_ref  <= acc;
                 if (qwin) begin
                   st       <= S_LOCKED;
                   locked_q <= 1'b1;

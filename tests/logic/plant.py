@@ -50,6 +50,7 @@ class Plant:
         self.offset_hz = 0.0
         self.offset_step_hz = 0.0
         self.offset_limit_hz = 0.0
+        self.icp_zero = False
 
     # drive the pins to their idle levels
     def idle(self):
@@ -116,7 +117,8 @@ class Plant:
                 if abs(self.offset_hz) >= abs(self.offset_limit_hz):
                     self.offset_hz = self.offset_limit_hz
                     self.offset_step_hz = 0.0
-            self.sim.set(band=band, pd_en=self._bit(d.pd_en), hold=self._bit(d.hold), fb_rst=fb_rst,
+            pd_en = 0 if self.icp_zero else self._bit(d.pd_en)
+            self.sim.set(band=band, pd_en=pd_en, hold=self._bit(d.hold), fb_rst=fb_rst,
                          ref_on=self.ref_on, fvco_offset_hz=self.offset_hz)
 
             # compare vctrl with the window

@@ -6,6 +6,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer, ValueChange, with_timeout
 from cocotb.utils import get_sim_time
 
+from model.loop import fvco_hz
 from plant import Plant, load, reach_hz, top_hz
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -175,7 +176,7 @@ async def relock_holdover(dut):
     await plant.wait(306)
     v_held = plant.sim.vctrl
     plant.ref_start()
-    t = await lock(dut, plant, 4.0)
+    t = await lock(dut, plant, 5.0)
     figure("relock_flag_us", t)
     check(not hold.rose(), "hold applied during the outage or the relock")
     check(await access(dut, A_BAND) == band, "band changed at the relock")
@@ -413,3 +414,91 @@ async def reset_x(dut):
     for _ in range(200):
         await plant.wait(5)
         resolved(f"after reset, at {now_us():.3f} us")
+
+
+
+def search_path(p, f_hz):
+    """The binary search's last trial band and the neighbour it is compared with, on the plant's curves at vmid."""
+    def slow(band):
+        return fvco_hz(p, band, p["vmid_v"]) < f_hz
+    result = 0
+    for bit in (8, 4, 2):
+        if slow(result | bit):
+            result |= bit
+    trial = result | 1
+    if slow(trial):
+        return trial, min(trial + 1, 15)
+    return trial, trial - 1
+
+
+def nearest_band(p, f_hz):
+    return min(range(16), key=lambda band: abs(fvco_hz(p, band, p["vmid_v"]) - f_hz))
+
+
+async def searched_band(dut, fraction, nearer):
+    """Place 16 fref at a fraction of the way from an odd band to the next at vmid; check the band searched."""
+    p = load(PARAMS)
+    low = p["lock_band"] - 1 + p["lock_band"] % 2
+    f_low, f_high = (fvco_hz(p, band, p["vmid_v"]) for band in (low, low + 1))
+    f_target = f_low + fraction * (f_high - f_low)
+    trial, neighbour = search_path(p, f_target)
+    want = nearest_band(p, f_target)
+    check((trial, neighbour) == (low, low + 1), f"the search's last two bands are {trial} and {neighbour}")
+    check(want == (neighbour if nearer == "neighbour" else trial), f"band {want} is not the {nearer}")
+    note(f"search towards {f_target / 1e9:.4f} GHz: last trial {trial} at "
+         f"{f_low / 1e9:.4f} GHz, neighbour {neighbour} at {f_high / 1e9:.4f} GHz, nearest {want}")
+
+    plant = await start(dut, f_target / p["n"])
+    await with_timeout(RisingEdge(dut.pd_en), COLDSTART_US, "us")
+    band = (int(dut.b3.value) << 3) | (int(dut.b2.value) << 2) | (int(dut.b1.value) << 1) | int(dut.b0.value)
+    check(band == want, f"the search ended in band {band}, the nearest at vmid is {want}")
+    check(await access(dut, A_STATUS) & ST_DONE, "status search done not set")
+    await lock(dut, plant)
+
+
+@cocotb.test()
+async def nearest_neighbour(dut):
+    """16 fref three quarters of the way from the last trial band to its neighbour: the neighbour is chosen."""
+    await searched_band(dut, 0.75, "neighbour")
+
+
+@cocotb.test()
+async def nearest_trial(dut):
+    """16 fref a quarter of the way from the last trial band to its neighbour: the trial band is kept."""
+    await searched_band(dut, 0.25, "trial")
+
+
+async def dead_slip(dut, offset):
+    """The detector's current held at zero and the oscillator off by offset at vmid in the lock band."""
+    p = load(PARAMS)
+    fref = p["fref_hz"]
+    plant = await start(dut, fref)
+    plant.icp_zero = True
+    plant.offset_hz = p["n"] * fref * (1 + offset) - fvco_hz(p, p["lock_band"], p["vmid_v"])
+    locked = Watch(dut.locked)
+    oor = Watch(dut.out_of_range)
+    vwin = [Watch(dut.vwin_lo), Watch(dut.vwin_hi)]
+    lo_v, hi_v = p["window_v"]
+    for _ in range(8):
+        await plant.wait(1000)
+        check(lo_v < plant.sim.vctrl < hi_v, f"vctrl {plant.sim.vctrl:.3f} V left the window")
+    check(not locked.rose(), "locked rose on a slipping loop")
+    check(not any(w.rose() for w in vwin), "vwin fired: the window, not the count, decided")
+    band = await access(dut, A_BAND)
+    t_oor = min((t for t, v in oor.changes if v == "1"), default=float("nan"))
+    note(f"slip {offset * 100:+.1f}%: out of range at {t_oor:.2f} us in band {band}, vctrl {plant.sim.vctrl:.3f} V")
+    check(band == p["lock_band"], f"band {band}, the oscillator is nearest in band {p['lock_band']}")
+    pins(dut, locked=0, out_of_range=1)
+    check(await access(dut, A_STATUS) & ST_OOR, "status out of range not set")
+
+
+@cocotb.test()
+async def slip_fast(dut):
+    """Detector current at zero, oscillator 0.1% fast: vctrl inside the window, locked never rises."""
+    await dead_slip(dut, 0.001)
+
+
+@cocotb.test()
+async def slip_slow(dut):
+    """Detector current at zero, oscillator 0.1% slow: vctrl inside the window, locked never rises."""
+    await dead_slip(dut, -0.001)
