@@ -247,11 +247,13 @@ One count is one feedback cycle; a window of W clk_ref cycles expects 4W counts 
 | nearer of the last two bands | as above | 8 and W |
 | dividers held before a release | fb_rst = 1, pd_en = 0; hold = 1 after a search, 0 on a relock | 6 |
 | release: fb_rst, hold and pd_en together (retimed on the reference, refrx's ref_e) | pd_en = 1 | 1 |
-| lock qualification | closed loop | two windows of W |
+| lock qualification: a settling window, then a steady span | closed loop | W/2, then 255 |
 
 - Lock: the accumulated count difference since the release (counts minus four a clk_ref cycle, corrected for
-  the synchronisers' latency) is within +-2 at the end of each of two windows, and vwin_lo and vwin_hi stay low
-  throughout both. A window that spans fb_rst is never counted: windows start at the release.
+  the synchronisers' latency) is within +-2 at the end of the settling window and has not moved at the end of
+  the steady span, and vwin_lo and vwin_hi stay low throughout both. The settling window outlasts the 400 ns
+  relock. The steady span holds 1020 counts, so any slip of 0.1% or more moves the count by at least one and
+  locked does not rise. A window that spans fb_rst is never counted: windows start at the release.
 - Loss of lock: the accumulated difference reaches 3 or more at the end of a window while locked. Status lost
   lock rises and the logic releases again from the same band with hold low; a failure then starts a new search.
 - Drift: vwin_lo or vwin_hi while locked sets status drift; locked stays.
@@ -260,7 +262,7 @@ One count is one feedback cycle; a window of W clk_ref cycles expects 4W counts 
   relock starts a new search at vmid. A reference lost before the first search restarts the start-up.
 - Out of range: vwin_hi seen during a qualification in band 15, or vwin_lo in band 0; or four releases after a
   search without a lock (a failed release in another band moves one band towards the window side that fired).
-- Cold start, from the release of rst_n to locked: about 500 clk_ref cycles (table below).
+- Cold start, from the release of rst_n to locked: about 630 clk_ref cycles (table below).
 
 ### Scenarios (tests/logic/, cocotb on Icarus 13 around the loop model)
 
@@ -274,9 +276,9 @@ simulation with seed 1; lengths are counts of reference cycles.
 | scenario | what it checks | result |
 |---|---|---|
 | reset_x | no X or Z on any output in reset (before any clock and with clocks) or over 1000 reference cycles after it | pass |
-| coldstart | start-up to locked within 10 us; hold low, pd_en high, out_of_range low; locked held over four windows; vctrl inside the window | pass, coldstart_us = 6.573 |
+| coldstart | start-up to locked within 10 us; hold low, pd_en high, out_of_range low; locked held over four windows; vctrl inside the window | pass, coldstart_us = 8.258 |
 | ref_loss | locked low, ref_lost high, pd_en low, fb_rst high, hold low through a 600-cycle outage; locked low while fb_rst is held after the return; a second loss during that hold; lock again; status reference lost | pass |
-| relock_holdover | 1 us outage: hold never rises, same band, no new search, vctrl held within 50 mV, locked again | pass, relock_flag_us = 2.351 |
+| relock_holdover | 1 us outage: hold never rises, same band, no new search, vctrl held within 50 mV, locked again within 5 us | pass, relock_flag_us = 4.036 |
 | relock_search | the oscillator moved 150 MHz during a 1 us outage: the relock fails, a new search at vmid finds a higher band and locks | pass |
 | temp_ramp | the oscillator moved up by Kvco times (the lock vctrl minus 0.62 V) over 6000 cycles, as warming does: vctrl leaves the window below, locked stays, status drift | pass |
 | slow_slip | reference 200 kHz above band 15's frequency at icp_max_v (one count in 5 us): never locked, out_of_range | pass (band 15, vwin_hi) |
@@ -288,16 +290,19 @@ simulation with seed 1; lengths are counts of reference cycles.
 | en_regs | ctrl.enable written 0: hold, pd_en, fb_rst, fb_en, locked as en low; registers read back; written 1: locked again | pass |
 | rst_mid_search | rst_n in the band search: outputs reset at once; locked after the release | pass |
 | en_low_start | en low from start-up: held, registers answer; en high: locked; en low: hold, pd_en, locked, fb_rst at once | pass |
+| nearest_neighbour | 16 fref three quarters of the way from the search's last trial band (7) to its neighbour (8) at vmid: the band at the release is the nearest, 8; then locked | pass |
+| nearest_trial | 16 fref a quarter of the way from band 7 to band 8 at vmid: the band at the release is 7; then locked | pass |
+| slip_fast, slip_slow | detector current held at zero, oscillator 0.1% fast or slow at vmid in the lock band, over 8000 cycles: vctrl stays inside the window, vwin never fires, locked never rises, out_of_range after four releases in band 8 | pass |
 
-Run: `signoff sim signoff/grelock.toml logic --corner typ` at commit d742d4e: scenario_failures = 0, about 2 CPU
-minutes; again on the retuned filter's parameters at commit 544918f (`.venv/bin/python tests/logic/run.py`):
-scenario_failures = 0. The planted fault tests/faults/locked_kept_on_ref_loss.patch, applied to a copy at d742d4e,
-fails only ref_loss. The model bench's cold start at typ (`signoff sim signoff/grelock.toml model --corner
-typ`, commit a0ed590) ran the coldstart scenario on its own parameters: coldstart_us = 6.573. At the same commit
-the model bench ran it at fast with 300 MHz (6.710 us) and at slow_cold with 312.5 MHz (6.442 us): the legal
-extremes lock at the corners where each is hardest. The whole bench on slow_cold's parameters (`.venv/bin/python
-tests/logic/run.py --params` that run's params.json) also gave scenario_failures = 0; there 280 MHz lies inside the
-reach (4.317 to 5.181 GHz) and locks, and 330 MHz is out of range in band 15.
+Run: `signoff sim signoff/grelock.toml logic` at commit 4a28d27: scenario_failures = 0, coldstart_us = 8.258,
+relock_flag_us = 4.036, about 3 CPU minutes. The planted fault tests/faults/locked_kept_on_ref_loss.patch, applied
+to a copy at the same commit, fails only ref_loss. Before the steady span (commit 1eb2f4d) the model bench's cold
+start at typ (`signoff sim signoff/grelock.toml model --corner typ`, commit a0ed590) gave coldstart_us = 6.573 on
+its own parameters, 6.710 us at fast with 300 MHz and 6.442 us at slow_cold with 312.5 MHz, and the whole bench on
+slow_cold's parameters (`.venv/bin/python tests/logic/run.py --params` that run's params.json) gave
+scenario_failures = 0; there 280 MHz lies inside the reach (4.317 to 5.181 GHz) and locks, and 330 MHz is out of
+range in band 15. The steady span adds 1.69 us at typ and scales with the clk_ref period, which puts fast at
+300 MHz near 8.4 us; the model bench has not been run on this RTL.
 
 330 MHz lies inside the oscillator's reach at typical (band 15 reaches 5.366 GHz at vctrl 1.7 V), so no logic can
 tell it from a legal reference: the loop locks at 5.28 GHz with vctrl inside the window. The scenario reports
@@ -306,7 +311,7 @@ the reach it was judged against; beyond_high checks a reference that is truly be
 ### Synthesis
 
 `yosys -p "read_slang rtl/*.sv; synth -top grelock_logic; check -assert"`: no errors, no latches, 0 problems;
-318 flip-flops and about 1290 gates (Yosys generic cells).
+328 flip-flops and about 1330 gates (Yosys generic cells), at commit 4a28d27.
 
 ## Blocks
 

@@ -196,6 +196,14 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
 - **pd mean at quadrature -7.2% of I at slow_cold** (attempt 1 of the trim; typ -3.4%, fast -3.6%, slow +0.2%): the
   sink's turn-off path has one more mirror than its turn-on path. Fix: the sink inverter's pull-up narrowed from 8
   to 4.4 um, delaying the turn-on by about 28 ps: -3.6% at slow_cold, +4.1% at slow, -0.6% at typ, -1.6% at fast.
+- **A loop slipping by 0.1% read as locked.** With the detector's current held at zero and the oscillator 0.1%
+  off at vmid in the lock band, vctrl stays inside the window and the count moves 0.34 a window; the two
+  qualification windows (672 counts) stayed within +-2, so locked rose, fell about five windows later and rose
+  again after each release (scenarios slip_fast and slip_slow, `.venv/bin/python tests/logic/run.py` with the
+  RTL of commit 1eb2f4d). Cause: +-2 over 672 counts rejects only slips above about 0.45%. Fix: the
+  qualification is a settling window of W/2 (+-2), then a steady span of 255 clk_ref cycles (1020 counts) at whose
+  end the accumulated difference must equal its value at the span's start, so any slip of 0.1% or more moves it.
+  Cold start to locked rose from 6.57 to 8.26 us at typ (limit 10 us), the relock flag from 2.35 to 4.04 us.
 
 ## Loop model (model/, stage model of benches/loop.py)
 - **Relock over the release spread missed its margin at the slow corners with the first build's filter** (R1

@@ -1,11 +1,41 @@
 # tests/logic/: the logic's cocotb bench
 
-- `run.py`: builds rtl/ in Icarus and runs every scenario, each in its own simulation; prints `# NAME: pass` or
-  `fail` as it goes and `scenario_failures = N`. `--scenario coldstart --params FILE` runs the cold start alone
-  against the model's parameters at a corner and prints `coldstart_us`. Builds go under $SIGNOFF_DIR/logic or
-  build/logic.
-- `plant.py`: the analog loop around the logic: the reference and clk_ref, ref_ok, the feedback div4's fb_q0 and
-  fb_q1 from the loop model's LoopSim (model/loop.py), vwin from its vctrl.
-- `test_logic.py`: the scenarios (table in doc/datasheet.md, Logic).
+The bench closes the logic's loops around the loop model. Icarus runs rtl/ and cocotb drives its pins from a
+plant that stands in for the analog loop.
 
-Run: `.venv/bin/python tests/logic/run.py` (about 2.5 CPU minutes), or `signoff sim signoff/grelock.toml logic`.
+- `run.py` builds rtl/ in Icarus and runs every scenario, each in its own simulation. It prints `# NAME: pass` or
+  `fail` as it goes, then `scenario_failures = N`. With `--scenario coldstart --params FILE` it runs the cold
+  start alone against the model's parameters at a corner and prints `coldstart_us`. Builds go under
+  $SIGNOFF_DIR/logic or build/logic.
+- `plant.py` holds the analog loop around the logic: the reference and clk_ref, ref_ok, the feedback div4's fb_q0
+  and fb_q1 from the loop model's LoopSim (model/loop.py), and vwin from its vctrl. Its `icp_zero` switch holds the
+  detector's current at zero while the logic believes the detector is on.
+- `test_logic.py` holds the scenarios (table in doc/datasheet.md, Logic).
+
+Run `.venv/bin/python tests/logic/run.py` (about 3 CPU minutes) or `signoff sim signoff/grelock.toml logic`.
+
+## Band choice and count threshold
+
+Two scenarios check the band that the search picks. Each places 16 fref between an odd band k (the search's last
+trial) and k + 1 at vmid on the plant's curves, three quarters of the way up (nearest_neighbour, band k + 1 is
+nearer) or a quarter of the way (nearest_trial, band k stays). The band on b0..b3 at the first rise of pd_en
+must be the nearest at vmid.
+
+Two scenarios check the count threshold. The plant holds the detector's current at zero, so vctrl stays at vmid
+inside the window, and places the oscillator 0.1% fast (slip_fast) or slow (slip_slow) in the lock band.
+locked must never rise and vwin must never fire, so only the count can hold locked low. The logic then raises
+out_of_range after four releases in the lock band.
+
+These four scenarios were run on scratch copies of the tree with one change each, none of them committed
+(`.venv/bin/python tests/logic/run.py` on each copy, commit 4a28d27):
+
+| change to rtl/grelock_seq.sv | scenarios that fail |
+|---|---|
+| nearer-of-two compare removed, the search ends at the last trial | nearest_neighbour, slip_fast, slip_slow (band 7 picked) |
+| nearer-of-two compare removed, the search ends at the neighbour | nearest_trial |
+| lock threshold +-40 counts instead of +-2, the steady span's tolerance +-40 instead of 0 | slip_fast, slip_slow, slip_loss |
+| lock threshold +-40 counts, the steady span unchanged | slip_loss |
+| the qualification before commit 4a28d27 (two windows at +-2) | slip_fast, slip_slow |
+| tests/faults/locked_kept_on_ref_loss.patch applied | ref_loss |
+
+Every other scenario passed on each copy. On the real RTL every scenario passes.
