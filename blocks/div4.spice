@@ -13,8 +13,8 @@ xq1p q1 a vdd vdd sg13_lv_pmos w=1u l=0.13u        ; same as q0's: equal delays 
 xq1n q1 a gnd gnd sg13_lv_nmos w=0.5u l=0.13u      ; same as q0's
 
 * keep a and b while the clock is stopped
-* With the clock held low (converter disabled, reference lost) a and b float, driven by neither half of the flop's
-* output stage. A weak inverter from each buffer's output holds its flop's level, so the state is kept.
+* A weak inverter from each buffer's output holds a and b while the clock is held low (converter disabled,
+* reference lost), when neither half of the flop's output stage drives them.
 xkap a q1 vdd vdd sg13_lv_pmos w=0.15u l=2u        ; weak: the flop's two-NMOS pull-down overrides it
 xkan a q1 gnd gnd sg13_lv_nmos w=0.15u l=2u        ; weak: the flop's pull-up overrides it
 xkbp b q0 vdd vdd sg13_lv_pmos w=0.15u l=2u        ; same as a's
@@ -48,7 +48,7 @@ xn5 n3 y gnd gnd sg13_lv_nmos w=0.15u l=0.13u     ; minimum: with xn4, qb falls 
 xc1 n1 gnd cap_cmim w=1.5u l=1.5u     ; ~3.4 fF: d's edges kick n1 through the gates of xp1 and xn6
 xcx x gnd cap_cmim w=1.5u l=1.5u      ; ~3.4 fF: x floats high while ck is high; xp2's turn-off kicks it
 xcy y gnd cap_cmim w=1.8u l=1.8u      ; ~4.9 fF: y floats (high or low) while ck is high; ck and x kick it
-xcq qb gnd cap_cmim w=2u l=2u         ; ~6 fF: qb floats while ck is low; also halves the dip at the edge
+xcq qb gnd cap_cmim w=2u l=2u         ; ~6 fF: halves the dip at the edge; holds qb until the keeper in div4 takes over
 cw_x x gnd 1f         ; 5 um inside the flop
 cw_y y gnd 1f         ; 5 um inside the flop
 .ends div4_tspc
