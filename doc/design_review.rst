@@ -1,8 +1,9 @@
 grelock design review table
 ===========================
 
-Each finding of the plan's three reviews (findings DR-1 to DR-19) and each case of the second review of the plan
-(cases 1 to 5), in our words: the failing case, its severity, the fix or the reason for none, and the test or run
+Each finding of the plan's three reviews (findings DR-1 to DR-19), each case of the second review of the plan
+(cases 1 to 5), and each finding of the reviews of the landed design and of the revised plan (DR-20 to DR-36), in
+our words: the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Severity: *high* breaks a binding row or the chip's function; *medium* breaks a row at a corner or
 a mode; *low* costs margin or review effort. The status names the run that shows it; "pending" names the row or
 item in signoff/pending.
@@ -121,7 +122,7 @@ Reviews of the plan and of the first build
      - Cold start to the locked flag reached the limit.
      - high
      - lock windows start at the release; two lock windows; shorter coarse search windows.
-     - row coldstart at every corner (RTL in cocotb against the model). Met at every corner in the CI sign-off run at commit dc5671d: coldstart 6.44 to 6.71 us to the locked flag.
+     - row coldstart at every corner (RTL in cocotb against the model). Met at every corner in the CI sign-off run at commit dc5671d: coldstart 6.44 to 6.71 us to the locked flag. The steady span of DR-31 adds 255 clk_ref cycles: coldstart_us = 8.258 at typ in the logic bench at commit 4a28d27, against the 7 us budget and the 10 us limit.
 
 Second review of the plan
 -------------------------
@@ -160,3 +161,151 @@ Second review of the plan
      - medium
      - rows on clk_out's cycles, levels and duty into 50 fF; the jitter bench holds the output converter.
      - rows clkout_* (loop bench) and clkout_* (benches/clkout.sp) at every corner; jitter pending. Fixed for clk_out: rows clkout_* of the clkout deck and of the loop bench met at every corner in the CI sign-off run at commit dc5671d (duty 47.3 to 52.5% in the loop); the jitter part is not built yet (pending: jitter).
+
+Reviews of the landed design with its drawn detector and of the revised plan
+-----------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 6 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - DR-20
+     - Every grelock bench simulated the detector without its wire loads or its extraction, because grelock.toml
+       had no layout key for pd, so spur_2fref was met on the bare schematic.
+     - high
+     - pd's layout key in grelock.toml, affordable once the loop runs in two parts (DR-21).
+     - every grelock bench that holds pd simulates its extracted netlist; row spur_2fref (benches/spur.py) from it at
+       every corner.
+   * - DR-21
+     - The whole-transistor lock run cost 45 to 87 CPU minutes a corner, 82 to 116 with the extracted detector.
+     - high
+     - the two-run form at every corner: a settling run with a behavioural oscillator and divider chain fitted to their
+       benches at the corner, and ten reference cycles on transistors alone with every analog block, started in lock
+       with a phase error of each sign.
+     - the loop bench's settling run and transistor run pair (benches/loop.py, rows lock, lock_typ) at every corner, its
+       CPU minutes a corner in its log; the whole-transistor run stays as `make loop-full`, outside CI.
+   * - DR-22
+     - The loop locked 11 to 20 deg from quadrature (7 to 23% of I) while pd_quad, on ideal drive, read -0.6 to
+       +4.1%; at slow the start error reached about 43 deg where relock assumed 23.
+     - high
+     - pd_quad driven by refrx and the divider chain; the in-loop offset within +-5% of I (lock within 90 +- 4.5 deg);
+       the model bench measures the lock phase on that drive and takes relock's spread against it.
+     - row pd_quad on refrx and the divider chain at every corner; model row relock over the spread measured against
+       the lock phase.
+   * - DR-23
+     - The lock verdict took the final phase as the mean over its own stay window, so a lag decaying from 12 ps
+       passed while never within 5 ps of its end.
+     - medium
+     - the final phase from a window after the stay window, and the drift across the stay window bounded.
+     - tests/test_lock.py (the decaying lag must fail the verdict); loop bench row lock.
+   * - DR-24
+     - The model and the loop bench compared loops at different operating points (gear against trap, band 8
+       against 9, about 7% in gain), over a window three times the response, with time zeros 0.73 ns apart.
+     - medium
+     - one integration method at a step shown to converge in every bench that picks a band or reads Kvco; the loop's
+       band and lock voltage passed to the model; a window of the response's length, both clocks from the first
+       moved reference edge.
+     - row model_agreement (loop bench) on one operating point, with the convergence figure printed once a corner.
+   * - DR-25
+     - Bandwidth was judged at one reference a corner from a 0.25 V chord of Kvco; with local slopes at three
+       references it spans 12.7 to 16.8 MHz, above 16 MHz at two of twelve pairs.
+     - high
+     - the model bench's rows at 300, 306.25 and 312.5 MHz at every corner, each with the band the search picks there
+       and the local Kvco from a settled small step at the lock voltage; the loop gain is compensated where the
+       bandwidth leaves 8 to 16 MHz.
+     - model bench at 300, 306.25 and 312.5 MHz, rows bandwidth_min, bandwidth_max, peaking, phase_margin and relock
+       on every printed value at every corner.
+   * - DR-26
+     - Every bench drove the clocks from ideal sources; at slow pd_quad moved from 9.65 to 11.68% of I with only
+       the feedback's swing set to the divider's.
+     - medium
+     - every stimulus through its driver's output impedance with real edges, or from the driving block.
+     - the block decks; row pd_quad on refrx and the divider chain.
+   * - DR-27
+     - The lock run held vwin, retime, both div4 and the feedback converter as capacitors, released pd_en from an
+       ideal source, and its power left out their 0.6 mW and the logic's.
+     - medium
+     - the transistor run of DR-21 holds every analog block and releases through retime.
+     - the loop bench's transistor run pair, rows power, loop_stress and clkout_*.
+   * - DR-28
+     - The drawn sink's ratio rests on emitter and ground wiring of about 20 and 11 ohm that the
+       capacitance-only extraction does not see; added at typ, the sink fell from 1001 to 885 uA and the static
+       ratio moved from 0.4 to 13.6%.
+     - high
+     - every emitter and source path below 0.5 ohm, or the sink's path an exact 1:5 copy of the master's; separate
+       returns; one RC extraction outside CI to confirm.
+     - row pd_quad and signoff/pd.toml's pd_zero_mean on the redrawn detector; `make layout-rc` (the RC extraction,
+       outside CI), recorded.
+   * - DR-29
+     - Single Via2 and Via3 cuts carried 0.5 to 1.2 mA and 0.4 um lines 1.2 mA, above the kit's current-density
+       limits; the HBTs' substrate rings had no contact and the HBT row was 20 um from a tie.
+     - medium
+     - via arrays and widths from the kit's current-density table with margin; contacted rings strapped to gnd; a tie
+       row between the HBT and steering rows.
+     - tests/test_layout.py on the layout script's report of cuts and widths against each net's current;
+       signoff/pd.toml (DRC, LVS).
+   * - DR-30
+     - The sink master sat 9.5 um from the sinks' centroid with no dummies; fb_p coupled 2.37 fF to nb, fb_n
+       0.11 fF.
+     - medium
+     - a common-centroid sink array with end dummies and the master at its centre; mirrored jogs.
+     - signoff/pd.toml, pd_zero_mean over its mismatch samples; the extracted coupling of fb_p and fb_n in the
+       datasheet.
+   * - DR-31
+     - With the nearer-of-two compare disabled every logic scenario still passed; slow_slip was flagged
+       through vwin, never through the count, and passed with the lock threshold at +-40 counts. A 0.1% slip with
+       vctrl inside the window then proved to read as locked: two windows at +-2 reject only slips above about
+       0.45%.
+     - medium
+     - scenarios nearest_neighbour and nearest_trial check the band searched against the nearest at vmid, with 16 fref
+       placed so that the last compare decides; slip_fast and slip_slow hold the detector's current at zero with the
+       oscillator 0.1% off. The lock qualification gains a steady span of 255 clk_ref cycles in which the count must
+       not move (cold start 8.26 us at typ).
+     - the logic bench's scenarios nearest_neighbour, nearest_trial, slip_fast and slip_slow (row logic_scenarios).
+       Met: scenario_failures = 0 at commit 4a28d27 (`signoff sim signoff/grelock.toml logic`); on scratch copies
+       the compare removed fails nearest_neighbour or nearest_trial, and the lock threshold at +-40 fails slip_fast
+       and slip_slow (tests/logic/README.md).
+   * - DR-32
+     - The two-run bench did not fit its budget: 40 to 90 CPU minutes a corner against 25, and 380 to 440
+       core-minutes for the sign-off against 8 x 45.
+     - medium
+     - the loop bench at most 45 CPU minutes a corner; the transistor runs decoupled from the settling run so that all
+       run side by side; both configurations within 60 minutes with the faults, aiming at 30; each job costed from
+       its logged rate with the critical path named.
+     - each bench's CPU minutes a corner in its log; the sign-off's wall time in CI.
+   * - DR-33
+     - A 5 deg start corrects no faster than the oscillator's method offset (0.25%, about 0.9 deg a cycle):
+       healthy, dead and reversed detectors all end the -5 deg run near +2.5 deg.
+     - high
+     - the transistor runs preset from the transistor oscillator's own band runs in the deck's method and step; the
+       +-5 deg pair judged by its difference: the lag difference shrinks and the vctrl difference has the correcting
+       sign.
+     - tests/test_lock.py (the verdict on synthetic healthy, dead and reversed pairs with a 0.25% offset); the loop
+       bench's transistor run pair, row lock.
+   * - DR-34
+     - A release that restarts the dividers puts the first feedback rise 63 to 117 deg from the reference, and
+       the first XOR pulse after pd_en lifts vctrl by 70 to 100 mV, so no +-5 deg start can be made.
+     - high
+     - fb_rst released at the deck's start so the chain runs through the run-in; the reference placed from a pre-run;
+       pd_en and hold released through retime; the verdict from the second cycle.
+     - the transistor runs' start error printed against +-5 deg (loop bench, start_error_deg).
+   * - DR-35
+     - Measured from the loop's lock phase the release lands +22 to +43 deg at slow and -21 to 0 deg at fast,
+       a 64.5 deg span that no whole oscillator cycle can centre; starts at +22 to +43 deg lengthen relock 15%.
+     - high
+     - the detector's in-loop offset cut (DR-22), the release kept aimed at quadrature, relock's spread taken against
+       the measured lock phase.
+     - row pd_quad on refrx and the divider chain; model row relock.
+   * - DR-36
+     - Counting oscillator cycles between ref_p rises reads 15 or 17 whenever an oscillator rise lies within
+       the lag's sweep of ref_p: 43% of alignments over the +-5 deg runs.
+     - medium
+     - oscillator and clk_out rises counted between consecutive feedback rises (exactly 16 each), one feedback rise a
+       reference cycle from the lag series.
+     - the transistor runs' counts (loop bench, rows lock and clkout_*); tests/test_lock.py (the count on a synthetic
+       edge list).
