@@ -27,4 +27,4 @@ Run it from the clone after `make setup` (about 4 s): `.venv/bin/python -m pytes
 | settle to 5 ps | 89 ns from +45°, 337 ns from −45° |
 | ripple | ±0.033 V at vctrl, ±0.18 V at icp |
 
-The figures are from `.venv/bin/python -m pytest tests/behavioural -rP` at commit 1eb2f4d (Kvco 125 MHz/V).
+The figures are from `.venv/bin/python -m pytest tests/behavioural -rP` at commit 579573f (Kvco 125 MHz/V).
