@@ -139,6 +139,16 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
 - **Loop simulation time.** The whole-loop deck took 3.7 ms a Newton iteration: 252 sg13_lv and hv MOS at about
   11 us each dominate (an HBT costs 5.5 us, an rppd 1.5 us). Fix: div4 from 40 to 22 MOS (TSPC flip-flops), refrx
   from 16 to 10, the band search on the oscillator alone.
+- **div4 bench's operating point reached only by the transient fallback at slow_cold** (dynamic and true gmin
+  stepping and source stepping failed; `signoff sim signoff/grelock.toml div4 --corner slow_cold` at ffcdacc). With
+  the clock low each TSPC flop left three nodes with no DC path: the output (a, b), which neither half of stage 3
+  drives; n2 in stage 2's stack while x is low; n1 in stage 1's stack while d is high. Each one fixed alone, in a
+  copy with 1 GOhm to ground, was not enough. The same nodes float in the product while the feedback converter is
+  disabled or the reference is lost. Fix: a weak inverter from each buffer's output keeps a and b; a minimum PMOS
+  precharges n2 with y; a minimum NMOS holds n1 low while d is high; n1's MIM raised to 3.4 fF, since without it d's
+  edges pulled n1 51 mV below gnd at fast (div4_stress 1.321 V). The operating point converges without stepping at
+  the four locked corners and the five crossing corners (crossing run 13); every div4 row met, the feedback div4's
+  current 14.3 to 16.6 uA at typ. Each div4 now holds 30 MOS (22 before).
 
 ## The whole loop (blocks/grelock_core.spice, benches/loop.py)
 - **First loop run did not lock** (a hand run at typical): the detector's slow enable (above) let the phase run
@@ -204,6 +214,15 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   qualification is a settling window of W/2 (+-2), then a steady span of 255 clk_ref cycles (1020 counts) at whose
   end the accumulated difference must equal its value at the span's start, so any slip of 0.1% or more moves it.
   Cold start to locked rose from 6.57 to 8.26 us at typ (limit 10 us), the relock flag from 2.35 to 4.04 us.
+- **vwin bench's transient operating point reached only by the transient fallback at fast** (dynamic and true gmin
+  stepping and source stepping failed; the two operating points at vctrl 1.2 V needed dynamic gmin stepping at every
+  corner). No node floats: 1 GOhm to ground on any one node, or rshunt, changed nothing, and with gmin stepping off
+  the first Newton step already reads NaN on every node. Newton from 0 V does not find the state of the comparators'
+  hysteresis loops. Fix: the bench sets each comparator's nodes near their state at 1.2 V as fractions of vcc. The
+  two 1.2 V operating points then converge directly at every corner; the transient's converges directly at fast,
+  slow and slow_cold and after dynamic gmin stepping at typ, ss_bcs_hot and ff_wcs_cold, never by the fallback. Which
+  corners need the stepping moves with the set values by a few percent of vcc, so no set of values was found that
+  removes it everywhere.
 
 ## Loop model (model/, stage model of benches/loop.py)
 - **Relock over the release spread missed its margin at the slow corners with the first build's filter** (R1
