@@ -21,7 +21,8 @@ chi hi 0 10f
 * start the operating point with both outputs low, as at vctrl 1.2 V
 * Each comparator's hysteresis switches feed its output stage back to its reference, and Newton started from 0 V
 * does not find that loop's one state at 1.2 V (source stepping failed at fast). Each comparator's nodes are set
-* near it, as fractions of vcc, so the operating point converges without the transient fallback.
+* near it, as fractions of vcc, and Newton gets up to 1000 iterations, so the operating points converge directly.
+.options itl1=1000
 .nodeset v(lo)=0 v(hi)=0 v(xw.la)={0.32*vcc} v(xw.lb)={0.86*vcc} v(xw.lc)=0 v(xw.lcb)={vcc}
 .nodeset v(xw.ha)={0.63*vcc} v(xw.hb)={0.165*vcc} v(xw.hc)={vcc} v(xw.hcb)=0
 .control
