@@ -39,6 +39,7 @@ stress limits at the high supplies (fast transistors at the low supplies are fas
 | 11 | `signoff sim signoff/crossings.toml release --corner ss_bcs_cold,ff_wcs_cold -j 2` | c0f1328 | the same at the two cold crossing corners | about 10 min |
 | 12 | `signoff sim signoff/crossings.toml clkout c2c_fb cml2cmos_quiet lpf_ac --corner fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 1` | dc5671d | the converters on their filtered rail (clkout with its 350 mV stress drive) and the filter with its bleeds | about 8 min |
 | 13 | `signoff sim signoff/crossings.toml div4 vwin --corner fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 1 --out build/signoff/crossings_lg` | 579573f | div4 with its keeper and precharge, vwin with its node set | under 2 min |
+| 14 | `signoff sim signoff/crossings.toml vwin --corner typ,slow,slow_cold,fast,fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 1 --out build/signoff/crossings_vw` | 7e93657 | vwin with its node set and 1000 Newton iterations, at the four locked and five crossing corners | under 2 min |
 
 All runs are on the schematics, with the kit's models at each corner. Every figure below names its run by number. The
 tables are the runs' spec/values.csv, one column a corner, with each row's limit beside it.
@@ -100,9 +101,9 @@ A row in **bold** is missed at that corner; the misses are listed below the tabl
 
 Run 13 repeats div4 and vwin on the present div4, whose flops no longer leave a node floating with the clock held
 low: every div4 row is met (div4_stress 1.174, 1.213, 1.207, 1.296 and 1.292 V), and each operating point converges
-without gmin or source stepping. vwin's rows read as in run 4 within 0.1 mV and 0.5 ns, with the same stress miss
-at ff_wcs_cold (-26.5 mV); its transient's operating point still needs dynamic gmin stepping at ss_bcs_hot and
-ff_wcs_cold.
+without gmin or source stepping. vwin's rows read as in run 4 within 0.1 mV and 0.5 ns in runs 13 and 14, with the
+same stress miss at ff_wcs_cold (-26.5 mV). In run 14 every vwin operating point converges directly except the
+transient's at ss_bcs_hot, which needs dynamic gmin stepping.
 
 ### Dividers (run 2) and release (run 6; the locked corners of the same run read release_phase typ 23.67, slow 267.4, slow_cold 88.39, fast 41.84 deg)
 

@@ -142,8 +142,9 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
 - **div4 bench's operating point reached only by the transient fallback at slow_cold** (dynamic and true gmin
   stepping and source stepping failed; `signoff sim signoff/grelock.toml div4 --corner slow_cold` at ffcdacc). With
   the clock low each TSPC flop left three nodes with no DC path: the output (a, b), which neither half of stage 3
-  drives; n2 in stage 2's stack while x is low; n1 in stage 1's stack while d is high. Each one fixed alone, in a
-  copy with 1 GOhm to ground, was not enough. The same nodes float in the product while the feedback converter is
+  drives; n2 in stage 2's stack while x is low; n1 in stage 1's stack while d is high. 1 GOhm to ground in
+  scratch copies showed which matter: the output for one flop, n2 for two div4 side by side, n1 for the whole
+  bench. The same nodes float in the product while the feedback converter is
   disabled or the reference is lost. Fix: a weak inverter from each buffer's output keeps a and b; a minimum PMOS
   precharges n2 with y; a minimum NMOS holds n1 low while d is high; n1's MIM raised to 3.4 fF, since without it d's
   edges pulled n1 51 mV below gnd at fast (div4_stress 1.321 V). The operating point converges without stepping at
@@ -217,12 +218,12 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
 - **vwin bench's transient operating point reached only by the transient fallback at fast** (dynamic and true gmin
   stepping and source stepping failed; the two operating points at vctrl 1.2 V needed dynamic gmin stepping at every
   corner). No node floats: 1 GOhm to ground on any one node, or rshunt, changed nothing, and with gmin stepping off
-  the first Newton step already reads NaN on every node. Newton from 0 V does not find the state of the comparators'
-  hysteresis loops. Fix: the bench sets each comparator's nodes near their state at 1.2 V as fractions of vcc. The
-  two 1.2 V operating points then converge directly at every corner; the transient's converges directly at fast,
-  slow and slow_cold and after dynamic gmin stepping at typ, ss_bcs_hot and ff_wcs_cold, never by the fallback. Which
-  corners need the stepping moves with the set values by a few percent of vcc, so no set of values was found that
-  removes it everywhere.
+  the first Newton run ends with NaN on every node. Newton from 0 V does not find the state of the comparators'
+  hysteresis loops, and the transient's operating point also ran out of iterations. Fix: the bench sets each
+  comparator's nodes near their state at 1.2 V as fractions of vcc and allows 1000 Newton iterations. Every
+  operating point then converges directly at the four locked corners and four of the five crossing corners; the
+  transient's at ss_bcs_hot still needs dynamic gmin stepping (crossing run 14), never the fallback. Which corners
+  need it moves with the set values by a few percent of vcc, and 5000 iterations did not help there.
 
 ## Loop model (model/, stage model of benches/loop.py)
 - **Relock over the release spread missed its margin at the slow corners with the first build's filter** (R1
