@@ -12,7 +12,7 @@ plant that stands in for the analog loop.
   detector's current at zero while the logic believes the detector is on.
 - `test_logic.py` holds the scenarios (table in doc/datasheet.md, Logic).
 
-Run `.venv/bin/python tests/logic/run.py` (about 3 CPU minutes) or `signoff sim signoff/grelock.toml logic`.
+Run `.venv/bin/python tests/logic/run.py` (about 1 CPU minute) or `signoff sim signoff/grelock.toml logic`.
 
 ## Band choice and count threshold
 
