@@ -295,14 +295,14 @@ simulation with seed 1; lengths are counts of reference cycles.
 | slip_fast, slip_slow | detector current held at zero, oscillator 0.1% fast or slow at vmid in the lock band, over 8000 cycles: vctrl stays inside the window, vwin never fires, locked never rises, out_of_range after four releases in band 8 | pass |
 
 Run: `signoff sim signoff/grelock.toml logic` at commit 4a28d27: scenario_failures = 0, coldstart_us = 8.258,
-relock_flag_us = 4.036, about 1 CPU minute (66 s, the same figures at commit 367557d). The planted fault tests/faults/locked_kept_on_ref_loss.patch, applied
-to a copy at the same commit, fails only ref_loss. Before the steady span (commit 1eb2f4d) the model bench's cold
-start at typ (`signoff sim signoff/grelock.toml model --corner typ`, commit a0ed590) gave coldstart_us = 6.573 on
-its own parameters, 6.710 us at fast with 300 MHz and 6.442 us at slow_cold with 312.5 MHz, and the whole bench on
-slow_cold's parameters (`.venv/bin/python tests/logic/run.py --params` that run's params.json) gave
-scenario_failures = 0; there 280 MHz lies inside the reach (4.317 to 5.181 GHz) and locks, and 330 MHz is out of
-range in band 15. The steady span adds 1.69 us at typ and scales with the clk_ref period, which puts fast at
-300 MHz near 8.4 us; the model bench has not been run on this RTL.
+relock_flag_us = 4.036, about 1 CPU minute (66 s, the same figures at commit 367557d). The planted fault
+tests/faults/locked_kept_on_ref_loss.patch, applied to a copy at the same commit, fails only ref_loss. Before the
+steady span (commit 1eb2f4d) the model bench's cold start at typ (`signoff sim signoff/grelock.toml model --corner
+typ`, commit a0ed590) gave coldstart_us = 6.573 on its own parameters, 6.710 us at fast with 300 MHz and 6.442 us at
+slow_cold with 312.5 MHz, and the whole bench on slow_cold's parameters (`.venv/bin/python tests/logic/run.py
+--params` that run's params.json) gave scenario_failures = 0; there 280 MHz lies inside the reach (4.317 to 5.181
+GHz) and locks, and 330 MHz is out of range in band 15. The steady span adds 1.69 us at typ and scales with the
+clk_ref period, which puts fast at 300 MHz near 8.4 us; the model bench has not been run on this RTL.
 
 330 MHz lies inside the oscillator's reach at typical (band 15 reaches 5.366 GHz at vctrl 1.7 V), so no logic can
 tell it from a legal reference: the loop locks at 5.28 GHz with vctrl inside the window. The scenario reports
