@@ -302,7 +302,9 @@ typ`, commit a0ed590) gave coldstart_us = 6.573 on its own parameters, 6.710 us 
 slow_cold with 312.5 MHz, and the whole bench on slow_cold's parameters (`.venv/bin/python tests/logic/run.py
 --params` that run's params.json) gave scenario_failures = 0; there 280 MHz lies inside the reach (4.317 to 5.181
 GHz) and locks, and 330 MHz is out of range in band 15. The steady span adds 1.69 us at typ and scales with the
-clk_ref period, which puts fast at 300 MHz near 8.4 us; the model bench has not been run on this RTL.
+clk_ref period: the coldstart scenario on the typ parameters with fref_hz set to 300 and 312.5 MHz (`.venv/bin/python
+tests/logic/run.py --scenario coldstart --params` a copy, commit 058b956) gave 8.430 and 8.093 us. The model bench
+has not been run on this RTL.
 
 330 MHz lies inside the oscillator's reach at typical (band 15 reaches 5.366 GHz at vctrl 1.7 V), so no logic can
 tell it from a legal reference: the loop locks at 5.28 GHz with vctrl inside the window. The scenario reports
