@@ -442,29 +442,38 @@ def stage_loop(c):
 def stage_model(c):
     sys.path.insert(0, ROOT)
     from model import loop as model_loop, params as model_params
-    # measure the blocks at the corner
-    p = model_params.measure(c.dir)
+    # measure the blocks at the corner, each reference's band and lock point
+    p = model_params.measure(c.dir, references=model_params.REFERENCES_HZ)
     p["generated_by"] = (f"benches/loop.py model at {c.name} (signoff sim signoff/grelock.toml model --corner {c.name}); "
                          "tests/cases/plant_typ.json is the typ corner's, copied by make plant")
     plant = os.path.join(c.dir, "params.json")
     model_params.save(p, plant)
-    print(f"# band {p['lock_band']}, vctrl at lock {p['vctrl_lock_v']:.3f} V, Kvco {p['kvco_hz_per_v'] / 1e6:.1f} MHz/V")
-    print(f"# I {p['i_up_a'] * 1e3:.4f} / {p['i_dn_a'] * 1e3:.4f} mA, R1 {p['r1_ohm']:.0f}, C1 {p['c1_f'] * 1e12:.2f}p, "
-          f"C2 {p['c2_f'] * 1e12:.3f}p, R3 {p['r3_ohm']:.0f}, C3 {p['c3_f'] * 1e12:.3f}p, vmid {p['vmid_v']:.3f} V")
-    # run the model
-    figures = {
-        "bw_mhz": model_loop.bandwidth_hz(p) / 1e6,
-        "peaking_db": model_loop.peaking_db(p),
-        "pm_deg": model_loop.phase_margin_deg(p),
-        "kvco_mhz_per_v": p["kvco_hz_per_v"] / 1e6,
-        "vctrl_lock_v": p["vctrl_lock_v"],
-    }
-    print("# relock over the release spread, both offset signs", flush=True)
-    figures["relock_ns"] = model_loop.relock_ns(p)
-    for k, v in figures.items():
-        if not np.isfinite(v):
-            raise spicelib.SimError(f"{k} is not a number")
-        print(f"{k} = {v:.3f}")
+    say(f"I {p['i_up_a'] * 1e3:.4f} / {p['i_dn_a'] * 1e3:.4f} mA, R1 {p['r1_ohm']:.0f}, C1 {p['c1_f'] * 1e12:.2f}p, "
+        f"C2 {p['c2_f'] * 1e12:.3f}p, R3 {p['r3_ohm']:.0f}, C3 {p['c3_f'] * 1e12:.3f}p, vmid {p['vmid_v']:.3f} V")
+    print(f"band_step_err_pct = {p['band_step_err_pct']:.4f}")
+
+    # run the model at each reference
+    for fref in model_params.REFERENCES_HZ:
+        q = model_params.at_reference(p, fref)
+        say(f"reference {fref / 1e6:.2f} MHz: band {q['lock_band']}, vctrl at lock {q['vctrl_lock_v']:.3f} V, "
+            f"Kvco {q['kvco_hz_per_v'] / 1e6:.1f} MHz/V; relock over the release spread, both offset signs")
+        figures = {
+            "bw_mhz": model_loop.bandwidth_hz(q) / 1e6,
+            "peaking_db": model_loop.peaking_db(q),
+            "pm_deg": model_loop.phase_margin_deg(q),
+            "relock_ns": model_loop.relock_ns(q),
+        }
+        for k, v in figures.items():
+            if not np.isfinite(v):
+                raise spicelib.SimError(f"{k} at {fref / 1e6:.2f} MHz is not a number")
+        tag = f"{fref / 1e6:.2f}".replace(".", "p").rstrip("0").rstrip("p")
+        print(f"band_{tag} = {q['lock_band']}")
+        print(f"kvco_mhz_per_v_{tag} = {q['kvco_hz_per_v'] / 1e6:.3f}")
+        print(f"vctrl_lock_v_{tag} = {q['vctrl_lock_v']:.4f}")
+        for k, v in figures.items():
+            print(f"{k} = {v:.3f}", flush=True)
+    say(f"model parameters and figures: {cpu_min():.1f} CPU minutes so far")
+
     # run the logic against the model from cold
     logic = os.path.join(ROOT, "tests", "logic", "run.py")
     if not os.path.exists(logic):

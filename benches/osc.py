@@ -7,14 +7,16 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import spicelib  # noqa: E402
+from model import params  # noqa: E402
 
 VSECT = [0.3, 0.7, 1.2, 1.7, 2.2]               # vctrl sections, V (tuning is monotonic: the window's ends bound it)
 WINDOW = (0.7, 1.7)                            # settled control window
 T_FIRST = 3.0e-9      # first section: start-up and settling, s
 T_SECT = 2.0e-9       # every later section, s (0.2 ns ramp, then flat)
 T_RAMP = 0.2e-9
-TSTEP = 4e-12         # about 50 steps a cycle at 5 GHz (trap, fixed maximum step)
+TSTEP = params.STEP   # the model's method and step, shown to converge by a run at half the step
 NCYC = 5              # cycles averaged at the end of each section
 C_OUT, C_BUF = 40e-15, 30e-15
 TOP = "xvco vctrl b0 b1 b2 b3 en out_p out_n buf_p buf_n vcc vdd 0 vco"
@@ -48,8 +50,9 @@ def vctrl_pwl():
     return " ".join(f"{t:.4e} {v}" for t, v in pts)
 
 
-def write_deck(folder, band, header, netlist, nodes):
+def write_deck(folder, band, header, netlist, nodes, step=TSTEP, name=None):
     bits = [(band >> k) & 1 for k in range(4)]
+    name = name or f"band_{band:02d}"
     tstop = section_edges()[-1][1]
     lines = [f"* osc bench: band {band}",
              f".include {header}",
@@ -64,15 +67,15 @@ def write_deck(folder, band, header, netlist, nodes):
               f"cl_bufp buf_p 0 {C_BUF}", f"cl_bufn buf_n 0 {C_BUF}",
               "* start-up kick: 1 mA for 60 ps into out_p",
               "ikick 0 out_p pwl(0 0 20p 1m 80p 1m 100p 0)",
-              f".tran {TSTEP} {tstop:.4e} 0 {TSTEP}",
-              ".options method=trap rshunt=1e12",
+              f".tran {step:.3e} {tstop:.4e} 0 {step:.3e}",
+              f".options method={params.METHOD} rshunt=1e12",
               ".control",
               "save time " + " ".join(f"v({n})" for n in nodes),
               "run",
-              f"write band_{band:02d}.raw",
+              f"write {name}.raw",
               ".endc",
               ".end"]
-    path = os.path.join(folder, f"band_{band:02d}.cir")
+    path = os.path.join(folder, f"{name}.cir")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
     return path
@@ -97,8 +100,8 @@ def write_plain(folder, name, header, netlist, nodes, band, vctrl, tstop=None, v
         lines += [".options rshunt=1e12", ".control", "op"]
     else:
         lines += [f"ikick 0 out_p {kick}",
-                  f".tran {TSTEP} {tstop:.4e} 0 {TSTEP}",
-                  ".options method=trap rshunt=1e12",
+                  f".tran {TSTEP:.3e} {tstop:.4e} 0 {TSTEP:.3e}",
+                  f".options method={params.METHOD} rshunt=1e12",
                   ".control",
                   "save time i(vcc) " + " ".join(f"v({n})" for n in nodes),
                   "run"]
@@ -197,6 +200,14 @@ def main():
     i12 = VSECT.index(VC_PUSH)
     lock = int(np.argmin(np.abs(f[:, i12] - 4.9e9)))
     print(f"# lock band {lock}: {f[lock, i12] / 1e9:.4f} GHz at vctrl {VC_PUSH} V", flush=True)
+
+    # rerun the lock band at half the step
+    deck = write_deck(folder, lock, header, netlist, ["out_p", "out_n", "buf_p", "buf_n"], TSTEP / 2,
+                      f"band_{lock:02d}_half")
+    spicelib.run_ngspice(deck, folder)
+    f_half, _ = measure(spicelib.read_raw(os.path.join(folder, f"band_{lock:02d}_half.raw")), lock)
+    step_err = params.check_step(f[lock], f_half)
+    print(f"band_step_err_pct = {step_err:.4f}", flush=True)
 
     def judge(raw, what):
         nonlocal margin, worst

@@ -151,18 +151,13 @@ def band_search(c, vmid):
 
 
 def lock_point(c, band):
-    """The lock voltage and Kvco on the band from one run of settled sections, as the model measures them."""
+    """The lock voltage on the band's settled curve and the local Kvco from a small step there, as the model
+    reads them, and the step's error against a run at half the step."""
     grid = params.GRID_V
-    f = params.band_run(c, band, grid, params.T_START + params.T_SETTLE, params.T_SETTLE, 2e-9)
-    target = N * c.fref
-    if not f[0] < target < f[-1]:
-        raise spicelib.SimError(f"band {band} spans {f[0] / 1e9:.4f}-{f[-1] / 1e9:.4f} GHz over the window, "
-                                f"not {target / 1e9:.4f}")
-    v_lock = float(np.interp(target, f, grid))
-    # take Kvco across one grid step centred on the lock voltage
-    half = (grid[1] - grid[0]) / 2
-    kvco = float((np.interp(v_lock + half, grid, f) - np.interp(v_lock - half, grid, f)) / (2 * half))
-    return v_lock, kvco
+    f = params.band_run(c, band, grid, params.T_START + params.T_SETTLE, params.T_SETTLE, params.T_MEASURE)
+    v_lock, kvco, _, f_step = params.lock_point(c, band, N * c.fref, grid, f)
+    _, f_half, _ = params.small_step(c, band, v_lock, params.STEP / 2, f"step_half_band{band:02d}")
+    return v_lock, kvco, params.check_step(f_step, f_half)
 
 
 def vco_capacitance(c, band, v_lock):
@@ -264,7 +259,7 @@ def main():
             vmid = 0.48 * c.vcc       # the filter's hold level: 12 of 25 parts of vcc (lpf)
             band = band_search(c, vmid)
             say(f"band {band} chosen; settled sections next ({cpu_min():.2f} CPU minutes so far)")
-            v_lock, kvco = lock_point(c, band)
+            v_lock, kvco, step_err = lock_point(c, band)
             c_vco = vco_capacitance(c, band, v_lock)
             delay = delay.result()
         say(f"lock at {v_lock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, oscillator port {c_vco * 1e15:.1f} fF, "
@@ -289,6 +284,7 @@ def main():
     except (spicelib.SimError, ValueError) as e:
         sys.exit(f"spur bench: {e}")
 
+    print(f"band_step_err_pct = {step_err:.4f}")
     print(f"lock_band = {band}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"v_lock_v = {v_lock:.4f}")

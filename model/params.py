@@ -12,12 +12,20 @@ import spicelib  # noqa: E402
 
 N = 16
 FREF_HZ = {"typ": 306.25e6, "slow": 312.5e6, "slow_cold": 312.5e6, "fast": 300e6}
+REFERENCES_HZ = (300e6, 306.25e6, 312.5e6)
 WINDOW_V = [0.7, 1.7]
 GRID_V = [0.7, 0.95, 1.2, 1.45, 1.7]
-COARSE_V = [0.7, 1.2, 1.7]          # every band
+COARSE_V = [0.7, 1.7]               # every band, after its section at vmid
 T_START, T_COARSE, T_SETTLE = 4e-9, 3e-9, 10e-9
 T_RAMP = 0.2e-9
-STEP = 4e-12
+T_MEASURE = 4e-9                    # tail of a settled section that is counted
+DV_KVCO = 0.05                      # half the small step that reads the local Kvco
+
+# One method and step for every run that picks a band or reads Kvco. Trap's frequency error is (w h)^2 / 12:
+# 0.03% at 2 ps and 4.9 GHz, so a run at half the step moves the frequency by about 0.025%.
+METHOD = "trap"
+STEP = 2e-12
+STEP_ERR_MAX_PCT = 0.05
 FB_CM, FB_SWING = 0.9, 0.15         # the feedback's MOS CML level at the detector
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORE = os.path.join(ROOT, "blocks", "grelock_core.spice")
@@ -102,18 +110,18 @@ def section_pwl(levels, first, each):
 
 
 # run one band over flat vctrl sections
-def band_run(c, band, levels, first, each, t_meas):
+def band_run(c, band, levels, first, each, t_meas, step=STEP, name=None):
     pwl, tstop = section_pwl(levels, first, each)
-    name = f"band{band:02d}_{len(levels)}"
+    name = name or f"band{band:02d}_{len(levels)}"
     run_deck(c, name, [
         f"ven en 0 {c.vdd}"] + [f"vb{k} b{k} 0 {c.vdd if (band >> k) & 1 else 0}" for k in range(4)] + [
         f"vct vctrl 0 pwl({pwl})",
         VCO,
         "cl_op out_p 0 40f", "cl_on out_n 0 40f", "cl_bp buf_p 0 30f", "cl_bn buf_n 0 30f",
         "ikick 0 out_p pwl(0 0 20p 1m 80p 1m 100p 0)",
-        ".options method=trap rshunt=1e12",
+        f".options method={METHOD} rshunt=1e12",
         ".control",
-        f"tran {STEP} {tstop:.4e} 0 {STEP}",
+        f"tran {step:.3e} {tstop:.4e} 0 {step:.3e}",
         f"write {name}.raw time v(out_p) v(out_n)",
         ".endc"])
     raw = spicelib.read_raw(os.path.join(c.dir, f"{name}.raw"))
@@ -208,12 +216,75 @@ def measure_release(c):
     return echoed(log, "release_error_deg")
 
 
-def measure(workdir, release=True, workers=2):
-    """The model's parameters at the corner; release=False leaves out the release spread (relock's only input).
-    Up to `workers` ngspice runs at a time: the release deck beside the band runs."""
+def step_error_pct(f_step, f_half):
+    """Largest change of the frequencies from a run at the step to a run at half the step, in % of the latter."""
+    f_step = np.asarray(f_step, dtype=float)
+    f_half = np.asarray(f_half, dtype=float)
+    if f_step.shape != f_half.shape or f_step.size == 0:
+        raise ValueError("the two runs must give the same number of frequencies")
+    if not (np.all(np.isfinite(f_step)) and np.all(np.isfinite(f_half)) and np.all(f_step > 0) and np.all(f_half > 0)):
+        raise ValueError("a frequency is missing, not a number or not positive")
+    return float(np.max(np.abs(f_step / f_half - 1)) * 100)
+
+
+def check_step(f_step, f_half, limit_pct=STEP_ERR_MAX_PCT):
+    """The step's error, raising when it is over the limit."""
+    err = step_error_pct(f_step, f_half)
+    if err > limit_pct:
+        raise spicelib.SimError(f"{METHOD} at {STEP * 1e12:g} ps moves the frequency {err:.3f}% from the run at "
+                                f"half the step, over {limit_pct}%")
+    return err
+
+
+def pick_band(f_vmid, target_hz):
+    """The band that the logic's search ends on: the nearest N fref with vctrl held at vmid."""
+    if not f_vmid:
+        raise ValueError("no band frequencies to pick from")
+    for b, f in f_vmid.items():
+        if not (np.isfinite(f) and f > 0):
+            raise ValueError(f"band {b}: frequency {f} is not a frequency")
+    return int(min(sorted(f_vmid), key=lambda b: abs(f_vmid[b] - target_hz)))
+
+
+def small_step(c, band, v_lock, step=STEP, name=None):
+    """Two settled sections DV_KVCO either side of the lock voltage: their frequencies and the local Kvco."""
+    levels = [v_lock - DV_KVCO, v_lock + DV_KVCO]
+    f = band_run(c, band, levels, T_START + T_SETTLE, T_SETTLE, T_MEASURE, step,
+                 name or f"kvco{band:02d}_{int(round(v_lock * 1e4)):05d}")
+    return levels, f, float((f[1] - f[0]) / (2 * DV_KVCO))
+
+
+def lock_point(c, band, target_hz, v_grid, f_band, v_lock=None):
+    """The lock voltage on the band's settled curve, unless given, and the local Kvco from a small step there."""
+    if v_lock is None:
+        if not f_band[0] < target_hz < f_band[-1]:
+            raise spicelib.SimError(f"band {band} spans {f_band[0] / 1e9:.4f}-{f_band[-1] / 1e9:.4f} GHz over the "
+                                    f"window, not {target_hz / 1e9:.4f}")
+        v_lock = float(np.interp(target_hz, f_band, v_grid))
+    levels, f, kvco = small_step(c, band, v_lock)
+    if not kvco > 0:
+        raise spicelib.SimError(f"band {band}: Kvco {kvco / 1e6:.1f} MHz/V at {v_lock:.3f} V does not rise")
+    return v_lock, kvco, levels, f
+
+
+def merged_curve(v_grid, f_band, levels, f_levels):
+    """The band's curve with the small step's points in it, so the curve's slope at lock is the local Kvco."""
+    keep = [k for k, v in enumerate(v_grid) if all(abs(v - x) > 1.5 * DV_KVCO for x in levels)]
+    v = np.concatenate([np.asarray(v_grid, dtype=float)[keep], levels])
+    f = np.concatenate([np.asarray(f_band, dtype=float)[keep], f_levels])
+    order = np.argsort(v)
+    return v[order], f[order]
+
+
+def measure(workdir, release=True, workers=2, references=None, band=None, v_lock=None):
+    """The model's parameters at the corner, for each reference in `references` (default: the corner's hardest).
+    band and v_lock, where given, replace the search's band and the curve's lock voltage (one reference only).
+    release=False leaves out the release spread (relock's only input). Up to `workers` ngspice runs at a time."""
     c = Corner(workdir)
-    fref = FREF_HZ[c.name]
-    p = {"corner": c.name, "fref_hz": fref, "n": N, "window_v": WINDOW_V}
+    references = tuple(references or (FREF_HZ[c.name],))
+    if (band is not None or v_lock is not None) and len(references) != 1:
+        raise ValueError("a given band or lock voltage serves one reference only")
+    p = {"corner": c.name, "n": N, "window_v": WINDOW_V, "method": METHOD, "step_s": STEP}
     pool = ThreadPoolExecutor(max_workers=workers)
     rel = pool.submit(measure_release, c) if release else None
 
@@ -222,47 +293,85 @@ def measure(workdir, release=True, workers=2):
     p["vmid_v"] = vmid
     p["lpf"] = lpf
 
-    # coarse curves of every band
-    coarse = np.array(list(pool.map(lambda b: band_run(c, b, COARSE_V, T_START, T_COARSE, 1.5e-9), range(16))))
-    curves = np.array([np.interp(GRID_V, COARSE_V, coarse[b]) for b in range(16)])
-    # pick the band as the search does: held at vmid, nearest N fref
-    f_vmid = np.array([np.interp(vmid, COARSE_V, coarse[b]) for b in range(16)])
-    band = int(np.argmin(np.abs(f_vmid - N * fref)))
-    # settled curves of the bands that serve
-    fine = [b for b in (band - 1, band, band + 1) if 0 <= b <= 15]
-    for b in fine:
-        levels = GRID_V if b == band else COARSE_V
-        f = band_run(c, b, levels, T_START + T_SETTLE, T_SETTLE, 2e-9)
-        curves[b] = f if b == band else np.interp(GRID_V, COARSE_V, f)
-    v_lock = float(np.interp(N * fref, curves[band], GRID_V))
-    # take Kvco across one grid step centred on the lock voltage
-    half = (GRID_V[1] - GRID_V[0]) / 2
-    kvco = float((np.interp(v_lock + half, GRID_V, curves[band]) - np.interp(v_lock - half, GRID_V, curves[band])) / (2 * half))
-    p.update(lock_band=band, band_vctrl_v=GRID_V, band_f_hz=curves.tolist(), kvco_hz_per_v=kvco,
-             vctrl_lock_v=v_lock, settled_bands=fine)
+    # every band at vmid, then the window's ends
+    coarse = np.array(list(pool.map(
+        lambda b: band_run(c, b, [vmid] + COARSE_V, T_START, T_COARSE, 1.5e-9), range(16))))
+    v_coarse = [COARSE_V[0], vmid, COARSE_V[1]]
+    curves = np.array([np.interp(GRID_V, v_coarse, coarse[b][[1, 0, 2]]) for b in range(16)])
 
-    # current stage at the lock point
+    # settle the bands nearest each reference at vmid
+    targets = [N * f for f in references]
+    near = set()
+    for t in targets:
+        near.update(int(b) for b in np.argsort(np.abs(coarse[:, 0] - t))[:2])
+    if band is not None:
+        near.add(int(band))
+    near = sorted(near)
+    levels = [vmid] + GRID_V
+    settled = dict(zip(near, pool.map(
+        lambda b: band_run(c, b, levels, T_START + T_SETTLE, T_SETTLE, T_MEASURE), near)))
+    for b, f in settled.items():
+        curves[b] = f[1:]
+    f_vmid = {b: float(f[0]) for b, f in settled.items()}
+    print("# settled at vmid: " + ", ".join(f"band {b} {f / 1e9:.4f} GHz" for b, f in f_vmid.items()), flush=True)
+
+    # pick each reference's band and read its lock point
+    picks = [int(band) if band is not None else pick_band(f_vmid, t) for t in targets]
+    points = list(pool.map(lambda k: lock_point(c, picks[k], targets[k], GRID_V, curves[picks[k]], v_lock),
+                           range(len(targets))))
+
+    # check the step at the middle reference
+    k_mid = len(targets) // 2
+    b_mid, (v_mid, _, lv_mid, f_mid) = picks[k_mid], points[k_mid]
+    _, f_half, _ = small_step(c, b_mid, v_mid, STEP / 2, f"step_half_band{b_mid:02d}")
+    p["band_step_err_pct"] = check_step(f_mid, f_half)
+    p["step_check"] = {"band": b_mid, "vctrl_v": lv_mid, "f_step_hz": list(f_mid), "f_half_hz": list(f_half)}
+
+    # current stage and the oscillator's port
     v, up, dn, c_pd = measure_pd(c)
-    p["i_up_a"] = float(np.interp(v_lock, v, up))
-    p["i_dn_a"] = float(np.interp(v_lock, v, dn))
-    p["icp_max_v"] = compliance(v, up, v_lock, +1)
-    p["icp_min_v"] = compliance(v, dn, v_lock, -1)
-
-    # node totals: the filter's own, the pd's output, the varactors, the routes
-    c_vco = port_capacitance(c, "vco_cap", [f"ven en 0 {c.vdd}"] + [
-        f"vb{k} b{k} 0 {c.vdd if (band >> k) & 1 else 0}" for k in range(4)] + [
-        f"vct vctrl 0 dc {v_lock:.4f} ac 1", VCO,
-        "cl_op out_p 0 40f", "cl_on out_n 0 40f", "cl_bp buf_p 0 30f", "cl_bn buf_n 0 30f"], "vct")
-    p["c_pd_f"], p["c_vco_f"] = c_pd, c_vco
+    c_vco = list(pool.map(lambda k: port_capacitance(c, f"vco_cap{k}", [f"ven en 0 {c.vdd}"] + [
+        f"vb{i} b{i} 0 {c.vdd if (picks[k] >> i) & 1 else 0}" for i in range(4)] + [
+        f"vct vctrl 0 dc {points[k][0]:.4f} ac 1", VCO,
+        "cl_op out_p 0 40f", "cl_on out_n 0 40f", "cl_bp buf_p 0 30f", "cl_bn buf_n 0 30f"], "vct"),
+        range(len(targets))))
+    p["c_pd_f"] = c_pd
     p["r1_ohm"], p["c1_f"], p["r3_ohm"] = lpf["r1_ohm"], lpf["c1_f"], lpf["r3_ohm"]
     p["c2_f"] = lpf["c2_f"] + c_pd + route_capacitance("icp")
-    p["c3_f"] = lpf["c3_f"] + c_vco + route_capacitance("vctrl")
+    p["settled_bands"] = near
+    p["f_vmid_hz"] = {str(b): f for b, f in f_vmid.items()}
+
+    # one entry a reference
+    p["references"] = []
+    for k, fref in enumerate(references):
+        b, (vl, kvco, lv, fl) = picks[k], points[k]
+        v_curve, f_curve = merged_curve(GRID_V, curves[b], lv, fl)
+        band_f = [list(np.interp(v_curve, GRID_V, curves[i])) for i in range(16)]
+        band_f[b] = list(f_curve)
+        p["references"].append({
+            "fref_hz": fref, "lock_band": b, "vctrl_lock_v": vl, "kvco_hz_per_v": kvco,
+            "kvco_step_v": lv, "kvco_step_f_hz": list(fl),
+            "band_vctrl_v": list(v_curve), "band_f_hz": band_f,
+            "i_up_a": float(np.interp(vl, v, up)), "i_dn_a": float(np.interp(vl, v, dn)),
+            "icp_max_v": compliance(v, up, vl, +1), "icp_min_v": compliance(v, dn, vl, -1),
+            "c_vco_f": c_vco[k], "c3_f": lpf["c3_f"] + c_vco[k] + route_capacitance("vctrl")})
 
     # release spread about quadrature, at most the whole cycle
     if rel is not None:
         p["release_spread_deg"] = min(rel.result(), 180.0)
     pool.shutdown()
+
+    # the corner's hardest reference on top
+    k_top = references.index(FREF_HZ[c.name]) if FREF_HZ[c.name] in references else 0
+    p.update(p["references"][k_top])
     return p
+
+
+def at_reference(p, fref_hz):
+    """The parameters at one reference of the corner."""
+    for r in p["references"]:
+        if abs(r["fref_hz"] - fref_hz) < 1.0:
+            return {**p, **r}
+    raise KeyError(f"no parameters at {fref_hz / 1e6:.2f} MHz")
 
 
 def save(p, path):

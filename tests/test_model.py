@@ -66,3 +66,70 @@ def test_time_domain_matches_transfer(plant):
     diff = np.sqrt(np.mean((lag / step_s - err) ** 2))
     print(f"RMS difference {diff * 100:.1f}% of the step")
     assert diff < 0.1
+
+
+def test_pick_band_nearest_at_vmid():
+    # the search's end: the nearest band at vmid, whichever side of the target
+    f_vmid = {7: 4.860e9, 8: 4.915e9, 9: 4.970e9}
+    assert params.pick_band(f_vmid, 4.900e9) == 8
+    assert params.pick_band(f_vmid, 4.950e9) == 9
+    assert params.pick_band(dict(reversed(list(f_vmid.items()))), 4.880e9) == 7
+    assert params.pick_band({3: 5.0e9, 4: 4.8e9}, 4.81e9) == 4
+    assert params.pick_band({4: 4.8e9, 3: 5.0e9}, 4.99e9) == 3
+
+
+def test_pick_band_garbled_fails():
+    with pytest.raises(ValueError):
+        params.pick_band({}, 4.9e9)
+    with pytest.raises(ValueError):
+        params.pick_band({7: float("nan"), 8: 4.9e9}, 4.9e9)
+    with pytest.raises(ValueError):
+        params.pick_band({7: -4.9e9, 8: 4.9e9}, 4.9e9)
+
+
+def test_step_error_known_answer():
+    # 0.1% high at the step, then twice that: the reading doubles
+    f_half = np.array([4.90e9, 4.95e9])
+    one = params.step_error_pct(f_half * (1 + 1e-3), f_half)
+    two = params.step_error_pct(f_half * (1 - 2e-3), f_half)
+    assert one == pytest.approx(0.1, rel=1e-6)
+    assert two == pytest.approx(0.2, rel=1e-6)
+    # the worst section counts
+    assert params.step_error_pct([4.90e9, 4.95e9 * 1.0004], f_half) == pytest.approx(0.04, rel=1e-6)
+    assert params.step_error_pct([4.90e9 * 1.0004, 4.95e9], f_half) == pytest.approx(0.04, rel=1e-6)
+
+
+def test_step_check_limit():
+    f_half = np.array([4.9e9])
+    assert params.check_step(f_half * (1 + 2.5e-4), f_half) == pytest.approx(0.025, rel=1e-6)
+    with pytest.raises(params.spicelib.SimError):
+        params.check_step(f_half * (1 + 1e-3), f_half)
+
+
+def test_step_error_garbled_fails():
+    for a, b in (([4.9e9], [4.9e9, 4.95e9]), ([], []), ([float("nan")], [4.9e9]), ([0.0], [4.9e9]),
+                 ([4.9e9], [-4.9e9])):
+        with pytest.raises(ValueError):
+            params.step_error_pct(a, b)
+
+
+def test_merged_curve_slope_is_local_kvco():
+    # a chord of 120 MHz/V on the grid, 150 MHz/V in the small step about 1.31 V
+    grid = params.GRID_V
+    f_grid = [4.80e9 + 120e6 * (v - 0.7) for v in grid]
+    levels = [1.26, 1.36]
+    f_step = [4.80e9 + 120e6 * 0.61 - 7.5e6, 4.80e9 + 120e6 * 0.61 + 7.5e6]
+    v, f = params.merged_curve(grid, f_grid, levels, f_step)
+    assert np.all(np.diff(v) > 0)
+    slope = np.interp(1.32, v, f) - np.interp(1.30, v, f)
+    assert slope / 0.02 == pytest.approx(150e6, rel=1e-6)
+    assert 1.2 not in list(v) and 1.45 in list(v)
+
+
+def test_at_reference():
+    p = {"n": 16, "fref_hz": 306.25e6, "references": [{"fref_hz": 300e6, "lock_band": 7},
+                                                      {"fref_hz": 312.5e6, "lock_band": 10}]}
+    assert params.at_reference(p, 312.5e6)["lock_band"] == 10
+    assert params.at_reference(p, 300e6)["fref_hz"] == 300e6
+    with pytest.raises(KeyError):
+        params.at_reference(p, 306.25e6)
