@@ -5,20 +5,33 @@ vdd vdd 0 {vdd}
 vs2 vdd2 0 {vdd}
 ven en 0 {vdd}
 
-* drive them at 250, 300 and 370 MHz, 125 mV peak a side about 0.8 and 1.0 V
-.param amp=0.125
-vp0 inp0 0 sin(0.8 {amp} 250e6 0 0 0)
-vn0 inn0 0 sin(0.8 {amp} 250e6 0 0 180)
-vp1 inp1 0 sin(1.0 {amp} 250e6 0 0 0)
-vn1 inn1 0 sin(1.0 {amp} 250e6 0 0 180)
-vp2 inp2 0 sin(0.8 {amp} 300e6 0 0 0)
-vn2 inn2 0 sin(0.8 {amp} 300e6 0 0 180)
-vp3 inp3 0 sin(1.0 {amp} 300e6 0 0 0)
-vn3 inn3 0 sin(1.0 {amp} 300e6 0 0 180)
-vp4 inp4 0 sin(0.8 {amp} 370e6 0 0 0)
-vn4 inn4 0 sin(0.8 {amp} 370e6 0 0 180)
-vp5 inp5 0 sin(1.0 {amp} 370e6 0 0 0)
-vn5 inn5 0 sin(1.0 {amp} 370e6 0 0 180)
+* drive them at 250, 300 and 370 MHz, 125 mV peak a side about 0.8 and 1.0 V, through the last divider's
+* 6.25 kOhm loads
+.param amp=0.125 rsrc=6.25k
+vp0 srcp0 0 sin(0.8 {amp} 250e6 0 0 0)
+vn0 srcn0 0 sin(0.8 {amp} 250e6 0 0 180)
+rp0 srcp0 inp0 {rsrc}
+rn0 srcn0 inn0 {rsrc}
+vp1 srcp1 0 sin(1.0 {amp} 250e6 0 0 0)
+vn1 srcn1 0 sin(1.0 {amp} 250e6 0 0 180)
+rp1 srcp1 inp1 {rsrc}
+rn1 srcn1 inn1 {rsrc}
+vp2 srcp2 0 sin(0.8 {amp} 300e6 0 0 0)
+vn2 srcn2 0 sin(0.8 {amp} 300e6 0 0 180)
+rp2 srcp2 inp2 {rsrc}
+rn2 srcn2 inn2 {rsrc}
+vp3 srcp3 0 sin(1.0 {amp} 300e6 0 0 0)
+vn3 srcn3 0 sin(1.0 {amp} 300e6 0 0 180)
+rp3 srcp3 inp3 {rsrc}
+rn3 srcn3 inn3 {rsrc}
+vp4 srcp4 0 sin(0.8 {amp} 370e6 0 0 0)
+vn4 srcn4 0 sin(0.8 {amp} 370e6 0 0 180)
+rp4 srcp4 inp4 {rsrc}
+rn4 srcn4 inn4 {rsrc}
+vp5 srcp5 0 sin(1.0 {amp} 370e6 0 0 0)
+vn5 srcn5 0 sin(1.0 {amp} 370e6 0 0 180)
+rp5 srcp5 inp5 {rsrc}
+rn5 srcn5 inn5 {rsrc}
 x0 inp0 inn0 en out0 vdd 0 cml2cmos s=0.25
 x1 inp1 inn1 en out1 vdd 0 cml2cmos s=0.25
 x2 inp2 inn2 en out2 vdd2 0 cml2cmos s=0.25
@@ -34,9 +47,11 @@ cl3 out3 0 15f
 cl4 out4 0 15f
 cl5 out5 0 15f
 
-* take the quadrature part of the 300 MHz input currents
+* take both parts of the 300 MHz input currents
 bq2 q2 0 v = -i(vp2)*cos(2*pi*300e6*time)
 bq3 q3 0 v = -i(vp3)*cos(2*pi*300e6*time)
+bi2 i2p 0 v = -i(vp2)*sin(2*pi*300e6*time)
+bi3 i3p 0 v = -i(vp3)*sin(2*pi*300e6*time)
 
 .tran 54p 117n
 .control
@@ -155,8 +170,16 @@ meas tran i2 avg i(vs2) from=$&t0 to=$&t1
 let i_vdd_ma = -1000*i2
 meas tran q2a avg v(q2) from=$&t0 to=$&t1
 meas tran q3a avg v(q3) from=$&t0 to=$&t1
-let qa = (q2a gt q3a) ? q2a : q3a
-let cin_ff = 1e15*2*qa/(2*pi*300e6*0.125)
+meas tran p2a avg v(i2p) from=$&t0 to=$&t1
+meas tran p3a avg v(i3p) from=$&t0 to=$&t1
+* the source's resistance is real, so the input's capacitance is (G^2 + B^2)/(w B) of the source's admittance
+let b2 = 2*q2a/0.125
+let g2 = 2*p2a/0.125
+let b3 = 2*q3a/0.125
+let g3 = 2*p3a/0.125
+let c2 = (g2*g2 + b2*b2)/(2*pi*300e6*b2)
+let c3 = (g3*g3 + b3*b3)/(2*pi*300e6*b3)
+let cin_ff = 1e15*((c2 gt c3) ? c2 : c3)
 echo i_vdd_ma = $&i_vdd_ma
 echo cin_ff = $&cin_ff
 .endc

@@ -8,14 +8,21 @@ vs1 vdd1 0 {vdd}
 vs2 vdd2 0 {vdd}
 vs3 vdd3 0 {vdd}
 
-* drive them at 4.8, 5.0 and 5.6 GHz, 150 mV peak a side about 1.1 V
-.param amp=0.15 cm=1.1
-vp0 inp0 0 sin({cm} {amp} 4.8e9 0 0 0)
-vn0 inn0 0 sin({cm} {amp} 4.8e9 0 0 180)
-vp1 inp1 0 sin({cm} {amp} 5.0e9 0 0 0)
-vn1 inn1 0 sin({cm} {amp} 5.0e9 0 0 180)
-vp2 inp2 0 sin({cm} {amp} 5.6e9 0 0 0)
-vn2 inn2 0 sin({cm} {amp} 5.6e9 0 0 180)
+* drive them at 4.8, 5.0 and 5.6 GHz, 150 mV peak a side about 1.1 V, through the oscillator's buffer taps
+* (400 Ohm: the 360 Ohm level shift and the follower)
+.param amp=0.15 cm=1.1 rsrc=400
+vp0 srcp0 0 sin({cm} {amp} 4.8e9 0 0 0)
+rp0 srcp0 inp0 {rsrc}
+vn0 srcn0 0 sin({cm} {amp} 4.8e9 0 0 180)
+rn0 srcn0 inn0 {rsrc}
+vp1 srcp1 0 sin({cm} {amp} 5.0e9 0 0 0)
+rp1 srcp1 inp1 {rsrc}
+vn1 srcn1 0 sin({cm} {amp} 5.0e9 0 0 180)
+rn1 srcn1 inn1 {rsrc}
+vp2 srcp2 0 sin({cm} {amp} 5.6e9 0 0 0)
+rp2 srcp2 inp2 {rsrc}
+vn2 srcn2 0 sin({cm} {amp} 5.6e9 0 0 180)
+rn2 srcn2 inn2 {rsrc}
 x0 inp0 inn0 en out0 vdd0 0 cml2cmos s=1
 x1 inp1 inn1 en out1 vdd1 0 cml2cmos s=1
 x2 inp2 inn2 en out2 vdd2 0 cml2cmos s=1
@@ -24,8 +31,10 @@ cl1 out1 0 50f
 cl2 out2 0 50f
 
 * a fourth at 5.0 GHz with 350 mV a side, above the buffer's largest swing, for the stress check only
-vp3 inp3 0 sin({cm} 0.35 5.0e9 0 0 0)
-vn3 inn3 0 sin({cm} 0.35 5.0e9 0 0 180)
+vp3 srcp3 0 sin({cm} 0.35 5.0e9 0 0 0)
+rp3 srcp3 inp3 {rsrc}
+vn3 srcn3 0 sin({cm} 0.35 5.0e9 0 0 180)
+rn3 srcn3 inn3 {rsrc}
 x3 inp3 inn3 en out3 vdd3 0 cml2cmos s=1
 cl3 out3 0 50f
 

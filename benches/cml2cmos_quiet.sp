@@ -1,17 +1,23 @@
 * cml2cmos quiet with en low (design review DR-7)
 .param amp=0.15 cm=1.1
 vdd vdd 0 {vdd}
-* hold en low from power-up
+* hold en low from power-up; inputs through the oscillator's buffer taps (400 Ohm), en from the logic (1 kOhm)
 vsa vdda 0 {vdd}
-vena ena 0 0
-vcma inpa 0 {cm}
-vcna inna 0 {cm}
+vena ena_src 0 0
+rena ena_src ena 1k
+vcma srca 0 {cm}
+vcna srcna 0 {cm}
+rcpa srca inpa 400
+rcna srcna inna 400
 xa inpa inna ena outa vdda 0 cml2cmos s=1
 cla outa 0 50f
 * disable while running
-venb enb 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
-vipb inpb 0 sin({cm} {amp} 5e9 0 0 0)
-vinb innb 0 sin({cm} {amp} 5e9 0 0 180)
+venb enb_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+renb enb_src enb 1k
+vipb srcb 0 sin({cm} {amp} 5e9 0 0 0)
+vinb srcnb 0 sin({cm} {amp} 5e9 0 0 180)
+rcpb srcb inpb 400
+rcnb srcnb innb 400
 xb inpb innb enb outb vdd 0 cml2cmos s=1
 clb outb 0 50f
 .tran 4p 20n

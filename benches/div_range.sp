@@ -5,10 +5,12 @@ vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 vrst rst 0 0
 
-* drive it at the oscillator's weakest level
+* drive it at the oscillator's weakest level, through its emitter followers (35 Ohm)
 .param fin=4e9
-vip in_p 0 sin(1.6 0.2 {fin})
-vin in_n 0 sin(1.6 -0.2 {fin})
+vip src_p 0 sin(1.6 0.2 {fin})
+vin src_n 0 sin(1.6 -0.2 {fin})
+rip src_p in_p 35
+rin src_n in_n 35
 
 * chain the four stages
 xh in_p in_n rst d1p d1n vcc 0 div2_hbt

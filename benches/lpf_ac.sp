@@ -1,6 +1,8 @@
 * lpf impedance and hold (design review DR-1)
 vcc vcc 0 {vcc}
-vhold hold 0 pwl(0 0 50n 0 50.1n {vdd})
+* hold from the retime flop's output (1 kOhm)
+vhold hold_src 0 pwl(0 0 50n 0 50.1n {vdd})
+rhold hold_src hold 1k
 iac 0 icp dc 0 ac 1
 * bias icp for the operating point
 rbias icp vb 1e9

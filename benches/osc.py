@@ -50,6 +50,11 @@ def vctrl_pwl():
     return " ".join(f"{t:.4e} {v}" for t, v in pts)
 
 
+def logic_bits(bits):
+    """The band code from the logic's outputs, 1 kOhm."""
+    return [x for k in range(4) for x in (f"vb{k} b{k}_src 0 {'vdd' if bits[k] else '0'}", f"rb{k} b{k}_src b{k} 1k")]
+
+
 def write_deck(folder, band, header, netlist, nodes, step=TSTEP, name=None):
     bits = [(band >> k) & 1 for k in range(4)]
     name = name or f"band_{band:02d}"
@@ -59,9 +64,9 @@ def write_deck(folder, band, header, netlist, nodes, step=TSTEP, name=None):
              f".include {netlist}",
              "vcc vcc 0 'vcc'",
              "vdd vdd 0 'vdd'",
-             "ven en 0 'vdd'"]
-    lines += [f"vb{k} b{k} 0 {'vdd' if bits[k] else '0'}" for k in range(4)]
-    lines += [f"vct vctrl 0 pwl({vctrl_pwl()})",
+             "ven en_src 0 'vdd'", "ren en_src en 1k"]
+    lines += logic_bits(bits)
+    lines += params.filter_lines(f"pwl({vctrl_pwl()})") + [
               TOP,
               f"cl_outp out_p 0 {C_OUT}", f"cl_outn out_n 0 {C_OUT}",
               f"cl_bufp buf_p 0 {C_BUF}", f"cl_bufn buf_n 0 {C_BUF}",
@@ -90,9 +95,9 @@ def write_plain(folder, name, header, netlist, nodes, band, vctrl, tstop=None, v
              f".include {netlist}",
              f"vcc vcc 0 {vcc}",
              "vdd vdd 0 'vdd'",
-             f"ven en 0 {en}"]
-    lines += [f"vb{k} b{k} 0 {'vdd' if bits[k] else '0'}" for k in range(4)]
-    lines += [f"vct vctrl 0 {vctrl}",
+             f"ven en_src 0 {en}", "ren en_src en 1k"]
+    lines += logic_bits(bits)
+    lines += params.filter_lines(vctrl) + [
               TOP,
               f"cl_outp out_p 0 {C_OUT}", f"cl_outn out_n 0 {C_OUT}",
               f"cl_bufp buf_p 0 {C_BUF}", f"cl_bufn buf_n 0 {C_BUF}"]

@@ -2,11 +2,18 @@
 .param fbcm=1.0 fbsw=0.125
 vdd vdd 0 {vdd}
 vcc vcc 0 {vcc}
-vrp ref_p 0 {vdd}
-vrn ref_n 0 0
-vfp fb_p 0 {fbcm-fbsw}
-vfn fb_n 0 {fbcm+fbsw}
-ven en 0 {vdd}
+* drive the inputs as the top does: refrx's output inverters (500 Ohm), the last divider's 6.25 kOhm loads,
+* en from the logic (1 kOhm); at DC only the levels matter
+vrp srp 0 {vdd}
+vrn srn 0 0
+vfp sfp 0 {fbcm-fbsw}
+vfn sfn 0 {fbcm+fbsw}
+ven sen 0 {vdd}
+rrp srp ref_p 500
+rrn srn ref_n 500
+rfp sfp fb_p 6.25k
+rfn sfn fb_n 6.25k
+ren sen en 1k
 vicp icp 0 1.2
 xpd ref_p ref_n fb_p fb_n en icp vdd vcc 0 pd
 .control

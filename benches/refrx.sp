@@ -10,7 +10,10 @@ vdr vddr 0 {vdd}
 vck ck 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tp/2-tedge} {tp})
 vgh gh 0 pwl(0 0 {tsh+tp/4} 0 {tsh+tp/4+10p} 1 {tfh-tp/4} 1 {tfh-tp/4+10p} 0)
 vgr gr 0 pwl(0 1 {tsl+tp/4} 1 {tsl+tp/4+10p} 0 {tfl-tp/4} 0 {tfl-tp/4+10p} 1)
-bin ref_in 0 v = max(v(ck)*v(gr), {vdd}*v(gh))
+bin ref_src 0 v = max(v(ck)*v(gr), {vdd}*v(gh))
+
+* CMOS driver, 200 Ohm, 100 ps edges
+rdrv ref_src ref_in 200
 
 * load as in grelock_core: pd inputs, routes, the reference div4, the retime clock and the logic
 xrx ref_in ref_p ref_n ref_e ref_ok vddr 0 refrx

@@ -12,15 +12,23 @@ grelock release at a fixed phase
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 
-* drive the reference and an ideal oscillator at 16 fref
-vref ref_in 0 pulse(0 {vdd} 0 80p 80p {tref/2-80p} {tref})
-vip in_p 0 sin(1.6 0.25 {16*fref} 0 0 {ph})
-vin in_n 0 sin(1.6 -0.25 {16*fref} 0 0 {ph})
+* drive the reference from a CMOS driver, 200 Ohm, 100 ps edges
+vref ref_src 0 pulse(0 {vdd} 0 100p 100p {tref/2-100p} {tref})
+rref ref_src ref_in 200
 
-* request the release half a reference cycle before the third ref_p rise
-vpd pd_en_req 0 pwl(0 0 {1.5*tref} 0 {1.5*tref+100p} {vdd})
-vho hold_req 0 pwl(0 {vdd} {1.5*tref} {vdd} {1.5*tref+100p} 0)
-vrs fb_rst_req 0 pwl(0 {vdd} {1.5*tref} {vdd} {1.5*tref+100p} 0)
+* drive the chain at 16 fref through the oscillator's emitter followers (35 Ohm)
+vip src_p 0 sin(1.6 0.25 {16*fref} 0 0 {ph})
+vin src_n 0 sin(1.6 -0.25 {16*fref} 0 0 {ph})
+rip src_p in_p 35
+rin src_n in_n 35
+
+* request the release half a reference cycle before the third ref_p rise, from the logic's outputs (1 kOhm)
+vpd pd_en_src 0 pwl(0 0 {1.5*tref} 0 {1.5*tref+100p} {vdd})
+vho hold_src 0 pwl(0 {vdd} {1.5*tref} {vdd} {1.5*tref+100p} 0)
+vrs fb_rst_src 0 pwl(0 {vdd} {1.5*tref} {vdd} {1.5*tref+100p} 0)
+rpd pd_en_src pd_en_req 1k
+rho hold_src hold_req 1k
+rrs fb_rst_src fb_rst_req 1k
 
 * receive the reference, retime on ref_e; filter and divider chain as in the core
 xrx ref_in ref_p ref_n ref_e ref_ok vdd 0 refrx

@@ -20,8 +20,8 @@ T_SETTLE = 120e-9                   # lock run before the record: from 100 ns on
 M = 16                              # reference periods recorded
 SAMPLES = 256                       # samples a reference period in the resampled record
 MAX_STEP = 10e-12                   # the lock run's step: spurs within 0.02 dB of a 2 ps run (typ)
-EDGE_K = 9.0                        # the reference's tanh(sin) square, as the loop bench's (about 80 ps edges)
-FB_EDGE = 0.4e-9                    # 20-80% edge of the last divider stage at the detector (loop bench, typ)
+FB_EDGE = 0.25e-9                   # 20-80% edge of the last divider's switching, before its 6.25 kOhm loads
+R_FB = 6.25e3                       # the last divider's loads, the feedback's source resistance
 # the feedback swings params.FB_SWING a side; the divider's 0.24 V in the loop bench moves spur2 by 0.01 dB (typ)
 LOCK_DEG = 90.0                     # the XOR's lock point: the feedback lags ref_p by a quarter cycle
 LOCK_TOL_DEG = 30.0                 # a locked record stays this close to quadrature
@@ -166,28 +166,10 @@ def vco_capacitance(c, band, v_lock):
         "cl_op out_p 0 40f", "cl_on out_n 0 40f", "cl_bp buf_p 0 30f", "cl_bn buf_n 0 30f"], "vct")
 
 
-def reference(c):
-    """The reference at ref_in: a CMOS square of 50% duty, low at the start, rising a quarter period in and at
-    each whole period after."""
-    return f"bref ref_in 0 v = {c.vdd / 2}*(1+tanh({EDGE_K}*sin({2 * np.pi * c.fref:.8e}*time-{np.pi / 2:.8f})))"
-
-
-def run_deck(c, name, lines):
-    """Write and run one of this bench's own decks in the run folder."""
-    return params.run_deck(c, name, lines, title="grelock spur bench")
-
-
 def receiver(c):
-    """refrx with the loads of the top: its routes, the reference div4, the retime clock and the logic."""
-    route = params.route_capacitance
-    return [
-        reference(c),
-        "xrefrx ref_in ref_p ref_n ref_e ref_ok vdd 0 refrx",
-        f"cl_refp ref_p 0 {route('ref_p') + 3e-15:.4e}",      # route and the reference div4's clock
-        f"cl_refn ref_n 0 {route('ref_n'):.4e}",
-        f"cl_refe ref_e 0 {route('ref_e') + 4e-15:.4e}",      # route and the retime's clock buffer
-        f"cl_ok ref_ok 0 {route('ref_ok') + 10e-15:.4e}",     # route and a logic input
-    ]
+    """refrx from the reference's CMOS driver (model/params.py), low at the start and crossing half way a quarter
+    period in and at each whole period after, with the top's loads on its outputs."""
+    return params.reference_lines(c, c.fref, 1 / c.fref / 4 - params.T_REF_EDGE / 2)
 
 
 def receiver_delay(c):
@@ -219,8 +201,10 @@ def lock_run(c, band, v_lock, kvco, c_vctrl, delay, tstop):
     tref = 1 / c.fref
     k_fb = np.log(4) / 2 / np.sin(np.pi * c.fref * FB_EDGE)   # tanh(k sin) crosses 20% and 80% FB_EDGE apart
     fb = f"{params.FB_SWING / np.tanh(k_fb):.5f}*tanh({k_fb:.4f}*sin({2 * np.pi:.8f}*({c.fref:.8e}*time-v(th))))"
-    lag0 = (delay + tref / 4) * c.fref + LOCK_DEG / 360
     route = params.route_capacitance
+    c_fb = route("fb_p") + 17e-15          # route and the feedback converter (c2c_fb bench)
+    # the loads' RC delays the feedback at the detector, so the preset starts that much earlier
+    lag0 = (delay + tref / 4 - R_FB * c_fb) * c.fref + LOCK_DEG / 360
     lines = receiver(c) + [
         # detect and filter
         f"ven en 0 {c.vdd}",
@@ -233,9 +217,11 @@ def lock_run(c, band, v_lock, kvco, c_vctrl, delay, tstop):
         # integrate the feedback's lag in its cycles: the oscillator runs Kvco (vctrl - v_lock) above N fref
         f"bth 0 th i = {-kvco / N:.6e}*(v(vctrl)-{v_lock:.5f})",
         "cth th 0 1",
-        # drive the feedback at the MOS CML level, edges as the divider's
-        f"bfbp fb_p 0 v = {params.FB_CM}+{fb}",
-        f"bfbn fb_n 0 v = {params.FB_CM}-{fb}",
+        # drive the feedback at the MOS CML level through the last divider's loads
+        f"bfbp fbs_p 0 v = {params.FB_CM}+{fb}",
+        f"bfbn fbs_n 0 v = {params.FB_CM}-{fb}",
+        f"rfbp fbs_p fb_p {R_FB}", f"rfbn fbs_n fb_n {R_FB}",
+        f"cl_fbp fb_p 0 {c_fb:.4e}", f"cl_fbn fb_n 0 {c_fb:.4e}",
         # preset the filter at the lock voltage and the feedback at quadrature
         f".ic v(th)={lag0:.6f} v(vctrl)={v_lock:.5f} v(icp)={v_lock:.5f} v(xlpf.c1t)={v_lock:.5f}",
         OPTIONS,

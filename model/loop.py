@@ -311,9 +311,21 @@ def relock_run(p, offset_deg, sign):
     return settle_time_s(t, lag, sim.t_release, fref)
 
 
+def start_errors_deg(p):
+    """The release's start errors against the lock phase: the release bench's first feedback rises less the
+    detector's measured lock phase, else the spread about quadrature."""
+    if "lock_phase_deg" in p and "release_phase_deg" in p:
+        lo, hi = (x - p["lock_phase_deg"] for x in p["release_phase_deg"])
+    else:
+        lo, hi = -p["release_spread_deg"], p["release_spread_deg"]
+    return np.linspace(lo, hi, SPREAD_POINTS)
+
+
 def relock_ns(p):
-    spread = p["release_spread_deg"]
-    times = [relock_run(p, off, sign) for off in np.linspace(-spread, spread, SPREAD_POINTS) for sign in (1, -1)]
+    # the model's XOR balances at 180 I_dn / (I_up + I_dn) degrees, so the start is set against that
+    model_lock = 180 * p["i_dn_a"] / (p["i_up_a"] + p["i_dn_a"])
+    offsets = start_errors_deg(p) + model_lock - 90
+    times = [relock_run(p, off, sign) for off in offsets for sign in (1, -1)]
     return float(max(times) * 1e9)
 
 

@@ -16,7 +16,7 @@ REFERENCES_HZ = (300e6, 306.25e6, 312.5e6)
 WINDOW_V = [0.7, 1.7]
 GRID_V = [0.7, 0.95, 1.2, 1.45, 1.7]
 COARSE_V = [0.7, 1.7]               # every band, after its section at vmid
-T_START, T_COARSE, T_SETTLE = 4e-9, 3e-9, 10e-9
+T_START, T_COARSE, T_SETTLE = 4e-9, 4e-9, 10e-9
 T_RAMP = 0.2e-9
 T_MEASURE = 4e-9                    # tail of a settled section that is counted
 DV_KVCO = 0.05                      # half the small step that reads the local Kvco
@@ -27,6 +27,14 @@ METHOD = "trap"
 STEP = 2e-12
 STEP_ERR_MAX_PCT = 0.05
 FB_CM, FB_SWING = 0.9, 0.15         # the feedback's MOS CML level at the detector
+R_REF_DRIVE, T_REF_EDGE = 200, 100e-12  # the reference's CMOS driver
+T_CHAIN_RST = 3e-9                  # the divider chain's reset released once the tank runs
+T_LOCK_IN = 12e-9                   # lock-phase run: chain and tank running
+LOCK_SWEEP_DEG, LOCK_CYCLES = 3.5, 12   # the lock-phase run's lag sweep a cycle, and its cycles
+LOCK_CENTRE_DEG = 80                # the sweep's centre, at ref_p
+LOCK_FIT_DEG = 12                   # the line's reach either side of the zero
+# The lock-phase runs read the lag from edges, never the oscillator's frequency, so they take twice the step.
+LOCK_STEP = 2 * STEP
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORE = os.path.join(ROOT, "blocks", "grelock_core.spice")
 VCO = "xvco vctrl b0 b1 b2 b3 en out_p out_n buf_p buf_n vcc vdd 0 vco"
@@ -110,12 +118,26 @@ def section_pwl(levels, first, each):
 
 
 # run one band over flat vctrl sections
+def logic_lines(c, band):
+    """en and the band code from the logic's outputs, 1 kOhm."""
+    lines = [f"ven en_src 0 {c.vdd}", "ren en_src en 1k"]
+    for k in range(4):
+        lines += [f"vb{k} b{k}_src 0 {c.vdd if (band >> k) & 1 else 0}", f"rb{k} b{k}_src b{k} 1k"]
+    return lines
+
+
+def filter_lines(source, tag=""):
+    """vctrl from the filter (lpf, hold low), its input icp set by the source: C2 holds icp at the tank's
+    frequencies as the detector's current stage does not, so R3 and C3 are vctrl's driver."""
+    return [f"vct icp{tag} 0 {source}", f"vhold{tag} hold{tag} 0 0",
+            f"xlpf{tag} icp{tag} vctrl{tag} hold{tag} vcc 0 lpf",
+            f"cl_vctrl{tag} vctrl{tag} 0 {route_capacitance('vctrl') + 10.5e-15:.4e}"]     # route and vwin's gates
+
+
 def band_run(c, band, levels, first, each, t_meas, step=STEP, name=None):
     pwl, tstop = section_pwl(levels, first, each)
     name = name or f"band{band:02d}_{len(levels)}"
-    run_deck(c, name, [
-        f"ven en 0 {c.vdd}"] + [f"vb{k} b{k} 0 {c.vdd if (band >> k) & 1 else 0}" for k in range(4)] + [
-        f"vct vctrl 0 pwl({pwl})",
+    run_deck(c, name, logic_lines(c, band) + filter_lines(f"pwl({pwl})") + [
         VCO,
         "cl_op out_p 0 40f", "cl_on out_n 0 40f", "cl_bp buf_p 0 30f", "cl_bn buf_n 0 30f",
         "ikick 0 out_p pwl(0 0 20p 1m 80p 1m 100p 0)",
@@ -207,13 +229,141 @@ def compliance(v, i, v_lock, direction):
     return float(edge)
 
 
-# run the release deck: the first feedback rise's distance from quadrature
+# run the release deck: the first feedback rise after a release, over the oscillator's phases
 def measure_release(c):
-    deck = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "release.sp")
+    deck = os.path.join(ROOT, "benches", "release.sp")
     lines = open(deck).read().splitlines()[1:]
     body = [x for x in lines if x.strip() != ".end" and not x.lower().startswith(("vvcc ", "vvdd "))]
     log = run_deck(c, "release", body)
-    return echoed(log, "release_error_deg")
+    return {"release_error_deg": echoed(log, "release_error_deg"),
+            "release_phase_deg": [echoed(log, "release_phase_min_deg"), echoed(log, "release_phase_max_deg")]}
+
+
+def reference_lines(c, fref_hz, delay_s):
+    """ref_in from a CMOS driver, 200 Ohm, 100 ps edges, and refrx with the top's loads on its outputs."""
+    tref = 1 / fref_hz
+    return [
+        f"vref ref_src 0 pulse(0 {c.vdd} {delay_s:.5e} {T_REF_EDGE} {T_REF_EDGE} {tref / 2 - T_REF_EDGE:.5e} {tref:.6e})",
+        f"rref ref_src ref_in {R_REF_DRIVE}",
+        "xrefrx ref_in ref_p ref_n ref_e ref_ok vdd 0 refrx",
+        f"cl_refp ref_p 0 {route_capacitance('ref_p') + 3e-15:.4e}",      # route and the reference div4's clock
+        f"cl_refn ref_n 0 {route_capacitance('ref_n'):.4e}",
+        f"cl_refe ref_e 0 {route_capacitance('ref_e') + 4e-15:.4e}",      # route and the retime's clock buffer
+        f"cl_ok ref_ok 0 {route_capacitance('ref_ok') + 10e-15:.4e}",     # route and a logic input
+    ]
+
+
+def chain_lines(c, band, vctrl):
+    """The oscillator on the band at a held vctrl, driving the divider chain as in the top."""
+    route = route_capacitance
+    lines = logic_lines(c, band) + filter_lines(f"{vctrl:.5f}", "_osc") + [
+        "xvco vctrl_osc b0 b1 b2 b3 en out_p out_n buf_p buf_n vcc vdd 0 vco",
+        "cl_bp buf_p 0 30f", "cl_bn buf_n 0 30f",                       # the output converter
+        "ikick 0 xvco.tp pwl(0 0 20p 1m 80p 1m 100p 0)",
+        # the retime flop's reset output, 500 Ohm, 100 ps ramp
+        f"vrst rst_src 0 pwl(0 {c.vdd} {T_CHAIN_RST:.4e} {c.vdd} {T_CHAIN_RST + 100e-12:.4e} 0)",
+        "rrst rst_src fb_rst 500",
+        f"cw_rst fb_rst 0 {route('fb_rst_q'):.4e}",
+        "xd1 out_p out_n fb_rst d1_p d1_n vcc 0 div2_hbt",
+        "xd2 d1_p d1_n fb_rst d2_p d2_n vdd 0 div2_cml s=1",
+        "xd3 d2_p d2_n fb_rst d3_p d3_n vdd 0 div2_cml s=0.5",
+        "xd4 d3_p d3_n fb_rst fb_n fb_p vdd 0 div2_cml s=0.4",
+        "cl_cfb_p fb_p 0 17f", "cl_cfb_n fb_n 0 17f",                   # the feedback converter (c2c_fb bench)
+    ]
+    for node in ("d1_p", "d1_n", "d2_p", "d2_n", "d3_p", "d3_n", "fb_p", "fb_n"):
+        lines.append(f"cw_{node} {node} 0 {route(node):.4e}")
+    return lines
+
+
+def xor_zero(lag_deg, i_mean, i_unit):
+    """The lag where the detector's mean current crosses zero: a straight line through the cycles within
+    LOCK_FIT_DEG of the first sign change. The slope must be within 40% of the XOR's 2I/180 a degree."""
+    lag_deg = np.asarray(lag_deg, dtype=float)
+    i_mean = np.asarray(i_mean, dtype=float)
+    if lag_deg.shape != i_mean.shape or not (np.all(np.isfinite(lag_deg)) and np.all(np.isfinite(i_mean))):
+        raise ValueError("lags and currents must be finite vectors of one length")
+    order = np.argsort(lag_deg)
+    lag_deg, i_mean = lag_deg[order], i_mean[order]
+    change = np.nonzero((i_mean[:-1] < 0) & (i_mean[1:] >= 0))[0]
+    if not len(change):
+        raise ValueError(f"the mean current does not cross zero rising over {lag_deg.min():.1f} to "
+                         f"{lag_deg.max():.1f} degrees")
+    k = change[0]
+    guess = lag_deg[k] - i_mean[k] * (lag_deg[k + 1] - lag_deg[k]) / (i_mean[k + 1] - i_mean[k])
+    use = np.abs(lag_deg - guess) <= LOCK_FIT_DEG
+    if np.count_nonzero(use) < 4:
+        raise ValueError(f"only {np.count_nonzero(use)} cycles within {LOCK_FIT_DEG} degrees of the zero")
+    slope, offset = np.polyfit(lag_deg[use], i_mean[use], 1)
+    if not 0.6 < slope / (2 * i_unit / 180) < 1.4:
+        raise ValueError(f"the mean current moves {slope * 1e6:.2f} uA a degree, not near the XOR's "
+                         f"{2 * i_unit / 180 * 1e6:.2f}")
+    return float(-offset / slope)
+
+
+def measure_lock_phase(c, band, v_lock, fref_hz, i_unit, c_vco):
+    """The lag at which the detector's mean current is zero, on its real drive: refrx from the reference's
+    driver and the divider chain from the oscillator. The reference runs LOCK_SWEEP_DEG a cycle slower than the
+    feedback, so the lag sweeps through the lock point; a line through each cycle's mean current gives it."""
+    # run the chain and the receiver for their edges
+    t_pre = T_LOCK_IN + 3e-9
+    run_deck(c, "lockphase_pre", chain_lines(c, band, v_lock) + reference_lines(c, fref_hz, 0.0) + [
+        f".options method={METHOD} rshunt=1e12",
+        ".control",
+        f"tran {LOCK_STEP:.3e} {t_pre:.4e} 0 {LOCK_STEP:.3e}",
+        "write lockphase_pre.raw time v(fb_p) v(fb_n) v(ref_p)",
+        ".endc"])
+    pre = spicelib.read_raw(os.path.join(c.dir, "lockphase_pre.raw"))
+    fb = spicelib.crossings(pre["time"], pre["v(fb_p)"] - pre["v(fb_n)"])
+    fb = fb[fb > T_CHAIN_RST + 3e-9]
+    rp = spicelib.crossings(pre["time"], pre["v(ref_p)"], c.vdd / 2)
+    if len(fb) < 3 or len(rp) < 3:
+        raise spicelib.SimError(f"the pre-run gave {len(fb)} feedback and {len(rp)} ref_p rises, too few")
+    # the chain still starts up here, so the sweep takes fref as the feedback's frequency (vctrl is at lock)
+    f_start = 1 / np.mean(np.diff(fb[-3:]))
+    if abs(f_start / fref_hz - 1) > 0.02:
+        raise spicelib.SimError(f"the feedback runs at {f_start / 1e6:.2f} MHz, not near {fref_hz / 1e6:.2f}")
+    f_fb = fref_hz
+    rx_delay = rp[-1] - np.round(rp[-1] * fref_hz) / fref_hz
+
+    # place ref_p so the lag starts half the sweep above its centre after the run-in
+    f_run = f_fb * (1 - LOCK_SWEEP_DEG / 360)
+    t_run = 1 / f_run
+    lag0 = (LOCK_CENTRE_DEG + LOCK_SWEEP_DEG * LOCK_CYCLES / 2) / 360 / f_fb
+    fb_at = fb[-1] + np.ceil((T_LOCK_IN - fb[-1]) * f_fb) / f_fb
+    ref_rise = fb_at - lag0 - rx_delay
+    delay = ref_rise - np.ceil(ref_rise / t_run) * t_run + t_run
+    tstop = T_LOCK_IN + (LOCK_CYCLES + 1.5) * t_run
+    run_deck(c, "lockphase", chain_lines(c, band, v_lock) + reference_lines(c, f_run, delay) + [
+        "xpd ref_p ref_n fb_p fb_n en icp vdd vcc 0 pd",
+        "vicp icp icpl 0",
+        f"cw_icp icpl 0 {route_capacitance('icp'):.4e}",
+        "vhold hold 0 0",
+        "xlpf icpl vctrl hold vcc 0 lpf",
+        f"cl_vctrl vctrl 0 {route_capacitance('vctrl') + 10.5e-15 + c_vco:.4e}",   # vwin and the varactors
+        f".ic v(xlpf.c1t)={v_lock:.4f} v(icpl)={v_lock:.4f} v(vctrl)={v_lock:.4f}",
+        f".options method={METHOD} rshunt=1e12",
+        ".control",
+        f"tran {LOCK_STEP:.3e} {tstop:.4e} 0 {LOCK_STEP:.3e}",
+        "write lockphase.raw time v(ref_p) v(fb_p) v(fb_n) i(vicp)",
+        ".endc"])
+    raw = spicelib.read_raw(os.path.join(c.dir, "lockphase.raw"))
+    t = raw["time"]
+    rp = spicelib.crossings(t, raw["v(ref_p)"], c.vdd / 2)
+    fp = spicelib.crossings(t, raw["v(fb_p)"] - raw["v(fb_n)"])
+    rp = rp[rp > T_LOCK_IN - t_run / 2]
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (raw["i(vicp)"][1:] + raw["i(vicp)"][:-1]) / 2)])
+    lags, means = [], []
+    for a, b in zip(rp[:-1], rp[1:]):
+        fa, fb_ = fp[(fp > a) & (fp <= b)], fp[fp > b]
+        if len(fa) != 1 or not len(fb_):
+            continue
+        # lag at the cycle's middle; current out of pd into the filter
+        lags.append(((fa[0] - a) + (fb_[0] - b)) / 2 / (b - a) * 360)
+        means.append((np.interp(b, t, charge) - np.interp(a, t, charge)) / (b - a))
+    try:
+        return xor_zero(lags, means, i_unit), lags, means
+    except ValueError as e:
+        raise spicelib.SimError(f"lock phase: {e}")
 
 
 def step_error_pct(f_step, f_half):
@@ -355,14 +505,21 @@ def measure(workdir, release=True, workers=2, references=None, band=None, v_lock
             "icp_max_v": compliance(v, up, vl, +1), "icp_min_v": compliance(v, dn, vl, -1),
             "c_vco_f": c_vco[k], "c3_f": lpf["c3_f"] + c_vco[k] + route_capacitance("vctrl")})
 
-    # release spread about quadrature, at most the whole cycle
-    if rel is not None:
-        p["release_spread_deg"] = min(rel.result(), 180.0)
-    pool.shutdown()
-
     # the corner's hardest reference on top
     k_top = references.index(FREF_HZ[c.name]) if FREF_HZ[c.name] in references else 0
-    p.update(p["references"][k_top])
+    top = p["references"][k_top]
+
+    # release spread about quadrature, and the lock phase it is taken against
+    if rel is not None:
+        phase, lags, means = measure_lock_phase(c, top["lock_band"], top["vctrl_lock_v"], top["fref_hz"],
+                                                (top["i_up_a"] + top["i_dn_a"]) / 2, top["c_vco_f"])
+        r = rel.result()
+        p["release_spread_deg"] = min(r["release_error_deg"], 180.0)
+        p["release_phase_deg"] = r["release_phase_deg"]
+        p["lock_phase_deg"] = phase
+        p["lock_phase_run"] = {"lag_deg": lags, "i_mean_a": means}
+    pool.shutdown()
+    p.update(top)
     return p
 
 

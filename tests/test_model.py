@@ -133,3 +133,50 @@ def test_at_reference():
     assert params.at_reference(p, 300e6)["fref_hz"] == 300e6
     with pytest.raises(KeyError):
         params.at_reference(p, 306.25e6)
+
+
+def test_lock_phase_known_answer():
+    # the XOR's line, 2I/180 a degree, zero at 78.6 degrees, swept downwards as the bench sweeps it
+    i_unit = 0.5e-3
+    lags = np.arange(106.0, 62.0, -3.0)
+    means = 2 * i_unit / 180 * (lags - 78.6)
+    assert params.xor_zero(lags, means, i_unit) == pytest.approx(78.6, abs=1e-6)
+    assert params.xor_zero(lags[::-1], means[::-1], i_unit) == pytest.approx(78.6, abs=1e-6)
+
+
+def test_lock_phase_wrong_gain_or_sign_fails():
+    i_unit = 0.5e-3
+    lags = np.arange(106.0, 62.0, -3.0)
+    means = 2 * i_unit / 180 * (lags - 78.6)
+    # the current read at half or twice its size
+    with pytest.raises(ValueError):
+        params.xor_zero(lags, means / 2, i_unit)
+    with pytest.raises(ValueError):
+        params.xor_zero(lags, means * 2, i_unit)
+    # a reversed detector: the current falls with the lag
+    with pytest.raises(ValueError):
+        params.xor_zero(lags, -means, i_unit)
+
+
+def test_lock_phase_garbled_fails():
+    i_unit = 0.5e-3
+    lags = np.arange(106.0, 62.0, -3.0)
+    means = 2 * i_unit / 180 * (lags - 78.6)
+    with pytest.raises(ValueError):
+        params.xor_zero(lags[:-1], means, i_unit)
+    bad = means.copy()
+    bad[3] = float("nan")
+    with pytest.raises(ValueError):
+        params.xor_zero(lags, bad, i_unit)
+    # no zero in the sweep
+    with pytest.raises(ValueError):
+        params.xor_zero(lags, means + 1e-3, i_unit)
+
+
+def test_relock_start_errors_against_lock_phase():
+    p = {"release_phase_deg": [77.5, 102.5], "lock_phase_deg": 78.6, "release_spread_deg": 12.5}
+    e = loop.start_errors_deg(p)
+    assert e[0] == pytest.approx(-1.1) and e[-1] == pytest.approx(23.9)
+    assert len(e) == loop.SPREAD_POINTS
+    q = {"release_spread_deg": 12.5}
+    assert loop.start_errors_deg(q)[0] == pytest.approx(-12.5)
