@@ -11,11 +11,11 @@ xlpf icp vctrl hold vcc 0 lpf
 * build ideal and plan networks
 iaci 0 icpi dc 0 ac 1
 rbi icpi 0 1e12
-r1i icpi c1i 3.6k
-c1i c1i 0 23.8p
-c2i icpi 0 0.50p
+r1i icpi c1i 3.24k
+c1i c1i 0 27.3p
+c2i icpi 0 0.35p
 r3i icpi vci 2.0k
-c3i vci 0 0.32p
+c3i vci 0 0.16p
 iacp 0 icpp dc 0 ac 1
 rbp icpp 0 1e12
 r1p icpp c1p 3.0k

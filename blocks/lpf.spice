@@ -3,11 +3,11 @@
 .subckt lpf icp vctrl hold vcc gnd
 
 * filter
-xr1 icp c1t gnd rppd w=2u l=27.55u                             ; R1 3.6 kOhm: 13.8 squares of 2 um (contacts included)
-xc1 c1t gnd cap_cmim w=126u l=126u                             ; C1 23.8 pF: 126 um square
-xc2 icp gnd cap_cmim w=18.3u l=18.3u                           ; C2 0.50 pF: 18.3 um square (about 0.93 pF at icp with the pd's output and the route)
+xr1 icp c1t gnd rppd w=2u l=24.8u                              ; R1 3.24 kOhm: 12.5 squares of 2 um (contacts included)
+xc1 c1t gnd cap_cmim w=135u l=135u                             ; C1 27.3 pF: 135 um square
+xc2 icp gnd cap_cmim w=15.3u l=15.3u                           ; C2 0.35 pF: 15.3 um square (about 0.78 pF at icp with the pd's output and the route)
 xr3 icp vctrl gnd rppd w=2u l=15.2u                            ; R3 2.0 kOhm: 7.7 squares of 2 um
-xc3 vctrl gnd cap_cmim w=14.6u l=14.6u                         ; C3 0.32 pF: 14.6 um square (0.6 pF at vctrl with the varactors' 0.25 pF, the route and the switch)
+xc3 vctrl gnd cap_cmim w=10.3u l=10.3u                         ; C3 0.16 pF: 10.3 um square (0.43 pF at vctrl with the varactors' 0.23 pF, the route and the switch)
 cw_c1t c1t gnd 10f   ; 50 um between R1 and C1
 cw_r3 vctrl gnd 4f   ; 20 um from R3 to the C3 plate
 
