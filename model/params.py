@@ -430,10 +430,10 @@ def measure(workdir, release=True, workers=2, references=None, band=None, v_lock
     """The model's parameters at the corner, for each reference in `references` (default: the corner's hardest).
     band and v_lock, where given, replace the search's band and the curve's lock voltage (one reference only).
     release=False leaves out the release spread (relock's only input). Up to `workers` ngspice runs at a time."""
+    if (band is not None or v_lock is not None) and references is not None and len(references) != 1:
+        raise ValueError("a given band or lock voltage serves one reference only")
     c = Corner(workdir)
     references = tuple(references or (FREF_HZ[c.name],))
-    if (band is not None or v_lock is not None) and len(references) != 1:
-        raise ValueError("a given band or lock voltage serves one reference only")
     p = {"corner": c.name, "n": N, "window_v": WINDOW_V, "method": METHOD, "step_s": STEP}
     pool = ThreadPoolExecutor(max_workers=workers)
     rel = pool.submit(measure_release, c) if release else None

@@ -180,3 +180,10 @@ def test_relock_start_errors_against_lock_phase():
     assert len(e) == loop.SPREAD_POINTS
     q = {"release_spread_deg": 12.5}
     assert loop.start_errors_deg(q)[0] == pytest.approx(-12.5)
+
+
+def test_measure_given_band_serves_one_reference():
+    with pytest.raises(ValueError):
+        params.measure("/nonexistent", references=params.REFERENCES_HZ, band=8)
+    with pytest.raises(ValueError):
+        params.measure("/nonexistent", references=(300e6, 312.5e6), v_lock=1.2)
