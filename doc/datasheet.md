@@ -199,6 +199,30 @@ Block currents at typical, from each block's bench (named with its commit in the
 | the drawn detector | its extracted netlist (Magic, capacitance only): pd.toml's pd_quad over mismatch, and the spur figures of the CI run at b8102f8; grelock's other benches simulate the schematic (pending: pd_extracted_loop) |
 | jitter | not built yet (signoff/pending) |
 
+### Drivers in the benches
+
+Every clock, data and control stimulus reaches its block through the output impedance of the block that drives
+it in the top, with real edges. Each resistance estimates its driver's output resistance (the last divider's is
+its load resistor; the reference's driver is the SoC's and is assumed).
+
+| stimulus | driver in the benches | benches |
+|---|---|---|
+| ref_in | CMOS driver, 200 Ohm, 100 ps edges | refrx, release, model (lock phase), spur |
+| divider chain input | the oscillator's emitter followers, 35 Ohm | div_range, release |
+| clk_out converter input | the oscillator's buffer taps, 400 Ohm (the 360 Ohm level shift and the follower) | clkout, cml2cmos_quiet |
+| feedback (fb_p, fb_n) | the last divider's 6.25 kOhm loads | c2c_fb, pd_icp, spur |
+| ref_p, ref_n at the detector | refrx's output inverters, 500 Ohm | pd_icp |
+| vctrl | lpf itself (R3 and C3, hold low), its icp set by the source | osc, model (band runs), spur |
+| en, b0 to b3, release requests | the logic's outputs, 1 kOhm | osc, model, release, cml2cmos_quiet |
+| hold (lpf_ac), fb_rst (lock phase) | the retime flop's output, 1 kOhm and 500 Ohm | lpf_ac, model |
+| divider chain in the lock-phase run | the oscillator itself on the band and lock voltage | model |
+
+At typ the block rows moved by at most 0.5% of their value with these drivers (runs of the tree of 921f7d1):
+clk_out's duty at 4.8 GHz 52.27% (was 51.86), at 5.0 GHz 52.23 to 52.25% (was 51.78 to 51.79); the feedback
+converter's duty 52.32 to 53.12% (was 52.29 to 53.02) and its input capacitance 19.3 fF (was 17.4, now read
+through the source resistance); refrx's skew 5.86 ps (was 5.84); the release's worst first rise 10.64 degrees from
+quadrature (was 12.47). div_range, lpf_ac, pd_icp and cml2cmos_quiet read as before.
+
 ## Logic
 
 ### Pins
@@ -427,6 +451,11 @@ band and vctrl 1.2 V: static from runs at vcc and vcc + 25 mV, each settled from
 | vcc current running (mA) | 6.20 | 4.91 | 5.05 | 7.78 |
 | CPU of the bench (min) | 3.5 | 3.5 | 4.9 | 4.0 |
 | least margin at | band 13: xvco.xmp1 sg13_lv_pmos g-d peak 1.222 V, limit 1.32 V | en rising, band 15: xvco.xmne sg13_lv_nmos d-s peak 1.156 V, limit 1.32 V | en rising, band 15: xvco.xmne sg13_lv_nmos d-s peak 1.159 V, limit 1.32 V | band 13: xvco.xmp1 sg13_lv_pmos g-d peak 1.286 V, limit 1.32 V |
+
+The table is from 4 ps steps and vctrl from an ideal source. With the model's method and step (trap, 2 ps) and
+vctrl from lpf, the bench at typ (commit 2c7224f, 3.1 CPU minutes) reads f_low 4.474 GHz, f_high 5.316 GHz, overlap
+52.7%, stress margin 0.103 V, lock band 9, pushing -142 MHz/V static and 7.2 MHz/V at 20 MHz, and
+band_step_err_pct 0.025. The other corners were not run again.
 
 The static pushing is the divider's share (the varactor biases are fractions of vcc, about -90 MHz/V at typical)
 and the reference's (its current follows vcc, about -50 MHz/V); the loop takes it out. Before this change
@@ -801,7 +830,7 @@ time, one core each), about 1.2 CPU minutes a corner. release: `signoff sim sign
 typ,slow,slow_cold,fast -j 3` on the tree of commit 7e63077, 4.5 (typ, fast) to 5.8 (slow_cold) CPU minutes a
 corner (eight 12 ns runs).
 
-##### release (benches/release.sp): refrx from a CMOS ref_in (80 ps edges), an ideal 16 x fref oscillator at eight phases, 0.25 V a side
+##### release (benches/release.sp): refrx from a CMOS driver (200 Ohm, 100 ps edges), the chain at 16 x fref through the oscillator's followers (35 Ohm) at eight phases, 0.25 V a side
 
 The bench holds refrx and the reference div4 as in the core, clocks the retime flop on ref_e, and measures the
 first feedback rise after the release against the ref_p rise at the detector's reference input.
@@ -813,6 +842,10 @@ first feedback rise after the release against the ref_p rise at the detector's r
 | release_error_deg | deg | 12.5 | 23.1 | 27.4 | 26.6 | release_phase, 30 at most: met |
 | release_spread_ns (pd_en, hold, fb_rst) | ns | 0.023 | 0.030 | 0.027 | 0.018 | release_spread, 1 at most: met |
 | hold_open_ns | ns | 0.225 | 0.250 | 0.227 | 0.197 | hold_open, 1 at most: met |
+
+The table is from the former drive (an ideal 80 ps ref_in and an ideal oscillator). With the drivers above the
+bench at typ reads release_error_deg 10.64 (`signoff sim signoff/grelock.toml release --corner typ`, tree of
+921f7d1); the other rows did not move.
 
 Over the eight phases the first feedback rise spans one oscillator cycle (21.0 to 21.4 degrees) at every corner: the
 count is fixed. The means move with the corner (fast 74, typ 92, slow 103, slow_cold 107 degrees): the release path
@@ -1027,7 +1060,7 @@ The sign-off tool supplies the kit models, .param vdd/vcc, .temp and the lpf cel
 
 | network | R1 | C1 | C2 | R3 | C3 |
 |---|---|---|---|---|---|
-| ideal (the drawn values) | 3.6k | 23.8p | 0.50p | 2.0k | 0.32p |
+| ideal (the drawn values) | 3.24k | 27.3p | 0.35p | 2.0k | 0.16p |
 | plan | 3.0k | 34p | 1.0p | 2.0k | 0.6p |
 
 The pd and the oscillator add the rest of the plan's C2 and C3 in the loop; the plan's C3 includes the
@@ -1061,20 +1094,20 @@ limit (allowed, <= 2.2 V), so stress_margin_v reads 0.
 
 #### benches/osc.py: oscillator bench
 
-A command bench of the sign-off tool; the cell is the vco and its coil.
+A command bench of the sign-off tool; the cells are the vco, its coil and lpf, which drives vctrl.
 
 | item | setting |
 |---|---|
-| sweep | one transient a band code 0..15 on b0..b3, en = 1, ideal supplies at the corner's vdd and vcc |
+| sweep | one transient a band code 0..15 on b0..b3 (the logic's outputs, 1 kOhm), en = 1, ideal supplies at the corner's vdd and vcc |
 | loads | out_p/out_n 40 fF a side (div2_hbt input plus wire); buf_p/buf_n 30 fF a side (cml2cmos input) |
-| vctrl | flat sections at 0.3, 0.7, 1.2, 1.7, 2.2 V: the first 3 ns, the rest 2 ns (0.2 ns ramp, then flat) |
+| vctrl | from lpf (hold low), its icp stepped through flat sections at 0.3, 0.7, 1.2, 1.7, 2.2 V: the first 3 ns, the rest 2 ns (0.2 ns ramp, then flat) |
 | frequency | mean over the last 5 full cycles before a section's end, from the zero crossings of out_p - out_n (linear interpolation) |
 | start | a 1 mA, 60 ps current kick into out_p |
 | lock band | the band whose frequency at vctrl 1.2 V lies nearest 4.9 GHz |
 | en low | operating points with en = 0 in bands 0 and 15 at vctrl 0.3 and 2.2 V |
 | enable | en rising at 1 ns in band 15 (every bank switch open) at vctrl 1.2 V, the tank kicked 1 ns after, 10 ns |
 | pushing | lock band at vctrl 1.2 V, at vcc and at vcc + 25 mV, each from its own operating point, frequency over 4-8 ns; then a 5 mV, 20 MHz tone on vcc: its crossing times over one tone period (4-54 ns), less those of the run at vcc, are fitted with an offset, a line, a quadratic drift and the tone's sine and cosine; the fitted timing swing x 2 pi x 20 MHz x f is the frequency swing |
-| step | 4 ps (about 50 a cycle at 5 GHz), trap, fixed maximum step; rshunt 1 TOhm from every node keeps the first operating-point iterations from a singular matrix |
+| step | the model's method and step (trap, 2 ps, fixed maximum step); the lock band is run again at 1 ps and band_step_err_pct is the largest change of its five frequencies (at most 0.05%); rshunt 1 TOhm from every node keeps the first operating-point iterations from a singular matrix |
 
 | figure | meaning |
 |---|---|

@@ -212,6 +212,41 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   across one grid step (0.25 V) centred on the lock voltage, 135.9 MHz/V.
 - **Band curves flat beyond the window.** The loop model interpolated the measured curves (0.7 to 1.7 V) and held
   them flat outside, so the oscillator had no gain there. Fix: the model carries each curve on with its end slope.
+- **The model and the loop bench compared at two operating points (design review DR-24).** Gear at 4 ps runs a
+  4.9 GHz tank about 0.5% slow and trap about 0.13%, so the loop bench (gear) and the model (trap) picked bands 9 and
+  8 at typ and their gains differed by about 7%. Band 8 at typ, vctrl 1.2 V, trap: 4.8873 GHz at 4 ps, 4.8898 at
+  3 ps, 4.8918 at 2 ps, 4.8931 at 1 ps. Fix: every band and Kvco run takes one method and step from model/params.py
+  (trap, 2 ps), and each bench that picks a band checks it once a corner against a run at half the step
+  (band_step_err_pct, at most 0.05%; 0.023 to 0.027% in the model bench at the four corners).
+- **Bandwidth judged at one reference a corner, from a chord (design review DR-25).** The model bench now runs at
+  300, 306.25 and 312.5 MHz, each with the band nearest at vmid and the local Kvco from a settled step of +-50 mV at
+  that reference's lock voltage. With the filter of 5927188 (model bench at a942937 for typ and slow, with the
+  lock-phase run added for slow_cold and fast): bandwidth 12.45 (fast, 300 MHz) to 17.51 MHz (fast, 306.25 MHz),
+  above 16 MHz also at typ 312.5 (16.74) and fast 312.5 (16.60); peaking 2.003 dB at fast 300; relock 350 ns at
+  slow_cold 312.5. Cause: Kvco at the lock points spans 104 to 148 MHz/V, and with I R1 (1.70 to 1.89 V over the
+  corners) the loop gain spans 1.39 to 1. About +-18% of Kvco is a ripple from the three varactor segments' C-V
+  steps (fast, band 5: 100 to 145 MHz/V over 0.8 to 1.7 V in 50 mV steps, two dips 0.45 V apart), and the rest
+  follows the band (Kvco grows as f cubed) and the corner. The filter alone trades the two ends against each other:
+  less gain raises the peaking at the low-gain pair, a lower zero lengthens relock at the slow corners.
+- **Attempt 1: six varactor segments 0.125 V apart** (m = 6 each, 150 fF couplings, taps 0.66 to 0.91 vcc; not
+  kept). At fast, band 5, the ripple went (Kvco 148 to 153 MHz/V over 1.1 to 1.5 V), but the plateau sat at the
+  old ripple's top: the model bench at fast read Kvco 142, 153 and 163 MHz/V and bandwidth 17.1 to 19.6 MHz, and the
+  gain spread against slow_cold did not shrink (gain 269 to 309 at fast against 212 to 246 at slow_cold).
+- **Attempt 2: the filter screened with the model over the twelve pairs** (kept): R1, C1, C2, R3 and C3 scaled on
+  each corner's measured parameters (the detector's and the oscillator's shares of C2 and C3 kept), the 2 fref
+  ripple at icp estimated from |Z| at 2 fref against the old filter (at most +6 dB, since fast reads -48.2 dBc), then
+  relock at slow_cold 312.5 MHz for the shortest R1 C1. R1 3.24 kOhm, C1 27.3 pF, C2 0.35 pF, R3 2.0 kOhm, C3
+  0.16 pF: bandwidth 10.9 to 15.5 MHz, peaking at most 1.89 dB, relock 366 ns at slow_cold 312.5 in the screen, the
+  2 fref ripple +3.7 dB. No filter held relock under 360 ns (the 10% margin) with peaking under 1.9 dB: R1 C1 must
+  grow by 3.5% to lift the low-gain pair's peaking, and relock follows it.
+- **The release was aimed at quadrature, the loop locks at 70 to 85 degrees (design review DR-22 and DR-35).** The
+  model bench now measures the lock phase on the detector's real drive: refrx from a CMOS driver (200 Ohm, 100 ps
+  edges) and the divider chain from the oscillator at the lock voltage, the reference running 3.5 degrees a cycle
+  slower so the lag sweeps through the lock point, and a line through each cycle's mean detector current (into the
+  filter) gives the zero. At typ it read 78.63 degrees with a 2 ps step, where the loop bench locked at 78.62 (CI run
+  at dc5671d). Relock's start errors are the release bench's first feedback rises (over eight oscillator phases)
+  less that lock phase: +17 to +38 degrees at slow_cold, where the spread about quadrature gave +-28.
+
 ## The fixed-phase release (retime, the dividers' reset, benches/release.sp)
 - **The retime flop never released.** The master's NOR had its second PMOS on the inverted request: with the request
   low the NOR's pull-up was open and the master stayed low. Fix: the gate on the request itself.
