@@ -166,6 +166,11 @@ def vco_capacitance(c, band, v_lock):
         "cl_op out_p 0 40f", "cl_on out_n 0 40f", "cl_bp buf_p 0 30f", "cl_bn buf_n 0 30f"], "vct")
 
 
+def run_deck(c, name, lines):
+    """Write and run one of this bench's own decks in the run folder."""
+    return params.run_deck(c, name, lines, title="grelock spur bench")
+
+
 def receiver(c):
     """refrx from the reference's CMOS driver (model/params.py), low at the start and crossing half way a quarter
     period in and at each whole period after, with the top's loads on its outputs."""

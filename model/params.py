@@ -240,12 +240,17 @@ def measure_release(c):
 
 
 def reference_lines(c, fref_hz, delay_s):
-    """ref_in from a CMOS driver, 200 Ohm, 100 ps edges, and refrx with the top's loads on its outputs."""
+    """ref_in from a CMOS driver, 200 Ohm, 100 ps edges, low until delay_s, and refrx with the top's loads on its
+    outputs."""
     tref = 1 / fref_hz
     return [
         f"vref ref_src 0 pulse(0 {c.vdd} {delay_s:.5e} {T_REF_EDGE} {T_REF_EDGE} {tref / 2 - T_REF_EDGE:.5e} {tref:.6e})",
         f"rref ref_src ref_in {R_REF_DRIVE}",
         "xrefrx ref_in ref_p ref_n ref_e ref_ok vdd 0 refrx",
+        # start the receiver at its low-reference state: with the detector on ref_p and ref_n, the operating point
+        # failed at slow without it
+        f".nodeset v(xrefrx.x)={c.vdd} v(xrefrx.y)={c.vdd} v(xrefrx.ya)=0 v(xrefrx.yb)={c.vdd} v(ref_p)=0 v(ref_e)=0",
+        f".nodeset v(xrefrx.z)=0 v(xrefrx.za)={c.vdd} v(xrefrx.zb)=0 v(ref_n)={c.vdd} v(xrefrx.ed)={c.vdd}",
         f"cl_refp ref_p 0 {route_capacitance('ref_p') + 3e-15:.4e}",      # route and the reference div4's clock
         f"cl_refn ref_n 0 {route_capacitance('ref_n'):.4e}",
         f"cl_refe ref_e 0 {route_capacitance('ref_e') + 4e-15:.4e}",      # route and the retime's clock buffer
@@ -304,10 +309,10 @@ def measure_lock_phase(c, band, v_lock, fref_hz, i_unit, c_vco):
     """The lag at which the detector's mean current is zero, on its real drive: refrx from the reference's
     driver and the divider chain from the oscillator. The reference runs LOCK_SWEEP_DEG a cycle slower than the
     feedback, so the lag sweeps through the lock point; a line through each cycle's mean current gives it."""
-    # run the chain and the receiver for their edges
+    # run the chain and the receiver for their edges (gmin as in the release deck: the HBTs' operating point at slow)
     t_pre = T_LOCK_IN + 3e-9
     run_deck(c, "lockphase_pre", chain_lines(c, band, v_lock) + reference_lines(c, fref_hz, 0.0) + [
-        f".options method={METHOD} rshunt=1e12",
+        f".options method={METHOD} rshunt=1e12 gmin=1e-11",
         ".control",
         f"tran {LOCK_STEP:.3e} {t_pre:.4e} 0 {LOCK_STEP:.3e}",
         "write lockphase_pre.raw time v(fb_p) v(fb_n) v(ref_p)",
@@ -341,7 +346,7 @@ def measure_lock_phase(c, band, v_lock, fref_hz, i_unit, c_vco):
         "xlpf icpl vctrl hold vcc 0 lpf",
         f"cl_vctrl vctrl 0 {route_capacitance('vctrl') + 10.5e-15 + c_vco:.4e}",   # vwin and the varactors
         f".ic v(xlpf.c1t)={v_lock:.4f} v(icpl)={v_lock:.4f} v(vctrl)={v_lock:.4f}",
-        f".options method={METHOD} rshunt=1e12",
+        f".options method={METHOD} rshunt=1e12 gmin=1e-11",
         ".control",
         f"tran {LOCK_STEP:.3e} {tstop:.4e} 0 {LOCK_STEP:.3e}",
         "write lockphase.raw time v(ref_p) v(fb_p) v(fb_n) i(vicp)",
