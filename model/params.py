@@ -305,13 +305,28 @@ def xor_zero(lag_deg, i_mean, i_unit):
     return float(-offset / slope)
 
 
+def detector_lines(c, v_lock, c_vco):
+    """pd into lpf, its current read at icp; C1, icp and vctrl preset at the lock voltage. The operating point
+    needs gmin 1e-11 and refrx's start state (reference_lines) at slow, as the release deck does."""
+    return [
+        "xpd ref_p ref_n fb_p fb_n en icp vdd vcc 0 pd",
+        "vicp icp icpl 0",
+        f"cw_icp icpl 0 {route_capacitance('icp'):.4e}",
+        "vhold hold 0 0",
+        "xlpf icpl vctrl hold vcc 0 lpf",
+        f"cl_vctrl vctrl 0 {route_capacitance('vctrl') + 10.5e-15 + c_vco:.4e}",   # vwin and the varactors
+        f".ic v(xlpf.c1t)={v_lock:.4f} v(icpl)={v_lock:.4f} v(vctrl)={v_lock:.4f}",
+    ]
+
+
 def measure_lock_phase(c, band, v_lock, fref_hz, i_unit, c_vco):
     """The lag at which the detector's mean current is zero, on its real drive: refrx from the reference's
     driver and the divider chain from the oscillator. The reference runs LOCK_SWEEP_DEG a cycle slower than the
     feedback, so the lag sweeps through the lock point; a line through each cycle's mean current gives it."""
-    # run the chain and the receiver for their edges (gmin as in the release deck: the HBTs' operating point at slow)
+    # run the whole deck at fref for the chain's and the receiver's edges
     t_pre = T_LOCK_IN + 3e-9
-    run_deck(c, "lockphase_pre", chain_lines(c, band, v_lock) + reference_lines(c, fref_hz, 0.0) + [
+    run_deck(c, "lockphase_pre", chain_lines(c, band, v_lock) + reference_lines(c, fref_hz, 0.0) +
+             detector_lines(c, v_lock, c_vco) + [
         f".options method={METHOD} rshunt=1e12 gmin=1e-11",
         ".control",
         f"tran {LOCK_STEP:.3e} {t_pre:.4e} 0 {LOCK_STEP:.3e}",
@@ -338,14 +353,8 @@ def measure_lock_phase(c, band, v_lock, fref_hz, i_unit, c_vco):
     ref_rise = fb_at - lag0 - rx_delay
     delay = ref_rise - np.ceil(ref_rise / t_run) * t_run + t_run
     tstop = T_LOCK_IN + (LOCK_CYCLES + 1.5) * t_run
-    run_deck(c, "lockphase", chain_lines(c, band, v_lock) + reference_lines(c, f_run, delay) + [
-        "xpd ref_p ref_n fb_p fb_n en icp vdd vcc 0 pd",
-        "vicp icp icpl 0",
-        f"cw_icp icpl 0 {route_capacitance('icp'):.4e}",
-        "vhold hold 0 0",
-        "xlpf icpl vctrl hold vcc 0 lpf",
-        f"cl_vctrl vctrl 0 {route_capacitance('vctrl') + 10.5e-15 + c_vco:.4e}",   # vwin and the varactors
-        f".ic v(xlpf.c1t)={v_lock:.4f} v(icpl)={v_lock:.4f} v(vctrl)={v_lock:.4f}",
+    run_deck(c, "lockphase", chain_lines(c, band, v_lock) + reference_lines(c, f_run, delay) +
+             detector_lines(c, v_lock, c_vco) + [
         f".options method={METHOD} rshunt=1e12 gmin=1e-11",
         ".control",
         f"tran {LOCK_STEP:.3e} {tstop:.4e} 0 {LOCK_STEP:.3e}",
