@@ -135,19 +135,57 @@ their reasons.
 
 ## Loop
 
-Model figures from the CI run at dc5671d (model bench at each corner's hardest reference).
+The model bench (`signoff sim signoff/grelock.toml model --corner C`) measures the blocks at the corner and runs the
+loop model at each reference: 300, 306.25 and 312.5 MHz. At each reference it takes the band that the logic's
+search ends on (the nearest to 16 fref with vctrl held at vmid), the lock voltage on that band's settled curve and
+the local Kvco from a settled step of +-50 mV there. Every band and Kvco run uses trap at 2 ps, and the bench prints
+band_step_err_pct, the largest change of a frequency against a run at half the step (at most 0.05%). The sign-off
+rows judge every printed value of bw_mhz, peaking_db, pm_deg and relock_ns.
 
 | quantity | value | source |
 |---|---|---|
-| N, Kpd | 16, (I_up + I_dn)/pi, I about 0.5 mA | pd bench at the corner |
-| filter | R1 3.6 kOhm, C1 23.8 pF, C2 0.50 pF drawn (about 0.93 pF at icp with the pd and the route), R3 2.0 kOhm, C3 0.32 pF drawn (about 0.6 pF at vctrl with the varactors and the route) | blocks/lpf.spice; the model fits the elements to an AC run of lpf at the corner |
+| N, Kpd | 16, (I_up + I_dn)/pi, I about 0.5 mA | pd at each lock voltage, DC sweeps at the corner |
+| filter | R1 3.24 kOhm, C1 27.3 pF, C2 0.35 pF drawn (about 0.78 pF at icp with the pd and the route), R3 2.0 kOhm, C3 0.16 pF drawn (about 0.43 pF at vctrl with the varactors, vwin and the route) | blocks/lpf.spice; the model fits the elements to an AC run of lpf at the corner |
 | control window | vctrl 0.7 to 1.7 V | osc bench, vwin |
-| Kvco at the lock point (typ, slow, slow_cold, fast) | 132.8 (typ), 142.6 (slow), 135.5 (slow_cold), 126.5 (fast) MHz/V | model bench (settled 10 ns sections) |
-| closed-loop bandwidth | 15.02, 15.09, 14.40, 15.18 MHz | model bench |
-| peaking | 1.57, 1.46, 1.38, 1.86 dB | model bench |
-| phase margin | 56.2, 54.1, 57.2, 55.2 deg | model bench |
-| relock to 100 ppm and 5 ps from a 0.5% offset, worst over the release spread | 246, 311, 334, 221 ns | model bench (LoopSim, the release spread from the release deck at the corner) |
-| cold start to locked, band search included | 6.57, 6.44, 6.44, 6.71 us | model bench (the RTL in cocotb against LoopSim) |
+| lock phase | the lag of fb behind ref_p at which the detector's mean current is zero, on its real drive | model bench (below) |
+| relock start errors | the release bench's first feedback rises less the lock phase | model bench |
+
+Model bench runs, one corner at a time, at commit 2c7224f (typ, slow_cold, fast) and c2c250a (slow, whose
+lock-phase deck needed refrx's start state and gmin 1e-11 to find its operating point); CPU minutes from each log:
+
+| corner | reference (MHz) | band | vctrl at lock (V) | Kvco (MHz/V) | bandwidth (MHz) | peaking (dB) | phase margin (deg) | relock (ns) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 300 | 6 | 1.242 | 122.3 | 12.05 | 1.51 | 61.9 | 271 |
+| typ | 306.25 | 8 | 1.241 | 132.8 | 13.16 | 1.43 | 61.8 | 272 |
+| typ | 312.5 | 10 | 1.237 | 143.1 | 14.27 | 1.37 | 61.5 | 270 |
+| slow | 300 | 10 | 1.015 | 129.2 | 12.17 | 1.32 | 61.6 | 364 |
+| slow | 306.25 | 12 | 0.955 | 142.5 | 13.55 | 1.25 | 60.9 | 360 |
+| slow | 312.5 | 13 | 1.272 | 141.8 | 13.39 | 1.23 | 61.8 | 372 |
+| slow_cold | 300 | 10 | 1.003 | 120.2 | 11.04 | 1.36 | 63.4 | 341 |
+| slow_cold | 306.25 | 12 | 0.948 | 134.7 | 12.53 | 1.28 | 62.7 | 337 |
+| slow_cold | 312.5 | 13 | 1.258 | 143.2 | 13.32 | 1.21 | 63.1 | 366 |
+| fast | 300 | 2 | 1.351 | 104.7 | 10.91 | 1.89 | 60.4 | 224 |
+| fast | 306.25 | 5 | 1.155 | 145.4 | 15.46 | 1.57 | 59.9 | 220 |
+| fast | 312.5 | 7 | 1.250 | 138.3 | 14.60 | 1.61 | 60.3 | 215 |
+
+| corner | lock phase (deg) | first feedback rise after release (deg) | band_step_err_pct | coldstart_us | CPU minutes |
+|---|---|---|---|---|---|
+| typ | 77.45 | 79.4 to 100.6 | 0.0254 | 6.57 | 11.0 |
+| slow | 68.02 | 93.1 to 114.1 | 0.0251 | 6.44 | 12.4 |
+| slow_cold | 80.60 | 97.0 to 118.4 | 0.0254 | 6.44 | 11.8 |
+| fast | 82.73 | 61.6 to 82.7 | 0.0244 | 6.71 | 11.9 |
+
+The lock phase comes from a short run of refrx, the divider chain, pd and lpf on transistors: refrx is driven by a
+CMOS driver (200 Ohm, 100 ps edges), the chain by the oscillator itself on the band and lock voltage of the corner's
+hardest reference, and the reference runs 3.5 degrees a cycle slower than the feedback, so the lag sweeps through
+the lock point in twelve cycles. A straight line through each cycle's mean detector current against its lag, within
+12 degrees of the zero, gives the lock phase. This run alone takes a 4 ps step, because it reads edges and never the
+oscillator's frequency. With the former filter a 2 ps run at typ read 78.63 degrees, where the loop bench had
+locked at 78.62 (CI run at dc5671d, the same filter); the table's runs take 4 ps. Relock is the worst over the
+release's start errors against that phase and both 0.5% offsets. At the slow corners the release lands 17 to
+46 degrees after the lock phase, so relock there reads 7 to 9% under its limit of 400 ns rather than the 10% the
+loop was sized for; a detector whose mean is zero nearer quadrature shortens it. The model bench's budget is 15
+CPU minutes a corner.
 
 The model (model/loop.py) reads like its equations: the XOR's gain from the pd bench's +I and -I, the exact Z(s) of
 the filter, Kvco and band curves from settled sections, /N and the XOR sampled at 2 fref. Bandwidth, peaking and
@@ -751,10 +789,12 @@ are the extracted detector's. The other blocks are schematics with stated wire l
 ### Spurs (benches/spur.py)
 
 The spur bench trims the band as the logic's search does (successive approximation on the four band bits at vmid,
-five short oscillator runs), takes the lock voltage and Kvco on that band from settled sections and vctrl's load from
-the oscillator's port capacitance, then runs refrx, pd and lpf on transistors in lock with a behavioural oscillator of
-that gain (its phase integrated, divided by 16, the feedback at the divider's CML level with 0.4 ns edges), C1, icp
-and vctrl preset at the lock voltage. After 120 ns it records vctrl over 16 reference periods, resamples them
+five short oscillator runs), takes the lock voltage on that band from settled sections and the local Kvco from a
+settled step of +-50 mV there (the model's method and step, checked against a run at half the step), and vctrl's
+load from the oscillator's port capacitance. It then runs refrx (from the reference's 200 Ohm CMOS driver), pd and
+lpf on transistors in lock with a behavioural oscillator of that gain (its phase integrated, divided by 16, the
+feedback at the divider's CML level with 0.25 ns switching edges through the last divider's 6.25 kOhm loads into the
+route and the feedback converter), C1, icp and vctrl preset at the lock voltage. After 120 ns it records vctrl over 16 reference periods, resamples them
 uniformly (256 samples a period, rectangular window: fref and 2fref fall on bins, no leakage), removes the mean and a
 drift fitted to the period means, and converts each tone of amplitude Vm at fm into narrowband FM sidebands,
 20 log10(Kvco Vm / (2 fm)) dBc. tests/test_spur.py checks that measurement on synthetic records.

@@ -246,6 +246,10 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   filter) gives the zero. At typ it read 78.63 degrees with a 2 ps step, where the loop bench locked at 78.62 (CI run
   at dc5671d). Relock's start errors are the release bench's first feedback rises (over eight oscillator phases)
   less that lock phase: +17 to +38 degrees at slow_cold, where the spread about quadrature gave +-28.
+- **The lock-phase deck's operating point failed at slow** ("timestep too small" at the initial time point, named
+  in the oscillator's mirror HBT). The pre-run, the chain and refrx alone, passed with either gmin 1e-11 or refrx's
+  start state and failed with both; the deck with pd and lpf needed both. Fix: the pre-run holds the whole deck
+  (pd and lpf too), with gmin 1e-11 as the release deck has and refrx started at its low-reference state.
 
 ## The fixed-phase release (retime, the dividers' reset, benches/release.sp)
 - **The retime flop never released.** The master's NOR had its second PMOS on the inverted request: with the request
