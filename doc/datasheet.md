@@ -815,6 +815,11 @@ CI run at b8102f8 (grelock with the drawn detector's extraction; each corner at 
 The plan's budget is 3 core-minutes a corner; with the schematic detector the bench took 2.1 to 2.4 (its runs at
 commit 64564f4).
 
+With the filter of b739c1a, the model's method and the drivers above (schematic detector, `signoff sim
+signoff/grelock.toml spur --corner C` at commit c2c250a): spur2_dbc -46.12 at typ and -45.18 at fast, spur1_dbc
+-72.26 and -87.31, Kvco 133.4 and 105.7 MHz/V, band_step_err_pct 0.026 and 0.023, 2.4 and 2.6 CPU minutes. Slow
+and slow_cold were not run again.
+
 ### Release: dividers with reset, retime, hold switches
 
 #### retime
