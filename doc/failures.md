@@ -249,7 +249,9 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
 - **The lock-phase deck's operating point failed at slow** ("timestep too small" at the initial time point, named
   in the oscillator's mirror HBT). The pre-run, the chain and refrx alone, passed with either gmin 1e-11 or refrx's
   start state and failed with both; the deck with pd and lpf needed both. Fix: the pre-run holds the whole deck
-  (pd and lpf too), with gmin 1e-11 as the release deck has and refrx started at its low-reference state.
+  (pd and lpf too), with gmin 1e-11 as the release deck has and refrx started at its low-reference state. Run
+  alone (c2c250a) at typ, fast and slow_cold, those decks read 77.33, 82.77 and 80.53 degrees, where the model
+  bench of 2c7224f read 77.45, 82.73 and 80.60.
 
 ## The fixed-phase release (retime, the dividers' reset, benches/release.sp)
 - **The retime flop never released.** The master's NOR had its second PMOS on the inverted request: with the request
