@@ -135,19 +135,57 @@ their reasons.
 
 ## Loop
 
-Model figures from the CI run at dc5671d (model bench at each corner's hardest reference).
+The model bench (`signoff sim signoff/grelock.toml model --corner C`) measures the blocks at the corner and runs the
+loop model at each reference: 300, 306.25 and 312.5 MHz. At each reference it takes the band that the logic's
+search ends on (the nearest to 16 fref with vctrl held at vmid), the lock voltage on that band's settled curve and
+the local Kvco from a settled step of +-50 mV there. Every band and Kvco run uses trap at 2 ps, and the bench prints
+band_step_err_pct, the largest change of a frequency against a run at half the step (at most 0.05%). The sign-off
+rows judge every printed value of bw_mhz, peaking_db, pm_deg and relock_ns.
 
 | quantity | value | source |
 |---|---|---|
-| N, Kpd | 16, (I_up + I_dn)/pi, I about 0.5 mA | pd bench at the corner |
-| filter | R1 3.6 kOhm, C1 23.8 pF, C2 0.50 pF drawn (about 0.93 pF at icp with the pd and the route), R3 2.0 kOhm, C3 0.32 pF drawn (about 0.6 pF at vctrl with the varactors and the route) | blocks/lpf.spice; the model fits the elements to an AC run of lpf at the corner |
+| N, Kpd | 16, (I_up + I_dn)/pi, I about 0.5 mA | pd at each lock voltage, DC sweeps at the corner |
+| filter | R1 3.24 kOhm, C1 27.3 pF, C2 0.35 pF drawn (about 0.78 pF at icp with the pd and the route), R3 2.0 kOhm, C3 0.16 pF drawn (about 0.43 pF at vctrl with the varactors, vwin and the route) | blocks/lpf.spice; the model fits the elements to an AC run of lpf at the corner |
 | control window | vctrl 0.7 to 1.7 V | osc bench, vwin |
-| Kvco at the lock point (typ, slow, slow_cold, fast) | 132.8 (typ), 142.6 (slow), 135.5 (slow_cold), 126.5 (fast) MHz/V | model bench (settled 10 ns sections) |
-| closed-loop bandwidth | 15.02, 15.09, 14.40, 15.18 MHz | model bench |
-| peaking | 1.57, 1.46, 1.38, 1.86 dB | model bench |
-| phase margin | 56.2, 54.1, 57.2, 55.2 deg | model bench |
-| relock to 100 ppm and 5 ps from a 0.5% offset, worst over the release spread | 246, 311, 334, 221 ns | model bench (LoopSim, the release spread from the release deck at the corner) |
-| cold start to locked, band search included | 6.57, 6.44, 6.44, 6.71 us | model bench (the RTL in cocotb against LoopSim) |
+| lock phase | the lag of fb behind ref_p at which the detector's mean current is zero, on its real drive | model bench (below) |
+| relock start errors | the release bench's first feedback rises less the lock phase | model bench |
+
+Model bench runs, one corner at a time, at commit 2c7224f (typ, slow_cold, fast) and c2c250a (slow, whose
+lock-phase deck needed refrx's start state and gmin 1e-11 to find its operating point); CPU minutes from each log:
+
+| corner | reference (MHz) | band | vctrl at lock (V) | Kvco (MHz/V) | bandwidth (MHz) | peaking (dB) | phase margin (deg) | relock (ns) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 300 | 6 | 1.242 | 122.3 | 12.05 | 1.51 | 61.9 | 271 |
+| typ | 306.25 | 8 | 1.241 | 132.8 | 13.16 | 1.43 | 61.8 | 272 |
+| typ | 312.5 | 10 | 1.237 | 143.1 | 14.27 | 1.37 | 61.5 | 270 |
+| slow | 300 | 10 | 1.015 | 129.2 | 12.17 | 1.32 | 61.6 | 364 |
+| slow | 306.25 | 12 | 0.955 | 142.5 | 13.55 | 1.25 | 60.9 | 360 |
+| slow | 312.5 | 13 | 1.272 | 141.8 | 13.39 | 1.23 | 61.8 | 372 |
+| slow_cold | 300 | 10 | 1.003 | 120.2 | 11.04 | 1.36 | 63.4 | 341 |
+| slow_cold | 306.25 | 12 | 0.948 | 134.7 | 12.53 | 1.28 | 62.7 | 337 |
+| slow_cold | 312.5 | 13 | 1.258 | 143.2 | 13.32 | 1.21 | 63.1 | 366 |
+| fast | 300 | 2 | 1.351 | 104.7 | 10.91 | 1.89 | 60.4 | 224 |
+| fast | 306.25 | 5 | 1.155 | 145.4 | 15.46 | 1.57 | 59.9 | 220 |
+| fast | 312.5 | 7 | 1.250 | 138.3 | 14.60 | 1.61 | 60.3 | 215 |
+
+| corner | lock phase (deg) | first feedback rise after release (deg) | band_step_err_pct | coldstart_us | CPU minutes |
+|---|---|---|---|---|---|
+| typ | 77.45 | 79.4 to 100.6 | 0.0254 | 6.57 | 11.0 |
+| slow | 68.02 | 93.1 to 114.1 | 0.0251 | 6.44 | 12.4 |
+| slow_cold | 80.60 | 97.0 to 118.4 | 0.0254 | 6.44 | 11.8 |
+| fast | 82.73 | 61.6 to 82.7 | 0.0244 | 6.71 | 11.9 |
+
+The lock phase comes from a short run of refrx, the divider chain, pd and lpf on transistors: refrx is driven by a
+CMOS driver (200 Ohm, 100 ps edges), the chain by the oscillator itself on the band and lock voltage of the corner's
+hardest reference, and the reference runs 3.5 degrees a cycle slower than the feedback, so the lag sweeps through
+the lock point in twelve cycles. A straight line through each cycle's mean detector current against its lag, within
+12 degrees of the zero, gives the lock phase. This run alone takes a 4 ps step, because it reads edges and never the
+oscillator's frequency. With the former filter a 2 ps run at typ read 78.63 degrees, where the loop bench had
+locked at 78.62 (CI run at dc5671d, the same filter); the table's runs take 4 ps. Relock is the worst over the
+release's start errors against that phase and both 0.5% offsets. At the slow corners the release lands 17 to
+46 degrees after the lock phase, so relock there reads 7 to 9% under its limit of 400 ns rather than the 10% the
+loop was sized for; a detector whose mean is zero nearer quadrature shortens it. The model bench's budget is 15
+CPU minutes a corner.
 
 The model (model/loop.py) reads like its equations: the XOR's gain from the pd bench's +I and -I, the exact Z(s) of
 the filter, Kvco and band curves from settled sections, /N and the XOR sampled at 2 fref. Bandwidth, peaking and
@@ -198,6 +236,30 @@ Block currents at typical, from each block's bench (named with its commit in the
 | spurs at fref and 2fref | the extracted detector, the filter and the receiver on transistors in lock, with a behavioural oscillator of the gain measured at the corner (spur bench); vctrl's tones as narrowband FM |
 | the drawn detector | its extracted netlist (Magic, capacitance only): pd.toml's pd_quad over mismatch, and the spur figures of the CI run at b8102f8; grelock's other benches simulate the schematic (pending: pd_extracted_loop) |
 | jitter | not built yet (signoff/pending) |
+
+### Drivers in the benches
+
+Every clock, data and control stimulus reaches its block through the output impedance of the block that drives
+it in the top, with real edges. Each resistance estimates its driver's output resistance (the last divider's is
+its load resistor; the reference's driver is the SoC's and is assumed).
+
+| stimulus | driver in the benches | benches |
+|---|---|---|
+| ref_in | CMOS driver, 200 Ohm, 100 ps edges | refrx, release, model (lock phase), spur |
+| divider chain input | the oscillator's emitter followers, 35 Ohm | div_range, release |
+| clk_out converter input | the oscillator's buffer taps, 400 Ohm (the 360 Ohm level shift and the follower) | clkout, cml2cmos_quiet |
+| feedback (fb_p, fb_n) | the last divider's 6.25 kOhm loads | c2c_fb, pd_icp, spur |
+| ref_p, ref_n at the detector | refrx's output inverters, 500 Ohm | pd_icp |
+| vctrl | lpf itself (R3 and C3, hold low), its icp set by the source | osc, model (band runs), spur |
+| en, b0 to b3, release requests | the logic's outputs, 1 kOhm | osc, model, release, cml2cmos_quiet |
+| hold (lpf_ac), fb_rst (lock phase) | the retime flop's output, 1 kOhm and 500 Ohm | lpf_ac, model |
+| divider chain in the lock-phase run | the oscillator itself on the band and lock voltage | model |
+
+At typ the block rows moved by at most 0.5% of their value with these drivers (runs of the tree of 921f7d1):
+clk_out's duty at 4.8 GHz 52.27% (was 51.86), at 5.0 GHz 52.23 to 52.25% (was 51.78 to 51.79); the feedback
+converter's duty 52.32 to 53.12% (was 52.29 to 53.02) and its input capacitance 19.3 fF (was 17.4, now read
+through the source resistance); refrx's skew 5.86 ps (was 5.84); the release's worst first rise 10.64 degrees from
+quadrature (was 12.47). div_range, lpf_ac, pd_icp and cml2cmos_quiet read as before.
 
 ## Logic
 
@@ -434,6 +496,11 @@ band and vctrl 1.2 V: static from runs at vcc and vcc + 25 mV, each settled from
 | vcc current running (mA) | 6.20 | 4.91 | 5.05 | 7.78 |
 | CPU of the bench (min) | 3.5 | 3.5 | 4.9 | 4.0 |
 | least margin at | band 13: xvco.xmp1 sg13_lv_pmos g-d peak 1.222 V, limit 1.32 V | en rising, band 15: xvco.xmne sg13_lv_nmos d-s peak 1.156 V, limit 1.32 V | en rising, band 15: xvco.xmne sg13_lv_nmos d-s peak 1.159 V, limit 1.32 V | band 13: xvco.xmp1 sg13_lv_pmos g-d peak 1.286 V, limit 1.32 V |
+
+The table is from 4 ps steps and vctrl from an ideal source. With the model's method and step (trap, 2 ps) and
+vctrl from lpf, the bench at typ (commit 2c7224f, 3.1 CPU minutes) reads f_low 4.474 GHz, f_high 5.316 GHz, overlap
+52.7%, stress margin 0.103 V, lock band 9, pushing -142 MHz/V static and 7.2 MHz/V at 20 MHz, and
+band_step_err_pct 0.025. The other corners were not run again.
 
 The static pushing is the divider's share (the varactor biases are fractions of vcc, about -90 MHz/V at typical)
 and the reference's (its current follows vcc, about -50 MHz/V); the loop takes it out. Before this change
@@ -729,10 +796,12 @@ are the extracted detector's. The other blocks are schematics with stated wire l
 ### Spurs (benches/spur.py)
 
 The spur bench trims the band as the logic's search does (successive approximation on the four band bits at vmid,
-five short oscillator runs), takes the lock voltage and Kvco on that band from settled sections and vctrl's load from
-the oscillator's port capacitance, then runs refrx, pd and lpf on transistors in lock with a behavioural oscillator of
-that gain (its phase integrated, divided by 16, the feedback at the divider's CML level with 0.4 ns edges), C1, icp
-and vctrl preset at the lock voltage. After 120 ns it records vctrl over 16 reference periods, resamples them
+five short oscillator runs), takes the lock voltage on that band from settled sections and the local Kvco from a
+settled step of +-50 mV there (the model's method and step, checked against a run at half the step), and vctrl's
+load from the oscillator's port capacitance. It then runs refrx (from the reference's 200 Ohm CMOS driver), pd and
+lpf on transistors in lock with a behavioural oscillator of that gain (its phase integrated, divided by 16, the
+feedback at the divider's CML level with 0.25 ns switching edges through the last divider's 6.25 kOhm loads into the
+route and the feedback converter), C1, icp and vctrl preset at the lock voltage. After 120 ns it records vctrl over 16 reference periods, resamples them
 uniformly (256 samples a period, rectangular window: fref and 2fref fall on bins, no leakage), removes the mean and a
 drift fitted to the period means, and converts each tone of amplitude Vm at fm into narrowband FM sidebands,
 20 log10(Kvco Vm / (2 fm)) dBc. tests/test_spur.py checks that measurement on synthetic records.
@@ -752,6 +821,11 @@ CI run at b8102f8 (grelock with the drawn detector's extraction; each corner at 
 
 The plan's budget is 3 core-minutes a corner; with the schematic detector the bench took 2.1 to 2.4 (its runs at
 commit 64564f4).
+
+With the filter of b739c1a, the model's method and the drivers above (schematic detector, `signoff sim
+signoff/grelock.toml spur --corner C` at commit c2c250a): spur2_dbc -46.12 at typ and -45.18 at fast, spur1_dbc
+-72.26 and -87.31, Kvco 133.4 and 105.7 MHz/V, band_step_err_pct 0.026 and 0.023, 2.4 and 2.6 CPU minutes. Slow
+and slow_cold were not run again.
 
 ### Release: dividers with reset, retime, hold switches
 
@@ -808,7 +882,7 @@ time, one core each), about 1.2 CPU minutes a corner. release: `signoff sim sign
 typ,slow,slow_cold,fast -j 3` on the tree of commit 7e63077, 4.5 (typ, fast) to 5.8 (slow_cold) CPU minutes a
 corner (eight 12 ns runs).
 
-##### release (benches/release.sp): refrx from a CMOS ref_in (80 ps edges), an ideal 16 x fref oscillator at eight phases, 0.25 V a side
+##### release (benches/release.sp): refrx from a CMOS driver (200 Ohm, 100 ps edges), the chain at 16 x fref through the oscillator's followers (35 Ohm) at eight phases, 0.25 V a side
 
 The bench holds refrx and the reference div4 as in the core, clocks the retime flop on ref_e, and measures the
 first feedback rise after the release against the ref_p rise at the detector's reference input.
@@ -820,6 +894,10 @@ first feedback rise after the release against the ref_p rise at the detector's r
 | release_error_deg | deg | 12.5 | 23.1 | 27.4 | 26.6 | release_phase, 30 at most: met |
 | release_spread_ns (pd_en, hold, fb_rst) | ns | 0.023 | 0.030 | 0.027 | 0.018 | release_spread, 1 at most: met |
 | hold_open_ns | ns | 0.225 | 0.250 | 0.227 | 0.197 | hold_open, 1 at most: met |
+
+The table is from the former drive (an ideal 80 ps ref_in and an ideal oscillator). With the drivers above the
+bench at typ reads release_error_deg 10.64 (`signoff sim signoff/grelock.toml release --corner typ`, tree of
+921f7d1); the other rows did not move.
 
 Over the eight phases the first feedback rise spans one oscillator cycle (21.0 to 21.4 degrees) at every corner: the
 count is fixed. The means move with the corner (fast 74, typ 92, slow 103, slow_cold 107 degrees): the release path
@@ -1034,7 +1112,7 @@ The sign-off tool supplies the kit models, .param vdd/vcc, .temp and the lpf cel
 
 | network | R1 | C1 | C2 | R3 | C3 |
 |---|---|---|---|---|---|
-| ideal (the drawn values) | 3.6k | 23.8p | 0.50p | 2.0k | 0.32p |
+| ideal (the drawn values) | 3.24k | 27.3p | 0.35p | 2.0k | 0.16p |
 | plan | 3.0k | 34p | 1.0p | 2.0k | 0.6p |
 
 The pd and the oscillator add the rest of the plan's C2 and C3 in the loop; the plan's C3 includes the
@@ -1068,20 +1146,20 @@ limit (allowed, <= 2.2 V), so stress_margin_v reads 0.
 
 #### benches/osc.py: oscillator bench
 
-A command bench of the sign-off tool; the cell is the vco and its coil.
+A command bench of the sign-off tool; the cells are the vco, its coil and lpf, which drives vctrl.
 
 | item | setting |
 |---|---|
-| sweep | one transient a band code 0..15 on b0..b3, en = 1, ideal supplies at the corner's vdd and vcc |
+| sweep | one transient a band code 0..15 on b0..b3 (the logic's outputs, 1 kOhm), en = 1, ideal supplies at the corner's vdd and vcc |
 | loads | out_p/out_n 40 fF a side (div2_hbt input plus wire); buf_p/buf_n 30 fF a side (cml2cmos input) |
-| vctrl | flat sections at 0.3, 0.7, 1.2, 1.7, 2.2 V: the first 3 ns, the rest 2 ns (0.2 ns ramp, then flat) |
+| vctrl | from lpf (hold low), its icp stepped through flat sections at 0.3, 0.7, 1.2, 1.7, 2.2 V: the first 3 ns, the rest 2 ns (0.2 ns ramp, then flat) |
 | frequency | mean over the last 5 full cycles before a section's end, from the zero crossings of out_p - out_n (linear interpolation) |
 | start | a 1 mA, 60 ps current kick into out_p |
 | lock band | the band whose frequency at vctrl 1.2 V lies nearest 4.9 GHz |
 | en low | operating points with en = 0 in bands 0 and 15 at vctrl 0.3 and 2.2 V |
 | enable | en rising at 1 ns in band 15 (every bank switch open) at vctrl 1.2 V, the tank kicked 1 ns after, 10 ns |
 | pushing | lock band at vctrl 1.2 V, at vcc and at vcc + 25 mV, each from its own operating point, frequency over 4-8 ns; then a 5 mV, 20 MHz tone on vcc: its crossing times over one tone period (4-54 ns), less those of the run at vcc, are fitted with an offset, a line, a quadratic drift and the tone's sine and cosine; the fitted timing swing x 2 pi x 20 MHz x f is the frequency swing |
-| step | 4 ps (about 50 a cycle at 5 GHz), trap, fixed maximum step; rshunt 1 TOhm from every node keeps the first operating-point iterations from a singular matrix |
+| step | the model's method and step (trap, 2 ps, fixed maximum step); the lock band is run again at 1 ps and band_step_err_pct is the largest change of its five frequencies (at most 0.05%); rshunt 1 TOhm from every node keeps the first operating-point iterations from a singular matrix |
 
 | figure | meaning |
 |---|---|
