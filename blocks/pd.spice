@@ -30,22 +30,41 @@ xtgn icp ln so2 gnd sg13_hv_nmos w=80u l=0.45u ng=8            ; passes icp belo
 * mirror the sink master
 xrpq vcc sq gnd rppd w=4u l=4u                                 ; 4x the unit
 xpq vq pg sq vcc sg13_hv_pmos w=160u l=1u ng=16                ; 4x: 0.2 mA
-xqr vq vbr er gnd npn13G2v Nx=4 le=2.5u                        ; Nx = 4: the sink's unit, 1:5
+xqr1 vq vbr er gnd npn13G2v Nx=1 le=2.5u                       ; four Nx = 1: the kit's area spread is per device
+xqr2 vq vbr er gnd npn13G2v Nx=1 le=2.5u                       ; as xqr1
+xqr3 vq vbr er gnd npn13G2v Nx=1 le=2.5u                       ; as xqr1
+xqr4 vq vbr er gnd npn13G2v Nx=1 le=2.5u                       ; as xqr1
 * supply the sink's base current
-xqh hc vq vbr gnd npn13G2v Nx=1 le=2.5u                        ; 100 uA: vbr within 1 mV
+xqh hc vq vbr gnd npn13G2v Nx=1 le=2.5u                        ; 200 uA: vbr within 1 mV
 xmhc vcc vcc hc gnd sg13_hv_nmos w=10u l=0.5u                  ; caps the helper's Vce near 2 V
-xrh vbr gnd gnd rppd w=1u l=32u                                ; 8 kOhm: 100 uA
+xrh vbr gnd gnd rppd w=2u l=32u                                ; 4 kOhm: 200 uA, stiff against the icp ripple
+xcvbr vbr gnd cap_cmim w=25.8u l=25.8u                         ; 1 pF: holds vbr while the sink switches
 xrer er er2 gnd rppd w=4u l=3.7u                               ; xres scaled 1:5
 xmrep er2 vdd gnd gnd sg13_lv_nmos w=3.2u l=0.13u ng=4         ; always-on replica of a switch group
 * set the master loop's pole
-xcvq vq gnd cap_cmim w=25.8u l=25.8u                           ; 1 pF here: a cap on vbr rang
+xcvq vq gnd cap_cmim w=25.8u l=25.8u                           ; 1 pF: the master loop's pole
 
 * sink 1 mA
-xqs1 icp vbr es gnd npn13G2v Nx=4 le=2.5u                      ; npn13G2v: Vce up to 2.1 V
-xqs2 icp vbr es gnd npn13G2v Nx=4 le=2.5u                      ; as xqs1
-xqs3 icp vbr es gnd npn13G2v Nx=4 le=2.5u                      ; as xqs1
-xqs4 icp vbr es gnd npn13G2v Nx=4 le=2.5u                      ; as xqs1
-xqs5 icp vbr es gnd npn13G2v Nx=4 le=2.5u                      ; as xqs1
+xqs1 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; npn13G2v: Vce up to 2.1 V; 20 units of xqr1
+xqs2 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; as xqs1
+xqs3 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; as xqs1
+xqs4 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; as xqs1
+xqs5 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; as xqs1
+xqs6 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; as xqs1
+xqs7 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; as xqs1
+xqs8 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; as xqs1
+xqs9 icp vbr es gnd npn13G2v Nx=1 le=2.5u                      ; as xqs1
+xqs10 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs11 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs12 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs13 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs14 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs15 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs16 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs17 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs18 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs19 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
+xqs20 icp vbr es gnd npn13G2v Nx=1 le=2.5u                     ; as xqs1
 xres es es2 gnd rppd w=20u l=3.7u                              ; 5x xrer: compliance to 0.4 V
 * switch the sink's emitter
 xmsw es2 g gnd gnd sg13_lv_nmos w=16u l=0.13u ng=20            ; 20 replica fingers: 1 mA, small drop
@@ -54,22 +73,22 @@ xmsw es2 g gnd gnd sg13_lv_nmos w=16u l=0.13u ng=20            ; 20 replica fing
 xrpx vcc sx gnd rppd w=1u l=4u                                 ; as the reference's
 xpx nb pg sx vcc sg13_hv_pmos w=40u l=1u ng=4                  ; 1x: 50 uA
 xnbd nb nb gnd gnd sg13_lv_nmos w=2u l=0.5u                    ; long for a steady tail
-xnt tc nb gnd gnd sg13_lv_nmos w=6u l=0.5u ng=3                ; 3x: 150 uA
+xnt tc nb gnd gnd sg13_lv_nmos w=12u l=0.5u ng=6               ; 6x: 300 uA
 
 * select a pair by ref
-xm1 a fb_p t1 gnd sg13_lv_nmos w=4u l=0.13u ng=2               ; switches 150 uA at 250 mV a side
-xm2 b fb_n t1 gnd sg13_lv_nmos w=4u l=0.13u ng=2               ; as xm1
-xm3 b fb_p t2 gnd sg13_lv_nmos w=4u l=0.13u ng=2               ; as xm1
-xm4 a fb_n t2 gnd sg13_lv_nmos w=4u l=0.13u ng=2               ; as xm1
-xsw1 t1 ref_p tc gnd sg13_lv_nmos w=4u l=0.13u ng=2            ; full CMOS drive
-xsw2 t2 ref_n tc gnd sg13_lv_nmos w=4u l=0.13u ng=2            ; as xsw1
+xm1 a fb_p t1 gnd sg13_lv_nmos w=8u l=0.13u ng=4               ; switches 300 uA at 250 mV a side
+xm2 b fb_n t1 gnd sg13_lv_nmos w=8u l=0.13u ng=4               ; as xm1
+xm3 b fb_p t2 gnd sg13_lv_nmos w=8u l=0.13u ng=4               ; as xm1
+xm4 a fb_n t2 gnd sg13_lv_nmos w=8u l=0.13u ng=4               ; as xm1
+xsw1 t1 ref_p tc gnd sg13_lv_nmos w=8u l=0.13u ng=4            ; full CMOS drive
+xsw2 t2 ref_n tc gnd sg13_lv_nmos w=8u l=0.13u ng=4            ; as xsw1
 * convert to CMOS
-xpa a a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2                 ; diode load of a
-xpb b b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2                 ; diode load of b
-xpa2 o a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2                ; pulls o up
-xpb2 n b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2                ; into the NMOS mirror
-xnn n n gnd gnd sg13_lv_nmos w=3u l=0.13u                      ; mirror diode
-xnn2 o n gnd gnd sg13_lv_nmos w=3u l=0.13u                     ; pulls o down
+xpa a a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4                ; diode load of a
+xpb b b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4                ; diode load of b
+xpa2 o a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4               ; pulls o up
+xpb2 n b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4               ; into the NMOS mirror
+xnn n n gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2                 ; mirror diode
+xnn2 o n gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2                ; pulls o down
 * gate the sink with en
 xi1n ob o nx gnd sg13_lv_nmos w=2u l=0.13u      ; two in series: twice 1 um
 xi1ne nx en gnd gnd sg13_lv_nmos w=2u l=0.13u   ; en side
