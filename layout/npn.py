@@ -13,7 +13,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/npn.gds"
 # draw one cell for each size, named as Magic reads it
 layout = db.Layout()
 layout.dbu = 0.001
-for name, nx in (("npn13G2v_x4", 4), ("npn13G2v_x1", 1)):
+for name, nx in (("npn13G2v_x1", 1),):
     pcell = layout.create_cell("npn13G2V", "SG13_dev", {"Nx": nx, "le": "2.5u"})
     cell = layout.create_cell(name)
     cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))

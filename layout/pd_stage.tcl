@@ -107,6 +107,11 @@ namespace eval stage {
     # device options: gate bars at both ends, ring open on the left for the gate, strips on Metal2
     variable mos {guard 1 topc 1 botc 1 conn_gates 1 glc 0 viagate 0 full_metal 0}
     variable res {bar 0 guard 0}
+    # the sink row, D dummy, S sink unit, M master unit; the npn cell's substrate ring, offset and width
+    variable pattern DSSSSSSSSSSMMMMSSSSSSSSSSD
+    # the cell's pSD, 0.07 um beyond its Magic box on each side, so neighbours' pSD abut
+    variable pitch 7.74
+    variable ring {0.13 0.5}
 
     # draw a strap on Metals a..b with via arrays between them
     proc strap {y1 y2 x1 x2 a b} {
@@ -220,7 +225,7 @@ namespace eval stage {
         via 2 $xr $y2
         # tops: er on a line below es
         set yer [expr {$y1 + 0.9}]
-        set yes [expr {$y1 + 1.7}]
+        set yes [expr {$y1 + 2.2}]
         for {set i 0} {$i < 5} {incr i} {
             set x [lindex [pin rs R1_$i] 0]
             vw m2 $x $y1 $yes
@@ -232,39 +237,102 @@ namespace eval stage {
         return [list $yer $yes [lindex [pin rs R1_0] 0] $x]
     }
 
-    # draw the sink: xqs1..xqs5 and the master xqr in one row, one orientation
-    # Six cells have no middle one: xqr fourth, 0.6 of a pitch from the sinks' centroid.
+    # place a kit npn cell with its lower-left corner at x y
+    proc npn {name x y} {
+        box 0um 0um 0um 0um
+        getcell npn13G2v_x1
+        identify $name
+        select cell $name
+        set b [box values]
+        move e [snap [expr {$x - [lindex $b 0]}]]um
+        move n [snap [expr {$y - [lindex $b 1]}]]um
+        select clear
+    }
+
+    # contact an npn cell's substrate ring all round
+    proc npnring {name} {
+        variable ring
+        lassign [bb $name] x1 y1 x2 y2
+        lassign $ring o w
+        set a [expr {$o + 0.1}]
+        set c [expr {$o + $w - 0.1}]
+        rect psubdiffcont [expr {$x1 + $a}] [expr {$y1 + $a}] [expr {$x2 - $a}] [expr {$y1 + $c}]
+        rect psubdiffcont [expr {$x1 + $a}] [expr {$y2 - $c}] [expr {$x2 - $a}] [expr {$y2 - $a}]
+        rect psubdiffcont [expr {$x1 + $a}] [expr {$y1 + $a}] [expr {$x1 + $c}] [expr {$y2 - $a}]
+        rect psubdiffcont [expr {$x2 - $c}] [expr {$y1 + $a}] [expr {$x2 - $a}] [expr {$y2 - $a}]
+    }
+
+    # draw the sink: 20 units of xqs and the master's four xqr in one row, common-centroid, dummies at the ends
+    # The master sits in the middle, so a gradient along the row moves both sides alike.
     proc sink {x0 y0 yer yes xes xer} {
-        set order {qs1 qs2 qs3 qr qs4 qs5}
+        variable pattern
+        variable pitch
+        variable ring
         set x $x0
-        foreach q $order {
-            box 0um 0um 0um 0um
-            getcell npn13G2v_x4
-            identify $q
-            select cell $q
-            set b [box values]
-            move e [snap [expr {$x - [lindex $b 0]}]]um
-            move n [snap [expr {$y0 - [lindex $b 1]}]]um
-            select clear
-            set xc [expr {$x + 7.38}]
+        set k 0
+        set ks 0
+        set kr 0
+        foreach u [split $pattern ""] {
+            switch $u {
+                S { set q qs[incr ks] }
+                M { set q qr[incr kr] }
+                D { set q dm[incr k] }
+            }
+            npn $q $x $y0
+            npnring $q
+            lassign [pin $q E] xe ye
+            lassign [pin $q C] xc yc
+            lassign [pin $q B] xb yb
+            set xd [expr {$xe + 0.97}]
+            lappend order $q
             dict set xs $q $xc
-            # emitter down to its line
-            if {$q eq "qr"} { set ye $yer } else { set ye $yes }
-            vw m2 $xc $ye [expr {$y0 + 3}]
-            via 2 $xc $ye
-            # collector up a level
-            via 1 $xc [expr {$y0 + 6.925}]
-            if {$q ne "qr"} { via 2 $xc [expr {$y0 + 6.925}] }
-            set x [expr {$x + 15.76}]
+            set rmid [expr {[lindex $ring 0] + [lindex $ring 1] / 2}]
+            set yr0 [expr {$y0 + $rmid}]
+            set yr1 [expr {[lindex [bb $q] 3] - $rmid}]
+            if {$u eq "D"} {
+                # a dummy's terminals all on the ring
+                vw m2 $xd $yr0 [expr {$ye - 1}]
+                via 1 $xd $yr0
+                vw m1 $xb $yr0 $yb 0.4
+                via 1 $xc $yc
+                vw m2 $xc $yc $yr1
+                via 1 $xc $yr1
+            } else {
+                # emitter down to its line, base up to the base line, collector up a level
+                if {$u eq "M"} { set yl $yer } else { set yl $yes }
+                vw m2 $xd $yl [expr {$ye - 1}]
+                via 2 $xd $yl
+                via 1 [expr {$xb - 0.35}] $yb
+                via 2 [expr {$xb - 0.35}] $yb
+                via 1 $xc $yc
+                if {$u eq "S"} { via 2 $xc $yc }
+                lappend active $q
+            }
+            set x [expr {$x + $pitch}]
         }
-        set x1 [expr {$x - 1}]
-        # join the bases
-        rect m1 [expr {$x0 + 3.345}] [expr {$y0 + 1.45}] [expr {$x1 - 3.345}] [expr {$y0 + 2.1}]
-        # join the sink collectors into icp over the master
-        hw m3 [expr {$y0 + 6.925}] [expr {[dict get $xs qs1] - 0.2}] [expr {[dict get $xs qs5] + 0.2}] 0.65
-        hw m3 $yes [expr {$xes - 0.2}] [expr {[dict get $xs qs5] + 0.2}]
-        hw m3 $yer [expr {$xer - 0.2}] [expr {[dict get $xs qr] + 0.2}]
-        return [list $x1 [dict get $xs qr] [dict get $xs qs5]]
+        set x1 [lindex [bb $q] 2]
+        set first [lindex $active 0]
+        set last [lindex $active end]
+        set qm [lsearch -all -inline $order qr*]
+        set qs [lsearch -all -inline $order qs*]
+        # tie rows along both sides of the row
+        set xt0 [expr {$x0 + [lindex $ring 0]}]
+        set xt1 [expr {$x1 - [lindex $ring 0]}]
+        foreach yt [list $yr0 $yr1] {
+            rect psubdiff $xt0 [expr {$yt - 0.25}] $xt1 [expr {$yt + 0.25}]
+            rect psubdiffcont [expr {$xt0 + 0.1}] [expr {$yt - 0.15}] [expr {$xt1 - 0.1}] [expr {$yt + 0.15}]
+            rect m1 [expr {$xt0 + 0.1}] [expr {$yt - 0.19}] [expr {$xt1 - 0.1}] [expr {$yt + 0.19}]
+        }
+        # join the bases, the sink collectors into icp over the master, the emitters on their lines
+        hw m3 $yb [expr {[dict get $xs $first] - 1}] [expr {$x1 + 0.2}] 0.65
+        hw m3 $yc [expr {[dict get $xs [lindex $qs 0]] - 0.2}] [expr {[dict get $xs [lindex $qs end]] + 0.2}] 0.65
+        set xd0 [expr {[dict get $xs [lindex $qs 0]] + 0.97}]
+        set xd1 [expr {[dict get $xs [lindex $qs end]] + 0.97}]
+        hw m3 $yes [expr {min($xes, $xd0) - 0.2}] [expr {$xd1 + 0.2}] 1.6
+        set xr0 [expr {[dict get $xs [lindex $qm 0]] + 0.97}]
+        set xr1 [expr {[dict get $xs [lindex $qm end]] + 0.97}]
+        hw m3 $yer [expr {min($xer, $xr0) - 0.2}] [expr {max($xer, $xr1) + 0.2}]
+        return [list $x1 [dict get $xs [lindex $qm 0]] [dict get $xs [lindex $qs end]] $yb $yc $qm $yr0 $yr1 $xs]
     }
 
     # draw the steering pair xtgp, xtgn and the dump xdmp, their gates in from the left edge on lines at yl
@@ -341,7 +409,8 @@ namespace eval stage {
         chain rt 3
         # vcc ends up to the strap, gnd ends down to the gnd strap
         foreach p [list [pin rd R1_0] [pin rt R1_0]] { vw m2 [lindex $p 0] [lindex $p 1] [expr {$ytop + 2}] }
-        foreach p [list [pin rd R2_8] [pin rset R2_2]] { vw m2 [lindex $p 0] 1.5 [lindex $p 1] }
+        variable groundy
+        foreach p [list [pin rd R2_8] [pin rset R2_2]] { vw m2 [lindex $p 0] $groundy [lindex $p 1] }
         # the loop's four transistors in one row
         set xt [expr {[lindex [bb rt] 2] + 4}]
         set yr [expr {$ytop - 13}]
@@ -373,7 +442,7 @@ namespace eval stage {
         # tt up from Rt's end
         drop [pin rt R2_2] $ytt
         # gnd of the NMOS sources down the right side
-        vw m2 $x1 1.5 $ygnd
+        vw m2 $x1 $groundy $ygnd
         via 2 $x1 $ygnd
         # gates on lines below the row: s, v0, na
         set yg [expr {$yr - 0.8}]
@@ -419,52 +488,48 @@ namespace eval stage {
     }
 
     # draw the sink master's helpers: xqh beside the sink row, xmhc capping its Vce, xrh loading vbr
-    proc helper {xq yq yline yvcc ybase} {
+    proc helper {xq yq yline ystrap ybase yvq} {
         variable mos
         variable res
-        box 0um 0um 0um 0um
-        getcell npn13G2v_x1
-        identify qh
-        select cell qh
-        set b [box values]
-        move e [snap [expr {$xq - [lindex $b 0]}]]um
-        move n [snap [expr {$yq - [lindex $b 1]}]]um
-        select clear
-        # vbr: the sink row's base bar round to the helper's emitter
-        set xb [expr {$xq - 5.6}]
-        via 1 $xb $ybase
-        hw m2 $ybase $xb [expr {$xq - 0.5}]
-        vw m2 [expr {$xq - 0.5}] $ybase [expr {$yq + 4.35}]
-        hw m2 [expr {$yq + 4.35}] [expr {$xq - 0.7}] [expr {$xq + 3}]
+        npn qh $xq $yq
+        npnring qh
+        lassign [pin qh E] xe ye
+        lassign [pin qh C] xc yc
+        lassign [pin qh B] xbq yb
+        # vbr: the sink row's base line round to the helper's emitter
+        set xv [expr {$xq - 0.5}]
+        hw m3 $ybase [expr {$xv - 2}] [expr {$xv + 0.2}] 0.65
+        via 2 $xv $ybase
+        vw m2 $xv $ybase $ye
+        set xe [expr {$xe - 0.9}]
+        hw m2 $ye [expr {$xv - 0.2}] $xe
         # vbr up to xrh's top
-        set xe [expr {$xq + 2.9}]
-        dev rh sg13g2::rppd [expr {$xq + 10}] 8 w 1 l 32 {*}$res
+        dev rh sg13g2::rppd [expr {$xq + 10}] 8 w 2 l 32 {*}$res
         set pt [pin rh R1]
-        vw m2 $xe [expr {$yq + 4.35}] [expr {[lindex $pt 1] + 1.2}]
-        via 2 $xe [expr {[lindex $pt 1] + 1.2}]
-        drop $pt [expr {[lindex $pt 1] + 1.2}]
-        hw m3 [expr {[lindex $pt 1] + 1.2}] $xe [lindex $pt 0]
+        set yvb [expr {[lindex $pt 1] + 1.2}]
+        vw m2 $xe $ye $yvb
+        via 2 $xe $yvb
+        drop $pt $yvb
+        hw m3 $yvb $xe [lindex $pt 0]
         set pb [pin rh R2]
         vw m2 [lindex $pb 0] 1.5 [lindex $pb 1]
         # hc: the helper's collector to xmhc's source, on a line at yline
-        set xc [expr {$xq + 4.7}]
-        via 1 $xc [expr {$yq + 6.925}]
+        set xc [expr {$xc + 0.9}]
+        via 1 $xc $yc
         dev mhc sg13g2::sg13_hv_nmos [expr {$xq + 14}] [expr {$yline + 0.5}] w 10 l 0.5 {*}$mos
-        drop [list $xc [expr {$yq + 6.925}]] $yline
+        drop [list $xc $yc] $yline
         drop [pin mhc S] $yline
         hw m3 $yline $xc [strip mhc 1 1]
-        # xmhc's drain and gate to the vcc line
-        up mhc 0 1 $yvcc
+        # xmhc's drain and gate up to the vcc strap
+        set xd [strip mhc 0 1]
+        vw m2 $xd [lindex [pin mhc D] 1] [expr {$ystrap + 1.5}]
         set g [gateout mhc 1]
-        vw m2 [lindex $g 0] [lindex $g 1] $yvcc
-        via 2 [lindex $g 0] $yvcc
-        # vq: the helper's base down to a line below the row
-        set xbq [expr {$xq + 3.87}]
-        set yvq [expr {$yq - 1}]
-        rect m1 [expr {$xbq - 0.3}] $yvq [expr {$xbq + 0.3}] [expr {$yq + 1.775}]
-        via 1 $xbq $yvq
-        via 2 $xbq $yvq
-        return [list $xbq $yvq [lindex [bb mhc] 2]]
+        vw m2 [lindex $g 0] [lindex $g 1] [expr {$ystrap + 1.5}]
+        # vq: the helper's base up on Metal4 to the master's collector line
+        stack $xbq $yb 1 4
+        vw m4 $xbq $yb $yvq
+        via 3 $xbq $yvq
+        return [list $xbq $yvq [lindex [bb mhc] 2] $yvb]
     }
 
     # draw the cell
@@ -476,29 +541,43 @@ namespace eval stage {
         load pd_stage
         units microns
         # sink switches, emitter resistors and the npn row
-        set a [sinkswitch 14 8]
-        set yq [expr {[lindex $a 1] + 2}]
+        variable pattern
+        variable pitch
+        set xm [expr {12 + [string first M $pattern] * $pitch}]
+        set a [sinkswitch [expr {$xm - 5}] 8]
+        set yq [expr {[lindex $a 1] + 2.6}]
         set c [sink 12 $yq {*}$a]
         set yc [lindex [bb qs1] 3]
-        set ycol [expr {$yq + 6.925}]
+        set ycol [lindex $c 4]
+        set yvq [expr {$yc + 3.2}]
         # steering and dump, gates on lines l, ln, lb above the npn row
         set d [steer 12 [expr {$yc + 4.4}] [list [expr {$yc + 2.4}] [expr {$yc + 0.8}] [expr {$yc + 1.6}]]]
         lassign $d x1d yso2 yicp yvdd yvcc
         set m [mirror 12 [expr {$yvcc + 3.5}]]
         lassign $m x1m ypg ybus ystrap
-        set h [helper [expr {[lindex $c 0] + 2}] $yq [expr {$yc + 3.9}] $yvcc [expr {$yq + 1.775}]]
+        set h [helper [expr {[lindex $c 0] + 2}] $yq [expr {$yc + 3.9}] $ystrap [lindex $c 3] $yvq]
+        variable groundy [expr {$ycol + 1.1}]
         set bi [bias [expr {$x1m + 6}] [expr {$ystrap - 1}] $ypg [dict get $ybus s]]
-        set xend [expr {[lindex $bi 1] + 2}]
-        # the master's 1 pF cap over its helpers: top plate vq, bottom plate gnd
+        # the master's 1 pF cap over its helpers (top plate vq) and vbr's 1 pF beside it, bottom plates gnd
         set xcap [expr {[lindex $c 0] + 1}]
         dev cvq sg13g2::cap_cmim $xcap 6.5 w 25.8 l 25.8
         set b [bb cvq]
         rect m5 [expr {[lindex $b 0] + 2}] 0.5 [expr {[lindex $b 0] + 4}] 7
         via 4 [expr {[lindex $b 0] + 3}] 1.5
-        set yvq [lindex $h 1]
         set xt [expr {[lindex $b 2] + 2.5}]
-        mimtop $xt $yvq [expr {[lindex $b 2] - 2}] $yvq
+        mimtop $xt $yvq [expr {[lindex $b 2] - 2}] [expr {[lindex $b 3] - 2}]
         stack $xt $yvq 3 5
+        hw m3 $yvq [lindex $h 0] $xt
+        dev cvbr sg13g2::cap_cmim [expr {[lindex $b 2] + 5}] 6.5 w 25.8 l 25.8
+        set b [bb cvbr]
+        rect m5 [expr {[lindex $b 0] + 2}] 0.5 [expr {[lindex $b 0] + 4}] 7
+        via 4 [expr {[lindex $b 0] + 3}] 1.5
+        set yvb [lindex $h 3]
+        set xt [expr {[lindex $b 2] - 2}]
+        mimtop $xt $yvb $xt [expr {[lindex $b 3] - 2}]
+        stack $xt $yvb 3 5
+        hw m3 $yvb [expr {[lindex [bb rh] 2] - 1}] $xt
+        set xend [expr {max([lindex $bi 1], [lindex $b 2]) + 3}]
         # so2: steering bus up to the mirror's bus on the left
         vw m2 9.2 $yso2 [dict get $ybus so2]
         via 2 9.2 $yso2
@@ -514,15 +593,17 @@ namespace eval stage {
         via 2 $xi $ycol
         via 2 $xi $yicp
         hw m3 $ycol [lindex $c 2] $xend 0.65
-        # vq: the master's collector, the helper's base, the 1 pF cap and the mirror's xpq drains
-        set xq [lindex $c 1]
+        # vq: the master's collectors, the helper's base, the 1 pF cap and the mirror's xpq drains
+        set xsx [lindex $c 8]
         set xv [expr {$x1m + 2.1}]
-        vw m2 $xq $ycol [expr {$yc + 3.2}]
-        via 2 $xq [expr {$yc + 3.2}]
-        hw m3 [expr {$yc + 3.2}] $xq $xv
-        hw m3 $yvq [lindex $h 0] $xv
+        foreach q [lindex $c 5] {
+            set xq [dict get $xsx $q]
+            vw m2 $xq $ycol $yvq
+            via 2 $xq $yvq
+        }
+        hw m3 $yvq [dict get $xsx [lindex $c 5 0]] [lindex $h 0]
         vw m2 $xv $yvq [dict get $ybus vq]
-        foreach y [list $yvq [expr {$yc + 3.2}] [dict get $ybus vq]] { via 2 $xv $y }
+        foreach y [list $yvq [dict get $ybus vq]] { via 2 $xv $y }
         # vcc: the wells' line of the steering row up to the strap
         set xw [expr {$x1m + 3.6}]
         hw m3 $yvcc [expr {$x1d - 1}] $xw
@@ -530,14 +611,26 @@ namespace eval stage {
         via 2 $xw $yvcc
         # shield icp from ln and lb: gnd lines beside it on Metal3, a gnd strip over it on Metal4
         set xs0 [expr {[lindex [bb qs1] 0] + 2}]
-        set xs1 [expr {$xend - 0.6}]
+        set xs1 [expr {[lindex $c 0] - 1}]
         foreach dy {-1.1 1.1} { hw m3 [expr {$ycol + $dy}] $xs0 $xs1 }
         rect m4 $xs0 [expr {$ycol - 1.3}] $xs1 [expr {$ycol + 1.3}]
         for {set x [expr {$xs0 + 1}]} {$x < $xs1 - 0.5} {set x [expr {$x + 8}]} {
             foreach dy {-1.1 1.1} { via 3 $x [expr {$ycol + $dy}] }
         }
-        foreach x [lindex $bi 2] {
-            foreach dy {-1.1 1.1} { via 2 $x [expr {$ycol + $dy}] }
+        foreach x [lindex $bi 2] { via 2 $x $groundy }
+        # tie rows to gnd: the upper one to the shield, the lower one down to the gnd strap, at cell gaps
+        set yr0 [lindex $c 6]
+        set yr1 [lindex $c 7]
+        for {set k 1} {$k < [string length $pattern]} {incr k 3} {
+            set x [expr {12 + $k * $pitch - 0.07}]
+            if {[lsearch [lmap xb [lindex $bi 2] {expr {abs($xb - $x) < 1.0}}] 1] >= 0} { continue }
+            via 1 $x $yr1
+            via 2 $x $groundy
+            vw m2 $x $groundy $yr1
+            if {$x < $xm - 12 || $x > $xm + 40} {
+                via 1 $x $yr0
+                vw m2 $x 1.5 $yr0
+            }
         }
         # tie the substrate to gnd under its strap and up both sides
         rect psubdiff 1 0.9 [expr {$xend - 1}] 2.1

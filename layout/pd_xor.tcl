@@ -1,7 +1,7 @@
 # Detector pd: the XOR half (cell pd_xor)
 
 namespace eval pdx {
-    variable W 64.0
+    variable W 76.0
     variable H 85.3
     # first device column of both rows
     variable x0 9.6
@@ -200,16 +200,16 @@ proc pdx::nmos_row {} {
     set prev ""
     foreach {inst gen w l nf cols g tap} {
         xnbd sg13_lv_nmos 2 0.5 1 {nb gnd} nb r
-        xnt sg13_lv_nmos 6 0.5 3 {tc gnd tc gnd} nb r
-        xm1 sg13_lv_nmos 4 0.13 2 {a t1 a} fb_p l
-        xm2 sg13_lv_nmos 4 0.13 2 {b t1 b} fb_n l
-        xsw1 sg13_lv_nmos 4 0.13 2 {t1 tc t1} ref_p l
-        xsw2 sg13_lv_nmos 4 0.13 2 {t2 tc t2} ref_n r
-        xm4 sg13_lv_nmos 4 0.13 2 {a t2 a} fb_n r
-        xm3 sg13_lv_nmos 4 0.13 2 {b t2 b} fb_p r
+        xnt sg13_lv_nmos 12 0.5 6 {tc gnd tc gnd tc gnd tc} nb r
+        xm1 sg13_lv_nmos 8 0.13 4 {a t1 a t1 a} fb_p l
+        xm2 sg13_lv_nmos 8 0.13 4 {b t1 b t1 b} fb_n l
+        xsw1 sg13_lv_nmos 8 0.13 4 {t1 tc t1 tc t1} ref_p l
+        xsw2 sg13_lv_nmos 8 0.13 4 {t2 tc t2 tc t2} ref_n r
+        xm4 sg13_lv_nmos 8 0.13 4 {a t2 a t2 a} fb_n r
+        xm3 sg13_lv_nmos 8 0.13 4 {b t2 b t2 b} fb_p r
         gap - 0 0 0 {} - -
-        xnn sg13_lv_nmos 3 0.13 1 {n gnd} n r
-        xnn2 sg13_lv_nmos 3 0.13 1 {o gnd} n r
+        xnn sg13_lv_nmos 6 0.13 2 {n gnd n} n r
+        xnn2 sg13_lv_nmos 6 0.13 2 {o gnd o} n r
         xi1n sg13_lv_nmos 2 0.13 1 {ob nx} o r
         xi1ne sg13_lv_nmos 2 0.13 1 {nx gnd} en r
         xi2n sg13_lv_nmos 4 0.13 1 {g gnd} ob r
@@ -249,10 +249,10 @@ proc pdx::pmos_row {} {
     set x $x0
     set prev ""
     foreach {inst gen w l nf cols g bus} {
-        xpa sg13_lv_pmos 8 0.13 2 {a vdd a} a vdd
-        xpa2 sg13_lv_pmos 8 0.13 2 {o vdd o} a vdd
-        xpb2 sg13_lv_pmos 8 0.13 2 {n vdd n} b vdd
-        xpb sg13_lv_pmos 8 0.13 2 {b vdd b} b vdd
+        xpa sg13_lv_pmos 16 0.13 4 {a vdd a vdd a} a vdd
+        xpa2 sg13_lv_pmos 16 0.13 4 {o vdd o vdd o} a vdd
+        xpb2 sg13_lv_pmos 16 0.13 4 {n vdd n vdd n} b vdd
+        xpb sg13_lv_pmos 16 0.13 4 {b vdd b vdd b} b vdd
         xi1p sg13_lv_pmos 2 0.13 1 {ob vdd} o vdd
         xi1pe sg13_lv_pmos 2 0.13 1 {ob vdd} en vdd
         xi2p sg13_lv_pmos 4.4 0.13 1 {g vdd} ob vdd
