@@ -1,17 +1,65 @@
-grelock pd at quadrature, loaded as in the loop
+grelock pd at quadrature on its real drive
 
-* measure +-I with icp held, then run at quadrature into the filter
-.param fref=312.5e6 tref={1/fref} fbcm=0.9 fbsw=0.24 tfb=400p vicp=1.2 tcal=12n
-vdd vdd 0 {vdd}
-vcc vcc 0 {vcc}
+* pick the corner's hardest reference: typ 306.25, slow 312.5, fast 300 MHz
+.param fref = {vcc < 2.45 ? 312.5e6 : (vcc > 2.55 ? 300e6 : 306.25e6)}
+.param tref = {1/fref}
+.param tdel = 0
+.param ts = {1n+tdel}
+.param vicp = 1.2
+
+* the blocks that drive pd in the core
+.include ../blocks/refrx.spice
+.include ../blocks/div4.spice
+.include ../blocks/div2_cml.spice
+.include ../blocks/cml2cmos.spice
+
+* converge the receiver's operating point at slow
+.options gmin=1e-11
+
+* power the blocks
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
 ven en 0 {vdd}
-* flip fb once with ref_p low, then run both at fref, fb_p rising a quarter period after ref_p
-vrp ref_p 0 pulse(0 {vdd} {tcal} 40p 40p {tref/2-40p} {tref})
-vrn ref_n 0 pulse({vdd} 0 {tcal} 40p 40p {tref/2-40p} {tref})
-vfp fb_p 0 pwl(0 {fbcm+fbsw} {tcal/2} {fbcm+fbsw} {tcal/2+tfb} {fbcm-fbsw} {tcal+tref/4-tfb/2} {fbcm-fbsw}
-+ {tcal+tref/4+tfb/2} {fbcm+fbsw} {tcal+3*tref/4-tfb/2} {fbcm+fbsw} {tcal+3*tref/4+tfb/2} {fbcm-fbsw} {tcal+5*tref/4-tfb/2} {fbcm-fbsw}) r={tcal+tref/4-tfb/2}
-bfn fb_n 0 v={2*fbcm} - v(fb_p)
-xpd ref_p ref_n fb_p fb_n en icp vdd vcc 0 pd
+
+* drive ref_in from a CMOS buffer; vflip sets its static state for the operating points
+vrd rd rd0 pulse({vdd} 0 {tref/2-80p} 80p 80p {tref/2-80p} {tref})
+vflip rd0 0 0
+xbp ref_in rd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xbn ref_in rd 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+cw_in ref_in 0 20f
+
+* drive the last divider's input at the previous stage's level through its 5 kOhm loads
+* The source starts at ts, and the divider's reset is released with it, so tdel moves fb alone.
+vsp sp 0 pulse({vdd} {vdd-0.45} {ts} 60p 60p {tref/4-60p} {tref/2})
+vsn sn 0 pulse({vdd-0.45} {vdd} {ts} 60p 60p {tref/4-60p} {tref/2})
+rsp sp d3_p 5k
+rsn sn d3_n 5k
+c3p d3_p 0 13f
+c3n d3_n 0 13f
+vrr rr 0 pwl(0 0 {ts-tref/8} 0 {ts-tref/8+80p} {vdd})
+xrp fb_rst rr vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrn fb_rst rr 0 0 sg13_lv_nmos w=0.5u l=0.13u
+cw_rst fb_rst 0 30f
+
+* the core around pd: receiver, reference div4, last divider, feedback converter
+xrx ref_in ref_p ref_n ref_e ref_ok vdd 0 refrx
+xdref ref_p clk_ref ref_q1 vdd 0 div4
+xd4 d3_p d3_n fb_rst fb_n fb_p vdd 0 div2_cml s=0.4
+xcfb fb_p fb_n en fbc vdd 0 cml2cmos s=0.25
+cw_ref_p ref_p 0 20f
+cw_ref_n ref_n 0 12f
+cw_ref_e ref_e 0 12f
+cw_fb_p fb_p 0 12f
+cw_fb_n fb_n 0 12f
+cw_fbc fbc 0 4f
+cw_q clk_ref 0 10f
+cw_q1 ref_q1 0 10f
+cw_ok ref_ok 0 20f
+
+* pd on a vdd of its own, so its supply currents read apart
+vpd vddp 0 {vdd}
+xpd ref_p ref_n fb_p fb_n en icp vddp vcc 0 pd
+
 * load icp with the filter's elements at typ (C2 with the route, C3 with the varactors and the route)
 vicp icp icpl 0
 r1 icpl c1t 3.6k
@@ -19,34 +67,85 @@ c1 c1t 0 23.8p
 c2 icpl 0 0.51p
 r3 icpl vctrl 2k
 c3 vctrl 0 0.6p
-* hold icp at 1.2 V until tcal
+
+* hold icp at vicp until a period after ts
 vcal cal 0 {vicp}
-vctl ctl 0 pwl(0 1 {tcal} 1 {tcal+10p} 0)
+vctl ctl 0 pwl(0 1 {ts+tref} 1 {ts+tref+10p} 0)
 scal icpl cal ctl 0 swcal
 .model swcal sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
+
+* set the reference div4's dynamic nodes and the receiver's low state for the operating point
+.ic v(xdref.a)=0 v(xdref.b)=0
+.nodeset v(xrx.x)={vdd} v(xrx.y)={vdd} v(xrx.ya)=0 v(xrx.yb)={vdd} v(ref_p)=0 v(ref_e)=0
+.nodeset v(xrx.z)=0 v(xrx.za)={vdd} v(xrx.zb)=0 v(ref_n)={vdd} v(xrx.ed)={vdd}
+
 .options method=trap
 .control
 set num_threads=1
-tran 5p 94n 0 5p
-* uniform 5 ps grid (all vectors) so that plain means are time averages
-linearize
-meas tran i1_a avg i(vicp) from=3n to=6n
-meas tran i2_a avg i(vicp) from=9n to=12n
-meas tran imean_a avg i(vicp) from=28n to=92n  $ twenty reference periods
-meas tran ivcc_a avg i(vcc) from=28n to=92n
-meas tran ivdd_a avg i(vdd) from=28n to=92n
-meas tran vicp_min min v(icpl) from=28n to=92n
-meas tran vicp_max max v(icpl) from=28n to=92n
+
+* read +-I at the two static states, icp held and the divider in reset
+op
+let i1_a = i(vicp)
+set i1 = $&i1_a
+let flip = -v(vdd)
+alter vflip dc = $&flip
+op
+let i1_a = $i1
+let i2_a = i(vicp)
+alter vflip dc = 0
 * icp out of pd = i(vicp): +I in one state, -I in the other
 let iup_ua = 1e6*(i1_a + i2_a + abs(i1_a - i2_a))/2
 let idn_ua = -1e6*(i1_a + i2_a - abs(i1_a - i2_a))/2
+set iup = $&iup_ua
+set idn = $&idn_ua
+
+* find fb's phase from ref_p in a short run, then move the divider's drive to put fb_p's rise a quarter period after ref_p's
+* Values pass between the runs as variables, since each run starts a plot of its own.
+tran 5p 28n
+meas tran vdd_v avg v(vdd)
+let vh = vdd_v/2
+meas tran t_r when v(ref_p)=$&vh rise=7
+meas tran t_f when v(fb_p)=v(fb_n) rise=1 td=$&t_r
+meas tran t_r2 when v(ref_p)=$&vh rise=8
+let tp = t_r2 - t_r
+let lag = t_f - t_r
+let shift = tp/4 - lag
+let shift = shift - tp*floor(shift/tp)
+let tw = 1n + shift + 6*tp
+let te = tw + 20*tp
+set vh = $&vh
+set tp = $&tp
+set tw = $&tw
+set te = $&te
+echo "# fb_p rises $&lag s after ref_p; the divider's drive moves $&shift s"
+alterparam tdel=$&shift
+reset
+
+* run twenty reference periods at quadrature into the filter, five after icp is let go
+tran 5p $te 0 5p
+* uniform 5 ps grid (all vectors) so that plain means are time averages
+linearize
+meas tran imean_a avg i(vicp) from=$tw to=$te
+meas tran ivcc_a avg i(vvcc) from=$tw to=$te
+meas tran ivdd_a avg i(vpd) from=$tw to=$te
+meas tran vicp_min min v(icpl) from=$tw to=$te
+meas tran vicp_max max v(icpl) from=$tw to=$te
+meas tran q_r when v(ref_p)=$vh rise=1 td=$tw
+meas tran q_f when v(fb_p)=v(fb_n) rise=1 td=$&q_r
+let tp = $tp
+let quad_error_deg = 360*(q_f - q_r)/tp - 90
+let iup_ua = $iup
+let idn_ua = $idn
 let imean_ua = imean_a*1e6
 let imean_pct = 100*imean_ua/((iup_ua + idn_ua)/2)
 let i_vcc_ma = -ivcc_a*1e3
 let i_vdd_ma = -ivdd_a*1e3
-let power_mw = i_vcc_ma*v(vcc)[0] + i_vdd_ma*v(vdd)[0]
+let power_mw = i_vcc_ma*v(vcc)[0] + i_vdd_ma*v(vddp)[0]
+let fref_mhz = 1e-6/tp
 * static phase offset at the reference: imean / Kpd, Kpd = 2I/pi per radian
-let offset_ps = 1e12*(imean_ua/(2*iup_ua/pi))/(2*pi*312.5e6)
+let offset_ps = 1e12*(imean_ua/(2*iup_ua/pi))*tp/(2*pi)
+echo "fref_mhz = $&fref_mhz"
+echo "quad_error_deg = $&quad_error_deg"
 echo "imean_ua = $&imean_ua"
 echo "imean_pct = $&imean_pct"
 echo "iup_ua = $&iup_ua"
