@@ -212,7 +212,7 @@ proc pdx::nmos_row {} {
         xnn2 sg13_lv_nmos 6 0.13 2 {o gnd o} n r
         xi1n sg13_lv_nmos 2 0.13 1 {ob nx} o r
         xi1ne sg13_lv_nmos 2 0.13 1 {nx gnd} en r
-        xi2n sg13_lv_nmos 4 0.13 1 {g gnd} ob r
+        xi2n sg13_lv_nmos 1 0.13 1 {g gnd} ob r
         xien sg13_lv_nmos 0.5 0.13 1 {en_b gnd} en r
         xls1 sg13_hv_nmos 10 0.5 2 {lb gnd lb} en r
         xls2 sg13_hv_nmos 10 0.5 2 {l gnd l} en_b r
