@@ -5,6 +5,10 @@ grelock pd at quadrature on its real drive
 .param tref = {1/fref}
 .param tdel = 0
 .param ts = {1n+tdel}
+* icp let go after 7 periods, the mean over 10 from the twelfth (the divider's coupling settles over about ten),
+* then fb and ref held still at tc for +-I
+.param tw = {ts+12*tref}
+.param tc = {ts+24*tref}
 .param vicp = 1.2
 
 * the blocks that drive pd in the core
@@ -21,22 +25,22 @@ vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 ven en 0 {vdd}
 
-* drive ref_in from a CMOS buffer; vflip sets its static state for the operating points
-vrd rd rd0 pulse({vdd} 0 {tref/2-80p} 80p 80p {tref/2-80p} {tref})
-vflip rd0 0 0
+* drive ref_in from a CMOS buffer: the reference until tc, then low, then high from tc + 6 ns
+vrd rd rd0 pulse({vdd} 0 {tref/2-80p} 80p 80p {tref/2-80p} {tref} {floor(tc/tref)})
+vflip rd0 0 pwl(0 0 {tc+6n} 0 {tc+6n+80p} {-vdd})
 xbp ref_in rd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xbn ref_in rd 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
 cw_in ref_in 0 20f
 
 * drive the last divider's input at the previous stage's level through its 5 kOhm loads
-* The source starts at ts, and the divider's reset is released with it, so tdel moves fb alone.
-vsp sp 0 pulse({vdd} {vdd-0.45} {ts} 60p 60p {tref/4-60p} {tref/2})
-vsn sn 0 pulse({vdd-0.45} {vdd} {ts} 60p 60p {tref/4-60p} {tref/2})
+* The source starts at ts, and the divider's reset is released with it, so tdel moves fb alone; both stop at tc.
+vsp sp 0 pulse({vdd} {vdd-0.45} {ts} 60p 60p {tref/4-60p} {tref/2} {2*floor((tc-ts)/tref)})
+vsn sn 0 pulse({vdd-0.45} {vdd} {ts} 60p 60p {tref/4-60p} {tref/2} {2*floor((tc-ts)/tref)})
 rsp sp d3_p 5k
 rsn sn d3_n 5k
 c3p d3_p 0 13f
 c3n d3_n 0 13f
-vrr rr 0 pwl(0 0 {ts-tref/8} 0 {ts-tref/8+80p} {vdd})
+vrr rr 0 pwl(0 0 {ts-tref/8} 0 {ts-tref/8+80p} {vdd} {tc} {vdd} {tc+80p} 0)
 xrp fb_rst rr vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrn fb_rst rr 0 0 sg13_lv_nmos w=0.5u l=0.13u
 cw_rst fb_rst 0 30f
@@ -68,9 +72,9 @@ c2 icpl 0 0.51p
 r3 icpl vctrl 2k
 c3 vctrl 0 0.6p
 
-* hold icp at vicp until a period after ts
+* hold icp at vicp until five periods before the mean, and again from tc
 vcal cal 0 {vicp}
-vctl ctl 0 pwl(0 1 {ts+tref} 1 {ts+tref+10p} 0)
+vctl ctl 0 pwl(0 1 {tw-5*tref} 1 {tw-5*tref+10p} 0 {tc} 0 {tc+10p} 1)
 scal icpl cal ctl 0 swcal
 .model swcal sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
 
@@ -83,48 +87,42 @@ scal icpl cal ctl 0 swcal
 .control
 set num_threads=1
 
-* read +-I at the two static states, icp held and the divider in reset
-op
-let i1_a = i(vicp)
-set i1 = $&i1_a
-let flip = -v(vdd)
-alter vflip dc = $&flip
-op
-let i1_a = $i1
-let i2_a = i(vicp)
-alter vflip dc = 0
-* icp out of pd = i(vicp): +I in one state, -I in the other
-let iup_ua = 1e6*(i1_a + i2_a + abs(i1_a - i2_a))/2
-let idn_ua = -1e6*(i1_a + i2_a - abs(i1_a - i2_a))/2
-set iup = $&iup_ua
-set idn = $&idn_ua
-
 * find fb's phase from ref_p in a short run, then move the divider's drive to put fb_p's rise a quarter period after ref_p's
 * Values pass between the runs as variables, since each run starts a plot of its own.
-tran 5p 28n
+tran 5p 46n 0 20p
 meas tran vdd_v avg v(vdd)
 let vh = vdd_v/2
-meas tran t_r when v(ref_p)=$&vh rise=7
+meas tran t_r when v(ref_p)=$&vh rise=13
 meas tran t_f when v(fb_p)=v(fb_n) rise=1 td=$&t_r
-meas tran t_r2 when v(ref_p)=$&vh rise=8
+meas tran t_r2 when v(ref_p)=$&vh rise=14
 let tp = t_r2 - t_r
 let lag = t_f - t_r
 let shift = tp/4 - lag
 let shift = shift - tp*floor(shift/tp)
-let tw = 1n + shift + 6*tp
-let te = tw + 20*tp
+let tw = 1n + shift + 12*tp
+let te = tw + 10*tp
+let tc = 1n + shift + 24*tp
+let tend = tc + 10.5n
 set vh = $&vh
 set tp = $&tp
 set tw = $&tw
 set te = $&te
+set tc = $&tc
+set tend = $&tend
 echo "# fb_p rises $&lag s after ref_p; the divider's drive moves $&shift s"
 alterparam tdel=$&shift
 reset
 
-* run twenty reference periods at quadrature into the filter, five after icp is let go
-tran 5p $te 0 5p
+* run at quadrature into the filter, then measure +-I with icp held and fb and ref still
+tran 5p $tend 0 20p
 * uniform 5 ps grid (all vectors) so that plain means are time averages
 linearize
+* the divider's reset takes about 2.5 ns to hold fb
+let c1 = $tc + 4n
+let c2 = $tc + 6n
+let c3 = $tc + 8.5n
+meas tran i1_a avg i(vicp) from=$&c1 to=$&c2
+meas tran i2_a avg i(vicp) from=$&c3 to=$tend
 meas tran imean_a avg i(vicp) from=$tw to=$te
 meas tran ivcc_a avg i(vvcc) from=$tw to=$te
 meas tran ivdd_a avg i(vpd) from=$tw to=$te
@@ -134,8 +132,9 @@ meas tran q_r when v(ref_p)=$vh rise=1 td=$tw
 meas tran q_f when v(fb_p)=v(fb_n) rise=1 td=$&q_r
 let tp = $tp
 let quad_error_deg = 360*(q_f - q_r)/tp - 90
-let iup_ua = $iup
-let idn_ua = $idn
+* icp out of pd = i(vicp): +I in one state, -I in the other
+let iup_ua = 1e6*(i1_a + i2_a + abs(i1_a - i2_a))/2
+let idn_ua = -1e6*(i1_a + i2_a - abs(i1_a - i2_a))/2
 let imean_ua = imean_a*1e6
 let imean_pct = 100*imean_ua/((iup_ua + idn_ua)/2)
 let i_vcc_ma = -ivcc_a*1e3
