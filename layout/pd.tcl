@@ -1,5 +1,6 @@
 # Detector pd: the top, pd_xor on the left and pd_stage on the right
 
+source layout/pd_lib.tcl
 source layout/pd_xor.tcl
 source layout/pd_stage.tcl
 
@@ -40,25 +41,25 @@ proc pdt::draw {} {
         lassign [at xor $net] xa ya
         lassign [at stage $net] xb yb
         set xm [expr {$pdx::W + 1.5 + $k * 0.8}]
-        pdx::rect metal2 [expr {$xa - 0.15}] [expr {$ya - 0.15}] [expr {$xm + 0.15}] [expr {$ya + 0.15}]
-        pdx::rect metal2 [expr {$xm - 0.15}] [expr {$yb - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
+        lay::rect metal2 [expr {$xa - 0.15}] [expr {$ya - 0.15}] [expr {$xm + 0.15}] [expr {$ya + 0.15}]
+        lay::rect metal2 [expr {$xm - 0.15}] [expr {$yb - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
         if {abs($ya - $yb) > 0.001} {
-            pdx::via via2 $xm $ya h v
-            pdx::via via2 $xm $yb h v
-            pdx::rect metal3 [expr {$xm - 0.15}] [expr {min($ya,$yb) - 0.15}] [expr {$xm + 0.15}] [expr {max($ya,$yb) + 0.15}]
+            lay::via 2 $xm $ya h v
+            lay::via 2 $xm $yb h v
+            lay::rect metal3 [expr {$xm - 0.15}] [expr {min($ya,$yb) - 0.15}] [expr {$xm + 0.15}] [expr {max($ya,$yb) + 0.15}]
         }
         incr k
     }
 
     # join the rails: gnd and vdd straight, vcc by a vertical strap in the gap
-    pdx::rect metal4 $pdx::W 0 $xs 3.0
-    pdx::rect metal4 $pdx::W 3.5 $xs 6.5
+    lay::rect metal4 $pdx::W 0 $xs 3.0
+    lay::rect metal4 $pdx::W 3.5 $xs 6.5
     lassign [vcc_y stage] s1 s2
     set v1 [expr {$pdx::H - 3.0}]
     set xv [expr {$xs - 2.0}]
-    pdx::rect metal4 $xv [expr {min($v1, $s1)}] $xs [expr {max($pdx::H, $s2)}]
-    pdx::rect metal4 [expr {$pdx::W - 0.5}] $v1 $xv $pdx::H
-    pdx::rect metal4 $xv $s1 [expr {$xs + 0.5}] $s2
+    lay::rect metal4 $xv [expr {min($v1, $s1)}] $xs [expr {max($pdx::H, $s2)}]
+    lay::rect metal4 [expr {$pdx::W - 0.5}] $v1 $xv $pdx::H
+    lay::rect metal4 $xv $s1 [expr {$xs + 0.5}] $s2
 
     # label the ports of pd
     foreach net {ref_p ref_n fb_p fb_n en} {

@@ -4,39 +4,7 @@
 # Device strips leave their rings upward on Metal2, so routes run Metal2 vertical and Metal3 horizontal;
 # gnd and vcc straps on Metal1 to Metal4, vdd on Metal4 alone so gnd's Metal2 drops cross it.
 namespace eval stage {
-    proc snap {v} { expr {round($v / 0.005) * 0.005} }
-
-    # paint a rectangle on one layer
-    proc rect {layer x1 y1 x2 y2} {
-        box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-        paint $layer
-    }
-
-    # draw a via with its metal pads (n = 1..4: Via1..Via4)
-    proc via {n x y} {
-        set lo [lindex {m1 m2 m3 m4} [expr {$n - 1}]]
-        set hi [lindex {m2 m3 m4 m5} [expr {$n - 1}]]
-        set cut [lindex {via1 via2 via3 via4} [expr {$n - 1}]]
-        rect $lo [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-        rect $hi [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-        rect $cut [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    }
-
-    # stack vias from metal a up to metal b
-    proc stack {x y a b} {
-        for {set n $a} {$n < $b} {incr n} { via $n $x $y }
-    }
-
-    # draw a horizontal wire of width w centred on y
-    proc hw {layer y x1 x2 {w 0.4}} {
-        rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
-    }
-
-    # draw a vertical wire of width w centred on x
-    proc vw {layer x y1 y2 {w 0.4}} {
-        rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
-    }
-
+    namespace path ::lay
     # place a kit device with its lower-left corner at x y
     proc dev {name gen x y args} {
         box 0um 0um 0um 0um

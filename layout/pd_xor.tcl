@@ -1,6 +1,7 @@
 # Detector pd: the XOR half (cell pd_xor)
 
 namespace eval pdx {
+    namespace path ::lay
     variable W 76.0
     variable H 85.3
     # first device column of both rows
@@ -24,31 +25,6 @@ namespace eval pdx {
     variable xu
     array set ty0 {n 15.5 p 30.4}
     variable tp 0.6
-}
-
-proc pdx::rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# a pad of 0.3 by 0.5 um, long side vertical (v) or horizontal (h)
-proc pdx::pad {layer x y dir} {
-    if {$dir eq "v"} { set a 0.15; set b 0.25 } else { set a 0.25; set b 0.15 }
-    rect $layer [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]
-}
-
-# a via with its pads, centred on x y
-proc pdx::via {kind x y {dlo v} {dhi v}} {
-    set lo [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4} $kind]
-    set hi [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5} $kind]
-    pad $lo $x $y $dlo
-    pad $hi $x $y $dhi
-    rect $kind [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-}
-
-# stack vias from metal a to metal b
-proc pdx::stack {x y a b} {
-    for {set m $a} {$m < $b} {incr m} { via via$m $x $y }
 }
 
 proc pdx::ty {net ch} {
@@ -112,7 +88,7 @@ proc pdx::mos {inst gen w l nf x row cols gnet tap bus} {
         for {set j 0} {$j <= $nf} {incr j} {
             if {[lindex $cols $j] eq $net} { lappend xs [expr {$x + $j * $p}] }
         }
-        foreach xx $xs { via via1 $xx $yv }
+        foreach xx $xs { via 1 $xx $yv v v }
         rect metal2 [expr {[lindex $xs 0]-0.15}] [expr {$yv-0.15}] [expr {[lindex $xs end]+0.15}] [expr {$yv+0.15}]
         jog [lindex $xs 0] $yv $net $row
         incr lvl
@@ -128,23 +104,23 @@ proc pdx::mos {inst gen w l nf x row cols gnet tap bus} {
 # from metal1 at x y up to metal3 and along it to the net's track in channel ch
 proc pdx::jog {x y net ch} {
     set t [ty $net $ch]
-    stack $x $y 1 3
+    stack $x $y 1 3 v
     if {abs($y - $t) < 0.8} { rect metal2 [expr {$x-0.15}] [expr {min($y,$t)}] [expr {$x+0.15}] [expr {max($y,$t)}] }
     rect metal3 [expr {$x-0.15}] [expr {min($y,$t)-0.15}] [expr {$x+0.15}] [expr {max($y,$t)+0.15}]
-    via via2 $x $t h v
+    via 2 $x $t h v
     track $net $ch $x
 }
 
 # from metal m at x y down to an upper track at yu, along it to xc, down to the net's p track
 proc pdx::drop {x y m net yu xc} {
     set t [ty $net p]
-    if {$m == 1} { stack $x $y 1 3 } else { stack $x $y 3 $m }
+    if {$m == 1} { stack $x $y 1 3 v } else { stack $x $y 3 $m v }
     rect metal3 [expr {$x-0.15}] [expr {min($y,$yu)-0.15}] [expr {$x+0.15}] [expr {max($y,$yu)+0.15}]
-    via via2 $x $yu h v
+    via 2 $x $yu h v
     rect metal2 [expr {min($x,$xc)-0.15}] [expr {$yu-0.15}] [expr {max($x,$xc)+0.15}] [expr {$yu+0.15}]
-    via via2 $xc $yu h v
+    via 2 $xc $yu h v
     rect metal3 [expr {$xc-0.15}] [expr {$t-0.15}] [expr {$xc+0.15}] [expr {$yu+0.15}]
-    via via2 $xc $t h v
+    via 2 $xc $t h v
     track $net p $xc
 }
 
@@ -229,9 +205,9 @@ proc pdx::nmos_row {} {
     # tie the substrate under the NMOS row
     tapstrip p 0.2 [expr {$yn-1.25}] [expr {$W-0.2}] [expr {$yn-0.65}]
     foreach gx [list 9.0 20.0 32.0 44.0 [expr {$W-3.0}]] {
-        stack $gx [expr {$yn-0.95}] 1 3
+        stack $gx [expr {$yn-0.95}] 1 3 v
         rect metal3 [expr {$gx-0.15}] 1.0 [expr {$gx+0.15}] [expr {$yn-0.8}]
-        via via3 $gx 1.5
+        via 3 $gx 1.5 v v
     }
     # ring the cell with the substrate tie
     tapstrip p 0.2 [expr {$yn-1.25}] 0.8 [expr {$H-2.3}]
@@ -282,10 +258,10 @@ proc pdx::pmos_row {} {
     # join vdd to its strap on the left, vcc to its strap and down to its track
     rect metal4 0.4 3.5 1.4 [expr {$yp+1.65}]
     rect metal4 0.4 [expr {$yp+0.65}] 2.8 [expr {$yp+1.65}]
-    stack 2.5 [expr {$yp+1.15}] 1 4
+    stack 2.5 [expr {$yp+1.15}] 1 4 v
     lassign $xw(vcc) a b
     set vx [expr {$b - 0.9}]
-    stack $vx [expr {$yp+1.15}] 1 4
+    stack $vx [expr {$yp+1.15}] 1 4 v
     rect metal4 [expr {$vx-0.5}] [expr {$yp+1.15}] [expr {$vx+0.5}] $H
     set vx [expr {$b + 0.6}]
     rect metal1 [expr {$b-0.5}] [expr {$yp+0.65}] [expr {$vx+0.15}] [expr {$yp+1.65}]
@@ -302,8 +278,8 @@ proc pdx::links {} {
         if {[lsearch {o n ob g} $net] >= 0} { set lx [expr {$gl + $lx}] }
         set y1 [ty $net n]
         set y2 [ty $net p]
-        via via2 $lx $y1 h v
-        via via2 $lx $y2 h v
+        via 2 $lx $y1 h v
+        via 2 $lx $y2 h v
         rect metal3 [expr {$lx-0.15}] [expr {$y1-0.15}] [expr {$lx+0.15}] [expr {$y2+0.15}]
         track $net n $lx
         track $net p $lx
@@ -337,13 +313,13 @@ proc pdx::resistors {} {
     # join the array's ring to the gnd spine
     set rx [expr {$xa + 27 * 0.98 + 0.75}]
     rect metal1 $rx [expr {$yb - 0.99}] [expr {$W - 1.0}] [expr {$yb - 0.67}]
-    stack [expr {$W - 1.25}] [expr {$yb - 0.83}] 1 5
+    stack [expr {$W - 1.25}] [expr {$yb - 0.83}] 1 5 v
 
     # place the two short resistors beside it, vcc at the top
     set x [expr {$W - 4.5}]
     foreach {inst l sig} {xrvl 9.4 vls xrpx 4 sx} {
         gen $inst rppd "w 1 l $l bar 0 vias 0" $x $ya
-        stack $x [expr {$ya + $l / 2 + 0.24}] 1 4
+        stack $x [expr {$ya + $l / 2 + 0.24}] 1 4 v
         rect metal4 [expr {$x-0.3}] [expr {$ya + $l / 2}] [expr {$x+0.3}] $H
         jog $x [expr {$ya - $l / 2 - 0.24}] $sig p
         set x [expr {$x - 3.0}]
@@ -374,7 +350,7 @@ proc pdx::rails {} {
     rect metal4 0 3.5 $W 6.5
     rect metal4 0 [expr {$H-3.0}] $W $H
     rect metal5 [expr {$W-2.0}] 0 [expr {$W-0.5}] $H
-    stack [expr {$W-1.25}] 1.5 4 5
+    stack [expr {$W-1.25}] 1.5 4 5 v
 }
 
 # draw the tracks and label the ports
