@@ -50,9 +50,11 @@ namespace eval stage {
         set x [strip $name $k $nf]
         set y0 [lindex [pin $name [expr {$nf == 1 ? "D" : "D0"}]] 1]
         rect m2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$y + 0.19}]
+        note wire m2 0.26
         if {$cut} {
             rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
             rect via2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            note cut via2 1
         }
     }
 
@@ -152,21 +154,51 @@ namespace eval stage {
         variable res
         dev msw sg13g2::sg13_lv_nmos $x0 $y0 w 0.8 l 0.13 nf 20 {*}$mos
         set b [bb msw]
-        dev mrep sg13g2::sg13_lv_nmos [expr {[lindex $b 2] + 2}] $y0 w 0.8 l 0.13 nf 4 {*}$mos
+        dev mrep sg13g2::sg13_lv_nmos [expr {[lindex $b 2] + 4}] $y0 w 0.8 l 0.13 nf 4 {*}$mos
         set b2 [bb mrep]
         set top [lindex $b 3]
-        set ygnd [expr {$top + 0.6}]
-        set yes2 [expr {$top + 1.4}]
-        set yer2 [expr {$top + 2.2}]
-        for {set s 0} {$s <= 20} {incr s} { up msw $s 20 [expr {$s % 2 ? $ygnd : $yes2}] }
-        for {set s 0} {$s <= 4} {incr s} { up mrep $s 4 [expr {$s % 2 ? $ygnd : $yer2}] }
-        set xa [expr {$x0 - 3.5}]
-        set xe [expr {$x0 - 1.6}]
-        hw m3 $ygnd $xa [lindex $b2 2]
-        hw m3 $yes2 $xe [lindex $b 2]
-        # sources down to the gnd strap
-        vw m2 $xa 1.5 $ygnd
-        via 2 $xa $ygnd
+        set ygnd [expr {$top + 0.7}]
+        set ydr [expr {$top + 2.2}]
+        # strips up to the switch's lines: sources on the gnd line, drains on es2 (er2 for the replica)
+        on gnd 0.1
+        for {set s 1} {$s < 20} {incr s 2} { up msw $s 20 $ygnd }
+        on es2 0.1
+        for {set s 0} {$s <= 20} {incr s 2} { up msw $s 20 $ydr }
+        on gnd 0.5
+        for {set s 1} {$s < 4} {incr s 2} { up mrep $s 4 $ygnd }
+        on er2 0.5
+        for {set s 0} {$s <= 4} {incr s 2} { up mrep $s 4 $ydr }
+        # emitter resistors: five units for xres, the sixth (xrer) over the replica
+        set yr [expr {$top + 3.6}]
+        set xr [expr {([lindex $b2 0] + [lindex $b2 2]) / 2}]
+        dev rs sg13g2::rppd 0 $yr w 4 l 3.7 nx 6 {*}$res
+        set pitch [expr {[lindex [pin rs R1_1] 0] - [lindex [pin rs R1_0] 0]}]
+        select cell rs
+        move e [snap [expr {$xr - [lindex [pin rs R1_5] 0]}]]um
+        select clear
+        set y2 [lindex [pin rs R2_0] 1]
+        set y1 [lindex [pin rs R1_0] 1]
+        set xs0 [lindex [pin rs R2_0] 0]
+        # switch lines, each a Metal3 and Metal4 pair; each side returns to the gnd strap on its own Metal3 strip
+        # The replica's strip is a fifth as wide as the switch's, and as long.
+        set xg [expr {[lindex $b 2] + 0.3}]
+        set xg2 [expr {[lindex $b2 2] + 0.3}]
+        # The drain lines reach 1.2 um above the strips' tops, where the resistors' drops land clear of them.
+        set xs4 [lindex [pin rs R2_4] 0]
+        foreach {net part x1 x2 y w} [list gnd 1 [lindex $b 0] [expr {$xg + 2.5}] $ygnd 1.0 \
+                es2 1 [expr {$xs0 - 0.5}] [expr {max([lindex $b 2], $xs4 + 0.5)}] [expr {$ydr + 0.3}] 1.8 \
+                gnd 0.2 [lindex $b2 0] [expr {$xg2 + 0.5}] $ygnd 1.0 \
+                er2 1 [lindex $b2 0] [expr {max([lindex $b2 2], $xr + 0.5)}] [expr {$ydr + 0.3}] 1.8] {
+            on $net $part
+            hw m3 $y $x1 $x2 $w
+            hw m4 $y $x1 $x2 $w
+            cuts 3 [expr {$x1 + 0.1}] [expr {$y - $w / 2 + 0.1}] [expr {$x2 - 0.1}] [expr {$y + $w / 2 - 0.1}]
+        }
+        on gnd 1
+        vw m3 [expr {$xg + 1.25}] 1.5 $ygnd 2.5
+        on gnd 0.2
+        vw m3 [expr {$xg2 + 0.25}] 1.5 $ygnd 0.5
+        off
         # g in from the left edge
         set g [gateout msw 20]
         via 2 {*}$g
@@ -175,34 +207,15 @@ namespace eval stage {
         set g [gateout mrep 4]
         vw m2 [lindex $g 0] 5 [lindex $g 1]
         stack [lindex $g 0] 5 2 4
-        # emitter resistors: five units for xres, one for xrer, side by side
-        set yr [expr {$top + 3.2}]
-        dev rs sg13g2::rppd [expr {$x0 + 1}] $yr w 4 l 3.7 nx 6 {*}$res
-        set y2 [lindex [pin rs R2_0] 1]
-        set y1 [lindex [pin rs R1_0] 1]
-        for {set i 0} {$i < 6} {incr i} { via 2 [lindex [pin rs R2_$i] 0] $y2 }
-        hw m3 $y2 $xe [lindex [pin rs R2_4] 0]
-        set xr [expr {[lindex [pin rs R2_5] 0] + 1}]
-        hw m3 $yer2 [lindex $b2 0] $xr
-        hw m3 $y2 [lindex [pin rs R2_5] 0] $xr
-        vw m2 $xe $yes2 $y2
-        via 2 $xe $yes2
-        via 2 $xe $y2
-        vw m2 $xr $yer2 $y2
-        via 2 $xr $yer2
-        via 2 $xr $y2
-        # tops: er on a line below es
-        set yer [expr {$y1 + 0.9}]
-        set yes [expr {$y1 + 2.2}]
-        for {set i 0} {$i < 5} {incr i} {
-            set x [lindex [pin rs R1_$i] 0]
-            vw m2 $x $y1 $yes
-            via 2 $x $yes
+        # resistor bottoms down to their lines
+        for {set i 0} {$i < 6} {incr i} {
+            on [expr {$i < 5 ? "es2" : "er2"}] 0.2
+            set x [lindex [pin rs R2_$i] 0]
+            vw m2 $x [expr {$ydr + 0.85}] $y2
+            via 2 $x [expr {$ydr + 0.85}]
         }
-        set x [lindex [pin rs R1_5] 0]
-        vw m2 $x $y1 $yer
-        via 2 $x $yer
-        return [list $yer $yes [lindex [pin rs R1_0] 0] $x]
+        off
+        return [list $y1 [lindex [pin rs R1_5] 0] [lmap i {0 1 2 3 4} {lindex [pin rs R1_$i] 0}]]
     }
 
     # place a kit npn cell with its lower-left corner at x y
@@ -232,10 +245,12 @@ namespace eval stage {
 
     # draw the sink: 20 units of xqs and the master's four xqr in one row, common-centroid, dummies at the ends
     # The master sits in the middle, so a gradient along the row moves both sides alike.
-    proc sink {x0 y0 yer yes xes xer} {
+    proc sink {x0 y0 y1 xer xes} {
         variable pattern
         variable pitch
         variable ring
+        set yer [expr {$y0 - 1.0}]
+        set yes [expr {$y0 - 3.1}]
         set x $x0
         set k 0
         set ks 0
@@ -267,9 +282,10 @@ namespace eval stage {
                 via 1 $xc $yr1
             } else {
                 # emitter down to its line, base up to the base line, collector up a level
-                if {$u eq "M"} { set yl $yer } else { set yl $yes }
+                if {$u eq "M"} { set yl $yer; on er 0.25 } else { set yl $yes; on es 0.05 }
                 vw m2 $xd $yl [expr {$ye - 1}]
                 via 2 $xd $yl
+                off
                 via 1 [expr {$xb - 0.35}] $yb
                 via 2 [expr {$xb - 0.35}] $yb
                 via 1 $xc $yc
@@ -291,15 +307,37 @@ namespace eval stage {
             rect psubdiffcont [expr {$xt0 + 0.1}] [expr {$yt - 0.15}] [expr {$xt1 - 0.1}] [expr {$yt + 0.15}]
             rect m1 [expr {$xt0 + 0.1}] [expr {$yt - 0.19}] [expr {$xt1 - 0.1}] [expr {$yt + 0.19}]
         }
-        # join the bases, the sink collectors into icp over the master, the emitters on their lines
+        # join the bases and the sink collectors into icp over the master
+        on vbr 1
         hw m3 $yb [expr {[dict get $xs $first] - 1}] [expr {$x1 + 0.2}] 0.65
-        hw m3 $yc [expr {[dict get $xs [lindex $qs 0]] - 0.2}] [expr {[dict get $xs [lindex $qs end]] + 0.2}] 0.65
+        on icp 1
+        hw m3 $yc [expr {[dict get $xs [lindex $qs 0]] - 0.2}] [expr {[dict get $xs [lindex $qs end]] + 0.2}] 1.2
+        # emitters: the master's on er, a Metal3 and Metal4 band under it; the sink's on es below, Metal3 to Metal5
+        # The es band runs on under the master on Metal5, so the sink's two halves join with no via in series.
         set xd0 [expr {[dict get $xs [lindex $qs 0]] + 0.97}]
         set xd1 [expr {[dict get $xs [lindex $qs end]] + 0.97}]
-        hw m3 $yes [expr {min($xes, $xd0) - 0.2}] [expr {$xd1 + 0.2}] 1.6
         set xr0 [expr {[dict get $xs [lindex $qm 0]] + 0.97}]
         set xr1 [expr {[dict get $xs [lindex $qm end]] + 0.97}]
-        hw m3 $yer [expr {min($xer, $xr0) - 0.2}] [expr {max($xer, $xr1) + 0.2}]
+        on es 1
+        foreach m {m3 m4 m5} { hw $m $yes [expr {$xd0 - 0.5}] [expr {$xd1 + 0.5}] 2.4 }
+        foreach {a b} [list [expr {$xd0 - 0.4}] [expr {$xr0 - 3.4}] [expr {$xr1 + 3.4}] [expr {$xd1 + 0.4}]] {
+            cuts 3 $a [expr {$yes - 1.1}] $b [expr {$yes + 1.1}]
+            cuts 4 $a [expr {$yes - 1.1}] $b [expr {$yes + 1.1}]
+        }
+        cuts 4 [expr {$xr0 - 3.0}] [expr {$yes - 1.1}] [expr {$xr1 + 3.0}] [expr {$yes + 1.1}]
+        on er 1
+        foreach m {m3 m4} { hw $m $yer [expr {$xr0 - 0.6}] [expr {$xr1 + 0.6}] 1.0 }
+        cuts 3 [expr {$xr0 - 0.5}] [expr {$yer - 0.4}] [expr {$xr1 + 0.5}] [expr {$yer + 0.4}]
+        # resistor tops up to the bands, each unit alike
+        on es 0.2
+        foreach x $xes {
+            vw m2 $x $y1 $yes
+            via 2 $x $yes
+        }
+        on er 1
+        vw m2 $xer $y1 $yer 1.0
+        via 2 $xer $yer
+        off
         return [list $x1 [dict get $xs [lindex $qm 0]] [dict get $xs [lindex $qs end]] $yb $yc $qm $yr0 $yr1 $xs]
     }
 
@@ -512,8 +550,8 @@ namespace eval stage {
         variable pattern
         variable pitch
         set xm [expr {12 + [string first M $pattern] * $pitch}]
-        set a [sinkswitch [expr {$xm - 5}] 8]
-        set yq [expr {[lindex $a 1] + 2.6}]
+        set a [sinkswitch [expr {$xm + 2}] 8]
+        set yq [expr {[lindex $a 0] + 5.2}]
         set c [sink 12 $yq {*}$a]
         set yc [lindex [bb qs1] 3]
         set ycol [lindex $c 4]
