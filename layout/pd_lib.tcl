@@ -108,3 +108,16 @@ proc lay::vw {layer x y1 y2 {w 0.4}} {
     rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
     note wire $layer $w
 }
+
+# draw a k by k via array n centred on x y
+proc lay::site {n x y k} {
+    set h [expr {($k * 0.19 + ($k - 1) * 0.22 + 0.01) / 2}]
+    cuts $n [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# tie a MOS device's substrate ring to gnd: Metal1 from its bottom side (or top side) to y
+proc lay::ringtie {x ring y} {
+    on gnd 0.01
+    rect m1 [expr {$x - 0.15}] [expr {min($ring, $y)}] [expr {$x + 0.15}] [expr {max($ring, $y)}]
+    off
+}

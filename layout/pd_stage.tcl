@@ -84,12 +84,11 @@ namespace eval stage {
     variable ring {0.13 0.5}
 
     # draw a strap on Metals a..b with via arrays between them
-    proc strap {y1 y2 x1 x2 a b} {
-        for {set n $a} {$n <= $b} {incr n} { rect m$n $x1 $y1 $x2 $y2 }
-        for {set n $a} {$n < $b} {incr n} {
-            rect [lindex {via1 via2 via3 via4} [expr {$n - 1}]] [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] \
-                [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
-        }
+    proc strap {net y1 y2 x1 x2 a b} {
+        on $net 1
+        for {set n $a} {$n <= $b} {incr n} { hw m$n [expr {($y1 + $y2) / 2}] $x1 $x2 [expr {$y2 - $y1}] }
+        for {set n $a} {$n < $b} {incr n} { cuts $n [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}] }
+        off
     }
 
     # label a port on metal at a point
@@ -126,14 +125,19 @@ namespace eval stage {
             }
             set yb [dict get $ybus [dict get $net $u]]
             set ys [dict get $ysrc $u]
+            on [dict get $net $u] [dict get {O 0.05 Q 0.125 D 0.5} $u]
             foreach s {0 2 4} { up $n $s 4 $yb }
+            on [dict get {O so Q sq D sd} $u] [dict get {O 0.05 Q 0.125 D 0.5} $u]
             foreach s {1 3} { up $n $s 4 $ys }
             if {$u eq "D"} { hw m3 $ys [strip $n 1] [strip $n 3] }
             set xc [strip $n 2]
             dev rp$k sg13g2::rppd [expr {$xc - 0.5}] [expr {$top + 5.4}] w 1 l 4 {*}$res
+            on [dict get {O so Q sq D sd} $u] [dict get {O 0.1 Q 0.25 D 1} $u]
             vw m2 $xc [expr {$ys - 0.19}] [lindex [pin rp$k R2] 1]
             via 2 $xc $ys
+            on vcc 0.05
             vw m2 $xc [lindex [pin rp$k R1] 1] [expr {$ystrap + 1}]
+            off
             welltie $n [expr {$ystrap + 1}]
             set g [gateout $n 4]
             via 2 {*}$g
@@ -142,8 +146,15 @@ namespace eval stage {
             incr k
         }
         set x1 $xprev
-        foreach {u y} $ybus { hw m3 $y [expr {$x0 - 3}] [expr {$x1 + 3}] }
-        foreach u {O Q} { hw m3 [dict get $ysrc $u] [strip mp0 1] [strip mp[expr {$k - 1}] 3] }
+        foreach {u y} $ybus {
+            on $u 1
+            hw m3 $y [expr {$x0 - 3}] [expr {$x1 + 3}] [expr {$u eq "so2" ? 0.6 : 0.4}]
+        }
+        foreach u {O Q} {
+            on [dict get {O so Q sq} $u] 0.1
+            hw m3 [dict get $ysrc $u] [strip mp0 1] [strip mp[expr {$k - 1}] 3]
+        }
+        off
         hw m3 [lindex $g 1] 0 [lindex $g 0]
         return [list $x1 [lindex $g 1] $ybus $ystrap]
     }
@@ -199,6 +210,11 @@ namespace eval stage {
         on gnd 0.2
         vw m3 [expr {$xg2 + 0.25}] 1.5 $ygnd 0.5
         off
+        # substrate rings down to the gnd strap
+        foreach n {msw mrep} {
+            lassign [bb $n] a b c
+            ringtie [expr {($a + $c) / 2}] [expr {$b + 0.15}] 1.5
+        }
         # g in from the left edge
         set g [gateout msw 20]
         via 2 {*}$g
@@ -349,16 +365,30 @@ namespace eval stage {
         dev tgp sg13g2::sg13_hv_pmos [expr {[lindex [bb tgn] 2] + 2}] $y0 w 10 l 0.45 nf 16 {*}$mos
         set top [lindex [bb dmp] 3]
         set yso2 [expr {$top + 0.6}]
-        set yicp [expr {$top + 1.4}]
-        set yvdd [expr {$top + 2.2}]
-        set yvcc [expr {$top + 3.0}]
-        for {set s 0} {$s <= 6} {incr s} { up dmp $s 6 [expr {$s % 2 ? $yvdd : $yso2}] }
-        for {set s 0} {$s <= 8} {incr s} { up tgn $s 8 [expr {$s % 2 ? $yso2 : $yicp}] }
-        for {set s 0} {$s <= 16} {incr s} { up tgp $s 16 [expr {$s % 2 ? $yso2 : $yicp}] }
+        set yicp [expr {$top + 1.5}]
+        set yvdd [expr {$top + 2.4}]
+        set yvcc [expr {$top + 3.2}]
+        # strips up to their lines, each inner strip with two fingers' share
+        for {set s 0} {$s <= 6} {incr s} {
+            if {$s % 2} { on vdd 0.3 } else { on so2 0.34 }
+            up dmp $s 6 [expr {$s % 2 ? $yvdd : $yso2}]
+        }
+        for {set s 0} {$s <= 8} {incr s} {
+            if {$s % 2} { on so2 0.25 } else { on icp 0.125 }
+            up tgn $s 8 [expr {$s % 2 ? $yso2 : $yicp}]
+        }
+        for {set s 0} {$s <= 16} {incr s} {
+            if {$s % 2} { on so2 0.125 } else { on icp 0.0625 }
+            up tgp $s 16 [expr {$s % 2 ? $yso2 : $yicp}]
+        }
         set x1 [lindex [bb tgp] 2]
-        hw m3 $yso2 [expr {$x0 - 3.2}] $x1
-        hw m3 $yicp [lindex [bb tgn] 0] $x1
-        hw m3 $yvdd [expr {$x0 - 5.2}] [lindex [bb dmp] 2]
+        on so2 1
+        hw m3 $yso2 [expr {$x0 - 3.2}] $x1 0.6
+        on icp 0.5
+        hw m3 $yicp [lindex [bb tgn] 0] $x1 0.6
+        on vdd 0.9
+        hw m3 $yvdd [expr {$x0 - 5.2}] [lindex [bb dmp] 2] 0.6
+        off
         # wells up to a vcc line
         foreach n {dmp tgp} {
             welltie $n $yvcc
@@ -374,6 +404,10 @@ namespace eval stage {
             via 2 [lindex $g 0] $y
             hw m3 $y 0 [lindex $g 0]
         }
+        # tgn's substrate ring down to the npn row's upper tie row
+        variable tierow
+        lassign [bb tgn] a b c
+        ringtie [expr {($a + $c) / 2}] [expr {$b + 0.15}] $tierow
         return [list $x1 $yso2 $yicp $yvdd $yvcc]
     }
 
@@ -556,6 +590,7 @@ namespace eval stage {
         set yc [lindex [bb qs1] 3]
         set ycol [lindex $c 4]
         set yvq [expr {$yc + 3.2}]
+        variable tierow [lindex $c 7]
         # steering and dump, gates on lines l, ln, lb above the npn row
         set d [steer 12 [expr {$yc + 4.4}] [list [expr {$yc + 2.4}] [expr {$yc + 0.8}] [expr {$yc + 1.6}]]]
         lassign $d x1d yso2 yicp yvdd yvcc
@@ -585,31 +620,40 @@ namespace eval stage {
         hw m3 $yvb [expr {[lindex [bb rh] 2] - 1}] $xt
         set xend [expr {max([lindex $bi 1], [lindex $b 2]) + 3}]
         # so2: steering bus up to the mirror's bus on the left
-        vw m2 9.2 $yso2 [dict get $ybus so2]
-        via 2 9.2 $yso2
-        via 2 9.2 [dict get $ybus so2]
+        on so2 1
+        vw m2 9.2 $yso2 [dict get $ybus so2] 0.7
+        site 2 9.2 $yso2 2
+        site 2 9.2 [dict get $ybus so2] 2
         # vdd: the dump's source bus down to the vdd strap
-        vw m2 7 5 $yvdd
-        via 2 7 $yvdd
-        stack 7 5 2 4
+        on vdd 0.9
+        vw m2 7 5 $yvdd 0.7
+        site 2 7 $yvdd 2
+        site 2 7 5 2
+        site 3 7 5 2
+        off
         # icp: the sink collectors up to the steering drains, and out at the right edge
         set xi [expr {$x1d + 1}]
-        hw m3 $yicp $x1d [expr {$xi + 0.2}]
-        vw m2 $xi $ycol $yicp
-        via 2 $xi $ycol
-        via 2 $xi $yicp
+        on icp 0.5
+        hw m3 $yicp $x1d [expr {$xi + 0.4}] 0.6
+        vw m2 $xi $ycol $yicp 0.7
+        site 2 $xi $ycol 2
+        site 2 $xi $yicp 2
         hw m3 $ycol [lindex $c 2] $xend 0.65
+        off
         # vq: the master's collectors, the helper's base, the 1 pF cap and the mirror's xpq drains
         set xsx [lindex $c 8]
         set xv [expr {$x1m + 2.1}]
+        on vq 0.25
         foreach q [lindex $c 5] {
             set xq [dict get $xsx $q]
             vw m2 $xq $ycol $yvq
             via 2 $xq $yvq
         }
+        on vq 1
         hw m3 $yvq [dict get $xsx [lindex $c 5 0]] [lindex $h 0]
         vw m2 $xv $yvq [dict get $ybus vq]
         foreach y [list $yvq [dict get $ybus vq]] { via 2 $xv $y }
+        off
         # vcc: the wells' line of the steering row up to the strap
         set xw [expr {$x1m + 3.6}]
         hw m3 $yvcc [expr {$x1d - 1}] $xw
@@ -647,9 +691,9 @@ namespace eval stage {
             rect m1 [expr {$x - 0.2}] 1.35 [expr {$x + 0.2}] [expr {$ystrap - 1.3}]
         }
         # rails across the whole cell
-        strap $ystrap [expr {$ystrap + 3}] 0 $xend 1 4
-        strap 0 3 0 $xend 1 4
-        strap 3.5 6.5 0 $xend 4 4
+        strap vcc $ystrap [expr {$ystrap + 3}] 0 $xend 1 4
+        strap gnd 0 3 0 $xend 1 4
+        strap vdd 3.5 6.5 0 $xend 4 4
         # ports: the left edge on Metal2 stubs, icp on the right edge, rails on their straps
         foreach name {g ln lb l pg} y [list [lindex [gatey msw 20] 0] [expr {$yc + 0.8}] [expr {$yc + 1.6}] [expr {$yc + 2.4}] $ypg] {
             rect m2 0 [expr {$y - 0.2}] 0.9 [expr {$y + 0.2}]
