@@ -71,8 +71,8 @@ crossings: check setup
 	  grep -E '^row ' build/crossings.txt; tail -n 2 build/crossings.txt; \
 	  $(PY) benches/corner_table.py --corners $(CROSSINGS) build/signoff/crossings/spec/values.csv; exit $$rc
 
-# the drawn detector pd: the kit's npn cells, Magic, then the EXTBlock layer Magic leaves out of rppd;
-# outputs in build/layout/ (pd.gds, pd.mag and the device cells), never committed
+# the drawn detector pd: the kit's npn cells, Magic, then the EXTBlock layer Magic leaves out of rppd,
+# then the wires and cuts against the kit's current densities; outputs in build/layout/, never committed
 MAGICRC = $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: check
@@ -81,6 +81,7 @@ layout: check
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pd.tcl < /dev/null > build/layout/magic.log 2>&1; \
 	  test -s build/layout/pd.gds || { cat build/layout/magic.log; echo "layout: Magic wrote no pd.gds"; exit 1; }
 	$(KPY) layout/extblock.py build/layout/pd.gds
+	$(KPY) layout/density.py build/layout/wires.csv
 	@echo "layout: build/layout/pd.gds"
 
 # the committed picture of the layout, stamped with the commit

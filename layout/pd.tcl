@@ -78,6 +78,7 @@ proc pdt::draw {} {
 
 pdt::draw
 load pd
+lay::report build/layout/wires.csv
 file mkdir build/layout
 gds write build/layout/pd.gds
 catch {cellname delete "(UNNAMED)"}

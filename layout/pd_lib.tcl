@@ -1,10 +1,10 @@
 # Detector pd: drawing helpers for both halves
 
 # All lengths in um on a 5 nm grid. Wires and cuts drawn while a net is set with `on` are recorded with
-# the share of that net's current they carry; layout/density.py checks them against the kit's limits.
+# the mean current they carry, in units of I; layout/density.py checks them against the kit's limits.
 namespace eval lay {
     variable net ""
-    variable share 1.0
+    variable current 1.0
     variable records {}
     # Magic's cut arrays: cut, spacing in small and in large arrays, border, the size from which an array is large
     variable cut {via1 {0.19 0.22 0.29 0.005 1.42} via2 {0.19 0.22 0.29 0.005 1.42} via3 {0.19 0.22 0.29 0.005 1.42}
@@ -19,12 +19,12 @@ proc lay::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# set the net whose wires the next calls record, with the share of its current they carry
+# set the net whose wires the next calls record, with the current they carry in units of I
 proc lay::on {name {part 1.0}} {
     variable net
-    variable share
+    variable current
     set net $name
-    set share $part
+    set current $part
 }
 
 proc lay::off {} { on "" }
@@ -32,16 +32,17 @@ proc lay::off {} { on "" }
 # note one wire (its width) or one via site (its cuts) on the current net
 proc lay::note {kind layer size} {
     variable net
-    variable share
+    variable current
     variable records
-    if {$net ne ""} { lappend records [list $net $share $kind $layer $size] }
+    regsub {^metal} $layer m layer
+    if {$net ne ""} { lappend records [list $net $current $kind $layer $size] }
 }
 
 # write the notes for layout/density.py
 proc lay::report {path} {
     variable records
     set f [open $path w]
-    puts $f "net,share,kind,layer,size"
+    puts $f "net,current_i,kind,layer,size"
     foreach r $records { puts $f [join $r ,] }
     close $f
 }
@@ -120,4 +121,9 @@ proc lay::ringtie {x ring y} {
     on gnd 0.01
     rect m1 [expr {$x - 0.15}] [expr {min($ring, $y)}] [expr {$x + 0.15}] [expr {max($ring, $y)}]
     off
+}
+
+# draw two cuts of via n side by side, centred on x y
+proc lay::pair {n x y} {
+    cuts $n [expr {$x - 0.305}] [expr {$y - 0.1}] [expr {$x + 0.305}] [expr {$y + 0.1}]
 }

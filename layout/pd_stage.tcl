@@ -84,9 +84,11 @@ namespace eval stage {
     variable ring {0.13 0.5}
 
     # draw a strap on Metals a..b with via arrays between them
-    proc strap {net y1 y2 x1 x2 a b} {
-        on $net 1
+    # The metals of a strap share its current k (in units of I) about equally.
+    proc strap {net k y1 y2 x1 x2 a b} {
+        on $net [expr {$k / ($b - $a + 1)}]
         for {set n $a} {$n <= $b} {incr n} { hw m$n [expr {($y1 + $y2) / 2}] $x1 $x2 [expr {$y2 - $y1}] }
+        on $net $k
         for {set n $a} {$n < $b} {incr n} { cuts $n [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}] }
         off
     }
@@ -125,17 +127,17 @@ namespace eval stage {
             }
             set yb [dict get $ybus [dict get $net $u]]
             set ys [dict get $ysrc $u]
-            on [dict get $net $u] [dict get {O 0.05 Q 0.125 D 0.5} $u]
+            on [dict get $net $u] [dict get {O 0.05 Q 0.05 D 0.05} $u]
             foreach s {0 2 4} { up $n $s 4 $yb }
-            on [dict get {O so Q sq D sd} $u] [dict get {O 0.05 Q 0.125 D 0.5} $u]
+            on [dict get {O so Q sq D sd} $u] 0.05
             foreach s {1 3} { up $n $s 4 $ys }
             if {$u eq "D"} { hw m3 $ys [strip $n 1] [strip $n 3] }
             set xc [strip $n 2]
             dev rp$k sg13g2::rppd [expr {$xc - 0.5}] [expr {$top + 5.4}] w 1 l 4 {*}$res
-            on [dict get {O so Q sq D sd} $u] [dict get {O 0.1 Q 0.25 D 1} $u]
+            on [dict get {O so Q sq D sd} $u] 0.1
             vw m2 $xc [expr {$ys - 0.19}] [lindex [pin rp$k R2] 1]
             via 2 $xc $ys
-            on vcc 0.05
+            on vcc 0.1
             vw m2 $xc [lindex [pin rp$k R1] 1] [expr {$ystrap + 1}]
             off
             welltie $n [expr {$ystrap + 1}]
@@ -147,7 +149,7 @@ namespace eval stage {
         }
         set x1 $xprev
         foreach {u y} $ybus {
-            on $u 1
+            on $u [dict get {s 0.1 so2 1 vq 0.4} $u]
             hw m3 $y [expr {$x0 - 3}] [expr {$x1 + 3}] [expr {$u eq "so2" ? 0.6 : 0.4}]
         }
         foreach u {O Q} {
@@ -171,13 +173,13 @@ namespace eval stage {
         set ygnd [expr {$top + 0.7}]
         set ydr [expr {$top + 2.2}]
         # strips up to the switch's lines: sources on the gnd line, drains on es2 (er2 for the replica)
-        on gnd 0.1
+        on gnd 0.2
         for {set s 1} {$s < 20} {incr s 2} { up msw $s 20 $ygnd }
-        on es2 0.1
+        on es2 0.2
         for {set s 0} {$s <= 20} {incr s 2} { up msw $s 20 $ydr }
-        on gnd 0.5
+        on gnd 0.2
         for {set s 1} {$s < 4} {incr s 2} { up mrep $s 4 $ygnd }
-        on er2 0.5
+        on er2 0.2
         for {set s 0} {$s <= 4} {incr s 2} { up mrep $s 4 $ydr }
         # emitter resistors: five units for xres, the sixth (xrer) over the replica
         set yr [expr {$top + 3.6}]
@@ -196,18 +198,18 @@ namespace eval stage {
         set xg2 [expr {[lindex $b2 2] + 0.3}]
         # The drain lines reach 1.2 um above the strips' tops, where the resistors' drops land clear of them.
         set xs4 [lindex [pin rs R2_4] 0]
-        foreach {net part x1 x2 y w} [list gnd 1 [lindex $b 0] [expr {$xg + 2.5}] $ygnd 1.0 \
-                es2 1 [expr {$xs0 - 0.5}] [expr {max([lindex $b 2], $xs4 + 0.5)}] [expr {$ydr + 0.3}] 1.8 \
-                gnd 0.2 [lindex $b2 0] [expr {$xg2 + 0.5}] $ygnd 1.0 \
-                er2 1 [lindex $b2 0] [expr {max([lindex $b2 2], $xr + 0.5)}] [expr {$ydr + 0.3}] 1.8] {
+        foreach {net part x1 x2 y w} [list gnd 2 [lindex $b 0] [expr {$xg + 2.5}] $ygnd 1.0 \
+                es2 2 [expr {$xs0 - 0.5}] [expr {max([lindex $b 2], $xs4 + 0.5)}] [expr {$ydr + 0.3}] 1.8 \
+                gnd 0.4 [lindex $b2 0] [expr {$xg2 + 0.5}] $ygnd 1.0 \
+                er2 0.4 [lindex $b2 0] [expr {max([lindex $b2 2], $xr + 0.5)}] [expr {$ydr + 0.3}] 1.8] {
             on $net $part
             hw m3 $y $x1 $x2 $w
             hw m4 $y $x1 $x2 $w
             cuts 3 [expr {$x1 + 0.1}] [expr {$y - $w / 2 + 0.1}] [expr {$x2 - 0.1}] [expr {$y + $w / 2 - 0.1}]
         }
-        on gnd 1
+        on gnd 2
         vw m3 [expr {$xg + 1.25}] 1.5 $ygnd 2.5
-        on gnd 0.2
+        on gnd 0.4
         vw m3 [expr {$xg2 + 0.25}] 1.5 $ygnd 0.5
         off
         # substrate rings down to the gnd strap
@@ -225,7 +227,7 @@ namespace eval stage {
         stack [lindex $g 0] 5 2 4
         # resistor bottoms down to their lines
         for {set i 0} {$i < 6} {incr i} {
-            on [expr {$i < 5 ? "es2" : "er2"}] 0.2
+            on [expr {$i < 5 ? "es2" : "er2"}] 0.4
             set x [lindex [pin rs R2_$i] 0]
             vw m2 $x [expr {$ydr + 0.85}] $y2
             via 2 $x [expr {$ydr + 0.85}]
@@ -298,7 +300,7 @@ namespace eval stage {
                 via 1 $xc $yr1
             } else {
                 # emitter down to its line, base up to the base line, collector up a level
-                if {$u eq "M"} { set yl $yer; on er 0.25 } else { set yl $yes; on es 0.05 }
+                if {$u eq "M"} { set yl $yer; on er 0.1 } else { set yl $yes; on es 0.1 }
                 vw m2 $xd $yl [expr {$ye - 1}]
                 via 2 $xd $yl
                 off
@@ -324,9 +326,9 @@ namespace eval stage {
             rect m1 [expr {$xt0 + 0.1}] [expr {$yt - 0.19}] [expr {$xt1 - 0.1}] [expr {$yt + 0.19}]
         }
         # join the bases and the sink collectors into icp over the master
-        on vbr 1
+        on vbr 0.05
         hw m3 $yb [expr {[dict get $xs $first] - 1}] [expr {$x1 + 0.2}] 0.65
-        on icp 1
+        on icp 2
         hw m3 $yc [expr {[dict get $xs [lindex $qs 0]] - 0.2}] [expr {[dict get $xs [lindex $qs end]] + 0.2}] 1.2
         # emitters: the master's on er, a Metal3 and Metal4 band under it; the sink's on es below, Metal3 to Metal5
         # The es band runs on under the master on Metal5, so the sink's two halves join with no via in series.
@@ -334,23 +336,23 @@ namespace eval stage {
         set xd1 [expr {[dict get $xs [lindex $qs end]] + 0.97}]
         set xr0 [expr {[dict get $xs [lindex $qm 0]] + 0.97}]
         set xr1 [expr {[dict get $xs [lindex $qm end]] + 0.97}]
-        on es 1
+        on es 2
         foreach m {m3 m4 m5} { hw $m $yes [expr {$xd0 - 0.5}] [expr {$xd1 + 0.5}] 2.4 }
         foreach {a b} [list [expr {$xd0 - 0.4}] [expr {$xr0 - 3.4}] [expr {$xr1 + 3.4}] [expr {$xd1 + 0.4}]] {
             cuts 3 $a [expr {$yes - 1.1}] $b [expr {$yes + 1.1}]
             cuts 4 $a [expr {$yes - 1.1}] $b [expr {$yes + 1.1}]
         }
         cuts 4 [expr {$xr0 - 3.0}] [expr {$yes - 1.1}] [expr {$xr1 + 3.0}] [expr {$yes + 1.1}]
-        on er 1
+        on er 0.4
         foreach m {m3 m4} { hw $m $yer [expr {$xr0 - 0.6}] [expr {$xr1 + 0.6}] 1.0 }
         cuts 3 [expr {$xr0 - 0.5}] [expr {$yer - 0.4}] [expr {$xr1 + 0.5}] [expr {$yer + 0.4}]
         # resistor tops up to the bands, each unit alike
-        on es 0.2
+        on es 0.4
         foreach x $xes {
             vw m2 $x $y1 $yes
             via 2 $x $yes
         }
-        on er 1
+        on er 0.4
         vw m2 $xer $y1 $yer 1.0
         via 2 $xer $yer
         off
@@ -370,23 +372,23 @@ namespace eval stage {
         set yvcc [expr {$top + 3.2}]
         # strips up to their lines, each inner strip with two fingers' share
         for {set s 0} {$s <= 6} {incr s} {
-            if {$s % 2} { on vdd 0.3 } else { on so2 0.34 }
+            if {$s % 2} { on vdd 0.34 } else { on so2 0.34 }
             up dmp $s 6 [expr {$s % 2 ? $yvdd : $yso2}]
         }
         for {set s 0} {$s <= 8} {incr s} {
-            if {$s % 2} { on so2 0.25 } else { on icp 0.125 }
+            if {$s % 2} { on so2 0.25 } else { on icp 0.25 }
             up tgn $s 8 [expr {$s % 2 ? $yso2 : $yicp}]
         }
         for {set s 0} {$s <= 16} {incr s} {
-            if {$s % 2} { on so2 0.125 } else { on icp 0.0625 }
+            if {$s % 2} { on so2 0.125 } else { on icp 0.125 }
             up tgp $s 16 [expr {$s % 2 ? $yso2 : $yicp}]
         }
         set x1 [lindex [bb tgp] 2]
         on so2 1
         hw m3 $yso2 [expr {$x0 - 3.2}] $x1 0.6
-        on icp 0.5
+        on icp 1
         hw m3 $yicp [lindex [bb tgn] 0] $x1 0.6
-        on vdd 0.9
+        on vdd 1
         hw m3 $yvdd [expr {$x0 - 5.2}] [lindex [bb dmp] 2] 0.6
         off
         # wells up to a vcc line
@@ -538,9 +540,11 @@ namespace eval stage {
         lassign [pin qh B] xbq yb
         # vbr: the sink row's base line round to the helper's emitter
         set xv [expr {$xq - 0.5}]
+        on vbr 0.05
         hw m3 $ybase [expr {$xv - 2}] [expr {$xv + 0.2}] 0.65
         via 2 $xv $ybase
         vw m2 $xv $ybase $ye
+        on vbr 0.45
         set xe [expr {$xe - 0.9}]
         hw m2 $ye [expr {$xv - 0.2}] $xe
         # vbr up to xrh's top
@@ -548,18 +552,34 @@ namespace eval stage {
         set pt [pin rh R1]
         set yvb [expr {[lindex $pt 1] + 1.2}]
         vw m2 $xe $ye $yvb
-        via 2 $xe $yvb
-        drop $pt $yvb
+        site 2 $xe $yvb 2
+        vw m2 [lindex $pt 0] [lindex $pt 1] $yvb
+        site 2 [lindex $pt 0] $yvb 2
         hw m3 $yvb $xe [lindex $pt 0]
+        off
         set pb [pin rh R2]
         vw m2 [lindex $pb 0] 1.5 [lindex $pb 1]
         # hc: the helper's collector to xmhc's source, on a line at yline
         set xc [expr {$xc + 0.9}]
-        via 1 $xc $yc
         dev mhc sg13g2::sg13_hv_nmos [expr {$xq + 14}] [expr {$yline + 0.5}] w 10 l 0.5 {*}$mos
-        drop [list $xc $yc] $yline
-        drop [pin mhc S] $yline
+        on hc 0.45
+        pair 1 $xc $yc
+        vw m2 $xc $yc $yline
+        pair 2 $xc $yline
+        set ps [pin mhc S]
+        vw m2 [lindex $ps 0] $yline [lindex $ps 1]
+        pair 2 [lindex $ps 0] $yline
         hw m3 $yline $xc [strip mhc 1 1]
+        off
+        # xmhc's substrate ring out to its right and down to the gnd strap
+        lassign [bb mhc] a b c
+        set xt [expr {$c + 0.5}]
+        on gnd 0.01
+        hw m1 [expr {$b + 0.15}] [expr {$c - 0.3}] [expr {$xt + 0.15}] 0.3
+        off
+        ringtie $xt [expr {$b + 0.3}] [expr {$b - 1.2}]
+        via 1 $xt [expr {$b - 1.0}]
+        vw m2 $xt 1.5 [expr {$b - 1.0}]
         # xmhc's drain and gate up to the vcc strap
         set xd [strip mhc 0 1]
         vw m2 $xd [lindex [pin mhc D] 1] [expr {$ystrap + 1.5}]
@@ -625,7 +645,7 @@ namespace eval stage {
         site 2 9.2 $yso2 2
         site 2 9.2 [dict get $ybus so2] 2
         # vdd: the dump's source bus down to the vdd strap
-        on vdd 0.9
+        on vdd 1
         vw m2 7 5 $yvdd 0.7
         site 2 7 $yvdd 2
         site 2 7 5 2
@@ -633,7 +653,7 @@ namespace eval stage {
         off
         # icp: the sink collectors up to the steering drains, and out at the right edge
         set xi [expr {$x1d + 1}]
-        on icp 0.5
+        on icp 1
         hw m3 $yicp $x1d [expr {$xi + 0.4}] 0.6
         vw m2 $xi $ycol $yicp 0.7
         site 2 $xi $ycol 2
@@ -643,13 +663,13 @@ namespace eval stage {
         # vq: the master's collectors, the helper's base, the 1 pF cap and the mirror's xpq drains
         set xsx [lindex $c 8]
         set xv [expr {$x1m + 2.1}]
-        on vq 0.25
+        on vq 0.1
         foreach q [lindex $c 5] {
             set xq [dict get $xsx $q]
             vw m2 $xq $ycol $yvq
             via 2 $xq $yvq
         }
-        on vq 1
+        on vq 0.4
         hw m3 $yvq [dict get $xsx [lindex $c 5 0]] [lindex $h 0]
         vw m2 $xv $yvq [dict get $ybus vq]
         foreach y [list $yvq [dict get $ybus vq]] { via 2 $xv $y }
@@ -691,9 +711,9 @@ namespace eval stage {
             rect m1 [expr {$x - 0.2}] 1.35 [expr {$x + 0.2}] [expr {$ystrap - 1.3}]
         }
         # rails across the whole cell
-        strap vcc $ystrap [expr {$ystrap + 3}] 0 $xend 1 4
-        strap gnd 0 3 0 $xend 1 4
-        strap vdd 3.5 6.5 0 $xend 4 4
+        strap vcc 2.2 $ystrap [expr {$ystrap + 3}] 0 $xend 1 4
+        strap gnd 4.4 0 3 0 $xend 1 4
+        strap vdd 1.2 3.5 6.5 0 $xend 4 4
         # ports: the left edge on Metal2 stubs, icp on the right edge, rails on their straps
         foreach name {g ln lb l pg} y [list [lindex [gatey msw 20] 0] [expr {$yc + 0.8}] [expr {$yc + 1.6}] [expr {$yc + 2.4}] $ypg] {
             rect m2 0 [expr {$y - 0.2}] 0.9 [expr {$y + 0.2}]

@@ -88,9 +88,16 @@ proc pdx::mos {inst gen w l nf x row cols gnet tap bus} {
         for {set j 0} {$j <= $nf} {incr j} {
             if {[lindex $cols $j] eq $net} { lappend xs [expr {$x + $j * $p}] }
         }
+        # The tail's net takes a jog at each end, so no single cut carries all of it.
+        set two [expr {$net eq "tc" && [llength $xs] > 2}]
+        # the tail's 0.6 I: a third a column at most, half a side of its strap and jog
+        if {$net eq "tc"} { on tc 0.2 }
         foreach xx $xs { via 1 $xx $yv v v }
-        rect metal2 [expr {[lindex $xs 0]-0.15}] [expr {$yv-0.15}] [expr {[lindex $xs end]+0.15}] [expr {$yv+0.15}]
+        if {$net eq "tc"} { on tc 0.3 }
+        hw metal2 $yv [expr {[lindex $xs 0]-0.15}] [expr {[lindex $xs end]+0.15}] 0.3
         jog [lindex $xs 0] $yv $net $row
+        if {$two} { jog [lindex $xs end] $yv $net $row }
+        off
         incr lvl
     }
     # tap the gate beside the device
@@ -139,7 +146,9 @@ proc pdx::draw_tracks {} {
         lassign [split $k ,] ch net
         lassign $span($k) a b
         set y [ty $net $ch]
-        rect metal2 [expr {$a-0.25}] [expr {$y-0.15}] [expr {$b+0.25}] [expr {$y+0.15}]
+        if {$net eq "tc"} { on tc 0.6 }
+        hw metal2 $y [expr {$a-0.25}] [expr {$b+0.25}] 0.3
+        off
     }
 }
 
@@ -205,9 +214,11 @@ proc pdx::nmos_row {} {
     # tie the substrate under the NMOS row
     tapstrip p 0.2 [expr {$yn-1.25}] [expr {$W-0.2}] [expr {$yn-0.65}]
     foreach gx [list 9.0 20.0 32.0 44.0 [expr {$W-3.0}]] {
+        on gnd 0.2
         stack $gx [expr {$yn-0.95}] 1 3 v
         rect metal3 [expr {$gx-0.15}] 1.0 [expr {$gx+0.15}] [expr {$yn-0.8}]
         via 3 $gx 1.5 v v
+        off
     }
     # ring the cell with the substrate tie
     tapstrip p 0.2 [expr {$yn-1.25}] 0.8 [expr {$H-2.3}]
@@ -258,7 +269,9 @@ proc pdx::pmos_row {} {
     # join vdd to its strap on the left, vcc to its strap and down to its track
     rect metal4 0.4 3.5 1.4 [expr {$yp+1.65}]
     rect metal4 0.4 [expr {$yp+0.65}] 2.8 [expr {$yp+1.65}]
-    stack 2.5 [expr {$yp+1.15}] 1 4 v
+    on vdd 1
+    foreach n {1 2 3} { site $n 2.5 [expr {$yp+1.15}] 2 }
+    off
     lassign $xw(vcc) a b
     set vx [expr {$b - 0.9}]
     stack $vx [expr {$yp+1.15}] 1 4 v
