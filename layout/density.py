@@ -60,7 +60,11 @@ def check(records):
 def main(argv):
     path = argv[1] if len(argv) > 1 else "build/layout/wires.csv"
     print(f"density: reading {path}")
-    rows, missing = check(read(path))
+    try:
+        rows, missing = check(read(path))
+    except (OSError, ValueError) as error:
+        print(f"density: {error}")
+        return 2
     print(f"{'net':5} {'element':7} {'layer':5} {'size':>10} {'carried mA':>10} {'limit mA':>8}  verdict")
     failed = 0
     for net, kind, layer, size, carried, limit in rows:
@@ -78,8 +82,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except (OSError, ValueError) as error:
-        print(f"density: {error}")
-        sys.exit(2)
+    sys.exit(main(sys.argv))
