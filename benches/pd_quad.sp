@@ -78,8 +78,8 @@ vctl ctl 0 pwl(0 1 {tw-5*tref} 1 {tw-5*tref+10p} 0 {tc} 0 {tc+10p} 1)
 scal icpl cal ctl 0 swcal
 .model swcal sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
 
-* set the reference div4's dynamic nodes and the receiver's low state for the operating point
-.ic v(xdref.a)=0 v(xdref.b)=0
+* start the receiver's operating point at its low state
+* An .ic on the reference div4's dynamic nodes beside these stopped the operating point at slow_cold.
 .nodeset v(xrx.x)={vdd} v(xrx.y)={vdd} v(xrx.ya)=0 v(xrx.yb)={vdd} v(ref_p)=0 v(ref_e)=0
 .nodeset v(xrx.z)=0 v(xrx.za)={vdd} v(xrx.zb)=0 v(ref_n)={vdd} v(xrx.ed)={vdd}
 
@@ -88,6 +88,7 @@ scal icpl cal ctl 0 swcal
 set num_threads=1
 
 * find fb's phase from ref_p in a short run, then move the divider's drive to put fb_p's rise a quarter period after ref_p's
+* A second short run corrects the move: the detector's own kick on fb changes with the phase.
 * Values pass between the runs as variables, since each run starts a plot of its own.
 tran 5p 46n 0 20p
 meas tran vdd_v avg v(vdd)
@@ -99,12 +100,23 @@ let tp = t_r2 - t_r
 let lag = t_f - t_r
 let shift = tp/4 - lag
 let shift = shift - tp*floor(shift/tp)
+set vh = $&vh
+set tp = $&tp
+set shift = $&shift
+echo "# fb_p rises $&lag s after ref_p; the divider's drive moves $&shift s"
+alterparam tdel=$&shift
+reset
+tran 5p 46n 0 20p
+meas tran t_r when v(ref_p)=$vh rise=13
+meas tran t_f when v(fb_p)=v(fb_n) rise=1 td=$&t_r
+let tp = $tp
+let lag = t_f - t_r
+let shift = $shift + tp/4 - lag
+let shift = shift - tp*floor(shift/tp)
 let tw = 1n + shift + 12*tp
 let te = tw + 10*tp
 let tc = 1n + shift + 24*tp
 let tend = tc + 10.5n
-set vh = $&vh
-set tp = $&tp
 set tw = $&tw
 set te = $&te
 set tc = $&tc
