@@ -78,10 +78,9 @@ vctl ctl 0 pwl(0 1 {tw-5*tref} 1 {tw-5*tref+10p} 0 {tc} 0 {tc+10p} 1)
 scal icpl cal ctl 0 swcal
 .model swcal sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
 
-* start the receiver's operating point at its low state
-* An .ic on the reference div4's dynamic nodes beside these stopped the operating point at slow_cold.
-.nodeset v(xrx.x)={vdd} v(xrx.y)={vdd} v(xrx.ya)=0 v(xrx.yb)={vdd} v(ref_p)=0 v(ref_e)=0
-.nodeset v(xrx.z)=0 v(xrx.za)={vdd} v(xrx.zb)=0 v(ref_n)={vdd} v(xrx.ed)={vdd}
+* set the reference div4's dynamic nodes for the operating point
+* The receiver's nodesets of the release bench stopped this deck's operating point at slow_cold and fast.
+.ic v(xdref.a)=0 v(xdref.b)=0
 
 .options method=trap
 .control
