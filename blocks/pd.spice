@@ -94,7 +94,7 @@ xi1n ob o nx gnd sg13_lv_nmos w=2u l=0.13u      ; two in series: twice 1 um
 xi1ne nx en gnd gnd sg13_lv_nmos w=2u l=0.13u   ; en side
 xi1p ob o vdd vdd sg13_lv_pmos w=2u l=0.13u     ; pull-up
 xi1pe ob en vdd vdd sg13_lv_pmos w=2u l=0.13u   ; en side
-xi2n g ob gnd gnd sg13_lv_nmos w=1u l=0.13u                    ; weak: delays turn-off to match the XOR's later fb edges
+xi2n g ob gnd gnd sg13_lv_nmos w=1.4u l=0.13u                  ; weak: delays turn-off to match the XOR's later fb edges
 xi2p g ob vdd vdd sg13_lv_pmos w=4.4u l=0.13u                  ; drives the 20-finger switch on
 
 * invert en

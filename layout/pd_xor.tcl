@@ -69,7 +69,12 @@ proc pdx::mos {inst gen w l nf x row cols gnet tap bus} {
         # join the sources to the row's tap strip; strap each other net's columns on metal2, one jog a net
     set lvl 0
     set done {}
-    for {set k 0} {$k <= $nf} {incr k} {
+    # the quad's right half mirrors its left: columns taken from the right, jogs at the last
+    set mirror [expr {$tap eq "r" && [regexp {^x(m|sw)\d} $inst]}]
+    set order {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend order $k }
+    if {$mirror} { set order [lreverse $order] }
+    foreach k $order {
         set cx [expr {$x + $k * $p}]
         set net [lindex $cols $k]
         if {$net eq $bus} {
@@ -88,6 +93,7 @@ proc pdx::mos {inst gen w l nf x row cols gnet tap bus} {
         for {set j 0} {$j <= $nf} {incr j} {
             if {[lindex $cols $j] eq $net} { lappend xs [expr {$x + $j * $p}] }
         }
+        if {$mirror} { set xs [lreverse $xs] }
         # The tail's net takes a jog at each end, so no single cut carries all of it.
         set two [expr {$net eq "tc" && [llength $xs] > 2}]
         # the tail's 0.6 I: a third a column at most, half a side of its strap and jog
@@ -180,30 +186,35 @@ proc pdx::nmos_row {} {
     variable W; variable H; variable x0; variable yn; variable yp; variable span; variable tracks
     variable xend; variable xa; variable ya; variable yu; variable xu; variable gl
     # place the NMOS row
-    # The quad mirrors about its centre: the mirror swaps a/b and ref_p/ref_n, fb_p and fb_n see equal loads.
+    # The quad mirrors about its centre, its right half's jogs too: the mirror swaps fb_p/fb_n, ref_p/ref_n and
+    # t1/t2, so fb_p and fb_n see equal neighbours, a gnd shield beside each outer gate tap.
     set x $x0
     set prev ""
+    variable shields {}
     foreach {inst gen w l nf cols g tap} {
         xnbd sg13_lv_nmos 2 0.5 1 {nb gnd} nb r
         xnt sg13_lv_nmos 12 0.5 6 {tc gnd tc gnd tc gnd tc} nb r
+        shield - 0 0 0 {} - -
         xm1 sg13_lv_nmos 8 0.13 4 {a t1 a t1 a} fb_p l
         xm2 sg13_lv_nmos 8 0.13 4 {b t1 b t1 b} fb_n l
         xsw1 sg13_lv_nmos 8 0.13 4 {t1 tc t1 tc t1} ref_p l
         xsw2 sg13_lv_nmos 8 0.13 4 {t2 tc t2 tc t2} ref_n r
-        xm4 sg13_lv_nmos 8 0.13 4 {a t2 a t2 a} fb_n r
         xm3 sg13_lv_nmos 8 0.13 4 {b t2 b t2 b} fb_p r
+        xm4 sg13_lv_nmos 8 0.13 4 {a t2 a t2 a} fb_n r
+        shield - 0 0 0 {} - -
         gap - 0 0 0 {} - -
         xnn sg13_lv_nmos 6 0.13 2 {n gnd n} n r
         xnn2 sg13_lv_nmos 6 0.13 2 {o gnd o} n r
         xi1n sg13_lv_nmos 2 0.13 1 {ob nx} o r
         xi1ne sg13_lv_nmos 2 0.13 1 {nx gnd} en r
-        xi2n sg13_lv_nmos 1 0.13 1 {g gnd} ob r
+        xi2n sg13_lv_nmos 1.4 0.13 1 {g gnd} ob r
         xien sg13_lv_nmos 0.5 0.13 1 {en_b gnd} en r
         xls1 sg13_hv_nmos 10 0.5 2 {lb gnd lb} en r
         xls2 sg13_hv_nmos 10 0.5 2 {l gnd l} en_b r
         xfl sg13_hv_nmos 8 0.5 2 {vcc lr vcc} vcc r
     } {
         if {$inst eq "gap"} { set gl $x; set x [expr {$x + 2.4}]; continue }
+        if {$inst eq "shield"} { lappend shields [expr {$x + 0.3}]; set x [expr {$x + 1.2}]; continue }
         if {[string match *hv* $gen] && ![string match *hv* $prev]} { set x [expr {$x + 1.5}] }
         if {$tap eq "l"} { set x [expr {$x + 0.6}] }
         mos $inst $gen $w $l $nf $x n $cols $g $tap gnd
@@ -224,8 +235,16 @@ proc pdx::nmos_row {} {
     tapstrip p 0.2 [expr {$yn-1.25}] 0.8 [expr {$H-2.3}]
     tapstrip p [expr {$W-0.8}] [expr {$yn-1.25}] [expr {$W-0.2}] [expr {$H-2.3}]
     tapstrip p 0.2 [expr {$H-2.9}] [expr {$W-0.2}] [expr {$H-2.3}]
-    # ground the shield tracks beside the ref and fb pairs
+    # ground the shield tracks beside the ref and fb pairs, and the shields beside the quad up to the upper one
     foreach net {shd0 shd1 shd} { jog 9.0 [expr {$yn-0.95}] $net n }
+    variable shields
+    foreach sx $shields {
+        stack $sx [expr {$yn-0.95}] 1 3 v
+        set t [ty shd n]
+        rect metal3 [expr {$sx-0.15}] [expr {$yn-0.95}] [expr {$sx+0.15}] [expr {$t+0.15}]
+        via 2 $sx $t h v
+        track shd n $sx
+    }
 }
 
 # draw the PMOS row in its two wells
