@@ -10,7 +10,7 @@ SIM := build/signoff/grelock.sim.loop/spec/loop/$(CORNER)
 OSC := build/signoff/grelock.sim.osc/spec/osc/typ
 STAMP = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
-.PHONY: all check setup loop plots plant crossings layout layout-png test pytest signoff pending clean
+.PHONY: all check setup loop plots plant crossings layout layout-rc layout-png test pytest signoff pending clean
 
 all: loop
 
@@ -83,6 +83,11 @@ layout: check
 	$(KPY) layout/extblock.py build/layout/pd.gds
 	$(KPY) layout/density.py build/layout/wires.csv
 	@echo "layout: build/layout/pd.gds"
+
+# the static sink ratio with resistance extracted beside the signed-off capacitance-only extraction (outside CI)
+layout-rc: layout
+	signoff sim layout/pd_c.toml pd_static --corner typ --out build/signoff/pd_c
+	signoff sim layout/pd_rc.toml pd_static --corner typ --out build/signoff/pd_rc
 
 # the committed picture of the layout, stamped with the commit
 layout-png: layout

@@ -89,7 +89,7 @@ set num_threads=1
 * find fb's phase from ref_p in a short run, then move the divider's drive to put fb_p's rise a quarter period after ref_p's
 * A second short run corrects the move: the detector's own kick on fb changes with the phase.
 * Values pass between the runs as variables, since each run starts a plot of its own.
-tran 5p 46n 0 20p
+tran 5p 46n 0 10p
 meas tran vdd_v avg v(vdd)
 let vh = vdd_v/2
 meas tran t_r when v(ref_p)=$&vh rise=13
@@ -105,7 +105,7 @@ set shift = $&shift
 echo "# fb_p rises $&lag s after ref_p; the divider's drive moves $&shift s"
 alterparam tdel=$&shift
 reset
-tran 5p 46n 0 20p
+tran 5p 46n 0 10p
 meas tran t_r when v(ref_p)=$vh rise=13
 meas tran t_f when v(fb_p)=v(fb_n) rise=1 td=$&t_r
 let tp = $tp
@@ -125,7 +125,7 @@ alterparam tdel=$&shift
 reset
 
 * run at quadrature into the filter, then measure +-I with icp held and fb and ref still
-tran 5p $tend 0 20p
+tran 5p $tend 0 10p
 * uniform 5 ps grid (all vectors) so that plain means are time averages
 linearize
 * the divider's reset takes about 2.5 ns to hold fb

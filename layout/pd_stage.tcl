@@ -167,7 +167,7 @@ namespace eval stage {
         variable res
         dev msw sg13g2::sg13_lv_nmos $x0 $y0 w 0.8 l 0.13 nf 20 {*}$mos
         set b [bb msw]
-        dev mrep sg13g2::sg13_lv_nmos [expr {[lindex $b 2] + 4}] $y0 w 0.8 l 0.13 nf 4 {*}$mos
+        dev mrep sg13g2::sg13_lv_nmos [expr {[lindex $b 2] + 6}] $y0 w 0.8 l 0.13 nf 4 {*}$mos
         set b2 [bb mrep]
         set top [lindex $b 3]
         set ygnd [expr {$top + 0.7}]
@@ -192,20 +192,19 @@ namespace eval stage {
         set y2 [lindex [pin rs R2_0] 1]
         set y1 [lindex [pin rs R1_0] 1]
         set xs0 [lindex [pin rs R2_0] 0]
-        # switch lines, each a Metal3 and Metal4 pair; each side returns to the gnd strap on its own Metal3 strip
-        # The replica's strip is a fifth as wide as the switch's, and as long.
+        # switch lines on Metal3 to Metal5; each side returns to the gnd strap on its own Metal3 strip
+        # The replica's strip is a fifth as wide as the switch's, as long, and lands beside it on the strap.
         set xg [expr {[lindex $b 2] + 0.3}]
-        set xg2 [expr {[lindex $b2 2] + 0.3}]
+        set xg2 [expr {$xg + 2.8}]
         # The drain lines reach 1.2 um above the strips' tops, where the resistors' drops land clear of them.
         set xs4 [lindex [pin rs R2_4] 0]
         foreach {net part x1 x2 y w} [list gnd 2 [lindex $b 0] [expr {$xg + 2.5}] $ygnd 1.0 \
                 es2 2 [expr {$xs0 - 0.5}] [expr {max([lindex $b 2], $xs4 + 0.5)}] [expr {$ydr + 0.3}] 1.8 \
-                gnd 0.4 [lindex $b2 0] [expr {$xg2 + 0.5}] $ygnd 1.0 \
+                gnd 0.4 $xg2 [lindex $b2 2] $ygnd 1.0 \
                 er2 0.4 [lindex $b2 0] [expr {max([lindex $b2 2], $xr + 0.5)}] [expr {$ydr + 0.3}] 1.8] {
             on $net $part
-            hw m3 $y $x1 $x2 $w
-            hw m4 $y $x1 $x2 $w
-            cuts 3 [expr {$x1 + 0.1}] [expr {$y - $w / 2 + 0.1}] [expr {$x2 - 0.1}] [expr {$y + $w / 2 - 0.1}]
+            foreach m {m3 m4 m5} { hw $m $y $x1 $x2 $w }
+            foreach n {3 4} { cuts $n [expr {$x1 + 0.1}] [expr {$y - $w / 2 + 0.1}] [expr {$x2 - 0.1}] [expr {$y + $w / 2 - 0.1}] }
         }
         on gnd 2
         vw m3 [expr {$xg + 1.25}] 1.5 $ygnd 2.5
