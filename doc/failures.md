@@ -466,8 +466,8 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   the CI's slow_cold deck with the fast nets written out: ob is high for 32% of the cycle and the sink's gate g for 68%,
   with a and b swinging 0.17 and 0.20 V. The first drawing (19b597c) read -42.7% at slow with g stuck high; a copy of
   that slow deck with the wiring of a, b, o, n, ob, g, t1, t2 and tc left out read +11.4%, near the schematic's +9.7%:
-  the conversion's wiring (o, n, ob 18 to 24 fF extracted now) is what slows it. Not fixed in this tree; the redrawing
-  for attempt 4 (below) is where it goes next.
+  the conversion's wiring (o, n, ob 18 to 24 fF extracted now) is what slows it. The redrawn detector (attempt 5 of
+  the mean at quadrature, below) reads -1.00% at slow_cold.
 
 - **The loop bench on the extracted detector runs past its limit** (CI run at b8102f8, grelock.toml with pd's layout
   key): the lock run's rate from its pre-run gave 82 (slow, fast), 100 (typ) and 116 (slow_cold) CPU minutes, where the
@@ -478,6 +478,23 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   keep the schematic pd (pending: pd_extracted_loop). Ways on: a reduced extraction (small capacitors merged to ground,
   signed off as the project's own netlist, which must hold at least half of Magic's capacitance), or the loop bench's
   window shortened further (DR-11).
+
+- **The sink's ratio rested on wiring that the extraction cannot see** (design review DR-28): the sink's emitter path
+  was one Via2 and 2.3 um of 0.4 um Metal2 at 1 mA. Redrawn (attempt 5's layout): every unit's drop alike, the
+  emitters on wide bands (es on Metal3 to Metal5 under the whole row, er under the master), the switch and replica
+  lines on Metal3 to Metal5, each side's own return strip to the gnd strap, the replica's a fifth as wide and landing
+  beside the switch's. `make layout-rc` at 5eecfcd (typ): the static sink ratio (iup + idn)/(2 iup) - 1 reads -1.34%
+  with resistance extracted against -0.48% without, 0.86 points (13.2 before). In the RC run's operating point the
+  switch's sources sit 0.2 to 0.5 mV above the replica's and es 0.09 mV above er; the gnd strap rises 7 mV from the
+  port to the switches, alike for both.
+- **Vias over their current; HBT substrate untied** (DR-29): redrawn with cut arrays and widths from the kit's
+  current-density table, checked by layout/density.py in `make layout`; each npn cell's substrate ring contacted, tie
+  rows along both sides of the npn row (the upper one between the npn and steering rows), the switches', xtgn's and
+  xmhc's rings tied to gnd. Not drawn: ties for the bias loop's xmn3 and xmn4 rings (a Metal1 stub from the ring's
+  corner shorted the bias nets in LVS, so it was left out).
+- **fb_p's coupling to nb** (DR-30): xnt's gate tap sat 0.6 um from xm1's, so fb_p coupled 2.37 fF to nb and fb_n none.
+  Fix: the quad's right half mirrored with its jogs (the mirror swaps fb_p and fb_n) and a gnd shield beside each
+  outer gate tap: fb_p 19.05 fF in all (a 1.23, b 1.36, nb 0.12), fb_n 19.12 fF (b 1.35, a 1.22, nb under 0.1).
 
 ## Detector mean at quadrature (pd, pd_quad bench)
 The pd_quad bench loads the detector as in the loop (the filter's elements on icp, the divider's feedback at 0.9 V,
@@ -519,7 +536,22 @@ slow_cold / fast, samples as mean, sigma, least and greatest.
   sits 5 to 11 mV below its static value while the sink is on, and the sink is on for 52 to 55% of the half
   period. At the five crossing corners (`signoff sim signoff/crossings.toml pd_quad pd_icp` at a1dd6d0) pd_quad reads
   -0.49 to +2.32%, ff_wcs_hot +2.11% (+7.36% in the crossings' run 1).
-- **Attempt 4 is not drawn yet.** The drawn detector (layout/) follows the design of commit 0179e5d, the one the
-  attempts started from, and so does every bench of this tree: attempt 4's 24 HBT units, its new MIM and its wider
-  XOR need the drawing redone. Until then rows pd_quad and pd_zero_mean stand in signoff/pending with the extracted
-  detector's figures. The schematic of attempt 4 is at commit a1dd6d0 (`git show a1dd6d0:blocks/pd.spice`).
+- **Attempt 4 read +4.8 to +9.1% of I on the real drive.** The quadrature bench now drives the detector from refrx
+  (ref_in from a CMOS buffer) and from the last div2_cml stage (its input at the previous stage's level through its
+  5 kOhm loads), loaded by the feedback converter and the reference div4, each corner at its hardest reference, and
+  puts fb_p's rise a quarter period after ref_p's at the detector's pins (within 0.12 degree). Schematic of attempt 4
+  (`signoff sim signoff/grelock.toml pd_quad --schematic`): typ +6.34, slow +9.06, slow_cold +7.32, fast +4.83; the
+  former bench's ideal drive read -0.15 to -0.72. The XOR answers fb's CML edges later than ref's CMOS edges, so the
+  sink turned off early (offset 40 to 72 ps). A wider xi2p (the turn-on trim) moved the mean by 1 to 1.5 points a
+  1.6 um step only. Fix (attempt 5): xi2n, the pull-down of the sink switch's gate, weak, so the sink turns off later
+  by as much; at 1 um the schematic read +1.32 / +2.00 / +1.43 / +0.80 (spread 1.2 points).
+- **Attempt 5 on the extracted detector: xi2n 1.4 um.** The drawn attempt 4 with xi2n at 1 um read -2.27 / -4.74 /
+  -5.45 / -1.24 (the wiring on g and ob slows the turn-off further, most at slow); 2 um read +2.99 / +3.38 / (stopped)
+  / +2.77. At 1.4 um (commit 5eecfcd, `signoff sim signoff/grelock.toml pd_quad --corner C`, extracted pd): +1.08 /
+  +0.36 / -1.00 / +1.22, so the loop locks within 1.1 degrees of quadrature; pd_icp rows met at the four corners.
+- **The quadrature bench's own errors.** The first real-drive bench read fb's phase in a short run and moved the
+  divider's drive to quadrature, but the divider's AC coupling settles over about ten periods (fb's lag drifted
+  30 ps), and the detector's own kick on fb changes with the phase (0.65 degree on the extracted detector). Fix: the
+  mean from the twelfth period, a second short run that corrects the move. The operating point stopped in the
+  feedback converter's HBT at slow_cold and fast with the release bench's receiver nodesets (kept out), and one
+  slow_cold run stopped in the helper's HBT at a 20 ps step limit (10 ps kept; 5 ps moved the mean by under 0.08).
