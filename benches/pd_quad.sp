@@ -34,11 +34,12 @@ cw_in ref_in 0 20f
 
 * drive the last divider's input at the previous stage's level through its 5 kOhm loads
 * The source starts at ts, and the divider's reset is released with it, so tdel moves fb alone; both stop at tc.
+* Its swing, 0.45 V a side from vdd, lies inside the chain's 0.32 to 0.64 V (div_range bench).
 vsp sp 0 pulse({vdd} {vdd-0.45} {ts} 60p 60p {tref/4-60p} {tref/2} {2*floor((tc-ts)/tref)})
 vsn sn 0 pulse({vdd-0.45} {vdd} {ts} 60p 60p {tref/4-60p} {tref/2} {2*floor((tc-ts)/tref)})
 rsp sp d3_p 5k
 rsn sn d3_n 5k
-c3p d3_p 0 13f
+c3p d3_p 0 13f        ; the previous stage's own drains, about 9 fF at s = 0.5, and its 20 um of wire
 c3n d3_n 0 13f
 vrr rr 0 pwl(0 0 {ts-tref/8} 0 {ts-tref/8+80p} {vdd} {tc} {vdd} {tc+80p} 0)
 xrp fb_rst rr vdd vdd sg13_lv_pmos w=1u l=0.13u
