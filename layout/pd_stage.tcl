@@ -185,7 +185,6 @@ namespace eval stage {
         set yr [expr {$top + 3.6}]
         set xr [expr {([lindex $b2 0] + [lindex $b2 2]) / 2}]
         dev rs sg13g2::rppd 0 $yr w 4 l 3.7 nx 6 {*}$res
-        set pitch [expr {[lindex [pin rs R1_1] 0] - [lindex [pin rs R1_0] 0]}]
         select cell rs
         move e [snap [expr {$xr - [lindex [pin rs R1_5] 0]}]]um
         select clear
