@@ -196,7 +196,7 @@ Block currents at typical, from each block's bench (named with its commit in the
 | block rows | transistors, each block's bench |
 | coil | a stated pi model (the kit has no inductor model) |
 | spurs at fref and 2fref | the extracted detector, the filter and the receiver on transistors in lock, with a behavioural oscillator of the gain measured at the corner (spur bench); vctrl's tones as narrowband FM |
-| the drawn detector | its extracted netlist (Magic, capacitance only): pd.toml's pd_quad over mismatch, and the spur figures of the CI run at b8102f8; grelock's other benches simulate the schematic (pending: pd_extracted_loop) |
+| the drawn detector | its extracted netlist (Magic, capacitance only) in every bench that holds pd, since grelock.toml gives pd its layout, and in pd.toml's pd_quad over mismatch; the loop bench's run time with it is open (pending: pd_extracted_loop) |
 | jitter | not built yet (signoff/pending) |
 
 ## Logic
@@ -539,19 +539,24 @@ low is the running power.
 
 #### pd: mean at quadrature
 
-benches/pd_quad.sp loads the detector as in the loop: it reads +I and -I with icp held at 1.2 V, then runs ref and
-fb a quarter period apart into the filter's elements (C2 with the route, R1 C1, R3 C3 with the varactors), the
-feedback at the last divider's level (0.9 V, 0.24 V a side, 0.4 ns edges). The former bench (icp held, 60 ps edges)
-read -0.6% at typ where the loop locks about 11 degrees off quadrature. Row pd_quad (+-5%) is not met (pending):
+benches/pd_quad.sp drives the detector as the core does: ref_in from a CMOS buffer into refrx, and fb from the last
+div2_cml stage, whose input comes at the previous stage's level through its 5 kOhm loads; the feedback converter and
+the reference div4 load fb and ref_p, and the filter's elements load icp. Each corner runs at its hardest reference
+(typ 306.25, slow and slow_cold 312.5, fast 300 MHz). Two short runs place fb_p's rise a quarter period after ref_p's
+at the detector's pins; the mean is taken over ten periods from the twelfth (the divider's coupling settles over
+about ten), and +I and -I are read after, with icp held at 1.2 V and fb held by the divider's reset.
 
 | figure (pd_quad bench) | typ | slow | slow_cold | fast | run |
 |---|---|---|---|---|---|
-| imean_pct, schematic | +3.91 | +9.65 | +0.37 | +0.88 | `signoff sim signoff/grelock.toml pd_quad` at 0179e5d |
-| imean_pct, drawn (extracted) | +0.70 | +2.23 | -11.66 | -1.92 | CI run at b8102f8 |
+| imean_pct, extracted pd | +1.08 | +0.36 | -1.00 | +1.22 | `signoff sim signoff/grelock.toml pd_quad --corner C` at 5eecfcd |
+| quad_error_deg (fb's placement) | +0.03 | +0.08 | +0.07 | +0.02 | same runs |
+| iup_ua, idn_ua, extracted pd | 497.9, 498.2 | 416.2, 430.7 | 424.3, 438.8 | 591.0, 584.3 | same runs |
+| CPU seconds | 136 | 136 | 168 | 155 | same runs (GNU time) |
 
-The cause at slow (schematic) is the sink's base rail vbr, kicked up at each turn-off of the sink; the drawn
-detector's miss at slow_cold is the conversion's wiring (doc/failures.md, the drawn detector and the detector's mean
-at quadrature). A design that meets both rows on the schematic (attempt 4 there) is not drawn yet.
+Row pd_quad (+-5% of I, so the loop locks within 90 +- 4.5 degrees) is met at the four corners. The former bench's
+ideal drive read attempt 4's schematic at -0.15 to -0.72% where the real drive reads +4.8 to +9.1%: the XOR answers
+fb's CML edges later than ref's CMOS edges. The sink switch's gate is pulled down by a weak xi2n (1.4 um), so the
+sink turns off later by as much (doc/failures.md, the detector's mean at quadrature, attempts 4 and 5).
 
 The pd's ports, currents and assumptions (from its former header):
 
@@ -593,12 +598,15 @@ From the CI run at commit dc5671d (each bench's run.log at the corner).
 
 ##### pd_icp
 
+The extracted detector of commit 5eecfcd (`signoff sim signoff/grelock.toml pd_icp --corner C`, 9 to 12 CPU seconds
+a corner):
+
 | figure | typ | slow | slow_cold | fast | row |
 |---|---|---|---|---|---|
-| iup_flat_pct | 0.7677 | 1.895 | 1.063 | 0.5786 | pd_iup_flat (5 max) |
-| idn_flat_pct | 1.399 | 2.403 | 1.582 | 1.229 | pd_idn_flat (5 max) |
-| ioff_ua | 0.02721 | 0.1834 | 0.002731 | 0.002799 | pd_off (1 max) |
-| stress_margin_v | 0.09875 | 0.1035 | 0.09379 | 0.06 | pd_stress (0 min) |
+| iup_flat_pct | 0.7688 | 1.888 | 1.063 | 0.5804 | pd_iup_flat (5 max) |
+| idn_flat_pct | 1.337 | 2.354 | 1.527 | 1.152 | pd_idn_flat (5 max) |
+| ioff_ua | 0.02691 | 0.1809 | 0.002724 | 0.002787 | pd_off (1 max) |
+| stress_margin_v | 0.09833 | 0.1030 | 0.09339 | 0.06 | pd_stress (0 min) |
 
 ##### lpf_ac
 
@@ -688,35 +696,50 @@ thread each and their logs print no CPU time; the osc bench's log gives 4.2 (typ
 ![pd layout](plots/pd_layout.png)
 
 pd is the one drawn block. `make layout` runs layout/pd.tcl in Magic with the kit's device generators (MOS, rppd,
-cap_cmim) and the npn13G2v cells from the kit's KLayout PCell (layout/npn.py), and writes build/layout/pd.gds; no
-GDS is committed. signoff/pd.toml checks it (DRC in the kit's KLayout deck, LVS by Magic and netgen, extraction with
-capacitance) and judges row pd_zero_mean on the extracted netlist over 10 mismatch samples at typ, slow and fast.
-grelock's benches still simulate the schematic pd (without its former wire loads): with the extracted detector in
-the loop bench, the lock run needs 82 to 116 CPU minutes a corner, past the bench's 110-minute limit (pending:
-pd_extracted_loop). The spur figures below come from the one CI run that gave grelock the layout (b8102f8), so they
-are the extracted detector's. The other blocks are schematics with stated wire loads.
+cap_cmim) and the npn13G2v cells from the kit's KLayout PCell (layout/npn.py), writes build/layout/pd.gds (never
+committed) and prints the current-density table below. signoff/pd.toml checks the drawing (DRC in the kit's KLayout
+deck, LVS by Magic and netgen, extraction with capacitance) and judges row pd_zero_mean on the extracted netlist
+over 10 mismatch samples at typ, slow and fast. grelock.toml gives pd its layout, so every grelock bench that holds
+pd simulates the extracted detector.
 
 | figure | value | run |
 |---|---|---|
-| DRC | clean (the kit's KLayout deck; density and antenna rules not run) | CI run at b8102f8 (`signoff run signoff/pd.toml -j 2`) |
-| LVS | matched: 70 devices, 9 ports | CI run at b8102f8 (`signoff run signoff/pd.toml -j 2`) |
-| area | 23430 um2 (274.7 x 85.3 um, the GDS's bounding box) | CI run at b8102f8 (`signoff run signoff/pd.toml -j 2`) |
-| wiring capacitance | 1423 fF (capacitance only, no wire resistance) | `signoff run signoff/pd.toml --only drawn` at a7c7c9b |
-| pd_zero_mean (10 mismatch samples at typ) | -0.56 to +5.75% of I, 2 outside +-5%: not met (pending) | CI run at b8102f8 (`signoff run signoff/pd.toml -j 2`) |
-| planted fault ln_not_joined | caught by lvs | CI run at b8102f8 (`signoff run signoff/pd.toml -j 2`) |
+| DRC | clean (the kit's KLayout deck; density and antenna rules not run) | `signoff run signoff/pd.toml -j 2` at 41d75f4 |
+| LVS | matched | `signoff run signoff/pd.toml -j 2` at 41d75f4 |
+| area | 30717 um2 (360.1 x 85.3 um, the GDS's bounding box) | `signoff run signoff/pd.toml -j 2` at 41d75f4 |
+| wiring capacitance | 1664 fF (capacitance only) | `signoff run signoff/pd.toml -j 2` at 41d75f4 |
+| pd_zero_mean (10 mismatch samples at typ) | -9.32 to +6.57% of I, sigma 5.0, 4 outside +-5%: not met (pending) | `signoff run signoff/pd.toml -j 2` at 41d75f4 |
+| planted fault ln_not_joined | caught by lvs | `signoff run signoff/pd.toml -j 2` at 41d75f4 |
+| static sink ratio, (iup + idn)/(2 iup) - 1 | -0.48% with capacitance extracted, -1.34% with resistance too (iup 501.7 and 499.2 uA, idn 496.9 and 485.9 uA) | `make layout-rc` at 5eecfcd, typ |
+| fb_p coupling (extracted) | 19.05 fF in all: fb_n 6.20, a 1.23, b 1.36, t2 0.34, t1 0.18, nb 0.12 | `signoff extract signoff/pd.toml pd` at 9266c36 |
+| fb_n coupling (extracted) | 19.12 fF in all: fb_p 6.20, b 1.35, a 1.22, t1 0.32, t2 0.18, nb under 0.1 | same |
+
+The weakest wire and cut site of each net that carries over 0.2 mA, as layout/pd.tcl records them with their mean
+current at the fast corner (I = 0.6 mA), against the SG13G2 Process Specification, section 2.15 Maximum Current
+Densities, with a margin of 1.5 (`make layout` at 5eecfcd; every row within its limit):
+
+| net | current | weakest wire | weakest cut site |
+|---|---|---|---|
+| icp | 1.2 mA (sink), 0.6 mA (steering, output) | Metal3 1.2 um at 1.2 mA (limit 1.6) | one Via2 at 0.15 mA (tgn strip) |
+| es, es2 | 1.2 mA | Metal2 0.4 um at 0.24 mA (a resistor's drop); Metal3 1.8 um at 1.2 mA | one Via2 at 0.24 mA (limit 0.267) |
+| er, er2, vq | 0.24 mA | Metal3 0.4 um at 0.24 mA | one Via2 at 0.24 mA |
+| so, so2 | 0.6 mA | Metal3 0.6 um at 0.6 mA (limit 0.8) | one Via2 at 0.2 mA (a dump strip) |
+| vbr, hc | 0.27 mA | Metal2 0.4 um | two or four cuts |
+| tc | 0.36 mA | Metal2 0.3 um at 0.36 mA (limit 0.4) | one Via1 at 0.18 mA (a jog at each end of xnt's strap) |
+| vdd | 0.7 mA | Metal3 0.6 um at 0.6 mA | one Via2 at 0.2 mA (a dump strip) |
+| gnd, vcc | 2.6, 1.4 mA | straps of Metal1 to Metal4, 3 um | arrays of hundreds of cuts |
 
 | part | drawn as |
 |---|---|
-| floorplan | pd_xor (left: the XOR, its CMOS conversion, the enable gates, the en level shifter and ln's driver; 37 devices) and pd_stage (right: the bias and its loop, the source, the steering switches, the sink master and the sink; 33 devices), joined by five nets (g, ln, lb, l, pg) and the rails |
-| XOR quad | mirror-symmetric about its centre: the mirror swaps a and b and ref_p and ref_n, so fb_p and fb_n see equal loads; xpa, xpa2 and xpb2, xpb mirrored too |
-| ref and fb lines | pairs of equal length with a grounded track on each side (extracted 10.2 and 10.4 fF on ref, 15.2 and 15.5 fF on fb at commit 8a4c4af) |
-| fast nets | each net's device columns strapped inside the device; o, n, ob and g linked beside their devices (extracted at a7c7c9b: a 27.6, b 28.7, o 23.3, n 18.0, ob 23.8, g 26.6 fF) |
-| mirror array | xpd, xpo, xpq with their source resistors as 15 groups of four 10 um, 1 um fingers in one orientation, interdigitated O O Q O O Q O D O Q O O Q O O (O source, Q sink master, D reference), each group over its own 1 x 4 um rppd |
-| sink | xqs1 to xqs5 and the master xqr in one row of six Nx = 4 cells, the master fourth (six cells have no middle); the emitter resistors as six equal segments side by side; xmsw and its replica xmrep of one 0.8 um finger |
-| long resistors | series segments of equal length (24 um in pd_xor, 32 um in pd_stage), merged by LVS; Magic's snake option extracted wrongly (a resistor shorted to itself) |
-| icp | shielded by gnd lines on Metal3 beside it and a gnd strip on Metal4 above; about 95 um from the last sink to the right edge, where the bias block sits beside the sink |
-| caps | the 2 pF and 1 pF MIMs over the bias and the sink's helpers (MIM above the wiring) |
-| rings | a substrate ring round each half, every MOS in its own kit ring, n-well ties as the source buses |
+| floorplan | pd_xor (left: the XOR, its CMOS conversion, the enable gates, the en level shifter and ln's driver) and pd_stage (right: the bias and its loop, the source, the steering switches, the sink master and the sink), joined by five nets (g, ln, lb, l, pg) and the rails; one set of drawing helpers for both (layout/pd_lib.tcl) |
+| XOR quad | xm1 xm2 xsw1 xsw2 xm3 xm4, the right half mirrored with its jogs, so the mirror swaps fb_p and fb_n (and ref_p, ref_n and t1, t2); a gnd shield on Metal3 beside each outer gate tap; the tail's strap jogs at both ends |
+| ref and fb lines | pairs of equal length with a grounded track on each side |
+| mirror array | xpd, xpo, xpq with their source resistors as 15 groups of four 10 um, 1 um fingers, interdigitated O O Q O O Q O D O Q O O Q O O (O source, Q sink master, D reference), each group over its own 1 x 4 um rppd |
+| sink | one row of 26 npn13G2v cells of Nx = 1: a dummy, ten sink units, the master's four, ten sink units, a dummy, so the master sits at the sink's centroid; each cell's substrate ring contacted, tie rows along both sides of the row (the upper one between the npn and steering rows) |
+| emitter network | each unit's emitter drop alike; es on Metal3 to Metal5 under the whole row, er on Metal3 and Metal4 under the master; the emitter resistors as six equal segments, the master's over the replica; the switch and replica lines on Metal3 to Metal5, each with its own return strip to the gnd strap (the replica's a fifth as wide, as long, and landing beside the switch's) |
+| icp | the sink's collector line 1.2 um on Metal3, shielded by gnd lines beside it and a gnd strip on Metal4 above along the steering row; out at the right edge |
+| caps | the 2 pF on pg over the bias; the 1 pF on vq and the 1 pF on vbr beside the sink's helper |
+| rings | a substrate ring round each half; every MOS in its own kit ring, the switches', xtgn's and xmhc's tied to gnd (not xmn3 and xmn4); n-well ties as the source buses |
 | ports | ref_p, ref_n, fb_p, fb_n, en on the left edge (Metal2), icp on the right edge (Metal3), gnd (Metal4, y 0 to 3 um), vdd (Metal4, y 3.5 to 6.5 um), vcc (Metal4, along the top) |
 
 ### Spurs (benches/spur.py)
@@ -960,13 +983,13 @@ The header was a title already. The longer reasons moved out of the file:
 | pg bypass | 2 pF from pg to vcc: the reference loop's dominant pole, and it holds the mirror gates against icp kicks |
 | source | 10 x Iref = 0.5 mA, wide to keep 0.3 V of headroom at icp 2.0 V and vcc 2.375 V; the 10:1 ratio is set by the degeneration resistors too |
 | output switch | the source runs always (its gate rail pg undisturbed); en steers its current into icp through a transmission gate, or away through the dump switch; the PMOS (gate at gnd when enabled, 2 V of drive near icp 2 V) carries the top of the range, the NMOS (gate ln, about 1.7 V) the bottom, and together they cost the source under 40 mV of headroom |
-| sink master | 4 x Iref = 0.2 mA into the master npn (Nx = 4), the unit of the five sink devices (ratio 1:5 by identical units); emitter rppd and an always-on replica of the sink switch match the sink's emitter drop |
-| base-current helper | an npn follower at 100 uA keeps vbr within about 1 mV while the sink switches (5 uA of base current); an hv NMOS cascode (gate at vcc) keeps its collector-emitter voltage under about 2 V, also when en = 0 pulls vbr to gnd |
-| master loop | the loop vbr, master, vq, helper, vbr has its dominant pole at vq (1 pF); vbr is left light so the follower's pole stays far above (a large bypass on vbr made it ring) |
-| sink | 5 x the master (npn13G2v, since icp to emitter reaches 2.1 V), 1 mA when the switch is on; the emitter switch is 20 fingers of the replica's 0.8 um finger |
-| XOR | a tail of 3 x 50 uA = 150 uA; ref_p selects pair 1 (fb_p to a, fb_n to b), ref_n pair 2 (fb_p to b, fb_n to a); a carries the tail when ref equals fb (XOR low), b when they differ (XOR high) |
+| sink master | 4 x Iref = 0.2 mA into four npn13G2v of Nx = 1, the unit of the twenty sink devices (ratio 1:5 by identical units: the kit spreads an HBT's area per device, whatever its Nx); emitter rppd and an always-on replica of the sink switch match the sink's emitter drop |
+| base-current helper | an npn follower at 200 uA (xrh 4 kOhm) keeps vbr within about 1 mV while the sink switches (5 uA of base current) and stiff against the icp ripple; an hv NMOS cascode (gate at vcc) keeps its collector-emitter voltage under about 2 V, also when en = 0 pulls vbr to gnd |
+| master loop | the loop vbr, master, vq, helper, vbr has its dominant pole at vq (1 pF); 1 pF on vbr holds it while the sink switches (each turn-off of the sink lifted vbr 50 to 90 mV without it) |
+| sink | 5 x the master, twenty npn13G2v of Nx = 1 (npn13G2v, since icp to emitter reaches 2.1 V), 1 mA when the switch is on; the emitter switch is 20 fingers of the replica's 0.8 um finger |
+| XOR | a tail of 6 x 50 uA = 300 uA (the XOR and its conversion at twice the first current, so their timing spreads less); ref_p selects pair 1 (fb_p to a, fb_n to b), ref_n pair 2 (fb_p to b, fb_n to a); a carries the tail when ref equals fb (XOR low), b when they differ (XOR high) |
 | comparator | a current-mirror comparator: a pulls o up, b pulls o down through an NMOS mirror; a NAND and an inverter give g = o and en (high when the XOR is low and en is 1: sink on) |
-| xi2p weak | it delays the sink's turn-on by the turn-off path's extra mirror, so the mean current at quadrature is zero |
+| xi2n weak | the 1.4 um pull-down of the switch's gate delays the sink's turn-off by as much as the XOR answers fb's CML edges later than ref's CMOS edges, so the mean current at quadrature on the real drive is near zero (+1.1 to -1.0% of I over the four corners, extracted) |
 | bias on with en = 0 | the stage is ready within a few ns of en rising; an earlier version pulled pg to vcc when disabled, and pg then took about 40 ns to come back through the amplifier and its 2 pF, so the loop ran open that long after each release of hold |
 | en = 0 | the source's current is steered into vdd and the sink's emitter switch is held off: icp carries leakage only |
 | level shifter | cross-coupled hv PMOS over hv NMOS pull-downs, no static current, a few ns; the pull-downs are 5x the PMOS so they win at vdd 1.14 V. The latch runs from vls, 0.1 V below vcc (2.5 kOhm from vcc, 40 uA of bleed, 300 fF), so the node that rests high (lb disabled, l enabled) has 0.1 V beside the 2.625 V substrate limit: run from vcc itself, en's edge through the pull-down's gate lifted lb 14 mV above vcc at the enable, past the limit at the fast corner (the loop bench at fast) |
@@ -1191,4 +1214,5 @@ at 158 ns (797.2 against 796.2 ps); both ran through. A full pair (settle time a
 ## Not built yet
 
 Integrated jitter and the logic's OpenROAD flow: each stands in signoff/pending with its reason. The drawn detector
-is built and checked (signoff/pd.toml) but not yet in grelock's loop benches (pending: pd_extracted_loop).
+is built, checked (signoff/pd.toml) and given to grelock's benches; the loop bench's run time with it is open
+(pending: pd_extracted_loop).

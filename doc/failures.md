@@ -549,6 +549,12 @@ slow_cold / fast, samples as mean, sigma, least and greatest.
   -5.45 / -1.24 (the wiring on g and ob slows the turn-off further, most at slow); 2 um read +2.99 / +3.38 / (stopped)
   / +2.77. At 1.4 um (commit 5eecfcd, `signoff sim signoff/grelock.toml pd_quad --corner C`, extracted pd): +1.08 /
   +0.36 / -1.00 / +1.22, so the loop locks within 1.1 degrees of quadrature; pd_icp rows met at the four corners.
+- **Attempt 5 over mismatch: pd_zero_mean missed** (`signoff run signoff/pd.toml -j 2` at 41d75f4, 10 samples at
+  typ, the drivers sampled too): -9.32 to +6.57% of I, sigma 5.0, samples 3, 4, 9 and 10 outside +-5% (attempt 4 on
+  the ideal drive: sigma 1.6). A hand run of sample 3 (-9.32) with the duty cycles measured: fb's 49.90% and ref's
+  50.30% (nominal 50.01 and 50.24), worth about 0.3 points; its sink reads 1.7% strong statically (iup 504.8, idn
+  521.7 uA); the rest, about 8 points, is timing within the detector, not yet split by device. Not fixed: the row
+  stays pending with this figure.
 - **The quadrature bench's own errors.** The first real-drive bench read fb's phase in a short run and moved the
   divider's drive to quadrature, but the divider's AC coupling settles over about ten periods (fb's lag drifted
   30 ps), and the detector's own kick on fb changes with the phase (0.65 degree on the extracted detector). Fix: the
