@@ -549,6 +549,9 @@ slow_cold / fast, samples as mean, sigma, least and greatest.
   -5.45 / -1.24 (the wiring on g and ob slows the turn-off further, most at slow); 2 um read +2.99 / +3.38 / (stopped)
   / +2.77. At 1.4 um (commit 5eecfcd, `signoff sim signoff/grelock.toml pd_quad --corner C`, extracted pd): +1.08 /
   +0.36 / -1.00 / +1.22, so the loop locks within 1.1 degrees of quadrature; pd_icp rows met at the four corners.
+- **Attempt 5 at the crossing corners** (`signoff sim signoff/crossings.toml pd_quad --corner C` at f6bde5e, extracted
+  pd): fast_hot_low +4.14, ss_bcs_cold +1.47, ss_bcs_hot +0.46, ff_wcs_cold +1.53, ff_wcs_hot +4.80% of I (+7.4 with
+  the turn-on trim of attempt 4's schematic), all within +-5%.
 - **Attempt 5 over mismatch: pd_zero_mean missed** (`signoff run signoff/pd.toml -j 2` at 41d75f4, 10 samples at
   typ, the drivers sampled too): -9.32 to +6.57% of I, sigma 5.0, samples 3, 4, 9 and 10 outside +-5% (attempt 4 on
   the ideal drive: sigma 1.6). A hand run of sample 3 (-9.32) with the duty cycles measured: fb's 49.90% and ref's
