@@ -709,6 +709,7 @@ pd simulates the extracted detector.
 | area | 30717 um2 (360.1 x 85.3 um, the GDS's bounding box) | `signoff run signoff/pd.toml -j 2` at 41d75f4 |
 | wiring capacitance | 1664 fF (capacitance only) | `signoff run signoff/pd.toml -j 2` at 41d75f4 |
 | pd_zero_mean (10 mismatch samples at typ) | -9.32 to +6.57% of I, sigma 5.0, 4 outside +-5%: not met (pending) | `signoff run signoff/pd.toml -j 2` at 41d75f4 |
+| the same samples on the schematic | -1.21 to +6.00% of I, sigma 2.1, 2 outside +-5% | `signoff sim signoff/pd.toml pd_quad --corner typ --schematic` at 293782d |
 | planted fault ln_not_joined | caught by lvs | `signoff run signoff/pd.toml -j 2` at 41d75f4 |
 | static sink ratio, (iup + idn)/(2 iup) - 1 | -0.48% with capacitance extracted, -1.34% with resistance too (iup 501.7 and 499.2 uA, idn 496.9 and 485.9 uA) | `make layout-rc` at 5eecfcd, typ |
 | fb_p coupling (extracted) | 19.05 fF in all: fb_n 6.20, a 1.23, b 1.36, t2 0.34, t1 0.18, nb 0.12 | `signoff extract signoff/pd.toml pd` at 9266c36 |

@@ -556,8 +556,11 @@ slow_cold / fast, samples as mean, sigma, least and greatest.
   typ, the drivers sampled too): -9.32 to +6.57% of I, sigma 5.0, samples 3, 4, 9 and 10 outside +-5% (attempt 4 on
   the ideal drive: sigma 1.6). A hand run of sample 3 (-9.32) with the duty cycles measured: fb's 49.90% and ref's
   50.30% (nominal 50.01 and 50.24), worth about 0.3 points; its sink reads 1.7% strong statically (iup 504.8, idn
-  521.7 uA); the rest, about 8 points, is timing within the detector, not yet split by device. Not fixed: the row
-  stays pending with this figure.
+  521.7 uA); the rest, about 8 points, is timing within the detector, not yet split by device. The schematic in the
+  same bench (`signoff sim signoff/pd.toml pd_quad --corner typ --schematic` at 293782d) reads -1.21 to +6.00%, sigma
+  2.1, 2 outside, so the drawing more than doubles the spread, as with the first drawing (the wiring of a, b, o, n,
+  ob and g; extracted a and b carry 36 fF each, 7 to 8 fF of it to en and en_b). Not fixed: the row stays pending
+  with the extracted figure.
 - **The quadrature bench's own errors.** The first real-drive bench read fb's phase in a short run and moved the
   divider's drive to quadrature, but the divider's AC coupling settles over about ten periods (fb's lag drifted
   30 ps), and the detector's own kick on fb changes with the phase (0.65 degree on the extracted detector). Fix: the
