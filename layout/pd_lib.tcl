@@ -93,11 +93,6 @@ proc lay::cuts {n x1 y1 x2 y2} {
     note cut via$n [expr {[along $n $dx $large] * [along $n $dy $large]}]
 }
 
-# draw via arrays from metal a up to metal b over a rectangle
-proc lay::tower {x1 y1 x2 y2 a b} {
-    for {set n $a} {$n < $b} {incr n} { cuts $n $x1 $y1 $x2 $y2 }
-}
-
 # draw a horizontal wire of width w centred on y
 proc lay::hw {layer y x1 x2 {w 0.4}} {
     rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
