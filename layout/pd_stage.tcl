@@ -4,39 +4,7 @@
 # Device strips leave their rings upward on Metal2, so routes run Metal2 vertical and Metal3 horizontal;
 # gnd and vcc straps on Metal1 to Metal4, vdd on Metal4 alone so gnd's Metal2 drops cross it.
 namespace eval stage {
-    proc snap {v} { expr {round($v / 0.005) * 0.005} }
-
-    # paint a rectangle on one layer
-    proc rect {layer x1 y1 x2 y2} {
-        box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-        paint $layer
-    }
-
-    # draw a via with its metal pads (n = 1..4: Via1..Via4)
-    proc via {n x y} {
-        set lo [lindex {m1 m2 m3 m4} [expr {$n - 1}]]
-        set hi [lindex {m2 m3 m4 m5} [expr {$n - 1}]]
-        set cut [lindex {via1 via2 via3 via4} [expr {$n - 1}]]
-        rect $lo [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-        rect $hi [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-        rect $cut [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    }
-
-    # stack vias from metal a up to metal b
-    proc stack {x y a b} {
-        for {set n $a} {$n < $b} {incr n} { via $n $x $y }
-    }
-
-    # draw a horizontal wire of width w centred on y
-    proc hw {layer y x1 x2 {w 0.4}} {
-        rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
-    }
-
-    # draw a vertical wire of width w centred on x
-    proc vw {layer x y1 y2 {w 0.4}} {
-        rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
-    }
-
+    namespace path ::lay
     # place a kit device with its lower-left corner at x y
     proc dev {name gen x y args} {
         box 0um 0um 0um 0um
@@ -82,9 +50,11 @@ namespace eval stage {
         set x [strip $name $k $nf]
         set y0 [lindex [pin $name [expr {$nf == 1 ? "D" : "D0"}]] 1]
         rect m2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$y + 0.19}]
+        note wire m2 0.26
         if {$cut} {
             rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
             rect via2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            note cut via2 1
         }
     }
 
@@ -107,14 +77,20 @@ namespace eval stage {
     # device options: gate bars at both ends, ring open on the left for the gate, strips on Metal2
     variable mos {guard 1 topc 1 botc 1 conn_gates 1 glc 0 viagate 0 full_metal 0}
     variable res {bar 0 guard 0}
+    # the sink row, D dummy, S sink unit, M master unit; the npn cell's substrate ring, offset and width
+    variable pattern DSSSSSSSSSSMMMMSSSSSSSSSSD
+    # the cell's pSD, 0.07 um beyond its Magic box on each side, so neighbours' pSD abut
+    variable pitch 7.74
+    variable ring {0.13 0.5}
 
     # draw a strap on Metals a..b with via arrays between them
-    proc strap {y1 y2 x1 x2 a b} {
-        for {set n $a} {$n <= $b} {incr n} { rect m$n $x1 $y1 $x2 $y2 }
-        for {set n $a} {$n < $b} {incr n} {
-            rect [lindex {via1 via2 via3 via4} [expr {$n - 1}]] [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] \
-                [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
-        }
+    # The metals of a strap share its current k (in units of I) about equally.
+    proc strap {net k y1 y2 x1 x2 a b} {
+        on $net [expr {$k / ($b - $a + 1)}]
+        for {set n $a} {$n <= $b} {incr n} { hw m$n [expr {($y1 + $y2) / 2}] $x1 $x2 [expr {$y2 - $y1}] }
+        on $net $k
+        for {set n $a} {$n < $b} {incr n} { cuts $n [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}] }
+        off
     }
 
     # label a port on metal at a point
@@ -151,14 +127,19 @@ namespace eval stage {
             }
             set yb [dict get $ybus [dict get $net $u]]
             set ys [dict get $ysrc $u]
+            on [dict get $net $u] [dict get {O 0.05 Q 0.05 D 0.05} $u]
             foreach s {0 2 4} { up $n $s 4 $yb }
+            on [dict get {O so Q sq D sd} $u] 0.05
             foreach s {1 3} { up $n $s 4 $ys }
             if {$u eq "D"} { hw m3 $ys [strip $n 1] [strip $n 3] }
             set xc [strip $n 2]
             dev rp$k sg13g2::rppd [expr {$xc - 0.5}] [expr {$top + 5.4}] w 1 l 4 {*}$res
+            on [dict get {O so Q sq D sd} $u] 0.1
             vw m2 $xc [expr {$ys - 0.19}] [lindex [pin rp$k R2] 1]
             via 2 $xc $ys
+            on vcc 0.1
             vw m2 $xc [lindex [pin rp$k R1] 1] [expr {$ystrap + 1}]
+            off
             welltie $n [expr {$ystrap + 1}]
             set g [gateout $n 4]
             via 2 {*}$g
@@ -167,8 +148,15 @@ namespace eval stage {
             incr k
         }
         set x1 $xprev
-        foreach {u y} $ybus { hw m3 $y [expr {$x0 - 3}] [expr {$x1 + 3}] }
-        foreach u {O Q} { hw m3 [dict get $ysrc $u] [strip mp0 1] [strip mp[expr {$k - 1}] 3] }
+        foreach {u y} $ybus {
+            on $u [dict get {s 0.1 so2 1 vq 0.4} $u]
+            hw m3 $y [expr {$x0 - 3}] [expr {$x1 + 3}] [expr {$u eq "so2" ? 0.6 : 0.4}]
+        }
+        foreach u {O Q} {
+            on [dict get {O so Q sq} $u] 0.1
+            hw m3 [dict get $ysrc $u] [strip mp0 1] [strip mp[expr {$k - 1}] 3]
+        }
+        off
         hw m3 [lindex $g 1] 0 [lindex $g 0]
         return [list $x1 [lindex $g 1] $ybus $ystrap]
     }
@@ -179,21 +167,54 @@ namespace eval stage {
         variable res
         dev msw sg13g2::sg13_lv_nmos $x0 $y0 w 0.8 l 0.13 nf 20 {*}$mos
         set b [bb msw]
-        dev mrep sg13g2::sg13_lv_nmos [expr {[lindex $b 2] + 2}] $y0 w 0.8 l 0.13 nf 4 {*}$mos
+        dev mrep sg13g2::sg13_lv_nmos [expr {[lindex $b 2] + 6}] $y0 w 0.8 l 0.13 nf 4 {*}$mos
         set b2 [bb mrep]
         set top [lindex $b 3]
-        set ygnd [expr {$top + 0.6}]
-        set yes2 [expr {$top + 1.4}]
-        set yer2 [expr {$top + 2.2}]
-        for {set s 0} {$s <= 20} {incr s} { up msw $s 20 [expr {$s % 2 ? $ygnd : $yes2}] }
-        for {set s 0} {$s <= 4} {incr s} { up mrep $s 4 [expr {$s % 2 ? $ygnd : $yer2}] }
-        set xa [expr {$x0 - 3.5}]
-        set xe [expr {$x0 - 1.6}]
-        hw m3 $ygnd $xa [lindex $b2 2]
-        hw m3 $yes2 $xe [lindex $b 2]
-        # sources down to the gnd strap
-        vw m2 $xa 1.5 $ygnd
-        via 2 $xa $ygnd
+        set ygnd [expr {$top + 0.7}]
+        set ydr [expr {$top + 2.2}]
+        # strips up to the switch's lines: sources on the gnd line, drains on es2 (er2 for the replica)
+        on gnd 0.2
+        for {set s 1} {$s < 20} {incr s 2} { up msw $s 20 $ygnd }
+        on es2 0.2
+        for {set s 0} {$s <= 20} {incr s 2} { up msw $s 20 $ydr }
+        on gnd 0.2
+        for {set s 1} {$s < 4} {incr s 2} { up mrep $s 4 $ygnd }
+        on er2 0.2
+        for {set s 0} {$s <= 4} {incr s 2} { up mrep $s 4 $ydr }
+        # emitter resistors: five units for xres, the sixth (xrer) over the replica
+        set yr [expr {$top + 3.6}]
+        set xr [expr {([lindex $b2 0] + [lindex $b2 2]) / 2}]
+        dev rs sg13g2::rppd 0 $yr w 4 l 3.7 nx 6 {*}$res
+        select cell rs
+        move e [snap [expr {$xr - [lindex [pin rs R1_5] 0]}]]um
+        select clear
+        set y2 [lindex [pin rs R2_0] 1]
+        set y1 [lindex [pin rs R1_0] 1]
+        set xs0 [lindex [pin rs R2_0] 0]
+        # switch lines on Metal3 to Metal5; each side returns to the gnd strap on its own Metal3 strip
+        # The replica's strip is a fifth as wide as the switch's, as long, and lands beside it on the strap.
+        set xg [expr {[lindex $b 2] + 0.3}]
+        set xg2 [expr {$xg + 2.8}]
+        # The drain lines reach 1.2 um above the strips' tops, where the resistors' drops land clear of them.
+        set xs4 [lindex [pin rs R2_4] 0]
+        foreach {net part x1 x2 y w} [list gnd 2 [lindex $b 0] [expr {$xg + 2.5}] $ygnd 1.0 \
+                es2 2 [expr {$xs0 - 0.5}] [expr {max([lindex $b 2], $xs4 + 0.5)}] [expr {$ydr + 0.3}] 1.8 \
+                gnd 0.4 $xg2 [lindex $b2 2] $ygnd 1.0 \
+                er2 0.4 [lindex $b2 0] [expr {max([lindex $b2 2], $xr + 0.5)}] [expr {$ydr + 0.3}] 1.8] {
+            on $net $part
+            foreach m {m3 m4 m5} { hw $m $y $x1 $x2 $w }
+            foreach n {3 4} { cuts $n [expr {$x1 + 0.1}] [expr {$y - $w / 2 + 0.1}] [expr {$x2 - 0.1}] [expr {$y + $w / 2 - 0.1}] }
+        }
+        on gnd 2
+        vw m3 [expr {$xg + 1.25}] 1.5 $ygnd 2.5
+        on gnd 0.4
+        vw m3 [expr {$xg2 + 0.25}] 1.5 $ygnd 0.5
+        off
+        # substrate rings down to the gnd strap
+        foreach n {msw mrep} {
+            lassign [bb $n] a b c
+            ringtie [expr {($a + $c) / 2}] [expr {$b + 0.15}] 1.5
+        }
         # g in from the left edge
         set g [gateout msw 20]
         via 2 {*}$g
@@ -202,69 +223,138 @@ namespace eval stage {
         set g [gateout mrep 4]
         vw m2 [lindex $g 0] 5 [lindex $g 1]
         stack [lindex $g 0] 5 2 4
-        # emitter resistors: five units for xres, one for xrer, side by side
-        set yr [expr {$top + 3.2}]
-        dev rs sg13g2::rppd [expr {$x0 + 1}] $yr w 4 l 3.7 nx 6 {*}$res
-        set y2 [lindex [pin rs R2_0] 1]
-        set y1 [lindex [pin rs R1_0] 1]
-        for {set i 0} {$i < 6} {incr i} { via 2 [lindex [pin rs R2_$i] 0] $y2 }
-        hw m3 $y2 $xe [lindex [pin rs R2_4] 0]
-        set xr [expr {[lindex [pin rs R2_5] 0] + 1}]
-        hw m3 $yer2 [lindex $b2 0] $xr
-        hw m3 $y2 [lindex [pin rs R2_5] 0] $xr
-        vw m2 $xe $yes2 $y2
-        via 2 $xe $yes2
-        via 2 $xe $y2
-        vw m2 $xr $yer2 $y2
-        via 2 $xr $yer2
-        via 2 $xr $y2
-        # tops: er on a line below es
-        set yer [expr {$y1 + 0.9}]
-        set yes [expr {$y1 + 1.7}]
-        for {set i 0} {$i < 5} {incr i} {
-            set x [lindex [pin rs R1_$i] 0]
+        # resistor bottoms down to their lines
+        for {set i 0} {$i < 6} {incr i} {
+            on [expr {$i < 5 ? "es2" : "er2"}] 0.4
+            set x [lindex [pin rs R2_$i] 0]
+            vw m2 $x [expr {$ydr + 0.85}] $y2
+            via 2 $x [expr {$ydr + 0.85}]
+        }
+        off
+        return [list $y1 [lindex [pin rs R1_5] 0] [lmap i {0 1 2 3 4} {lindex [pin rs R1_$i] 0}]]
+    }
+
+    # place a kit npn cell with its lower-left corner at x y
+    proc npn {name x y} {
+        box 0um 0um 0um 0um
+        getcell npn13G2v_x1
+        identify $name
+        select cell $name
+        set b [box values]
+        move e [snap [expr {$x - [lindex $b 0]}]]um
+        move n [snap [expr {$y - [lindex $b 1]}]]um
+        select clear
+    }
+
+    # contact an npn cell's substrate ring all round
+    proc npnring {name} {
+        variable ring
+        lassign [bb $name] x1 y1 x2 y2
+        lassign $ring o w
+        set a [expr {$o + 0.1}]
+        set c [expr {$o + $w - 0.1}]
+        rect psubdiffcont [expr {$x1 + $a}] [expr {$y1 + $a}] [expr {$x2 - $a}] [expr {$y1 + $c}]
+        rect psubdiffcont [expr {$x1 + $a}] [expr {$y2 - $c}] [expr {$x2 - $a}] [expr {$y2 - $a}]
+        rect psubdiffcont [expr {$x1 + $a}] [expr {$y1 + $a}] [expr {$x1 + $c}] [expr {$y2 - $a}]
+        rect psubdiffcont [expr {$x2 - $c}] [expr {$y1 + $a}] [expr {$x2 - $a}] [expr {$y2 - $a}]
+    }
+
+    # draw the sink: 20 units of xqs and the master's four xqr in one row, common-centroid, dummies at the ends
+    # The master sits in the middle, so a gradient along the row moves both sides alike.
+    proc sink {x0 y0 y1 xer xes} {
+        variable pattern
+        variable pitch
+        variable ring
+        set yer [expr {$y0 - 1.0}]
+        set yes [expr {$y0 - 3.1}]
+        set x $x0
+        set k 0
+        set ks 0
+        set kr 0
+        foreach u [split $pattern ""] {
+            switch $u {
+                S { set q qs[incr ks] }
+                M { set q qr[incr kr] }
+                D { set q dm[incr k] }
+            }
+            npn $q $x $y0
+            npnring $q
+            lassign [pin $q E] xe ye
+            lassign [pin $q C] xc yc
+            lassign [pin $q B] xb yb
+            set xd [expr {$xe + 0.97}]
+            lappend order $q
+            dict set xs $q $xc
+            set rmid [expr {[lindex $ring 0] + [lindex $ring 1] / 2}]
+            set yr0 [expr {$y0 + $rmid}]
+            set yr1 [expr {[lindex [bb $q] 3] - $rmid}]
+            if {$u eq "D"} {
+                # a dummy's terminals all on the ring
+                vw m2 $xd $yr0 [expr {$ye - 1}]
+                via 1 $xd $yr0
+                vw m1 $xb $yr0 $yb 0.4
+                via 1 $xc $yc
+                vw m2 $xc $yc $yr1
+                via 1 $xc $yr1
+            } else {
+                # emitter down to its line, base up to the base line, collector up a level
+                if {$u eq "M"} { set yl $yer; on er 0.1 } else { set yl $yes; on es 0.1 }
+                vw m2 $xd $yl [expr {$ye - 1}]
+                via 2 $xd $yl
+                off
+                via 1 [expr {$xb - 0.35}] $yb
+                via 2 [expr {$xb - 0.35}] $yb
+                via 1 $xc $yc
+                if {$u eq "S"} { via 2 $xc $yc }
+                lappend active $q
+            }
+            set x [expr {$x + $pitch}]
+        }
+        set x1 [lindex [bb $q] 2]
+        set first [lindex $active 0]
+        set last [lindex $active end]
+        set qm [lsearch -all -inline $order qr*]
+        set qs [lsearch -all -inline $order qs*]
+        # tie rows along both sides of the row
+        set xt0 [expr {$x0 + [lindex $ring 0]}]
+        set xt1 [expr {$x1 - [lindex $ring 0]}]
+        foreach yt [list $yr0 $yr1] {
+            rect psubdiff $xt0 [expr {$yt - 0.25}] $xt1 [expr {$yt + 0.25}]
+            rect psubdiffcont [expr {$xt0 + 0.1}] [expr {$yt - 0.15}] [expr {$xt1 - 0.1}] [expr {$yt + 0.15}]
+            rect m1 [expr {$xt0 + 0.1}] [expr {$yt - 0.19}] [expr {$xt1 - 0.1}] [expr {$yt + 0.19}]
+        }
+        # join the bases and the sink collectors into icp over the master
+        on vbr 0.05
+        hw m3 $yb [expr {[dict get $xs $first] - 1}] [expr {$x1 + 0.2}] 0.65
+        on icp 2
+        hw m3 $yc [expr {[dict get $xs [lindex $qs 0]] - 0.2}] [expr {[dict get $xs [lindex $qs end]] + 0.2}] 1.2
+        # emitters: the master's on er, a Metal3 and Metal4 band under it; the sink's on es below, Metal3 to Metal5
+        # The es band runs on under the master on Metal5, so the sink's two halves join with no via in series.
+        set xd0 [expr {[dict get $xs [lindex $qs 0]] + 0.97}]
+        set xd1 [expr {[dict get $xs [lindex $qs end]] + 0.97}]
+        set xr0 [expr {[dict get $xs [lindex $qm 0]] + 0.97}]
+        set xr1 [expr {[dict get $xs [lindex $qm end]] + 0.97}]
+        on es 2
+        foreach m {m3 m4 m5} { hw $m $yes [expr {$xd0 - 0.5}] [expr {$xd1 + 0.5}] 2.4 }
+        foreach {a b} [list [expr {$xd0 - 0.4}] [expr {$xr0 - 3.4}] [expr {$xr1 + 3.4}] [expr {$xd1 + 0.4}]] {
+            cuts 3 $a [expr {$yes - 1.1}] $b [expr {$yes + 1.1}]
+            cuts 4 $a [expr {$yes - 1.1}] $b [expr {$yes + 1.1}]
+        }
+        cuts 4 [expr {$xr0 - 3.0}] [expr {$yes - 1.1}] [expr {$xr1 + 3.0}] [expr {$yes + 1.1}]
+        on er 0.4
+        foreach m {m3 m4} { hw $m $yer [expr {$xr0 - 0.6}] [expr {$xr1 + 0.6}] 1.0 }
+        cuts 3 [expr {$xr0 - 0.5}] [expr {$yer - 0.4}] [expr {$xr1 + 0.5}] [expr {$yer + 0.4}]
+        # resistor tops up to the bands, each unit alike
+        on es 0.4
+        foreach x $xes {
             vw m2 $x $y1 $yes
             via 2 $x $yes
         }
-        set x [lindex [pin rs R1_5] 0]
-        vw m2 $x $y1 $yer
-        via 2 $x $yer
-        return [list $yer $yes [lindex [pin rs R1_0] 0] $x]
-    }
-
-    # draw the sink: xqs1..xqs5 and the master xqr in one row, one orientation
-    # Six cells have no middle one: xqr fourth, 0.6 of a pitch from the sinks' centroid.
-    proc sink {x0 y0 yer yes xes xer} {
-        set order {qs1 qs2 qs3 qr qs4 qs5}
-        set x $x0
-        foreach q $order {
-            box 0um 0um 0um 0um
-            getcell npn13G2v_x4
-            identify $q
-            select cell $q
-            set b [box values]
-            move e [snap [expr {$x - [lindex $b 0]}]]um
-            move n [snap [expr {$y0 - [lindex $b 1]}]]um
-            select clear
-            set xc [expr {$x + 7.38}]
-            dict set xs $q $xc
-            # emitter down to its line
-            if {$q eq "qr"} { set ye $yer } else { set ye $yes }
-            vw m2 $xc $ye [expr {$y0 + 3}]
-            via 2 $xc $ye
-            # collector up a level
-            via 1 $xc [expr {$y0 + 6.925}]
-            if {$q ne "qr"} { via 2 $xc [expr {$y0 + 6.925}] }
-            set x [expr {$x + 15.76}]
-        }
-        set x1 [expr {$x - 1}]
-        # join the bases
-        rect m1 [expr {$x0 + 3.345}] [expr {$y0 + 1.45}] [expr {$x1 - 3.345}] [expr {$y0 + 2.1}]
-        # join the sink collectors into icp over the master
-        hw m3 [expr {$y0 + 6.925}] [expr {[dict get $xs qs1] - 0.2}] [expr {[dict get $xs qs5] + 0.2}] 0.65
-        hw m3 $yes [expr {$xes - 0.2}] [expr {[dict get $xs qs5] + 0.2}]
-        hw m3 $yer [expr {$xer - 0.2}] [expr {[dict get $xs qr] + 0.2}]
-        return [list $x1 [dict get $xs qr] [dict get $xs qs5]]
+        on er 0.4
+        vw m2 $xer $y1 $yer 1.0
+        via 2 $xer $yer
+        off
+        return [list $x1 [dict get $xs [lindex $qm 0]] [dict get $xs [lindex $qs end]] $yb $yc $qm $yr0 $yr1 $xs]
     }
 
     # draw the steering pair xtgp, xtgn and the dump xdmp, their gates in from the left edge on lines at yl
@@ -275,16 +365,30 @@ namespace eval stage {
         dev tgp sg13g2::sg13_hv_pmos [expr {[lindex [bb tgn] 2] + 2}] $y0 w 10 l 0.45 nf 16 {*}$mos
         set top [lindex [bb dmp] 3]
         set yso2 [expr {$top + 0.6}]
-        set yicp [expr {$top + 1.4}]
-        set yvdd [expr {$top + 2.2}]
-        set yvcc [expr {$top + 3.0}]
-        for {set s 0} {$s <= 6} {incr s} { up dmp $s 6 [expr {$s % 2 ? $yvdd : $yso2}] }
-        for {set s 0} {$s <= 8} {incr s} { up tgn $s 8 [expr {$s % 2 ? $yso2 : $yicp}] }
-        for {set s 0} {$s <= 16} {incr s} { up tgp $s 16 [expr {$s % 2 ? $yso2 : $yicp}] }
+        set yicp [expr {$top + 1.5}]
+        set yvdd [expr {$top + 2.4}]
+        set yvcc [expr {$top + 3.2}]
+        # strips up to their lines, each inner strip with two fingers' share
+        for {set s 0} {$s <= 6} {incr s} {
+            if {$s % 2} { on vdd 0.34 } else { on so2 0.34 }
+            up dmp $s 6 [expr {$s % 2 ? $yvdd : $yso2}]
+        }
+        for {set s 0} {$s <= 8} {incr s} {
+            if {$s % 2} { on so2 0.25 } else { on icp 0.25 }
+            up tgn $s 8 [expr {$s % 2 ? $yso2 : $yicp}]
+        }
+        for {set s 0} {$s <= 16} {incr s} {
+            if {$s % 2} { on so2 0.125 } else { on icp 0.125 }
+            up tgp $s 16 [expr {$s % 2 ? $yso2 : $yicp}]
+        }
         set x1 [lindex [bb tgp] 2]
-        hw m3 $yso2 [expr {$x0 - 3.2}] $x1
-        hw m3 $yicp [lindex [bb tgn] 0] $x1
-        hw m3 $yvdd [expr {$x0 - 5.2}] [lindex [bb dmp] 2]
+        on so2 1
+        hw m3 $yso2 [expr {$x0 - 3.2}] $x1 0.6
+        on icp 1
+        hw m3 $yicp [lindex [bb tgn] 0] $x1 0.6
+        on vdd 1
+        hw m3 $yvdd [expr {$x0 - 5.2}] [lindex [bb dmp] 2] 0.6
+        off
         # wells up to a vcc line
         foreach n {dmp tgp} {
             welltie $n $yvcc
@@ -300,6 +404,10 @@ namespace eval stage {
             via 2 [lindex $g 0] $y
             hw m3 $y 0 [lindex $g 0]
         }
+        # tgn's substrate ring down to the npn row's upper tie row
+        variable tierow
+        lassign [bb tgn] a b c
+        ringtie [expr {($a + $c) / 2}] [expr {$b + 0.15}] $tierow
         return [list $x1 $yso2 $yicp $yvdd $yvcc]
     }
 
@@ -341,7 +449,8 @@ namespace eval stage {
         chain rt 3
         # vcc ends up to the strap, gnd ends down to the gnd strap
         foreach p [list [pin rd R1_0] [pin rt R1_0]] { vw m2 [lindex $p 0] [lindex $p 1] [expr {$ytop + 2}] }
-        foreach p [list [pin rd R2_8] [pin rset R2_2]] { vw m2 [lindex $p 0] 1.5 [lindex $p 1] }
+        variable groundy
+        foreach p [list [pin rd R2_8] [pin rset R2_2]] { vw m2 [lindex $p 0] $groundy [lindex $p 1] }
         # the loop's four transistors in one row
         set xt [expr {[lindex [bb rt] 2] + 4}]
         set yr [expr {$ytop - 13}]
@@ -373,7 +482,7 @@ namespace eval stage {
         # tt up from Rt's end
         drop [pin rt R2_2] $ytt
         # gnd of the NMOS sources down the right side
-        vw m2 $x1 1.5 $ygnd
+        vw m2 $x1 $groundy $ygnd
         via 2 $x1 $ygnd
         # gates on lines below the row: s, v0, na
         set yg [expr {$yr - 0.8}]
@@ -419,52 +528,66 @@ namespace eval stage {
     }
 
     # draw the sink master's helpers: xqh beside the sink row, xmhc capping its Vce, xrh loading vbr
-    proc helper {xq yq yline yvcc ybase} {
+    proc helper {xq yq yline ystrap ybase yvq} {
         variable mos
         variable res
-        box 0um 0um 0um 0um
-        getcell npn13G2v_x1
-        identify qh
-        select cell qh
-        set b [box values]
-        move e [snap [expr {$xq - [lindex $b 0]}]]um
-        move n [snap [expr {$yq - [lindex $b 1]}]]um
-        select clear
-        # vbr: the sink row's base bar round to the helper's emitter
-        set xb [expr {$xq - 5.6}]
-        via 1 $xb $ybase
-        hw m2 $ybase $xb [expr {$xq - 0.5}]
-        vw m2 [expr {$xq - 0.5}] $ybase [expr {$yq + 4.35}]
-        hw m2 [expr {$yq + 4.35}] [expr {$xq - 0.7}] [expr {$xq + 3}]
+        npn qh $xq $yq
+        npnring qh
+        lassign [pin qh E] xe ye
+        lassign [pin qh C] xc yc
+        lassign [pin qh B] xbq yb
+        # vbr: the sink row's base line round to the helper's emitter
+        set xv [expr {$xq - 0.5}]
+        on vbr 0.05
+        hw m3 $ybase [expr {$xv - 2}] [expr {$xv + 0.2}] 0.65
+        via 2 $xv $ybase
+        vw m2 $xv $ybase $ye
+        on vbr 0.45
+        set xe [expr {$xe - 0.9}]
+        hw m2 $ye [expr {$xv - 0.2}] $xe
         # vbr up to xrh's top
-        set xe [expr {$xq + 2.9}]
-        dev rh sg13g2::rppd [expr {$xq + 10}] 8 w 1 l 32 {*}$res
+        dev rh sg13g2::rppd [expr {$xq + 10}] 8 w 2 l 32 {*}$res
         set pt [pin rh R1]
-        vw m2 $xe [expr {$yq + 4.35}] [expr {[lindex $pt 1] + 1.2}]
-        via 2 $xe [expr {[lindex $pt 1] + 1.2}]
-        drop $pt [expr {[lindex $pt 1] + 1.2}]
-        hw m3 [expr {[lindex $pt 1] + 1.2}] $xe [lindex $pt 0]
+        set yvb [expr {[lindex $pt 1] + 1.2}]
+        vw m2 $xe $ye $yvb
+        site 2 $xe $yvb 2
+        vw m2 [lindex $pt 0] [lindex $pt 1] $yvb
+        site 2 [lindex $pt 0] $yvb 2
+        hw m3 $yvb $xe [lindex $pt 0]
+        off
         set pb [pin rh R2]
         vw m2 [lindex $pb 0] 1.5 [lindex $pb 1]
         # hc: the helper's collector to xmhc's source, on a line at yline
-        set xc [expr {$xq + 4.7}]
-        via 1 $xc [expr {$yq + 6.925}]
+        set xc [expr {$xc + 0.9}]
         dev mhc sg13g2::sg13_hv_nmos [expr {$xq + 14}] [expr {$yline + 0.5}] w 10 l 0.5 {*}$mos
-        drop [list $xc [expr {$yq + 6.925}]] $yline
-        drop [pin mhc S] $yline
+        on hc 0.45
+        pair 1 $xc $yc
+        vw m2 $xc $yc $yline
+        pair 2 $xc $yline
+        set ps [pin mhc S]
+        vw m2 [lindex $ps 0] $yline [lindex $ps 1]
+        pair 2 [lindex $ps 0] $yline
         hw m3 $yline $xc [strip mhc 1 1]
-        # xmhc's drain and gate to the vcc line
-        up mhc 0 1 $yvcc
+        off
+        # xmhc's substrate ring out to its right and down to the gnd strap
+        lassign [bb mhc] a b c
+        set xt [expr {$c + 0.5}]
+        on gnd 0.01
+        hw m1 [expr {$b + 0.15}] [expr {$c - 0.3}] [expr {$xt + 0.15}] 0.3
+        off
+        ringtie $xt [expr {$b + 0.3}] [expr {$b - 1.2}]
+        via 1 $xt [expr {$b - 1.0}]
+        vw m2 $xt 1.5 [expr {$b - 1.0}]
+        # xmhc's drain and gate up to the vcc strap
+        set xd [strip mhc 0 1]
+        vw m2 $xd [lindex [pin mhc D] 1] [expr {$ystrap + 1.5}]
         set g [gateout mhc 1]
-        vw m2 [lindex $g 0] [lindex $g 1] $yvcc
-        via 2 [lindex $g 0] $yvcc
-        # vq: the helper's base down to a line below the row
-        set xbq [expr {$xq + 3.87}]
-        set yvq [expr {$yq - 1}]
-        rect m1 [expr {$xbq - 0.3}] $yvq [expr {$xbq + 0.3}] [expr {$yq + 1.775}]
-        via 1 $xbq $yvq
-        via 2 $xbq $yvq
-        return [list $xbq $yvq [lindex [bb mhc] 2]]
+        vw m2 [lindex $g 0] [lindex $g 1] [expr {$ystrap + 1.5}]
+        # vq: the helper's base up on Metal4 to the master's collector line
+        stack $xbq $yb 1 4
+        vw m4 $xbq $yb $yvq
+        via 3 $xbq $yvq
+        return [list $xbq $yvq [lindex [bb mhc] 2] $yvb]
     }
 
     # draw the cell
@@ -476,53 +599,79 @@ namespace eval stage {
         load pd_stage
         units microns
         # sink switches, emitter resistors and the npn row
-        set a [sinkswitch 14 8]
-        set yq [expr {[lindex $a 1] + 2}]
+        variable pattern
+        variable pitch
+        set xm [expr {12 + [string first M $pattern] * $pitch}]
+        set a [sinkswitch [expr {$xm + 2}] 8]
+        set yq [expr {[lindex $a 0] + 5.2}]
         set c [sink 12 $yq {*}$a]
         set yc [lindex [bb qs1] 3]
-        set ycol [expr {$yq + 6.925}]
+        set ycol [lindex $c 4]
+        set yvq [expr {$yc + 3.2}]
+        variable tierow [lindex $c 7]
         # steering and dump, gates on lines l, ln, lb above the npn row
         set d [steer 12 [expr {$yc + 4.4}] [list [expr {$yc + 2.4}] [expr {$yc + 0.8}] [expr {$yc + 1.6}]]]
         lassign $d x1d yso2 yicp yvdd yvcc
         set m [mirror 12 [expr {$yvcc + 3.5}]]
         lassign $m x1m ypg ybus ystrap
-        set h [helper [expr {[lindex $c 0] + 2}] $yq [expr {$yc + 3.9}] $yvcc [expr {$yq + 1.775}]]
+        set h [helper [expr {[lindex $c 0] + 2}] $yq [expr {$yc + 3.9}] $ystrap [lindex $c 3] $yvq]
+        variable groundy [expr {$ycol + 1.1}]
         set bi [bias [expr {$x1m + 6}] [expr {$ystrap - 1}] $ypg [dict get $ybus s]]
-        set xend [expr {[lindex $bi 1] + 2}]
-        # the master's 1 pF cap over its helpers: top plate vq, bottom plate gnd
+        # the master's 1 pF cap over its helpers (top plate vq) and vbr's 1 pF beside it, bottom plates gnd
         set xcap [expr {[lindex $c 0] + 1}]
         dev cvq sg13g2::cap_cmim $xcap 6.5 w 25.8 l 25.8
         set b [bb cvq]
         rect m5 [expr {[lindex $b 0] + 2}] 0.5 [expr {[lindex $b 0] + 4}] 7
         via 4 [expr {[lindex $b 0] + 3}] 1.5
-        set yvq [lindex $h 1]
         set xt [expr {[lindex $b 2] + 2.5}]
-        mimtop $xt $yvq [expr {[lindex $b 2] - 2}] $yvq
+        mimtop $xt $yvq [expr {[lindex $b 2] - 2}] [expr {[lindex $b 3] - 2}]
         stack $xt $yvq 3 5
+        hw m3 $yvq [lindex $h 0] $xt
+        dev cvbr sg13g2::cap_cmim [expr {[lindex $b 2] + 5}] 6.5 w 25.8 l 25.8
+        set b [bb cvbr]
+        rect m5 [expr {[lindex $b 0] + 2}] 0.5 [expr {[lindex $b 0] + 4}] 7
+        via 4 [expr {[lindex $b 0] + 3}] 1.5
+        set yvb [lindex $h 3]
+        set xt [expr {[lindex $b 2] - 2}]
+        mimtop $xt $yvb $xt [expr {[lindex $b 3] - 2}]
+        stack $xt $yvb 3 5
+        hw m3 $yvb [expr {[lindex [bb rh] 2] - 1}] $xt
+        set xend [expr {max([lindex $bi 1], [lindex $b 2]) + 3}]
         # so2: steering bus up to the mirror's bus on the left
-        vw m2 9.2 $yso2 [dict get $ybus so2]
-        via 2 9.2 $yso2
-        via 2 9.2 [dict get $ybus so2]
+        on so2 1
+        vw m2 9.2 $yso2 [dict get $ybus so2] 0.7
+        site 2 9.2 $yso2 2
+        site 2 9.2 [dict get $ybus so2] 2
         # vdd: the dump's source bus down to the vdd strap
-        vw m2 7 5 $yvdd
-        via 2 7 $yvdd
-        stack 7 5 2 4
+        on vdd 1
+        vw m2 7 5 $yvdd 0.7
+        site 2 7 $yvdd 2
+        site 2 7 5 2
+        site 3 7 5 2
+        off
         # icp: the sink collectors up to the steering drains, and out at the right edge
         set xi [expr {$x1d + 1}]
-        hw m3 $yicp $x1d [expr {$xi + 0.2}]
-        vw m2 $xi $ycol $yicp
-        via 2 $xi $ycol
-        via 2 $xi $yicp
+        on icp 1
+        hw m3 $yicp $x1d [expr {$xi + 0.4}] 0.6
+        vw m2 $xi $ycol $yicp 0.7
+        site 2 $xi $ycol 2
+        site 2 $xi $yicp 2
         hw m3 $ycol [lindex $c 2] $xend 0.65
-        # vq: the master's collector, the helper's base, the 1 pF cap and the mirror's xpq drains
-        set xq [lindex $c 1]
+        off
+        # vq: the master's collectors, the helper's base, the 1 pF cap and the mirror's xpq drains
+        set xsx [lindex $c 8]
         set xv [expr {$x1m + 2.1}]
-        vw m2 $xq $ycol [expr {$yc + 3.2}]
-        via 2 $xq [expr {$yc + 3.2}]
-        hw m3 [expr {$yc + 3.2}] $xq $xv
-        hw m3 $yvq [lindex $h 0] $xv
+        on vq 0.1
+        foreach q [lindex $c 5] {
+            set xq [dict get $xsx $q]
+            vw m2 $xq $ycol $yvq
+            via 2 $xq $yvq
+        }
+        on vq 0.4
+        hw m3 $yvq [dict get $xsx [lindex $c 5 0]] [lindex $h 0]
         vw m2 $xv $yvq [dict get $ybus vq]
-        foreach y [list $yvq [expr {$yc + 3.2}] [dict get $ybus vq]] { via 2 $xv $y }
+        foreach y [list $yvq [dict get $ybus vq]] { via 2 $xv $y }
+        off
         # vcc: the wells' line of the steering row up to the strap
         set xw [expr {$x1m + 3.6}]
         hw m3 $yvcc [expr {$x1d - 1}] $xw
@@ -530,14 +679,26 @@ namespace eval stage {
         via 2 $xw $yvcc
         # shield icp from ln and lb: gnd lines beside it on Metal3, a gnd strip over it on Metal4
         set xs0 [expr {[lindex [bb qs1] 0] + 2}]
-        set xs1 [expr {$xend - 0.6}]
+        set xs1 [expr {[lindex $c 0] - 1}]
         foreach dy {-1.1 1.1} { hw m3 [expr {$ycol + $dy}] $xs0 $xs1 }
         rect m4 $xs0 [expr {$ycol - 1.3}] $xs1 [expr {$ycol + 1.3}]
         for {set x [expr {$xs0 + 1}]} {$x < $xs1 - 0.5} {set x [expr {$x + 8}]} {
             foreach dy {-1.1 1.1} { via 3 $x [expr {$ycol + $dy}] }
         }
-        foreach x [lindex $bi 2] {
-            foreach dy {-1.1 1.1} { via 2 $x [expr {$ycol + $dy}] }
+        foreach x [lindex $bi 2] { via 2 $x $groundy }
+        # tie rows to gnd: the upper one to the shield, the lower one down to the gnd strap, at cell gaps
+        set yr0 [lindex $c 6]
+        set yr1 [lindex $c 7]
+        for {set k 1} {$k < [string length $pattern]} {incr k 3} {
+            set x [expr {12 + $k * $pitch - 0.07}]
+            if {[lsearch [lmap xb [lindex $bi 2] {expr {abs($xb - $x) < 1.0}}] 1] >= 0} { continue }
+            via 1 $x $yr1
+            via 2 $x $groundy
+            vw m2 $x $groundy $yr1
+            if {$x < $xm - 12 || $x > $xm + 40} {
+                via 1 $x $yr0
+                vw m2 $x 1.5 $yr0
+            }
         }
         # tie the substrate to gnd under its strap and up both sides
         rect psubdiff 1 0.9 [expr {$xend - 1}] 2.1
@@ -548,9 +709,9 @@ namespace eval stage {
             rect m1 [expr {$x - 0.2}] 1.35 [expr {$x + 0.2}] [expr {$ystrap - 1.3}]
         }
         # rails across the whole cell
-        strap $ystrap [expr {$ystrap + 3}] 0 $xend 1 4
-        strap 0 3 0 $xend 1 4
-        strap 3.5 6.5 0 $xend 4 4
+        strap vcc 2.2 $ystrap [expr {$ystrap + 3}] 0 $xend 1 4
+        strap gnd 4.4 0 3 0 $xend 1 4
+        strap vdd 1.2 3.5 6.5 0 $xend 4 4
         # ports: the left edge on Metal2 stubs, icp on the right edge, rails on their straps
         foreach name {g ln lb l pg} y [list [lindex [gatey msw 20] 0] [expr {$yc + 0.8}] [expr {$yc + 1.6}] [expr {$yc + 2.4}] $ypg] {
             rect m2 0 [expr {$y - 0.2}] 0.9 [expr {$y + 0.2}]

@@ -1,7 +1,8 @@
 # Detector pd: the XOR half (cell pd_xor)
 
 namespace eval pdx {
-    variable W 64.0
+    namespace path ::lay
+    variable W 76.0
     variable H 85.3
     # first device column of both rows
     variable x0 9.6
@@ -24,31 +25,6 @@ namespace eval pdx {
     variable xu
     array set ty0 {n 15.5 p 30.4}
     variable tp 0.6
-}
-
-proc pdx::rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# a pad of 0.3 by 0.5 um, long side vertical (v) or horizontal (h)
-proc pdx::pad {layer x y dir} {
-    if {$dir eq "v"} { set a 0.15; set b 0.25 } else { set a 0.25; set b 0.15 }
-    rect $layer [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]
-}
-
-# a via with its pads, centred on x y
-proc pdx::via {kind x y {dlo v} {dhi v}} {
-    set lo [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4} $kind]
-    set hi [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5} $kind]
-    pad $lo $x $y $dlo
-    pad $hi $x $y $dhi
-    rect $kind [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-}
-
-# stack vias from metal a to metal b
-proc pdx::stack {x y a b} {
-    for {set m $a} {$m < $b} {incr m} { via via$m $x $y }
 }
 
 proc pdx::ty {net ch} {
@@ -93,7 +69,12 @@ proc pdx::mos {inst gen w l nf x row cols gnet tap bus} {
         # join the sources to the row's tap strip; strap each other net's columns on metal2, one jog a net
     set lvl 0
     set done {}
-    for {set k 0} {$k <= $nf} {incr k} {
+    # the quad's right half mirrors its left: columns taken from the right, jogs at the last
+    set mirror [expr {$tap eq "r" && [regexp {^x(m|sw)\d} $inst]}]
+    set order {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend order $k }
+    if {$mirror} { set order [lreverse $order] }
+    foreach k $order {
         set cx [expr {$x + $k * $p}]
         set net [lindex $cols $k]
         if {$net eq $bus} {
@@ -112,9 +93,17 @@ proc pdx::mos {inst gen w l nf x row cols gnet tap bus} {
         for {set j 0} {$j <= $nf} {incr j} {
             if {[lindex $cols $j] eq $net} { lappend xs [expr {$x + $j * $p}] }
         }
-        foreach xx $xs { via via1 $xx $yv }
-        rect metal2 [expr {[lindex $xs 0]-0.15}] [expr {$yv-0.15}] [expr {[lindex $xs end]+0.15}] [expr {$yv+0.15}]
+        if {$mirror} { set xs [lreverse $xs] }
+        # The tail's net takes a jog at each end, so no single cut carries all of it.
+        set two [expr {$net eq "tc" && [llength $xs] > 2}]
+        # the tail's 0.6 I: a third a column at most, half a side of its strap and jog
+        if {$net eq "tc"} { on tc 0.2 }
+        foreach xx $xs { via 1 $xx $yv v v }
+        if {$net eq "tc"} { on tc 0.3 }
+        hw metal2 $yv [expr {[lindex $xs 0]-0.15}] [expr {[lindex $xs end]+0.15}] 0.3
         jog [lindex $xs 0] $yv $net $row
+        if {$two} { jog [lindex $xs end] $yv $net $row }
+        off
         incr lvl
     }
     # tap the gate beside the device
@@ -128,23 +117,23 @@ proc pdx::mos {inst gen w l nf x row cols gnet tap bus} {
 # from metal1 at x y up to metal3 and along it to the net's track in channel ch
 proc pdx::jog {x y net ch} {
     set t [ty $net $ch]
-    stack $x $y 1 3
+    stack $x $y 1 3 v
     if {abs($y - $t) < 0.8} { rect metal2 [expr {$x-0.15}] [expr {min($y,$t)}] [expr {$x+0.15}] [expr {max($y,$t)}] }
     rect metal3 [expr {$x-0.15}] [expr {min($y,$t)-0.15}] [expr {$x+0.15}] [expr {max($y,$t)+0.15}]
-    via via2 $x $t h v
+    via 2 $x $t h v
     track $net $ch $x
 }
 
 # from metal m at x y down to an upper track at yu, along it to xc, down to the net's p track
 proc pdx::drop {x y m net yu xc} {
     set t [ty $net p]
-    if {$m == 1} { stack $x $y 1 3 } else { stack $x $y 3 $m }
+    if {$m == 1} { stack $x $y 1 3 v } else { stack $x $y 3 $m v }
     rect metal3 [expr {$x-0.15}] [expr {min($y,$yu)-0.15}] [expr {$x+0.15}] [expr {max($y,$yu)+0.15}]
-    via via2 $x $yu h v
+    via 2 $x $yu h v
     rect metal2 [expr {min($x,$xc)-0.15}] [expr {$yu-0.15}] [expr {max($x,$xc)+0.15}] [expr {$yu+0.15}]
-    via via2 $xc $yu h v
+    via 2 $xc $yu h v
     rect metal3 [expr {$xc-0.15}] [expr {$t-0.15}] [expr {$xc+0.15}] [expr {$yu+0.15}]
-    via via2 $xc $t h v
+    via 2 $xc $t h v
     track $net p $xc
 }
 
@@ -163,7 +152,9 @@ proc pdx::draw_tracks {} {
         lassign [split $k ,] ch net
         lassign $span($k) a b
         set y [ty $net $ch]
-        rect metal2 [expr {$a-0.25}] [expr {$y-0.15}] [expr {$b+0.25}] [expr {$y+0.15}]
+        if {$net eq "tc"} { on tc 0.6 }
+        hw metal2 $y [expr {$a-0.25}] [expr {$b+0.25}] 0.3
+        off
     }
 }
 
@@ -195,30 +186,35 @@ proc pdx::nmos_row {} {
     variable W; variable H; variable x0; variable yn; variable yp; variable span; variable tracks
     variable xend; variable xa; variable ya; variable yu; variable xu; variable gl
     # place the NMOS row
-    # The quad mirrors about its centre: the mirror swaps a/b and ref_p/ref_n, fb_p and fb_n see equal loads.
+    # The quad mirrors about its centre, its right half's jogs too: the mirror swaps fb_p/fb_n, ref_p/ref_n and
+    # t1/t2, so fb_p and fb_n see equal neighbours, a gnd shield beside each outer gate tap.
     set x $x0
     set prev ""
+    variable shields {}
     foreach {inst gen w l nf cols g tap} {
         xnbd sg13_lv_nmos 2 0.5 1 {nb gnd} nb r
-        xnt sg13_lv_nmos 6 0.5 3 {tc gnd tc gnd} nb r
-        xm1 sg13_lv_nmos 4 0.13 2 {a t1 a} fb_p l
-        xm2 sg13_lv_nmos 4 0.13 2 {b t1 b} fb_n l
-        xsw1 sg13_lv_nmos 4 0.13 2 {t1 tc t1} ref_p l
-        xsw2 sg13_lv_nmos 4 0.13 2 {t2 tc t2} ref_n r
-        xm4 sg13_lv_nmos 4 0.13 2 {a t2 a} fb_n r
-        xm3 sg13_lv_nmos 4 0.13 2 {b t2 b} fb_p r
+        xnt sg13_lv_nmos 12 0.5 6 {tc gnd tc gnd tc gnd tc} nb r
+        shield - 0 0 0 {} - -
+        xm1 sg13_lv_nmos 8 0.13 4 {a t1 a t1 a} fb_p l
+        xm2 sg13_lv_nmos 8 0.13 4 {b t1 b t1 b} fb_n l
+        xsw1 sg13_lv_nmos 8 0.13 4 {t1 tc t1 tc t1} ref_p l
+        xsw2 sg13_lv_nmos 8 0.13 4 {t2 tc t2 tc t2} ref_n r
+        xm3 sg13_lv_nmos 8 0.13 4 {b t2 b t2 b} fb_p r
+        xm4 sg13_lv_nmos 8 0.13 4 {a t2 a t2 a} fb_n r
+        shield - 0 0 0 {} - -
         gap - 0 0 0 {} - -
-        xnn sg13_lv_nmos 3 0.13 1 {n gnd} n r
-        xnn2 sg13_lv_nmos 3 0.13 1 {o gnd} n r
+        xnn sg13_lv_nmos 6 0.13 2 {n gnd n} n r
+        xnn2 sg13_lv_nmos 6 0.13 2 {o gnd o} n r
         xi1n sg13_lv_nmos 2 0.13 1 {ob nx} o r
         xi1ne sg13_lv_nmos 2 0.13 1 {nx gnd} en r
-        xi2n sg13_lv_nmos 4 0.13 1 {g gnd} ob r
+        xi2n sg13_lv_nmos 1.4 0.13 1 {g gnd} ob r
         xien sg13_lv_nmos 0.5 0.13 1 {en_b gnd} en r
         xls1 sg13_hv_nmos 10 0.5 2 {lb gnd lb} en r
         xls2 sg13_hv_nmos 10 0.5 2 {l gnd l} en_b r
         xfl sg13_hv_nmos 8 0.5 2 {vcc lr vcc} vcc r
     } {
         if {$inst eq "gap"} { set gl $x; set x [expr {$x + 2.4}]; continue }
+        if {$inst eq "shield"} { lappend shields [expr {$x + 0.3}]; set x [expr {$x + 1.2}]; continue }
         if {[string match *hv* $gen] && ![string match *hv* $prev]} { set x [expr {$x + 1.5}] }
         if {$tap eq "l"} { set x [expr {$x + 0.6}] }
         mos $inst $gen $w $l $nf $x n $cols $g $tap gnd
@@ -229,16 +225,26 @@ proc pdx::nmos_row {} {
     # tie the substrate under the NMOS row
     tapstrip p 0.2 [expr {$yn-1.25}] [expr {$W-0.2}] [expr {$yn-0.65}]
     foreach gx [list 9.0 20.0 32.0 44.0 [expr {$W-3.0}]] {
-        stack $gx [expr {$yn-0.95}] 1 3
+        on gnd 0.2
+        stack $gx [expr {$yn-0.95}] 1 3 v
         rect metal3 [expr {$gx-0.15}] 1.0 [expr {$gx+0.15}] [expr {$yn-0.8}]
-        via via3 $gx 1.5
+        via 3 $gx 1.5 v v
+        off
     }
     # ring the cell with the substrate tie
     tapstrip p 0.2 [expr {$yn-1.25}] 0.8 [expr {$H-2.3}]
     tapstrip p [expr {$W-0.8}] [expr {$yn-1.25}] [expr {$W-0.2}] [expr {$H-2.3}]
     tapstrip p 0.2 [expr {$H-2.9}] [expr {$W-0.2}] [expr {$H-2.3}]
-    # ground the shield tracks beside the ref and fb pairs
+    # ground the shield tracks beside the ref and fb pairs, and the shields beside the quad up to the upper one
     foreach net {shd0 shd1 shd} { jog 9.0 [expr {$yn-0.95}] $net n }
+    variable shields
+    foreach sx $shields {
+        stack $sx [expr {$yn-0.95}] 1 3 v
+        set t [ty shd n]
+        rect metal3 [expr {$sx-0.15}] [expr {$yn-0.95}] [expr {$sx+0.15}] [expr {$t+0.15}]
+        via 2 $sx $t h v
+        track shd n $sx
+    }
 }
 
 # draw the PMOS row in its two wells
@@ -249,10 +255,10 @@ proc pdx::pmos_row {} {
     set x $x0
     set prev ""
     foreach {inst gen w l nf cols g bus} {
-        xpa sg13_lv_pmos 8 0.13 2 {a vdd a} a vdd
-        xpa2 sg13_lv_pmos 8 0.13 2 {o vdd o} a vdd
-        xpb2 sg13_lv_pmos 8 0.13 2 {n vdd n} b vdd
-        xpb sg13_lv_pmos 8 0.13 2 {b vdd b} b vdd
+        xpa sg13_lv_pmos 16 0.13 4 {a vdd a vdd a} a vdd
+        xpa2 sg13_lv_pmos 16 0.13 4 {o vdd o vdd o} a vdd
+        xpb2 sg13_lv_pmos 16 0.13 4 {n vdd n vdd n} b vdd
+        xpb sg13_lv_pmos 16 0.13 4 {b vdd b vdd b} b vdd
         xi1p sg13_lv_pmos 2 0.13 1 {ob vdd} o vdd
         xi1pe sg13_lv_pmos 2 0.13 1 {ob vdd} en vdd
         xi2p sg13_lv_pmos 4.4 0.13 1 {g vdd} ob vdd
@@ -282,10 +288,12 @@ proc pdx::pmos_row {} {
     # join vdd to its strap on the left, vcc to its strap and down to its track
     rect metal4 0.4 3.5 1.4 [expr {$yp+1.65}]
     rect metal4 0.4 [expr {$yp+0.65}] 2.8 [expr {$yp+1.65}]
-    stack 2.5 [expr {$yp+1.15}] 1 4
+    on vdd 1
+    foreach n {1 2 3} { site $n 2.5 [expr {$yp+1.15}] 2 }
+    off
     lassign $xw(vcc) a b
     set vx [expr {$b - 0.9}]
-    stack $vx [expr {$yp+1.15}] 1 4
+    stack $vx [expr {$yp+1.15}] 1 4 v
     rect metal4 [expr {$vx-0.5}] [expr {$yp+1.15}] [expr {$vx+0.5}] $H
     set vx [expr {$b + 0.6}]
     rect metal1 [expr {$b-0.5}] [expr {$yp+0.65}] [expr {$vx+0.15}] [expr {$yp+1.65}]
@@ -302,8 +310,8 @@ proc pdx::links {} {
         if {[lsearch {o n ob g} $net] >= 0} { set lx [expr {$gl + $lx}] }
         set y1 [ty $net n]
         set y2 [ty $net p]
-        via via2 $lx $y1 h v
-        via via2 $lx $y2 h v
+        via 2 $lx $y1 h v
+        via 2 $lx $y2 h v
         rect metal3 [expr {$lx-0.15}] [expr {$y1-0.15}] [expr {$lx+0.15}] [expr {$y2+0.15}]
         track $net n $lx
         track $net p $lx
@@ -337,13 +345,13 @@ proc pdx::resistors {} {
     # join the array's ring to the gnd spine
     set rx [expr {$xa + 27 * 0.98 + 0.75}]
     rect metal1 $rx [expr {$yb - 0.99}] [expr {$W - 1.0}] [expr {$yb - 0.67}]
-    stack [expr {$W - 1.25}] [expr {$yb - 0.83}] 1 5
+    stack [expr {$W - 1.25}] [expr {$yb - 0.83}] 1 5 v
 
     # place the two short resistors beside it, vcc at the top
     set x [expr {$W - 4.5}]
     foreach {inst l sig} {xrvl 9.4 vls xrpx 4 sx} {
         gen $inst rppd "w 1 l $l bar 0 vias 0" $x $ya
-        stack $x [expr {$ya + $l / 2 + 0.24}] 1 4
+        stack $x [expr {$ya + $l / 2 + 0.24}] 1 4 v
         rect metal4 [expr {$x-0.3}] [expr {$ya + $l / 2}] [expr {$x+0.3}] $H
         jog $x [expr {$ya - $l / 2 - 0.24}] $sig p
         set x [expr {$x - 3.0}]
@@ -374,7 +382,7 @@ proc pdx::rails {} {
     rect metal4 0 3.5 $W 6.5
     rect metal4 0 [expr {$H-3.0}] $W $H
     rect metal5 [expr {$W-2.0}] 0 [expr {$W-0.5}] $H
-    stack [expr {$W-1.25}] 1.5 4 5
+    stack [expr {$W-1.25}] 1.5 4 5 v
 }
 
 # draw the tracks and label the ports
