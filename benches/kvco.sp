@@ -21,7 +21,7 @@ bdiff diff 0 v=v(out_p)-v(out_n)
 * start the tank
 ikick 0 out_p pwl(0 0 20p 1m 80p 1m 100p 0)
 .options method=trap rshunt=1e12
-.tran 4p 28n 0 4p
+.tran 2p 28n 0 2p
 
 * measure ten cycles before each section's end
 .meas tran t10_a trig v(diff) val=0 rise=1 td=11.5n targ v(diff) val=0 rise=11 td=11.5n

@@ -67,11 +67,11 @@ xpd ref_p ref_n fb_p fb_n en icp vddp vcc 0 pd
 
 * load icp with the filter's elements at typ (C2 with the route, C3 with the varactors and the route)
 vicp icp icpl 0
-r1 icpl c1t 3.6k
-c1 c1t 0 23.8p
-c2 icpl 0 0.51p
+r1 icpl c1t 3.24k
+c1 c1t 0 27.3p
+c2 icpl 0 0.36p
 r3 icpl vctrl 2k
-c3 vctrl 0 0.6p
+c3 vctrl 0 0.43p
 
 * hold icp at vicp until five periods before the mean, and again from tc
 vcal cal 0 {vicp}

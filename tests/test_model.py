@@ -14,6 +14,7 @@ from model import loop, params  # noqa: E402
 
 PLANT = os.path.join(ROOT, "tests", "cases", "plant_typ.json")
 CONFIG = "signoff/grelock.toml"
+KVCO_CONFIG = "tests/cases/kvco.toml"   # the kvco bench, which no row judges
 KVCO_BAND = 8                       # the band benches/kvco.sp holds
 KVCO_LEVELS = (1.0, 1.25)           # its two vctrl sections
 
@@ -23,11 +24,12 @@ def plant():
     return params.load(PLANT)
 
 
-def bench_figures(bench):
+def bench_figures(bench, config=CONFIG):
     """Run one bench at typ with the sign-off tool and read its printed figures."""
-    out = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "typ"], cwd=ROOT,
+    out = subprocess.run(["signoff", "sim", config, bench, "--corner", "typ"], cwd=ROOT,
                          capture_output=True, text=True)
-    log_path = os.path.join(ROOT, "build", "signoff", f"grelock.sim.{bench}", "spec", bench, "typ", "run.log")
+    name = os.path.splitext(os.path.basename(config))[0]
+    log_path = os.path.join(ROOT, "build", "signoff", f"{name}.sim.{bench}", "spec", bench, "typ", "run.log")
     assert out.returncode == 0 and os.path.exists(log_path), out.stdout + out.stderr
     text = open(log_path, errors="replace").read()
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
@@ -46,7 +48,7 @@ def test_filter_impedance_matches_ngspice(plant):
 def test_kvco_matches_settled_run(plant):
     # the model's band curve and Kvco against settled oscillator sections
     assert plant["lock_band"] == KVCO_BAND, "benches/kvco.sp holds another band than the plant locks in"
-    fig = bench_figures("kvco")
+    fig = bench_figures("kvco", KVCO_CONFIG)
     for key, v in zip(("f_a_ghz", "f_b_ghz"), KVCO_LEVELS):
         f_model = loop.fvco_hz(plant, KVCO_BAND, v)
         print(f"{key}: model {f_model / 1e9:.4f}, ngspice {fig[key]:.4f}")
