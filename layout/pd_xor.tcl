@@ -306,8 +306,7 @@ proc pdx::links {} {
     variable xend; variable xa; variable ya; variable yu; variable xu; variable gl
     # link the nets that use both channels: the inverters' nets in the gap after the quad, the rest left of the rows
     # In the gap o, n, ob and g run a few um; the others' fast ones sit between static ones.
-    # o's link sits beside g's, which moves with it, and away from n's and ob's, which move against it.
-    foreach net {a en b en_b lb l lr nb o g n ob} lx {1.9 2.5 3.1 3.7 4.3 4.9 5.5 6.1 0 0.6 1.2 1.8} {
+    foreach net {a en b en_b lb l lr nb o n ob g} lx {1.9 2.5 3.1 3.7 4.3 4.9 5.5 6.1 0 0.6 1.2 1.8} {
         if {[lsearch {o n ob g} $net] >= 0} { set lx [expr {$gl + $lx}] }
         set y1 [ty $net n]
         set y2 [ty $net p]
