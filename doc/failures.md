@@ -561,6 +561,21 @@ slow_cold / fast, samples as mean, sigma, least and greatest.
   2.1, 2 outside, so the drawing more than doubles the spread, as with the first drawing (the wiring of a, b, o, n,
   ob and g; extracted a and b carry 36 fF each, 7 to 8 fF of it to en and en_b). Not fixed: the row stays pending
   with the extracted figure.
+- **Attempt 6: the wiring split by group, and the gap's links reordered** (10 samples at typ). Copies of the
+  schematic with one group's extracted capacitance added, couplings as extracted at 33483d1 (`signoff sim CONFIG
+  pd_quad --corner typ -j 2 --schematic` on scratch configurations), read against the schematic's -1.21 to +6.00
+  (sigma 2.1): a and b (71 fF, 7 to 8 fF each to en and en_b) -2.29 to +5.86, sigma 2.4; ob, g and nx (62 fF)
+  -1.91 to +6.40, sigma 2.6. Neither group widens the spread alone. The extracted netlist draws its mismatch per
+  finger, so its samples are not the schematic's: the extracted netlist of 33483d1 with every wiring capacitor left
+  out read samples 1 to 4 at +4.68, -0.74, -3.69 and +6.13 (the run was stopped there for time), so the wiring moves
+  sample 3 by 5.6 points and sample 4 is outside on its draw alone. Drawing change (commit ba1bfa0): the links in the
+  gap after the quad in the order o, g, n, ob (were o, n, ob, g), so o's link runs beside g's, which moves with it;
+  o to n 5.38 to 3.64 fF, o 27.2 to 26.4 fF in all, the detector's wiring 1664 to 1663 fF. DRC and LVS clean
+  (`signoff run signoff/pd.toml -j 1 --only drc,lvs` at ba1bfa0). Result (`signoff sim signoff/pd.toml pd_quad
+  --corner typ -j 2` at 8dfb8cf, the drawing of ba1bfa0): -9.09 to +6.50% of I, sigma 5.21, samples 3, 4, 9 and 10
+  outside +-5% (+2.77, -4.60, -9.09, +5.76, -2.95, -0.67, +4.03, -0.72, +6.06, +6.50 for samples 1 to 10), against
+  attempt 5's -9.32 to +6.57, sigma 5.0: no gain, so the drawing went back to that of 33483d1 (commit b0cd3e2).
+  Not fixed: sample 3 misses with the wiring as drawn and sample 4 on its draw alone, and the row stays pending.
 - **The quadrature bench's own errors.** The first real-drive bench read fb's phase in a short run and moved the
   divider's drive to quadrature, but the divider's AC coupling settles over about ten periods (fb's lag drifted
   30 ps), and the detector's own kick on fb changes with the phase (0.65 degree on the extracted detector). Fix: the
