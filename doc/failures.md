@@ -575,8 +575,9 @@ slow_cold / fast, samples as mean, sigma, least and greatest.
   --corner typ -j 2` at 8dfb8cf, the drawing of ba1bfa0): -9.09 to +6.50% of I, sigma 5.21, samples 3, 4, 9 and 10
   outside +-5% (+2.77, -4.60, -9.09, +5.76, -2.95, -0.67, +4.03, -0.72, +6.06, +6.50 for samples 1 to 10), against
   attempt 5's -9.32 to +6.57, sigma 5.0. Nominal on that drawing (`signoff sim signoff/grelock.toml pd_quad --corner
-  C` at 8dfb8cf): typ +1.09, slow_cold -0.80 (slow and fast not run). No gain, so the drawing went back to that of 33483d1 (commit b0cd3e2).
-  Not fixed: sample 3 misses with the wiring as drawn and sample 4 on its draw alone, and the row stays pending.
+  C` at 8dfb8cf): typ +1.09, slow_cold -0.80 (slow and fast not run). No gain, so the drawing went back to that of
+  33483d1 (commit b0cd3e2). Not fixed: sample 3 misses with the wiring as drawn and sample 4 on its draw alone, and
+  the row stays pending.
 - **The quadrature bench's own errors.** The first real-drive bench read fb's phase in a short run and moved the
   divider's drive to quadrature, but the divider's AC coupling settles over about ten periods (fb's lag drifted
   30 ps), and the detector's own kick on fb changes with the phase (0.65 degree on the extracted detector). Fix: the
