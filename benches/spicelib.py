@@ -1,6 +1,7 @@
 """Shared helpers of the command benches."""
 import os
 import re
+import shutil
 import subprocess
 
 import numpy as np
@@ -54,15 +55,44 @@ def read_raw(path):
     return {n: arr[:, i].copy() for i, n in enumerate(names)}
 
 
-def run_ngspice(deck_path, folder, log_name=None):
-    """Run `ngspice -b deck` in folder; raise SimError on a non-zero exit or an error line in the log."""
+def run_ngspice(deck_path, folder, log_name=None, progress=None, every=10e-9, usage=None):
+    """Run `ngspice -b deck` in folder; raise SimError on a non-zero exit or an error line in the log.
+    With progress set, print '# progress: X ns simulated' each time the run passes another `every` seconds;
+    with usage (a dict) given, store the run's CPU seconds in usage["cpu_s"]."""
     log_name = log_name or os.path.basename(deck_path) + ".log"
     log_path = os.path.join(folder, log_name)
-    with open(log_path, "w") as log:
-        rc = subprocess.call(["ngspice", "-b", os.path.basename(deck_path)], cwd=folder,
-                             stdout=log, stderr=subprocess.STDOUT)
+    command = ["ngspice", "-b", os.path.basename(deck_path)]
+    # unbuffer ngspice's output so that its progress lines arrive as they are printed
+    if progress is not None and shutil.which("stdbuf"):
+        command = ["stdbuf", "-o0"] + command
+    proc = subprocess.Popen(command, cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    reported = 0.0
+    tail = b""
+    with open(log_path, "wb") as log:
+        for chunk in iter(lambda: proc.stdout.read(4096), b""):
+            log.write(chunk)
+            if progress is None:
+                continue
+            # read ngspice's own progress lines (carriage-return separated)
+            text = tail + chunk
+            values = re.findall(rb"Reference value :\s*([0-9.eE+-]+)\s", text)
+            tail = text[-64:]
+            if values:
+                try:
+                    t = float(values[-1])
+                except ValueError:
+                    continue
+                if t >= reported + every:
+                    reported = t - t % every
+                    print(f"# {progress}: {t * 1e9:.1f} ns simulated", flush=True)
+    # reap the run here to read its own CPU time
+    _, status, rusage = os.wait4(proc.pid, 0)
+    proc.returncode = rc = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage["cpu_s"] = rusage.ru_utime + rusage.ru_stime
     text = open(log_path, errors="replace").read()
-    bad = [l for l in text.splitlines()
+    bad = [l for l in re.split(r"[\r\n]+", text)
            if re.search(r"^\s*(error|fatal)|timestep too small|singular matrix|no such vector", l, re.I)]
     if rc != 0 or bad:
         raise SimError(f"ngspice failed on {deck_path} (exit {rc}): {' | '.join(bad[:3])}; log {log_path}")
