@@ -101,6 +101,10 @@ SLOTS = threading.BoundedSemaphore(3)   # at most three ngspice runs at once
 def run_deck(c, name, lines, progress=None, every=10e-9):
     """Write and run one of this bench's decks in the run folder."""
     path = os.path.join(c.dir, f"{name}.sp")
+    if progress is not None:
+        # the sign-off's start-up file sets norefvalue, which silences ngspice's progress lines
+        k = lines.index(".control")
+        lines = lines[:k + 1] + ["unset norefvalue"] + lines[k + 1:]
     with open(path, "w") as f:
         f.write("\n".join(lines + [".endc", ".end"]) + "\n")
     usage = {}
