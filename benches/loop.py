@@ -53,6 +53,7 @@ SETTLE_STEP = 10e-12         # the settling run's step (behavioural oscillator, 
 T_EN = 4e-9                  # the settling run's detector enable
 T_LOCK = 370e-9              # settle within 270 ns, then stay 100 ns
 START_DEG = 45.0             # the settling run's start error
+T_PRESETTLE = 120e-9         # the settling deck's pre-run from quadrature, which gives the lock estimate
 CHAIN_RUN = 20e-9            # the divider chain's fit run
 CHAIN_MEAS = 8e-9            # its measured tail
 
@@ -644,42 +645,23 @@ def detector_lines(c, t_en):
     return lines
 
 
-def lock_estimate(c, div, rx, v_lock):
-    """The detector's lock phase with the bench models' feedback: its mean current into a held icp at two lags,
-    each over whole reference cycles, and the lag where the line through them crosses zero."""
+def lock_estimate(c, band, f_curve, v_lock, c_vco, div, rx):
+    """The settling deck from quadrature for T_PRESETTLE: the lag read at the detector before the enable (the
+    offset of th's lag from it), and the lock phase as the mean lag over its last T_FINAL."""
     tref = 1 / c.fref
-    lags = [LOCK_DEG - 20.0, LOCK_DEG + 20.0]
-    settle_cycles, cycles = 3, 5
-    t_en = T_EN
-    t0 = math.ceil(t_en / tref + 1) * tref
-    span = (settle_cycles + cycles) * tref
-    pts = []
-    for k, lag in enumerate(lags):
-        th = th_for(c, lag / 360 * tref, rx, div)
-        a = t0 + k * span
-        pts += [(a, th), (a + span - 0.05e-9, th)]
-    pts = [(0.0, pts[0][1])] + pts
-    pwl = " ".join(f"{a:.5e} {b:.6f}" for a, b in pts)
-    tstop = t0 + len(lags) * span
-    lines = head(c, "lock estimate") + reference(c, "ref_in") + detector_lines(c, t_en) + feedback_model(c, div) + [
-        f"vth th 0 pwl({pwl})", f"vicp icp 0 {v_lock:.4f}", f"cl_vco vctrl 0 1f",
-        OPTIONS, ".control", f"tran {SETTLE_STEP:.3e} {tstop:.5e} 0 {SETTLE_STEP:.3e}",
-        "write lockest.raw time i(vicp) v(ref_p) v(fb_p) v(fb_n)"]
-    run_deck(c, "lockest", lines)
-    raw = raw_of(c, "lockest")
-    t = raw["time"]
-    means = []
-    for k in range(len(lags)):
-        a = t0 + k * span + settle_cycles * tref
-        b = a + cycles * tref
-        w = (t >= a) & (t <= b)
-        # the detector's output current, which flows on through the held source
-        means.append(float(np.trapezoid(raw["i(vicp)"][w], t[w]) / (b - a)))
-    slope = (means[1] - means[0]) / (lags[1] - lags[0])
-    if not slope > 0:
-        raise spicelib.SimError(f"the detector's mean current does not rise with the lag ({means[0] * 1e6:.1f} uA at "
-                                f"{lags[0]:.0f} deg, {means[1] * 1e6:.1f} uA at {lags[1]:.0f} deg)")
-    return lags[0] - means[0] / slope, means, slope
+    th0 = th_for(c, LOCK_DEG / 360 * tref, rx, div)
+    tstop = T_EN + T_PRESETTLE
+    run_deck(c, "presettle", settle_deck(c, "presettle", FIT_GRID, f_curve, v_lock, c_vco, div, th0, None, tstop,
+                                         None))
+    raw = raw_of(c, "presettle")
+    t_fb, lag = lag_series(rises(raw, "v(ref_p)", level=c.vdd / 2), rises(raw, "v(fb_p)", "v(fb_n)"))
+    before = (t_fb > 0.5e-9) & (t_fb < T_EN)
+    end = t_fb > tstop - T_FINAL
+    if not np.any(before) or np.count_nonzero(end) < 4:
+        raise spicelib.SimError("too few feedback rises in the settling deck's pre-run")
+    offset = float(np.mean(lag[before])) * c.fref * 360 - LOCK_DEG
+    lock = float(np.mean(lag[end])) * c.fref * 360
+    return lock, offset
 
 
 def settle_deck(c, name, v_grid, f_curve, v_lock, c_vco, div, th0, t_step, tstop, stress):
@@ -702,7 +684,7 @@ def settle_deck(c, name, v_grid, f_curve, v_lock, c_vco, div, th0, t_step, tstop
         OPTIONS,
         ".control",
         f"tran {SETTLE_STEP:.3e} {tstop:.5e} 0 {SETTLE_STEP:.3e}"]
-    lines += spicelib.stress_control(stress)
+    lines += spicelib.stress_control(stress) if stress else []
     lines += [f"write {name}.raw time v(ref_p) v(fb_p) v(fb_n) v(vctrl) v(icp) v(th)",
               "rusage time totiter traniter tranpoints accept rejected"]
     return lines
@@ -748,26 +730,26 @@ def settling_run(c, lock_out=None):
             band, f_curve, v_lock = settle_band_fit(c)
             chain, c_fb, rx = chain.result(), c_fb.result(), rx.result()
         div = divider_model(c, chain, c_fb)
-        lock_deg, means, slope = lock_estimate(c, div, rx, v_lock)
+        from model import params
+        with SLOTS:
+            c_vco = vco_capacitance(params.Corner(c.dir), band, v_lock)
+        lock_deg, th_offset = lock_estimate(c, band, f_curve, v_lock, c_vco, div, rx)
     except BaseException as e:
         if lock_out is not None:
             lock_out.set_exception(e)
         raise
     if lock_out is not None:
         lock_out.set_result(lock_deg)
-    from model import params
-    with SLOTS:
-        c_vco = vco_capacitance(params.Corner(c.dir), band, v_lock)
     say(f"settling run's bench models: band {band}, lock at {v_lock:.4f} V, oscillator port {c_vco * 1e15:.1f} fF; "
         f"feedback {chain['amp'] * 1e3:.0f} mV a side at {chain['cm']:.3f} V, 20-80% {chain['edge'] * 1e12:.0f} ps, "
         f"tail {chain['tau'] * 1e12:.0f} ps, chain delay {chain['delay'] * 1e12:.0f} ps; detector node "
         f"{c_fb * 1e15:.1f} fF, own {div['c_own'] * 1e15:.1f} fF, bench model's delay {div['delay'] * 1e12:.0f} ps; "
         f"receiver delay {rx * 1e12:.1f} ps")
-    say(f"lock estimate: {lock_deg:.2f} deg ({means[0] * 1e6:+.1f} and {means[1] * 1e6:+.1f} uA at "
-        f"{LOCK_DEG - 20:.0f} and {LOCK_DEG + 20:.0f} deg, {slope * 1e6:.2f} uA/deg)")
+    say(f"lock estimate: {lock_deg:.2f} deg after {T_PRESETTLE * 1e9:.0f} ns from quadrature (th's lag reads "
+        f"{th_offset:+.2f} deg at the detector)")
 
     # start 45 degrees behind the estimated lock phase at the detector
-    th0 = th_for(c, (lock_deg + START_DEG) / 360 * tref, rx, div)
+    th0 = th_for(c, (lock_deg + START_DEG - th_offset) / 360 * tref, rx, div)
     t_stay_end = T_EN + T_LOCK
     t_step = place_step(c, t_stay_end + T_FINAL, 0.0)
     tstop = t_step + T_RESP + 4e-9
@@ -858,12 +840,7 @@ def transistor_pair(c, lock_in):
     runs = {"plus": plus, "minus": minus}
     k = min(len(plus["lags"]), len(minus["lags"]))
     verdict = lockcheck.pair_verdict(plus["lags"][:k], plus["vctrl"][:k], minus["lags"][:k], minus["vctrl"][:k])
-    # the lock point: where the mean vctrl slope of the two runs' first three cycles crosses zero
-    s = [np.polyfit(np.arange(3), r["vctrl"][:3], 1)[0] for r in (plus, minus)]
-    l0 = [float(np.mean(r["lags"][:3])) for r in (plus, minus)]
-    lock_s = l0[0] - s[0] * (l0[0] - l0[1]) / (s[0] - s[1]) if s[0] != s[1] else float("nan")
-    return {"band": band, "v_lock": v_lock, "kvco": kvco, "runs": runs, "verdict": verdict, "lock_s": lock_s,
-            "aim_deg": lock_deg}
+    return {"band": band, "v_lock": v_lock, "kvco": kvco, "runs": runs, "verdict": verdict, "aim_deg": lock_deg}
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -902,15 +879,14 @@ def stage_loop(c):
     # report the transistor pair
     print(f"# runs tplus and tminus: grelock_core whole on transistors (pd extracted), gear {STEP * 1e12:.0f} ps, "
           f"band {pair['band']}, vctrl preset {pair['v_lock']:.4f} V")
-    lock_s = pair["lock_s"]
-    print(f"lock_phase_deg_pair = {lock_s * c.fref * 360:.2f}")
+    print(f"# runs tplus and tminus: aimed at +-{PAIR_DEG:.0f} deg from the lock estimate {pair['aim_deg']:.2f} deg; "
+          f"the start errors below are against the settling run's lock phase")
     for key, sign in (("plus", 1), ("minus", -1)):
         r = pair["runs"][key]
         tag = r["name"]
         start_deg = r["lags"][0] * c.fref * 360
         print(f"start_error_deg_{tag} = {start_deg - settle['lock_deg'] - sign * PAIR_DEG:.2f}")
-        print(f"# {tag}: first judged lag {start_deg:.2f} deg, {start_deg - lock_s * c.fref * 360 - sign * PAIR_DEG:+.2f} "
-              f"deg from +-{PAIR_DEG:.0f} against the pair's own lock point")
+        print(f"# {tag}: first judged lag {start_deg:.2f} deg")
         print(f"lag_end_deg_{tag} = {r['lags'][-1] * c.fref * 360:.2f}")
         print(f"vctrl_move_mv_{tag} = {(r['vctrl'][-1] - r['vctrl'][0]) * 1e3:.2f}")
         print(f"# {tag}: oscillator rises a feedback period {r['counts']['osc_counts']}, clk_out "
