@@ -103,14 +103,12 @@ def run_deck(c, name, lines, progress=None, every=10e-9):
     """Write and run one of this bench's decks in the run folder."""
     path = os.path.join(c.dir, f"{name}.sp")
     if progress is not None:
-        # the sign-off's start-up file sets norefvalue, which silences ngspice's progress lines
-        k = lines.index(".control")
-        lines = lines[:k + 1] + ["unset norefvalue"] + lines[k + 1:]
+        lines = spicelib.with_progress(lines, every)
     with open(path, "w") as f:
         f.write("\n".join(lines + [".endc", ".end"]) + "\n")
     usage = {}
     with SLOTS:
-        log = spicelib.run_ngspice(path, c.dir, progress=progress, every=every, usage=usage)
+        log = spicelib.run_ngspice(path, c.dir, progress=progress, usage=usage)
     COST.append((name, usage["cpu_s"] / 60))
     return log
 

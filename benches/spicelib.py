@@ -55,37 +55,36 @@ def read_raw(path):
     return {n: arr[:, i].copy() for i, n in enumerate(names)}
 
 
-def run_ngspice(deck_path, folder, log_name=None, progress=None, every=10e-9, usage=None):
+def with_progress(lines, every):
+    """Control lines with a stop every `every` seconds of the first tran, each echoing 'progress_ns = T' and
+    resuming: the sign-off's start-up file sets norefvalue, which silences ngspice's own progress lines."""
+    k = next(i for i, l in enumerate(lines) if l.split()[:1] == ["tran"])
+    tstop = float(lines[k].split()[2])
+    marks = [every * j for j in range(1, int(tstop / every - 1e-9) + 1)]
+    stops = [f"stop when time > {t:.4e}" for t in marks]
+    after = []
+    for j, t in enumerate(marks, start=1):
+        after += [f"echo progress_ns = {t * 1e9:.1f}", f"delete {j}", "resume"]
+    return lines[:k] + stops + [lines[k]] + after + lines[k + 1:]
+
+
+def run_ngspice(deck_path, folder, log_name=None, progress=None, usage=None):
     """Run `ngspice -b deck` in folder; raise SimError on a non-zero exit or an error line in the log.
-    With progress set, print '# progress: X ns simulated' each time the run passes another `every` seconds;
-    with usage (a dict) given, store the run's CPU seconds in usage["cpu_s"]."""
+    With progress set, print '# progress: T ns simulated' for each 'progress_ns = T' line of the run (see
+    with_progress); with usage (a dict) given, store the run's CPU seconds in usage["cpu_s"]."""
     log_name = log_name or os.path.basename(deck_path) + ".log"
     log_path = os.path.join(folder, log_name)
     command = ["ngspice", "-b", os.path.basename(deck_path)]
     # unbuffer ngspice's output so that its progress lines arrive as they are printed
     if progress is not None and shutil.which("stdbuf"):
         command = ["stdbuf", "-o0"] + command
-    proc = subprocess.Popen(command, cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    reported = 0.0
-    tail = b""
+    proc = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     with open(log_path, "wb") as log:
-        for chunk in iter(lambda: proc.stdout.read(4096), b""):
-            log.write(chunk)
-            if progress is None:
-                continue
-            # read ngspice's own progress lines (carriage-return separated)
-            text = tail + chunk
-            values = re.findall(rb"Reference value :\s*([0-9.eE+-]+)\s", text)
-            tail = text[-64:]
-            if values:
-                try:
-                    t = float(values[-1])
-                except ValueError:
-                    continue
-                if t >= reported + every:
-                    reported = t - t % every
-                    print(f"# {progress}: {t * 1e9:.1f} ns simulated", flush=True)
+        for line in iter(proc.stdout.readline, b""):
+            log.write(line)
+            m = re.match(rb"progress_ns = (\S+)", line) if progress is not None else None
+            if m:
+                print(f"# {progress}: {m.group(1).decode()} ns simulated", flush=True)
     # reap the run here to read its own CPU time
     _, status, rusage = os.wait4(proc.pid, 0)
     proc.returncode = rc = os.waitstatus_to_exitcode(status)
