@@ -763,8 +763,8 @@ def settling_run(c, lock_out=None):
     t_ref = rises(raw, "v(ref_p)", level=c.vdd / 2)
     t_fb, lag = lag_series(t_ref, rises(raw, "v(fb_p)", "v(fb_n)"))
     pre = t_fb < t_step
-    start = t_fb > T_EN
-    lag_start = float(lag[start][0]) if np.any(start) else float("nan")
+    preset = (t_fb > 0.5e-9) & (t_fb < T_EN)
+    lag_start = float(np.mean(lag[preset])) if np.any(preset) else float("nan")
     v = lockcheck.settle_verdict(t_fb[pre], lag[pre], T_EN, t_stay_end, T_STAY, T_FINAL, c.fref)
     err = lag - v["final_s"]
     t0 = t_ref[t_ref > t_step][0]
@@ -860,6 +860,8 @@ def stage_loop(c):
     print(f"band_settle = {settle['band']}")
     print(f"vctrl_preset_v_settle = {settle['v_lock']:.4f}")
     print(f"kvco_mhz_per_v_settle = {settle['kvco'] / 1e6:.1f}")
+    print(f"# settling run: the start error is the preset lag, read before the detector's enable, against the final "
+          f"phase")
     print(f"start_error_deg_settle = {(settle['lag_start'] - v['final_s']) * c.fref * 360:.1f}")
     print(f"lock_phase_deg_settle = {settle['lock_deg']:.2f}")
     if np.isfinite(v["settle_s"]):
