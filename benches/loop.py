@@ -34,7 +34,7 @@ C_LOGIC = 10e-15             # a logic input on clk_ref, ref_q1, fb_q0, fb_q1
 C_VWIN = 10.5e-15            # vwin's two hv gates on vctrl (vwin bench)
 C_CFB = 17e-15               # the feedback converter's input on fb_p and fb_n (c2c_fb bench)
 
-# transistor decks: gear; abstol and vntol above the defaults carry the HBT divider through every corner (DR-10)
+# transistor decks: gear; abstol and vntol above the defaults carry the HBT divider through every corner (design review DR-10)
 OPTIONS = ".options method=gear rshunt=1e12 abstol=1e-10 vntol=1e-5"
 STEP = 4e-12                 # the transistor decks' step
 T_REL = 20e-9                # detector on: the tank, the varactor feed and the dividers have run 20 ns
@@ -52,7 +52,8 @@ T_FIT, T_FIT_MEAS = 8e-9, 3e-9    # a held level of the band fit and its measure
 SETTLE_STEP = 10e-12         # the settling run's step (behavioural oscillator, as the spur bench)
 T_EN = 4e-9                  # the settling run's detector enable
 T_LOCK = 370e-9              # settle within 270 ns, then stay 100 ns
-START_DEG = 45.0             # the settling run's start error
+START_DEG = 45.0             # the settling run's least start error
+START_MARGIN_DEG = 1.5       # its aim beyond START_DEG: the lock estimate reads within a degree of the final phase
 T_PRESETTLE = 120e-9         # the settling deck's pre-run from quadrature, which gives the lock estimate
 CHAIN_RUN = 20e-9            # the divider chain's fit run
 CHAIN_MEAS = 8e-9            # its measured tail
@@ -747,7 +748,7 @@ def settling_run(c, lock_out=None):
         f"{th_offset:+.2f} deg at the detector)")
 
     # start 45 degrees behind the estimated lock phase at the detector
-    th0 = th_for(c, (lock_deg + START_DEG - th_offset) / 360 * tref, rx, div)
+    th0 = th_for(c, (lock_deg + START_DEG + START_MARGIN_DEG - th_offset) / 360 * tref, rx, div)
     t_stay_end = T_EN + T_LOCK
     t_step = place_step(c, t_stay_end + T_FINAL, 0.0)
     tstop = t_step + T_RESP + 4e-9

@@ -437,6 +437,29 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   (27.9, 28.2, 16.2, 13.9 deg). It is the kit's HBT operating-point failure met at slow before the refrx node set.
   Not found yet; listed (crossing_ss_bcs_cold_release).
 
+## The loop bench in two runs (benches/loop.py, benches/lockcheck.py)
+- **The band fit moved 0.095% at half its step** (trap, 2 ps against 1 ps, typ, band 8 at 1.3 V). The 2 ps curve
+  came from 10 ns sections in one run, the 1 ps check from a run held at 1.3 V from its operating point, so the
+  figure held the sections' settling as well as the step. Fix: each level of the curve is its own run held from
+  the operating point (8 ns, frequency over the last 3 ns), the same deck as the check: 0.026%.
+- **No progress lines in the sign-off's runs.** The sign-off's start-up file sets norefvalue, and `unset norefvalue`
+  in the deck's control block leaves ngspice silent. Fix: the long runs stop every 10 ns of simulated time, echo the
+  time and resume (spicelib.with_progress); the stops add a few time points (6 in 15,000 in a test deck).
+- **The settling run started 53.5 degrees from its lock** (typ, commit 7f0015f, aimed at 45 from quadrature). The
+  bench model's feedback crosses zero 246 ps after its source (the last stage's load resistors into the detector's
+  input), and ref_p is later in the loop deck than in the receiver's own run. A lock estimate from the detector's
+  mean current into a held icp read 87.5 degrees, and 89.7 with the lags read at the detector, where the loop
+  locked at 83.0. Fix: a 120 ns pre-run of the settling deck from quadrature gives the lock estimate (82.1 degrees)
+  and the preset lag's offset at the detector before the enable, so the settling run starts 45 degrees from the
+  estimate and the transistor pair +-5 degrees from it.
+- **The pair's lock point from its vctrl slopes read -18 degrees** (typ, the first three judged cycles of each run):
+  the slopes of those cycles are not proportional to the lag's distance from lock. Fix: none, the figure is left out.
+  The transistor runs' start errors are printed against the settling run's lock phase.
+- **The two forms search different bands at typ** (trap reads band 8 at vmid 9.7 MHz below 16 fref and band 9 39 MHz
+  above; gear at 4 ps reads band 8 27 MHz below and band 9 22 MHz above). The gap is gear's 0.35% slower oscillator.
+  Each form is preset from its own method's runs and the model is compared at the settling
+  run's band and lock voltage, so both stay consistent. Not changed.
+
 ## The drawn detector (layout/, signoff/pd.toml)
 - **The quadrature bench did not load the detector as the loop does.** benches/pd_quad.sp held icp at 1.2 V by a source
   and drove fb at 1.0 V, 0.125 V a side with 60 ps edges; in the loop icp carries the filter's ripple (about 0.4 V p-p
