@@ -819,7 +819,10 @@ def transistor_pair(c, lock_in):
     band, v_lock, kvco, _ = transistor_preset(c)
     tstop_pre = T_REL + 0.5e-9
     say(f"pre-run: 0 to {tstop_pre * 1e9:.1f} ns, the dividers running from the start")
-    pre, _ = core_run(c, "prerun", band, v_lock, tstop_pre)
+    # run the pair's own deck: a deck that differs in any element can settle its dividers' operating point in
+    # another state, which moved the feedback by 25 degrees at slow
+    pre, _ = core_run(c, "prerun", band, v_lock, tstop_pre, t_pd_en=T_REL)
+    fb_pre = rises(pre, "v(xcore.fb_p)", "v(xcore.fb_n)")
     stress = core_stress(c)
     tstop = T_REL + (PAIR_CYCLES + 1.5) * tref
     lock_deg = lock_in.result()
@@ -831,7 +834,11 @@ def transistor_pair(c, lock_in):
         raw, log = core_run(c, name, band, v_lock, tstop, shift=shift, t_pd_en=T_REL, stress=stress)
         margin, worst = spicelib.stress_from_log(stress, log)
         fig = pair_run_figures(c, raw)
-        fig.update(margin=margin, worst=worst, name=name)
+        # compare the feedback's rises with the pre-run's up to the reference's move
+        fb = rises(raw, "v(xcore.fb_p)", "v(xcore.fb_n)")
+        a, b = fb[fb < T_SHIFT[0]], fb_pre[fb_pre < T_SHIFT[0]]
+        match = float(np.max(np.abs(a - b))) if len(a) == len(b) and len(a) else float("inf")
+        fig.update(margin=margin, worst=worst, name=name, prerun_match=match)
         return fig
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -888,6 +895,7 @@ def stage_loop(c):
         start_deg = r["lags"][0] * c.fref * 360
         print(f"start_error_deg_{tag} = {start_deg - settle['lock_deg'] - sign * PAIR_DEG:.2f}")
         print(f"# {tag}: first judged lag {start_deg:.2f} deg")
+        print(f"prerun_match_ps_{tag} = {r['prerun_match'] * 1e12:.3f}")
         print(f"lag_end_deg_{tag} = {r['lags'][-1] * c.fref * 360:.2f}")
         print(f"vctrl_move_mv_{tag} = {(r['vctrl'][-1] - r['vctrl'][0]) * 1e3:.2f}")
         print(f"# {tag}: oscillator rises a feedback period {r['counts']['osc_counts']}, clk_out "
@@ -934,7 +942,7 @@ def stage_full(c):
     tref = 1 / c.fref
     say(f"corner {c.name}, reference {c.fref / 1e6:.2f} MHz: the whole-transistor lock run")
     band, v_lock, kvco, points = transistor_preset(c)
-    pre, _ = core_run(c, "prerun", band, v_lock, T_REL + 0.5e-9)
+    pre, _ = core_run(c, "prerun", band, v_lock, T_REL + 0.5e-9, t_pd_en=T_REL)
     fe = rises(pre, "v(xcore.fb_p)", "v(xcore.fb_n)")
     fe = fe[(fe > T_SHIFT[1] - 12e-9) & (fe < T_REL)]
     f_pre = (len(fe) - 1) / (fe[-1] - fe[0]) * N
