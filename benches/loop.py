@@ -616,14 +616,18 @@ def divider_model(c, fit, c_node):
                 hi_k = k
     edge, out_amp, delay = rc_edge(k, tau, fref)
     amp = fit["amp"] / out_amp
-    return {"k": k, "amp": amp, "cm": fit["cm"], "c_own": c_own, "tau": tau, "edge": edge, "delay": delay}
+    return {"k": k, "amp": amp, "cm": fit["cm"], "c_own": c_own, "tau": tau, "edge": edge, "delay": delay,
+            "line": max(fit["delay"] - delay, 1e-12)}
 
 
 def feedback_model(c, div):
     """The divider chain's bench model (not an IP block): a CML pair behind the last stage's load resistors, whose
-    rise comes th reference cycles after time zero; and the oscillator's port capacitance on vctrl."""
-    fb = f"{div['amp']:.5f}*tanh({div['k']:.4f}*sin({2 * math.pi:.8f}*({c.fref:.8e}*time-v(th))))"
-    return ["* bench model of the divider chain (not an IP block): a CML pair behind the last stage's load",
+    rise comes th reference cycles after time zero, th reaching it through a matched ideal line of the chain's
+    delay less the pair's own."""
+    fb = f"{div['amp']:.5f}*tanh({div['k']:.4f}*sin({2 * math.pi:.8f}*({c.fref:.8e}*time-v(thd))))"
+    return ["* bench model of the divider chain (not an IP block): its delay, then a CML pair behind its loads",
+            "eth th_src 0 th 0 2", "rdl_s th_src th_line 100",
+            f"tdl th_line 0 thd 0 z0=100 td={div['line']:.4e}", "rdl_t thd 0 100",
             f"bfbp fbi_p 0 v = {div['cm']:.4f}+{fb}",
             f"bfbn fbi_n 0 v = {div['cm']:.4f}-{fb}",
             f"rfb_p fbi_p fb_p {FB_LOAD_R:.1f}", f"rfb_n fbi_n fb_n {FB_LOAD_R:.1f}",
@@ -742,7 +746,8 @@ def settling_run(c, lock_out=None):
     say(f"settling run's bench models: band {band}, lock at {v_lock:.4f} V, oscillator port {c_vco * 1e15:.1f} fF; "
         f"feedback {chain['amp'] * 1e3:.0f} mV a side at {chain['cm']:.3f} V, 20-80% {chain['edge'] * 1e12:.0f} ps, "
         f"tail {chain['tau'] * 1e12:.0f} ps, chain delay {chain['delay'] * 1e12:.0f} ps; detector node "
-        f"{c_fb * 1e15:.1f} fF, own {div['c_own'] * 1e15:.1f} fF, bench model's delay {div['delay'] * 1e12:.0f} ps; "
+        f"{c_fb * 1e15:.1f} fF, own {div['c_own'] * 1e15:.1f} fF, bench model's delay {div['delay'] * 1e12:.0f} ps after "
+        f"its line of {div['line'] * 1e12:.0f} ps; "
         f"receiver delay {rx * 1e12:.1f} ps")
     say(f"lock estimate: {lock_deg:.2f} deg after {T_PRESETTLE * 1e9:.0f} ns from quadrature (th's lag reads "
         f"{th_offset:+.2f} deg at the detector)")
