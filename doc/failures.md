@@ -460,6 +460,27 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   Each form is preset from its own method's runs and the model is compared at the settling
   run's band and lock voltage, so both stay consistent. Not changed.
 
+- **The pre-run placed the pair 25 degrees late at slow** (commit a5bab49): the pre-run's deck held pd_en's request
+  in a DC source where the pair's decks hold a B-source, and the operating point started the dividers in another
+  state, so the feedback's rises differed from the first nanosecond. Fix: the pre-run is the pair's own deck;
+  prerun_match_ps prints the largest difference of the feedback's rises before the reference's move (0.000 ps at
+  every corner since).
+- **The fast corner's pre-run never left its operating point** (commit 50221f7): dynamic gmin, true gmin and source
+  stepping failed, and the transient operating point ran 12 CPU minutes without an end. A copy with gmin 1e-11 (the
+  release bench's setting) or without the .ic on the retimed requests completed source stepping. Fix: gmin 1e-11 in
+  the grelock_core decks.
+- **Retime's flops over the lv limit in the transistor pair** (fast and slow_cold, commits 50221f7 and 5048321): at
+  fast, xf2's master node ma rises 0.11 V above vdd at a ref_e fall (1.369 V across xmi1p, found in a 2 ns copy of
+  the tplus deck); at slow_cold, xf1's node m1 between its series PMOS falls 0.22 V below gnd at the release's clock
+  edge, 21.5 ns (1.361 V across xm1p, a 26 ns copy). The former single run left retime out. Not mended here
+  (retime is outside the bench); listed under lock and loop_stress.
+- **The detector's sink HBT over its c-e limit at slow_cold** (settling run, +46 degree start): 2.229 V against
+  2.2 V as icp rises during the settle (2.194 V at slow, 2.196 V at typ in earlier runs). Not mended here; listed.
+- **model_agreement 22.12% at slow** (commit 50221f7; 21.29% before the chain's delay was modelled): the bench's
+  step response crosses zero near 18 ns and is back within 6 ps by 40 ns, the model's crosses near 30 ns and stays
+  10 to 16 ps below zero for 60 ns. Read again from the run's step_settle.csv with the model's parameters measured
+  again at slow: 1.6 times the detector's current gives 10%, C1 and C2 alone do little. The cause is not found.
+
 ## The drawn detector (layout/, signoff/pd.toml)
 - **The quadrature bench did not load the detector as the loop does.** benches/pd_quad.sp held icp at 1.2 V by a source
   and drove fb at 1.0 V, 0.125 V a side with 60 ps edges; in the loop icp carries the filter's ripple (about 0.4 V p-p
