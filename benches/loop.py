@@ -258,8 +258,9 @@ def core_deck(c, name, band, v_lock, tstop, shift=0.0, t_pd_en=None, t_step=None
         f"v(xcore.xrefrx.yb)={c.vdd} v(xcore.ref_p)=0 v(xcore.ref_e)=0",
         # start-up kick into one side of the tank (a bench source)
         "ikick 0 xcore.xvco.tp pulse(0 1m 10p 10p 10p 60p 1)",
-        # raise gmin as the release bench does: at fast the operating point failed every stepping without it
-        ".options gmin=1e-11",
+        # raise gmin at fast only: there the operating point failed every stepping without it, and at typ the raised
+        # gmin made it fail (timestep too small in xpd.xqr)
+        ".options gmin=1e-11" if c.name == "fast" else "* gmin at its default",
         OPTIONS,
         ".control",
         f"tran {STEP:.3e} {tstop:.4e} 0 {STEP:.3e}",
