@@ -156,10 +156,9 @@ bench compares a 10 degree reference step on transistors with the model (row mod
 
 ## Power
 
-Locked, over the last 100 ns of the loop bench's lock window (the CI run): 27.8 mW at typical (23.0 on vcc, 4.8 on
-vdd) against the 40 mW limit; 21.7 mW at slow, 21.5 at slow_cold, 35.9 at fast. The loop bench leaves out the
-logic's side of the top (vwin, retime, both div4 and the feedback converter: about 0.6 mW together at typical, from
-their own benches) and the logic itself (not characterised yet).
+Locked, over the judged cycles of the loop bench's transistor pair (grelock_core whole, every analog block of the
+top): {PTYP} at typical against the 40 mW limit; 22.23 mW at slow, 22.21 at slow_cold, 36.68 at fast (the runs in
+the loop bench's table). The logic itself is not characterised yet.
 
 Block currents at typical, from each block's bench (named with its commit in the block sections below): osc at
 0086207, div_range at 2a9f7c5 and 2cb9cfc, pd_quad, clkout, c2c_fb, vwin and div4 at a1bc4c0, refrx at 7e63077.
@@ -190,13 +189,13 @@ Block currents at typical, from each block's bench (named with its commit in the
 | figure | how |
 |---|---|
 | band coverage, overlap, oscillator stress, pushing | transistors, oscillator bench (settled sections, every band) |
-| lock, settle, power, clk_out, loop stress | transistors, the whole loop less the logic's side (loop bench) |
+| lock, settle, power, clk_out, loop stress | the loop bench's two runs: settle from refrx, the extracted pd and lpf on transistors with a fitted behavioural oscillator and divider chain; lock count, correction, power, clk_out and stress from grelock_core whole on transistors |
 | bandwidth, peaking, phase margin, relock, cold start | the loop model with parameters from transistor runs at the corner |
 | logic scenarios | RTL in Icarus against the loop model (cocotb) |
 | block rows | transistors, each block's bench |
 | coil | a stated pi model (the kit has no inductor model) |
 | spurs at fref and 2fref | the extracted detector, the filter and the receiver on transistors in lock, with a behavioural oscillator of the gain measured at the corner (spur bench); vctrl's tones as narrowband FM |
-| the drawn detector | its extracted netlist (Magic, capacitance only): pd.toml's pd_quad over mismatch, and the spur figures of the CI run at b8102f8; grelock's other benches simulate the schematic (pending: pd_extracted_loop) |
+| the drawn detector | its extracted netlist (Magic, capacitance only) in pd.toml and in every grelock bench that holds pd (grelock.toml gives pd its layout) |
 | jitter | not built yet (signoff/pending) |
 
 ## Logic
@@ -1140,55 +1139,88 @@ You run them with `.venv/bin/python -m pytest tests/behavioural -rP` (-rP shows 
 
 ### Loop bench
 
-You run it at one corner with `signoff sim signoff/grelock.toml loop --corner typ`; each corner runs at its hardest
-reference (typ 306.25 MHz; slow and slow_cold 312.5 MHz; fast 300 MHz). It prints progress lines (`# ...`: each band
-run, the band found, the lock run's start and its expected CPU minutes) and ends with `# cpu_min = ...`.
+You run it at one corner with `signoff sim signoff/grelock.toml loop --corner typ`, or with `make loop CORNER=typ`,
+which adds the lock plot. Each corner runs at its hardest reference (typ 306.25 MHz; slow and slow_cold 312.5 MHz;
+fast 300 MHz). The bench is the specification's two-run form: a settling run in which the oscillator and the divider
+chain are bench models fitted at the corner, and two runs of ten reference cycles of the whole analog top on
+transistors. Both forms hold the extracted detector. The two forms run side by side, at most three ngspice runs at
+once. The long runs print `# NAME run: T ns simulated` every 10 ns, and the bench ends with the CPU minutes of each
+run and `cpu_min`.
+
+The settling run holds refrx, pd and lpf on transistors.
 
 | step | what the bench does |
 |---|---|
-| band search | short runs of the oscillator alone (vctrl from a source at vmid = 0.48 vcc, 16 ns, frequency over the last 8 ns), binary over the band code, then the nearer of the last two codes |
-| lock voltage | one more run of that band 0.3 V towards 16 fref; a straight line through the two gives the preset |
-| deck | grelock_core less the logic's side (vwin, retime, both div4, the feedback converter), each replaced by its input load; the release requests wired straight to the detector, filter and dividers |
-| pre-run | the deck to 21 ns: C1, icp and vctrl preset by .ic, the filter not held, the detector off |
-| placement | the lock run is the pre-run's deck up to 10 ns; the reference's phase then moves smoothly (10 to 17 ns) so the feedback lags it by 90 - 45 or 90 + 45 degrees at the release (the side the pre-run's feedback frequency favours) |
-| lock run | detector on at 20 ns; a 370 ns lock window (settle within 270 ns, then stay within 5 ps for 100 ns); the reference advanced 10 degrees; 100 ns of its response |
-| sources | reference tanh(9 sin), enable a tanh ramp: no breakpoints (design review DR-10) |
-| integration | gear, 4 ps step, abstol 1e-10, vntol 1e-5, rshunt 1e12 |
-| model | the reference step's lag error against the model's phase_step over 100 ns from the first moved reference edge at the detector (model_error_pct, RMS as a share of the step) |
+| band search | the logic's search at vmid (b3 to b0, then the nearer neighbour), the oscillator alone, trap at 2 ps, each trial held 8 ns from its operating point |
+| band curve | the found band held at ten levels of vctrl from 0.5 to 1.9 V, one run each; the level nearest the lock voltage again at 1 ps, which must agree within 0.05% (fit_step_error_pct_settle) |
+| divider chain | the four dividers driven at 16 fref, 200 mV a side (as div_range), loaded by the extracted detector, the wires and the feedback converter: the feedback's swing, common mode, 20-80% edge and delay |
+| oscillator model | th, the feedback's lag in reference cycles, integrates the band curve's offset from 16 fref (a PWL table on vctrl); the oscillator's port capacitance from an AC run at the lock voltage |
+| divider model | th reaches a tanh CML pair through an ideal line of the chain's delay; the pair drives fb_p and fb_n through the last stage's 6.25 kOhm loads, its edge and swing fitted so that the feedback at the detector matches the chain's run |
+| lock estimate | the settling deck run 120 ns from quadrature: the lock phase that aims both forms, and the preset lag's offset read before the enable |
+| settle | C1, icp and vctrl preset at the lock voltage, the detector enabled at 4 ns, the preset lag 45 degrees (aimed at 46.5) behind the lock estimate; gear at 10 ps |
+| judgement | the final phase is the mean lag over 30 ns after the 100 ns stay window; every lag of the stay window within 5 ps of it, the drift across the window within 5 ps and its mean feedback period within 100 ppm of the reference |
+| step | the reference advanced 10 degrees; the model is run at the settling run's band, band curve and lock voltage, from its own lock, and both responses are timed from the first moved reference rise at the detector; the window ends one reference cycle after both stay within 10% of the step |
 
-| figure | meaning |
+The transistor pair holds grelock_core whole (vwin, retime, both div4 and the feedback converter included), with
+every code and request pin driven by a logic output behind 1 kOhm with 50 ps edges and the reference behind 200 Ohm.
+
+| step | what the bench does |
 |---|---|
-| band, fheld_ghz, vctrl_preset_v | the band found, its frequency at vmid, the preset |
-| start_error_deg | the start error's side and size |
-| settle_ns | last excursion of the lag beyond 5 ps from its final value, from the release |
-| lock_phase_deg, lock_phase_ps, fvco_ghz, vctrl_v | the last 100 ns of the lock window |
-| stress_margin_v | least margin of any device in the deck over the whole run |
-| clkout_* | duty, levels and missing cycles of clk_out into 50 fF over the last 100 ns of the lock window |
-| power_vcc_mw, power_vdd_mw, power_mw | the same window |
-| locked | 1 when the lag settled and stayed 100 ns, the feedback ran at fref and no device exceeded its limit |
-| model_error_pct | the model comparison (above) |
+| preset | the same band search at vmid on the oscillator alone in the deck's method and step (gear at 4 ps, abstol 1e-10, vntol 1e-5), then two secant steps on the found band towards 16 fref |
+| pre-run | the pair's own deck to 20.5 ns: fb_rst and hold requested low from the start, so the chain runs through the 20 ns run-in; the detector off |
+| placement | each run moves the reference's phase smoothly from 10 to 17 ns, so that the last feedback rise before 20 ns lags ref_p by the lock estimate plus or minus 5 degrees; prerun_match_ps prints how far the run's feedback rises before 10 ns are from the pre-run's |
+| release | pd_en requested at 20 ns and retimed on ref_e; the judged cycles start at the second ref_p rise after pd_en |
+| verdict | the lag difference of the pair must end below half of its start, and the pair's vctrl difference, averaged over the judged cycles, must be 10 mV or more in the correcting sense |
+| counts | exactly 16 oscillator and 16 clk_out rises between consecutive feedback rises, and one feedback rise in each reference cycle |
+| power, clk_out, stress | each run over its judged cycles (clk_out into 50 fF); stress over the whole run |
 
-The CI run at commit dc5671d (each corner at its hardest reference):
+locked is 1 only where the settling run settled and stayed, the pair corrects, the counts hold and no device of
+either form exceeds its limit. Every printed figure names its run by a comment line or a suffix (`_settle`,
+`_tplus`, `_tminus`).
 
-| corner | band | start | settle_ns | lock_phase_deg | stress_margin_v (worst device) | power_mw (vcc + vdd) | clk_out duty % | model_error_pct | locked | cpu_min |
+| figure | run | meaning |
+|---|---|---|
+| settle_ns | settle | last excursion beyond 5 ps of the final phase, from the enable |
+| start_error_deg_settle, lock_phase_deg_settle | settle | the preset lag against the final phase; the final phase |
+| stay_drift_ps_settle, stay_ppm_settle | settle | drift and mean frequency error across the stay window |
+| model_error_pct | settle | RMS difference from the model's step response, as a share of the step |
+| start_error_deg_tplus, start_error_deg_tminus | tplus, tminus | first judged lag against the settling run's lock phase plus or minus 5 degrees |
+| pair_lag_ratio, pair_vctrl_correcting_mv, pair_ok | tplus and tminus | the pair verdict |
+| power_mw, clkout_* | tplus, then tminus | each run's judged cycles |
+| stress_margin_v | all three | least margin; each run's own with its suffix |
+
+Each row is one `signoff sim signoff/grelock.toml loop --corner CORNER -j 3` run on the extracted detector (`make
+layout` at the commit). The core decks of commit 50221f7 and of the final commit differ only in gmin at fast.
+
+| corner | commit | settle: start, settle_ns, lock_phase_deg | model_error_pct | pair: starts (tplus, tminus), lag ratio, correcting mV | counts | stress_margin_v (worst device, run) | power_mw (vcc + vdd), tplus | clk_out duty %, both runs | locked | cpu_min |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 9 | -45 | 217.5 | 78.62 | 0.057 (xcout.xi2pn d-s 1.263 V) | 27.77 (22.97 + 4.80) | 51.61-51.81 | 4.87 | 1 | 47.6 |
-| slow | 14 | -45 | 183.4 | 69.79 | 0.128 (xpd.xi2n g-s 1.192 V) | 21.68 (17.91 + 3.77) | 50.37-52.46 | 4.10 | 1 | 43.8 |
-| slow_cold | 14 | -45 | 203.3 | 83.53 | 0.088 (xcout.xi2nn d-s 1.232 V) | 21.52 (17.64 + 3.88) | 47.34-48.64 | 2.59 | 1 | 63.8 |
-| fast | 3 | -45 | 200.5 | 84.63 | 0.000 (xpd.xpd n-well to substrate 2.625 V) | 35.88 (29.71 + 6.17) | 52.35-52.52 | 1.97 | 1 | 55.6 |
+{TYP}| slow | 50221f7 | 46.2, 198.8, 88.70 | 22.12 | +3.27, +4.42, 0.378, 147.9 | 16, 16, 1 | 0.0062 (xpd sink HBT c-e 2.194 V, settle) | 22.23 (18.02 + 4.21) | 50.25-54.19 | 1 | 17.1 |
+| slow_cold | 50221f7 | 46.1, 243.7, 95.15 | 13.70 | +3.50, +4.52, 0.210, 124.0 | 16, 16, 1 | -0.0415 (xrt.xf1.xm1p d-s 1.361 V, pair); settle -0.0292 (xpd sink HBT c-e 2.229 V) | 22.21 (17.93 + 4.28) | 47.07-50.01 | 0 | 23.3 |
+| fast | 5048321 | 45.2, 200.4, 85.33 | 6.38 | -3.08, -1.74, 0.015, 109.7 | 16, 16, 1 | -0.0485 (xrt.xf2.xmi1p g-d 1.369 V, pair); settle 0.0000 (xpd hv PMOS well 2.625 V) | 36.68 (29.86 + 6.82) | 52.32-52.53 | 0 | 25.6 |
 
-The loop locks at every corner. At fast the least margin reads 0.000 V because every hv PMOS well on vcc sits at
-vcc itself, 2.625 V there, the junctions' limit to the substrate; the next is the output converter's driver NMOS,
-1.316 V drain to source (3.7 mV). Earlier runs, before the release blocks: commit 2b12211 at typ settled in 229.2 ns at 85.28 degrees,
-25.80 mW, 52.5 CPU minutes (doc/plots/lock.png is now the loop bench at typ of `make plots` at commit ce647bb); the runs at commit 925584d placed the start 180
-degrees off and did not settle (Design failures: The whole loop).
+The settling run settles and stays, and the pair corrects with exact counts, at every corner. locked reads 0 at
+slow_cold and fast on stress: retime's flops kick an internal node past a rail at the reference's clock edges,
+and at slow_cold the detector's sink HBT passes its c-e limit in the +46 degree start (Design failures: The loop
+bench in two runs). model_error_pct misses 20% at slow. The band fit agrees with its half-step run within 0.028%
+at every corner (fit_step_error_pct_settle -0.0245 to -0.0277), and each pair run's feedback rises before the
+reference's move match the pre-run's to 0.000 ps.
 
-The tolerances (design review DR-10): the typical lock run of commit 2b12211, cut at 170 ns (150 ns after the release),
-run twice, with abstol=1e-10 and vntol=1e-5 and with the defaults (gear, 4 ps both): the lag at each of the 46
-feedback edges after the release differs by at most 1.8 ps (at 40 ns, the fastest part of the transient) and by 1.0 ps
-at 158 ns (797.2 against 796.2 ps); both ran through. A full pair (settle time and lock phase) was not run.
+### Whole-transistor lock run (outside CI)
+
+`make loop-full CORNER=slow_cold` runs the former single-run form in build/full_CORNER: grelock_core whole with the
+extracted detector, preset from the deck's own band runs, a 45 degree start, a 370 ns lock window, the final phase
+after the stay window, and the 10 degree step against the model at the run's band and lock voltage. It takes about
+two hours a corner at nice 19 beside other runs.
+
+| corner | run | start (from its final phase) | settle_ns | lock_phase_deg | stress_margin_v (worst device) | power_mw | model_error_pct | locked | cpu_min |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | `make loop-full CORNER=typ`, commit e91046f | -35.7 | 235.5 | 80.63 | 0.0152 (xrt.xf2.xmi1p g-d 1.305 V) | 28.66 | 3.47 | 1 | 47.8 |
+| slow_cold | `make loop-full CORNER=slow_cold`, commit e91046f | +42.5 | 233.8 | 92.44 | -0.0415 (xrt.xf1.xm1p d-s 1.361 V) | 22.18 | 13.83 | 0 | 69.2 |
+
+Both runs ran at nice 19 beside the loop bench's own runs. The start is read from the run's lag_lock.csv: this
+stage aims 45 degrees from quadrature, not from the lock phase. At slow_cold the loop settles and stays, and
+locked reads 0 on retime's stress alone, as in the transistor pair.
 
 ## Not built yet
 
-Integrated jitter and the logic's OpenROAD flow: each stands in signoff/pending with its reason. The drawn detector
-is built and checked (signoff/pd.toml) but not yet in grelock's loop benches (pending: pd_extracted_loop).
+Integrated jitter and the logic's OpenROAD flow: each stands in signoff/pending with its reason.

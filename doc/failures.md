@@ -468,14 +468,15 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
 - **The fast corner's pre-run never left its operating point** (commit 50221f7): dynamic gmin, true gmin and source
   stepping failed, and the transient operating point ran 12 CPU minutes without an end. A copy with gmin 1e-11 (the
   release bench's setting) or without the .ic on the retimed requests completed source stepping. Fix: gmin 1e-11 in
-  the grelock_core decks.
+  the grelock_core decks at fast only, because at typ the same gmin made the pre-run's operating point fail
+  ("timestep too small", initial time point, in the detector's xqr; commit 5048321).
 - **Retime's flops over the lv limit in the transistor pair** (fast and slow_cold, commits 50221f7 and 5048321): at
   fast, xf2's master node ma rises 0.11 V above vdd at a ref_e fall (1.369 V across xmi1p, found in a 2 ns copy of
   the tplus deck); at slow_cold, xf1's node m1 between its series PMOS falls 0.22 V below gnd at the release's clock
   edge, 21.5 ns (1.361 V across xm1p, a 26 ns copy). The former single run left retime out. Not mended here
   (retime is outside the bench); listed under lock and loop_stress.
 - **The detector's sink HBT over its c-e limit at slow_cold** (settling run, +46 degree start): 2.229 V against
-  2.2 V as icp rises during the settle (2.194 V at slow, 2.196 V at typ in earlier runs). Not mended here; listed.
+  2.2 V as icp rises during the settle (2.194 V at slow; at typ the settling run's least margin was 73.5 mV, commit f64efac). Not mended here; listed.
 - **model_agreement 22.12% at slow** (commit 50221f7; 21.29% before the chain's delay was modelled): the bench's
   step response crosses zero near 18 ns and is back within 6 ps by 40 ns, the model's crosses near 30 ns and stays
   10 to 16 ps below zero for 60 ns. Read again from the run's step_settle.csv with the model's parameters measured
