@@ -1190,13 +1190,14 @@ either form exceeds its limit. Every printed figure names its run by a comment l
 | stress_margin_v | all three | least margin; each run's own with its suffix |
 
 Each row is one `signoff sim signoff/grelock.toml loop --corner CORNER -j 3` run on the extracted detector (`make
-layout` at the commit). At slow and slow_cold the decks of commit 50221f7, and at fast those of 5048321, are the decks of dfff87d: the
-commits between them change only gmin, which dfff87d raises at fast alone.
+layout` at the commit). At slow_cold the decks of commit 50221f7, and at fast those of 5048321, are the decks of dfff87d: the commits
+between them change only gmin, which dfff87d raises at fast alone. At slow, 50221f7 and dfff87d gave the same
+figures (17.1 and 20.4 CPU minutes).
 
 | corner | commit | settle: start, settle_ns, lock_phase_deg | model_error_pct | pair: starts (tplus, tminus), lag ratio, correcting mV | counts | stress_margin_v (worst device, run) | power_mw (vcc + vdd), tplus | clk_out duty %, both runs | locked | cpu_min |
 |---|---|---|---|---|---|---|---|---|---|---|
 | typ | dfff87d | 45.4, 232.2, 82.98 | 3.19 | +0.75, +1.68, 0.060, 113.4 | 16, 16, 1 | 0.0151 (xrt.xf2.xmi1p g-d 1.305 V, pair) | 28.70 (23.24 + 5.46) | 51.58-51.99 | 1 | 22.0 |
-| slow | 50221f7 | 46.2, 198.8, 88.70 | 22.12 | +3.27, +4.42, 0.378, 147.9 | 16, 16, 1 | 0.0062 (xpd sink HBT c-e 2.194 V, settle) | 22.23 (18.02 + 4.21) | 50.25-54.19 | 1 | 17.1 |
+| slow | dfff87d | 46.2, 198.8, 88.70 | 22.12 | +3.27, +4.42, 0.378, 147.9 | 16, 16, 1 | 0.0062 (xpd sink HBT c-e 2.194 V, settle) | 22.23 (18.02 + 4.21) | 50.25-54.19 | 1 | 20.4 |
 | slow_cold | 50221f7 | 46.1, 243.7, 95.15 | 13.70 | +3.50, +4.52, 0.210, 124.0 | 16, 16, 1 | -0.0415 (xrt.xf1.xm1p d-s 1.361 V, pair); settle -0.0292 (xpd sink HBT c-e 2.229 V) | 22.21 (17.93 + 4.28) | 47.07-50.01 | 0 | 23.3 |
 | fast | 5048321 | 45.2, 200.4, 85.33 | 6.38 | -3.08, -1.74, 0.015, 109.7 | 16, 16, 1 | -0.0485 (xrt.xf2.xmi1p g-d 1.369 V, pair); settle 0.0000 (xpd hv PMOS well 2.625 V) | 36.68 (29.86 + 6.82) | 52.32-52.53 | 0 | 25.6 |
 
