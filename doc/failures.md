@@ -506,6 +506,51 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   (27.9, 28.2, 16.2, 13.9 deg). It is the kit's HBT operating-point failure met at slow before the refrx node set.
   Not found yet; listed (crossing_ss_bcs_cold_release).
 
+## The loop bench in two runs (benches/loop.py, benches/lockcheck.py)
+- **The band fit moved 0.095% at half its step** (trap, 2 ps against 1 ps, typ, band 8 at 1.3 V). The 2 ps curve
+  came from 10 ns sections in one run, the 1 ps check from a run held at 1.3 V from its operating point, so the
+  figure held the sections' settling as well as the step. Fix: each level of the curve is its own run held from
+  the operating point (8 ns, frequency over the last 3 ns), the same deck as the check: 0.026%.
+- **No progress lines in the sign-off's runs.** The sign-off's start-up file sets norefvalue, and `unset norefvalue`
+  in the deck's control block leaves ngspice silent. Fix: the long runs stop every 10 ns of simulated time, echo the
+  time and resume (spicelib.with_progress); the stops add a few time points (6 in 15,000 in a test deck).
+- **The settling run started 53.5 degrees from its lock** (typ, commit 7f0015f, aimed at 45 from quadrature). The
+  bench model's feedback crosses zero 246 ps after its source (the last stage's load resistors into the detector's
+  input), and ref_p is later in the loop deck than in the receiver's own run. A lock estimate from the detector's
+  mean current into a held icp read 87.5 degrees, and 89.7 with the lags read at the detector, where the loop
+  locked at 83.0. Fix: a 120 ns pre-run of the settling deck from quadrature gives the lock estimate (82.1 degrees)
+  and the preset lag's offset at the detector before the enable, so the settling run starts 45 degrees from the
+  estimate and the transistor pair +-5 degrees from it.
+- **The pair's lock point from its vctrl slopes read -18 degrees** (typ, the first three judged cycles of each run):
+  the slopes of those cycles are not proportional to the lag's distance from lock. Fix: none, the figure is left out.
+  The transistor runs' start errors are printed against the settling run's lock phase.
+- **The two forms search different bands at typ** (trap reads band 8 at vmid 9.7 MHz below 16 fref and band 9 39 MHz
+  above; gear at 4 ps reads band 8 27 MHz below and band 9 22 MHz above). The gap is gear's 0.35% slower oscillator.
+  Each form is preset from its own method's runs and the model is compared at the settling
+  run's band and lock voltage, so both stay consistent. Not changed.
+
+- **The pre-run placed the pair 25 degrees late at slow** (commit a5bab49): the pre-run's deck held pd_en's request
+  in a DC source where the pair's decks hold a B-source, and the operating point started the dividers in another
+  state, so the feedback's rises differed from the first nanosecond. Fix: the pre-run is the pair's own deck;
+  prerun_match_ps prints the largest difference of the feedback's rises before the reference's move (0.000 ps at
+  every corner since).
+- **The fast corner's pre-run never left its operating point** (commit 50221f7): dynamic gmin, true gmin and source
+  stepping failed, and the transient operating point ran 12 CPU minutes without an end. A copy with gmin 1e-11 (the
+  release bench's setting) or without the .ic on the retimed requests completed source stepping. Fix: gmin 1e-11 in
+  the grelock_core decks at fast only, because at typ the same gmin made the pre-run's operating point fail
+  ("timestep too small", initial time point, in the detector's xqr; commit 5048321).
+- **Retime's flops over the lv limit in the transistor pair** (fast and slow_cold, commits 50221f7 and 5048321): at
+  fast, xf2's master node ma rises 0.11 V above vdd at a ref_e fall (1.369 V across xmi1p, found in a 2 ns copy of
+  the tplus deck); at slow_cold, xf1's node m1 between its series PMOS falls 0.22 V below gnd at the release's clock
+  edge, 21.5 ns (1.361 V across xm1p, a 26 ns copy). The former single run left retime out. Not mended here
+  (retime is outside the bench); listed under lock and loop_stress.
+- **The detector's sink HBT over its c-e limit at slow_cold** (settling run, +46 degree start): 2.229 V against
+  2.2 V as icp rises during the settle (2.194 V at slow; at typ the settling run's least margin was 73.5 mV, commit f64efac). Not mended here; listed.
+- **model_agreement 22.12% at slow** (commit 50221f7; 21.29% before the chain's delay was modelled): the bench's
+  step response crosses zero near 18 ns and is back within 6 ps by 40 ns, the model's crosses near 30 ns and stays
+  10 to 16 ps below zero for 60 ns. Read again from the run's step_settle.csv with the model's parameters measured
+  again at slow: 1.6 times the detector's current gives 10%, C1 and C2 alone do little. The cause is not found.
+
 ## The drawn detector (layout/, signoff/pd.toml)
 - **The quadrature bench did not load the detector as the loop does.** benches/pd_quad.sp held icp at 1.2 V by a source
   and drove fb at 1.0 V, 0.125 V a side with 60 ps edges; in the loop icp carries the filter's ripple (about 0.4 V p-p
