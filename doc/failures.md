@@ -301,6 +301,31 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   Final (2a9f7c5: 2.2 kOhm master sink, a wider shifter cascode): typ 71 to 114 degrees (error 23.7, the row met),
   slow 8 to 357 (the count off by several cycles at seven of eight phases; at one phase the second stage was seen to
   miss the first stage's first fall, which starts from the first stage's off-centre reset level), slow_cold 136 to 178, fast 48 to 90.
+- **retime's flops went past the stress limit** (loop bench, run at commit 50221f7 with the extracted detector). At
+  fast (1.26 V, -40 C) xf2's master node ma rose 0.11 V above vdd at a ref_e fall, 1.369 V across xmi1p; at slow_cold
+  (1.14 V, -40 C) xf1's node m1, inside the NOR's PMOS stack, fell 0.22 V below gnd at the release's clock edge, 1.361
+  V across xm1p (limit 1.32 V). Cause: nodes that float for a moment take charge from the edges on the gates beside
+  them. ma floats between its two transmission gates while ck and ckb cross, m1 floats when both stacked PMOS are off,
+  and s floats in the slave while q's stop edge reaches it through the NAND's gates. A scratch deck of retime alone
+  (ref_e from an inverter of refrx's size, the requests from CMOS drivers with 50 ps edges, the core's loads) showed
+  the same kicks, worst 0.178 V over the limit at fast (xf2's slave node s) and 0.063 V at slow_cold (m1). Attempt 1
+  (not committed): the NOR's stack reordered so the request-gated PMOS sits at vdd, the keeping transmission gates at
+  the least width, gate capacitors on ma and s; the worst became xf2's s at fast, 0.114 V over. Attempt 2 (not
+  committed): the NAND's stack reordered so s drives the device at gnd, with a capacitor on its inner node n1. The
+  release bench at fast read -0.013 V (o1b, an output stage's overshoot) and release_phase 20.96 degrees, but the
+  added delay (96 ps at slow_cold in the scratch deck, about 11 degrees) would have taken slow_cold past its 30
+  degrees. Attempt 3 (on a side branch, commit f64496a): the NAND in its first order, its two PMOS cut to 0.5 um so q's stop edge is slow and
+  couples little into s, one small capacitor on s, one on sk, and a weaker first output stage on pd_en; the release
+  path is 11 ps (fast) and 22 ps (slow_cold) quicker than before. The release bench now prints stress_margin_v over
+  every pair of terminals of retime's devices (row release_stress). Attempt 3 at fast reads -0.009 V (xf3's s against
+  its gate neighbours at 1.329 V), release_phase 26.5 degrees; typ reads +0.053 V and 11.7 degrees, slow_cold +0.079 V
+  and 24.5 degrees (`signoff sim signoff/grelock.toml release --corner C`). The row stays pending at fast. What
+  remains: s must be held through the stop edge, for instance by a keeper that is not cut off by the clock, without
+  adding delay to the release path. At slow the release deck's operating point fails with attempt 3 (gmin and source
+  stepping fail, then "timestep too small" at the operating point), while the tree before it (46e2701) passes that
+  operating point at slow: a fault still to find, so slow has no release figures for this retime.
+  Because of that stop, attempt 3 is not in this tree: retime stays as before, and the loop bench's rows lock and
+  loop_stress stay pending at fast and slow_cold on retime's kicks.
 - **The loop deck stopped at a source's breakpoint (design review DR-10).** At the fast corner the loop bench's
   pre-run (C1 and vctrl preset, detector enabled at 20 ns by a PWL source) stopped at 20.0 ns, the enable's corner,
   with "timestep too small" in the feedback converter's HBT (xcore.xcfb.xq1p), with abstol=1e-10 and vntol=1e-5 as
