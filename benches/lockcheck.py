@@ -110,6 +110,14 @@ def pair_verdict(lag_plus, v_plus, lag_minus, v_minus, shrink=SHRINK, dv_min=DV_
     }
 
 
+def midway(t_edges, t_fb):
+    """The feedback rises moved by one common shift to midway between the counted edges."""
+    period = float(np.median(np.diff(t_edges)))
+    k = np.clip(np.searchsorted(t_edges, t_fb) - 1, 0, None)
+    phase = np.angle(np.mean(np.exp(2j * np.pi * (t_fb - t_edges[k]) / period)))
+    return t_fb + (np.pi - phase) / (2 * np.pi) * period
+
+
 def count_verdict(t_osc, t_clk, t_fb, t_ref, n=N):
     """Exactly n oscillator and n clk_out rises between consecutive feedback rises, and exactly one feedback rise
     in each reference cycle, over the span of the feedback rises given."""
@@ -117,8 +125,12 @@ def count_verdict(t_osc, t_clk, t_fb, t_ref, n=N):
     t_clk = _edges(t_clk, "clk_out rises", n + 1)
     t_fb = _edges(t_fb, "feedback rises", 2)
     t_ref = _edges(t_ref, "reference rises", 2)
-    osc = np.diff(np.searchsorted(t_osc, t_fb))
-    clk = np.diff(np.searchsorted(t_clk, t_fb))
+
+    # count between feedback rises moved midway between the counted rises
+    # A feedback rise is a divided oscillator rise, so it can sit within a picosecond of one and wobble across it
+    # from cycle to cycle; counted at the rise itself, a healthy period then reads 15 or 17.
+    osc = np.diff(np.searchsorted(t_osc, midway(t_osc, t_fb)))
+    clk = np.diff(np.searchsorted(t_clk, midway(t_clk, t_fb)))
     ref = t_ref[(t_ref > t_fb[0]) & (t_ref < t_fb[-1])]
     per_ref = np.diff(np.searchsorted(t_fb, ref)) if len(ref) > 1 else np.array([], dtype=int)
     if len(ref) < len(t_fb) - 2:

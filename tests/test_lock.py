@@ -169,6 +169,15 @@ def test_counts_pass():
     assert v["osc_counts"] == [16] * 10
 
 
+def test_counts_feedback_on_an_oscillator_rise_pass():
+    print("counts: feedback rises within 1.5 ps either side of an oscillator rise")
+    t_osc, t_clk, t_fb, t_ref = edge_list()
+    t_fb = t_fb + 3e-12 + np.where(np.arange(len(t_fb)) % 2, 1.5e-12, -1.5e-12)
+    v = lockcheck.count_verdict(t_osc, t_clk, t_fb, t_ref)
+    assert v["ok"], v
+    assert v["osc_counts"] == [16] * 10
+
+
 @pytest.mark.parametrize("where", ["extra", "missing"])
 def test_counts_17_or_15_fail(where):
     print(f"counts: one feedback period with a {where} oscillator rise")
