@@ -1329,7 +1329,7 @@ two hours a corner at nice 19 beside other runs.
 | typ | `make loop-full CORNER=typ`, commit e91046f | -35.7 | 235.5 | 80.63 | 0.0152 (xrt.xf2.xmi1p g-d 1.305 V) | 28.66 | 3.47 | 1 | 47.8 |
 | slow_cold | `make loop-full CORNER=slow_cold`, commit e91046f | +42.5 | 233.8 | 92.44 | -0.0415 (xrt.xf1.xm1p d-s 1.361 V) | 22.18 | 13.83 | 0 | 69.2 |
 
-Both runs ran at nice 19 beside the loop bench's own runs. The start is read from the run's lag_lock.csv: this
+Both runs ran at nice 19 beside the loop bench's own runs. They hold the detector as drawn before its redraw (the design of commit 0179e5d) and the former filter (R1 3.6 kOhm, C1 23.8 pF), so they are not yet a run of this tree's loop. The start is read from the run's lag_lock.csv: this
 stage aims 45 degrees from quadrature, not from the lock phase. At slow_cold the loop settles and stays, and
 locked reads 0 on retime's stress alone, as in the transistor pair.
 
