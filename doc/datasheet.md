@@ -1310,6 +1310,8 @@ figures (17.1 and 20.4 CPU minutes).
 | slow_cold | 50221f7 | 46.1, 243.7, 95.15 | 13.70 | +3.50, +4.52, 0.210, 124.0 | 16, 16, 1 | -0.0415 (xrt.xf1.xm1p d-s 1.361 V, pair); settle -0.0292 (xpd sink HBT c-e 2.229 V) | 22.21 (17.93 + 4.28) | 47.07-50.01 | 0 | 23.3 |
 | fast | 5048321 | 45.2, 200.4, 85.33 | 6.38 | -3.08, -1.74, 0.015, 109.7 | 16, 16, 1 | -0.0485 (xrt.xf2.xmi1p g-d 1.369 V, pair); settle 0.0000 (xpd hv PMOS well 2.625 V) | 36.68 (29.86 + 6.82) | 52.32-52.53 | 0 | 25.6 |
 
+These runs hold the filter as it was before its retune (R1 3.6 kOhm, C1 23.8 pF, C2 0.5 pF, C3 0.32 pF) and the detector as drawn before its redraw; the README's table gives the CI run of this tree.
+
 The settling run settles and stays, and the pair corrects with exact counts, at every corner. locked reads 0 at
 slow_cold and fast on stress: retime's flops kick an internal node past a rail at the reference's clock edges,
 and at slow_cold the detector's sink HBT passes its c-e limit in the +46 degree start (Design failures: The loop
