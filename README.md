@@ -3,7 +3,7 @@
 grelock is a clock-multiplier IP for the general clock generator of a system on chip in IHP SG13G2. You feed it a
 300 to 312.5 MHz CMOS reference and it gives you 16 times that, 4.8 to 5.0 GHz, at clk_out. It is a wide-bandwidth
 XOR-detector loop: an XOR phase detector driving a bipolar current stage into an on-chip passive third-order filter
-(closed-loop bandwidth about 15 MHz), an NPN cross-coupled LC oscillator with MOS varactors and a 16-band MIM bank,
+(closed-loop bandwidth 11 to 15.5 MHz over the corners and references), an NPN cross-coupled LC oscillator with MOS varactors and a 16-band MIM bank,
 an HBT divide-by-2 and three MOS CML divide-by-2 stages that restart at a fixed phase whenever the loop closes, and
 SystemVerilog logic that searches the band by counting, watches the lock and the reference, and holds the registers.
 Every block is hand-written SPICE on the kit's devices (the coil is a stated pi model), simulated in ngspice 45; the
@@ -24,130 +24,146 @@ ref_in ─► refrx ─ref_p/n────────────────�
 
 ## Results
 
-The table below is from the CI run of commit dc5671d: `.ci/run` on a clean clone, which runs pytest and then `signoff
-run signoff/grelock.toml -j 8` on every row at every corner (its spec/values.csv through benches/corner_table.py).
-Only SIGNOFF PASS is signed off; that run ended SIGNOFF OPEN (87 of 92 rows met), every row it found missed being on
-the pending list. The loop locks at all four corners. Each corner runs the loop at its hardest reference (typ 306.25
-MHz, slow and slow_cold 312.5 MHz, fast 300 MHz). "-" is a corner where a row does not bind. The loop bench leaves
-the logic's side of the top (vwin, retime, both div4 and the feedback converter) out of its lock run, each replaced
-by its input load; their own benches judge them at every corner. loop_stress reads 0.0 V at fast because every hv
-PMOS well tied to vcc sits at vcc itself, 2.625 V there, which is the junctions' limit to the substrate.
+The table below is from the CI run of commit f0295ff: `.ci/run` on a clean clone, which runs pytest, draws the
+detector and then `signoff run` on signoff/grelock.toml (every row at every corner) beside signoff/pd.toml (the drawn
+detector). Only SIGNOFF PASS is signed off. That run ended SIGNOFF OPEN for both configurations: every row it found
+missed stands on the pending list (signoff/pending) with its reason. Each corner runs the loop at its hardest
+reference (typ 306.25 MHz, slow and slow_cold 312.5 MHz, fast 300 MHz); the model bench gives its rows at 300,
+306.25 and 312.5 MHz at every corner, shown as a range. "-" is a corner where a row does not bind.
 
-Since then (figures from the CI run of b8102f8, stopped in the loop bench, and the runs named):
-- The detector is drawn (layout/, `make layout`) and checked by signoff/pd.toml: DRC clean, LVS matched (70 devices,
-  9 ports), 23430 um2, 1423 fF of extracted wiring; its fault ln_not_joined is caught by LVS. Its row pd_zero_mean
-  (10 mismatch samples at typ) reads -0.56 to +5.75% of I, 2 outside +-5%: not met (pending).
-- The spur bench runs at every corner: spur_2fref -50.84 (typ), -55.16 (slow), -53.00 (slow_cold), -48.16 (fast)
-  dBc against -40, spur_fref -72.88 to -81.72 dBc against -45 (stretch), on the extracted detector.
-- pd_quad's bench now loads the detector as in the loop; pd_quad misses at slow (+9.65% on the schematic, the sink's
-  base rail; pending) where the former bench read +4.06.
-- grelock's benches still simulate the schematic detector (without its former wire loads): with the extraction in the
-  loop bench, its lock run needed 82 to 116 CPU minutes a corner, past the bench's 110-minute limit (pending:
-  pd_extracted_loop). The CI run of commit 7bbc26a, which holds that choice, had not ended when this README was
-  written.
-- Jitter and the logic's flow are not built yet (signoff/pending).
+Every grelock bench that holds the detector simulates its extraction (Magic, capacitance only); the other blocks are
+their SPICE netlists. The loop bench is the specification's two-run form. The settling run holds refrx, the
+extracted detector and the filter on transistors with the oscillator and the divider chain as bench models fitted
+at the corner. The transistor pair holds the whole analog top on transistors (vwin, retime, both div4 and the
+feedback converter included) for ten reference cycles from +5 and -5 degrees. locked is 1 only where both show lock.
 
-CPU minutes a corner in that run (from each bench's log): loop 47.6 (typ), 43.8 (slow), 63.8 (slow_cold), 55.6
-(fast), against the plan's 20 (pending: loop_time); osc 4.2, 3.6, 4.8, 4.8. The other benches print no CPU time;
-wall minutes a corner in that run, from the file times of their run folders on the loaded machine (an upper bound):
-model 9.2 to 10.0 (the release deck beside the band runs), release 3.9 to 5.2, div_range 1.1 to 1.4, refrx 0.8 to
-1.2, logic 2.6 (once), every other block deck under 1. The sign-off took 76 minutes on 8 cores (the rows 3843 s, the
-three planted faults 733 s, each caught), against the plan's 30 (60 at most), set by the loop bench at slow_cold;
-the whole of `.ci/run` took 77 minutes.
+| row | limit | typ | slow | slow_cold | fast | status | from |
+|---|---|---|---|---|---|---|---|
+| band_low | <= 4.8 GHz | 4.474 | 4.3 | 4.296 | 4.642 | met | osc bench, oscillator on transistors |
+| band_high | >= 5 GHz | 5.316 | 5.146 | 5.148 | 5.453 | met | osc bench, oscillator on transistors |
+| band_overlap | >= 25 % | 52.74 | 48.45 | 51.37 | 56.43 | met | osc bench, oscillator on transistors |
+| lock_typ | >= 1 | 1 | - | - | - | met | loop bench: settling run and transistor pair, extracted pd |
+| lock | >= 1 | 1 | 1 | 0 | 0 | pending at slow_cold and fast: retime's stress | loop bench: settling run and transistor pair, extracted pd |
+| model_agreement | <= 20 % | 2.26 | 6.38 | 4.67 | 5.39 | met | loop bench: settling run against the model |
+| relock | <= 400 ns | 256.8 to 260.8 | 333.9 to 343.2 | 330.6 to 359.2 | 218.4 to 227.5 | met | model bench, three references |
+| coldstart | <= 10 us | 8.258 | 8.093 | 8.093 | 8.43 | met | model bench, RTL on the model |
+| bandwidth_min | >= 8 MHz | 12.13 to 14.35 | 12.22 to 13.57 | 11.13 to 13.42 | 10.96 to 15.51 | met | model bench, three references |
+| bandwidth_max | <= 16 MHz | 12.13 to 14.35 | 12.22 to 13.57 | 11.13 to 13.42 | 10.96 to 15.51 | met | model bench, three references |
+| peaking | <= 2 dB | 1.413 to 1.554 | 1.272 to 1.365 | 1.247 to 1.403 | 1.621 to 1.94 | met | model bench, three references |
+| phase_margin | >= 45 deg | 60.19 to 60.74 | 59.49 to 60.38 | 61.4 to 62.16 | 58.71 to 59.41 | met | model bench, three references |
+| jitter | <= 1.5 ps | - | - | - | - | pending: not built | not built |
+| spur_2fref | <= -40 dBc | -46.92 | -50.22 | -48.87 | -46.2 | met | spur bench, extracted pd |
+| power | <= 40 mW | 29.24 to 29.25 | - | - | - | met | loop bench: transistor pair |
+| spur_fref | <= -45 dBc | -72.99 | -74.36 | -70.85 | -92.26 | met | spur bench, extracted pd (stretch) |
+| jitter_stretch | <= 1 ps | - | - | - | - | not built (stretch) | not built (stretch) |
+| osc_stress | >= 0 V | 0.1031 | 0.1639 | 0.1607 | 0.0369 | met | osc bench |
+| logic_scenarios | <= 0 | 0 | - | - | - | met | logic bench (cocotb on Icarus) |
+| flow_setup | >= 0 ns | - | - | - | - | pending: not built | not built |
+| flow_hold | >= 0 ns | - | - | - | - | pending: not built | not built |
+| flow_drc | <= 0 | - | - | - | - | pending: not built | not built |
+| pd_quad | >= -5 and <= 5 % | 1.487 | 0.6894 | -0.5647 | 1.633 | met | pd_quad bench, extracted pd on refrx and the last divider |
+| loop_stress | >= 0 V | 0.0151 | 0.0802 | -0.0389 | -0.0471 | pending at slow_cold and fast: retime's stress | loop bench: all three runs |
+
+What is open:
+- lock and loop_stress at slow_cold and fast. The settling run settles and stays, the transistor pair corrects and
+  every count is exact at every corner, but retime's flops kick an internal node past a rail at the reference's
+  clock edges (1.359 V at slow_cold, 1.367 V at fast, against 1.32 V). Three redesigns of retime are in the failure
+  notes; the third stops the release deck's operating point at slow, so retime stays as it was.
+- pd_zero_mean (signoff/pd.toml, 10 mismatch samples at typ): -6.90 to +4.77% of I in the CI run, sample 10 outside +-5% (1 of 10), so it stays pending. The schematic reads -1.21 to +6.00% in the
+  same bench; three attempts on the drawing are in the failure notes.
+- clkout_low_5000 at slow in the clkout bench, whose 400 Ohm source is harsher than the oscillator's buffer: in the
+  loop bench's transistor pair the same converter, driven by the oscillator, meets clkout_low at every corner.
+- Integrated jitter and the logic's OpenROAD flow are not built yet.
+
+The block and project rows of signoff/grelock.toml, from the same run (block benches on the schematic of each block, pd extracted):
 
 | row | unit | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| band_low | GHz | 4.478 | 4.3062 | 4.3051 | 4.6419 |
-| band_high | GHz | 5.3302 | 5.1597 | 5.1572 | 5.4644 |
-| band_overlap | % | 56.2357 | 51.7941 | 52.4881 | 60.5699 |
-| lock_typ |  | 1.0 | - | - | - |
-| lock |  | 1.0 | 1.0 | 1.0 | 1.0 |
-| model_agreement | % | 4.87 | 4.1 | 2.59 | 1.97 |
-| relock | ns | 245.707 | 311.201 | 333.591 | 220.833 |
-| coldstart | us | 6.573 | 6.442 | 6.442 | 6.71 |
-| bandwidth_min | MHz | 15.021 | 15.093 | 14.401 | 15.182 |
-| bandwidth_max | MHz | 15.021 | 15.093 | 14.401 | 15.182 |
-| peaking | dB | 1.573 | 1.459 | 1.384 | 1.856 |
-| phase_margin | deg | 56.187 | 54.112 | 57.162 | 55.199 |
-| power | mW | 27.774 | - | - | - |
-| osc_stress | V | 0.0978 | 0.1638 | 0.1608 | 0.0341 |
-| logic_scenarios |  | 0.0 | - | - | - |
-| pd_iup_flat | % | 0.767712 | 1.89511 | 1.06341 | 0.57859 |
-| pd_idn_flat | % | 1.39929 | 2.40319 | 1.58166 | 1.22882 |
-| pd_off | uA | 0.0272105 | 0.183399 | 0.00273099 | 0.00279868 |
-| pd_stress | V | 0.0987504 | 0.103533 | 0.0937891 | 0.06 |
-| pd_quad | % | -0.576972 | 4.05967 | -3.60276 | -1.62406 |
-| lpf_z1m | % | -0.297876 | -4.35953 | -5.00043 | 6.27952 |
-| lpf_z10m | % | -0.337404 | 9.50965 | 7.13956 | -9.58876 |
-| lpf_z100m | % | -2.12757 | -5.60657 | -6.17428 | 1.31094 |
-| lpf_vmid | V | 1.20139 | 1.14033 | 1.14132 | 1.26223 |
-| c2c_quiet |  | 0.0 | 0.0 | 0.0 | 0.0 |
-| c2c_squelch |  | 0.0 | 0.0 | 0.0 | 0.0 |
-| clkout_duty_min_4800 | % | 51.8571 | 52.4984 | 49.7024 | 52.6876 |
-| clkout_duty_max_4800 | % | 51.8648 | 52.6296 | 49.7341 | 52.7074 |
-| clkout_low_4800 | % | -2.93237 | 3.82062 | -2.46832 | -3.12042 |
-| clkout_high_4800 | % | 104.212 | 95.9692 | 98.3468 | 104.446 |
-| clkout_missing_4800 |  | 0.0 | 0.0 | 0.0 | 0.0 |
-| clkout_duty_min_5000 | % | 51.78 | 52.875 | 48.8876 | 52.627 |
-| clkout_duty_max_5000 | % | 51.793 | 52.9981 | 48.9603 | 52.6476 |
-| clkout_low_5000 | % | -2.82019 | 7.49937 | -1.29347 | -3.09939 |
-| clkout_high_5000 | % | 104.027 | 92.5843 | 93.4731 | 104.436 |
-| clkout_missing_5000 |  | 0.0 | 0.0 | 0.0 | 0.0 |
-| clkout_duty_min_5600 | % | - | - | - | 52.4722 |
-| clkout_duty_max_5600 | % | - | - | - | 52.4863 |
-| clkout_low_5600 | % | - | - | - | -3.04969 |
-| clkout_high_5600 | % | - | - | - | 104.41 |
-| clkout_missing_5600 |  | - | - | - | 0.0 |
-| clkout_stress | V | 0.0685322 | 0.159536 | 0.141873 | 0.00246043 |
-| c2c_fb_duty_min | % | 52.2943 | 51.3951 | 52.1165 | 51.9779 |
-| c2c_fb_duty_max | % | 53.0235 | 52.7445 | 53.227 | 52.672 |
-| c2c_fb_missing |  | 0.0 | 0.0 | 0.0 | 0.0 |
-| c2c_fb_stress | V | 0.0873099 | 0.153703 | 0.131044 | 0.0267384 |
-| refrx_skew | ps | 5.84 | 4.25 | 4.25 | 3.73 |
-| refrx_duty_p | % | 50.3425 | 50.2894 | 50.3916 | 50.0653 |
-| refrx_duty_n | % | 50.1875 | 50.275 | 50.4459 | 50.0303 |
-| refrx_stress | V | 1.25073 | 1.18809 | 1.21937 | 1.31232 |
-| refok_fall | ns | 8.76346 | 10.9259 | 11.6161 | 6.97542 |
-| refok_rise | ns | 1.00985 | 1.51716 | 1.54817 | 0.68273 |
-| refok_falls |  | 2.0 | 2.0 | 2.0 | 2.0 |
-| div4_ratio_fb |  | 4.0 | 4.0002 | 4.0 | 3.99997 |
-| div4_ratio_ref |  | 4.00007 | 3.99992 | 3.9998 | 3.99983 |
-| div4_startup |  | 0.0 | 0.0 | 0.0 | 0.0 |
-| div4_stress | V | 1.23143 | 1.16712 | 1.17114 | 1.29482 |
-| vwin_lo_threshold | mV | -0.18985 | -0.0163 | -0.2906 | -0.714 |
-| vwin_hi_threshold | mV | 0.229 | 0.1705 | 0.158 | 0.2945 |
-| vwin_lo_hysteresis | mV | 22.4483 | 21.7814 | 21.3268 | 23.8 |
-| vwin_hi_hysteresis | mV | 22.206 | 21.569 | 21.104 | 23.039 |
-| vwin_chatter |  | 0.0 | 0.0 | 0.0 | 0.0 |
-| vwin_response | ns | 22.44 | 29.24 | 22.43 | 18.76 |
-| vwin_load | fF | 10.482 | 10.6311 | 10.5657 | 10.2628 |
-| vwin_dc | nA | 6.93889e-09 | 6.93889e-09 | 6.93889e-09 | 6.93889e-09 |
-| vwin_power | mW | 0.0628232 | 0.0482798 | 0.0501187 | 0.0824927 |
-| vwin_off_lo | V | 7.72863e-08 | 3.20169e-07 | 1.38167e-09 | 4.91053e-08 |
-| vwin_off_hi | V | 7.72862e-08 | 3.20168e-07 | 1.38167e-09 | 4.91053e-08 |
-| vwin_stress | V | 0.0387038 | 0.116576 | 0.120056 | 0.0283788 |
-| loop_stress | V | 0.0573 | 0.1284 | 0.0884 | 0.0 |
-| clkout_duty_min | % | 51.61 | 50.37 | 47.34 | 52.35 |
-| clkout_duty_max | % | 51.81 | 52.46 | 48.64 | 52.52 |
-| clkout_low | % | -2.74 | 5.52 | -1.77 | -3.1 |
-| clkout_high | % | 104.03 | 92.58 | 93.64 | 104.39 |
-| clkout_cycles |  | 0.0 | 0.0 | 0.0 | 0.0 |
-| div_ratio_4g0 |  | 15.997 | 15.9966 | 15.9987 | 15.9972 |
-| div_ratio_5g9 |  | 15.997 | 16.0011 | 15.9969 | 15.9956 |
-| div_swing_fb | mV | 382.521 | 280.567 | 349.377 | 468.48 |
-| div_swing_hbt | mV | 308.721 | 288.408 | 279.862 | 325.223 |
-| hbt_latch_swing | V | 0.41603 | 0.389684 | 0.378337 | 0.44084 |
-| hbt_latch_vbc | V | 0.386827 | 0.358479 | 0.340697 | 0.412026 |
-| div_stress_vce | V | 1.21425 | 1.11981 | 1.23813 | 1.29635 |
-| div_stress_vcs | V | 2.46037 | 2.33891 | 2.34519 | 2.58011 |
-| div_stress_mos | V | 1.20454 | 1.14 | 1.14479 | 1.26737 |
-| release_phase | deg | 12.4729 | 23.0543 | 27.424 | 26.5858 |
-| release_spread | ns | 0.023292 | 0.029584 | 0.027139 | 0.017908 |
-| hold_open | ns | 0.289339 | 0.32105 | 0.298493 | 0.252408 |
+| pd_iup_flat | % | 0.7688 | 1.888 | 1.063 | 0.5804 |
+| pd_idn_flat | % | 1.337 | 2.354 | 1.526 | 1.152 |
+| pd_off | uA | 0.02691 | 0.1808 | 0.002724 | 0.002787 |
+| pd_stress | V | 0.09833 | 0.103 | 0.09339 | 0.06 |
+| lpf_z1m | % | -0.2915 | -4.095 | -4.767 | 6.043 |
+| lpf_z10m | % | -0.1385 | 10.44 | 7.971 | -9.852 |
+| lpf_z100m | % | -2.327 | -3.097 | -3.929 | -3.099 |
+| lpf_vmid | V | 1.201 | 1.14 to 1.14 | 1.141 | 1.262 to 1.262 |
+| c2c_quiet |  | 0 | 0 | 0 | 0 |
+| c2c_squelch |  | 0 | 0 | 0 | 0 |
+| clkout_duty_min_4800 | % | 52.27 | 53.64 | 50.77 | 52.82 |
+| clkout_duty_max_4800 | % | 52.28 | 53.92 | 50.83 | 52.84 |
+| clkout_low_4800 | % | -2.922 | 6.101 | -1.808 | -3.111 |
+| clkout_high_4800 | % | 104.2 | 96.03 | 99.19 | 104.4 |
+| clkout_missing_4800 |  | 0 | 0 | 0 | 0 |
+| clkout_duty_min_5000 | % | 52.23 | 54.43 | 50.32 | 52.79 |
+| clkout_duty_max_5000 | % | 52.25 | 54.94 | 50.45 | 52.81 |
+| clkout_low_5000 | % | -2.79 | 11.43 | 0.04592 | -3.107 |
+| clkout_high_5000 | % | 104.1 | 92.6 | 94.83 | 104.4 |
+| clkout_missing_5000 |  | 0 | 0 | 0 | 0 |
+| clkout_duty_min_5600 | % | - | - | - | 52.75 |
+| clkout_duty_max_5600 | % | - | - | - | 52.76 |
+| clkout_low_5600 | % | - | - | - | -3.037 |
+| clkout_high_5600 | % | - | - | - | 104.4 |
+| clkout_missing_5600 |  | - | - | - | 0 |
+| clkout_stress | V | 0.06832 | 0.1644 | 0.1461 | 0.002411 |
+| c2c_fb_duty_min | % | 52.32 | 51.57 | 52.1 | 51.92 |
+| c2c_fb_duty_max | % | 53.12 | 52.77 | 53.35 | 52.78 |
+| c2c_fb_missing |  | 0 | 0 | 0 | 0 |
+| c2c_fb_stress | V | 0.08985 | 0.1537 | 0.135 | 0.02755 |
+| refrx_skew | ps | 5.54 | 3.88 | 4.61 | 3.55 |
+| refrx_duty_p | % | 50.34 | 50.29 | 50.39 | 50.06 |
+| refrx_duty_n | % | 50.19 | 50.27 | 50.45 | 50.03 |
+| refrx_stress | V | 1.251 | 1.188 | 1.218 | 1.312 |
+| refok_fall | ns | 8.765 | 10.93 | 11.62 | 6.977 |
+| refok_rise | ns | 1.011 | 1.519 | 1.55 | 0.6842 |
+| refok_falls |  | 2 | 2 | 2 | 2 |
+| div4_ratio_fb |  | 4 | 4 | 4 | 4 |
+| div4_ratio_ref |  | 4 | 4 | 4 | 4 |
+| div4_startup |  | 0 | 0 | 0 | 0 |
+| div4_stress | V | 1.244 | 1.207 | 1.213 | 1.299 |
+| vwin_lo_threshold | mV | -0.1898 | -0.0163 | -0.2906 | -0.7134 |
+| vwin_hi_threshold | mV | 0.229 | 0.1705 | 0.158 | 0.3025 |
+| vwin_lo_hysteresis | mV | 22.45 | 21.78 | 21.33 | 23.8 |
+| vwin_hi_hysteresis | mV | 22.21 | 21.57 | 21.1 | 23.02 |
+| vwin_chatter |  | 0 | 0 | 0 | 0 |
+| vwin_response | ns | 22.44 | 29.24 | 22.43 | 18.72 |
+| vwin_load | fF | 10.48 | 10.63 | 10.57 | 10.26 |
+| vwin_dc | nA | 6.939e-09 | 6.939e-09 | 6.939e-09 | 6.939e-09 |
+| vwin_power | mW | 0.06282 | 0.04828 | 0.05012 | 0.08249 |
+| vwin_off_lo | V | 7.729e-08 to 7.729e-08 | 3.202e-07 to 3.202e-07 | 1.382e-09 to 1.382e-09 | 4.911e-08 |
+| vwin_off_hi | V | 7.729e-08 to 7.729e-08 | 3.202e-07 to 3.202e-07 | 1.382e-09 to 1.382e-09 | 4.911e-08 to 4.911e-08 |
+| vwin_stress | V | 0.0387 | 0.1166 | 0.1201 | 0.02835 |
+| clkout_duty_min | % | 51.56 to 51.59 | 49.6 to 49.75 | 46.8 to 46.84 | 52.29 to 52.3 |
+| clkout_duty_max | % | 51.89 to 52.1 | 54.28 to 54.85 | 50.39 to 50.5 | 52.52 to 52.57 |
+| clkout_low | % | -2.73 to -2.72 | 6.71 to 7.79 | -1.27 to -1.05 | -3.09 |
+| clkout_high | % | 104 to 104 | 91.89 to 91.93 | 92.38 to 92.66 | 104.4 |
+| clkout_cycles |  | 0 | 0 | 0 | 0 |
+| div_ratio_4g0 |  | 16 | 16 | 16 | 16 |
+| div_ratio_5g9 |  | 16 | 16 | 16 | 16 |
+| div_swing_fb | mV | 382.5 | 280.6 | 349.4 | 468.5 |
+| div_swing_hbt | mV | 308.9 | 288.2 | 279.6 | 325 |
+| hbt_latch_swing | V | 0.4153 | 0.3899 | 0.3783 | 0.4402 |
+| hbt_latch_vbc | V | 0.3866 | 0.3583 | 0.3403 | 0.4118 |
+| div_stress_vce | V | 1.214 | 1.12 | 1.238 | 1.296 |
+| div_stress_vcs | V | 2.46 | 2.339 | 2.345 | 2.58 |
+| div_stress_mos | V | 1.205 | 1.14 | 1.145 | 1.267 |
+| release_phase | deg | 10.73 | 24.27 | 28.55 | 28.26 |
+| release_spread | ns | 0.02329 | 0.02958 | 0.02714 | 0.01791 |
+| hold_open | ns | 0.2905 | 0.3223 | 0.2995 | 0.2536 |
 
-The plots in doc/plots/ come from `make plots` at commit ce647bb (the blocks of the CI run): tuning.png is the
-oscillator bench at typical, lock.png the loop bench at typical (settle 217.5 ns, model_error_pct 4.87, 45.4 CPU
-minutes, as in the CI run). `make plots` rewrites both.
+The plots in doc/plots/ are older than this run: tuning.png and lock.png come from `make plots` at commit ce647bb (before the two-run loop bench and the filter's retune), pd_layout.png from `make layout-png` at commit 41d75f4 (the drawing of this tree). `make plots` rewrites the first two.
+
+### Run time
+
+CPU minutes a corner, from each bench's log in the CI run (typ / slow / slow_cold / fast): loop 27.2 / 25.0 /
+33.4 / 32.3 against the 45 allowed (the settling run 5 to 6, each transistor run 7 to 10, the pre-run 2.7, the band
+and chain runs the rest), model 15.6 / 15.0 / 17.3 / 17.3, osc 3.5 (typ), spur 3.4 / 3.1 / 3.1 / 3.0. The block decks
+print no CPU time; from their run folders' times on the loaded machine each takes under 3 wall minutes a corner
+(pd_quad and release the longest). The rows come to about 250 CPU minutes, the three planted faults to about 80 (the
+osc bench and the model bench again at four corners, the logic bench once) and signoff/pd.toml to about 35 (its
+nominal runs and the ten extracted samples at typ), about 360 CPU minutes in all, against the 240 aimed at. The
+critical path is grelock's spec group (2108 s on 8 cores, set by the loop bench at slow_cold and fast beside the
+model bench), then its faults; pd.toml's run (1903 s for its spec group, two runs at a time) ends inside it.
+The whole of `.ci/run` took over 55 minutes (its planted faults were still running when this was written).
 
 ## Use
 
@@ -159,11 +175,13 @@ environment, .venv, from requirements.txt).
 
 | command | what it does | wall time (8 cores) |
 |---|---|---|
-| `make` | the main job: the whole transistor loop at typical, with progress lines as it runs; prints the loop's figures, draws build/main/lock.typ.png, then the verdict of `signoff sim` | about 50 minutes (the loop bench at typ took 47.6 CPU minutes in the CI run; `make` itself was not timed) |
-| `make test` | the tests: pytest (the behavioural loop, the model against ngspice, the spur measurement), `make layout`, then `signoff run` of signoff/pd.toml (the drawn detector, two runs at a time) beside signoff/grelock.toml (every row at every corner), then the open items (signoff/pending) | 77 minutes at dc5671d, before pd.toml ran beside it; pd.toml's own run took 66 minutes beside grelock's in the CI run at b8102f8 |
-| `make layout` | draws the detector: layout/pd.tcl in Magic writes build/layout/pd.gds (the npn cells from the kit's KLayout PCell first), which signoff/pd.toml checks and extracts; `make test` runs it first | about 10 seconds (9 s wall, timed once) |
-| `make plots` | rewrites doc/plots/tuning.png and doc/plots/lock.png, stamped with the commit | about 55 minutes (the osc and loop benches at typ; not timed) |
-| `make plant` | rewrites tests/cases/plant_typ.json, the logic bench's plant parameters, from the model bench at typ | about 5 minutes (`signoff sim signoff/grelock.toml model --corner typ` on a quiet machine took 5, on the blocks of dc5671d before the filter's bleeds, which the model does not see; `make plant` itself was not timed) |
+| `make` | the main job: the loop bench at typical (the settling run and the transistor pair side by side), with progress lines as it runs; prints the figures, draws build/main/lock.typ.png from the settling run, and exits with the verdict of `signoff sim` | about 15 minutes (the loop bench at typ took 27.2 CPU minutes in the CI run, three ngspice runs at a time; `make` itself was not timed) |
+| `make test` | the tests: pytest (the behavioural loop, the model against ngspice, the lock verdicts, the layout's current report, the spur measurement), `make layout`, then `signoff run` of signoff/pd.toml (two runs at a time) beside signoff/grelock.toml (eight), then the open items (signoff/pending) | over 55 minutes in the CI run of f0295ff |
+| `make layout` | draws the detector: layout/pd.tcl in Magic writes build/layout/pd.gds (the npn cells from the kit's KLayout PCell first) and prints each net's wires and cuts against its current (layout/density.py); signoff/pd.toml checks and extracts it | about 10 seconds |
+| `make layout-rc` | the static sink ratio with the detector extracted with resistance and with capacitance only (layout/pd_rc.toml, layout/pd_c.toml, benches/pd_static.sp), outside CI | a few minutes |
+| `make loop-full CORNER=typ` | the whole-transistor lock run at one corner, outside CI (doc/datasheet.md, Whole-transistor lock run) | about two hours at nice 19 |
+| `make plots` | rewrites doc/plots/tuning.png and doc/plots/lock.png, stamped with the commit | about 20 minutes (not timed) |
+| `make plant` | rewrites tests/cases/plant_typ.json, the logic bench's plant parameters, from the model bench at typ | about 6 minutes (not timed) |
 | `make crossings` | the block benches at five crossing corners, outside CI (doc/crossings.md) | about an hour of CPU |
 
 While designing, run one bench at one corner: `signoff sim signoff/grelock.toml loop --corner typ`.
@@ -172,11 +190,11 @@ While designing, run one bench at one corner: `signoff sim signoff/grelock.toml 
 
 | folder | what |
 |---|---|
-| layout/ | pd.tcl (the detector's top), pd_xor.tcl and pd_stage.tcl (its two halves), npn.py (the npn cells), extblock.py (the layer Magic leaves out), plot.py (the layout picture) |
+| layout/ | pd.tcl (the detector's top), pd_xor.tcl and pd_stage.tcl (its two halves), pd_lib.tcl (their drawing helpers), npn.py (the npn cells), extblock.py (the layer Magic leaves out), density.py (wires and cuts against each net's current), pd_rc.toml and pd_c.toml (`make layout-rc`), plot.py (the layout picture) |
 | blocks/ | one block a file (refrx, vco, coil, div2_hbt, div2_cml, retime, pd, lpf, vwin, div4, cml2cmos) and grelock_core.spice, the analog top |
 | rtl/ | the logic in SystemVerilog |
 | model/ | the loop model (loop.py) and its parameter runs at the corner (params.py) |
-| benches/ | osc.py (oscillator bench), loop.py (model and loop benches), spur.py (the spur bench), spicelib.py (raw files, device stress), the block decks, the plot scripts |
-| tests/ | behavioural/ (the loop on ideal blocks), logic/ (the cocotb bench), test_model.py, test_spur.py (the spur measurement), cases/, faults/ (planted test bugs) |
+| benches/ | osc.py (oscillator bench), loop.py (model and loop benches, with the settling run's bench models), lockcheck.py (the lock verdicts), spur.py (the spur bench), spicelib.py (raw files, progress, device stress), the block decks, the plot scripts |
+| tests/ | behavioural/ (the loop on ideal blocks), logic/ (the cocotb bench), test_model.py, test_lock.py (the lock verdicts), test_layout.py (the current report), test_spur.py (the spur measurement), cases/ (kvco.toml, the oscillator gain bench that test_model.py runs), faults/ (planted test bugs) |
 | signoff/ | grelock.limits.toml and pd.limits.toml (locked), grelock.toml (cells, benches, rows, faults), pd.toml (the drawn detector: DRC, LVS, extraction, its row over mismatch, its layout fault), crossings.toml, pending |
 | doc/ | datasheet.md, design_review.rst (the reviews' findings and the runs that cover them), failures.md, crossings.md, plots/ |
