@@ -26,8 +26,11 @@ ref_in ─► refrx ─ref_p/n────────────────�
 
 The table below is from the CI run of commit f0295ff: `.ci/run` on a clean clone, which runs pytest, draws the
 detector and then `signoff run` on signoff/grelock.toml (every row at every corner) beside signoff/pd.toml (the drawn
-detector). Only SIGNOFF PASS is signed off. That run ended SIGNOFF OPEN for both configurations: every row it found
-missed stands on the pending list (signoff/pending) with its reason. Each corner runs the loop at its hardest
+detector). Only SIGNOFF PASS is signed off. In that run signoff/pd.toml ended SIGNOFF OPEN, and signoff/grelock.toml's rows
+ended open (every row it found missed stands on the pending list with its reason), but grelock's verdict was
+SIGNOFF FAIL: its planted fault pd_current_halved was not caught, because with the detector's current halved the
+model bench's lock-phase run finds no zero crossing of the mean current in its sweep at slow, so the model bench
+stops there instead of reading a low bandwidth. That run is therefore not green. Each corner runs the loop at its hardest
 reference (typ 306.25 MHz, slow and slow_cold 312.5 MHz, fast 300 MHz); the model bench gives its rows at 300,
 306.25 and 312.5 MHz at every corner, shown as a range. "-" is a corner where a row does not bind.
 
@@ -163,7 +166,7 @@ osc bench and the model bench again at four corners, the logic bench once) and s
 nominal runs and the ten extracted samples at typ), about 360 CPU minutes in all, against the 240 aimed at. The
 critical path is grelock's spec group (2108 s on 8 cores, set by the loop bench at slow_cold and fast beside the
 model bench), then its faults; pd.toml's run (1903 s for its spec group, two runs at a time) ends inside it.
-The whole of `.ci/run` took over 55 minutes (its planted faults were still running when this was written).
+The whole of `.ci/run` took 57 minutes 24 seconds (grelock's faults group 1295 s).
 
 ## Use
 
@@ -176,7 +179,7 @@ environment, .venv, from requirements.txt).
 | command | what it does | wall time (8 cores) |
 |---|---|---|
 | `make` | the main job: the loop bench at typical (the settling run and the transistor pair side by side), with progress lines as it runs; prints the figures, draws build/main/lock.typ.png from the settling run, and exits with the verdict of `signoff sim` | about 15 minutes (the loop bench at typ took 27.2 CPU minutes in the CI run, three ngspice runs at a time; `make` itself was not timed) |
-| `make test` | the tests: pytest (the behavioural loop, the model against ngspice, the lock verdicts, the layout's current report, the spur measurement), `make layout`, then `signoff run` of signoff/pd.toml (two runs at a time) beside signoff/grelock.toml (eight), then the open items (signoff/pending) | over 55 minutes in the CI run of f0295ff |
+| `make test` | the tests: pytest (the behavioural loop, the model against ngspice, the lock verdicts, the layout's current report, the spur measurement), `make layout`, then `signoff run` of signoff/pd.toml (two runs at a time) beside signoff/grelock.toml (eight), then the open items (signoff/pending) | 57 minutes in the CI run of f0295ff (which failed on a planted fault) |
 | `make layout` | draws the detector: layout/pd.tcl in Magic writes build/layout/pd.gds (the npn cells from the kit's KLayout PCell first) and prints each net's wires and cuts against its current (layout/density.py); signoff/pd.toml checks and extracts it | about 10 seconds |
 | `make layout-rc` | the static sink ratio with the detector extracted with resistance and with capacitance only (layout/pd_rc.toml, layout/pd_c.toml, benches/pd_static.sp), outside CI | a few minutes |
 | `make loop-full CORNER=typ` | the whole-transistor lock run at one corner, outside CI (doc/datasheet.md, Whole-transistor lock run) | about two hours at nice 19 |
