@@ -281,6 +281,11 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   alone (c2c250a) at typ, fast and slow_cold, those decks read 77.33, 82.77 and 80.53 degrees, where the model
   bench of 2c7224f read 77.45, 82.73 and 80.60.
 
+- **The planted fault pd_current_halved was not caught** (CI run of f0295ff). With the detector's current halved, the
+  model bench's lock-phase run finds no rising zero crossing of the mean current over its 63.2 to 98.9 degree sweep
+  at slow, so the model bench exits and bandwidth_min has no value there; a stopped bench is no catch. Cause: the
+  sweep is fixed about the nominal lock phase, and halving I doubles the static offsets' share. Not mended yet: the
+  sweep must step outwards until the current changes sign.
 ## The fixed-phase release (retime, the dividers' reset, benches/release.sp)
 - **The retime flop never released.** The master's NOR had its second PMOS on the inverted request: with the request
   low the NOR's pull-up was open and the master stayed low. Fix: the gate on the request itself.
