@@ -286,6 +286,7 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   at slow, so the model bench exits and bandwidth_min has no value there; a stopped bench is no catch. Cause: the
   sweep is fixed about the nominal lock phase, and halving I doubles the static offsets' share. Not mended yet: the
   sweep must step outwards until the current changes sign.
+
 ## The fixed-phase release (retime, the dividers' reset, benches/release.sp)
 - **The retime flop never released.** The master's NOR had its second PMOS on the inverted request: with the request
   low the NOR's pull-up was open and the master stayed low. Fix: the gate on the request itself.
