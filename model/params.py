@@ -31,7 +31,8 @@ R_REF_DRIVE, T_REF_EDGE = 200, 100e-12  # the reference's CMOS driver
 T_CHAIN_RST = 3e-9                  # the divider chain's reset released once the tank runs
 T_LOCK_IN = 12e-9                   # lock-phase run: chain and tank running
 LOCK_SWEEP_DEG, LOCK_CYCLES = 3.5, 12   # the lock-phase run's lag sweep a cycle, and its cycles
-LOCK_CENTRE_DEG = 80                # the sweep's centre, at ref_p
+LOCK_CENTRE_DEG = 90                # the first sweep's centre, at ref_p: quadrature
+LOCK_SWEEPS = 3                     # sweeps at most, each moved past the last where the current kept its sign
 LOCK_FIT_DEG = 12                   # the line's reach either side of the zero
 # The lock-phase runs read the lag from edges, never the oscillator's frequency, so they take twice the step.
 LOCK_STEP = 2 * STEP
@@ -319,11 +320,22 @@ def detector_lines(c, v_lock, c_vco):
     ]
 
 
-def measure_lock_phase(c, band, v_lock, fref_hz, i_unit, c_vco):
-    """The lag at which the detector's mean current is zero, on its real drive: refrx from the reference's
-    driver and the divider chain from the oscillator. The reference runs LOCK_SWEEP_DEG a cycle slower than the
-    feedback, so the lag sweeps through the lock point; a line through each cycle's mean current gives it."""
-    # run the whole deck at fref for the chain's and the receiver's edges
+def crossing_side(i_mean):
+    """Where the rising zero lies from a sweep without one: +1 above its lags (the current is negative
+    throughout), -1 below (positive throughout), 0 where the current changes sign and the sweep should have held it."""
+    i_mean = np.asarray(i_mean, dtype=float)
+    if not i_mean.size or not np.all(np.isfinite(i_mean)):
+        raise ValueError("the sweep gave no finite currents")
+    if np.all(i_mean < 0):
+        return 1
+    if np.all(i_mean > 0):
+        return -1
+    return 0
+
+
+def lock_prerun(c, band, v_lock, fref_hz, c_vco):
+    """A run of the whole deck at fref for the chain's and the receiver's edges: the last feedback rise and the
+    receiver's delay, which place the sweep's reference."""
     t_pre = T_LOCK_IN + 3e-9
     run_deck(c, "lockphase_pre", chain_lines(c, band, v_lock) + reference_lines(c, fref_hz, 0.0) +
              detector_lines(c, v_lock, c_vco) + [
@@ -342,25 +354,28 @@ def measure_lock_phase(c, band, v_lock, fref_hz, i_unit, c_vco):
     f_start = 1 / np.mean(np.diff(fb[-3:]))
     if abs(f_start / fref_hz - 1) > 0.02:
         raise spicelib.SimError(f"the feedback runs at {f_start / 1e6:.2f} MHz, not near {fref_hz / 1e6:.2f}")
-    f_fb = fref_hz
-    rx_delay = rp[-1] - np.round(rp[-1] * fref_hz) / fref_hz
+    return fb[-1], rp[-1] - np.round(rp[-1] * fref_hz) / fref_hz
 
-    # place ref_p so the lag starts half the sweep above its centre after the run-in
+
+def lock_sweep(c, name, band, v_lock, fref_hz, c_vco, fb_last, rx_delay, centre_deg):
+    """One sweep: the reference runs LOCK_SWEEP_DEG a cycle slower than the feedback, from half the sweep above
+    centre_deg down through it; each cycle's lag and mean detector current."""
+    f_fb = fref_hz
     f_run = f_fb * (1 - LOCK_SWEEP_DEG / 360)
     t_run = 1 / f_run
-    lag0 = (LOCK_CENTRE_DEG + LOCK_SWEEP_DEG * LOCK_CYCLES / 2) / 360 / f_fb
-    fb_at = fb[-1] + np.ceil((T_LOCK_IN - fb[-1]) * f_fb) / f_fb
+    lag0 = (centre_deg + LOCK_SWEEP_DEG * LOCK_CYCLES / 2) / 360 / f_fb
+    fb_at = fb_last + np.ceil((T_LOCK_IN - fb_last) * f_fb) / f_fb
     ref_rise = fb_at - lag0 - rx_delay
     delay = ref_rise - np.ceil(ref_rise / t_run) * t_run + t_run
     tstop = T_LOCK_IN + (LOCK_CYCLES + 1.5) * t_run
-    run_deck(c, "lockphase", chain_lines(c, band, v_lock) + reference_lines(c, f_run, delay) +
+    run_deck(c, name, chain_lines(c, band, v_lock) + reference_lines(c, f_run, delay) +
              detector_lines(c, v_lock, c_vco) + [
         f".options method={METHOD} rshunt=1e12 gmin=1e-11",
         ".control",
         f"tran {LOCK_STEP:.3e} {tstop:.4e} 0 {LOCK_STEP:.3e}",
-        "write lockphase.raw time v(ref_p) v(fb_p) v(fb_n) i(vicp)",
+        f"write {name}.raw time v(ref_p) v(fb_p) v(fb_n) i(vicp)",
         ".endc"])
-    raw = spicelib.read_raw(os.path.join(c.dir, "lockphase.raw"))
+    raw = spicelib.read_raw(os.path.join(c.dir, f"{name}.raw"))
     t = raw["time"]
     rp = spicelib.crossings(t, raw["v(ref_p)"], c.vdd / 2)
     fp = spicelib.crossings(t, raw["v(fb_p)"] - raw["v(fb_n)"])
@@ -374,6 +389,28 @@ def measure_lock_phase(c, band, v_lock, fref_hz, i_unit, c_vco):
         # lag at the cycle's middle; current out of pd into the filter
         lags.append(((fa[0] - a) + (fb_[0] - b)) / 2 / (b - a) * 360)
         means.append((np.interp(b, t, charge) - np.interp(a, t, charge)) / (b - a))
+    return lags, means
+
+
+def measure_lock_phase(c, band, v_lock, fref_hz, i_unit, c_vco):
+    """The lag at which the detector's mean current is zero, on its real drive: refrx from the reference's
+    driver and the divider chain from the oscillator. A sweep that finds the current of one sign throughout is
+    followed by one moved that way by its span, at most LOCK_SWEEPS in all; a line through the cycles gives the zero."""
+    fb_last, rx_delay = lock_prerun(c, band, v_lock, fref_hz, c_vco)
+    span = LOCK_SWEEP_DEG * (LOCK_CYCLES - 2)
+    centre = LOCK_CENTRE_DEG
+    for k in range(LOCK_SWEEPS):
+        name = "lockphase" if k == 0 else f"lockphase_{k + 1}"
+        lags, means = lock_sweep(c, name, band, v_lock, fref_hz, c_vco, fb_last, rx_delay, centre)
+        try:
+            side = crossing_side(means)
+        except ValueError as e:
+            raise spicelib.SimError(f"lock phase: {e}")
+        if side == 0 or k == LOCK_SWEEPS - 1:
+            break
+        print(f"# lock phase: the current keeps its sign over {min(lags):.1f} to {max(lags):.1f} degrees; "
+              f"the next sweep is centred {span * side:+.0f} degrees away", flush=True)
+        centre += span * side
     try:
         return xor_zero(lags, means, i_unit), lags, means
     except ValueError as e:
@@ -450,7 +487,9 @@ def measure(workdir, release=True, workers=2, references=None, band=None, v_lock
     references = tuple(references or (FREF_HZ[c.name],))
     p = {"corner": c.name, "n": N, "window_v": WINDOW_V, "method": METHOD, "step_s": STEP}
     pool = ThreadPoolExecutor(max_workers=workers)
-    rel = pool.submit(measure_release, c) if release else None
+    # the release deck runs beside the band runs, on a thread of its own
+    side = ThreadPoolExecutor(max_workers=1)
+    rel = side.submit(measure_release, c) if release else None
 
     # filter and vmid
     lpf, vmid = measure_filter(c)
@@ -463,7 +502,7 @@ def measure(workdir, release=True, workers=2, references=None, band=None, v_lock
     v_coarse = [COARSE_V[0], vmid, COARSE_V[1]]
     curves = np.array([np.interp(GRID_V, v_coarse, coarse[b][[1, 0, 2]]) for b in range(16)])
 
-    # settle the bands nearest each reference at vmid
+    # settle the two bands nearest each reference at vmid
     targets = [N * f for f in references]
     near = set()
     for t in targets:
@@ -471,25 +510,29 @@ def measure(workdir, release=True, workers=2, references=None, band=None, v_lock
     if band is not None:
         near.add(int(band))
     near = sorted(near)
-    levels = [vmid] + GRID_V
-    settled = dict(zip(near, pool.map(
-        lambda b: band_run(c, b, levels, T_START + T_SETTLE, T_SETTLE, T_MEASURE), near)))
-    for b, f in settled.items():
-        curves[b] = f[1:]
-    f_vmid = {b: float(f[0]) for b, f in settled.items()}
+    f_vmid = dict(zip(near, (float(f[0]) for f in pool.map(
+        lambda b: band_run(c, b, [vmid], T_START + T_SETTLE, T_SETTLE, T_MEASURE), near))))
     print("# settled at vmid: " + ", ".join(f"band {b} {f / 1e9:.4f} GHz" for b, f in f_vmid.items()), flush=True)
 
-    # pick each reference's band and read its lock point
+    # pick each reference's band and settle its curve over the window
     picks = [int(band) if band is not None else pick_band(f_vmid, t) for t in targets]
+    chosen = sorted(set(picks))
+    for b, f in zip(chosen, pool.map(
+            lambda b: band_run(c, b, GRID_V, T_START + T_SETTLE, T_SETTLE, T_MEASURE), chosen)):
+        curves[b] = f
+
+    # scale the other settled bands' coarse curves to their settled vmid, which the search compares
+    for b in set(near) - set(chosen):
+        curves[b] *= f_vmid[b] / np.interp(vmid, GRID_V, curves[b])
+
+    # read each reference's lock point
     points = list(pool.map(lambda k: lock_point(c, picks[k], targets[k], GRID_V, curves[picks[k]], v_lock),
                            range(len(targets))))
 
-    # check the step at the middle reference
+    # check the step at the middle reference, beside the runs below
     k_mid = len(targets) // 2
     b_mid, (v_mid, _, lv_mid, f_mid) = picks[k_mid], points[k_mid]
-    _, f_half, _ = small_step(c, b_mid, v_mid, STEP / 2, f"step_half_band{b_mid:02d}")
-    p["band_step_err_pct"] = check_step(f_mid, f_half)
-    p["step_check"] = {"band": b_mid, "vctrl_v": lv_mid, "f_step_hz": list(f_mid), "f_half_hz": list(f_half)}
+    half = side.submit(small_step, c, b_mid, v_mid, STEP / 2, f"step_half_band{b_mid:02d}")
 
     # current stage and the oscillator's port
     v, up, dn, c_pd = measure_pd(c)
@@ -501,7 +544,7 @@ def measure(workdir, release=True, workers=2, references=None, band=None, v_lock
     p["c_pd_f"] = c_pd
     p["r1_ohm"], p["c1_f"], p["r3_ohm"] = lpf["r1_ohm"], lpf["c1_f"], lpf["r3_ohm"]
     p["c2_f"] = lpf["c2_f"] + c_pd + route_capacitance("icp")
-    p["settled_bands"] = near
+    p["settled_bands"] = chosen
     p["f_vmid_hz"] = {str(b): f for b, f in f_vmid.items()}
 
     # one entry a reference
@@ -532,7 +575,13 @@ def measure(workdir, release=True, workers=2, references=None, band=None, v_lock
         p["release_phase_deg"] = r["release_phase_deg"]
         p["lock_phase_deg"] = phase
         p["lock_phase_run"] = {"lag_deg": lags, "i_mean_a": means}
+
+    # the step's check
+    _, f_half, _ = half.result()
+    p["band_step_err_pct"] = check_step(f_mid, f_half)
+    p["step_check"] = {"band": b_mid, "vctrl_v": lv_mid, "f_step_hz": list(f_mid), "f_half_hz": list(f_half)}
     pool.shutdown()
+    side.shutdown()
     p.update(top)
     return p
 

@@ -175,6 +175,19 @@ def test_lock_phase_garbled_fails():
         params.xor_zero(lags, means + 1e-3, i_unit)
 
 
+def test_lock_phase_sweep_side():
+    # a sweep below the zero reads a negative current throughout, so the next sweep moves up; above it, down
+    i_unit = 0.5e-3
+    lags = np.arange(98.0, 60.0, -3.5)
+    assert params.crossing_side(2 * i_unit / 180 * (lags - 99.5)) == 1
+    assert params.crossing_side(2 * i_unit / 180 * (lags - 55.0)) == -1
+    assert params.crossing_side(2 * i_unit / 180 * (lags - 78.6)) == 0
+    with pytest.raises(ValueError):
+        params.crossing_side([])
+    with pytest.raises(ValueError):
+        params.crossing_side([-1e-6, float("nan")])
+
+
 def test_relock_start_errors_against_lock_phase():
     p = {"release_phase_deg": [77.5, 102.5], "lock_phase_deg": 78.6, "release_spread_deg": 12.5}
     e = loop.start_errors_deg(p)
