@@ -194,39 +194,7 @@ def band_sections(c, band, levels, first, each, meas, step, options, name):
     run_deck(c, name, head(c, "band run") + vco_lines(c, band, f"vct vctrl 0 pwl({pwl})") + [
         options, ".control", f"tran {step:.3e} {tstop:.4e} 0 {step:.3e}", f"write {name}.raw time v(out_p) v(out_n)"])
     edges = rises(raw_of(c, name), "v(out_p)", "v(out_n)")
-    freqs = []
-    for k, v in enumerate(levels):
-        t_end = first + k * each
-        e = edges[(edges > t_end - meas) & (edges <= t_end)]
-        if len(e) < 4:
-            raise spicelib.SimError(f"band {band}: the oscillator did not run at vctrl {v}")
-        freqs.append((len(e) - 1) / (e[-1] - e[0]))
-    return np.array(freqs)
-
-
-def band_search(c, vmid, trial_run):
-    """The logic's search at vmid: b3..b0 set in turn (a bit stays where the band runs slow), then the nearer of
-    the last trial and its neighbour."""
-    target = N * c.fref
-    runs = {}
-
-    def error(b):
-        if b not in runs:
-            runs[b] = trial_run(b)
-            say(f"band {b}: {runs[b] / 1e9:.4f} GHz at vctrl {vmid:.3f} V")
-        return runs[b] - target
-
-    res, trial = 0, 8
-    for step in range(4):
-        if error(trial) < 0:
-            res = trial
-        if step < 3:
-            trial = res | (4 >> step)
-    if error(trial) < 0 and trial == 15:
-        return 15, runs
-    other = trial + 1 if error(trial) < 0 else trial - 1
-    best = trial if abs(error(other)) >= abs(error(trial)) else other
-    return best, runs
+    return params.section_freqs(edges, band, levels, first, each, meas)
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -295,7 +263,7 @@ def transistor_preset(c):
     """The band search and the lock voltage from the transistor oscillator's own runs in the deck's method and
     step: the searched band at vmid, then two secant steps towards N fref."""
     vmid = 0.48 * c.vcc
-    band, runs = band_search(c, vmid, lambda b: gear_band_run(c, b, vmid, f"gband{b}"))
+    band, runs = params.band_search(N * c.fref, lambda b: gear_band_run(c, b, vmid, f"gband{b}"), say)
     target = N * c.fref
     points = [(vmid, runs[band])]
     v2 = vmid + (DV_KVCO if runs[band] < target else -DV_KVCO)
@@ -473,7 +441,7 @@ def settle_band_fit(c):
     """The band search and the band's curve in trap at FIT_STEP, each level held from the operating point, and
     the level nearest the lock voltage again at half the step."""
     vmid = 0.48 * c.vcc
-    band, _ = band_search(c, vmid, lambda b: level_run(c, b, vmid, FIT_STEP, f"tband{b}"))
+    band, _ = params.band_search(N * c.fref, lambda b: level_run(c, b, vmid, FIT_STEP, f"tband{b}"), say)
     f_curve = np.array([level_run(c, band, v, FIT_STEP, f"tcurve{band}_{k}") for k, v in enumerate(FIT_GRID)])
     target = N * c.fref
     if not f_curve[0] < target < f_curve[-1] or np.any(np.diff(f_curve) <= 0):

@@ -124,32 +124,6 @@ def band_lines(c, band):
     return [f"ven en 0 {c.vdd}"] + [f"vb{k} b{k} 0 {c.vdd if (band >> k) & 1 else 0}" for k in range(4)]
 
 
-def band_search(c, vmid):
-    """The logic's search at vmid: b3..b0 set in turn (a bit stays where the band runs slow), then the nearer
-    of the last trial and its neighbour. The same choice as the counter search with one oscillator run a trial
-    (five runs; the model's own pick would run all sixteen bands), read from the run's frequency rather than a
-    count of 0.3% steps."""
-    target = N * c.fref
-    runs = {}
-
-    def error(b):
-        if b not in runs:
-            runs[b] = params.band_run(c, b, [vmid], T_SAR, T_SAR, T_SAR_MEAS)[0]
-            say(f"band {b}: {runs[b] / 1e9:.4f} GHz at vctrl {vmid:.3f} V")
-        return runs[b] - target
-
-    res, trial = 0, 8
-    for step in range(4):
-        if error(trial) < 0:
-            res = trial
-        if step < 3:
-            trial = res | (4 >> step)
-    if error(trial) < 0 and trial == 15:
-        return 15
-    other = trial + 1 if error(trial) < 0 else trial - 1
-    return trial if abs(error(other)) >= abs(error(trial)) else other
-
-
 def lock_point(c, band):
     """The lock voltage on the band's settled curve and the local Kvco from a small step there, as the model
     reads them, and the step's error against a run at half the step."""
@@ -248,7 +222,9 @@ def main():
             # the receiver's delay beside the band search
             delay = pool.submit(receiver_delay, c)
             vmid = 0.48 * c.vcc       # the filter's hold level: 12 of 25 parts of vcc (lpf)
-            band = band_search(c, vmid)
+            # search as the counter does, one short oscillator run a trial
+            band, _ = params.band_search(
+                target, lambda b: params.band_run(c, b, [vmid], T_SAR, T_SAR, T_SAR_MEAS)[0], say)
             say(f"band {band} chosen; settled sections next ({cpu_min():.2f} CPU minutes so far)")
             v_lock, kvco, step_err = lock_point(c, band)
             c_vco = vco_capacitance(c, band, v_lock)

@@ -149,6 +149,11 @@ def band_run(c, band, levels, first, each, t_meas, step=STEP, name=None):
         ".endc"])
     raw = spicelib.read_raw(os.path.join(c.dir, f"{name}.raw"))
     edges = spicelib.crossings(raw["time"], raw["v(out_p)"] - raw["v(out_n)"])
+    return section_freqs(edges, band, levels, first, each, t_meas)
+
+
+def section_freqs(edges, band, levels, first, each, t_meas):
+    """The mean frequency over the last t_meas of each held section, from the oscillator's rising crossings."""
     freqs = []
     for k in range(len(levels)):
         t_end = first + k * each
@@ -157,6 +162,29 @@ def band_run(c, band, levels, first, each, t_meas, step=STEP, name=None):
             raise spicelib.SimError(f"band {band}: the oscillator did not run at vctrl {levels[k]}")
         freqs.append((len(e) - 1) / (e[-1] - e[0]))
     return np.array(freqs)
+
+
+def band_search(target_hz, trial_run, say=print):
+    """The logic's search at vmid: b3..b0 set in turn (a bit stays where the band runs slow), then the nearer of
+    the last trial and its neighbour. trial_run(band) gives the band's frequency; returns the band and the runs."""
+    runs = {}
+
+    def error(b):
+        if b not in runs:
+            runs[b] = trial_run(b)
+            say(f"band {b}: {runs[b] / 1e9:.4f} GHz")
+        return runs[b] - target_hz
+
+    res, trial = 0, 8
+    for step in range(4):
+        if error(trial) < 0:
+            res = trial
+        if step < 3:
+            trial = res | (4 >> step)
+    if error(trial) < 0 and trial == 15:
+        return 15, runs
+    other = trial + 1 if error(trial) < 0 else trial - 1
+    return (trial if abs(error(other)) >= abs(error(trial)) else other), runs
 
 
 # measure the small-signal capacitance of a port

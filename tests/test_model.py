@@ -202,3 +202,15 @@ def test_measure_given_band_serves_one_reference():
         params.measure("/nonexistent", references=params.REFERENCES_HZ, band=8)
     with pytest.raises(ValueError):
         params.measure("/nonexistent", references=(300e6, 312.5e6), v_lock=1.2)
+
+
+def test_band_search_nearest_either_side():
+    # bands 50 MHz apart from 4.5 GHz: the search ends on the nearest band on either side of the target
+    f = {b: 4.5e9 + 50e6 * b for b in range(16)}
+    quiet = lambda text: None  # noqa: E731
+    assert params.band_search(4.93e9, f.get, quiet)[0] == 9
+    assert params.band_search(4.92e9, f.get, quiet)[0] == 8
+    assert params.band_search(4.0e9, f.get, quiet)[0] == 0
+    assert params.band_search(5.9e9, f.get, quiet)[0] == 15
+    # five runs at the most, never all sixteen
+    assert len(params.band_search(4.93e9, f.get, quiet)[1]) <= 5
