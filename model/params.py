@@ -33,7 +33,8 @@ T_LOCK_IN = 12e-9                   # lock-phase run: chain and tank running
 LOCK_SWEEP_DEG, LOCK_CYCLES = 3.5, 12   # the lock-phase run's lag sweep a cycle, and its cycles
 LOCK_CENTRE_DEG = 90                # the first sweep's centre, at ref_p: quadrature
 LOCK_SWEEPS = 3                     # sweeps at most, each moved past the last where the current kept its sign
-LOCK_FIT_DEG = 12                   # the line's reach either side of the zero
+LOCK_FIT_DEG = 8                    # the line's reach either side of the zero: the characteristic curves
+LOCK_SLOPE_SPAN = 4                 # the line's slope within this factor of the static XOR's 2I/180 a degree
 # The lock-phase runs read the lag from edges, never the oscillator's frequency, so they take twice the step.
 LOCK_STEP = 2 * STEP
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -311,7 +312,9 @@ def chain_lines(c, band, vctrl):
 
 def xor_zero(lag_deg, i_mean, i_unit):
     """The lag where the detector's mean current crosses zero: a straight line through the cycles within
-    LOCK_FIT_DEG of the first sign change. The slope must be within 40% of the XOR's 2I/180 a degree."""
+    LOCK_FIT_DEG of the first sign change. The slope must lie within LOCK_SLOPE_SPAN of the XOR's 2I/180 a degree,
+    which rejects a dead, reversed or misread detector: the measured slope at the zero departs from the static one
+    (0.9 to 1.2 times at the four corners, 2.5 times with the current halved at slow)."""
     lag_deg = np.asarray(lag_deg, dtype=float)
     i_mean = np.asarray(i_mean, dtype=float)
     if lag_deg.shape != i_mean.shape or not (np.all(np.isfinite(lag_deg)) and np.all(np.isfinite(i_mean))):
@@ -328,7 +331,7 @@ def xor_zero(lag_deg, i_mean, i_unit):
     if np.count_nonzero(use) < 4:
         raise ValueError(f"only {np.count_nonzero(use)} cycles within {LOCK_FIT_DEG} degrees of the zero")
     slope, offset = np.polyfit(lag_deg[use], i_mean[use], 1)
-    if not 0.6 < slope / (2 * i_unit / 180) < 1.4:
+    if not 1 / LOCK_SLOPE_SPAN < slope / (2 * i_unit / 180) < LOCK_SLOPE_SPAN:
         raise ValueError(f"the mean current moves {slope * 1e6:.2f} uA a degree, not near the XOR's "
                          f"{2 * i_unit / 180 * 1e6:.2f}")
     return float(-offset / slope)

@@ -150,11 +150,15 @@ def test_lock_phase_wrong_gain_or_sign_fails():
     i_unit = 0.5e-3
     lags = np.arange(106.0, 62.0, -3.0)
     means = 2 * i_unit / 180 * (lags - 78.6)
-    # the current read at half or twice its size
+    # a slope of twice the static one still reads its zero; a current misread by a factor of five fails
+    assert params.xor_zero(lags, means * 2, i_unit) == pytest.approx(78.6, abs=1e-6)
     with pytest.raises(ValueError):
-        params.xor_zero(lags, means / 2, i_unit)
+        params.xor_zero(lags, means / 5, i_unit)
     with pytest.raises(ValueError):
-        params.xor_zero(lags, means * 2, i_unit)
+        params.xor_zero(lags, means * 5, i_unit)
+    # a dead detector: the current barely moves with the lag
+    with pytest.raises(ValueError):
+        params.xor_zero(lags, means / 100, i_unit)
     # a reversed detector: the current falls with the lag
     with pytest.raises(ValueError):
         params.xor_zero(lags, -means, i_unit)
