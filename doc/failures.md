@@ -284,8 +284,15 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
 - **The planted fault pd_current_halved was not caught** (CI run of f0295ff). With the detector's current halved, the
   model bench's lock-phase run finds no rising zero crossing of the mean current over its 63.2 to 98.9 degree sweep
   at slow, so the model bench exits and bandwidth_min has no value there; a stopped bench is no catch. Cause: the
-  sweep is fixed about the nominal lock phase, and halving I doubles the static offsets' share. Not mended yet: the
-  sweep must step outwards until the current changes sign.
+  sweep was centred on 80 degrees, below every corner's lock phase (85.7 to 88.5), and with I halved the zero moves
+  to 92 to 100 degrees. Once the sweep held the zero, the line's slope check stopped the bench instead: the measured
+  characteristic curves (its slope grows as the lag falls), so a line over 12 degrees either side of the zero read
+  3.0 times the static XOR's 2I/180 with I halved, against the 40% allowed. Fix: the sweep is centred on quadrature
+  and moved by its span while the current keeps one sign (three sweeps at the most); the line reaches 8 degrees
+  either side of the zero and its slope must lie within a factor of 4 of the static one, which still rejects a dead,
+  reversed or misread detector (0.9 to 1.2 at the four corners, 2.5 with I halved at slow). With the patch applied,
+  `signoff sim signoff/grelock.toml model` at commit cb8c388 reads a lock phase of 92.8, 96.6, 100.2 and 92.0
+  degrees and bw_mhz 6.27, 6.03, 5.65 and 6.00 at the lowest reference (typ, slow, slow_cold, fast), all below 8.
 
 ## The fixed-phase release (retime, the dividers' reset, benches/release.sp)
 - **The retime flop never released.** The master's NOR had its second PMOS on the inverted request: with the request
