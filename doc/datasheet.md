@@ -137,8 +137,10 @@ their reasons.
 
 The model bench (`signoff sim signoff/grelock.toml model --corner C`) measures the blocks at the corner and runs the
 loop model at each reference: 300, 306.25 and 312.5 MHz. At each reference it takes the band that the logic's
-search ends on (the nearest to 16 fref with vctrl held at vmid), the lock voltage on that band's settled curve and
-the local Kvco from a settled step of +-50 mV there. Every band and Kvco run uses trap at 2 ps, and the bench prints
+search ends on (the nearest to 16 fref with vctrl held at vmid, from settled runs of the two bands nearest each
+reference), the lock voltage on that band's settled curve and the local Kvco from a settled step of +-50 mV there.
+The lock phase comes from a sweep of the lag through quadrature, moved by its span while the detector's current keeps
+one sign, and a line within 8 degrees of the zero. Every band and Kvco run uses trap at 2 ps, and the bench prints
 band_step_err_pct, the largest change of a frequency against a run at half the step (at most 0.05%). The sign-off
 rows judge every printed value of bw_mhz, peaking_db, pm_deg and relock_ns.
 
