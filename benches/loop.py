@@ -15,6 +15,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import lockcheck  # noqa: E402
 import spicelib  # noqa: E402
+from model import params  # noqa: E402
 
 N = 16                       # feedback division
 FREFS = {"typ": 306.25e6, "slow": 312.5e6, "slow_cold": 312.5e6, "fast": 300e6}   # the hardest reference a corner
@@ -351,7 +352,6 @@ def power(c, raw, t0, t1):
 def model_parameters(c, band, v_grid, f_curve, v_lock, c_vctrl_extra):
     """The loop model's parameters from the filter's and the current stage's runs at the corner, with the bench's
     band, band curve and lock voltage (not the model bench's own choice)."""
-    from model import params
     workdir = os.path.join(c.dir, "model")
     os.makedirs(workdir, exist_ok=True)
     pc = params.Corner(workdir)
@@ -377,7 +377,6 @@ def model_parameters(c, band, v_grid, f_curve, v_lock, c_vctrl_extra):
 
 
 def vco_capacitance(pc, band, v_lock):
-    from model import params
     return params.port_capacitance(pc, "vco_cap", [f"ven en 0 {pc.vdd}"] + [
         f"vb{k} b{k} 0 {pc.vdd if (band >> k) & 1 else 0}" for k in range(4)] + [
         f"vct vctrl 0 dc {v_lock:.4f} ac 1", params.VCO,
@@ -542,7 +541,6 @@ def feedback_loads():
 
 def fb_capacitance(c):
     """The feedback node's capacitance to ground at the detector: the detector, its wire and the converter."""
-    from model import params
     pc = params.Corner(c.dir)
     with SLOTS:
         return params.port_capacitance(pc, "fb_cap", feedback_loads() + [
@@ -704,7 +702,6 @@ def settling_run(c, lock_out=None):
             band, f_curve, v_lock = settle_band_fit(c)
             chain, c_fb, rx = chain.result(), c_fb.result(), rx.result()
         div = divider_model(c, chain, c_fb)
-        from model import params
         with SLOTS:
             c_vco = vco_capacitance(params.Corner(c.dir), band, v_lock)
         lock_deg, th_offset = lock_estimate(c, band, f_curve, v_lock, c_vco, div, rx)
