@@ -1,28 +1,56 @@
-grelock cml2cmos as clk_out: duty, levels and missing cycles into 50 fF
+grelock cml2cmos as clk_out: duty, levels and missing cycles into 50 fF, from the oscillator's buffer
 
 * power four converters, each from its own source
 vdd vdd 0 {vdd}
+vcc vcc 0 {vcc}
 ven en 0 {vdd}
 vs0 vdd0 0 {vdd}
 vs1 vdd1 0 {vdd}
 vs2 vdd2 0 {vdd}
 vs3 vdd3 0 {vdd}
 
-* drive them at 4.8, 5.0 and 5.6 GHz, 150 mV peak a side about 1.1 V, through the oscillator's buffer taps
-* (400 Ohm: the 360 Ohm level shift and the follower)
-.param amp=0.15 cm=1.1 rsrc=400
-vp0 srcp0 0 sin({cm} {amp} 4.8e9 0 0 0)
-rp0 srcp0 inp0 {rsrc}
-vn0 srcn0 0 sin({cm} {amp} 4.8e9 0 0 180)
-rn0 srcn0 inn0 {rsrc}
-vp1 srcp1 0 sin({cm} {amp} 5.0e9 0 0 0)
-rp1 srcp1 inp1 {rsrc}
-vn1 srcn1 0 sin({cm} {amp} 5.0e9 0 0 180)
-rn1 srcn1 inn1 {rsrc}
-vp2 srcp2 0 sin({cm} {amp} 5.6e9 0 0 0)
-rp2 srcp2 inp2 {rsrc}
-vn2 srcn2 0 sin({cm} {amp} 5.6e9 0 0 180)
-rn2 srcn2 inn2 {rsrc}
+* bias the buffers' sinks from a copy of the oscillator's reference diode
+xrref vcc vbt 0 rppd w=0.5u l=16.5u       ; 8.6 kOhm from vcc: vbt as the oscillator's at slow, 10 to 25 mV low elsewhere
+xqref vbt vbt eref 0 npn13G2v Nx=1
+xreref eref 0 0 rppd w=0.5u l=1.8u
+xcref vbt 0 cap_cmim w=20u l=20u
+
+* drive each buffer as the tank does, a side: fundamental and second harmonic (share h, phase p) about the centre
+* tap, through the tank's own resistance. The buffer's inputs then carry the least swing of the four corners (slow;
+* at 5.6 GHz fast, the only corner that gets there); the sources sit 2% lower, because the buffer's input adds it.
+.param tcm=1.71 rtank=200
+.param a0=0.294 h0=0.082 p0=167
+.param a1=0.319 h1=0.087 p1=167
+.param a2=0.412 h2=0.095 p2=285
+vp0 sp0 0 sin({tcm} {a0} 4.8e9 0 0 0)
+vq0 hp0 sp0 sin(0 {a0*h0} 9.6e9 0 0 {p0})
+rp0 hp0 tp0 {rtank}
+vn0 sn0 0 sin({tcm} {a0} 4.8e9 0 0 180)
+vm0 hn0 sn0 sin(0 {a0*h0} 9.6e9 0 0 {p0})
+rn0 hn0 tn0 {rtank}
+vp1 sp1 0 sin({tcm} {a1} 5.0e9 0 0 0)
+vq1 hp1 sp1 sin(0 {a1*h1} 10e9 0 0 {p1})
+rp1 hp1 tp1 {rtank}
+vn1 sn1 0 sin({tcm} {a1} 5.0e9 0 0 180)
+vm1 hn1 sn1 sin(0 {a1*h1} 10e9 0 0 {p1})
+rn1 hn1 tn1 {rtank}
+vp2 sp2 0 sin({tcm} {a2} 5.6e9 0 0 0)
+vq2 hp2 sp2 sin(0 {a2*h2} 11.2e9 0 0 {p2})
+rp2 hp2 tp2 {rtank}
+vn2 sn2 0 sin({tcm} {a2} 5.6e9 0 0 180)
+vm2 hn2 sn2 sin(0 {a2*h2} 11.2e9 0 0 {p2})
+rn2 hn2 tn2 {rtank}
+
+* buffer and convert; 40 fF on each follower output stands for the first divider, as in the osc bench
+xb0 tp0 tn0 vbt op0 on0 inp0 inn0 vcc 0 vco_buf
+xb1 tp1 tn1 vbt op1 on1 inp1 inn1 vcc 0 vco_buf
+xb2 tp2 tn2 vbt op2 on2 inp2 inn2 vcc 0 vco_buf
+cop0 op0 0 40f
+con0 on0 0 40f
+cop1 op1 0 40f
+con1 on1 0 40f
+cop2 op2 0 40f
+con2 on2 0 40f
 x0 inp0 inn0 en out0 vdd0 0 cml2cmos s=1
 x1 inp1 inn1 en out1 vdd1 0 cml2cmos s=1
 x2 inp2 inn2 en out2 vdd2 0 cml2cmos s=1
@@ -30,11 +58,16 @@ cl0 out0 0 50f
 cl1 out1 0 50f
 cl2 out2 0 50f
 
-* a fourth at 5.0 GHz with 350 mV a side, above the buffer's largest swing, for the stress check only
-vp3 srcp3 0 sin({cm} 0.35 5.0e9 0 0 0)
-rp3 srcp3 inp3 {rsrc}
-vn3 srcn3 0 sin({cm} 0.35 5.0e9 0 0 180)
-rn3 srcn3 inn3 {rsrc}
+* a fourth at 5.0 GHz from a 0.55 V tank, above its largest swing at any corner (0.46 V), for the stress check only
+vp3 sp3 0 sin({tcm} 0.55 5.0e9 0 0 0)
+vq3 hp3 sp3 sin(0 {0.55*h1} 10e9 0 0 {p1})
+rp3 hp3 tp3 {rtank}
+vn3 sn3 0 sin({tcm} 0.55 5.0e9 0 0 180)
+vm3 hn3 sn3 sin(0 {0.55*h1} 10e9 0 0 {p1})
+rn3 hn3 tn3 {rtank}
+xb3 tp3 tn3 vbt op3 on3 inp3 inn3 vcc 0 vco_buf
+cop3 op3 0 40f
+con3 on3 0 40f
 x3 inp3 inn3 en out3 vdd3 0 cml2cmos s=1
 cl3 out3 0 50f
 

@@ -133,23 +133,38 @@ xrc3  c3 er gnd rppd w=0.5u l=38u
 
 * buffer the tank: one emitter-follower pair, AC-coupled
 * The sinks stay biased with en low, so out and buf hold their levels.
+xbuf  tp tn vbt out_p out_n buf_p buf_n vcc gnd vco_buf
+.ends vco
+
+
+* Oscillator buffer: emitter followers, level shift and sinks
+
+.subckt vco_buf in_p in_n bias out_p out_n buf_p buf_n vcc gnd
+
+* bias the bases from vcc
 xrf1  vcc vbf gnd rppd w=0.5u l=5.6u         ; 3 kOhm: vbf = 0.92 vcc
 xrf2  vbf gnd gnd rppd w=0.5u l=69u          ; 36 kOhm
-xcf1  tp fbp cap_cmim w=11.5u l=11.5u        ; 200 fF: about 0.9 of the swing reaches the base
-xcf2  tn fbn cap_cmim w=11.5u l=11.5u
+xcf1  in_p fbp cap_cmim w=11.5u l=11.5u      ; 200 fF: about 0.9 of the swing reaches the base
+xcf2  in_n fbn cap_cmim w=11.5u l=11.5u
 xrfb1 fbp vbf gnd rppd w=0.5u l=58u          ; 30 kOhm
 xrfb2 fbn vbf gnd rppd w=0.5u l=58u
+
+* follow and shift down
 xrcf  vcc cf gnd rppd w=6u l=0.9u            ; 40 ohm: keeps the collectors below the substrate limit
 xqf1  cf fbp out_p gnd npn13G2v Nx=1         ; npn13G2v: 2.2 V collector to emitter
 xqf2  cf fbn out_n gnd npn13G2v Nx=1
 xrs1  out_p buf_p gnd rppd w=1u l=1.1u       ; 360 ohm: shifts buf 0.36 V below out
 xrs2  out_n buf_n gnd rppd w=1u l=1.1u
-xqs1  buf_p vbt es1 gnd npn13G2v Nx=2        ; 1.0 mA sink, 5x the reference
-xqs2  buf_n vbt es2 gnd npn13G2v Nx=2
-xres1 es1 gnd gnd rppd w=2u l=1.2u           ; 190 ohm: as xrer
+
+* sink from the reference
+xqs1  buf_p bias es1 gnd npn13G2v Nx=2       ; 1.0 mA sink, 5x the reference
+xqs2  buf_n bias es2 gnd npn13G2v Nx=2
+xres1 es1 gnd gnd rppd w=2u l=1.2u           ; 190 ohm: the reference's 1 kOhm over 5
 xres2 es2 gnd gnd rppd w=2u l=1.2u
+
+* load the wires
 cw_outp out_p gnd 12f                        ; 60 um
 cw_outn out_n gnd 12f                        ; 60 um
 cw_bufp buf_p gnd 6f                         ; 30 um
 cw_bufn buf_n gnd 6f                         ; 30 um
-.ends vco
+.ends vco_buf
