@@ -16,11 +16,12 @@ xreref eref 0 0 rppd w=0.5u l=1.8u
 xcref vbt 0 cap_cmim w=20u l=20u
 
 * drive each buffer as the tank does, a side: fundamental and second harmonic (share h, phase p) about the centre
-* tap, through the tank's own resistance. The buffer's inputs then carry the least swing of the four corners (slow;
-* at 5.6 GHz fast, the only corner that gets there); the sources sit 2% lower, because the buffer's input adds it.
+* tap, through the tank's own resistance. The buffer's inputs then carry the least swing of the four corners in the
+* osc bench (slow; at 5.6 GHz fast, the only corner that gets there); the sources sit 2% lower, because the buffer's
+* input adds that much.
 .param tcm=1.71 rtank=200
-.param a0=0.294 h0=0.082 p0=167
-.param a1=0.319 h1=0.087 p1=167
+.param a0=0.281 h0=0.082 p0=167
+.param a1=0.312 h1=0.087 p1=167
 .param a2=0.412 h2=0.095 p2=285
 vp0 sp0 0 sin({tcm} {a0} 4.8e9 0 0 0)
 vq0 hp0 sp0 sin(0 {a0*h0} 9.6e9 0 0 {p0})

@@ -246,7 +246,8 @@ its load resistor; the reference's driver is the SoC's and is assumed).
 |---|---|---|
 | ref_in | CMOS driver, 200 Ohm, 100 ps edges | refrx, release, model (lock phase), spur |
 | divider chain input | the oscillator's emitter followers, 35 Ohm | div_range, release |
-| clk_out converter input | the oscillator's buffer taps, 400 Ohm (the 360 Ohm level shift and the follower) | clkout, cml2cmos_quiet |
+| clk_out converter input | the oscillator's own buffer (vco_buf), its inputs driven as the tank: fundamental and second harmonic through 200 Ohm a side | clkout |
+| clk_out converter input, squelch checks | the oscillator's buffer taps, 400 Ohm (the 360 Ohm level shift and the follower) | cml2cmos_quiet |
 | feedback (fb_p, fb_n) | the last divider's 6.25 kOhm loads | c2c_fb, pd_icp, spur |
 | ref_p, ref_n at the detector | refrx's output inverters, 500 Ohm | pd_icp |
 | vctrl | lpf itself (R3 and C3, hold low), its icp set by the source | osc, model (band runs), spur |
@@ -259,6 +260,38 @@ clk_out's duty at 4.8 GHz 52.27% (was 51.86), at 5.0 GHz 52.23 to 52.25% (was 51
 converter's duty 52.32 to 53.12% (was 52.29 to 53.02) and its input capacitance 19.3 fF (was 17.4, now read
 through the source resistance); refrx's skew 5.86 ps (was 5.84); the release's worst first rise 10.64 degrees from
 quadrature (was 12.47). div_range, lpf_ac, pd_icp and cml2cmos_quiet read as before.
+
+The clkout bench drives each converter through vco_buf, the subcircuit that the vco itself instantiates (followers,
+360 Ohm level shift, 1 mA sinks), so the converter sees the buffer's own output impedance, edges and harmonics. Its
+sinks are biased by a copy of the oscillator's reference diode fed from vcc, whose vbt matches the oscillator's at
+slow and reads 10 to 25 mV low at the other corners. Each buffer input carries the tank's least swing of the four
+corners at that frequency, with the tank's second harmonic. The swings are read from the osc bench's band runs at the
+four corners (commit d7bd971), among the bands that serve the frequency inside vctrl 0.7 to 1.7 V; the harmonic, the
+source resistance and the comparison come from 16 ns runs of the vco with the converter on buf_p and buf_n, trap at
+2 ps, on the same bands:
+
+| quantity | 4.8 GHz | 5.0 GHz | 5.6 GHz |
+|---|---|---|---|
+| least tank swing a side (the bench's) | 0.287 V (slow, band 11 at 0.80 V) | 0.318 V (slow, band 13 at 1.53 V) | 0.423 V (fast, band 15 at 2.2 V, 5.52 GHz) |
+| the same at typ, slow_cold, fast | 0.370, 0.305, 0.329 V | 0.403, 0.333, 0.355 V | no other corner gets there |
+| the same in a 16 ns vco run at slow | 0.300 V | 0.325 V | |
+| second harmonic at the tank, share and phase | 8.2%, 167 degrees | 8.7%, 167 degrees | 9.5%, 285 degrees |
+| buffer output into the converter at slow, vco run / bench | 0.236 / 0.226 V a side | 0.247 / 0.243 V a side | |
+| clk_out low level at slow, vco run / bench | 2.83 / 2.59% of vdd | 4.93 / 4.77% of vdd | |
+
+The tank's source resistance, 183 to 198 Ohm a side over the four corners, was read from the swing's fall under a
+2 kOhm differential load across the tank; the bench uses 200 Ohm. The sources sit 2% below the swing, because the
+buffer's input raises its own node by that much. The stress converter's tank swings 0.55 V a side, above the largest
+swing at any corner (0.46 V at typ), and its buffer gives the converter 0.34 V a side at slow and 0.39 V at typ,
+against 0.33 V from the oscillator's own buffer at typ and 5.0 GHz.
+
+The bench's low level at slow sits about 0.2 points under the vco run's on the same band, and inside the spread of
+vco runs at slow at 5.0 GHz over bands and loads (4.53% with the first two dividers on out_p and out_n, 4.79% on band
+14 at 1.03 V). The loop bench's transistor pair at slow (CI run of f0295ff) reads 6.71 to 7.79%. Read cycle by cycle
+there, the low level swings between 2.7 and 7.8% with a period of about eight oscillator cycles while vctrl moves
+between 0.59 and 1.22 V. Neither the clkout bench nor the vco alone holds that pattern, and the loop's clkout rows
+judge it. The loop's method (gear, 4 ps) accounts for about one point of it: band 14 at 1.03 V reads 5.74% in gear at
+4 ps against 4.79% in trap at 2 ps.
 
 ## Logic
 
@@ -655,7 +688,7 @@ figure, at every corner unless the row says otherwise:
 | pd_quad | pd_quad (imean_pct within +-5%) |
 | lpf_ac | lpf_z1m, lpf_z10m (+-15%), lpf_z100m (+-20%), lpf_vmid (1.1-1.3 V) |
 | cml2cmos_quiet | c2c_quiet, c2c_squelch (no edge) |
-| clkout | clkout_duty_min/max, clkout_low/high, clkout_missing at 4800 and 5000 MHz; the same at 5600 MHz at the fast corner only (the only corner whose oscillator reaches it), each converter driven with 150 mV a side; clkout_stress over those three and a fourth at 5000 MHz with 350 mV a side, above the oscillator buffer's largest swing |
+| clkout | clkout_duty_min/max, clkout_low/high, clkout_missing at 4800 and 5000 MHz; the same at 5600 MHz at the fast corner only (the only corner whose oscillator reaches it), each converter driven by the oscillator's buffer from the tank's least swing at the corners; clkout_stress over those three and a fourth at 5000 MHz from a 0.55 V tank, above its largest swing |
 | c2c_fb | c2c_fb_duty_min/max, c2c_fb_missing, c2c_fb_stress |
 | refrx | refrx_skew, refrx_duty_p, refrx_duty_n, refrx_stress, refok_fall, refok_rise, refok_falls |
 | div4 | div4_ratio_fb, div4_ratio_ref, div4_startup, div4_stress |

@@ -151,6 +151,14 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   the four locked corners and the five crossing corners (crossing run 13); every div4 row met, the feedback div4's
   current 14.3 to 16.6 uA at typ. Each div4 now holds 30 MOS (22 before).
 
+- **clk_out's low level 11.43% of vdd at 5.0 GHz at slow in the clkout bench** (limit 10; `signoff sim
+  signoff/grelock.toml clkout --corner slow` at d7bd971). The bench drove each converter with 150 mV a side through
+  400 Ohm, a guess at the buffer. The oscillator's own buffer gives the converter 0.24 to 0.33 V a side at 4.8 and
+  5.0 GHz over the four corners, with an 8% second harmonic, and a run of the vco with the converter on its buffer
+  read 4.93% at slow. Fix: the buffer became the subcircuit vco_buf (the same devices, the vco's figures unchanged),
+  and the bench drives each converter through it from the tank's least swing, second harmonic and 200 Ohm source:
+  4.77% at slow, every clkout row met at the four corners.
+
 ## The whole loop (blocks/grelock_core.spice, benches/loop.py)
 - **First loop run did not lock** (a hand run at typical): the detector's slow enable (above) let the phase run
   for 40 ns, vctrl then overshot and the loop slipped a cycle; the last divider's swing was 203 mV (a 0.25 scale and
