@@ -1,23 +1,37 @@
 * cml2cmos quiet with en low (design review DR-7)
-.param amp=0.15 cm=1.1
 vdd vdd 0 {vdd}
-* hold en low from power-up; inputs through the oscillator's buffer taps (400 Ohm), en from the logic (1 kOhm)
+vcc vcc 0 {vcc}
+
+* bias the buffers' sinks from a copy of the oscillator's reference diode, as the clkout bench does
+xrref vcc vbt 0 rppd w=0.5u l=16.5u
+xqref vbt vbt eref 0 npn13G2v Nx=1
+xreref eref 0 0 rppd w=0.5u l=1.8u
+xcref vbt 0 cap_cmim w=20u l=20u
+
+* case A: en low from power-up, the tank still at its centre tap, through the oscillator's buffer
+.param tcm=1.71 rtank=200 a1=0.312
 vsa vdda 0 {vdd}
 vena ena_src 0 0
 rena ena_src ena 1k
-vcma srca 0 {cm}
-vcna srcna 0 {cm}
-rcpa srca inpa 400
-rcna srcna inna 400
+vta sta 0 {tcm}
+rtpa sta tpa {rtank}
+rtna sta tna {rtank}
+xba tpa tna vbt opa ona inpa inna vcc 0 vco_buf
+copa opa 0 40f
+cona ona 0 40f
 xa inpa inna ena outa vdda 0 cml2cmos s=1
 cla outa 0 50f
-* disable while running
+
+* case B: disabled while the tank runs at 5 GHz with the least swing of the corners (clkout bench)
 venb enb_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 renb enb_src enb 1k
-vipb srcb 0 sin({cm} {amp} 5e9 0 0 0)
-vinb srcnb 0 sin({cm} {amp} 5e9 0 0 180)
-rcpb srcb inpb 400
-rcnb srcnb innb 400
+vtpb spb 0 sin({tcm} {a1} 5e9 0 0 0)
+vtnb snb 0 sin({tcm} {a1} 5e9 0 0 180)
+rtpb spb tpb {rtank}
+rtnb snb tnb {rtank}
+xbb tpb tnb vbt opb onb inpb innb vcc 0 vco_buf
+copb opb 0 40f
+conb onb 0 40f
 xb inpb innb enb outb vdd 0 cml2cmos s=1
 clb outb 0 50f
 .tran 4p 20n

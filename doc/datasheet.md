@@ -1119,13 +1119,13 @@ The header was a title already. The longer reasons moved out of the file:
 
 #### benches/cml2cmos_quiet.sp: converter quiet with en low (design review DR-7)
 
-The sign-off tool supplies the kit models, .param vdd/vcc, .temp and the cml2cmos cell. Both converters run at
-s = 1 (clk_out) into 50 fF; s only scales sizes, the squelch is the same.
+The sign-off tool supplies the kit models, .param vdd/vcc, .temp and the cml2cmos and vco_buf cells. Both
+converters run at s = 1 (clk_out) into 50 fF; s only scales sizes, the squelch is the same.
 
 | case | stimulus | expected |
 |---|---|---|
-| A | inputs at a DC common mode of 1.1 V, no signal, en low for 20 ns from power-up at the DC point; own supply source | out stays low |
-| B | 5 GHz input at 150 mV peak a side, en high until 10 ns (bias settles in about 3 ns), then low | out toggles while en is high, then goes low and stays low |
+| A | the oscillator's buffer (vco_buf) with its inputs at the tank's centre tap through 200 Ohm, no signal, en low for 20 ns from power-up at the DC point; own supply source | out stays low |
+| B | vco_buf driven at 5 GHz with the corners' least tank swing (0.312 V a side) through 200 Ohm, as in the clkout bench; en high until 10 ns (bias settles in about 3 ns), then low | out toggles while en is high, then goes low and stays low |
 
 | figure | meaning |
 |---|---|
