@@ -877,7 +877,7 @@ CI run at b8102f8 (grelock with the drawn detector's extraction; each corner at 
 | static_phase_deg | -5.05 | -1.23 | +5.52 | -4.44 |  |
 | cpu_min | 4.98 | 4.75 | 5.09 | 4.83 |  |
 
-The plan's budget is 3 core-minutes a corner; with the schematic detector the bench took 2.1 to 2.4 (its runs at
+The bench's budget is 3 core-minutes a corner; with the schematic detector the bench took 2.1 to 2.4 (its runs at
 commit 64564f4).
 
 With the filter of b739c1a, the model's method and the drivers above (schematic detector, `signoff sim
@@ -1173,7 +1173,7 @@ The sign-off tool supplies the kit models, .param vdd/vcc, .temp and the lpf cel
 | ideal (the drawn values) | 3.24k | 27.3p | 0.35p | 2.0k | 0.16p |
 | plan | 3.0k | 34p | 1.0p | 2.0k | 0.6p |
 
-The pd and the oscillator add the rest of the plan's C2 and C3 in the loop; the plan's C3 includes the
+The pd and the oscillator add the rest of the design's C2 and C3 in the loop; the design's C3 includes the
 oscillator's vctrl load. The 1 GOhm bias path to 1.2 V sets the operating point and has no effect on \|Z\|.
 
 #### benches/pd_icp.sp: current-stage compliance (design review DR-3)
@@ -1190,7 +1190,7 @@ The sign-off tool supplies the kit models, .param vdd/vcc, .temp and the pd cell
 | figure | meaning |
 |---|---|
 | iup_ua_*, idn_ua_* | +I and -I at icp 0.4, 1.2 and 2.0 V |
-| iup_err_pct, idn_err_pct | worst deviation over 0.4-2.0 V from 500 uA, the plan's value; by design I scales with vcc/R(rppd), so at the slow and fast corners this includes the intended I x R1 tracking |
+| iup_err_pct, idn_err_pct | worst deviation over 0.4-2.0 V from 500 uA, the design value; by design I scales with vcc/R(rppd), so at the slow and fast corners this includes the intended I x R1 tracking |
 | iup_flat_pct, idn_flat_pct | worst deviation over 0.4-2.0 V from the corner's own value at icp = 1.2 V (compliance) |
 | ioff_ua | worst \|icp\| with en = 0 |
 | i_vcc_ma, i_vdd_ma, power_mw | static supply currents at icp 1.2 V, mean of XOR high and low: the value at quadrature |

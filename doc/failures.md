@@ -453,19 +453,19 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   settling from the 45 degree start takes 207 to 305 ns in the model (LoopSim from each corner's parameters), so the
   window can't shrink. Fix taken: the lock run leaves out the logic's side of the top (vwin, retime, both div4 and
   the feedback converter), each replaced by its input load; those blocks are judged by their own benches at every
-  corner. Not met: the plan's 20 CPU minutes a corner (pending: loop_time).
+  corner. Not met: the budget of 20 CPU minutes a corner (pending: loop_time).
 - **The loop deck's solver settings, DR-11 attempt 4** (the CI's fast and slow_cold lock decks of commit bdcf40e cut
   to 60 ns, one option at a time, two runs side by side): KLU 5 to 9% faster with the same points and iterations (the
   tool notes report KLU stopping at the operating point of the whole loop deck, so it is not taken for a 5 to 9%
   gain); reltol 2e-3 8 to 14% fewer points but vctrl 30 to 39 mV off at 60 ns; trtol 1 1.7 to 1.9 times the CPU;
   maxord 2, bypass and itl4 25 change nothing (no point reaches the iteration limit: the 9 to 10% rejected points come
   from the truncation-error test). Matrix load is 80% of the time (2.9 ms an iteration over 2099 equations), so no
-  solver option reaches the plan's 20 CPU minutes; only fewer device evaluations would. The same runs show gear's
+  solver option reaches 20 CPU minutes; only fewer device evaluations would. The same runs show gear's
   frequency error with the step: trtol 1 (2.15 ps mean step against 3.5) ran the oscillator 0.22% faster before the
   loop closed, close to the 0.25% that gear's phase error at those steps gives; the loop deck's oscillator is thus
   about 0.4% slow against a converged run, and the model's band curves (trap, 4 ps) about 0.13% slow, an estimate
   from the formula. Not mended; the loop bench's own band runs use the same deck, so it agrees with itself.
-- **The model's relock assumed the plan's +-30 degree release spread.** The release bench showed 88 to 267 degrees at
+- **The model's relock assumed a +-30 degree release spread.** The release bench showed 88 to 267 degrees at
   slow_cold, slow and fast with the mid-swing divider reset; with those spreads the model's relock was 458 ns (slow)
   and 404 ns (slow_cold) (LoopSim on the parameters of `signoff sim ... model` at commit 0ab7501). Fix: the model
   bench runs the release deck at its corner and takes the spread it measures; with the full-swing reset (16 to 33
@@ -487,7 +487,7 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   relock uses; the model bench runs the release deck beside the band runs, two ngspice runs at a time. The CI run at
   commit dc5671d: the loop bench 47.6 (typ), 43.8 (slow), 63.8 (slow_cold) and 55.6 (fast) CPU minutes (63.1, 59.8,
   86.5 and 78.9 before), settle 183 to 218 ns, the model bench 9.2 to 10.0 wall minutes a corner (15.6 to 17.5), the
-  sign-off 76 minutes (the rows 3843 s, the faults 733 s; 101 minutes before). Not met: the plan's 20 CPU minutes a
+  sign-off 76 minutes (the rows 3843 s, the faults 733 s; 101 minutes before). Not met: the budget of 20 CPU minutes a
   corner and the sign-off's 60 minutes (pending: loop_time). Read again from that run's lock.csv and step.csv (no
   new simulation): a lock window ending at 330 ns keeps 109 to 143 ns of stay, and a 60 ns response window raises
   model_error_pct by 0.5 to 1.1 points (5.74% at most); together they would cut the run by about a fifth, to about 51
