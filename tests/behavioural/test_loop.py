@@ -256,7 +256,7 @@ def test_settles_within_5ps_and_holds(runs, case):
 
 
 def test_settle_time_in_plan_range(runs):
-    """The slower of the two 45 deg starts (with the 0.5% offset) lands in the plan's few hundred ns."""
+    """The slower of the two 45 deg starts (with the 0.5% offset) lands within a few hundred ns."""
     worst = max(runs["start_plus45"]["settle_ns"], runs["start_minus45"]["settle_ns"])
     assert 150 < worst < 400, f"slower 45 deg start settles in {worst:.1f} ns; plan: relock 279 ns nominal, < 355 worst"
 
