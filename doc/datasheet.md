@@ -1358,17 +1358,20 @@ reference's move match the pre-run's to 0.000 ps.
 
 `make loop-full CORNER=slow_cold` runs the former single-run form in build/full_CORNER: grelock_core whole with the
 extracted detector, preset from the deck's own band runs, a 45 degree start, a 370 ns lock window, the final phase
-after the stay window, and the 10 degree step against the model at the run's band and lock voltage. It takes about
-two hours a corner at nice 19 beside other runs.
+after the stay window, and the 10 degree step against the model at the run's band and lock voltage. It is one
+ngspice run of 60 to 80 CPU minutes a corner.
 
 | corner | run | start (from its final phase) | settle_ns | lock_phase_deg | stress_margin_v (worst device) | power_mw | model_error_pct | locked | cpu_min |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | `make loop-full CORNER=typ`, commit e91046f | -35.7 | 235.5 | 80.63 | 0.0152 (xrt.xf2.xmi1p g-d 1.305 V) | 28.66 | 3.47 | 1 | 47.8 |
-| slow_cold | `make loop-full CORNER=slow_cold`, commit e91046f | +42.5 | 233.8 | 92.44 | -0.0415 (xrt.xf1.xm1p d-s 1.361 V) | 22.18 | 13.83 | 0 | 69.2 |
+| typ | `make loop-full CORNER=typ`, commit c02de8a | +50.1 | 261.5 | 87.46 | 0.0153 (xrt.xf2.xmi1p g-d 1.305 V) | 29.21 | 2.28 | 1 | 59.4 |
+| slow_cold | `make loop-full CORNER=slow_cold`, commit c02de8a | +46.7 | 275.4 | 89.19 | -0.0406 (xrt.xf1.xm1p d-s 1.361 V) | 22.64 | 2.73 | 0 | 79.8 |
 
-Both runs ran at nice 19 beside the loop bench's own runs. They hold the detector as drawn before its redraw (the design of commit 0179e5d) and the former filter (R1 3.6 kOhm, C1 23.8 pF), so they are not yet a run of this tree's loop. The start is read from the run's lag_lock.csv: this
-stage aims 45 degrees from quadrature, not from the lock phase. At slow_cold the loop settles and stays, and
-locked reads 0 on retime's stress alone, as in the transistor pair.
+Both runs hold the drawn detector of this tree, extracted, and the retuned filter (R1 3.24 kOhm, C1 27.3 pF), and ran
+side by side with other benches on the 8 cores. The start is read from the run's lag_lock.csv against the final
+phase: this stage aims 45 degrees from quadrature, not from the lock phase. At slow_cold the loop settles and stays,
+and locked reads 0 on the former retime's stress alone, as in the transistor pair. The runs at commit e91046f, with
+the detector before its redraw and the former filter, read 235.5 and 233.8 ns, 3.47 and 13.83% and 47.8 and 69.2 CPU
+minutes.
 
 ## Not built yet
 
