@@ -77,6 +77,7 @@ let ph_min = 360
 let ph_max = 0
 let spread_max = 0
 let open_max = 0
+let stress_peak = 0
 foreach p 0 45 90 135 180 225 270 315
   alterparam ph=$p
   reset
@@ -104,6 +105,42 @@ foreach p 0 45 90 135 180 225 270 315
   let spread = max(max(tpd, tho), trs) - min(min(tpd, tho), trs)
   let spread_max = max(spread_max, spread)
   let open_max = max(open_max, tsw - tho)
+
+  * check the retime devices
+  * Each word is one pair of terminals of a retime device (gate to drain, source and body, drain to source), as
+  * spicelib's stress_checks lists them for blocks/retime.spice. Every pair is judged against the sg13_lv limit.
+  foreach e abs(v(fb_rst)) abs(v(fb_rst)-v(vdd)) abs(v(fb_rst)-v(xrt.o3)) abs(v(fb_rst_req)) abs(v(fb_rst_req)-v(vdd))
++ abs(v(fb_rst_req)-v(xrt.a3b)) abs(v(fb_rst_req)-v(xrt.xf3.ma)) abs(v(hold)) abs(v(hold)-v(vdd))
++ abs(v(hold)-v(xrt.o2)) abs(v(hold_req)) abs(v(hold_req)-v(vdd)) abs(v(hold_req)-v(xrt.a2b))
++ abs(v(hold_req)-v(xrt.xf2.ma)) abs(v(pd_en)) abs(v(pd_en)-v(vdd)) abs(v(pd_en)-v(xrt.o1b)) abs(v(pd_en_req))
++ abs(v(pd_en_req)-v(vdd)) abs(v(pd_en_req)-v(xrt.a1)) abs(v(pd_en_req)-v(xrt.ck)) abs(v(pd_en_req)-v(xrt.ckb))
++ abs(v(pd_en_req)-v(xrt.q1)) abs(v(pd_en_req)-v(xrt.xf1.ma)) abs(v(ref_e)) abs(v(ref_e)-v(vdd))
++ abs(v(ref_e)-v(xrt.ck1)) abs(v(ref_e)-v(xrt.ckb1)) abs(v(vdd)) abs(v(vdd)-v(xrt.a1)) abs(v(vdd)-v(xrt.a2b))
++ abs(v(vdd)-v(xrt.a3b)) abs(v(vdd)-v(xrt.ck)) abs(v(vdd)-v(xrt.ck1)) abs(v(vdd)-v(xrt.ckb)) abs(v(vdd)-v(xrt.ckb1))
++ abs(v(vdd)-v(xrt.o1)) abs(v(vdd)-v(xrt.o1b)) abs(v(vdd)-v(xrt.o2)) abs(v(vdd)-v(xrt.o3)) abs(v(vdd)-v(xrt.q1))
++ abs(v(vdd)-v(xrt.q2)) abs(v(vdd)-v(xrt.q3)) abs(v(vdd)-v(xrt.xf1.ma)) abs(v(vdd)-v(xrt.xf1.mab))
++ abs(v(vdd)-v(xrt.xf2.ma)) abs(v(vdd)-v(xrt.xf2.mab)) abs(v(vdd)-v(xrt.xf3.ma)) abs(v(vdd)-v(xrt.xf3.mab))
++ abs(v(xrt.a1)) abs(v(xrt.a1)-v(xrt.xf1.ma)) abs(v(xrt.a2b)) abs(v(xrt.a2b)-v(xrt.ck)) abs(v(xrt.a2b)-v(xrt.ckb))
++ abs(v(xrt.a2b)-v(xrt.q2)) abs(v(xrt.a2b)-v(xrt.xf2.ma)) abs(v(xrt.a3b)) abs(v(xrt.a3b)-v(xrt.ck))
++ abs(v(xrt.a3b)-v(xrt.ckb)) abs(v(xrt.a3b)-v(xrt.q3)) abs(v(xrt.a3b)-v(xrt.xf3.ma)) abs(v(xrt.ck))
++ abs(v(xrt.ck)-v(xrt.ck1)) abs(v(xrt.ck)-v(xrt.q1)) abs(v(xrt.ck)-v(xrt.q2)) abs(v(xrt.ck)-v(xrt.q3))
++ abs(v(xrt.ck)-v(xrt.xf1.ma)) abs(v(xrt.ck)-v(xrt.xf1.mab)) abs(v(xrt.ck)-v(xrt.xf2.ma))
++ abs(v(xrt.ck)-v(xrt.xf2.mab)) abs(v(xrt.ck)-v(xrt.xf3.ma)) abs(v(xrt.ck)-v(xrt.xf3.mab)) abs(v(xrt.ck1))
++ abs(v(xrt.ckb)) abs(v(xrt.ckb)-v(xrt.ckb1)) abs(v(xrt.ckb)-v(xrt.q1)) abs(v(xrt.ckb)-v(xrt.q2))
++ abs(v(xrt.ckb)-v(xrt.q3)) abs(v(xrt.ckb)-v(xrt.xf1.ma)) abs(v(xrt.ckb)-v(xrt.xf1.mab)) abs(v(xrt.ckb)-v(xrt.xf2.ma))
++ abs(v(xrt.ckb)-v(xrt.xf2.mab)) abs(v(xrt.ckb)-v(xrt.xf3.ma)) abs(v(xrt.ckb)-v(xrt.xf3.mab)) abs(v(xrt.ckb1))
++ abs(v(xrt.o1)) abs(v(xrt.o1)-v(xrt.o1b)) abs(v(xrt.o1)-v(xrt.q1)) abs(v(xrt.o1b)) abs(v(xrt.o2))
++ abs(v(xrt.o2)-v(xrt.q2)) abs(v(xrt.o3)) abs(v(xrt.o3)-v(xrt.q3)) abs(v(xrt.q1)) abs(v(xrt.q1)-v(xrt.xf1.mab))
++ abs(v(xrt.q2)) abs(v(xrt.q2)-v(xrt.xf2.mab)) abs(v(xrt.q3)) abs(v(xrt.q3)-v(xrt.xf3.mab)) abs(v(xrt.xf1.ma))
++ abs(v(xrt.xf1.ma)-v(xrt.xf1.mab)) abs(v(xrt.xf1.mab)) abs(v(xrt.xf2.ma)) abs(v(xrt.xf2.ma)-v(xrt.xf2.mab))
++ abs(v(xrt.xf2.mab)) abs(v(xrt.xf3.ma)) abs(v(xrt.xf3.ma)-v(xrt.xf3.mab)) abs(v(xrt.xf3.mab))
+    let pk = vecmax($e)
+    if pk gt stress_peak
+      let stress_peak = pk
+      set stress_pair = $e
+    end
+  end
+  echo "# oscillator phase $p: retime's worst pair so far $stress_pair at $&stress_peak V"
 end
 let v = ph_min
 echo release_phase_min_deg = $&v
@@ -114,5 +151,7 @@ let v = 1e9*spread_max
 echo release_spread_ns = $&v
 let v = 1e9*open_max
 echo hold_open_ns = $&v
+let v = 1.32 - stress_peak
+echo stress_margin_v = $&v
 .endc
 .end
