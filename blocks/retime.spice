@@ -68,8 +68,8 @@ xmsn ma a gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 * slave, open while ck is high: q = not ma, pulled high at once by a
 xt2n mab ck q gnd sg13_lv_nmos w=0.7u l=0.13u
 xt2p mab ckb q vdd sg13_lv_pmos w=1.4u l=0.13u
-xqkp q qb vdd vdd sg13_lv_pmos w=0.15u l=0.5u
-xqkn q qb gnd gnd sg13_lv_nmos w=0.15u l=0.5u
+xqkp q qb vdd vdd sg13_lv_pmos w=0.15u l=0.5u            ; weak: the release pulls q low through it
+xqkn q qb gnd gnd sg13_lv_nmos w=0.15u l=0.13u           ; short: with it long the core's operating point failed at fast
 xqsp q ab vdd vdd sg13_lv_pmos w=0.3u l=0.13u              ; small: ab's edge couples little into q
 
 .ends retime_flop
