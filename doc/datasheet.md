@@ -862,8 +862,13 @@ and slow_cold were not run again.
 | vdd, gnd | supply | 1.2 V, 0 | |
 
 Three set-dominant flops share one clock buffer: a stop request (pd_en_req low, hold_req high, fb_rst_req high) sets
-its flop through a NAND at once; its release is sampled by the master while the clock input is low and passed by the
-slave on its rise. 96 MOS; static current is leakage only.
+its flop at once, through one NMOS that pulls the master node low and one PMOS that pulls the output high; its release
+is sampled by the master while the clock input is low and passed by the slave on its rise. No node is left floating:
+the master and the slave node are each held by an always-on weak inverter that the transmission gates overpower, and
+the clock's complement passes an always-on transmission gate so that both phases cross together. 64 MOS; static
+current is leakage only. Every lv device of retime stays within 1.32 V over the release bench's eight runs
+(release_stress; least margin 10.5 mV at fast, at the first output inverter of pd_en, and 68 to 119 mV at the other
+corners; `signoff sim signoff/grelock.toml release --corner C`, commit ab4e7dd).
 
 #### div2_hbt and div2_cml reset
 

@@ -330,8 +330,29 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   adding delay to the release path. At slow the release deck's operating point fails with attempt 3 (gmin and source
   stepping fail, then "timestep too small" at the operating point), while the tree before it (46e2701) passes that
   operating point at slow: a fault still to find, so slow has no release figures for this retime.
-  Because of that stop, attempt 3 is not in this tree: retime stays as before, and the loop bench's rows lock and
-  loop_stress stay pending at fast and slow_cold on retime's kicks.
+  Because of that stop, attempt 3 was not merged; its bench print is kept.
+  Attempt 4 (commits c99caa4 and ab4e7dd): a new flop in which every node is driven at all times. The master node
+  and the slave node each have an always-on weak inverter that the transmission gates overpower (the slave's from
+  the first output inverter); a stop sets the flop through one device on each node (an NMOS pulls the master low, a
+  PMOS pulls q high), so there is no NAND, NOR or series stack; q is the slave node itself, and the stage this saves
+  goes to a wider master inverter and slave gate, so the release path keeps its delay (ref_e to fb_rst 211 ps at fast
+  and 403 ps at slow_cold in the scratch deck, against 215 and 406 before). ckb passes an always-on transmission
+  gate, so it crosses ck within 4 to 15 ps and the kicks of the clocked gates cancel. Each request passes one
+  inverter instead of two, because the light second stage, driven by a fast edge, rose 60 mV above vdd at fast
+  (release bench). Two faults were met on the way. A master keeper NMOS of 0.15/0.13 um held ma against the write at
+  slow_cold, so the flop never released; it is now 1 um long. With both slave keepers 0.5 um long, the loop bench's
+  pre-run at fast stopped at its operating point (gmin and source stepping failed, the trouble reported in the
+  detector's HBT x269), where the former retime passes by source stepping; a hand copy of that deck run to 0.2 ns
+  passed with the slave's low keeper at 0.13 um (by dynamic gmin stepping), and at slow_cold every version passed.
+  Release bench (`signoff sim signoff/grelock.toml release --corner C`, commit ab4e7dd, about 2 CPU minutes a
+  corner): stress_margin_v +0.0105 V at fast (vdd to o1, the first output inverter of pd_en, at 1.310 V), +0.0804 V
+  at slow_cold, +0.1193 V at slow, +0.0682 V at typ; release_error_deg 28.30, 28.61, 24.34 and 13.34. The former
+  retime on the same bench (tree of d7bd971 with the print) read -0.0474 V and 28.26 degrees at fast, +0.0626 V and
+  28.56 degrees at slow_cold. The operating point converges at all four corners. Loop bench (`signoff sim
+  signoff/grelock.toml loop --corner C`, commit ab4e7dd): at slow_cold locked = 1, stress_margin_v +0.0779 V in both
+  pair runs (retime's own a1, 1.242 V) and +0.1048 V in the settling run, 24.9 CPU minutes; at fast locked = 0,
+  stress_margin_v -0.0096 V (tplus) and -0.0097 V (tminus), now at the feedback div4's xdfb.xff0.xp3 (g-d 1.330 V),
+  not at retime, 26.6 CPU minutes. The row release_stress is met at every corner.
 - **The loop deck stopped at a source's breakpoint (design review DR-10).** At the fast corner the loop bench's
   pre-run (C1 and vctrl preset, detector enabled at 20 ns by a PWL source) stopped at 20.0 ns, the enable's corner,
   with "timestep too small" in the feedback converter's HBT (xcore.xcfb.xq1p), with abstol=1e-10 and vntol=1e-5 as
@@ -573,8 +594,9 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
 - **Retime's flops over the lv limit in the transistor pair** (fast and slow_cold, commits 50221f7 and 5048321): at
   fast, xf2's master node ma rises 0.11 V above vdd at a ref_e fall (1.369 V across xmi1p, found in a 2 ns copy of
   the tplus deck); at slow_cold, xf1's node m1 between its series PMOS falls 0.22 V below gnd at the release's clock
-  edge, 21.5 ns (1.361 V across xm1p, a 26 ns copy). The former single run left retime out. Not mended here
-  (retime is outside the bench); listed under lock and loop_stress.
+  edge, 21.5 ns (1.361 V across xm1p, a 26 ns copy). The former single run left retime out. Mended in retime
+  (attempt 4, The fixed-phase release): at slow_cold the pair now locks with +0.0779 V; at fast the least margin moves
+  to the feedback div4 (xdfb.xff0.xp3 g-d 1.330 V, -0.0097 V), not mended; listed under lock and loop_stress.
 - **The detector's sink HBT over its c-e limit at slow_cold** (settling run, +46 degree start): 2.229 V against
   2.2 V as icp rises during the settle (2.194 V at slow; at typ the settling run's least margin was 73.5 mV, commit f64efac). Not mended here; listed.
 - **model_agreement 22.12% at slow** (commit 50221f7; 21.29% before the chain's delay was modelled): the bench's
