@@ -352,7 +352,8 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   signoff/grelock.toml loop --corner C`, commit ab4e7dd): at slow_cold locked = 1, stress_margin_v +0.0779 V in both
   pair runs (retime's own a1, 1.242 V) and +0.1048 V in the settling run, 24.9 CPU minutes; at fast locked = 0,
   stress_margin_v -0.0096 V (tplus) and -0.0097 V (tminus), now at the feedback div4's xdfb.xff0.xp3 (g-d 1.330 V),
-  not at retime, 26.6 CPU minutes. The row release_stress is met at every corner.
+  not at retime, whose own least margin there is +0.0115 V (vdd to o1, from the pair runs' printed peaks), 26.6 CPU
+  minutes (a second run of the same tree read the same figures in 23.7). The row release_stress is met at every corner.
 - **The loop deck stopped at a source's breakpoint (design review DR-10).** At the fast corner the loop bench's
   pre-run (C1 and vctrl preset, detector enabled at 20 ns by a PWL source) stopped at 20.0 ns, the enable's corner,
   with "timestep too small" in the feedback converter's HBT (xcore.xcfb.xq1p), with abstol=1e-10 and vntol=1e-5 as
