@@ -193,10 +193,11 @@ Reviews of the landed design with its drawn detector and of the revised plan
        with a phase error of each sign.
      - the loop bench's settling run and transistor run pair (benches/loop.py, rows lock, lock_typ) at every corner, its
        CPU minutes a corner in its log; the whole-transistor run stays as `make loop-full`, outside CI.
-       Status: met: locked at typ and slow in both forms; at slow_cold and fast the settling run settles and the pair
-       corrects with exact counts, and locked reads 0 on retime's stress alone (rows lock and loop_stress pending);
-       25.0 to 33.4 CPU minutes a corner (CI run of f0295ff). make loop-full ran at typ (locked, 47.8 CPU minutes) and
-       slow_cold (locked 0 on retime's stress, 69.2 CPU minutes) at e91046f, with the former drawing and filter.
+       Status: the two-run form runs at every corner, 25.0 to 33.4 CPU minutes a corner (CI run of f0295ff). With
+       retime redrawn (attempt 4), the loop bench at ab4e7dd locks at slow_cold; at fast the settling run settles and
+       the pair corrects with exact counts, and locked reads 0 on the feedback div4's stress alone (-9.7 mV, rows lock
+       and loop_stress pending). make loop-full at c02de8a (this drawing and filter, the former retime): typ locked,
+       59.4 CPU minutes; slow_cold locked 0 on the former retime's stress, 79.8 CPU minutes.
    * - DR-22
      - The loop locked 11 to 20 deg from quadrature (7 to 23% of I) while pd_quad, on ideal drive, read -0.6 to
        +4.1%; at slow the start error reached about 43 deg where relock assumed 23.
@@ -243,9 +244,9 @@ Reviews of the landed design with its drawn detector and of the revised plan
      - every stimulus through its driver's output impedance with real edges, or from the driving block.
      - the block decks; row pd_quad on refrx and the divider chain.
        Status: met in the block decks but two: the release deck takes ref_in from its source without the 200 Ohm,
-       because with it the operating point failed at slow in div2_hbt's bias HBT (a fault not yet found); the clkout
-       deck's 400 Ohm source reads clk_out's low level 11.4% at slow, where the oscillator's own buffer in the loop
-       bench gives 7.8% (clkout_low_5000 pending).
+       because with it the operating point failed at slow in div2_hbt's bias HBT (a fault not yet found). The clkout
+       and cml2cmos_quiet decks drive the converter through the oscillator's own buffer (vco_buf) from the tank's
+       least swing: clkout_low_5000 reads 4.77% at slow (clkout bench at 0803da1), met at every corner.
    * - DR-27
      - The lock run held vwin, retime, both div4 and the feedback converter as capacitors, released pd_en from an
        ideal source, and its power left out their 0.6 mW and the logic's.

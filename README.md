@@ -67,16 +67,17 @@ feedback converter included) for ten reference cycles from +5 and -5 degrees. lo
 | pd_quad | >= -5 and <= 5 % | 1.487 | 0.6894 | -0.5647 | 1.633 | met | pd_quad bench, extracted pd on refrx and the last divider |
 | loop_stress | >= 0 V | 0.0151 | 0.0802 | -0.0389 | -0.0471 | pending at slow_cold and fast: retime's stress | loop bench: all three runs |
 
-What is open:
-- lock and loop_stress at slow_cold and fast. The settling run settles and stays, the transistor pair corrects and
-  every count is exact at every corner, but retime's flops kick an internal node past a rail at the reference's
-  clock edges (1.359 V at slow_cold, 1.367 V at fast, against 1.32 V). Three redesigns of retime are in the failure
-  notes; the third stops the release deck's operating point at slow, so retime stays as it was.
-- pd_zero_mean (signoff/pd.toml, 10 mismatch samples at typ): -6.90 to +4.77% of I in the CI run, sample 10 outside +-5% (1 of 10), so it stays pending. The schematic reads -1.21 to +6.00% in the
-  same bench; three attempts on the drawing are in the failure notes.
-- clkout_low_5000 at slow in the clkout bench, whose 400 Ohm source is harsher than the oscillator's buffer: in the
-  loop bench's transistor pair the same converter, driven by the oscillator, meets clkout_low at every corner.
+What is open (the table above predates the changes below; the next CI run replaces it):
+- lock and loop_stress at fast. Retime is redrawn so that no node floats (attempt 4 in the failure notes): the loop
+  bench at ab4e7dd locks at slow_cold (+77.9 mV), and at fast the least margin moves to the feedback div4's
+  xdfb.xff0.xp3 (1.330 V against 1.32 V, -9.7 mV), not mended yet.
+- pd_zero_mean (signoff/pd.toml, 10 mismatch samples at typ): -6.90 to +4.77% of I in the CI run of f0295ff, sample
+  10 outside +-5%. The schematic reads -1.21 to +6.00% in the same bench; three attempts on the drawing are in the
+  failure notes.
 - Integrated jitter and the logic's OpenROAD flow are not built yet.
+
+clkout_low_5000 has left the list: the clkout bench now drives the converter through the oscillator's own buffer and
+reads 4.77% at slow (clkout bench at 0803da1).
 
 The block and project rows of signoff/grelock.toml, from the same run (block benches on the schematic of each block, pd extracted):
 
