@@ -209,7 +209,7 @@ CORE_SAVE = ("time v(xcore.ref_p) v(xcore.fb_p) v(xcore.fb_n) v(xcore.vctrl) v(x
              "v(xcore.out_n) v(clk_out) v(xcore.pd_en_q) v(xcore.hold_q) i(vvcc) i(vvdd)")
 
 
-def core_deck(c, name, band, v_lock, tstop, shift=0.0, t_pd_en=None, t_step=None, stress=None):
+def core_deck(c, name, band, v_lock, tstop, shift=0.0, t_pd_en=None, t_step=None, stress=None, nodesets=()):
     """grelock_core whole: the codes and requests from logic pins, fb_rst and hold released from the start, pd_en
     requested at t_pd_en (never when None) and retimed by the core; C1 and vctrl preset at v_lock."""
     lines = head(c, name) + [f".include {CORE}"] + reference(c, "ref_in", shift, t_step)
@@ -227,6 +227,7 @@ def core_deck(c, name, band, v_lock, tstop, shift=0.0, t_pd_en=None, t_step=None
         f"v(xcore.xrefrx.yb)={c.vdd} v(xcore.ref_p)=0 v(xcore.ref_e)=0",
         # start-up kick into one side of the tank (a bench source)
         "ikick 0 xcore.xvco.tp pulse(0 1m 10p 10p 10p 60p 1)",
+        *nodesets,
         # raise gmin at fast only: there the operating point failed every stepping without it, and at typ the raised
         # gmin made it fail (timestep too small in xpd.xqr)
         ".options gmin=1e-11" if c.name == "fast" else "* gmin at its default",
@@ -240,9 +241,43 @@ def core_deck(c, name, band, v_lock, tstop, shift=0.0, t_pd_en=None, t_step=None
     return lines
 
 
+def pd_nodesets(c, v_lock):
+    """The extracted detector's operating point alone, as it starts in the core decks (en low, ref_p low, fed by
+    the last divider, icp at v_lock), as .nodeset lines for the core decks."""
+    name = "pd_op"
+    run_deck(c, name, head(c, "the detector's operating point") + [
+        "xd4 vdd vdd 0 fb_n fb_p vdd 0 div2_cml s=0.4",
+        "vrp ref_p 0 0", f"vrn ref_n 0 {c.vdd}", "ven en 0 0", f"vicp icp 0 {v_lock:.4f}",
+        "xpd ref_p ref_n fb_p fb_n en icp vdd vcc 0 pd",
+        ".options gmin=1e-11" if c.name == "fast" else "* gmin at its default",
+        OPTIONS, ".control", "op", f"print all > {name}.txt"])
+    text = open(os.path.join(c.dir, f"{name}.txt")).read()
+    nodes = re.findall(r"^xpd\.([^.\s]+) = (\S+)$", text, re.M)
+    if len(nodes) < 50:
+        raise spicelib.SimError(f"the detector's operating point gave {len(nodes)} nodes (see {name}.sp.log)")
+    sets = [f"v(xcore.xpd.{n})={float(v):.4f}" for n, v in nodes]
+    return [".nodeset " + " ".join(sets[k:k + 8]) for k in range(0, len(sets), 8)]
+
+
 def core_run(c, name, band, v_lock, tstop, **kw):
     log = run_deck(c, name, core_deck(c, name, band, v_lock, tstop, **kw), progress=f"{name} run")
     return raw_of(c, name), log
+
+
+def core_prerun(c, band, v_lock, tstop):
+    """The pre-run as it is, and where the core's operating point fails, once more with the detector's own operating
+    point as .nodeset (at typ every stepping failed in the detector's master loop without it, and at fast with it);
+    the runs after it take the same nodesets, so that their decks are the pre-run's."""
+    try:
+        pre, _ = core_run(c, "prerun", band, v_lock, tstop, t_pd_en=T_REL)
+        return pre, ()
+    except spicelib.SimError as e:
+        if "operating point could not be simulated" not in str(e):
+            raise
+    say("pre-run: the operating point failed; again with the detector's operating point as .nodeset")
+    nodesets = pd_nodesets(c, v_lock)
+    pre, _ = core_run(c, "prerun_nodeset", band, v_lock, tstop, t_pd_en=T_REL, nodesets=nodesets)
+    return pre, nodesets
 
 
 def core_stress(c):
@@ -794,7 +829,7 @@ def transistor_pair(c, lock_in):
     say(f"pre-run: 0 to {tstop_pre * 1e9:.1f} ns, the dividers running from the start")
     # run the pair's own deck: a deck that differs in any element can settle its dividers' operating point in
     # another state, which moved the feedback by 25 degrees at slow
-    pre, _ = core_run(c, "prerun", band, v_lock, tstop_pre, t_pd_en=T_REL)
+    pre, nodesets = core_prerun(c, band, v_lock, tstop_pre)
     fb_pre = rises(pre, "v(xcore.fb_p)", "v(xcore.fb_n)")
     stress = core_stress(c)
     tstop = T_REL + (PAIR_CYCLES + 1.5) * tref
@@ -804,7 +839,8 @@ def transistor_pair(c, lock_in):
         name = "tplus" if sign > 0 else "tminus"
         shift = place_reference(c, pre, (lock_deg + sign * PAIR_DEG) / 360 * tref)
         say(f"{name} run: 0 to {tstop * 1e9:.1f} ns, start {sign * PAIR_DEG:+.0f} deg from {lock_deg:.1f}")
-        raw, log = core_run(c, name, band, v_lock, tstop, shift=shift, t_pd_en=T_REL, stress=stress)
+        raw, log = core_run(c, name, band, v_lock, tstop, shift=shift, t_pd_en=T_REL, stress=stress,
+                            nodesets=nodesets)
         margin, worst = spicelib.stress_from_log(stress, log)
         fig = pair_run_figures(c, raw)
         # compare the feedback's rises with the pre-run's up to the reference's move
@@ -915,7 +951,7 @@ def stage_full(c):
     tref = 1 / c.fref
     say(f"corner {c.name}, reference {c.fref / 1e6:.2f} MHz: the whole-transistor lock run")
     band, v_lock, kvco, points = transistor_preset(c)
-    pre, _ = core_run(c, "prerun", band, v_lock, T_REL + 0.5e-9, t_pd_en=T_REL)
+    pre, nodesets = core_prerun(c, band, v_lock, T_REL + 0.5e-9)
     fe = rises(pre, "v(xcore.fb_p)", "v(xcore.fb_n)")
     fe = fe[(fe > T_SHIFT[1] - 12e-9) & (fe < T_REL)]
     f_pre = (len(fe) - 1) / (fe[-1] - fe[0]) * N
@@ -938,7 +974,7 @@ def stage_full(c):
     with ThreadPoolExecutor(max_workers=1) as pool:
         p_model = pool.submit(model_parameters, c, band, v_grid, f_grid, v_lock, 0.0)
         raw, log = core_run(c, "lock", band, v_lock, tstop, shift=shift, t_pd_en=T_REL, t_step=t_step,
-                            stress=stress)
+                            stress=stress, nodesets=nodesets)
         p_model = p_model.result()
     margin, worst = spicelib.stress_from_log(stress, log)
 

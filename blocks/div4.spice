@@ -46,8 +46,8 @@ xn4 qb ck n3 gnd sg13_lv_nmos w=0.15u l=0.13u     ; minimum, next to qb: n3 neve
 xn5 n3 y gnd gnd sg13_lv_nmos w=0.15u l=0.13u     ; minimum: with xn4, qb falls in ~0.2 ns at slow
 * hold the floating nodes
 xc1 n1 gnd cap_cmim w=1.5u l=1.5u     ; ~3.4 fF: d's edges kick n1 through the gates of xp1 and xn6
-xcx x gnd cap_cmim w=1.5u l=1.5u      ; ~3.4 fF: x floats high while ck is high; xp2's turn-off kicks it
-xcy y gnd cap_cmim w=1.8u l=1.8u      ; ~4.9 fF: y floats (high or low) while ck is high; ck and x kick it
+xcx x gnd cap_cmim w=1.8u l=1.8u      ; ~4.9 fF: x floats while ck is high; with 3.4 fF the kicks and ck's overshoot passed xp2's limit at fast
+xcy y gnd cap_cmim w=2.4u l=2.4u      ; ~8.6 fF: y floats while ck is high; with 4.9 fF x's fall took y 35 mV below gnd, past xp3's limit at fast
 xcq qb gnd cap_cmim w=2u l=2u         ; ~6 fF: halves the dip at the edge; holds qb until the keeper in div4 takes over
 cw_x x gnd 1f         ; 5 um inside the flop
 cw_y y gnd 1f         ; 5 um inside the flop

@@ -1136,7 +1136,7 @@ converters run at s = 1 (clk_out) into 50 fF; s only scales sizes, the squelch i
 |---|---|
 | quiet_edges | case A: out crossings of vdd/2 over the run, 0 expected |
 | quiet_vmax_v | case A: highest out level |
-| i_off_ua | case A: supply current over 10-20 ns, the en = 0 current (leakage only) |
+| i_off_ua | case A: supply current over 10-20 ns with en low; about 60 uA at s = 1 goes through the duty loop's resistor xf2n from a4 (high) to the held gate g2n, the rest is leakage |
 | on_edges | case B: crossings over 5-10 ns, above 0 shows it ran |
 | off_edges | case B: crossings over 12-20 ns, 0 expected |
 | off_vmax_v | case B: highest out level over 12-20 ns |
@@ -1316,7 +1316,7 @@ every code and request pin driven by a logic output behind 1 kOhm with 50 ps edg
 | step | what the bench does |
 |---|---|
 | preset | the same band search at vmid on the oscillator alone in the deck's method and step (gear at 4 ps, abstol 1e-10, vntol 1e-5), then two secant steps on the found band towards 16 fref |
-| pre-run | the pair's own deck to 20.5 ns: fb_rst and hold requested low from the start, so the chain runs through the 20 ns run-in; the detector off |
+| pre-run | the pair's own deck to 20.5 ns: fb_rst and hold requested low from the start, so the chain runs through the 20 ns run-in; the detector off. Where the core's operating point fails (at typ), the pre-run runs once more with .nodeset on every node of the detector from the detector's own operating point, and the pair's runs take the same lines |
 | placement | each run moves the reference's phase smoothly from 10 to 17 ns, so that the last feedback rise before 20 ns lags ref_p by the lock estimate plus or minus 5 degrees; prerun_match_ps prints how far the run's feedback rises before 10 ns are from the pre-run's |
 | release | pd_en requested at 20 ns and retimed on ref_e; the judged cycles start at the second ref_p rise after pd_en |
 | verdict | the lag difference of the pair must end below half of its start, and the pair's vctrl difference, averaged over the judged cycles, must be 10 mV or more in the correcting sense |

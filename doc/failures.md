@@ -150,6 +150,13 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   edges pulled n1 51 mV below gnd at fast (div4_stress 1.321 V). The operating point converges without stepping at
   the four locked corners and the five crossing corners (crossing run 13); every div4 row met, the feedback div4's
   current 14.3 to 16.6 uA at typ. Each div4 now holds 30 MOS (22 before).
+- **The feedback div4 over the lv limit at fast in the transistor pair** (-9.7 mV, xdfb.xff0.xp3 gate to drain
+  1.330 V; loop bench at ab4e7dd). A scratch deck of the feedback converter (s = 0.25) driving a div4 at 312.5 MHz
+  at fast read the same -9.7 mV: ck, the converter's output, overshoots vdd by 35 mV as it starts to fall, while y
+  sits 35 mV below gnd, kicked there by x's fall through xn2 while y floats. A larger neutralising capacitor in the
+  converter (xno up to 1 fF at s = 0.25) moved the overshoot by under 1 mV, and 10 fF more load on ck by 3 mV. Fix:
+  y's MIM from 4.9 to 8.6 fF and x's from 3.4 to 4.9 fF (y's alone moved the least margin to xp2 at +8 mV): +10.4
+  mV in the scratch deck; the div4 bench divides and starts from its eight states at the four corners.
 
 - **clk_out's low level 11.43% of vdd at 5.0 GHz at slow in the clkout bench** (limit 10; `signoff sim
   signoff/grelock.toml clkout --corner slow` at d7bd971). The bench drove each converter with 150 mV a side through
@@ -612,7 +619,16 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   the tplus deck); at slow_cold, xf1's node m1 between its series PMOS falls 0.22 V below gnd at the release's clock
   edge, 21.5 ns (1.361 V across xm1p, a 26 ns copy). The former single run left retime out. Mended in retime
   (attempt 4, The fixed-phase release): at slow_cold the pair now locks with +0.0779 V; at fast the least margin moves
-  to the feedback div4 (xdfb.xff0.xp3 g-d 1.330 V, -0.0097 V), not mended; listed under lock and loop_stress.
+  to the feedback div4 (xdfb.xff0.xp3 g-d 1.330 V, -0.0097 V), mended in div4 (CMOS blocks: the feedback div4
+  over the lv limit).
+- **The pre-run's operating point failed at typ after retime's attempt 4** (`bash .ci/run` at 857e75c): dynamic
+  gmin, true gmin and source stepping and then the transient operating point failed, "timestep too small" in the
+  extracted detector's x265 (an xqr, under vq and vbr). In scratch copies of the pre-run deck, gmin 1e-11, no .ic on
+  the retimed requests, 100 gmin and source steps, and nodesets on the detector's seven bias nodes each failed the
+  same way; nodesets on every node of the detector, from its own operating point (en low, fed by the last divider,
+  icp at the lock voltage), converged at the first gmin stepping. At fast the same nodesets made it fail. Fix: the
+  pre-run as it is, and where its operating point fails, once more with the detector's nodesets; the pair's runs
+  take the pre-run's deck (benches/loop.py, core_prerun).
 - **The detector's sink HBT over its c-e limit at slow_cold** (settling run, +46 degree start): 2.229 V against
   2.2 V as icp rises during the settle (2.194 V at slow; at typ the settling run's least margin was 73.5 mV, commit f64efac). Not mended here; listed.
 - **model_agreement 22.12% at slow** (commit 50221f7; 21.29% before the chain's delay was modelled): the bench's
