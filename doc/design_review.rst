@@ -193,10 +193,11 @@ Reviews of the landed design with its drawn detector and of the revised plan
        with a phase error of each sign.
      - the loop bench's settling run and transistor run pair (benches/loop.py, rows lock, lock_typ) at every corner, its
        CPU minutes a corner in its log; the whole-transistor run stays as `make loop-full`, outside CI.
-       Status: the two-run form runs at every corner, 25.0 to 33.4 CPU minutes a corner (CI run of f0295ff). With
-       retime redrawn (attempt 4), the loop bench at ab4e7dd locks at slow_cold; at fast the settling run settles and
-       the pair corrects with exact counts, and locked reads 0 on the feedback div4's stress alone (-9.7 mV, rows lock
-       and loop_stress pending). make loop-full at c02de8a (this drawing and filter, the former retime): typ locked,
+       Status: the two-run form runs at every corner, 35.9 to 46.5 CPU minutes a corner with other runs beside it
+       (`signoff sim ... loop` at 025aa56 and, for typ, 0ecb6ff). It locks at typ, slow and slow_cold; at fast the
+       settling run settles and the pair corrects with exact counts, and locked reads 0 on stress alone: vwin's lcb
+       reads 0.23 mV above vcc, which is the substrate limit at fast (-0.0003 V, rows lock and loop_stress pending).
+       make loop-full at c02de8a (this drawing and filter, the former retime): typ locked,
        59.4 CPU minutes; slow_cold locked 0 on the former retime's stress, 79.8 CPU minutes.
    * - DR-22
      - The loop locked 11 to 20 deg from quadrature (7 to 23% of I) while pd_quad, on ideal drive, read -0.6 to

@@ -1338,26 +1338,26 @@ either form exceeds its limit. Every printed figure names its run by a comment l
 | power_mw, clkout_* | tplus, then tminus | each run's judged cycles |
 | stress_margin_v | all three | least margin; each run's own with its suffix |
 
-Each row is one `signoff sim signoff/grelock.toml loop --corner CORNER -j 3` run on the extracted detector (`make
-layout` at the commit). At slow_cold the decks of commit 50221f7, and at fast those of 5048321, are the decks of dfff87d: the commits
-between them change only gmin, which dfff87d raises at fast alone. At slow, 50221f7 and dfff87d gave the same
-figures (17.1 and 20.4 CPU minutes).
+Each row is one `signoff sim signoff/grelock.toml loop --corner CORNER` run on the extracted detector (`make
+layout` at the commit), with commit 025aa56's blocks and bench. The typ run used the bench of 0ecb6ff, whose pre-run
+went straight to the detector's nodesets; at 025aa56 the pre-run first runs without them, fails at typ and then runs
+the same deck. The four ran side by side with other runs on the 8 cores, so their CPU minutes read high.
 
-| corner | commit | settle: start, settle_ns, lock_phase_deg | model_error_pct | pair: starts (tplus, tminus), lag ratio, correcting mV | counts | stress_margin_v (worst device, run) | power_mw (vcc + vdd), tplus | clk_out duty %, both runs | locked | cpu_min |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typ | dfff87d | 45.4, 232.2, 82.98 | 3.19 | +0.75, +1.68, 0.060, 113.4 | 16, 16, 1 | 0.0151 (xrt.xf2.xmi1p g-d 1.305 V, pair) | 28.70 (23.24 + 5.46) | 51.58-51.99 | 1 | 22.0 |
-| slow | dfff87d | 46.2, 198.8, 88.70 | 22.12 | +3.27, +4.42, 0.378, 147.9 | 16, 16, 1 | 0.0062 (xpd sink HBT c-e 2.194 V, settle) | 22.23 (18.02 + 4.21) | 50.25-54.19 | 1 | 20.4 |
-| slow_cold | 50221f7 | 46.1, 243.7, 95.15 | 13.70 | +3.50, +4.52, 0.210, 124.0 | 16, 16, 1 | -0.0415 (xrt.xf1.xm1p d-s 1.361 V, pair); settle -0.0292 (xpd sink HBT c-e 2.229 V) | 22.21 (17.93 + 4.28) | 47.07-50.01 | 0 | 23.3 |
-| fast | 5048321 | 45.2, 200.4, 85.33 | 6.38 | -3.08, -1.74, 0.015, 109.7 | 16, 16, 1 | -0.0485 (xrt.xf2.xmi1p g-d 1.369 V, pair); settle 0.0000 (xpd hv PMOS well 2.625 V) | 36.68 (29.86 + 6.82) | 52.32-52.53 | 0 | 25.6 |
+| corner | settle: start, settle_ns, lock_phase_deg | model_error_pct | pair: starts (tplus, tminus), lag ratio, correcting mV | counts | stress_margin_v (worst device, run) | power_mw (vcc + vdd), tplus | clk_out duty %, both runs | locked | cpu_min |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 45.8, 248.5, 87.36 | 2.26 | +1.35, +2.31, 0.003, 104.6 | 16, 16, 1 | 0.0547 (xcore.xcout.xi2pn d-s 1.265 V, pair) | 29.26 (23.49 + 5.77) | 51.54-52.02 | 1 | 35.9 |
+| slow | 46.3, 253.2, 87.13 | 6.38 | +5.63, +6.16, 0.042, 119.9 | 16, 16, 1 | 0.0865 (xcore.xd4.xri_n d-s 1.234 V, pair) | 22.69 (18.22 + 4.47) | 49.66-54.91 | 1 | 36.2 |
+| slow_cold | 45.8, 269.2, 91.01 | 4.67 | +3.69, +4.43, 0.034, 101.3 | 16, 16, 1 | 0.0779 (xcore.xrt.xpi1n d-s 1.242 V, pair) | 22.68 (18.16 + 4.51) | 46.72-49.83 | 1 | 46.5 |
+| fast | 45.7, 213.7, 87.84 | 5.39 | -2.10, -0.58, 0.049, 100.2 | 16, 16, 1 | -0.0003 (xcore.xvwin.xl8 drain to substrate 2.6253 V, pair); settle 0.0000 (xpd.x1 hv PMOS well at vcc) | 37.39 (30.18 + 7.21) | 52.29-52.55 | 0 | 46.5 |
 
-These runs hold the filter as it was before its retune (R1 3.6 kOhm, C1 23.8 pF, C2 0.5 pF, C3 0.32 pF) and the detector as drawn before its redraw; the README's table gives the CI run of this tree.
-
-The settling run settles and stays, and the pair corrects with exact counts, at every corner. locked reads 0 at
-slow_cold and fast on stress: retime's flops kick an internal node past a rail at the reference's clock edges,
-and at slow_cold the detector's sink HBT passes its c-e limit in the +46 degree start (Design failures: The loop
-bench in two runs). model_error_pct misses 20% at slow. The band fit agrees with its half-step run within 0.028%
-at every corner (fit_step_error_pct_settle -0.0245 to -0.0277), and each pair run's feedback rises before the
-reference's move match the pre-run's to 0.000 ps.
+The settling run settles and stays, and the pair corrects with exact counts, at every corner. locked reads 0 at fast
+on stress alone: vwin's lcb, pulled to vcc by xl7, reads up to 0.23 mV above vcc, which at fast is 2.625 V, the
+substrate limit; it follows vctrl's ripple after the release (a copy of the tplus run), and the pre-run's window
+reads 0.05 mV over. ngspice accepts a node within its relative tolerance (1e-3, 2.6 mV at vcc), and a tighter
+truncation tolerance (trtol 1) read the same, so the margin sits inside the simulator's resolution (Design failures:
+the loop bench in two runs). The band fit agrees with its half-step run within 0.028% at every corner
+(fit_step_error_pct_settle -0.0245 to -0.0277), and each pair run's feedback rises before the reference's move match
+the pre-run's to 0.000 ps. The README's table gives the CI run of this tree.
 
 ### Whole-transistor lock run (outside CI)
 

@@ -629,6 +629,13 @@ Each failure met while building grelock: what failed, its cause, its fix. Newest
   icp at the lock voltage), converged at the first gmin stepping. At fast the same nodesets made it fail. Fix: the
   pre-run as it is, and where its operating point fails, once more with the detector's nodesets; the pair's runs
   take the pre-run's deck (benches/loop.py, core_prerun).
+- **At fast, vwin's lcb 0.23 mV above vcc in the transistor pair** (loop bench at 025aa56, once the div4 was
+  mended): xvwin.xl8's drain to substrate reads 2.6253 V against 2.625 V (-0.0003 V), and vcc at fast is 2.625 V
+  itself. In a copy of the tplus run lcb, pulled to vcc by xl7 (w 0.5 um, l 2 um), sits 0.1 to 0.23 mV over vcc from
+  the release on, following vctrl's ripple; in the pre-run's window it reads 0.05 mV over. No device drives it above
+  vcc, and ngspice accepts a node within reltol (1e-3, 2.6 mV at vcc) of its solution. Tried on copies of the pre-run
+  deck: reltol 1e-4 and a stronger xl7 (w 2 um, l 0.5 um) each made the operating point fail; trtol 1 read 0.05 mV
+  over again at 1.6 times the CPU time. Not mended: lock and loop_stress stay listed at fast with the figure.
 - **The detector's sink HBT over its c-e limit at slow_cold** (settling run, +46 degree start): 2.229 V against
   2.2 V as icp rises during the settle (2.194 V at slow; at typ the settling run's least margin was 73.5 mV, commit f64efac). Not mended here; listed.
 - **model_agreement 22.12% at slow** (commit 50221f7; 21.29% before the chain's delay was modelled): the bench's
