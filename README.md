@@ -24,13 +24,9 @@ ref_in ─► refrx ─ref_p/n────────────────�
 
 ## Results
 
-The table below is from the CI run of commit f0295ff: `.ci/run` on a clean clone, which runs pytest, draws the
+The table below is from the CI run of commit c3a6a99: `.ci/run` on a clean clone, which runs pytest, draws the
 detector and then `signoff run` on signoff/grelock.toml (every row at every corner) beside signoff/pd.toml (the drawn
-detector). Only SIGNOFF PASS is signed off. In that run signoff/pd.toml ended SIGNOFF OPEN, and signoff/grelock.toml's rows
-ended open (every row it found missed stands on the pending list with its reason), but grelock's verdict was
-SIGNOFF FAIL: its planted fault pd_current_halved was not caught, because with the detector's current halved the
-model bench's lock-phase run finds no zero crossing of the mean current in its sweep at slow, so the model bench
-stops there instead of reading a low bandwidth. That run is therefore not green. Each corner runs the loop at its hardest
+detector). Only SIGNOFF PASS is signed off. Both ended SIGNOFF OPEN: every row that missed stands on the pending list with its reason, and the three planted faults of signoff/grelock.toml and the one of signoff/pd.toml were caught; `.ci/run` passed. Each corner runs the loop at its hardest
 reference (typ 306.25 MHz, slow and slow_cold 312.5 MHz, fast 300 MHz); the model bench gives its rows at 300,
 306.25 and 312.5 MHz at every corner, shown as a range. "-" is a corner where a row does not bind.
 
@@ -46,17 +42,17 @@ feedback converter included) for ten reference cycles from +5 and -5 degrees. lo
 | band_high | >= 5 GHz | 5.316 | 5.146 | 5.148 | 5.453 | met | osc bench, oscillator on transistors |
 | band_overlap | >= 25 % | 52.74 | 48.45 | 51.37 | 56.43 | met | osc bench, oscillator on transistors |
 | lock_typ | >= 1 | 1 | - | - | - | met | loop bench: settling run and transistor pair, extracted pd |
-| lock | >= 1 | 1 | 1 | 0 | 0 | pending at fast: vwin lcb 0.23 mV over vcc | loop bench: settling run and transistor pair, extracted pd |
+| lock | >= 1 | 1 | 1 | 1 | 0 | pending at fast: vwin lcb 0.23 mV over vcc | loop bench: settling run and transistor pair, extracted pd |
 | model_agreement | <= 20 % | 2.26 | 6.38 | 4.67 | 5.39 | met | loop bench: settling run against the model |
-| relock | <= 400 ns | 256.8 to 260.8 | 333.9 to 343.2 | 330.6 to 359.2 | 218.4 to 227.5 | met | model bench, three references |
+| relock | <= 400 ns | 260 to 264.2 | 340.4 to 352.8 | 333.9 to 365.6 | 212 to 224.2 | met | model bench, three references |
 | coldstart | <= 10 us | 8.258 | 8.093 | 8.093 | 8.43 | met | model bench, RTL on the model |
-| bandwidth_min | >= 8 MHz | 12.13 to 14.35 | 12.22 to 13.57 | 11.13 to 13.42 | 10.96 to 15.51 | met | model bench, three references |
-| bandwidth_max | <= 16 MHz | 12.13 to 14.35 | 12.22 to 13.57 | 11.13 to 13.42 | 10.96 to 15.51 | met | model bench, three references |
-| peaking | <= 2 dB | 1.413 to 1.554 | 1.272 to 1.365 | 1.247 to 1.403 | 1.621 to 1.94 | met | model bench, three references |
-| phase_margin | >= 45 deg | 60.19 to 60.74 | 59.49 to 60.38 | 61.4 to 62.16 | 58.71 to 59.41 | met | model bench, three references |
+| bandwidth_min | >= 8 MHz | 12.23 to 14.4 | 12.1 to 13.51 | 11.17 to 13.23 | 11.07 to 15.4 | met | model bench, three references |
+| bandwidth_max | <= 16 MHz | 12.23 to 14.4 | 12.1 to 13.51 | 11.17 to 13.23 | 11.07 to 15.4 | met | model bench, three references |
+| peaking | <= 2 dB | 1.409 to 1.544 | 1.271 to 1.371 | 1.256 to 1.398 | 1.626 to 1.926 | met | model bench, three references |
+| phase_margin | >= 45 deg | 60.23 to 60.77 | 59.54 to 60.39 | 61.48 to 62.19 | 58.77 to 59.5 | met | model bench, three references |
 | jitter | <= 1.5 ps | - | - | - | - | pending: not built | not built |
 | spur_2fref | <= -40 dBc | -46.92 | -50.22 | -48.87 | -46.2 | met | spur bench, extracted pd |
-| power | <= 40 mW | 29.24 to 29.25 | - | - | - | met | loop bench: transistor pair |
+| power | <= 40 mW | 29.24 to 29.26 | - | - | - | met | loop bench: transistor pair |
 | spur_fref | <= -45 dBc | -72.99 | -74.36 | -70.85 | -92.26 | met | spur bench, extracted pd (stretch) |
 | jitter_stretch | <= 1 ps | - | - | - | - | not built (stretch) | not built (stretch) |
 | osc_stress | >= 0 V | 0.1031 | 0.1639 | 0.1607 | 0.0369 | met | osc bench |
@@ -64,8 +60,8 @@ feedback converter included) for ten reference cycles from +5 and -5 degrees. lo
 | flow_setup | >= 0 ns | - | - | - | - | pending: not built | not built |
 | flow_hold | >= 0 ns | - | - | - | - | pending: not built | not built |
 | flow_drc | <= 0 | - | - | - | - | pending: not built | not built |
-| pd_quad | >= -5 and <= 5 % | 1.487 | 0.6894 | -0.5647 | 1.633 | met | pd_quad bench, extracted pd on refrx and the last divider |
-| loop_stress | >= 0 V | 0.0151 | 0.0802 | -0.0389 | -0.0471 | pending at fast: vwin lcb 0.23 mV over vcc | loop bench: all three runs |
+| pd_quad | >= -5 and <= 5 % | 1.487 | 0.6896 | -0.5586 | 1.633 | met | pd_quad bench, extracted pd on refrx and the last divider |
+| loop_stress | >= 0 V | 0.0547 | 0.0865 | 0.0779 | -0.0003 | pending at fast: vwin lcb 0.23 mV over vcc | loop bench: all three runs |
 
 What is open:
 - lock and loop_stress at fast, by 0.0003 V: in the transistor pair, vwin's lcb, pulled to vcc by xl7, reads up to
@@ -88,30 +84,30 @@ The block and project rows of signoff/grelock.toml, from the same run (block ben
 | lpf_z1m | % | -0.2915 | -4.095 | -4.767 | 6.043 |
 | lpf_z10m | % | -0.1385 | 10.44 | 7.971 | -9.852 |
 | lpf_z100m | % | -2.327 | -3.097 | -3.929 | -3.099 |
-| lpf_vmid | V | 1.201 | 1.14 to 1.14 | 1.141 | 1.262 to 1.262 |
+| lpf_vmid | V | 1.201 | 1.14 | 1.141 | 1.262 |
 | c2c_quiet |  | 0 | 0 | 0 | 0 |
 | c2c_squelch |  | 0 | 0 | 0 | 0 |
-| clkout_duty_min_4800 | % | 52.27 | 53.64 | 50.77 | 52.82 |
-| clkout_duty_max_4800 | % | 52.28 | 53.92 | 50.83 | 52.84 |
-| clkout_low_4800 | % | -2.922 | 6.101 | -1.808 | -3.111 |
-| clkout_high_4800 | % | 104.2 | 96.03 | 99.19 | 104.4 |
+| clkout_duty_min_4800 | % | 51.99 | 51.64 | 49.56 | 52.6 |
+| clkout_duty_max_4800 | % | 52.15 | 52.01 | 49.82 | 53 |
+| clkout_low_4800 | % | -2.927 | 2.587 | -2.537 | -3.112 |
+| clkout_high_4800 | % | 104.2 | 96.75 | 99.26 | 104.5 |
 | clkout_missing_4800 |  | 0 | 0 | 0 | 0 |
-| clkout_duty_min_5000 | % | 52.23 | 54.43 | 50.32 | 52.79 |
-| clkout_duty_max_5000 | % | 52.25 | 54.94 | 50.45 | 52.81 |
-| clkout_low_5000 | % | -2.79 | 11.43 | 0.04592 | -3.107 |
-| clkout_high_5000 | % | 104.1 | 92.6 | 94.83 | 104.4 |
+| clkout_duty_min_5000 | % | 51.84 | 51.16 | 48.45 | 52.62 |
+| clkout_duty_max_5000 | % | 51.92 | 51.85 | 49.01 | 52.79 |
+| clkout_low_5000 | % | -2.798 | 4.773 | -1.666 | -3.122 |
+| clkout_high_5000 | % | 104.1 | 93.43 | 94.93 | 104.4 |
 | clkout_missing_5000 |  | 0 | 0 | 0 | 0 |
-| clkout_duty_min_5600 | % | - | - | - | 52.75 |
-| clkout_duty_max_5600 | % | - | - | - | 52.76 |
-| clkout_low_5600 | % | - | - | - | -3.037 |
+| clkout_duty_min_5600 | % | - | - | - | 52.1 |
+| clkout_duty_max_5600 | % | - | - | - | 52.43 |
+| clkout_low_5600 | % | - | - | - | -3.087 |
 | clkout_high_5600 | % | - | - | - | 104.4 |
 | clkout_missing_5600 |  | - | - | - | 0 |
-| clkout_stress | V | 0.06832 | 0.1644 | 0.1461 | 0.002411 |
+| clkout_stress | V | 0.06814 | 0.1619 | 0.1427 | 0.002429 |
 | c2c_fb_duty_min | % | 52.32 | 51.57 | 52.1 | 51.92 |
 | c2c_fb_duty_max | % | 53.12 | 52.77 | 53.35 | 52.78 |
 | c2c_fb_missing |  | 0 | 0 | 0 | 0 |
 | c2c_fb_stress | V | 0.08985 | 0.1537 | 0.135 | 0.02755 |
-| refrx_skew | ps | 5.54 | 3.88 | 4.61 | 3.55 |
+| refrx_skew | ps | 5.54 | 3.88 | 4.62 | 3.55 |
 | refrx_duty_p | % | 50.34 | 50.29 | 50.39 | 50.06 |
 | refrx_duty_n | % | 50.19 | 50.27 | 50.45 | 50.03 |
 | refrx_stress | V | 1.251 | 1.188 | 1.218 | 1.312 |
@@ -121,7 +117,7 @@ The block and project rows of signoff/grelock.toml, from the same run (block ben
 | div4_ratio_fb |  | 4 | 4 | 4 | 4 |
 | div4_ratio_ref |  | 4 | 4 | 4 | 4 |
 | div4_startup |  | 0 | 0 | 0 | 0 |
-| div4_stress | V | 1.244 | 1.207 | 1.213 | 1.299 |
+| div4_stress | V | 1.244 | 1.206 | 1.213 | 1.296 |
 | vwin_lo_threshold | mV | -0.1898 | -0.0163 | -0.2906 | -0.7134 |
 | vwin_hi_threshold | mV | 0.229 | 0.1705 | 0.158 | 0.3025 |
 | vwin_lo_hysteresis | mV | 22.45 | 21.78 | 21.33 | 23.8 |
@@ -131,13 +127,13 @@ The block and project rows of signoff/grelock.toml, from the same run (block ben
 | vwin_load | fF | 10.48 | 10.63 | 10.57 | 10.26 |
 | vwin_dc | nA | 6.939e-09 | 6.939e-09 | 6.939e-09 | 6.939e-09 |
 | vwin_power | mW | 0.06282 | 0.04828 | 0.05012 | 0.08249 |
-| vwin_off_lo | V | 7.729e-08 to 7.729e-08 | 3.202e-07 to 3.202e-07 | 1.382e-09 to 1.382e-09 | 4.911e-08 |
-| vwin_off_hi | V | 7.729e-08 to 7.729e-08 | 3.202e-07 to 3.202e-07 | 1.382e-09 to 1.382e-09 | 4.911e-08 to 4.911e-08 |
+| vwin_off_lo | V | 7.729e-08 | 3.202e-07 | 1.382e-09 | 4.911e-08 |
+| vwin_off_hi | V | 7.729e-08 | 3.202e-07 | 1.382e-09 | 4.911e-08 |
 | vwin_stress | V | 0.0387 | 0.1166 | 0.1201 | 0.02835 |
-| clkout_duty_min | % | 51.56 to 51.59 | 49.6 to 49.75 | 46.8 to 46.84 | 52.29 to 52.3 |
-| clkout_duty_max | % | 51.89 to 52.1 | 54.28 to 54.85 | 50.39 to 50.5 | 52.52 to 52.57 |
-| clkout_low | % | -2.73 to -2.72 | 6.71 to 7.79 | -1.27 to -1.05 | -3.09 |
-| clkout_high | % | 104 to 104 | 91.89 to 91.93 | 92.38 to 92.66 | 104.4 |
+| clkout_duty_min | % | 51.54 to 51.59 | 49.66 to 49.75 | 46.72 to 46.75 | 52.29 to 52.3 |
+| clkout_duty_max | % | 51.85 to 52.02 | 54.32 to 54.91 | 49.38 to 49.83 | 52.51 to 52.55 |
+| clkout_low | % | -2.74 to -2.73 | 6.73 to 7.86 | -1.65 to -0.98 | -3.09 |
+| clkout_high | % | 104 | 91.89 to 91.93 | 92.57 to 92.58 | 104.4 |
 | clkout_cycles |  | 0 | 0 | 0 | 0 |
 | div_ratio_4g0 |  | 16 | 16 | 16 | 16 |
 | div_ratio_5g9 |  | 16 | 16 | 16 | 16 |
@@ -148,24 +144,23 @@ The block and project rows of signoff/grelock.toml, from the same run (block ben
 | div_stress_vce | V | 1.214 | 1.12 | 1.238 | 1.296 |
 | div_stress_vcs | V | 2.46 | 2.339 | 2.345 | 2.58 |
 | div_stress_mos | V | 1.205 | 1.14 | 1.145 | 1.267 |
-| release_phase | deg | 10.73 | 24.27 | 28.55 | 28.26 |
-| release_spread | ns | 0.02329 | 0.02958 | 0.02714 | 0.01791 |
-| hold_open | ns | 0.2905 | 0.3223 | 0.2995 | 0.2536 |
+| release_phase | deg | 13.34 | 24.34 | 28.61 | 28.3 |
+| release_spread | ns | 0.02124 | 0.03248 | 0.03494 | 0.01615 |
+| hold_open | ns | 0.2901 | 0.321 | 0.2983 | 0.2578 |
 
 The plots in doc/plots/ are older than this run: tuning.png and lock.png come from `make plots` at commit ce647bb (before the two-run loop bench and the filter's retune), pd_layout.png from `make layout-png` at commit 41d75f4 (the drawing of this tree). `make plots` rewrites the first two.
 
 ### Run time
 
-CPU minutes a corner, from each bench's log in the CI run (typ / slow / slow_cold / fast): loop 27.2 / 25.0 /
-33.4 / 32.3 against the 45 allowed (the settling run 5 to 6, each transistor run 7 to 10, the pre-run 2.7, the band
-and chain runs the rest), model 15.6 / 15.0 / 17.3 / 17.3, osc 3.5 (typ), spur 3.4 / 3.1 / 3.1 / 3.0. The block decks
-print no CPU time; from their run folders' times on the loaded machine each takes under 3 wall minutes a corner
-(pd_quad and release the longest). The rows come to about 250 CPU minutes, the three planted faults to about 80 (the
-osc bench and the model bench again at four corners, the logic bench once) and signoff/pd.toml to about 35 (its
-nominal runs and the ten extracted samples at typ), about 360 CPU minutes in all, against the 240 aimed at. The
-critical path is grelock's spec group (2108 s on 8 cores, set by the loop bench at slow_cold and fast beside the
-model bench), then its faults; pd.toml's run (1903 s for its spec group, two runs at a time) ends inside it.
-The whole of `.ci/run` took 57 minutes 24 seconds (grelock's faults group 1295 s).
+CPU minutes a corner, from each bench's log in the CI run of c3a6a99 (typ / slow / slow_cold / fast): loop 50.0 /
+44.6 / 57.6 / 55.0 against the 45 allowed (each transistor run 12 to 14, the settling run about 10, the pre-run 3.6
+to 4.4), model 27.9 / 26.4 / 31.1 / 30.4, osc 6.8 / 6.0 / 7.3 / 7.5, spur 7.1 / 6.1 / 6.1 / 6.0. About 25 ngspice
+runs shared the 8 cores, and the same runs read about half as many CPU minutes with fewer beside them (loop 35.9 to
+46.5, model 12 to 15, osc 3.5 to 4: `signoff sim` runs of this session). The rows come to about 400 CPU minutes as
+logged, against the 240 aimed at. The critical path is grelock's spec group (3741 s on 8 cores, set by the loop
+bench at slow_cold and fast), then its faults; pd.toml's run ends inside it.
+The whole of `.ci/run` took 89 minutes 17 seconds (grelock's faults group 1539 s), so the sign-off misses the
+60 minutes it must end within on this machine.
 
 ## Use
 
