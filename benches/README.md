@@ -60,11 +60,13 @@ the feedback, so the lag sweeps through the lock point. A line through each cycl
 degrees of the zero gives the lock phase, and its slope must lie within a factor of 4 of the static XOR's, which
 rejects a dead, reversed or misread detector. Relock is the worst over the release bench's start errors against that
 phase and both 0.5% offsets. The bench prints bw_mhz, peaking_db, pm_deg and relock_ns at each reference, and
-coldstart_us from the logic bench's cold start run on the corner's parameters. Its budget is 15 CPU minutes a corner.
+coldstart_us from the logic bench's cold start run on the corner's parameters. Its budget is 15 CPU minutes a corner,
+and it took 26.4 to 31.1 in the CI run of c3a6a99 with about 25 ngspice runs sharing 8 cores.
 
 The loop bench is the specification's two-run form, both forms with the extracted detector, at most three ngspice
 runs at once. Each corner runs at its hardest reference (typ 306.25 MHz, slow and slow_cold 312.5 MHz, fast
-300 MHz). The long runs print `# NAME run: T ns simulated` every 10 ns.
+300 MHz). The long runs print `# NAME run: T ns simulated` every 10 ns. Its budget is 45 CPU minutes a corner, and it took 44.6
+to 57.6 in the CI run of c3a6a99.
 
 The settling run holds refrx, pd and lpf on transistors:
 
@@ -136,14 +138,14 @@ Each deck holds one block with its drivers and loads, as in grelock_core.
 | deck | what it does |
 |---|---|
 | refrx.sp | the receiver from the 200 Ohm driver: ref_p and ref_n skew and duty, ref_e's lead, ref_ok's fall and rise after the reference stops high and low, stress |
-| vwin.sp | slow vctrl ramps for the thresholds, hysteresis and chatter, 50 mV steps for the response, an AC run for the load, en low, stress; the operating point starts from each comparator's state at 1.2 V |
+| vwin.sp | slow vctrl ramps for the thresholds, hysteresis and chatter, 50 mV steps for the response, an AC run at 10 MHz for the load, en low, stress; the operating point starts from each comparator's state at 1.2 V |
 | pd_icp.sp | icp swept 0.3 to 2.2 V with the XOR high, low and disabled: +I and -I flatness against icp = 1.2 V, the leakage with en low, stress |
 | pd_quad.sp | the detector on refrx and the last divider, the filter's elements on icp, fb_p's rise placed a quarter period after ref_p's; the mean over ten periods from the twelfth, as a share of I (also signoff/pd.toml over mismatch) |
 | pd_static.sp | the static sink ratio with the detector extracted with and without resistance (`make layout-rc`, outside CI) |
 | lpf_ac.sp | the filter's impedance at 1, 10 and 100 MHz against its ideal element values, leakage, and the hold to vmid |
 | div_range.sp | the divider chain at 4.0 and 5.9 GHz, 200 mV a side: ratio, swings, latch swing and base-collector voltage, stress |
 | release.sp | refrx, the reference div4, retime and the chain at 16 fref at eight oscillator phases: the first feedback rise after a release against quadrature, the spread of the retime outputs, the hold switches' opening, retime's stress (retime_pairs.py lists its pairs) |
-| clkout.sp | each clk_out converter driven through vco_buf from the tank's least swing at 4.8, 5.0 and 5.6 GHz, with its second harmonic; duty, levels, missing cycles into 50 fF, stress |
+| clkout.sp | each clk_out converter driven through vco_buf from the tank's least swing at 4.8 and 5.0 GHz, and at 5.6 GHz at fast, with its second harmonic; duty, levels, missing cycles into 50 fF, stress |
 | c2c_fb.sp | the feedback converter at 250 to 370 MHz, common mode 0.8 to 1.0 V: duty, missing cycles, stress |
 | cml2cmos_quiet.sp | the converter with no input and en low, then with the input running as en falls: no output edge |
 | div4.sp | both div4 at 370 and 312.5 MHz, and eight copies started from power-up states: ratio, start-up, stress |

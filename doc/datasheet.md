@@ -101,7 +101,7 @@ of 0.1% or more fails) and vctrl stayed inside the window.
 | cold start | the sequence above | 8.09 to 8.43 us to locked (row coldstart) |
 | reference lost | locked falls, ref_lost rises, the detector stops and the dividers reset; C1 holds vctrl | ref_ok falls within 12 ns |
 | reference back | release from the same band and vctrl after 2 + 6 cycles | settled within 366 ns (row relock), locked 4.04 us after a 1 us outage (logic bench, typ) |
-| slip of 3 counts | status lost lock; release again, then a new search | as above |
+| slip of 3 counts | status lost lock; release again, then a new search | - |
 | vctrl leaves the window while locked | status drift; locked stays | - |
 | out of reach | out_of_range after vwin_hi in band 15, vwin_lo in band 0, or four failed releases | - |
 
@@ -109,7 +109,7 @@ of 0.1% or more fails) and vctrl stayed inside the window.
 
 The margin is the least over the corners. The model bench's rows hold three references (300, 306.25 and 312.5
 MHz) as a range. The loop bench runs each corner at its hardest reference (typ 306.25, slow and slow_cold 312.5,
-fast 300 MHz). "-" marks a corner where a row does not bind. The specification's rows:
+fast 300 MHz). "-" marks a corner where a row does not bind. The locked rows of signoff/grelock.limits.toml:
 
 | row | limit | typ | slow | slow_cold | fast | margin |
 |---|---|---|---|---|---|---|
@@ -136,7 +136,8 @@ fast 300 MHz). "-" marks a corner where a row does not bind. The specification's
 | flow_hold | >= 0 ns | not run | - | - | - | pending |
 | flow_drc | <= 0 | not run | - | - | - | pending |
 
-The project's own rows, on the block benches and the loop bench (clkout_duty_min to clkout_cycles):
+The project's own rows in signoff/grelock.toml. The loop bench gives loop_stress and clkout_duty_min to
+clkout_cycles, and the block benches give the rest:
 
 | row | limit | typ | slow | slow_cold | fast | margin |
 |---|---|---|---|---|---|---|
@@ -216,7 +217,7 @@ The project's own rows, on the block benches and the loop bench (clkout_duty_min
 
 ## Power
 
-Locked, over the judged cycles of the loop bench's transistor pair, every analog block of grelock_core on
+The transistor pair of the loop bench measures power in lock over its judged cycles, with grelock_core whole on
 transistors. The limit of 40 mW binds at typ.
 
 | corner | vcc (mW) | vdd (mW) | total (mW) |
