@@ -239,9 +239,8 @@ sensitivity function, whose bench is not built yet.
 |---|---|---|---|---|
 | integrated jitter, estimate (ps rms) | not run in this release's CI run | not run in this release's CI run | not run in this release's CI run | not run in this release's CI run |
 
-The spurs at 2 fref (-46.2 to -50.2 dBc) and fref (-70.9 to -92.3 dBc) come from the spur bench: the extracted
-detector, the filter and the receiver on transistors in lock, with an oscillator model of the gain measured at the
-corner. Supply pushing (osc bench, commit 0086207) is -102 to -198 MHz/V static, which the loop removes, and 0.7 to
+The spurs at 2 fref (-46.2 to -50.2 dBc) and fref (-70.9 to -92.3 dBc) come from the spur bench, with the
+oscillator modelled by its measured gain. Supply pushing (osc bench, commit 0086207) is -102 to -198 MHz/V static, which the loop removes, and 0.7 to
 14.7 MHz/V at 20 MHz.
 
 ## Area
@@ -293,7 +292,7 @@ stress (-0.041 V).
 | flow_setup, flow_hold, flow_drc | OpenROAD flow not built |
 | planted faults | none yet for the spur bench; the jitter and flow benches' come with those benches |
 | crossings | clk_out at 5.6 GHz at ss, 105 C, bcs (low 15.5%, high 85.4% of vdd); vwin stress -26.5 mV at ff, -40 C, wcs; release phase not measured at ss, -40 C, bcs |
-| refrx ports | refrx has a fifth port, ref_e, beyond its planned ports |
+| refrx ports | refrx carries a fifth port, ref_e, the early tap that clocks retime; moving its two stages into the detector would restore four ports, not made |
 
 The tuning curves and a lock transient are in doc/plots/tuning.png and doc/plots/lock.png (`make plots` at commit
 c02de8a, the settling run at typ).
