@@ -148,7 +148,7 @@ The block and project rows of signoff/grelock.toml, from the same run (block ben
 | release_spread | ns | 0.02124 | 0.03248 | 0.03494 | 0.01615 |
 | hold_open | ns | 0.2901 | 0.321 | 0.2983 | 0.2578 |
 
-The plots in doc/plots/ are older than this run: tuning.png and lock.png come from `make plots` at commit ce647bb (before the two-run loop bench and the filter's retune), pd_layout.png from `make layout-png` at commit 41d75f4 (the drawing of this tree). `make plots` rewrites the first two.
+The plots in doc/plots/ are older than this run: tuning.png and lock.png come from `make plots` at commit c02de8a (the two-run loop bench's settling run, the retuned filter), pd_layout.png from `make layout-png` at commit 41d75f4 (the drawing of this tree). `make plots` rewrites the first two.
 
 ### Run time
 

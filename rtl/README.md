@@ -1,7 +1,7 @@
 # rtl/: the logic
 
 The logic is synthesisable SystemVerilog, one module a file, in two clock domains (architecture, Logic). You find
-its pins, registers and timing in the datasheet's logic tables.
+its pins, registers and timing in the datasheet's tables (Pins of grelock_logic, Registers, Start-up and relock).
 
 | file | module |
 |---|---|

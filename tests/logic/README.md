@@ -10,7 +10,7 @@ plant that stands in for the analog loop.
 - `plant.py` holds the analog loop around the logic: the reference and clk_ref, ref_ok, the feedback div4's fb_q0
   and fb_q1 from the loop model's LoopSim (model/loop.py), and vwin from its vctrl. Its `icp_zero` switch holds the
   detector's current at zero while the logic believes the detector is on.
-- `test_logic.py` holds the scenarios (table in doc/datasheet.md, Logic).
+- `test_logic.py` holds the scenarios (table in benches/README.md, under logic).
 
 Run `.venv/bin/python tests/logic/run.py` (about 1 CPU minute) or `signoff sim signoff/grelock.toml logic`.
 
