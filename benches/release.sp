@@ -66,9 +66,41 @@ vb vb 0 1.2
 * set the reference div4's dynamic nodes for the operating point
 .ic v(xdref.a)=0 v(xdref.b)=0
 
-* start the receiver's operating point at its low state (with none, it failed at slow)
-.nodeset v(xrx.x)={vdd} v(xrx.y)={vdd} v(xrx.ya)=0 v(xrx.yb)={vdd} v(ref_p)=0 v(ref_e)=0
-.nodeset v(xrx.z)=0 v(xrx.za)={vdd} v(xrx.zb)=0 v(ref_n)={vdd} v(xrx.ed)={vdd}
+* start the operating point from slow_cold's, each node scaled to its supply
+* From zero, Newton's first steps take div2_hbt's bias HBT (xd1.xqbb) into a NaN through its self-heating node,
+* and every stepping that follows fails with it. The lines are benches/release_nodesets.py's output for the
+* deck's operating point at slow_cold; rerun it whenever a block's nodes change.
+.nodeset v(clk_ref)={vdd} v(d1n)={0.939*vdd} v(d1p)={0.665*vdd} v(d2n)={vdd} v(d2p)={0.539*vdd}
+.nodeset v(d3n)={vdd} v(d3p)={0.578*vdd} v(fb_n)={0.597*vdd} v(fb_p)={vdd} v(fb_rst)={vdd}
+.nodeset v(hold)={vdd} v(icp)={0.481*vcc} v(pd_en)=0 v(ref_e)=0 v(ref_n)={vdd}
+.nodeset v(ref_ok)=0 v(ref_p)=0 v(ref_q1)={vdd} v(vctrl)={0.481*vcc} v(xd1.ckn)={0.591*vcc}
+.nodeset v(xd1.ckp)={0.591*vcc} v(xd1.edm)={0.593*vcc} v(xd1.eds)={0.526*vcc} v(xd1.efn)={0.595*vcc} v(xd1.efp)={0.462*vcc}
+.nodeset v(xd1.elm)={0.526*vcc} v(xd1.els)={0.592*vcc} v(xd1.ert)={0.022*vcc} v(xd1.etm)={0.220*vcc} v(xd1.etm_e)={0.022*vcc}
+.nodeset v(xd1.ets)={0.220*vcc} v(xd1.ets_e)={0.022*vcc} v(xd1.fl)={0.046*vcc} v(xd1.fm)={0.169*vcc} v(xd1.mn)={0.897*vcc}
+.nodeset v(xd1.mp)={0.727*vcc} v(xd1.nbb)={0.944*vcc} v(xd1.nrs1)={0.705*vcc} v(xd1.nrs2)={0.353*vcc} v(xd1.nrt)={0.393*vcc}
+.nodeset v(xd1.sn)={0.831*vcc} v(xd1.sp)={0.964*vcc} v(xd1.vbck)={0.593*vcc} v(xd1.vcb)={0.500*vcc} v(xd1.vefc)={0.979*vcc}
+.nodeset v(xd1.vtop)={0.964*vcc} v(xd1.xq_rs1.t)=0.351 v(xd1.xq_rs2.t)=0.347 v(xd1.xq_rt.t)=2.223 v(xd1.xqbb.t)=0.276
+.nodeset v(xd1.xqc_md.t)=2.214 v(xd1.xqc_ml.t)=1.799 v(xd1.xqc_sd.t)=1.801 v(xd1.xqc_sl.t)=2.213 v(xd1.xqd_mn.t)=1.805
+.nodeset v(xd1.xqd_mp.t)=0 v(xd1.xqd_sn.t)=1.791 v(xd1.xqd_sp.t)=0 v(xd1.xqf_n.t)=1.902 v(xd1.xqf_p.t)=2.537
+.nodeset v(xd1.xql_mn.t)=0 v(xd1.xql_mp.t)=1.183 v(xd1.xql_sn.t)=1.414 v(xd1.xql_sp.t)=0 v(xd1.xqs_n.t)=0.525
+.nodeset v(xd1.xqs_p.t)=0.369 v(xd1.xqt_m.t)=1.254 v(xd1.xqt_s.t)=1.254 v(xd2.am)={0.542*vdd} v(xd2.as)={0.325*vdd}
+.nodeset v(xd2.bm)={0.319*vdd} v(xd2.bs)={0.516*vdd} v(xd2.ckn)={0.674*vdd} v(xd2.ckp)={0.386*vdd} v(xd2.mn)={0.391*vdd}
+.nodeset v(xd2.mp)={0.993*vdd} v(xd2.nb)={0.566*vdd} v(xd2.ncd)={0.013*vdd} v(xd2.ncu)={0.989*vdd} v(xd2.rb)=0
+.nodeset v(xd3.am)={0.536*vdd} v(xd3.as)={0.322*vdd} v(xd3.bm)={0.319*vdd} v(xd3.bs)={0.519*vdd} v(xd3.ckn)={0.677*vdd}
+.nodeset v(xd3.ckp)={0.389*vdd} v(xd3.mn)={0.398*vdd} v(xd3.mp)={0.995*vdd} v(xd3.nb)={0.569*vdd} v(xd3.ncd)={0.013*vdd}
+.nodeset v(xd3.ncu)={0.990*vdd} v(xd3.rb)=0 v(xd4.am)={0.536*vdd} v(xd4.as)={0.324*vdd} v(xd4.bm)={0.319*vdd}
+.nodeset v(xd4.bs)={0.521*vdd} v(xd4.ckn)={0.675*vdd} v(xd4.ckp)={0.387*vdd} v(xd4.mn)={0.398*vdd} v(xd4.mp)={vdd}
+.nodeset v(xd4.nb)={0.567*vdd} v(xd4.ncd)={0.012*vdd} v(xd4.ncu)={0.990*vdd} v(xd4.rb)=0 v(xdref.a)=0
+.nodeset v(xdref.b)=0 v(xdref.xff0.n1)=0 v(xdref.xff0.n2)={vdd} v(xdref.xff0.n3)=0 v(xdref.xff0.x)=0
+.nodeset v(xdref.xff0.y)={vdd} v(xdref.xff1.n1)={vdd} v(xdref.xff1.n2)={vdd} v(xdref.xff1.n3)=0 v(xdref.xff1.x)={vdd}
+.nodeset v(xdref.xff1.y)={vdd} v(xlpf.c1t)={0.481*vcc} v(xlpf.dv)={vcc} v(xlpf.hb)={0.107*vcc} v(xlpf.hd)=0
+.nodeset v(xlpf.hh)={vcc} v(xlpf.vmid)={0.481*vcc} v(xrt.a1)={vdd} v(xrt.a2b)=0 v(xrt.a3b)=0
+.nodeset v(xrt.ck)=0 v(xrt.ck1)={vdd} v(xrt.ckb)={vdd} v(xrt.ckb1)={vdd} v(xrt.o1)=0
+.nodeset v(xrt.o1b)={vdd} v(xrt.o2)=0 v(xrt.o3)=0 v(xrt.q1)={vdd} v(xrt.q2)={vdd}
+.nodeset v(xrt.q3)={vdd} v(xrt.xf1.ma)=0 v(xrt.xf1.mab)={vdd} v(xrt.xf2.ma)=0 v(xrt.xf2.mab)={vdd}
+.nodeset v(xrt.xf3.ma)=0 v(xrt.xf3.mab)={vdd} v(xrx.ed)={vdd} v(xrx.k1)={vdd} v(xrx.ok_b)=0
+.nodeset v(xrx.ok_c)={vdd} v(xrx.ra)={0.016*vdd} v(xrx.rb)={vdd} v(xrx.x)={vdd} v(xrx.y)={vdd}
+.nodeset v(xrx.ya)=0 v(xrx.yb)={vdd} v(xrx.z)=0 v(xrx.za)={vdd} v(xrx.zb)=0
 
 .control
 set num_threads=1
