@@ -12,10 +12,9 @@ grelock release at a fixed phase
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 
-* drive the reference with 100 ps edges
-* The SoC driver's 200 Ohm is left out: with it the deck's operating point failed at slow in div2_hbt's bias
-* HBT (xd1.xqbb), and it moves the receiver's input edge by about a picosecond.
-vref ref_in 0 pulse(0 {vdd} 0 100p 100p {tref/2-100p} {tref})
+* drive the reference through the SoC driver's 200 Ohm with 100 ps edges
+vref ref_src 0 pulse(0 {vdd} 0 100p 100p {tref/2-100p} {tref})
+rref ref_src ref_in 200
 
 * drive the chain at 16 fref through the oscillator's emitter followers (35 Ohm)
 vip src_p 0 sin(1.6 0.25 {16*fref} 0 0 {ph})
