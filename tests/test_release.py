@@ -5,6 +5,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import release_nodesets  # noqa: E402
 import retime_pairs  # noqa: E402
 import spicelib  # noqa: E402
 
@@ -38,3 +39,17 @@ def test_pairs_of_a_known_inverter():
 def test_a_retime_of_other_ports_fails():
     with pytest.raises(spicelib.SimError):
         retime_pairs.pair_words(".subckt retime a b\nxp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u\n.ends retime\n")
+
+
+def test_node_set_scales_each_node_by_its_supply():
+    # a vcc node, a vdd node at each rail, a thermal node; internal nodes and branch currents left out
+    text = ("xd1.nbb = 2.2412\nfb_p = 1.1400\nref_p = 1.8e-09\nd1p = 0.7580\nxd1.xqbb.t = 0.2764\n"
+            "xd1.xrbt.dt = 2.2\nvcc#branch = -1.0e-03\nin_p = 1.6\n")
+    line, = release_nodesets.nodeset_lines(text, 1.14, 2.375)
+    assert line == (".nodeset v(xd1.nbb)={0.944*vcc} v(fb_p)={vdd} v(ref_p)=0 v(d1p)={0.665*vdd} "
+                    "v(xd1.xqbb.t)=0.276")
+
+
+def test_an_empty_operating_point_fails():
+    with pytest.raises(ValueError):
+        release_nodesets.nodeset_lines("Error: no simulations run\n", 1.14, 2.375)

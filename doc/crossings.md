@@ -6,7 +6,8 @@ ngspice runs at once; about an hour of CPU). The crossing corners are [[corner]]
 which includes signoff/grelock.toml and adds only corners: the locked limits and the block rows are the same.
 
 The runs below were made on the blocks before the dividers' full-swing reset (commit 00a0d8c): the div_range and
-release figures of runs 2 and 6 are of the earlier mid-swing reset; runs 10 and 11 are of the present release (retime on refrx's early tap): release_phase 27.86 (fast_hot_low), 28.17 (ss_bcs_hot), 16.20 (ff_wcs_hot) and 13.86 deg (ff_wcs_cold), met; at ss_bcs_cold the deck's operating point fails (run 11).
+release figures of runs 2 and 6 are of the earlier mid-swing reset; runs 10 and 11 are of the present release (retime on refrx's early tap): release_phase 27.86 (fast_hot_low), 28.17 (ss_bcs_hot), 16.20 (ff_wcs_hot) and 13.86 deg (ff_wcs_cold), met; at ss_bcs_cold the deck's operating point failed in run 11 and, started from
+slow_cold's operating point, reads 20.43 deg (runs 15 and 17).
 
 ## The crossing corners
 
@@ -40,6 +41,14 @@ stress limits at the high supplies (fast transistors at the low supplies are fas
 | 12 | `signoff sim signoff/crossings.toml clkout c2c_fb cml2cmos_quiet lpf_ac --corner fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 1` | dc5671d | the converters on their filtered rail (clkout with its 350 mV stress drive) and the filter with its bleeds | about 8 min |
 | 13 | `signoff sim signoff/crossings.toml div4 vwin --corner fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 1 --out build/signoff/crossings_lg` | 579573f | div4 with its keeper and precharge, vwin with its node set | under 2 min |
 | 14 | `signoff sim signoff/crossings.toml vwin --corner typ,slow,slow_cold,fast,fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 1 --out build/signoff/crossings_vw` | 7e93657 | vwin with its node set and 1000 Newton iterations, at the four locked and five crossing corners | under 2 min |
+| 15 | `signoff sim signoff/crossings.toml release --corner ss_bcs_cold,typ,slow,slow_cold,fast -j 2` | 0f3e916 | the release with its operating point started from slow_cold's, at ss_bcs_cold and the four locked corners | about 20 min |
+| 16 | `signoff sim signoff/crossings.toml vwin --corner C` for each of the nine corners, on a copy with 20 fF on vwin's down-shift nodes | 0f3e916 and the copy | vwin stress attempt 2 (failure notes), not kept | about 4 min |
+| 17 | `signoff sim signoff/crossings.toml release --corner ss_bcs_cold,typ,slow,slow_cold,fast -j 2` | 5a6b07b | the same with the reference through its driver's 200 Ohm | about 21 min |
+| 18 | `signoff sim signoff/crossings.toml vwin --corner C` at the nine corners, on a copy with 20 fF on ld and ldb | 0f3e916 and the copy | vwin stress attempt 3 (failure notes), not kept | about 4 min |
+| 19 | `signoff sim signoff/crossings.toml pd_quad --corner ff_wcs_hot` | 5a6b07b | the drawn detector on the present pd_quad bench | 6.6 min |
+| 20 | `signoff sim signoff/crossings.toml clkout --corner ss_bcs_hot,fast -j 2` | 5a6b07b | clkout on the present bench (vco_buf drive) | about 1 min |
+| 21 | `signoff sim signoff/crossings.toml clkout --corner ss_bcs_hot,fast -j 2` on three copies of cml2cmos | 5a6b07b and the copies | clk_out attempts 1 to 3 (failure notes), none kept | about 3 min |
+| 22 | `signoff sim signoff/crossings.toml vwin --corner ff_wcs_cold` | 5a6b07b | vwin as it stands, to compare with runs 16 and 18 | under 1 min |
 
 All runs are on the schematics, with the kit's models at each corner. Every figure below names its run by number. The
 tables are the runs' spec/values.csv, one column a corner, with each row's limit beside it.
@@ -145,16 +154,23 @@ Each stands in signoff/pending under a key with no colon, and in the failure not
 
 | corner | row | figure | limit | cause |
 |---|---|---|---|---|
-| ff_wcs_hot | pd_quad | +7.36% of I (offset 57 ps) | -5 to 5% | the sink's turn-on trim is a MOS inverter's delay, short at ff; the sink's switching and current follow the wcs HBT and passives. Over the nine corners the mean spans -3.6% (slow_cold, ss_bcs_cold) to +7.4%, wider than the row's 10%, so no delay trim holds them all |
-| ss_bcs_hot | clkout_low_5600, clkout_high_5600 | low 15.5%, high 85.4% of vdd (run 12; 12.6% and 84.9% in run 1, before the filtered rail) | 10% at most, 90% at least | these rows bind the fast corner only, as no other corner's oscillator reached 5.6 GHz; with fast passives the ss oscillator does (reach_max_ghz 5.604), and the ss converter does not swing fully at 5.6 GHz |
-| ff_wcs_cold | vwin_stress | -26.5 mV | 0 at least | ld, a down-shift node, falls 87 mV below gnd when lcb's fall kicks it through xls1's gate-drain capacitance, so the lv PMOS xlp1 sees 1.347 V drain to source at vdd 1.26 V (run 9, each terminal pair read); 15 fF in place of 10 fF on the down-shift nodes was tried and its operating point did not converge at ff_wcs_cold, so it was not kept |
-| ss_bcs_cold | release_phase, release_spread, hold_open | not measured | | the release deck's operating point fails there ("timestep too small" in the operating point, run 11), as it did at slow before the refrx node set; the cause is not found yet |
+| ff_wcs_hot | pd_quad | +5.16% of I (run 19, extracted pd; +7.36% on the schematic in run 1) | -5 to 5% | the sink's turn-on trim is a MOS inverter's delay, short at ff; the sink's switching and current follow the wcs HBT and passives. Over the nine corners the mean spans -3.6% (slow_cold, ss_bcs_cold) to +7.4% on the schematic (run 1), wider than the row's 10%, so no delay trim holds them all. The drawn detector is not changed here |
+| ss_bcs_hot | clkout_high_5600 | 81.0% of vdd (run 20; low 8.43%, met; run 12 read 15.5% and 85.4% on the former bench) | 90% at least | these rows bind the fast corner only, as no other corner's oscillator reached 5.6 GHz; with fast passives the ss oscillator does (reach_max_ghz 5.604), and the ss converter does not swing fully at 5.6 GHz. Three wider drivers (run 21) lift the high level to 88.8% at most, and the widest that does so takes clkout_stress to -2.4 mV at fast. None was kept |
+| ff_wcs_cold | vwin_stress | -26.5 mV (runs 4, 13, 14 and 22) | 0 at least | ld, a down-shift node, falls 87 mV below gnd when lcb's fall kicks it through xls1's gate-drain capacitance, so the lv PMOS xlp1 sees 1.347 V drain to source at vdd 1.26 V (run 9, each terminal pair read). Three attempts on the down-shift nodes' capacitors: 15 fF, whose operating point did not converge there; 20 fF on all four (run 16), +11.2 mV there but the transient stops at fast_hot_low; 20 fF on ld and ldb only (run 18), every vwin row met at the nine corners (+11.2 mV there). The loop bench, which holds vwin, was not rerun on it, so none was kept |
 
-At ss_bcs_cold clkout_high_5600 reads 80.5% of vdd (run 12; 82.3% in run 1), but there the oscillator reaches only 5.554 GHz (osc bench), so
+The release deck's stop at ss_bcs_cold (run 11) came from its start at 0 V, and the deck now starts its operating
+point from slow_cold's (failure notes). With the reference through its driver's 200 Ohm it reads release_phase
+20.63 deg, release_spread 0.035 ns and hold_open 0.239 ns there, and 10.63, 24.16, 28.43 and 28.39 deg at typ, slow,
+slow_cold and fast (run 17), so it is no longer a miss.
+
+At ss_bcs_cold clkout_high_5600 read 80.5% of vdd (run 12; 82.3% in run 1; not rerun on the present bench), but there the oscillator reaches only 5.554 GHz (osc bench), so
 the converter never sees 5.6 GHz at that corner; it is not listed.
 
 ## What was not run
 
 Crossing (a), slow and cold, is the locked slow_cold corner and runs in CI. The kvco, model, loop, logic and flow
 benches are not block benches and were not run at the crossings. The cells at the crossing corners are the
-schematics.
+schematics, except the detector in run 19, which is its extracted netlist.
+
+The vwin and cml2cmos attempts of runs 16, 18 and 21 were run on their own block benches only; the model and loop
+benches, which hold both blocks, were not rerun on them. The clkout attempts ran at ss_bcs_hot and fast alone.

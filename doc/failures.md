@@ -790,3 +790,64 @@ slow_cold / fast, samples as mean, sigma, least and greatest.
   mean from the twelfth period, a second short run that corrects the move. The operating point stopped in the
   feedback converter's HBT at slow_cold and fast with the release bench's receiver nodesets (kept out), and one
   slow_cold run stopped in the helper's HBT at a 20 ps step limit (10 ps kept; 5 ps moved the mean by under 0.08).
+
+## Crossing misses after the corner runs (benches/release.sp, vwin)
+
+- **The release deck's stop at ss_bcs_cold, found.** The stop of run 11 (commit c0f1328) repeats on that commit
+  (`signoff sim signoff/crossings.toml release --corner ss_bcs_cold`). ngspice prints "The temperature limiting
+  function received NaN" before the stop, and the last node voltages are NaN in every node of div2_hbt (trouble with
+  xd1.xqbb): Newton's first steps from 0 V take the bias HBT's self-heating node to NaN, and dynamic gmin, true gmin
+  and source stepping all start from it and fail. The deck converged there only by chance: on c0f1328 either the
+  present deck's source resistors or the present retime and div4 alone made the same start converge (through dynamic
+  gmin stepping). Started from 0 V, the deck also finds a false operating point at typ: retime's three flops reset
+  (q1 0.58, q2 0.32, q3 0.32 V) against their set requests, so pd_en is high and hold and fb_rst are low, and the
+  dividers and the filter run unheld until the first ref_p rise. Note that this means retime's set device (xqsp,
+  0.3 um) does not overpower the slave's keeper (xqkn) in DC at typ; a stop requested with ref_p stopped was not
+  simulated here. Fix (commit 0f3e916): the deck's operating point starts from slow_cold's, each node scaled to its
+  own supply (benches/release_nodesets.py), so every flop starts at its held state and the operating point
+  converges without any stepping at ss_bcs_cold, typ, slow_cold and fast (dynamic gmin stepping at slow, where the
+  NaN message still shows and the stepping recovers).
+  Figures (`signoff sim signoff/crossings.toml release --corner ss_bcs_cold,typ,slow,slow_cold,fast -j 2` at
+  0f3e916, Crossings run 15): release_phase 20.43 / 10.81 / 24.55 / 28.61 / 28.21 deg at ss_bcs_cold / typ / slow /
+  slow_cold / fast. ss_bcs_cold reads as the deck without the node set at 245deb9 (20.43 deg, spread 0.0352 ns,
+  hold_open 0.239 ns, stress +80.4 mV); slow, slow_cold and fast read as in the CI run of c3a6a99 within 0.2 deg
+  (24.34, 28.61, 28.3); typ moves from 13.34 to 10.81 deg, because the CI figure started from the false operating
+  point above.
+- **The release deck drove ref_in without its driver's output impedance**, left out when the 200 Ohm stopped the
+  operating point at slow in xd1.xqbb (the same NaN start). Fix (commit 5a6b07b): ref_in through the SoC driver's
+  200 Ohm with the 100 ps edges; with the node set the operating point converges at the five corners run (dynamic
+  gmin stepping at slow only). Figures (the same command at 5a6b07b, Crossings run 17), before and after the
+  200 Ohm: release_phase 20.43 / 20.63 (ss_bcs_cold), 10.81 / 10.63 (typ), 24.55 / 24.16 (slow), 28.61 / 28.43
+  (slow_cold), 28.21 / 28.39 deg (fast); release_spread, hold_open and release_stress move by under 0.1 ps, 0.1 ps
+  and 1.1 mV (stress +11.5 mV at fast, the least).
+- **vwin stress at ff_wcs_cold, attempt 2: 20 fF on the down-shift nodes** (xc1 to xc4 3.65 um square in place of
+  2.6 um, on a scratch copy of commit 0f3e916, `signoff sim signoff/crossings.toml vwin --corner C`): vwin_stress
+  reads +11.2 mV at ff_wcs_cold (was -26.5), met, with every other row there met (response
+  20.9 ns). At the other corners stress reads typ +73.8, slow +142, slow_cold +146, fast +35.2, ss_bcs_cold +131,
+  ss_bcs_hot +134 and ff_wcs_hot +27.4 mV, response 18.9 to 30.0 ns, but at fast_hot_low the transient stops at
+  18.1 us ("timestep too small" at the threshold divider's tap t4), so no row is measured there. The model and loop
+  benches, which hold vwin too, were not rerun. Not kept: the block is unchanged and the row stays listed.
+- **vwin stress at ff_wcs_cold, attempt 3: 20 fF on ld and ldb only** (xc1 and xc2 3.65 um square, xc3 and xc4 at
+  10 fF, on a scratch copy of commit 0f3e916, `signoff sim signoff/crossings.toml vwin --corner C` at the nine
+  corners, Crossings run 18): every vwin row met at every corner; vwin_stress +11.2 mV at ff_wcs_cold, +27.4 at
+  ff_wcs_hot, +35.7 at fast, +73.8 at typ and +117 to +157 mV at the others; response 18.7 to 30.1 ns; the transient
+  at fast_hot_low runs to its end. The loop bench holds vwin in its transistor pair and was not rerun, so the block
+  is unchanged and the row stays listed with this attempt as its proposed mend.
+- **pd_quad at ff_wcs_hot on the drawn detector** (`signoff sim signoff/crossings.toml pd_quad --corner ff_wcs_hot`
+  at 5a6b07b, extracted pd, Crossings run 19, 6.6 CPU minutes): +5.16% of I against +-5%, so the row is still
+  missed there on the present bench (+4.80% in attempt 5 at f6bde5e, before the bench's filter load; +7.36% on the
+  schematic in run 1). The drawn detector was not changed.
+- **clk_out at 5.6 GHz at ss_bcs_hot, on the present clkout bench** (`signoff sim signoff/crossings.toml clkout
+  --corner ss_bcs_hot,fast -j 2` at 5a6b07b, Crossings run 20): the bench now drives each converter through vco_buf
+  from the tank's least swing, and clkout_low_5600 reads 8.43% of vdd (met) and clkout_high_5600 81.0% (missed;
+  fast reads -3.09 and 104.4%). Three attempts on a scratch copy of cml2cmos, each run at ss_bcs_hot and fast
+  (Crossings run 21), none kept:
+  attempt 1, the last inverter (xi4) and the driver (xdp, xdn) 1.3 times wider: low 3.13%, high 84.4%, duty 45.9 to
+  48.0% at ss_bcs_hot;
+  attempt 2, as 1 with the driver's PMOS 1.6 times and its NMOS as drawn: duty 56% at fast and 62 to 71% at
+  ss_bcs_hot, low 32.4% at 5.6 GHz there, stress -5.3 mV at fast;
+  attempt 3, as 1 with the driver's PMOS 1.45 times: high 88.8% and duty 50.4 to 52.3% at ss_bcs_hot, but
+  clkout_stress -2.4 mV at fast.
+  A wider driver raises the kicks at fast as fast as it lifts the high level at ss_bcs_hot. The block is unchanged
+  and the rows stay listed. Note that the output's range ends at 5.0 GHz, where the converter at ss_bcs_hot reads
+  4.62% and 96.3% (met).
