@@ -66,9 +66,10 @@ vb vb 0 1.2
 .ic v(xdref.a)=0 v(xdref.b)=0
 
 * start the operating point from slow_cold's, each node scaled to its supply
-* From zero, Newton's first steps take div2_hbt's bias HBT (xd1.xqbb) into a NaN through its self-heating node,
-* and every stepping that follows fails with it. The lines are benches/release_nodesets.py's output for the
-* deck's operating point at slow_cold; rerun it whenever a block's nodes change.
+* From 0 V, Newton's first steps can take div2_hbt's bias HBT (xd1.xqbb) into a NaN through its self-heating node,
+* and every stepping that follows fails with it; at typ the start found retime's flops reset against their set
+* requests. The lines are benches/release_nodesets.py's output for a 'print all' of this deck's operating point
+* at slow_cold; rerun it whenever a block's nodes change.
 .nodeset v(clk_ref)={vdd} v(d1n)={0.939*vdd} v(d1p)={0.665*vdd} v(d2n)={vdd} v(d2p)={0.539*vdd}
 .nodeset v(d3n)={vdd} v(d3p)={0.578*vdd} v(fb_n)={0.597*vdd} v(fb_p)={vdd} v(fb_rst)={vdd}
 .nodeset v(hold)={vdd} v(icp)={0.481*vcc} v(pd_en)=0 v(ref_e)=0 v(ref_n)={vdd}

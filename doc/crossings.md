@@ -49,6 +49,7 @@ stress limits at the high supplies (fast transistors at the low supplies are fas
 | 20 | `signoff sim signoff/crossings.toml clkout --corner ss_bcs_hot,fast -j 2` | 5a6b07b | clkout on the present bench (vco_buf drive) | about 1 min |
 | 21 | `signoff sim signoff/crossings.toml clkout --corner ss_bcs_hot,fast -j 2` on three copies of cml2cmos | 5a6b07b and the copies | clk_out attempts 1 to 3 (failure notes), none kept | about 3 min |
 | 22 | `signoff sim signoff/crossings.toml vwin --corner ff_wcs_cold` | 5a6b07b | vwin as it stands, to compare with runs 16 and 18 | under 1 min |
+| 23 | `signoff sim signoff/crossings.toml release --corner fast_hot_low,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 2` | 0a0d364 | the release of run 17 at the other four crossing corners | about 16 min |
 
 All runs are on the schematics, with the kit's models at each corner. Every figure below names its run by number. The
 tables are the runs' spec/values.csv, one column a corner, with each row's limit beside it.
@@ -161,7 +162,9 @@ Each stands in signoff/pending under a key with no colon, and in the failure not
 The release deck's stop at ss_bcs_cold (run 11) came from its start at 0 V, and the deck now starts its operating
 point from slow_cold's (failure notes). With the reference through its driver's 200 Ohm it reads release_phase
 20.63 deg, release_spread 0.035 ns and hold_open 0.239 ns there, and 10.63, 24.16, 28.43 and 28.39 deg at typ, slow,
-slow_cold and fast (run 17), so it is no longer a miss.
+slow_cold and fast (run 17), so it is no longer a miss. At the other crossing corners the same deck reads 29.70
+(fast_hot_low), 27.08 (ss_bcs_hot), 12.08 (ff_wcs_cold) and 14.94 deg (ff_wcs_hot), met, and release_stress
++5.6 mV at ff_wcs_hot, the least (run 23).
 
 At ss_bcs_cold clkout_high_5600 read 80.5% of vdd (run 12; 82.3% in run 1; not rerun on the present bench), but there the oscillator reaches only 5.554 GHz (osc bench), so
 the converter never sees 5.6 GHz at that corner; it is not listed.
