@@ -851,3 +851,11 @@ slow_cold / fast, samples as mean, sigma, least and greatest.
   A wider driver raises the kicks at fast as fast as it lifts the high level at ss_bcs_hot. The block is unchanged
   and the rows stay listed. Note that the output's range ends at 5.0 GHz, where the converter at ss_bcs_hot reads
   4.62% and 96.3% (met).
+- **retime does not take a stop request while its clock is held low.** The false operating point of the release deck at
+  typ (above) was checked in a transient of retime alone (kit models at typ, fast and slow_cold; ref_p held at 0 V
+  through 200 Ohm; the three requests through 1 kOhm, running state at the start, stop requested at 2 ns with 100 ps
+  edges; retime's output loads as in the release deck; the clock is ref_e in the core and the release deck): at 11 ns q2 reads 0.32 V (typ), 0.42 V (fast) and 0.27 V
+  (slow_cold), and hold and fb_rst stay low and pd_en high. With the clock phases stopped (ck low), the set device
+  xqsp (0.3 um PMOS) loses its ratio against the slave's keeper xqkn, which o holds on, so a stop takes effect only at
+  the next clock rise. A reference lost with ref_in low leaves ref_e low, and the holdover's pd_en fall and fb_rst
+  are then not applied. Not mended here (retime is not a crossing block); listed (retime_stop_ref_low).
