@@ -244,8 +244,9 @@ Reviews of the landed design with its drawn detector and of the revised plan
      - medium
      - every stimulus through its driver's output impedance with real edges, or from the driving block.
      - the block decks; row pd_quad on refrx and the divider chain.
-       Status: met in the block decks but two: the release deck takes ref_in from its source without the 200 Ohm,
-       because with it the operating point failed at slow in div2_hbt's bias HBT (a fault not yet found). The clkout
+       Status: met in every block deck. The release deck drives ref_in through 200 Ohm since its operating point
+       starts from slow_cold's (release bench at 5a6b07b; the cause was div2_hbt's bias HBT taken to NaN through its
+       self-heating node from a 0 V start, failure notes). The clkout
        and cml2cmos_quiet decks drive the converter through the oscillator's own buffer (vco_buf) from the tank's
        least swing: clkout_low_5000 reads 4.77% at slow (clkout bench at 0803da1), met at every corner.
    * - DR-27
