@@ -10,7 +10,7 @@ SIM := build/signoff/grelock.sim.loop/spec/loop/$(CORNER)
 OSC := build/signoff/grelock.sim.osc/spec/osc/typ
 STAMP = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
-.PHONY: all check setup loop loop-full plots plant crossings layout layout-rc layout-png test pytest signoff pending clean
+.PHONY: all check setup loop loop-full plots plant crossings layout layout-rc layout-png flow flow-png test pytest signoff pending clean
 
 all: loop
 
@@ -120,6 +120,19 @@ layout-rc: layout
 # the committed picture of the layout, stamped with the commit
 layout-png: layout
 	$(KPY) layout/plot.py build/layout/pd.gds doc/plots/pd_layout.png "commit $(STAMP)"
+
+# the logic through the kit's OpenROAD flow and KLayout DRC (about 10 minutes on 3 cores); outputs in build/flow/
+flow:
+	@command -v openroad >/dev/null && command -v yosys >/dev/null \
+	  || { echo "flow: openroad and yosys must be on PATH"; exit 1; }
+	@test -f "$${FLOW_HOME:-/opt/orfs/flow}/Makefile" || { echo "flow: OpenROAD-flow-scripts missing (FLOW_HOME)"; exit 1; }
+	@mkdir -p build
+	@{ python3 flow/flow.py; echo $$? > build/flow.rc; } 2>&1 | tee build/flow.txt; exit $$(cat build/flow.rc)
+
+# the committed picture of the routed logic, stamped with the commit
+flow-png:
+	@test -s build/flow/drc/grelock_logic.gds || $(MAKE) flow
+	$(KPY) flow/plot.py build/flow/drc/grelock_logic.gds doc/plots/logic_layout.png "commit $(STAMP)"
 
 test: check setup pytest signoff
 
