@@ -1,4 +1,5 @@
 """grelock logic through the OpenROAD flow"""
+import math
 import os
 import re
 import shutil
@@ -20,13 +21,24 @@ def worst_slack(text, kind):
     found = re.findall(rf"^worst slack {kind} (\S+)\s*$", text, re.M)
     if len(found) != 1:
         raise ValueError(f"expected one 'worst slack {kind}' line, found {len(found)}")
-    return float(found[0])
+    slack = float(found[0])
+    if not math.isfinite(slack):
+        raise ValueError(f"worst slack {kind} is {found[0]}: no constrained path")
+    return slack
 
 
 def worst(values):
     if not values:
         raise ValueError("no slack to compare")
     return min(values)
+
+
+def total_power(text):
+    """Total power (W) from OpenSTA's report_power, exactly one table in the text."""
+    found = re.findall(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%\s*$", text, re.M)
+    if len(found) != 1:
+        raise ValueError(f"expected one power total, found {len(found)}")
+    return float(found[0])
 
 
 def drc_count(path):
@@ -109,7 +121,9 @@ def main():
         setup, hold = worst_slack(text, "max"), worst_slack(text, "min")
         setups.append(setup)
         holds.append(hold)
-        print(f"# sta {corner}: setup {setup:.3f} ns, hold {hold:.3f} ns", flush=True)
+        power = total_power(text) * 1e3
+        print(f"# sta {corner}: setup {setup:.3f} ns, hold {hold:.3f} ns, power {power:.2f} mW (OpenSTA's default "
+              f"activity)", flush=True)
 
     # kit DRC; ihp-sg13g2's pins are already on the deck's pin datatype (2)
     t0 = time.time()
@@ -124,10 +138,21 @@ def main():
     if len(databases) != 1:
         sys.exit(f"failed: expected one DRC report in {drc_dir}, found {len(databases)} (exit {drc.returncode})")
     violations = drc_count(databases[0])
+    if violations == 0 and drc.returncode != 0:
+        sys.exit(f"failed: the DRC deck exited with {drc.returncode} and a clean report (log {out / 'drc.log'})")
     print(f"# drc: {violations} violations in {databases[0].name} (deck exit {drc.returncode}), {time.time() - t0:.0f} s",
           flush=True)
-    print("# note: the global density rules (AFil.g, GFil.g, M1.j to M5.j) are left out (--no_density); the kit's "
-          "filler fills inside the chip's seal ring, so density is checked on the chip", flush=True)
+
+    # global density alone, printed and not counted: the kit's filler fills inside the chip's seal ring, so the
+    # bare block's density is judged on the chip
+    density_dir = out / "drc_density"
+    density_dir.mkdir()
+    subprocess.run([kpy, str(deck), f"--path={gds}", f"--run_dir={density_dir}", "--topcell=grelock_logic",
+                    "--density_only"], stdout=open(out / "drc_density.log", "w"), stderr=subprocess.STDOUT, env=env)
+    density = sorted(density_dir.glob("*.lyrdb"))
+    density_count = drc_count(density[0]) if len(density) == 1 else "no report"
+    print(f"# note: the global density rules (AFil.g, GFil.g, M1.j to M5.j) are left out of drc_violations; the bare "
+          f"block reads {density_count} of them, and the chip's fill inside its seal ring must meet them", flush=True)
     print("# note: the flow's make lvs fails as installed, so no LVS is claimed", flush=True)
     print(f"# flow: {time.time() - started:.0f} s in all", flush=True)
 

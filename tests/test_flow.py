@@ -47,6 +47,33 @@ def test_slack_missing_or_garbled(text):
         flow.worst_slack(text, "max")
 
 
+def test_slack_unconstrained():
+    with pytest.raises(ValueError):
+        flow.worst_slack("worst slack max INF\n", "max")
+
+
+POWER = """Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             1.73e-03   3.04e-05   3.40e-07   1.76e-03  52.5%
+Clock                  9.87e-04   4.52e-04   1.80e-07   1.44e-03  42.8%
+----------------------------------------------------------------
+Total                  2.78e-03   5.83e-04   1.06e-06   3.36e-03 100.0%
+                          82.6%      17.3%       0.0%
+"""
+
+
+def test_power_known():
+    assert flow.total_power(POWER) == pytest.approx(3.36e-3)
+
+
+def test_power_missing_or_garbled():
+    with pytest.raises(ValueError):
+        flow.total_power(POWER.replace("Total  ", "Sum    "))
+    with pytest.raises(ValueError):
+        flow.total_power(POWER + POWER)
+
+
 def test_worst_empty():
     with pytest.raises(ValueError):
         flow.worst([])
