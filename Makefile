@@ -130,9 +130,11 @@ flow:
 	@{ python3 flow/flow.py; echo $$? > build/flow.rc; } 2>&1 | tee build/flow.txt; exit $$(cat build/flow.rc)
 
 # the committed picture of the routed logic, stamped with the commit
+LOGIC_GDS := build/flow/results/ihp-sg13g2/grelock_logic/base/6_final.gds
+
 flow-png:
-	@test -s build/flow/drc/grelock_logic.gds || $(MAKE) flow
-	$(KPY) flow/plot.py build/flow/drc/grelock_logic.gds doc/plots/logic_layout.png "commit $(STAMP)"
+	@test -s $(LOGIC_GDS) || $(MAKE) flow
+	$(KPY) flow/plot.py $(LOGIC_GDS) doc/plots/logic_layout.png "commit $(STAMP)"
 
 test: check setup pytest signoff
 

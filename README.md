@@ -71,7 +71,7 @@ What is open:
 - pd_zero_mean (signoff/pd.toml, 10 mismatch samples at typ): -6.90 to +4.77% of I in the CI run of f0295ff, sample
   10 outside +-5%. The schematic reads -1.21 to +6.00% in the same bench; three attempts on the drawing are in the
   failure notes.
-- Integrated jitter and the logic's OpenROAD flow are not built yet.
+- Integrated jitter is not built yet.
 
 The block and project rows of signoff/grelock.toml, from the same run (block benches on the schematic of each block, pd extracted):
 

@@ -411,6 +411,33 @@ the reach it was judged against; beyond_high checks a reference that is truly be
 `yosys -p "read_slang rtl/*.sv; synth -top grelock_logic; check -assert"`: no errors, no latches, 0 problems;
 328 flip-flops and about 1330 gates (Yosys generic cells), at commit 4a28d27.
 
+### Physical design
+
+The logic goes through the kit's stock OpenROAD flow (flow/flow.py, `make flow` or `signoff sim signoff/grelock.toml
+flow`) to a routed layout in build/flow/. You find the clocks and exceptions in flow/constraint.sdc: clk_ref at 12.8
+ns, fb_q0 and fb_q1 at 11.4 ns in quadrature (the oscillator's 5.6 GHz reach divided by 64), a 5% derate, and the
+Gray counts bounded to 4 ns into their synchronisers. Slack is read with OpenSTA on the final layout with one library
+corner loaded at a time (slow: 1.08 V, 125 C; fast: 1.32 V, -40 C) and the flow's extracted parasitics.
+
+| figure | value |
+|---|---|
+| standard cells (without fill) | 2312, of which 328 flip-flops |
+| standard-cell area | 37573 um2 |
+| core, die | 260 by 260 um, 300 by 300 um |
+| utilisation of the core | 56% |
+| setup slack, slow / fast | 1.480 / 2.276 ns |
+| hold slack, slow / fast | 0.234 / 0.095 ns |
+| KLayout DRC violations (kit deck, density rules left out) | 0 |
+| power, slow / fast | 2.15 / 3.36 mW |
+
+Run: `signoff sim signoff/grelock.toml flow` at commit f8fb4e1, about 26 CPU minutes (flow 15.5, DRC about 10) and
+19 minutes wall beside other runs. The worst setup path is the feedback domain's reset release into the fb_q1
+counter, a quarter of a feedback period. Power is OpenSTA's report_power with its default activity (each clock at
+its constrained frequency, fb_q0 and fb_q1 at 87.7 MHz, 0.1 on the inputs), so it overstates the logic at a 78 MHz
+feedback. The bare block fails the kit's global density rules (Activ, GatPoly, Metal1 to Metal5), which the chip's
+fill inside its seal ring must meet; the bench prints that count and does not add it. The flow's `make lvs` fails
+as installed, so no LVS of the logic is claimed.
+
 ## Blocks
 
 ### Oscillator (vco, coil)
@@ -1380,4 +1407,4 @@ minutes.
 
 ## Not built yet
 
-Integrated jitter and the logic's OpenROAD flow: each stands in signoff/pending with its reason.
+Integrated jitter stands in signoff/pending with its reason.

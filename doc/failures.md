@@ -790,3 +790,11 @@ slow_cold / fast, samples as mean, sigma, least and greatest.
   mean from the twelfth period, a second short run that corrects the move. The operating point stopped in the
   feedback converter's HBT at slow_cold and fast with the release bench's receiver nodesets (kept out), and one
   slow_cold run stopped in the helper's HBT at a 20 ps step limit (10 ps kept; 5 ps moved the mean by under 0.08).
+
+## The logic's OpenROAD flow (flow/)
+- **Global density on the bare block.** The first routed logic (the configuration committed at 5786fea, die 300 by
+  300 um, the flow's own metal fill on) read seven violations in the kit's KLayout deck, all global density rules
+  over the block's outline: Activ 24.6% (AFil.g, 35% minimum), GatPoly 14.1% (GFil.g, 15%) and Metal1 to Metal5 12.2
+  to 33.7% (M1.j to M5.j, 35%). Every other rule read 0. The kit's filler script added nothing, because it fills only
+  inside a seal ring. Fix: none on the block. The flow bench counts the deck without its density rules and prints
+  the bare block's density count beside it, so the chip's fill, inside its seal ring, must meet those rules.
