@@ -347,3 +347,11 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   xqsp (0.3 um PMOS) loses its ratio against the slave's keeper xqkn, which o holds on, so a stop takes effect only at
   the next clock rise. A reference lost with ref_in low leaves ref_e low, and the holdover's pd_en fall and fb_rst
   are then not applied. Not mended here (retime is not a crossing block); listed (retime_stop_ref_low).
+
+## The logic's OpenROAD flow (flow/)
+- **Global density on the bare block.** The first routed logic (the configuration committed at 5786fea, die 300 by
+  300 um, the flow's own metal fill on) read seven violations in the kit's KLayout deck, all global density rules
+  over the block's outline: Activ 24.6% (AFil.g, 35% minimum), GatPoly 14.1% (GFil.g, 15%) and Metal1 to Metal5 12.2
+  to 33.7% (M1.j to M5.j, 35%). Every other rule read 0. The kit's filler script added nothing, because it fills only
+  inside a seal ring. Fix: none on the block. The flow bench counts the deck without its density rules and prints
+  the bare block's density count beside it, so the chip's fill, inside its seal ring, must meet those rules.
