@@ -30,6 +30,9 @@ check:
 	  || { echo "check: iverilog is missing (Icarus runs the logic bench, tests/logic)"; exit 1; }
 	@command -v netgen >/dev/null && echo "check: netgen found" \
 	  || { echo "check: netgen is missing (it runs the detector's LVS, signoff/pd.toml)"; exit 1; }
+	@command -v openroad >/dev/null && command -v yosys >/dev/null && test -f "$${FLOW_HOME:-/opt/orfs/flow}/Makefile" \
+	  && echo "check: openroad, yosys and the OpenROAD flow in $${FLOW_HOME:-/opt/orfs/flow}" \
+	  || { echo "check: openroad, yosys or the OpenROAD flow (FLOW_HOME) is missing (they route the logic, flow/)"; exit 1; }
 
 setup: $(VENV)/.done
 
