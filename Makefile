@@ -10,7 +10,7 @@ SIM := build/signoff/grelock.sim.loop/spec/loop/$(CORNER)
 OSC := build/signoff/grelock.sim.osc/spec/osc/typ
 STAMP = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
-.PHONY: all check setup loop loop-full plots plant crossings layout layout-rc layout-png test pytest signoff pending clean
+.PHONY: all check setup loop loop-full plots plot-jitter plant crossings layout layout-rc layout-png test pytest signoff pending clean
 
 all: loop
 
@@ -82,6 +82,16 @@ plots: check setup
 	$(PY) benches/plot_tuning.py $(OSC)/bands.csv doc/plots/tuning.png "commit $(STAMP), corner typ"
 	$(MAKE) loop CORNER=typ
 	cp build/main/lock.typ.png doc/plots/lock.png
+
+# the phase-noise plot of the jitter bench at its worst corner (an estimate), stamped with the commit
+JITTER_CORNER ?= slow_cold
+JIT := build/signoff/jitter_$(JITTER_CORNER)
+
+plot-jitter: check setup
+	@test -s build/layout/pd.gds || $(MAKE) layout
+	signoff sim signoff/grelock.toml jitter --corner $(JITTER_CORNER) --out $(JIT)
+	$(PY) benches/plot_jitter.py $(JIT)/spec/jitter/$(JITTER_CORNER)/phase_noise.csv doc/plots/phase_noise.png \
+	  "commit $(STAMP), corner $(JITTER_CORNER)"
 
 # the logic bench's plant parameters, from the model bench at typ (tests/cases/plant_typ.json is generated)
 plant: setup

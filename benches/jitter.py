@@ -365,20 +365,24 @@ def edges_run(b, band, v_lock, c_vco):
 
 
 EDGE_BLOCKS = {
-    # name: instance line, the output read (p, n or None), the stages' nodes with their weights: a node of a pair
-    # read differentially moves the crossing by half its own shift, so its variance counts a quarter
+    # name: instance line, the output read (p, n or None), the signal nodes held beside the ports, and the stages'
+    # nodes with their weights: a node of a pair read differentially moves the crossing by half its own shift, so
+    # its variance counts a quarter
     "div2_hbt": ("xd1 out_p out_n fb_rst d1_p d1_n vcc 0 div2_hbt", ("d1_p", "d1_n"),
+                 ["ckp", "ckn", "mp", "mn", "sp", "sn", "efp", "efn"],
                  [("xd1.sp", 0.25), ("xd1.sn", 0.25), ("d1_p", 0.25), ("d1_n", 0.25)]),
-    "div2_cml 1": ("xd2 d1_p d1_n fb_rst d2_p d2_n vdd 0 div2_cml s=1", ("d2_p", "d2_n"),
+    "div2_cml 1": ("xd2 d1_p d1_n fb_rst d2_p d2_n vdd 0 div2_cml s=1", ("d2_p", "d2_n"), ["ckp", "ckn", "mp", "mn"],
                    [("d2_p", 0.25), ("d2_n", 0.25)]),
     "div2_cml 2": ("xd3 d2_p d2_n fb_rst d3_p d3_n vdd 0 div2_cml s=0.5", ("d3_p", "d3_n"),
-                   [("d3_p", 0.25), ("d3_n", 0.25)]),
+                   ["ckp", "ckn", "mp", "mn"], [("d3_p", 0.25), ("d3_n", 0.25)]),
     "div2_cml 3": ("xd4 d3_p d3_n fb_rst fb_n fb_p vdd 0 div2_cml s=0.4", ("fb_p", "fb_n"),
-                   [("fb_p", 0.25), ("fb_n", 0.25)]),
+                   ["ckp", "ckn", "mp", "mn"], [("fb_p", 0.25), ("fb_n", 0.25)]),
     "refrx": ("xrefrx ref_in ref_p ref_n ref_e ref_ok vdd 0 refrx", ("ref_p", None),
+              ["x", "y", "ya", "yb", "z", "za", "zb"],
               [("xrefrx.x", 1.0), ("xrefrx.y", 0.25), ("xrefrx.ya", 0.25), ("xrefrx.yb", 0.25), ("ref_p", 0.25),
                ("xrefrx.z", 0.25), ("xrefrx.za", 0.25), ("xrefrx.zb", 0.25), ("ref_n", 0.25)]),
     "output converter": ("xcout buf_p buf_n en clk_out vdd 0 cml2cmos s=1", ("clk_out", None),
+                         ["b1p", "b1n", "c1p", "c1n", "g2p", "g2n", "a2p", "a2n", "a3p", "a3n", "a4"],
                          [("xcout.c1n", 1.0), ("xcout.a2n", 1.0), ("xcout.a3n", 1.0), ("xcout.a4", 1.0),
                           ("clk_out", 1.0)]),
 }
@@ -417,7 +421,7 @@ def edge_noise(b, raw, name, t_from):
     rising edge, the block's every other node held at its value then, the node's short-circuit noise current and
     capacitance from .noise and .ac, integrated over the node's transition."""
     c = b.c
-    inst, (out_p, out_n), stages = EDGE_BLOCKS[name]
+    inst, (out_p, out_n), signals, stages = EDGE_BLOCKS[name]
     t = raw["time"]
     v_out = raw[f"v({out_p})"] - (raw[f"v({out_n})"] if out_n else c.vdd / 2)
     rise = spicelib.crossings(t, v_out)
@@ -428,11 +432,11 @@ def edge_noise(b, raw, name, t_from):
     window = t > t_from
     t_w = t[window]
 
-    # hold every node of the block: its ports and its own nodes
+    # hold the block's ports and signal nodes; its bias and emitter nodes find their own level
     prefix = inst.split()[0] + "."
     ports = [n for n in inst.split()[1:] if "=" not in n and n not in ("vcc", "vdd", "0")][:-1]
-    own = sorted(k[2:-1] for k in raw if k.startswith("v(" + prefix) and k[2:-1].count(".") == 1)
-    nodes = ports + own
+    nodes = ports + [prefix + n for n in signals]
+    free = [k for k in raw if k.startswith("v(" + prefix) and k[2:-1].count(".") == 1 and k[2:-1] not in nodes]
     tag = {n: n.replace(".", "_") for n in nodes}
     lines = [inst]
     for n in nodes:
@@ -440,7 +444,7 @@ def edge_noise(b, raw, name, t_from):
     for n in ports:
         if n in EDGE_LOADS or n in (out_p, out_n):
             lines.append(f"cl_{n} {n} 0 {params.route_capacitance(n) + EDGE_LOADS.get(n, NEXT_STAGE_F):.4e}")
-    control = [".options rshunt=1e12", ".control"]
+    control = [".control"]
     found = []
     for k, (node, weight) in enumerate(stages):
         if f"v({node})" not in raw:
@@ -449,6 +453,9 @@ def edge_noise(b, raw, name, t_from):
         found.append((node, weight, slew, swing))
         for n in nodes:
             control.append(f"alter vh_{tag[n]} dc={float(np.interp(tx, t, raw[f'v({n})'])):.5f}")
+        if k == 0:
+            sets = [f"v({key[2:-1]})={float(np.interp(tx, t, raw[key])):.5f}" for key in free]
+            lines += [".nodeset " + " ".join(sets[j:j + 8]) for j in range(0, len(sets), 8)]
         control += [f"alter vh_{tag[node]} acmag=1",
                     "ac lin 1 5g 5g", f"let cap = abs(imag(i(vh_{tag[node]})))/(2*pi*5e9)",
                     f"echo cap_{k} = $&cap",
@@ -456,7 +463,16 @@ def edge_noise(b, raw, name, t_from):
                     f"noise v(s_{tag[node]}) vh_{tag[node]} lin 10 {STAGE_NOISE_F[0]:.3e} {STAGE_NOISE_F[1]:.3e}",
                     "setplot noise1", f"let sn = mean(onoise_spectrum^2)", f"echo sn_{k} = $&sn", "destroy all",
                     f"alter vh_{tag[node]} acmag=0"]
-    log = b.run(f"edge_{name.replace(' ', '_')}", lines + control + [".endc"])
+    # Where an operating point meets an off HBT's internal node as a singular matrix, the deck is run once more
+    # going straight to gmin stepping (noopiter); where both converge they give the same figures.
+    deck = f"edge_{name.replace(' ', '_')}"
+    try:
+        log = b.run(deck, lines + [".options rshunt=1e12"] + control + [".endc"])
+    except spicelib.SimError as e:
+        if "singular matrix" not in str(e):
+            raise
+        say(f"{name}: the operating point met a singular matrix; run again with noopiter")
+        log = b.run(deck + "_noopiter", lines + [".options rshunt=1e12 noopiter"] + control + [".endc"])
     variance = 0.0
     for k, (node, weight, slew, swing) in enumerate(found):
         cap, cond, s_i = (params.echoed(log, f"{q}_{k}") for q in ("cap", "cond", "sn"))
