@@ -84,7 +84,7 @@ plots: check setup
 	cp build/main/lock.typ.png doc/plots/lock.png
 
 # the phase-noise plot of the jitter bench at its worst corner (an estimate), stamped with the commit
-JITTER_CORNER ?= slow_cold
+JITTER_CORNER ?= slow
 JIT := build/signoff/jitter_$(JITTER_CORNER)
 
 plot-jitter: check setup
