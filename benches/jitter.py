@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """grelock jitter bench (an estimate)"""
 import os
-import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -295,8 +294,8 @@ def oscillator_noise(b, band, v_lock, f_osc, points):
             control.append(f"alter vh_{n} dc={pt[n]:.5f}")
         for n in VCO_FOLLOW:
             control.append(f"alter vf_{n.replace('.', '_')} dc={pt[n]:.5f}")
-        control += ["noise v(sp,sn) vh_tp dec 5 10k 100meg", "setplot noise1", f"wrdata osc_base{k}.txt onoise_spectrum",
-                    "destroy all",
+        control += ["noise v(sp,sn) vh_tp dec 5 10k 100meg", "setplot noise1",
+                    f"wrdata osc_base{k}.txt onoise_spectrum", "destroy all",
                     f"noise v(sp,sn) vh_tp lin 2 {f_osc:.6e} {f_osc * 1.001:.6e}", "setplot noise1",
                     f"wrdata osc_white{k}.txt onoise_spectrum", "destroy all"]
     b.run("osc_noise", lines + control + [".endc"])
@@ -479,7 +478,7 @@ def edge_noise(b, raw, name, t_from):
         sigma = stage_jitter(s_i, cap, cond, slew, swing)
         say(f"{name} {node}: {np.sqrt(s_i) * 1e12:.2f} pA/rtHz on {cap * 1e15:.1f} fF and {cond * 1e3:.2f} mS, "
             f"slew {slew * 1e-9:.2f} V/ns "
-            f"over {swing:.3f} V: {sigma * 1e15:.1f} fs, weight {weight}")
+            f"over {swing:.3f} V: {sigma * 1e15:.1f} fs (estimate), weight {weight}")
         variance += weight * sigma ** 2
     return np.sqrt(variance)
 
@@ -510,7 +509,10 @@ def main():
          "c2_f": lpf["c2_f"] + c_pd + route("icp"), "c3_f": lpf["c3_f"] + c_vco + route("vctrl")}
     say(f"loop: band {band}, vctrl {v_lock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, I {p['i_up_a'] * 1e3:.4f} / "
         f"{p['i_dn_a'] * 1e3:.4f} mA, R1 {p['r1_ohm']:.0f}, C1 {p['c1_f'] * 1e12:.2f}p, C2 {p['c2_f'] * 1e12:.3f}p, "
-        f"R3 {p['r3_ohm']:.0f}, C3 {p['c3_f'] * 1e12:.3f}p; bandwidth {loop.bandwidth_hz(p) / 1e6:.2f} MHz")
+        f"R3 {p['r3_ohm']:.0f}, C3 {p['c3_f'] * 1e12:.3f}p; bandwidth {loop.bandwidth_hz(p) / 1e6:.2f} MHz, "
+        f"phase margin {loop.phase_margin_deg(p):.1f} deg")
+    if not loop.phase_margin_deg(p) > 0:
+        raise spicelib.SimError("the loop is not stable, so its transfer functions shape no noise")
 
     # ISF at 200 and at 100 steps a cycle, beside the edges run
     main_run = pool.submit(isf_run, b, "isf", band, v_lock, b.target, KICKS, STEPS_PER_CYCLE, True)
@@ -558,7 +560,7 @@ def main():
     sigma = {}
     for name in EDGE_BLOCKS:
         sigma[name] = edge_noise(b, raw_edges, name, t_from)
-        say(f"{name}: {sigma[name] * 1e15:.1f} fs rms an edge")
+        say(f"estimate: {name} {sigma[name] * 1e15:.1f} fs rms an edge")
     div_sigma = np.sqrt(sum(sigma[k] ** 2 for k in EDGE_BLOCKS if k.startswith("div2")))
     sphi["dividers"] = edge_sphi(f_axis, div_sigma, 2 * b.fref, b.target)
     sphi["refrx"] = edge_sphi(f_axis, sigma["refrx"], 2 * b.fref, b.target)
