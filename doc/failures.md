@@ -790,3 +790,17 @@ slow_cold / fast, samples as mean, sigma, least and greatest.
   mean from the twelfth period, a second short run that corrects the move. The operating point stopped in the
   feedback converter's HBT at slow_cold and fast with the release bench's receiver nodesets (kept out), and one
   slow_cold run stopped in the helper's HBT at a 20 ps step limit (10 ps kept; 5 ps moved the mean by under 0.08).
+
+## The jitter estimate (benches/jitter.py)
+
+- **An edge's noise read at a static trip point.** The first form of the bench held each edge block's input at its
+  crossing and took the output's noise over 1 MHz to 100 GHz at that operating point. Through the block's whole DC
+  gain, the clk_out converter read 127 mV rms, or 4.3 ps an edge, and its output sat 0.12 V from the crossing (typ,
+  commit 47f0c96). A switching stage spends only its transition in that state. Fix: each stage node at its own
+  crossing, with the block's signal nodes held, gives its short-circuit noise current, capacitance and conductance,
+  and the noise accumulates over the node's transition only (59 fs an edge for the converter at typ).
+- **Singular matrices in the edge decks' operating points.** Holding every node of a block at slow left off HBTs'
+  internal nodes without a conductance at the first Newton step, and ngspice warned of a singular matrix (div2_hbt's
+  bias diodes, then the converter's reference). Fix: the bias and emitter nodes are left free with nodesets from the
+  run, and a deck that still meets a singular matrix is run once more going straight to gmin stepping (noopiter),
+  which the converter needs at slow.
