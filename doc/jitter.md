@@ -25,8 +25,8 @@ the secant of settled small steps (50 mV either side), the last one about the lo
 gives Kvco. All of these runs use trap at 2 ps. Left out, against the model bench: the coarse runs of the bands the
 search does not visit, the five-point settled curve (the secant reads the lock voltage instead), the two other
 references, the release spread and the lock-phase runs (relock's inputs, which the transfer function does not use).
-At typ the bench reads band 8, 1.2397 V, 133.0 MHz/V and a 13.26 MHz closed-loop bandwidth, where the model bench
-reads band 8, 1.2553 V, 133.4 MHz/V and 13.30 MHz (CI run of c3a6a99).
+At typ the bench reads band 8, 1.2397 V, 133.0 MHz/V and a 13.26 MHz closed-loop bandwidth (commit 8247f25), where
+the model bench reads band 8, 1.2553 V, 133.4 MHz/V and 13.30 MHz (CI run of c3a6a99).
 
 **The oscillator's ISF.** One transient of vco and coil at the band and lock voltage, vctrl fed through lpf as in the
 model bench, takes 20 differential charge kicks of 10 fC (into tp, out of tn), 7.382 cycles apart so that they fall
@@ -63,7 +63,7 @@ with the spectrum taken as a power law between points (tests/test_jitter.py chec
 
 ## Results
 
-The four corners were run at commit b6bee08, one corner a run (`signoff sim signoff/grelock.toml jitter --corner C`).
+The four corners were run at commit 8247f25, one corner a run (`signoff sim signoff/grelock.toml jitter --corner C`).
 Every figure is an estimate in ps rms, 10 kHz to 100 MHz, reference noise excluded. The budget is the architecture's
 at the worst corner.
 
@@ -76,7 +76,7 @@ at the worst corner.
 | filter resistors | 0.019 | 0.023 | 0.018 | 0.014 | 0.2 |
 | clk_out converter (cml2cmos) | 0.012 | 0.019 | 0.015 | 0.008 | 0.2 |
 | rms_ps, all sources | 0.345 | 0.469 | 0.351 | 0.283 | 0.65 |
-| CPU minutes of the run | 6.3 | 5.5 | 6.9 | 6.9 | |
+| CPU minutes of the run | 7.2 | 6.5 | 6.9 | 6.7 | |
 
 The worst corner is slow, at 0.469 ps against the specification's 1.5 ps (stretch 1.0 ps), so both rows are met at
 every corner. At slow the dividers and refrx together give 0.374 ps, over their 0.3 ps share of the budget, while
@@ -86,14 +86,14 @@ earlier stage. The detector's flicker noise sets the spectrum below about 300 kH
 
 The loop the bench measured at each corner (the corner's hardest reference):
 
-| corner | reference | band | vctrl at lock | Kvco | closed-loop bandwidth | ISF rms, 200 and 100 steps a cycle |
-|---|---|---|---|---|---|---|
-| typ | 306.25 MHz | 8 | 1.2397 V | 133.0 MHz/V | 13.26 MHz | 1.141 and 1.147 rad/pC |
-| slow | 312.5 MHz | 13 | 1.2667 V | 141.8 MHz/V | 13.43 MHz | 1.439 and 1.439 rad/pC |
-| slow_cold | 312.5 MHz | 13 | 1.2487 V | 139.9 MHz/V | 13.08 MHz | 1.381 and 1.381 rad/pC |
-| fast | 300 MHz | 2 | 1.3469 V | 104.9 MHz/V | 10.99 MHz | 1.298 and 1.300 rad/pC |
+| corner | reference | band | vctrl at lock | Kvco | closed-loop bandwidth | phase margin | ISF rms, 200 and 100 steps a cycle |
+|---|---|---|---|---|---|---|---|
+| typ | 306.25 MHz | 8 | 1.2397 V | 133.0 MHz/V | 13.26 MHz | 60.5 deg | 1.141 and 1.147 rad/pC |
+| slow | 312.5 MHz | 13 | 1.2667 V | 141.8 MHz/V | 13.43 MHz | 60.4 deg | 1.439 and 1.439 rad/pC |
+| slow_cold | 312.5 MHz | 13 | 1.2487 V | 139.9 MHz/V | 13.08 MHz | 61.9 deg | 1.381 and 1.381 rad/pC |
+| fast | 300 MHz | 2 | 1.3469 V | 104.9 MHz/V | 10.99 MHz | 59.4 deg | 1.298 and 1.300 rad/pC |
 
-Figure doc/plots/phase_noise.png shows the phase noise by source at slow (commit b6bee08), drawn by
+Figure doc/plots/phase_noise.png shows the phase noise by source at slow (commit 8247f25), drawn by
 `make plot-jitter`.
 
 ## What is estimated and left out
@@ -104,3 +104,10 @@ Figure doc/plots/phase_noise.png shows the phase noise by source at slow (commit
 - The oscillator's follower buffer on the way to clk_out, the detector's noise during the XOR's transitions and the
   flicker noise of the edge stages (read from 1 GHz up).
 - The detector is treated as continuous: its sampling at twice the reference is in the loop model's delay only.
+
+## Planted fault
+
+tests/faults/r1_narrow.patch draws R1 1 um wide instead of 2 um, so R1 nearly doubles. On a copy of the tree at
+b6bee08 with the patch applied, lpf_ac reads lpf_z1m at +29.98% at typ (limit 15%), so row lpf_z1m catches it in
+seconds. The jitter bench on the same copy reads 0.624 ps at slow (0.469 ps without the patch), within the limit,
+because the wider loop's extra noise stays small: the jitter row alone would not catch this slip.
