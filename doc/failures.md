@@ -355,3 +355,17 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   to 33.7% (M1.j to M5.j, 35%). Every other rule read 0. The kit's filler script added nothing, because it fills only
   inside a seal ring. Fix: none on the block. The flow bench counts the deck without its density rules and prints
   the bare block's density count beside it, so the chip's fill, inside its seal ring, must meet those rules.
+
+## The jitter estimate (benches/jitter.py)
+
+- **An edge's noise read at a static trip point.** The first form of the bench held each edge block's input at its
+  crossing and took the output's noise over 1 MHz to 100 GHz at that operating point. Through the block's whole DC
+  gain, the clk_out converter read 127 mV rms, or 4.3 ps an edge, and its output sat 0.12 V from the crossing (typ,
+  commit 47f0c96). A switching stage spends only its transition in that state. Fix: each stage node at its own
+  crossing, with the block's signal nodes held, gives its short-circuit noise current, capacitance and conductance,
+  and the noise accumulates over the node's transition only (59 fs an edge for the converter at typ).
+- **Singular matrices in the edge decks' operating points.** Holding every node of a block at slow left off HBTs'
+  internal nodes without a conductance at the first Newton step, and ngspice warned of a singular matrix (div2_hbt's
+  bias diodes, then the converter's reference). Fix: the bias and emitter nodes are left free with nodesets from the
+  run, and a deck that still meets a singular matrix is run once more going straight to gmin stepping (noopiter),
+  which the converter needs at slow.
