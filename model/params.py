@@ -486,13 +486,18 @@ def small_step(c, band, v_lock, step=STEP, name=None):
     return levels, f, float((f[1] - f[0]) / (2 * DV_KVCO))
 
 
+def curve_lock_voltage(band, target_hz, v_grid, f_band):
+    """The lock voltage on the band's settled curve."""
+    if not f_band[0] < target_hz < f_band[-1]:
+        raise spicelib.SimError(f"band {band} spans {f_band[0] / 1e9:.4f}-{f_band[-1] / 1e9:.4f} GHz over the "
+                                f"window, not {target_hz / 1e9:.4f}")
+    return float(np.interp(target_hz, f_band, v_grid))
+
+
 def lock_point(c, band, target_hz, v_grid, f_band, v_lock=None):
     """The lock voltage on the band's settled curve, unless given, and the local Kvco from a small step there."""
     if v_lock is None:
-        if not f_band[0] < target_hz < f_band[-1]:
-            raise spicelib.SimError(f"band {band} spans {f_band[0] / 1e9:.4f}-{f_band[-1] / 1e9:.4f} GHz over the "
-                                    f"window, not {target_hz / 1e9:.4f}")
-        v_lock = float(np.interp(target_hz, f_band, v_grid))
+        v_lock = curve_lock_voltage(band, target_hz, v_grid, f_band)
     levels, f, kvco = small_step(c, band, v_lock)
     if not kvco > 0:
         raise spicelib.SimError(f"band {band}: Kvco {kvco / 1e6:.1f} MHz/V at {v_lock:.3f} V does not rise")
@@ -508,7 +513,7 @@ def merged_curve(v_grid, f_band, levels, f_levels):
     return v[order], f[order]
 
 
-def measure(workdir, release=True, workers=2, references=None, band=None, v_lock=None):
+def measure(workdir, release=True, workers=3, references=None, band=None, v_lock=None):
     """The model's parameters at the corner, for each reference in `references` (default: the corner's hardest).
     band and v_lock, where given, replace the search's band and the curve's lock voltage (one reference only).
     release=False leaves out the release spread (relock's only input). Up to `workers` ngspice runs at a time."""
@@ -518,9 +523,6 @@ def measure(workdir, release=True, workers=2, references=None, band=None, v_lock
     references = tuple(references or (FREF_HZ[c.name],))
     p = {"corner": c.name, "n": N, "window_v": WINDOW_V, "method": METHOD, "step_s": STEP}
     pool = ThreadPoolExecutor(max_workers=workers)
-    # the release deck runs beside the band runs, on a thread of its own
-    side = ThreadPoolExecutor(max_workers=1)
-    rel = side.submit(measure_release, c) if release else None
 
     # filter and vmid
     lpf, vmid = measure_filter(c)
@@ -556,22 +558,34 @@ def measure(workdir, release=True, workers=2, references=None, band=None, v_lock
     for b in set(near) - set(chosen):
         curves[b] *= f_vmid[b] / np.interp(vmid, GRID_V, curves[b])
 
-    # read each reference's lock point
-    points = list(pool.map(lambda k: lock_point(c, picks[k], targets[k], GRID_V, curves[picks[k]], v_lock),
-                           range(len(targets))))
+    # each reference's lock voltage on its curve
+    v_locks = [v_lock if v_lock is not None else curve_lock_voltage(picks[k], targets[k], GRID_V, curves[picks[k]])
+               for k in range(len(targets))]
 
-    # check the step at the middle reference, beside the runs below
-    k_mid = len(targets) // 2
-    b_mid, (v_mid, _, lv_mid, f_mid) = picks[k_mid], points[k_mid]
-    half = side.submit(small_step, c, b_mid, v_mid, STEP / 2, f"step_half_band{b_mid:02d}")
-
-    # current stage and the oscillator's port
-    v, up, dn, c_pd = measure_pd(c)
+    # current stage and the oscillator's port at each lock voltage (short runs)
+    pd_run = pool.submit(measure_pd, c)
     c_vco = list(pool.map(lambda k: port_capacitance(c, f"vco_cap{k}", [f"ven en 0 {c.vdd}"] + [
         f"vb{i} b{i} 0 {c.vdd if (picks[k] >> i) & 1 else 0}" for i in range(4)] + [
-        f"vct vctrl 0 dc {points[k][0]:.4f} ac 1", VCO,
+        f"vct vctrl 0 dc {v_locks[k]:.4f} ac 1", VCO,
         "cl_op out_p 0 40f", "cl_on out_n 0 40f", "cl_bp buf_p 0 30f", "cl_bn buf_n 0 30f"], "vct"),
         range(len(targets))))
+    v, up, dn, c_pd = pd_run.result()
+
+    # the corner's hardest reference on top
+    k_top = references.index(FREF_HZ[c.name]) if FREF_HZ[c.name] in references else 0
+    i_top = (float(np.interp(v_locks[k_top], v, up)) + float(np.interp(v_locks[k_top], v, dn))) / 2
+
+    # start the longest runs first: the lock phase's pre-run and sweep, then the release deck, the step's check and
+    # the small steps beside them
+    if release:
+        phase_run = pool.submit(measure_lock_phase, c, picks[k_top], v_locks[k_top], references[k_top], i_top,
+                                c_vco[k_top])
+        rel = pool.submit(measure_release, c)
+    k_mid = len(targets) // 2
+    b_mid = picks[k_mid]
+    half = pool.submit(small_step, c, b_mid, v_locks[k_mid], STEP / 2, f"step_half_band{b_mid:02d}")
+    points = list(pool.map(lambda k: lock_point(c, picks[k], targets[k], GRID_V, curves[picks[k]], v_locks[k]),
+                           range(len(targets))))
     p["c_pd_f"] = c_pd
     p["r1_ohm"], p["c1_f"], p["r3_ohm"] = lpf["r1_ohm"], lpf["c1_f"], lpf["r3_ohm"]
     p["c2_f"] = lpf["c2_f"] + c_pd + route_capacitance("icp")
@@ -592,15 +606,11 @@ def measure(workdir, release=True, workers=2, references=None, band=None, v_lock
             "i_up_a": float(np.interp(vl, v, up)), "i_dn_a": float(np.interp(vl, v, dn)),
             "icp_max_v": compliance(v, up, vl, +1), "icp_min_v": compliance(v, dn, vl, -1),
             "c_vco_f": c_vco[k], "c3_f": lpf["c3_f"] + c_vco[k] + route_capacitance("vctrl")})
-
-    # the corner's hardest reference on top
-    k_top = references.index(FREF_HZ[c.name]) if FREF_HZ[c.name] in references else 0
     top = p["references"][k_top]
 
     # release spread about quadrature, and the lock phase it is taken against
-    if rel is not None:
-        phase, lags, means = measure_lock_phase(c, top["lock_band"], top["vctrl_lock_v"], top["fref_hz"],
-                                                (top["i_up_a"] + top["i_dn_a"]) / 2, top["c_vco_f"])
+    if release:
+        phase, lags, means = phase_run.result()
         r = rel.result()
         p["release_spread_deg"] = min(r["release_error_deg"], 180.0)
         p["release_phase_deg"] = r["release_phase_deg"]
@@ -609,10 +619,10 @@ def measure(workdir, release=True, workers=2, references=None, band=None, v_lock
 
     # the step's check
     _, f_half, _ = half.result()
+    f_mid = points[k_mid][3]
     p["band_step_err_pct"] = check_step(f_mid, f_half)
-    p["step_check"] = {"band": b_mid, "vctrl_v": lv_mid, "f_step_hz": list(f_mid), "f_half_hz": list(f_half)}
+    p["step_check"] = {"band": b_mid, "vctrl_v": points[k_mid][2], "f_step_hz": list(f_mid), "f_half_hz": list(f_half)}
     pool.shutdown()
-    side.shutdown()
     p.update(top)
     return p
 
