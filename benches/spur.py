@@ -118,6 +118,21 @@ class Corner(params.Corner):
         if self.name not in params.FREF_HZ:
             sys.exit(f"spur bench: no reference frequency for corner {self.name}")
         self.fref = params.FREF_HZ[self.name]
+        # run at another reference when SPUR_FREF_MHZ names one (characterisation), else the corner's hardest
+        wanted = os.environ.get("SPUR_FREF_MHZ")
+        if wanted:
+            self.fref = reference_hz(wanted)
+
+
+def reference_hz(text):
+    """One of the three references, given in MHz."""
+    try:
+        fref = float(text) * 1e6
+    except ValueError:
+        sys.exit(f"spur bench: SPUR_FREF_MHZ is not a number ({text!r})")
+    if not any(abs(fref - f) < 1.0 for f in params.REFERENCES_HZ):
+        sys.exit(f"spur bench: SPUR_FREF_MHZ {text} is not one of 300, 306.25 and 312.5")
+    return fref
 
 
 def band_lines(c, band):
