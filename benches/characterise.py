@@ -1,4 +1,5 @@
 """grelock characterisation across corners and references"""
+import json
 import os
 import sys
 
@@ -9,6 +10,7 @@ from model import params  # noqa: E402
 
 CORNERS = ("typ", "slow", "slow_cold", "fast")
 REFERENCES_MHZ = (300.0, 306.25, 312.5)
+POWER_CYCLES = 4             # reference cycles of the power run after the release
 
 
 def reference_mhz(text):
@@ -30,10 +32,54 @@ def is_hardest(corner, fref_mhz):
     return abs(params.FREF_HZ[corner] / 1e6 - reference_mhz(fref_mhz)) < 1e-6
 
 
+def lock_phase_deg(ci_run, corner):
+    """The model bench's measured lock phase at the corner's hardest reference in the CI run, else quadrature."""
+    path = os.path.join(ci_run, "spec", "model", corner, "params.json")
+    if not os.path.exists(path):
+        return 90.0, "quadrature (no model run at the corner)"
+    with open(path) as f:
+        return float(json.load(f)["lock_phase_deg"]), f"the model bench's lock phase ({path})"
+
+
+def stage_power(fref_text, ci_run):
+    """Power per supply from grelock_core whole on transistors: the loop bench's own preset and pre-run at this
+    reference, then one run released at the lock phase, read over its whole cycles from the second after release."""
+    import loop
+    c = loop.Corner()
+    c.fref = reference_mhz(fref_text) * 1e6
+    tref = 1 / c.fref
+    loop.say(f"corner {c.name}, reference {c.fref / 1e6:.2f} MHz: power of grelock_core in lock")
+    band, v_lock, kvco, _ = loop.transistor_preset(c)
+    pre, nodesets = loop.core_prerun(c, band, v_lock, loop.T_REL + 0.5e-9)
+    aim, source = lock_phase_deg(ci_run, c.name)
+    loop.say(f"aim at {aim:.1f} deg, {source}")
+    shift = loop.place_reference(c, pre, aim / 360 * tref)
+    tstop = loop.T_REL + (POWER_CYCLES + 1.5) * tref
+    loop.say(f"power run: 0 to {tstop * 1e9:.1f} ns")
+    raw, _ = loop.core_run(c, "power", band, v_lock, tstop, shift=shift, t_pd_en=loop.T_REL, nodesets=nodesets)
+    fig = loop.pair_run_figures(c, raw)
+    lags = [x * c.fref * 360 for x in fig["lags"]]
+    print(f"# run power: grelock_core whole on transistors (pd extracted), gear {loop.STEP * 1e12:.0f} ps, band {band}, "
+          f"vctrl preset {v_lock:.4f} V, over {fig['judged'][0] * 1e9:.1f} to {fig['judged'][-1] * 1e9:.1f} ns")
+    print(f"# lags of the judged cycles: {' '.join(f'{x:.1f}' for x in lags)} deg")
+    print(f"band = {band}")
+    print(f"counts_ok = {int(fig['counts']['ok'])}")
+    print(f"power_vcc_mw = {fig['p_vcc']:.3f}")
+    print(f"power_vdd_mw = {fig['p_vdd']:.3f}")
+    print(f"power_mw = {fig['p_vcc'] + fig['p_vdd']:.3f}")
+    loop.report_cost()
+
+
 def main():
     stage = sys.argv[1] if len(sys.argv) > 1 else ""
     if stage == "hardest":
         sys.exit(0 if is_hardest(sys.argv[2], sys.argv[3]) else 1)
+    if stage == "power":
+        try:
+            stage_power(sys.argv[2], sys.argv[3])
+        except (ValueError, OSError) as e:
+            sys.exit(f"characterise: {e}")
+        return
     sys.exit(f"characterise: unknown stage {stage!r}")
 
 
