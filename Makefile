@@ -10,7 +10,7 @@ SIM := build/signoff/grelock.sim.loop/spec/loop/$(CORNER)
 OSC := build/signoff/grelock.sim.osc/spec/osc/typ
 STAMP = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
-.PHONY: all check setup loop loop-full plots plant crossings layout layout-rc layout-png char char-spur char-power char-holdover char-tables test pytest signoff pending clean
+.PHONY: all check setup loop loop-full plots plant crossings layout layout-rc layout-png char char-coldstart char-spur char-power char-holdover char-tables test pytest signoff pending clean
 
 all: loop
 
@@ -129,7 +129,13 @@ CHAR_CORNERS ?= typ slow slow_cold fast
 CHAR_REFS ?= 300 306.25 312.5
 CHAR_POWER_CASES ?= typ:300 typ:312.5 slow:300 slow:306.25 slow_cold:300 slow_cold:306.25 fast:306.25 fast:312.5
 
-char: char-spur char-power char-holdover char-tables
+char: char-coldstart char-spur char-power char-holdover char-tables
+
+# cold start at the references other than each corner's hardest: the logic on the CI run's model parameters
+char-coldstart: setup
+	@mkdir -p $(CHAR)
+	$(PY) benches/characterise.py coldstart $(CI_RUN) $(CHAR) | tee $(CHAR)/coldstart.txt
+	@echo "commit $(STAMP)" >> $(CHAR)/coldstart.txt
 
 # the spur bench at every reference other than the corner's hardest, one case at a time; failures are recorded
 char-spur: check setup

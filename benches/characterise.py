@@ -70,10 +70,44 @@ def stage_power(fref_text, ci_run):
     loop.report_cost()
 
 
+def stage_coldstart(ci_run, out):
+    """Cold start from the logic's own run on the model at the references that the CI run's model bench does not
+    start from: each corner's parameters from that run, taken at the reference."""
+    import re
+    import subprocess
+    for corner in CORNERS:
+        plant = os.path.join(ci_run, "spec", "model", corner, "params.json")
+        if not os.path.exists(plant):
+            raise OSError(f"no model run at {corner} in {ci_run}")
+        p = params.load(plant)
+        for fref in REFERENCES_MHZ:
+            if is_hardest(corner, fref):
+                continue
+            case = os.path.join(out, f"coldstart_{corner}_{fref:g}")
+            os.makedirs(case, exist_ok=True)
+            q = params.at_reference(p, fref * 1e6)
+            q["generated_by"] = f"benches/characterise.py coldstart from {plant} at {fref:g} MHz"
+            params.save(q, os.path.join(case, "params.json"))
+            print(f"# coldstart at {corner}, {fref:g} MHz: band {q['lock_band']}", flush=True)
+            run = subprocess.run([sys.executable, os.path.join(ROOT, "tests", "logic", "run.py"), "--scenario",
+                                  "coldstart", "--params", os.path.join(case, "params.json")], cwd=ROOT,
+                                 capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": case})
+            with open(os.path.join(case, "coldstart.log"), "w") as f:
+                f.write(run.stdout + run.stderr)
+            m = re.search(r"^coldstart_us = (\S+)", run.stdout, re.M)
+            if run.returncode != 0 or not m:
+                print(f"# coldstart at {corner}, {fref:g} MHz failed (exit {run.returncode}): {case}/coldstart.log")
+                continue
+            print(f"coldstart_us {corner} {fref:g} = {float(m.group(1)):.3f}", flush=True)
+
+
 def main():
     stage = sys.argv[1] if len(sys.argv) > 1 else ""
     if stage == "hardest":
         sys.exit(0 if is_hardest(sys.argv[2], sys.argv[3]) else 1)
+    if stage == "coldstart":
+        stage_coldstart(sys.argv[2], sys.argv[3])
+        return
     if stage == "power":
         try:
             stage_power(sys.argv[2], sys.argv[3])
