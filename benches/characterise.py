@@ -83,7 +83,7 @@ def stage_coldstart(ci_run, out):
         for fref in REFERENCES_MHZ:
             if is_hardest(corner, fref):
                 continue
-            case = os.path.join(out, f"coldstart_{corner}_{fref:g}")
+            case = os.path.abspath(os.path.join(out, f"coldstart_{corner}_{fref:g}"))
             os.makedirs(case, exist_ok=True)
             q = params.at_reference(p, fref * 1e6)
             q["generated_by"] = f"benches/characterise.py coldstart from {plant} at {fref:g} MHz"
