@@ -124,6 +124,7 @@ layout-png: layout
 # characterisation across corners and references (outside CI): each case in its own run folder under build/char/,
 # the hardest reference of each corner taken from the CI run in CI_RUN, then the tables in build/char/tables.md
 CI_RUN ?= build/signoff/grelock
+CI_COMMIT ?= $(STAMP)
 CHAR := build/char
 CHAR_CORNERS ?= typ slow slow_cold fast
 CHAR_REFS ?= 300 306.25 312.5
@@ -175,7 +176,7 @@ char-holdover: check setup
 
 # the tables: relock and cold start, spurs, power, holdover and supply pushing
 char-tables: setup
-	$(PY) benches/characterise.py tables $(CI_RUN) $(CHAR) > $(CHAR)/tables.md
+	$(PY) benches/characterise.py tables $(CI_RUN) $(CHAR) $(CI_COMMIT) > $(CHAR)/tables.md
 	@cat $(CHAR)/tables.md
 
 test: check setup pytest signoff

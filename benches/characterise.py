@@ -198,12 +198,281 @@ def stage_holdover(ci_run):
     print(f"holdover_ppm = {drift_ppm(dv, kvco, f_out):.3f}")
 
 
+# ---------------------------------------------------------------------------------------------------------------
+# Reading the runs
+
+def figures(text):
+    """Every `name = number` line of a bench's log, in order, as (name, value) pairs."""
+    import re
+    out = []
+    for m in re.finditer(r"^([a-z_0-9]+) = (\S+)\s*$", text, re.M):
+        try:
+            out.append((m.group(1), float(m.group(2))))
+        except ValueError:
+            raise ValueError(f"{m.group(1)} is not a number: {m.group(2)!r}")
+    return out
+
+
+def one(figs, name):
+    """The only value of a figure; a missing or repeated figure fails."""
+    values = [v for k, v in figs if k == name]
+    if len(values) != 1:
+        raise ValueError(f"{name}: {len(values)} values where one is expected")
+    return values[0]
+
+
+def model_by_reference(text):
+    """The model bench's figures at each reference: each block starts with its band_<tag> line."""
+    figs = figures(text)
+    out, current = {}, None
+    for k, v in figs:
+        if k.startswith("band_") and k != "band_step_err_pct":
+            tag = k[len("band_"):]
+            current = reference_mhz(tag.replace("p", "."))
+            if current in out:
+                raise ValueError(f"the model log holds {current:g} MHz twice")
+            out[current] = {"band": v}
+        elif current is not None and k in ("kvco_mhz_per_v_" + tag, "vctrl_lock_v_" + tag):
+            out[current][k.rsplit("_", 1)[0]] = v
+        elif current is not None and k in ("bw_mhz", "peaking_db", "pm_deg", "relock_ns"):
+            if k in out[current]:
+                raise ValueError(f"{k} twice at {current:g} MHz")
+            out[current][k] = v
+    for f in REFERENCES_MHZ:
+        need = ("band", "kvco_mhz_per_v", "vctrl_lock_v", "bw_mhz", "peaking_db", "pm_deg", "relock_ns")
+        if f not in out or any(k not in out[f] for k in need):
+            raise ValueError(f"the model log lacks a figure at {f:g} MHz")
+    return out
+
+
+def worst(values, sense):
+    """The worst of (value, where) pairs: the largest where sense is 'max', the smallest where 'min'."""
+    values = list(values)
+    if not values:
+        raise ValueError("nothing to pick a worst from")
+    if any(not np.isfinite(v) for v, _ in values):
+        raise ValueError("a value is not a number")
+    if sense == "max":
+        return max(values, key=lambda x: x[0])
+    if sense == "min":
+        return min(values, key=lambda x: x[0])
+    raise ValueError(f"unknown sense {sense!r}")
+
+
+def error_transfer(p, f_hz):
+    """|1 / (1 + L)| of the model's loop at f_hz: how much of the oscillator's own phase reaches the output."""
+    from model import loop as model_loop
+    g = model_loop.open_loop(p, 2j * np.pi * f_hz)
+    return float(abs(1 / (1 + g)))
+
+
+def pushing_tone(push_hz_per_v, ripple_v, f_hz, suppression):
+    """The output's phase modulation (rad peak) and its sidebands (dBc) from a supply ripple of ripple_v peak at f_hz,
+    through the oscillator's pushing and the loop's error transfer."""
+    if not (ripple_v > 0 and f_hz > 0 and suppression > 0):
+        raise ValueError("ripple, frequency and suppression must be positive")
+    if not np.isfinite(push_hz_per_v):
+        raise ValueError("the pushing is not a number")
+    beta = abs(push_hz_per_v) * ripple_v / f_hz * suppression
+    return beta, 20 * np.log10(max(beta / 2, 1e-30))
+
+
+def read(path):
+    if not os.path.exists(path):
+        raise OSError(f"missing run output {path}")
+    with open(path) as f:
+        return f.read()
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The tables
+
+RIPPLE_V = 10e-3             # supply ripple of the pushing table, peak
+F_RIPPLE = 20e6              # its frequency
+STATIC_V = 0.05 * 2.5        # a static step of vcc: its whole tolerance
+
+
+def run_commit(txt_path):
+    """The commit that a make target recorded beside a run ('exit N commit X')."""
+    import re
+    m = re.search(r"^exit (\d+) commit (\S+)", read(txt_path), re.M)
+    if not m:
+        raise ValueError(f"{txt_path} records no exit and commit")
+    return int(m.group(1)), m.group(2)
+
+
+def case_log(char, bench, corner, fref=None):
+    tag = f"{bench}_{corner}" + (f"_{fref:g}" if fref is not None else "")
+    return (os.path.join(char, tag, "spec", bench, corner, "command.log"), os.path.join(char, f"{tag}.txt"))
+
+
+def ci_log(ci_run, bench, corner):
+    return os.path.join(ci_run, "spec", bench, corner, "command.log")
+
+
+def table(head, rows):
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    lines += ["| " + " | ".join(str(x) for x in r) + " |" for r in rows]
+    return "\n".join(lines)
+
+
+def relock_table(ci_run, ci_commit, char):
+    import re
+    cold = {}
+    text = read(os.path.join(char, "coldstart.txt"))
+    commit = re.search(r"^commit (\S+)", text, re.M)
+    for m in re.finditer(r"^coldstart_us (\S+) (\S+) = (\S+)", text, re.M):
+        cold[(m.group(1), reference_mhz(m.group(2)))] = float(m.group(3))
+    rows, failed = [], []
+    for corner in CORNERS:
+        log = read(ci_log(ci_run, "model", corner))
+        model = model_by_reference(log)
+        for f in REFERENCES_MHZ:
+            q = model[f]
+            if is_hardest(corner, f):
+                cs, where = one(figures(log), "coldstart_us"), f"CI run of {ci_commit}"
+            elif (corner, f) in cold:
+                cs, where = cold[(corner, f)], f"make char-coldstart at {commit.group(1) if commit else '?'}"
+            else:
+                cs, where = "failed", "make char-coldstart"
+                failed.append(f"cold start at {corner}, {f:g} MHz")
+            rows.append((corner, f"{f:g}", int(q["band"]), f"{q['kvco_mhz_per_v']:.1f}", f"{q['bw_mhz']:.2f}",
+                         f"{q['peaking_db']:.2f}", f"{q['pm_deg']:.1f}", f"{q['relock_ns']:.1f}",
+                         cs if isinstance(cs, str) else f"{cs:.3f}", where))
+    head = ("corner", "fref (MHz)", "band", "Kvco (MHz/V)", "bandwidth (MHz)", "peaking (dB)", "phase margin (deg)",
+            "relock (ns)", "cold start (us)", "cold start from")
+    return table(head, rows), failed
+
+
+def spur_table(ci_run, ci_commit, char):
+    rows, failed, worst2 = [], [], []
+    for corner in CORNERS:
+        for f in REFERENCES_MHZ:
+            if is_hardest(corner, f):
+                log, where = ci_log(ci_run, "spur", corner), f"CI run of {ci_commit}"
+            else:
+                log, txt = case_log(char, "spur", corner, f)
+                try:
+                    rc, commit = run_commit(txt)
+                except (OSError, ValueError):
+                    failed.append(f"spur bench at {corner}, {f:g} MHz: not run")
+                    rows.append((corner, f"{f:g}", "-", "-", "-", "-", "-", "not run"))
+                    continue
+                where = f"make char-spur at {commit}"
+                if rc != 0 or not os.path.exists(log):
+                    failed.append(f"spur bench at {corner}, {f:g} MHz: exit {rc} ({txt})")
+                    rows.append((corner, f"{f:g}", "-", "-", "-", "-", "-", f"failed, {where}"))
+                    continue
+            figs = figures(read(log))
+            s2, s1 = one(figs, "spur2_dbc"), one(figs, "spur1_dbc")
+            worst2.append((s2, f"{corner}, {f:g} MHz"))
+            rows.append((corner, f"{f:g}", int(one(figs, "lock_band")), f"{one(figs, 'kvco_mhz_per_v'):.1f}",
+                         f"{s2:.2f}", f"{s1:.2f}", f"{one(figs, 'cpu_min'):.1f}", where))
+    head = ("corner", "fref (MHz)", "band", "Kvco (MHz/V)", "spur at 2fref (dBc)", "spur at fref (dBc)",
+            "CPU min", "run")
+    text = table(head, rows)
+    if worst2:
+        v, where = worst(worst2, "max")
+        text += f"\n\nThe worst spur at twice the reference is {v:.2f} dBc ({where}).\n"
+    return text, failed
+
+
+def power_table(ci_run, ci_commit, char):
+    rows, failed = [], []
+    for corner in CORNERS:
+        for f in REFERENCES_MHZ:
+            if is_hardest(corner, f):
+                log, where = ci_log(ci_run, "loop", corner), f"loop bench, run tplus, CI run of {ci_commit}"
+            else:
+                log, txt = case_log(char, "power", corner, f)
+                try:
+                    rc, commit = run_commit(txt)
+                except (OSError, ValueError):
+                    rows.append((corner, f"{f:g}", "-", "-", "-", "not run"))
+                    continue
+                where = f"make char-power at {commit}"
+                if rc != 0 or not os.path.exists(log):
+                    failed.append(f"power run at {corner}, {f:g} MHz: exit {rc} ({txt})")
+                    rows.append((corner, f"{f:g}", "-", "-", "-", f"failed, {where}"))
+                    continue
+            figs = figures(read(log))
+            p_vcc, p_vdd = one(figs, "power_vcc_mw"), one(figs, "power_vdd_mw")
+            rows.append((corner, f"{f:g}", f"{p_vcc:.2f}", f"{p_vdd:.2f}", f"{p_vcc + p_vdd:.2f}", where))
+    head = ("corner", "fref (MHz)", "vcc 2.5 V (mW)", "vdd 1.2 V (mW)", "total (mW)", "run")
+    return table(head, rows), failed
+
+
+def holdover_table(ci_run, ci_commit, char):
+    rows, failed = [], []
+    for corner in CORNERS:
+        log, txt = case_log(char, "holdover", corner)
+        try:
+            rc, commit = run_commit(txt)
+        except (OSError, ValueError):
+            rows.append((corner, "-", "-", "-", "-", "-", "not run"))
+            continue
+        if rc != 0 or not os.path.exists(log):
+            failed.append(f"holdover at {corner}: exit {rc} ({txt})")
+            rows.append((corner, "-", "-", "-", "-", "-", f"failed, make char-holdover at {commit}"))
+            continue
+        figs = figures(read(log))
+        p = params.load(os.path.join(ci_run, "spec", "model", corner, "params.json"))
+        rows.append((corner, f"{p['vctrl_lock_v']:.3f}", f"{p['kvco_hz_per_v'] / 1e6:.1f}",
+                     f"{one(figs, 'vctrl_move_uv_fbhigh'):.1f} / {one(figs, 'vctrl_move_uv_fblow'):.1f}",
+                     f"{one(figs, 'vco_draw_na'):.3f}", f"{one(figs, 'holdover_ppm'):.3f}",
+                     f"make char-holdover at {commit}; lock point and Kvco from the model bench, CI run of {ci_commit}"))
+    head = ("corner", "vctrl at lock (V)", "Kvco (MHz/V)", "vctrl move over 1 us, XOR states (uV)",
+            "oscillator's draw on vctrl (nA)", "drift (ppm)", "run")
+    return table(head, rows), failed
+
+
+def pushing_table(ci_run, ci_commit):
+    rows = []
+    for corner in CORNERS:
+        figs = figures(read(ci_log(ci_run, "osc", corner)))
+        k_static = one(figs, "pushing_mhz_per_v_static") * 1e6
+        k_tone = one(figs, "pushing_mhz_per_v_20mhz") * 1e6
+        p = params.load(os.path.join(ci_run, "spec", "model", corner, "params.json"))
+        for f in REFERENCES_MHZ:
+            q = params.at_reference(p, f * 1e6)
+            e = error_transfer(q, F_RIPPLE)
+            beta, spur = pushing_tone(k_tone, RIPPLE_V, F_RIPPLE, e)
+            dv = -k_static * STATIC_V / q["kvco_hz_per_v"]
+            rows.append((corner, f"{f:g}", f"{k_static / 1e6:.1f}", f"{k_tone / 1e6:.2f}", f"{20 * np.log10(e):.2f}",
+                         f"{beta * 1e3:.3f}", f"{spur:.1f}", f"{dv * 1e3:.1f}"))
+    head = ("corner", "fref (MHz)", "static pushing (MHz/V)", "pushing at 20 MHz (MHz/V)", "loop's 1-H at 20 MHz (dB)",
+            "phase modulation per 10 mV (mrad peak)", "sidebands at +-20 MHz per 10 mV (dBc)",
+            "vctrl shift for +125 mV of vcc (mV)")
+    return table(head, rows)
+
+
+def stage_tables(ci_run, char, ci_commit):
+    out, failed = [], []
+    for title, make in (("Relock and cold start", lambda: relock_table(ci_run, ci_commit, char)),
+                        ("Spurs", lambda: spur_table(ci_run, ci_commit, char)),
+                        ("Power", lambda: power_table(ci_run, ci_commit, char)),
+                        ("Holdover", lambda: holdover_table(ci_run, ci_commit, char)),
+                        ("Supply pushing", lambda: (pushing_table(ci_run, ci_commit), []))):
+        print(f"# {title}", file=sys.stderr, flush=True)
+        text, miss = make()
+        out.append(f"## {title}\n\n{text}\n")
+        failed += miss
+    out.append("## Failed and missing runs\n\n" + ("\n".join(f"- {x}" for x in failed) if failed else "None.") + "\n")
+    print("\n".join(out))
+
+
 def main():
     stage = sys.argv[1] if len(sys.argv) > 1 else ""
     if stage == "hardest":
         sys.exit(0 if is_hardest(sys.argv[2], sys.argv[3]) else 1)
     if stage == "coldstart":
         stage_coldstart(sys.argv[2], sys.argv[3])
+        return
+    if stage == "tables":
+        try:
+            stage_tables(sys.argv[2], sys.argv[3], sys.argv[4])
+        except (ValueError, OSError, KeyError) as e:
+            sys.exit(f"characterise: {e}")
         return
     if stage == "holdover":
         try:
