@@ -8,6 +8,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import spicelib  # noqa: E402
 from model import params  # noqa: E402
 
 CORNERS = ("typ", "slow", "slow_cold", "fast")
@@ -115,14 +116,14 @@ def model_point(ci_run, corner):
     return p, path
 
 
-def holdover_deck(c, v_lock, c_vco, fb_high):
+def holdover_deck(c, v_lock, c_vco, fb_high, nodesets=(), op_only=False):
     """The detector off and the filter with vctrl's loads, started at the lock voltage, over T_HOLD: the reference
     stopped low at refrx's outputs, the divider chain held in reset at its fixed state, pd_en and hold low."""
     fb = (params.FB_CM + params.FB_SWING, params.FB_CM - params.FB_SWING)
     if not fb_high:
         fb = fb[::-1]
     route = params.route_capacitance
-    return [
+    lines = [
         # drive the detector's inputs through their sources' resistances
         "vsrp srp 0 0", f"vsrn srn 0 {c.vdd}", f"vsfp sfp 0 {fb[0]}", f"vsfn sfn 0 {fb[1]}",
         "vsen sen 0 0", "vshold shold 0 0", f"vswen swen 0 {c.vdd}",
@@ -130,13 +131,15 @@ def holdover_deck(c, v_lock, c_vco, fb_high):
         f"ren sen en {R_LOGIC}", f"rhold shold hold {R_LOGIC}", f"rwen swen wen {R_LOGIC}",
         # hold the loop's charge
         "xpd ref_p ref_n fb_p fb_n en icp vdd vcc 0 pd",
-        "xlpf icp vctrl hold vcc 0 lpf",
+        f"vicp icp 0 {v_lock:.5f}" if op_only else "xlpf icp vctrl hold vcc 0 lpf",
         "xvwin vctrl wen lo hi vdd vcc 0 vwin",
         f"clo lo 0 {C_VWIN_OUT}", f"chi hi 0 {C_VWIN_OUT}",
         f"cl_icp icp 0 {route('icp'):.4e}",
         f"cl_vctrl vctrl 0 {route('vctrl') + c_vco:.4e}",
         f".ic v(vctrl)={v_lock:.5f} v(icp)={v_lock:.5f} v(xlpf.c1t)={v_lock:.5f}",
-        ".options method=gear rshunt=1e12",
+        *nodesets,
+        ".options gmin=1e-11" if c.name == "fast" else "* gmin at its default",
+        ".options method=gear rshunt=1e12 abstol=1e-10 vntol=1e-5",
         ".control",
         f"tran 1e-9 {T_HOLD:.3e} 0 10e-9",
         "let dv = v(vctrl)[length(v(vctrl))-1]-v(vctrl)[0]",
@@ -144,6 +147,25 @@ def holdover_deck(c, v_lock, c_vco, fb_high):
         "echo vctrl_move_v = $&dv",
         "echo c1_move_v = $&dv1",
         ".endc"]
+    if op_only:
+        # the detector's operating point with icp held, as .nodeset for the run: the run's own operating point
+        # failed in the detector's HBTs without it (typ), as the loop bench's core decks do
+        name = f"holdover_op_fb{'high' if fb_high else 'low'}"
+        lines = [x for x in lines if not x.startswith((".ic", "xvwin", "clo", "chi", "cl_vctrl", "tran", "let", "echo"))]
+        lines[lines.index(".control") + 1:] = ["op", f"print all > {name}.txt", ".endc"]
+    return lines
+
+
+def detector_nodesets(c, v_lock, c_vco, fb_high):
+    import re
+    name = f"holdover_op_fb{'high' if fb_high else 'low'}"
+    params.run_deck(c, name, holdover_deck(c, v_lock, c_vco, fb_high, op_only=True), "grelock holdover")
+    text = open(os.path.join(c.dir, f"{name}.txt")).read()
+    nodes = re.findall(r"^xpd\.([^.\s]+) = (\S+)$", text, re.M)
+    if len(nodes) < 50:
+        raise OSError(f"the detector's operating point gave {len(nodes)} nodes (see {name}.sp.log)")
+    sets = [f"v(xpd.{n})={float(v):.4f}" for n, v in nodes]
+    return [".nodeset " + " ".join(sets[k:k + 8]) for k in range(0, len(sets), 8)]
 
 
 def vco_draw_deck(c, band, v_lock):
@@ -175,7 +197,8 @@ def stage_holdover(ci_run):
     # run both states of the detector's XOR and the oscillator's draw side by side
     def one(state):
         name = f"holdover_fb{'high' if state else 'low'}"
-        log = params.run_deck(c, name, holdover_deck(c, v_lock, p["c_vco_f"], state), "grelock holdover")
+        sets = detector_nodesets(c, v_lock, p["c_vco_f"], state)
+        log = params.run_deck(c, name, holdover_deck(c, v_lock, p["c_vco_f"], state, sets), "grelock holdover")
         return {k: float(re.search(rf"^{k}_v = (\S+)", log, re.M).group(1)) for k in ("vctrl_move", "c1_move")}
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -477,7 +500,7 @@ def main():
     if stage == "holdover":
         try:
             stage_holdover(sys.argv[2])
-        except (ValueError, OSError, AttributeError) as e:
+        except (ValueError, OSError, AttributeError, spicelib.SimError) as e:
             sys.exit(f"characterise: {e}")
         return
     if stage == "power":
