@@ -131,7 +131,8 @@ def holdover_deck(c, v_lock, c_vco, fb_high, nodesets=(), op_only=False):
         f"ren sen en {R_LOGIC}", f"rhold shold hold {R_LOGIC}", f"rwen swen wen {R_LOGIC}",
         # hold the loop's charge
         "xpd ref_p ref_n fb_p fb_n en icp vdd vcc 0 pd",
-        f"vicp icp 0 {v_lock:.5f}" if op_only else "xlpf icp vctrl hold vcc 0 lpf",
+        "xlpf icp vctrl hold vcc 0 lpf",
+        f"vicp icp 0 {v_lock:.5f}" if op_only else "* icp free",
         "xvwin vctrl wen lo hi vdd vcc 0 vwin",
         f"clo lo 0 {C_VWIN_OUT}", f"chi hi 0 {C_VWIN_OUT}",
         f"cl_icp icp 0 {route('icp'):.4e}",
@@ -148,24 +149,26 @@ def holdover_deck(c, v_lock, c_vco, fb_high, nodesets=(), op_only=False):
         "echo c1_move_v = $&dv1",
         ".endc"]
     if op_only:
-        # the detector's operating point with icp held, as .nodeset for the run: the run's own operating point
-        # failed in the detector's HBTs without it (typ), as the loop bench's core decks do
+        # the operating point with icp held, as .nodeset for the run: the run's own operating point failed in the
+        # detector's HBTs without it (typ), as the loop bench's core decks do
         name = f"holdover_op_fb{'high' if fb_high else 'low'}"
-        lines = [x for x in lines if not x.startswith((".ic", "xvwin", "clo", "chi", "cl_vctrl", "tran", "let", "echo"))]
-        lines[lines.index(".control") + 1:] = ["op", f"print all > {name}.txt", ".endc"]
+        lines = [x for x in lines if not x.startswith(".ic")]
+        lines[lines.index(".control") + 1:] = ["op", f"print all > {name}.txt", "let ileak = i(vicp)",
+                                               "echo ileak_a = $&ileak", ".endc"]
     return lines
 
 
 def detector_nodesets(c, v_lock, c_vco, fb_high):
     import re
     name = f"holdover_op_fb{'high' if fb_high else 'low'}"
-    params.run_deck(c, name, holdover_deck(c, v_lock, c_vco, fb_high, op_only=True), "grelock holdover")
+    log = params.run_deck(c, name, holdover_deck(c, v_lock, c_vco, fb_high, op_only=True), "grelock holdover")
     text = open(os.path.join(c.dir, f"{name}.txt")).read()
-    nodes = re.findall(r"^xpd\.([^.\s]+) = (\S+)$", text, re.M)
-    if len(nodes) < 50:
+    nodes = re.findall(r"^([a-z_0-9.]+) = (\S+)$", text, re.M)
+    if sum(n.startswith("xpd.") for n, _ in nodes) < 50:
         raise OSError(f"the detector's operating point gave {len(nodes)} nodes (see {name}.sp.log)")
-    sets = [f"v(xpd.{n})={float(v):.4f}" for n, v in nodes]
-    return [".nodeset " + " ".join(sets[k:k + 8]) for k in range(0, len(sets), 8)]
+    sets = [f"v({n})={float(v):.4f}" for n, v in nodes if n not in ("icp", "vctrl", "xlpf.c1t")]
+    leak = float(re.search(r"^ileak_a = (\S+)", log, re.M).group(1))
+    return [".nodeset " + " ".join(sets[k:k + 8]) for k in range(0, len(sets), 8)], leak
 
 
 def vco_draw_deck(c, band, v_lock):
@@ -197,9 +200,11 @@ def stage_holdover(ci_run):
     # run both states of the detector's XOR and the oscillator's draw side by side
     def one(state):
         name = f"holdover_fb{'high' if state else 'low'}"
-        sets = detector_nodesets(c, v_lock, p["c_vco_f"], state)
+        sets, leak = detector_nodesets(c, v_lock, p["c_vco_f"], state)
         log = params.run_deck(c, name, holdover_deck(c, v_lock, p["c_vco_f"], state, sets), "grelock holdover")
-        return {k: float(re.search(rf"^{k}_v = (\S+)", log, re.M).group(1)) for k in ("vctrl_move", "c1_move")}
+        out = {k: float(re.search(rf"^{k}_v = (\S+)", log, re.M).group(1)) for k in ("vctrl_move", "c1_move")}
+        out["leak"] = leak
+        return out
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = list(pool.map(one, (True, False)))
@@ -215,6 +220,8 @@ def stage_holdover(ci_run):
     for r, tag in zip(runs, ("fbhigh", "fblow")):
         print(f"vctrl_move_uv_{tag} = {r['vctrl_move'] * 1e6:.2f}")
         print(f"c1_move_uv_{tag} = {r['c1_move'] * 1e6:.2f}")
+        print(f"# {tag}: the detector and vwin draw {r['leak'] * 1e9:.4f} nA from icp and vctrl held at the lock "
+              f"voltage (operating point), {r['leak'] * T_HOLD / c_total * 1e6:.2f} uV over 1 us on the filter")
     print(f"vco_draw_na = {i_vco * 1e9:.4f}")
     print(f"vco_move_uv = {dv_vco * 1e6:.2f}")
     print(f"holdover_move_uv = {dv * 1e6:.2f}")
