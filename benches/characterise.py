@@ -418,17 +418,19 @@ def power_table(ci_run, ci_commit, char):
                 try:
                     rc, commit = run_commit(txt)
                 except (OSError, ValueError):
-                    rows.append((corner, f"{f:g}", "-", "-", "-", "not run"))
+                    failed.append(f"power run at {corner}, {f:g} MHz: not run")
+                    rows.append((corner, f"{f:g}", "-", "-", "-", "-", "not run"))
                     continue
                 where = f"make char-power at {commit}"
                 if rc != 0 or not os.path.exists(log):
                     failed.append(f"power run at {corner}, {f:g} MHz: exit {rc} ({txt})")
-                    rows.append((corner, f"{f:g}", "-", "-", "-", f"failed, {where}"))
+                    rows.append((corner, f"{f:g}", "-", "-", "-", "-", f"failed, {where}"))
                     continue
             figs = figures(read(log))
             p_vcc, p_vdd = one(figs, "power_vcc_mw"), one(figs, "power_vdd_mw")
-            rows.append((corner, f"{f:g}", f"{p_vcc:.2f}", f"{p_vdd:.2f}", f"{p_vcc + p_vdd:.2f}", where))
-    head = ("corner", "fref (MHz)", "vcc 2.5 V (mW)", "vdd 1.2 V (mW)", "total (mW)", "run")
+            rows.append((corner, f"{f:g}", f"{p_vcc:.2f}", f"{p_vdd:.2f}", f"{p_vcc + p_vdd:.2f}",
+                         f"{one(figs, 'cpu_min'):.1f}", where))
+    head = ("corner", "fref (MHz)", "vcc 2.5 V (mW)", "vdd 1.2 V (mW)", "total (mW)", "CPU min", "run")
     return table(head, rows), failed
 
 
@@ -439,6 +441,7 @@ def holdover_table(ci_run, ci_commit, char):
         try:
             rc, commit = run_commit(txt)
         except (OSError, ValueError):
+            failed.append(f"holdover at {corner}: not run")
             rows.append((corner, "-", "-", "-", "-", "-", "not run"))
             continue
         if rc != 0 or not os.path.exists(log):
