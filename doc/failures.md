@@ -790,3 +790,17 @@ slow_cold / fast, samples as mean, sigma, least and greatest.
   mean from the twelfth period, a second short run that corrects the move. The operating point stopped in the
   feedback converter's HBT at slow_cold and fast with the release bench's receiver nodesets (kept out), and one
   slow_cold run stopped in the helper's HBT at a 20 ps step limit (10 ps kept; 5 ps moved the mean by under 0.08).
+
+## Characterisation (make char-*, benches/characterise.py)
+- **The holdover deck's operating point.** The detector (en low) with the filter, its nodes set by .ic at the lock
+  voltage, stopped at its operating point in the detector's npn13G2v xpd.x265 after gmin and source stepping (typ,
+  commit d778eca), and did so again with the detector's own operating point as .nodeset (8510881). Fix: the
+  operating point of the whole deck with icp held by a source, every node of it given to the run as .nodeset
+  (3470e9d), as the loop bench's core decks do.
+- **Cold start at the other references wrote no figure.** The logic bench's cocotb run works in tests/logic, so a
+  relative run folder left its figure file unwritten (c8f72e3). Fix: absolute case folders (485099c).
+- **Power at typ and 312.5 MHz: no operating point.** The power run's pre-run of grelock_core (band 11, vctrl
+  1.037 V) stopped at its operating point in xcore.xpd.x265, as the loop bench's typ pre-run at 306.25 MHz does, and
+  then again with the detector's operating point as .nodeset, which carries the loop bench's typ run through (make
+  char-power at afd5b02). Not fixed in this run: the figure at typ and 312.5 MHz is missing, and the fault is still to
+  find.
