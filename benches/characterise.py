@@ -158,10 +158,10 @@ def holdover_deck(c, v_lock, c_vco, fb_high, nodesets=(), op_only=False):
     return lines
 
 
-def detector_nodesets(c, v_lock, c_vco, fb_high):
+def detector_nodesets(c, v_lock, c_vco, fb_high, seed=()):
     import re
     name = f"holdover_op_fb{'high' if fb_high else 'low'}"
-    log = params.run_deck(c, name, holdover_deck(c, v_lock, c_vco, fb_high, op_only=True), "grelock holdover")
+    log = params.run_deck(c, name, holdover_deck(c, v_lock, c_vco, fb_high, seed, op_only=True), "grelock holdover")
     text = open(os.path.join(c.dir, f"{name}.txt")).read()
     nodes = re.findall(r"^([a-z_0-9.]+) = (\S+)$", text, re.M)
     if sum(n.startswith("xpd.") for n, _ in nodes) < 50:
@@ -197,10 +197,15 @@ def stage_holdover(ci_run):
     print(f"# corner {c.name}: lock at {v_lock:.4f} V on band {band}, Kvco {kvco / 1e6:.1f} MHz/V at "
           f"{fref / 1e6:.2f} MHz (model bench, {path})", flush=True)
 
-    # run both states of the detector's XOR and the oscillator's draw side by side
+    # take the operating point with the feedback high, then low from it: at slow the low state's own operating
+    # point failed in the detector's HBTs
+    ops = {True: detector_nodesets(c, v_lock, p["c_vco_f"], True)}
+    ops[False] = detector_nodesets(c, v_lock, p["c_vco_f"], False, ops[True][0])
+
+    # run both states of the detector's XOR side by side
     def one(state):
         name = f"holdover_fb{'high' if state else 'low'}"
-        sets, leak = detector_nodesets(c, v_lock, p["c_vco_f"], state)
+        sets, leak = ops[state]
         log = params.run_deck(c, name, holdover_deck(c, v_lock, p["c_vco_f"], state, sets), "grelock holdover")
         out = {k: float(re.search(rf"^{k}_v = (\S+)", log, re.M).group(1)) for k in ("vctrl_move", "c1_move")}
         out["leak"] = leak
