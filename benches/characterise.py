@@ -431,10 +431,19 @@ def power_table(ci_run, ci_commit, char):
                     failed.append(f"power run at {corner}, {f:g} MHz: exit {rc} ({txt})")
                     rows.append((corner, f"{f:g}", "-", "-", "-", "-", f"failed, {where}"))
                     continue
-            figs = figures(read(log))
+            text = read(log)
+            figs = figures(text)
             p_vcc, p_vdd = one(figs, "power_vcc_mw"), one(figs, "power_vdd_mw")
-            rows.append((corner, f"{f:g}", f"{p_vcc:.2f}", f"{p_vdd:.2f}", f"{p_vcc + p_vdd:.2f}",
-                         f"{one(figs, 'cpu_min'):.1f}", where))
+            cost = one(figs, "cpu_min")
+            if is_hardest(corner, f):
+                # the loop bench's CPU minutes are the whole bench's: name its run tplus alone
+                import re
+                m = re.search(r"^# cost: tplus (\S+) CPU minutes", text, re.M)
+                if not m:
+                    raise ValueError(f"{log} gives no cost of its run tplus")
+                cost = float(m.group(1))
+            rows.append((corner, f"{f:g}", f"{p_vcc:.2f}", f"{p_vdd:.2f}", f"{p_vcc + p_vdd:.2f}", f"{cost:.1f}",
+                         where))
     head = ("corner", "fref (MHz)", "vcc 2.5 V (mW)", "vdd 1.2 V (mW)", "total (mW)", "CPU min", "run")
     return table(head, rows), failed
 

@@ -123,4 +123,6 @@ the impulse sensitivity function), which is not built yet, and is an estimate wh
 | make char-coldstart | 485099c | logic (cold start) on the CI run's model parameters | eight cases | under a minute in all |
 RUNS
 
+These runs failed or were not made in this characterisation:
+
 TABLE:Failed and missing runs
