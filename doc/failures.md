@@ -804,3 +804,7 @@ slow_cold / fast, samples as mean, sigma, least and greatest.
   then again with the detector's operating point as .nodeset, which carries the loop bench's typ run through (make
   char-power at afd5b02). Not fixed in this run: the figure at typ and 312.5 MHz is missing, and the fault is still to
   find.
+- **The holdover's operating point at slow, feedback held low.** With icp held, the operating point of the deck
+  with the feedback low stopped in xpd.x265 at slow (make char-holdover at 1965c69), while the one with the feedback
+  high converged. Fix: the low state's operating point starts from the high state's nodes as .nodeset (1617474),
+  which carried slow through.
