@@ -18,8 +18,8 @@ as failed.
 |---|---|---|
 | make char-coldstart | the logic's cold-start scenario (cocotb on Icarus) on the CI run's model parameters, taken at each reference that the model bench does not start from | a few CPU seconds |
 | make char-spur | the spur bench with SPUR_FREF_MHZ at each reference other than the corner's hardest (`make layout` first) | 4.5 to 7 CPU minutes |
-| make char-power | grelock_core whole on transistors at a reference, CHAR_POWER_CASES (corner:reference) | 11 CPU minutes |
-| make char-holdover | the detector (off), the filter and vwin over a 1 us loss of reference at each corner | about a CPU minute |
+| make char-power | grelock_core whole on transistors at a reference, CHAR_POWER_CASES (corner:reference) | 11 to 18 CPU minutes |
+| make char-holdover | the detector (off), the filter and vwin over a 1 us loss of reference at each corner | five short decks (not logged) |
 | make char-tables | the tables below, into build/char/tables.md | none |
 
 `make char` runs all five. The targets run one case at a time, and a case runs at most two or three ngspice decks
@@ -35,12 +35,25 @@ rerun. The model bench starts the logic from cold at the corner's hardest refere
 runs the same scenario at the other two references with the corner's parameters from the CI run taken at that
 reference (the band, the band curves, the lock voltage and Kvco there).
 
-Cold start is a fixed count of clk_ref cycles (reset, hold, oscillator start, the search's windows, lock
-qualification), so it depends on the reference alone: 8.430 us at 300 MHz, 8.258 us at 306.25 MHz and 8.093 us at
+Cold start is a fixed count of clk_ref cycles (632 at every corner and reference), so it depends on the reference
+alone: 8.430 us at 300 MHz, 8.258 us at 306.25 MHz and 8.093 us at
 312.5 MHz at every corner, against the 10 us limit. The longest relock is 365.6 ns at slow_cold and 312.5 MHz
 against the 400 ns limit.
 
-TABLE:Relock and cold start
+| corner | fref (MHz) | band | Kvco (MHz/V) | bandwidth (MHz) | peaking (dB) | phase margin (deg) | relock (ns) | cold start (us) | cold start from |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 300 | 6 | 123.3 | 12.23 | 1.54 | 60.8 | 264.2 | 8.430 | make char-coldstart at 485099c |
+| typ | 306.25 | 8 | 133.4 | 13.30 | 1.47 | 60.6 | 262.0 | 8.258 | CI run of c3a6a99 |
+| typ | 312.5 | 10 | 143.6 | 14.40 | 1.41 | 60.2 | 260.0 | 8.093 | make char-coldstart at 485099c |
+| slow | 300 | 10 | 128.1 | 12.10 | 1.37 | 60.4 | 347.5 | 8.430 | make char-coldstart at 485099c |
+| slow | 306.25 | 12 | 141.9 | 13.51 | 1.30 | 59.5 | 340.4 | 8.258 | make char-coldstart at 485099c |
+| slow | 312.5 | 13 | 141.8 | 13.43 | 1.27 | 60.4 | 352.8 | 8.093 | CI run of c3a6a99 |
+| slow_cold | 300 | 10 | 120.7 | 11.17 | 1.40 | 62.2 | 337.5 | 8.430 | make char-coldstart at 485099c |
+| slow_cold | 306.25 | 12 | 133.6 | 12.51 | 1.32 | 61.5 | 333.9 | 8.258 | make char-coldstart at 485099c |
+| slow_cold | 312.5 | 13 | 141.4 | 13.23 | 1.26 | 61.9 | 365.6 | 8.093 | CI run of c3a6a99 |
+| fast | 300 | 2 | 105.7 | 11.07 | 1.93 | 59.5 | 224.2 | 8.430 | CI run of c3a6a99 |
+| fast | 306.25 | 5 | 144.4 | 15.40 | 1.63 | 58.8 | 219.6 | 8.258 | make char-coldstart at 485099c |
+| fast | 312.5 | 7 | 134.0 | 14.17 | 1.68 | 59.3 | 212.0 | 8.093 | make char-coldstart at 485099c |
 
 ## Spurs
 
@@ -49,10 +62,27 @@ refrx, the extracted detector and the filter in lock on transistors with a behav
 tones of vctrl at fref and 2fref give the FM sidebands. SPUR_FREF_MHZ runs it at another reference; unset, the bench
 is as CI runs it.
 
-TABLE:Spurs
+| corner | fref (MHz) | band | Kvco (MHz/V) | spur at 2fref (dBc) | spur at fref (dBc) | CPU min | run |
+|---|---|---|---|---|---|---|---|
+| typ | 300 | 6 | 123.3 | -47.09 | -73.46 | 4.5 | make char-spur at 391f71d |
+| typ | 306.25 | 8 | 133.4 | -46.92 | -72.99 | 7.1 | CI run of c3a6a99 |
+| typ | 312.5 | 10 | 143.6 | -46.78 | -72.53 | 4.6 | make char-spur at 391f71d |
+| slow | 300 | 10 | 128.1 | -48.98 | -73.71 | 5.9 | make char-spur at 391f71d |
+| slow | 306.25 | 12 | 141.9 | -48.54 | -72.77 | 5.9 | make char-spur at 391f71d |
+| slow | 312.5 | 13 | 141.8 | -50.22 | -74.36 | 6.1 | CI run of c3a6a99 |
+| slow_cold | 300 | 10 | 120.7 | -48.01 | -70.55 | 6.6 | make char-spur at 391f71d |
+| slow_cold | 306.25 | 12 | 133.6 | -47.94 | -69.96 | 6.7 | make char-spur at 391f71d |
+| slow_cold | 312.5 | 13 | 141.4 | -48.87 | -70.85 | 6.1 | CI run of c3a6a99 |
+| fast | 300 | 2 | 105.7 | -46.20 | -92.26 | 6.0 | CI run of c3a6a99 |
+| fast | 306.25 | 5 | 144.4 | -43.24 | -89.80 | 7.1 | make char-spur at 391f71d |
+| fast | 312.5 | 7 | 134.0 | -44.96 | -91.08 | 6.5 | make char-spur at 391f71d |
 
-The spur at twice the reference stays between -46.2 and -50.2 dBc over every corner and reference (limit -40 dBc).
-The spur at the reference is at most -69.96 dBc (stretch goal -45 dBc).
+The worst spur at twice the reference is -43.24 dBc (fast, 306.25 MHz).
+
+The spur at twice the reference lies between -43.24 and -50.22 dBc over every corner and reference, against the
+-40 dBc limit. The worst is at fast and 306.25 MHz, a reference that the sign-off run does not cover: its spur row
+runs the fast corner at 300 MHz (-46.20 dBc), the loop's hardest reference there. The spur at the reference is at
+most -69.96 dBc (slow_cold, 306.25 MHz), against the -45 dBc stretch goal.
 
 ## Power
 
@@ -67,9 +97,23 @@ typ and 300 MHz, 92 to 95 at slow and 300 MHz) show the loop near its lock phase
 reads 0 where the window holds two feedback rises only, too few for the check of one rise a reference cycle; their
 16 oscillator and 16 clk_out rises a feedback period are exact.
 
-TABLE:Power
+| corner | fref (MHz) | vcc 2.5 V (mW) | vdd 1.2 V (mW) | total (mW) | CPU min | run |
+|---|---|---|---|---|---|---|
+| typ | 300 | 23.52 | 5.72 | 29.24 | 11.3 | make char-power at afd5b02 |
+| typ | 306.25 | 23.49 | 5.77 | 29.26 | 13.5 | loop bench, run tplus, CI run of c3a6a99 |
+| typ | 312.5 | - | - | - | - | failed, make char-power at afd5b02 |
+| slow | 300 | 18.21 | 4.44 | 22.65 | 10.9 | make char-power at afd5b02 |
+| slow | 306.25 | 18.22 | 4.45 | 22.67 | 12.3 | make char-power at afd5b02 |
+| slow | 312.5 | 18.22 | 4.47 | 22.69 | 12.1 | loop bench, run tplus, CI run of c3a6a99 |
+| slow_cold | 300 | 18.16 | 4.49 | 22.65 | 17.8 | make char-power at 1965c69 |
+| slow_cold | 306.25 | - | - | - | - | not run |
+| slow_cold | 312.5 | 18.16 | 4.51 | 22.68 | 17.1 | loop bench, run tplus, CI run of c3a6a99 |
+| fast | 300 | 30.18 | 7.21 | 37.39 | 15.7 | loop bench, run tplus, CI run of c3a6a99 |
+| fast | 306.25 | 30.17 | 7.25 | 37.42 | 18.1 | make char-power at 1965c69 |
+| fast | 312.5 | - | - | - | - | not run |
 
-The highest power is 37.39 mW at fast and 300 MHz. The specification's 40 mW limit binds at typical only.
+Power hardly moves with the reference (within 0.05 mW at each corner). The highest is 37.42 mW at fast and
+306.25 MHz, and the typical corner reads 29.24 to 29.26 mW against the 40 mW limit, which binds at typical only.
 
 ## Holdover
 
@@ -86,9 +130,18 @@ times the model bench's Kvco at that reference over 16 fref.
 The deck's own operating point failed in the detector's HBTs with the filter's nodes set by .ic, so the operating
 point is first taken with icp held by a source and every node of it is given to the run as .nodeset. That operating
 point also gives the leakage from icp directly, and it agrees with the run (at typ 0.34 nA, 11.8 uV on C1 over 1 us
-from both).
+from both). At slow the low state's operating point failed in the same way and now starts from the high state's.
 
-TABLE:Holdover
+| corner | vctrl at lock (V) | Kvco (MHz/V) | vctrl move over 1 us, XOR states (uV) | oscillator's draw on vctrl (nA) | drift (ppm) | run |
+|---|---|---|---|---|---|---|
+| typ | 1.255 | 133.4 | -12.9 / -12.9 | 0.009 | -0.359 | make char-holdover at 3470e9d; lock point and Kvco from the model bench, CI run of c3a6a99 |
+| slow | 1.284 | 141.8 | -37.0 / -37.0 | 0.009 | -1.057 | make char-holdover at 1617474; lock point and Kvco from the model bench, CI run of c3a6a99 |
+| slow_cold | 1.271 | 141.4 | -4.7 / -4.7 | 0.009 | -0.139 | make char-holdover at 1965c69; lock point and Kvco from the model bench, CI run of c3a6a99 |
+| fast | 1.374 | 105.7 | -23.2 / -23.2 | 0.010 | -0.519 | make char-holdover at 1965c69; lock point and Kvco from the model bench, CI run of c3a6a99 |
+
+Over 1 us the output falls by 0.14 to 1.06 ppm (slow is the worst, where vctrl falls 37 uV). The detector's inputs do
+not matter with en low, so both XOR states read the same move. The detector's and vwin's leakage set the drift, and
+the oscillator's own draw from vctrl adds under 0.3 uV.
 
 ## Supply pushing
 
@@ -102,7 +155,20 @@ error transfer peaks by 1.6 to 2.2 dB. A static change of vcc is taken out by th
 -K_push dV / Kvco. The last column gives that move for the whole +5% of vcc, and a -5% step moves vctrl by the same
 amount the other way. Pushing from vdd is not measured by the oscillator bench and is not characterised.
 
-TABLE:Supply pushing
+| corner | fref (MHz) | static pushing (MHz/V) | pushing at 20 MHz (MHz/V) | loop's 1-H at 20 MHz (dB) | phase modulation per 10 mV (mrad peak) | sidebands at +-20 MHz per 10 mV (dBc) | vctrl shift for +125 mV of vcc (mV) |
+|---|---|---|---|---|---|---|---|
+| typ | 300 | -142.5 | 7.16 | 1.90 | 4.453 | -53.0 | 144.4 |
+| typ | 306.25 | -142.5 | 7.16 | 2.03 | 4.518 | -52.9 | 133.5 |
+| typ | 312.5 | -142.5 | 7.16 | 2.15 | 4.580 | -52.8 | 124.0 |
+| slow | 300 | -100.6 | 0.82 | 2.03 | 0.521 | -71.7 | 98.2 |
+| slow | 306.25 | -100.6 | 0.82 | 2.24 | 0.534 | -71.5 | 88.6 |
+| slow | 312.5 | -100.6 | 0.82 | 2.18 | 0.530 | -71.5 | 88.7 |
+| slow_cold | 300 | -199.2 | 13.26 | 1.82 | 8.175 | -47.8 | 206.2 |
+| slow_cold | 306.25 | -199.2 | 13.26 | 2.01 | 8.357 | -47.6 | 186.3 |
+| slow_cold | 312.5 | -199.2 | 13.26 | 2.05 | 8.393 | -47.5 | 176.1 |
+| fast | 300 | -167.5 | 11.67 | 1.63 | 7.040 | -49.1 | 198.1 |
+| fast | 306.25 | -167.5 | 11.67 | 2.16 | 7.487 | -48.5 | 145.0 |
+| fast | 312.5 | -167.5 | 11.67 | 2.01 | 7.352 | -48.7 | 156.3 |
 
 Scale the phase modulation with the ripple (for example 4.5 mrad at typ for 10 mV, so 0.45 mrad for 1 mV, 20 dB
 lower sidebands).
@@ -121,8 +187,13 @@ the impulse sensitivity function), which is not built yet, and is an estimate wh
 | CI run of c3a6a99 | c3a6a99 | loop (transistor pair, run tplus) | power at every corner's hardest reference | 36 to 47 a corner, the bench whole |
 | CI run of c3a6a99 | c3a6a99 | osc | pushing at every corner | 3 a corner |
 | make char-coldstart | 485099c | logic (cold start) on the CI run's model parameters | eight cases | under a minute in all |
-RUNS
+| make char-spur | 391f71d | spur, extracted pd, SPUR_FREF_MHZ | each corner at its two other references (eight cases) | 4.5 to 7.1 a case |
+| make char-power | afd5b02, 1965c69 | grelock_core whole on transistors, extracted pd | the cases of the power table (typ and 312.5 MHz failed) | 10.9 to 18.1 a case |
+| make char-holdover | 3470e9d (typ), 1617474 (slow), 1965c69 (slow_cold, fast) | pd (extracted, en low), lpf and vwin; the vco's operating point | every corner | not logged |
+| make char-holdover | 1965c69 | as above | slow, failed at its operating point (failure notes), rerun at 1617474 | not logged |
 
 These runs failed or were not made in this characterisation:
 
-TABLE:Failed and missing runs
+- power run at typ, 312.5 MHz: exit 1 (build/char/power_typ_312.5.txt)
+- power run at slow_cold, 306.25 MHz: not run
+- power run at fast, 312.5 MHz: not run
