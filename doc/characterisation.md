@@ -79,8 +79,7 @@ is as CI runs it.
 
 The worst spur at twice the reference is -43.24 dBc (fast, 306.25 MHz).
 
-The spur at twice the reference lies between -43.24 and -50.22 dBc over every corner and reference, against the
--40 dBc limit. The worst is at fast and 306.25 MHz, a reference that the sign-off run does not cover: its spur row
+Every case meets the -40 dBc limit, from -43.24 to -50.22 dBc. The worst is at fast and 306.25 MHz, a reference that the sign-off run does not cover: its spur row
 runs the fast corner at 300 MHz (-46.20 dBc), the loop's hardest reference there. The spur at the reference is at
 most -69.96 dBc (slow_cold, 306.25 MHz), against the -45 dBc stretch goal.
 
@@ -153,7 +152,9 @@ modulation of |K_push| A / fm |1/(1 + L)| (radians peak) and two sidebands at +-
 20 MHz the loop no longer suppresses the oscillator's phase: 20 MHz lies above the closed-loop bandwidth, where the
 error transfer peaks by 1.6 to 2.2 dB. A static change of vcc is taken out by the loop, which moves vctrl by
 -K_push dV / Kvco. The last column gives that move for the whole +5% of vcc, and a -5% step moves vctrl by the same
-amount the other way. Pushing from vdd is not measured by the oscillator bench and is not characterised.
+amount the other way. Pushing from vdd is not measured by the oscillator bench and is not characterised. The 20 MHz
+pushing is a small figure fitted to a 5 mV tone, and it moves from run to run (3.6 MHz/V at typical in the
+datasheet's earlier oscillator run, 7.16 in this one), so take the sidebands as good to about 6 dB.
 
 | corner | fref (MHz) | static pushing (MHz/V) | pushing at 20 MHz (MHz/V) | loop's 1-H at 20 MHz (dB) | phase modulation per 10 mV (mrad peak) | sidebands at +-20 MHz per 10 mV (dBc) | vctrl shift for +125 mV of vcc (mV) |
 |---|---|---|---|---|---|---|---|
@@ -182,10 +183,10 @@ the impulse sensitivity function), which is not built yet, and is an estimate wh
 
 | run | commit | bench | corners and references | CPU minutes |
 |---|---|---|---|---|
-| CI run of c3a6a99 | c3a6a99 | model | every corner: relock, bandwidth, peaking and phase margin at the three references; cold start at the hardest | 26 to 31 a corner |
+| CI run of c3a6a99 | c3a6a99 | model | every corner: relock, bandwidth, peaking and phase margin at the three references; cold start at the hardest | 26.4 to 31.1 a corner |
 | CI run of c3a6a99 | c3a6a99 | spur | every corner at its hardest reference | 6.0 to 7.1 |
-| CI run of c3a6a99 | c3a6a99 | loop (transistor pair, run tplus) | power at every corner's hardest reference | 36 to 47 a corner, the bench whole |
-| CI run of c3a6a99 | c3a6a99 | osc | pushing at every corner | 3 a corner |
+| CI run of c3a6a99 | c3a6a99 | loop (transistor pair, run tplus) | power at every corner's hardest reference | 12.1 to 17.1 for run tplus (44.6 to 57.6 the bench whole) |
+| CI run of c3a6a99 | c3a6a99 | osc | pushing at every corner | 6.0 to 7.5 a corner |
 | make char-coldstart | 485099c | logic (cold start) on the CI run's model parameters | eight cases | under a minute in all |
 | make char-spur | 391f71d | spur, extracted pd, SPUR_FREF_MHZ | each corner at its two other references (eight cases) | 4.5 to 7.1 a case |
 | make char-power | afd5b02, 1965c69 | grelock_core whole on transistors, extracted pd | the cases of the power table (typ and 312.5 MHz failed) | 10.9 to 18.1 a case |
