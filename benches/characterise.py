@@ -219,8 +219,8 @@ def stage_holdover(ci_run):
     # the oscillator's draw on the filter's whole capacitance
     c_total = p["c1_f"] + p["c2_f"] + p["c3_f"]
     dv_vco = -i_vco * T_HOLD / c_total
-    worst = max(runs, key=lambda r: abs(r["vctrl_move"]))
-    dv = worst["vctrl_move"] + dv_vco
+    _, k = worst([(abs(r["vctrl_move"]), k) for k, r in enumerate(runs)], "max")
+    dv = runs[k]["vctrl_move"] + dv_vco
     f_out = params.N * fref
     for r, tag in zip(runs, ("fbhigh", "fblow")):
         print(f"vctrl_move_uv_{tag} = {r['vctrl_move'] * 1e6:.2f}")
