@@ -105,14 +105,14 @@ reads 0 where the window holds two feedback rises only, too few for the check of
 | slow | 306.25 | 18.22 | 4.45 | 22.67 | 12.3 | make char-power at afd5b02 |
 | slow | 312.5 | 18.22 | 4.47 | 22.69 | 12.1 | loop bench, run tplus, CI run of c3a6a99 |
 | slow_cold | 300 | 18.16 | 4.49 | 22.65 | 17.8 | make char-power at 1965c69 |
-| slow_cold | 306.25 | - | - | - | - | not run |
+| slow_cold | 306.25 | 18.16 | 4.49 | 22.65 | 14.9 | make char-power at 1617474 |
 | slow_cold | 312.5 | 18.16 | 4.51 | 22.68 | 17.1 | loop bench, run tplus, CI run of c3a6a99 |
 | fast | 300 | 30.18 | 7.21 | 37.39 | 15.7 | loop bench, run tplus, CI run of c3a6a99 |
 | fast | 306.25 | 30.17 | 7.25 | 37.42 | 18.1 | make char-power at 1965c69 |
-| fast | 312.5 | - | - | - | - | not run |
+| fast | 312.5 | 30.18 | 7.30 | 37.48 | 14.8 | make char-power at 1617474 |
 
-Power hardly moves with the reference (within 0.05 mW at each corner). The highest is 37.42 mW at fast and
-306.25 MHz, and the typical corner reads 29.24 to 29.26 mW against the 40 mW limit, which binds at typical only.
+Power hardly moves with the reference (within 0.1 mW at each corner). The highest is 37.48 mW at fast and
+312.5 MHz, and the typical corner reads 29.24 to 29.26 mW against the 40 mW limit, which binds at typical only.
 
 ## Holdover
 
@@ -189,12 +189,10 @@ the impulse sensitivity function), which is not built yet, and is an estimate wh
 | CI run of c3a6a99 | c3a6a99 | osc | pushing at every corner | 6.0 to 7.5 a corner |
 | make char-coldstart | 485099c | logic (cold start) on the CI run's model parameters | eight cases | under a minute in all |
 | make char-spur | 391f71d | spur, extracted pd, SPUR_FREF_MHZ | each corner at its two other references (eight cases) | 4.5 to 7.1 a case |
-| make char-power | afd5b02, 1965c69 | grelock_core whole on transistors, extracted pd | the cases of the power table (typ and 312.5 MHz failed) | 10.9 to 18.1 a case |
+| make char-power | afd5b02, 1965c69, 1617474 | grelock_core whole on transistors, extracted pd | the cases of the power table (typ and 312.5 MHz failed) | 10.9 to 18.1 a case |
 | make char-holdover | 3470e9d (typ), 1617474 (slow), 1965c69 (slow_cold, fast) | pd (extracted, en low), lpf and vwin; the vco's operating point | every corner | not logged |
 | make char-holdover | 1965c69 | as above | slow, failed at its operating point (failure notes), rerun at 1617474 | not logged |
 
 These runs failed or were not made in this characterisation:
 
 - power run at typ, 312.5 MHz: exit 1 (build/char/power_typ_312.5.txt)
-- power run at slow_cold, 306.25 MHz: not run
-- power run at fast, 312.5 MHz: not run
