@@ -1,0 +1,540 @@
+"""grelock characterisation across corners and references"""
+import json
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import spicelib  # noqa: E402
+from model import params  # noqa: E402
+
+CORNERS = ("typ", "slow", "slow_cold", "fast")
+REFERENCES_MHZ = (300.0, 306.25, 312.5)
+POWER_CYCLES = 4             # reference cycles of the power run after the release
+T_HOLD = 1e-6                # the holdover's lost reference
+R_RX, R_FB, R_LOGIC = 500.0, 6.25e3, 1000.0   # refrx's output inverters, the last divider's loads, a logic pin
+C_VWIN_OUT = 10e-15          # a logic input on vwin's outputs
+
+
+def reference_mhz(text):
+    """One of the three references, given in MHz."""
+    try:
+        f = float(text)
+    except ValueError:
+        raise ValueError(f"{text!r} is not a reference in MHz")
+    for r in REFERENCES_MHZ:
+        if abs(f - r) < 1e-6:
+            return r
+    raise ValueError(f"{text} MHz is not one of the references 300, 306.25 and 312.5")
+
+
+def is_hardest(corner, fref_mhz):
+    """True where the CI run's benches already run this corner at this reference."""
+    if corner not in params.FREF_HZ:
+        raise ValueError(f"no corner {corner!r}")
+    return abs(params.FREF_HZ[corner] / 1e6 - reference_mhz(fref_mhz)) < 1e-6
+
+
+def lock_phase_deg(ci_run, corner):
+    """The model bench's measured lock phase at the corner's hardest reference in the CI run, else quadrature."""
+    path = os.path.join(ci_run, "spec", "model", corner, "params.json")
+    if not os.path.exists(path):
+        return 90.0, "quadrature (no model run at the corner)"
+    with open(path) as f:
+        return float(json.load(f)["lock_phase_deg"]), f"the model bench's lock phase ({path})"
+
+
+def stage_power(fref_text, ci_run):
+    """Power per supply from grelock_core whole on transistors: the loop bench's own preset and pre-run at this
+    reference, then one run released at the lock phase, read over its whole cycles from the second after release."""
+    import loop
+    c = loop.Corner()
+    c.fref = reference_mhz(fref_text) * 1e6
+    tref = 1 / c.fref
+    loop.say(f"corner {c.name}, reference {c.fref / 1e6:.2f} MHz: power of grelock_core in lock")
+    band, v_lock, kvco, _ = loop.transistor_preset(c)
+    pre, nodesets = loop.core_prerun(c, band, v_lock, loop.T_REL + 0.5e-9)
+    aim, source = lock_phase_deg(ci_run, c.name)
+    loop.say(f"aim at {aim:.1f} deg, {source}")
+    shift = loop.place_reference(c, pre, aim / 360 * tref)
+    tstop = loop.T_REL + (POWER_CYCLES + 1.5) * tref
+    loop.say(f"power run: 0 to {tstop * 1e9:.1f} ns")
+    raw, _ = loop.core_run(c, "power", band, v_lock, tstop, shift=shift, t_pd_en=loop.T_REL, nodesets=nodesets)
+    fig = loop.pair_run_figures(c, raw)
+    lags = [x * c.fref * 360 for x in fig["lags"]]
+    print(f"# run power: grelock_core whole on transistors (pd extracted), gear {loop.STEP * 1e12:.0f} ps, band {band}, "
+          f"vctrl preset {v_lock:.4f} V, over {fig['judged'][0] * 1e9:.1f} to {fig['judged'][-1] * 1e9:.1f} ns")
+    print(f"# lags of the judged cycles: {' '.join(f'{x:.1f}' for x in lags)} deg")
+    print(f"band = {band}")
+    print(f"counts_ok = {int(fig['counts']['ok'])}")
+    print(f"power_vcc_mw = {fig['p_vcc']:.3f}")
+    print(f"power_vdd_mw = {fig['p_vdd']:.3f}")
+    print(f"power_mw = {fig['p_vcc'] + fig['p_vdd']:.3f}")
+    loop.report_cost()
+
+
+def stage_coldstart(ci_run, out):
+    """Cold start from the logic's own run on the model at the references that the CI run's model bench does not
+    start from: each corner's parameters from that run, taken at the reference."""
+    import re
+    import subprocess
+    for corner in CORNERS:
+        plant = os.path.join(ci_run, "spec", "model", corner, "params.json")
+        if not os.path.exists(plant):
+            raise OSError(f"no model run at {corner} in {ci_run}")
+        p = params.load(plant)
+        for fref in REFERENCES_MHZ:
+            if is_hardest(corner, fref):
+                continue
+            case = os.path.abspath(os.path.join(out, f"coldstart_{corner}_{fref:g}"))
+            os.makedirs(case, exist_ok=True)
+            q = params.at_reference(p, fref * 1e6)
+            q["generated_by"] = f"benches/characterise.py coldstart from {plant} at {fref:g} MHz"
+            params.save(q, os.path.join(case, "params.json"))
+            print(f"# coldstart at {corner}, {fref:g} MHz: band {q['lock_band']}", flush=True)
+            run = subprocess.run([sys.executable, os.path.join(ROOT, "tests", "logic", "run.py"), "--scenario",
+                                  "coldstart", "--params", os.path.join(case, "params.json")], cwd=ROOT,
+                                 capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": case})
+            with open(os.path.join(case, "coldstart.log"), "w") as f:
+                f.write(run.stdout + run.stderr)
+            m = re.search(r"^coldstart_us = (\S+)", run.stdout, re.M)
+            if run.returncode != 0 or not m:
+                print(f"# coldstart at {corner}, {fref:g} MHz failed (exit {run.returncode}): {case}/coldstart.log")
+                continue
+            print(f"coldstart_us {corner} {fref:g} = {float(m.group(1)):.3f}", flush=True)
+
+
+def model_point(ci_run, corner):
+    """The model bench's lock band, lock voltage, Kvco and reference at the corner's hardest reference."""
+    path = os.path.join(ci_run, "spec", "model", corner, "params.json")
+    if not os.path.exists(path):
+        raise OSError(f"no model run at {corner} in {ci_run}")
+    p = params.load(path)
+    return p, path
+
+
+def holdover_deck(c, v_lock, c_vco, fb_high, nodesets=(), op_only=False):
+    """The detector off and the filter with vctrl's loads, started at the lock voltage, over T_HOLD: the reference
+    stopped low at refrx's outputs, the divider chain held in reset at its fixed state, pd_en and hold low."""
+    fb = (params.FB_CM + params.FB_SWING, params.FB_CM - params.FB_SWING)
+    if not fb_high:
+        fb = fb[::-1]
+    route = params.route_capacitance
+    lines = [
+        # drive the detector's inputs through their sources' resistances
+        "vsrp srp 0 0", f"vsrn srn 0 {c.vdd}", f"vsfp sfp 0 {fb[0]}", f"vsfn sfn 0 {fb[1]}",
+        "vsen sen 0 0", "vshold shold 0 0", f"vswen swen 0 {c.vdd}",
+        f"rrp srp ref_p {R_RX}", f"rrn srn ref_n {R_RX}", f"rfp sfp fb_p {R_FB}", f"rfn sfn fb_n {R_FB}",
+        f"ren sen en {R_LOGIC}", f"rhold shold hold {R_LOGIC}", f"rwen swen wen {R_LOGIC}",
+        # hold the loop's charge
+        "xpd ref_p ref_n fb_p fb_n en icp vdd vcc 0 pd",
+        "xlpf icp vctrl hold vcc 0 lpf",
+        f"vicp icp 0 {v_lock:.5f}" if op_only else "* icp free",
+        "xvwin vctrl wen lo hi vdd vcc 0 vwin",
+        f"clo lo 0 {C_VWIN_OUT}", f"chi hi 0 {C_VWIN_OUT}",
+        f"cl_icp icp 0 {route('icp'):.4e}",
+        f"cl_vctrl vctrl 0 {route('vctrl') + c_vco:.4e}",
+        f".ic v(vctrl)={v_lock:.5f} v(icp)={v_lock:.5f} v(xlpf.c1t)={v_lock:.5f}",
+        *nodesets,
+        ".options gmin=1e-11" if c.name == "fast" else "* gmin at its default",
+        ".options method=gear rshunt=1e12 abstol=1e-10 vntol=1e-5",
+        ".control",
+        f"tran 1e-9 {T_HOLD:.3e} 0 10e-9",
+        "let dv = v(vctrl)[length(v(vctrl))-1]-v(vctrl)[0]",
+        "let dv1 = v(xlpf.c1t)[length(v(vctrl))-1]-v(xlpf.c1t)[0]",
+        "echo vctrl_move_v = $&dv",
+        "echo c1_move_v = $&dv1",
+        ".endc"]
+    if op_only:
+        # the operating point with icp held, as .nodeset for the run: the run's own operating point failed in the
+        # detector's HBTs without it (typ), as the loop bench's core decks do
+        name = f"holdover_op_fb{'high' if fb_high else 'low'}"
+        lines = [x for x in lines if not x.startswith(".ic")]
+        lines[lines.index(".control") + 1:] = ["op", f"print all > {name}.txt", "let ileak = i(vicp)",
+                                               "echo ileak_a = $&ileak", ".endc"]
+    return lines
+
+
+def detector_nodesets(c, v_lock, c_vco, fb_high, seed=()):
+    import re
+    name = f"holdover_op_fb{'high' if fb_high else 'low'}"
+    log = params.run_deck(c, name, holdover_deck(c, v_lock, c_vco, fb_high, seed, op_only=True), "grelock holdover")
+    text = open(os.path.join(c.dir, f"{name}.txt")).read()
+    nodes = re.findall(r"^([a-z_0-9.]+) = (\S+)$", text, re.M)
+    if sum(n.startswith("xpd.") for n, _ in nodes) < 50:
+        raise OSError(f"the detector's operating point gave {len(nodes)} nodes (see {name}.sp.log)")
+    sets = [f"v({n})={float(v):.4f}" for n, v in nodes if n not in ("icp", "vctrl", "xlpf.c1t")]
+    leak = float(re.search(r"^ileak_a = (\S+)", log, re.M).group(1))
+    return [".nodeset " + " ".join(sets[k:k + 8]) for k in range(0, len(sets), 8)], leak
+
+
+def vco_draw_deck(c, band, v_lock):
+    """The oscillator's DC current from vctrl at the lock voltage, at its operating point."""
+    return [f"ven en 0 {c.vdd}"] + [f"vb{k} b{k} 0 {c.vdd if (band >> k) & 1 else 0}" for k in range(4)] + [
+        f"vct vctrl 0 {v_lock:.5f}", params.VCO,
+        "cl_op out_p 0 40f", "cl_on out_n 0 40f", "cl_bp buf_p 0 30f", "cl_bn buf_n 0 30f",
+        ".options rshunt=1e12", ".control", "op", "let ivct = -i(vct)", "echo ivct_a = $&ivct", ".endc"]
+
+
+def drift_ppm(dv_v, kvco_hz_per_v, f_out_hz):
+    """Output frequency drift in ppm from a move of vctrl through the oscillator's gain."""
+    if not (kvco_hz_per_v > 0 and f_out_hz > 0):
+        raise ValueError(f"Kvco and the output frequency must be positive, not {kvco_hz_per_v} and {f_out_hz}")
+    if not np.isfinite(dv_v):
+        raise ValueError("the vctrl move is not a number")
+    return dv_v * kvco_hz_per_v / f_out_hz * 1e6
+
+
+def stage_holdover(ci_run):
+    import re
+    from concurrent.futures import ThreadPoolExecutor
+    c = params.Corner(os.environ["SIGNOFF_DIR"])
+    p, path = model_point(ci_run, c.name)
+    v_lock, kvco, band, fref = p["vctrl_lock_v"], p["kvco_hz_per_v"], p["lock_band"], p["fref_hz"]
+    print(f"# corner {c.name}: lock at {v_lock:.4f} V on band {band}, Kvco {kvco / 1e6:.1f} MHz/V at "
+          f"{fref / 1e6:.2f} MHz (model bench, {path})", flush=True)
+
+    # take the operating point with the feedback high, then low from it: at slow the low state's own operating
+    # point failed in the detector's HBTs
+    ops = {True: detector_nodesets(c, v_lock, p["c_vco_f"], True)}
+    ops[False] = detector_nodesets(c, v_lock, p["c_vco_f"], False, ops[True][0])
+
+    # run both states of the detector's XOR side by side
+    def one(state):
+        name = f"holdover_fb{'high' if state else 'low'}"
+        sets, leak = ops[state]
+        log = params.run_deck(c, name, holdover_deck(c, v_lock, p["c_vco_f"], state, sets), "grelock holdover")
+        out = {k: float(re.search(rf"^{k}_v = (\S+)", log, re.M).group(1)) for k in ("vctrl_move", "c1_move")}
+        out["leak"] = leak
+        return out
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(one, (True, False)))
+    log = params.run_deck(c, "vco_draw", vco_draw_deck(c, band, v_lock), "grelock holdover")
+    i_vco = float(re.search(r"^ivct_a = (\S+)", log, re.M).group(1))
+
+    # the oscillator's draw on the filter's whole capacitance
+    c_total = p["c1_f"] + p["c2_f"] + p["c3_f"]
+    dv_vco = -i_vco * T_HOLD / c_total
+    _, k = worst([(abs(r["vctrl_move"]), k) for k, r in enumerate(runs)], "max")
+    dv = runs[k]["vctrl_move"] + dv_vco
+    f_out = params.N * fref
+    for r, tag in zip(runs, ("fbhigh", "fblow")):
+        print(f"vctrl_move_uv_{tag} = {r['vctrl_move'] * 1e6:.2f}")
+        print(f"c1_move_uv_{tag} = {r['c1_move'] * 1e6:.2f}")
+        print(f"# {tag}: the detector and vwin draw {r['leak'] * 1e9:.4f} nA from icp and vctrl held at the lock "
+              f"voltage (operating point), {r['leak'] * T_HOLD / c_total * 1e6:.2f} uV over 1 us on the filter")
+    print(f"vco_draw_na = {i_vco * 1e9:.4f}")
+    print(f"vco_move_uv = {dv_vco * 1e6:.2f}")
+    print(f"holdover_move_uv = {dv * 1e6:.2f}")
+    print(f"holdover_ppm = {drift_ppm(dv, kvco, f_out):.3f}")
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Reading the runs
+
+def figures(text):
+    """Every `name = number` line of a bench's log, in order, as (name, value) pairs."""
+    import re
+    out = []
+    for m in re.finditer(r"^([a-z_0-9]+) = (\S+)\s*$", text, re.M):
+        try:
+            out.append((m.group(1), float(m.group(2))))
+        except ValueError:
+            raise ValueError(f"{m.group(1)} is not a number: {m.group(2)!r}")
+    return out
+
+
+def one(figs, name):
+    """The only value of a figure; a missing or repeated figure fails."""
+    values = [v for k, v in figs if k == name]
+    if len(values) != 1:
+        raise ValueError(f"{name}: {len(values)} values where one is expected")
+    return values[0]
+
+
+def model_by_reference(text):
+    """The model bench's figures at each reference: each block starts with its band_<tag> line."""
+    figs = figures(text)
+    out, current = {}, None
+    for k, v in figs:
+        if k.startswith("band_") and k != "band_step_err_pct":
+            tag = k[len("band_"):]
+            current = reference_mhz(tag.replace("p", "."))
+            if current in out:
+                raise ValueError(f"the model log holds {current:g} MHz twice")
+            out[current] = {"band": v}
+        elif current is not None and k in ("kvco_mhz_per_v_" + tag, "vctrl_lock_v_" + tag):
+            out[current][k.rsplit("_", 1)[0]] = v
+        elif current is not None and k in ("bw_mhz", "peaking_db", "pm_deg", "relock_ns"):
+            if k in out[current]:
+                raise ValueError(f"{k} twice at {current:g} MHz")
+            out[current][k] = v
+    for f in REFERENCES_MHZ:
+        need = ("band", "kvco_mhz_per_v", "vctrl_lock_v", "bw_mhz", "peaking_db", "pm_deg", "relock_ns")
+        if f not in out or any(k not in out[f] for k in need):
+            raise ValueError(f"the model log lacks a figure at {f:g} MHz")
+    return out
+
+
+def worst(values, sense):
+    """The worst of (value, where) pairs: the largest where sense is 'max', the smallest where 'min'."""
+    values = list(values)
+    if not values:
+        raise ValueError("nothing to pick a worst from")
+    if any(not np.isfinite(v) for v, _ in values):
+        raise ValueError("a value is not a number")
+    if sense == "max":
+        return max(values, key=lambda x: x[0])
+    if sense == "min":
+        return min(values, key=lambda x: x[0])
+    raise ValueError(f"unknown sense {sense!r}")
+
+
+def error_transfer(p, f_hz):
+    """|1 / (1 + L)| of the model's loop at f_hz: how much of the oscillator's own phase reaches the output."""
+    from model import loop as model_loop
+    g = model_loop.open_loop(p, 2j * np.pi * f_hz)
+    return float(abs(1 / (1 + g)))
+
+
+def pushing_tone(push_hz_per_v, ripple_v, f_hz, suppression):
+    """The output's phase modulation (rad peak) and its sidebands (dBc) from a supply ripple of ripple_v peak at f_hz,
+    through the oscillator's pushing and the loop's error transfer."""
+    if not (ripple_v > 0 and f_hz > 0 and suppression > 0):
+        raise ValueError("ripple, frequency and suppression must be positive")
+    if not np.isfinite(push_hz_per_v):
+        raise ValueError("the pushing is not a number")
+    beta = abs(push_hz_per_v) * ripple_v / f_hz * suppression
+    return beta, 20 * np.log10(max(beta / 2, 1e-30))
+
+
+def read(path):
+    if not os.path.exists(path):
+        raise OSError(f"missing run output {path}")
+    with open(path) as f:
+        return f.read()
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The tables
+
+RIPPLE_V = 10e-3             # supply ripple of the pushing table, peak
+F_RIPPLE = 20e6              # its frequency
+STATIC_V = 0.05 * 2.5        # a static step of vcc: its whole tolerance
+
+
+def run_commit(txt_path):
+    """The commit that a make target recorded beside a run ('exit N commit X')."""
+    import re
+    m = re.search(r"^exit (\d+) commit (\S+)", read(txt_path), re.M)
+    if not m:
+        raise ValueError(f"{txt_path} records no exit and commit")
+    return int(m.group(1)), m.group(2)
+
+
+def case_log(char, bench, corner, fref=None):
+    tag = f"{bench}_{corner}" + (f"_{fref:g}" if fref is not None else "")
+    return (os.path.join(char, tag, "spec", bench, corner, "command.log"), os.path.join(char, f"{tag}.txt"))
+
+
+def ci_log(ci_run, bench, corner):
+    return os.path.join(ci_run, "spec", bench, corner, "command.log")
+
+
+def table(head, rows):
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    lines += ["| " + " | ".join(str(x) for x in r) + " |" for r in rows]
+    return "\n".join(lines)
+
+
+def relock_table(ci_run, ci_commit, char):
+    import re
+    cold = {}
+    text = read(os.path.join(char, "coldstart.txt"))
+    commit = re.search(r"^commit (\S+)", text, re.M)
+    for m in re.finditer(r"^coldstart_us (\S+) (\S+) = (\S+)", text, re.M):
+        cold[(m.group(1), reference_mhz(m.group(2)))] = float(m.group(3))
+    rows, failed = [], []
+    for corner in CORNERS:
+        log = read(ci_log(ci_run, "model", corner))
+        model = model_by_reference(log)
+        for f in REFERENCES_MHZ:
+            q = model[f]
+            if is_hardest(corner, f):
+                cs, where = one(figures(log), "coldstart_us"), f"CI run of {ci_commit}"
+            elif (corner, f) in cold:
+                cs, where = cold[(corner, f)], f"make char-coldstart at {commit.group(1) if commit else '?'}"
+            else:
+                cs, where = "failed", "make char-coldstart"
+                failed.append(f"cold start at {corner}, {f:g} MHz")
+            rows.append((corner, f"{f:g}", int(q["band"]), f"{q['kvco_mhz_per_v']:.1f}", f"{q['bw_mhz']:.2f}",
+                         f"{q['peaking_db']:.2f}", f"{q['pm_deg']:.1f}", f"{q['relock_ns']:.1f}",
+                         cs if isinstance(cs, str) else f"{cs:.3f}", where))
+    head = ("corner", "fref (MHz)", "band", "Kvco (MHz/V)", "bandwidth (MHz)", "peaking (dB)", "phase margin (deg)",
+            "relock (ns)", "cold start (us)", "cold start from")
+    return table(head, rows), failed
+
+
+def spur_table(ci_run, ci_commit, char):
+    rows, failed, worst2 = [], [], []
+    for corner in CORNERS:
+        for f in REFERENCES_MHZ:
+            if is_hardest(corner, f):
+                log, where = ci_log(ci_run, "spur", corner), f"CI run of {ci_commit}"
+            else:
+                log, txt = case_log(char, "spur", corner, f)
+                try:
+                    rc, commit = run_commit(txt)
+                except (OSError, ValueError):
+                    failed.append(f"spur bench at {corner}, {f:g} MHz: not run")
+                    rows.append((corner, f"{f:g}", "-", "-", "-", "-", "-", "not run"))
+                    continue
+                where = f"make char-spur at {commit}"
+                if rc != 0 or not os.path.exists(log):
+                    failed.append(f"spur bench at {corner}, {f:g} MHz: exit {rc} ({txt})")
+                    rows.append((corner, f"{f:g}", "-", "-", "-", "-", "-", f"failed, {where}"))
+                    continue
+            figs = figures(read(log))
+            s2, s1 = one(figs, "spur2_dbc"), one(figs, "spur1_dbc")
+            worst2.append((s2, f"{corner}, {f:g} MHz"))
+            rows.append((corner, f"{f:g}", int(one(figs, "lock_band")), f"{one(figs, 'kvco_mhz_per_v'):.1f}",
+                         f"{s2:.2f}", f"{s1:.2f}", f"{one(figs, 'cpu_min'):.1f}", where))
+    head = ("corner", "fref (MHz)", "band", "Kvco (MHz/V)", "spur at 2fref (dBc)", "spur at fref (dBc)",
+            "CPU min", "run")
+    text = table(head, rows)
+    if worst2:
+        v, where = worst(worst2, "max")
+        text += f"\n\nThe worst spur at twice the reference is {v:.2f} dBc ({where}).\n"
+    return text, failed
+
+
+def power_table(ci_run, ci_commit, char):
+    rows, failed = [], []
+    for corner in CORNERS:
+        for f in REFERENCES_MHZ:
+            if is_hardest(corner, f):
+                log, where = ci_log(ci_run, "loop", corner), f"loop bench, run tplus, CI run of {ci_commit}"
+            else:
+                log, txt = case_log(char, "power", corner, f)
+                try:
+                    rc, commit = run_commit(txt)
+                except (OSError, ValueError):
+                    failed.append(f"power run at {corner}, {f:g} MHz: not run")
+                    rows.append((corner, f"{f:g}", "-", "-", "-", "-", "not run"))
+                    continue
+                where = f"make char-power at {commit}"
+                if rc != 0 or not os.path.exists(log):
+                    failed.append(f"power run at {corner}, {f:g} MHz: exit {rc} ({txt})")
+                    rows.append((corner, f"{f:g}", "-", "-", "-", "-", f"failed, {where}"))
+                    continue
+            text = read(log)
+            figs = figures(text)
+            p_vcc, p_vdd = one(figs, "power_vcc_mw"), one(figs, "power_vdd_mw")
+            cost = one(figs, "cpu_min")
+            if is_hardest(corner, f):
+                # the loop bench's CPU minutes are the whole bench's: name its run tplus alone
+                import re
+                m = re.search(r"^# cost: tplus (\S+) CPU minutes", text, re.M)
+                if not m:
+                    raise ValueError(f"{log} gives no cost of its run tplus")
+                cost = float(m.group(1))
+            rows.append((corner, f"{f:g}", f"{p_vcc:.2f}", f"{p_vdd:.2f}", f"{p_vcc + p_vdd:.2f}", f"{cost:.1f}",
+                         where))
+    head = ("corner", "fref (MHz)", "vcc 2.5 V (mW)", "vdd 1.2 V (mW)", "total (mW)", "CPU min", "run")
+    return table(head, rows), failed
+
+
+def holdover_table(ci_run, ci_commit, char):
+    rows, failed = [], []
+    for corner in CORNERS:
+        log, txt = case_log(char, "holdover", corner)
+        try:
+            rc, commit = run_commit(txt)
+        except (OSError, ValueError):
+            failed.append(f"holdover at {corner}: not run")
+            rows.append((corner, "-", "-", "-", "-", "-", "not run"))
+            continue
+        if rc != 0 or not os.path.exists(log):
+            failed.append(f"holdover at {corner}: exit {rc} ({txt})")
+            rows.append((corner, "-", "-", "-", "-", "-", f"failed, make char-holdover at {commit}"))
+            continue
+        figs = figures(read(log))
+        p = params.load(os.path.join(ci_run, "spec", "model", corner, "params.json"))
+        rows.append((corner, f"{p['vctrl_lock_v']:.3f}", f"{p['kvco_hz_per_v'] / 1e6:.1f}",
+                     f"{one(figs, 'vctrl_move_uv_fbhigh'):.1f} / {one(figs, 'vctrl_move_uv_fblow'):.1f}",
+                     f"{one(figs, 'vco_draw_na'):.3f}", f"{one(figs, 'holdover_ppm'):.3f}",
+                     f"make char-holdover at {commit}; lock point and Kvco from the model bench, CI run of {ci_commit}"))
+    head = ("corner", "vctrl at lock (V)", "Kvco (MHz/V)", "vctrl move over 1 us, XOR states (uV)",
+            "oscillator's draw on vctrl (nA)", "drift (ppm)", "run")
+    return table(head, rows), failed
+
+
+def pushing_table(ci_run, ci_commit):
+    rows = []
+    for corner in CORNERS:
+        figs = figures(read(ci_log(ci_run, "osc", corner)))
+        k_static = one(figs, "pushing_mhz_per_v_static") * 1e6
+        k_tone = one(figs, "pushing_mhz_per_v_20mhz") * 1e6
+        p = params.load(os.path.join(ci_run, "spec", "model", corner, "params.json"))
+        for f in REFERENCES_MHZ:
+            q = params.at_reference(p, f * 1e6)
+            e = error_transfer(q, F_RIPPLE)
+            beta, spur = pushing_tone(k_tone, RIPPLE_V, F_RIPPLE, e)
+            dv = -k_static * STATIC_V / q["kvco_hz_per_v"]
+            rows.append((corner, f"{f:g}", f"{k_static / 1e6:.1f}", f"{k_tone / 1e6:.2f}", f"{20 * np.log10(e):.2f}",
+                         f"{beta * 1e3:.3f}", f"{spur:.1f}", f"{dv * 1e3:.1f}"))
+    head = ("corner", "fref (MHz)", "static pushing (MHz/V)", "pushing at 20 MHz (MHz/V)", "loop's 1-H at 20 MHz (dB)",
+            "phase modulation per 10 mV (mrad peak)", "sidebands at +-20 MHz per 10 mV (dBc)",
+            "vctrl shift for +125 mV of vcc (mV)")
+    return table(head, rows)
+
+
+def stage_tables(ci_run, char, ci_commit):
+    out, failed = [], []
+    for title, make in (("Relock and cold start", lambda: relock_table(ci_run, ci_commit, char)),
+                        ("Spurs", lambda: spur_table(ci_run, ci_commit, char)),
+                        ("Power", lambda: power_table(ci_run, ci_commit, char)),
+                        ("Holdover", lambda: holdover_table(ci_run, ci_commit, char)),
+                        ("Supply pushing", lambda: (pushing_table(ci_run, ci_commit), []))):
+        print(f"# {title}", file=sys.stderr, flush=True)
+        text, miss = make()
+        out.append(f"## {title}\n\n{text}\n")
+        failed += miss
+    out.append("## Failed and missing runs\n\n" + ("\n".join(f"- {x}" for x in failed) if failed else "None.") + "\n")
+    print("\n".join(out))
+
+
+def main():
+    stage = sys.argv[1] if len(sys.argv) > 1 else ""
+    if stage == "hardest":
+        sys.exit(0 if is_hardest(sys.argv[2], sys.argv[3]) else 1)
+    if stage == "coldstart":
+        stage_coldstart(sys.argv[2], sys.argv[3])
+        return
+    if stage == "tables":
+        try:
+            stage_tables(sys.argv[2], sys.argv[3], sys.argv[4])
+        except (ValueError, OSError, KeyError) as e:
+            sys.exit(f"characterise: {e}")
+        return
+    if stage == "holdover":
+        try:
+            stage_holdover(sys.argv[2])
+        except (ValueError, OSError, AttributeError, spicelib.SimError) as e:
+            sys.exit(f"characterise: {e}")
+        return
+    if stage == "power":
+        try:
+            stage_power(sys.argv[2], sys.argv[3])
+        except (ValueError, OSError) as e:
+            sys.exit(f"characterise: {e}")
+        return
+    sys.exit(f"characterise: unknown stage {stage!r}")
+
+
+if __name__ == "__main__":
+    main()

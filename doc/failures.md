@@ -369,3 +369,21 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   bias diodes, then the converter's reference). Fix: the bias and emitter nodes are left free with nodesets from the
   run, and a deck that still meets a singular matrix is run once more going straight to gmin stepping (noopiter),
   which the converter needs at slow.
+
+## Characterisation (make char-*, benches/characterise.py)
+- **The holdover deck's operating point.** The detector (en low) with the filter, its nodes set by .ic at the lock
+  voltage, stopped at its operating point in the detector's npn13G2v xpd.x265 after gmin and source stepping (typ,
+  commit d778eca), and did so again with the detector's own operating point as .nodeset (8510881). Fix: the
+  operating point of the whole deck with icp held by a source, every node of it given to the run as .nodeset
+  (3470e9d), as the loop bench's core decks do.
+- **Cold start at the other references wrote no figure.** The logic bench's cocotb run works in tests/logic, so a
+  relative run folder left its figure file unwritten (c8f72e3). Fix: absolute case folders (485099c).
+- **Power at typ and 312.5 MHz: no operating point.** The power run's pre-run of grelock_core (band 11, vctrl
+  1.037 V) stopped at its operating point in xcore.xpd.x265, as the loop bench's typ pre-run at 306.25 MHz does, and
+  then again with the detector's operating point as .nodeset, which carries the loop bench's typ run through (make
+  char-power at afd5b02). Not fixed in this run: the figure at typ and 312.5 MHz is missing, and the fault is still to
+  find.
+- **The holdover's operating point at slow, feedback held low.** With icp held, the operating point of the deck
+  with the feedback low stopped in xpd.x265 at slow (make char-holdover at 1965c69), while the one with the feedback
+  high converged. Fix: the low state's operating point starts from the high state's nodes as .nodeset (1617474),
+  which carried slow through.
