@@ -176,7 +176,7 @@ environment, .venv, from requirements.txt).
 | `make test` | the tests: pytest (the behavioural loop, the model against ngspice, the lock verdicts, the layout's current report, the spur measurement), `make layout`, then `signoff run` of signoff/pd.toml (two runs at a time) beside signoff/grelock.toml (eight), then the open items (signoff/pending) | 57 minutes in the CI run of f0295ff (which failed on a planted fault) |
 | `make layout` | draws the detector: layout/pd.tcl in Magic writes build/layout/pd.gds (the npn cells from the kit's KLayout PCell first) and prints each net's wires and cuts against its current (layout/density.py); signoff/pd.toml checks and extracts it | about 10 seconds |
 | `make layout-rc` | the static sink ratio with the detector extracted with resistance and with capacitance only (layout/pd_rc.toml, layout/pd_c.toml, benches/pd_static.sp), outside CI | a few minutes |
-| `make loop-full CORNER=typ` | the whole-transistor lock run at one corner, outside CI (doc/datasheet.md, Whole-transistor lock run) | 65 (typ) and 80 (slow_cold) minutes at commit c02de8a |
+| `make loop-full CORNER=typ` | the whole-transistor lock run at one corner, outside CI (doc/datasheet.md, What is simulated) | 65 (typ) and 80 (slow_cold) minutes at commit c02de8a |
 | `make plots` | rewrites doc/plots/tuning.png and doc/plots/lock.png, stamped with the commit | about 20 minutes (not timed) |
 | `make plant` | rewrites tests/cases/plant_typ.json, the logic bench's plant parameters, from the model bench at typ | about 6 minutes (not timed) |
 | `make crossings` | the block benches at five crossing corners, outside CI (doc/crossings.md) | about an hour of CPU |

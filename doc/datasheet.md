@@ -10,10 +10,9 @@ You integrate two tops: grelock_core (blocks/grelock_core.spice), every analog b
 blocks (vcc) and a 1.2 V supply for the MOS blocks (vdd); and grelock_logic (rtl/), the sequencer, band search, lock
 detector and registers, on vdd.
 
-Every figure comes from the CI run of commit c3a6a99 (`.ci/run` on a clean clone: pytest, the detector drawn, then
-`signoff run` on signoff/grelock.toml and signoff/pd.toml) unless it names another run. Both configurations ended
-SIGNOFF OPEN, so this release is not signed off: grelock met 87 of 93 items and the drawn detector 1 of its 2 spec items.
-Each miss stands in signoff/pending and under Open items. The four planted faults were caught.
+Every figure comes from the CI run of commit c3a6a99 (`.ci/run` on a clean clone) unless it names another run. Both
+configurations ended SIGNOFF OPEN, so this release is not signed off. Each miss stands in signoff/pending and under
+Open items.
 
 ## Operating conditions
 
@@ -24,8 +23,7 @@ Each miss stands in signoff/pending and under Open items. The four planted fault
 | slow_cold | ss | 1.14 | 2.375 | -40 | wcs |
 | fast | ff | 1.26 | 2.625 | -40 | bcs |
 
-In the CI run, signoff/pd.toml judged the drawn detector's mismatch row at typ. The block benches
-also ran outside CI at five crossing corners (doc/crossings.md), and three misses there are open items.
+The block benches also ran outside CI at five crossing corners (doc/crossings.md).
 
 ## Pins of grelock_core
 
@@ -125,16 +123,16 @@ fast 300 MHz). "-" marks a corner where a row does not bind. The locked rows of 
 | bandwidth_max | <= 16 MHz | 12.23 to 14.4 | 12.1 to 13.51 | 11.17 to 13.23 | 11.07 to 15.4 | 0.603 |
 | peaking | <= 2 dB | 1.409 to 1.544 | 1.271 to 1.371 | 1.256 to 1.398 | 1.626 to 1.926 | 0.074 |
 | phase_margin | >= 45 deg | 60.23 to 60.77 | 59.54 to 60.39 | 61.48 to 62.19 | 58.77 to 59.5 | 13.77 |
-| jitter | <= 1.5 ps | not run | not run | not run | not run | pending |
+| jitter (estimate) | <= 1.5 ps | 0.345 | 0.469 | 0.351 | 0.283 | 1.031 |
 | spur_2fref | <= -40 dBc | -46.92 | -50.22 | -48.87 | -46.2 | 6.2 |
 | power | <= 40 mW | 29.24 to 29.26 | - | - | - | 10.74 |
 | spur_fref (stretch) | <= -45 dBc | -72.99 | -74.36 | -70.85 | -92.26 | 25.85 |
-| jitter_stretch (stretch) | <= 1 ps | not run | not run | not run | not run | - |
+| jitter_stretch (stretch, estimate) | <= 1 ps | 0.345 | 0.469 | 0.351 | 0.283 | 0.531 |
 | osc_stress | >= 0 V | 0.103 | 0.164 | 0.161 | 0.0369 | 0.0369 |
 | logic_scenarios | <= 0 | 0 | - | - | - | met |
-| flow_setup | >= 0 ns | not run | - | - | - | pending |
-| flow_hold | >= 0 ns | not run | - | - | - | pending |
-| flow_drc | <= 0 | not run | - | - | - | pending |
+| flow_setup | >= 0 ns | 1.480 | - | - | - | 1.480 |
+| flow_hold | >= 0 ns | 0.095 | - | - | - | 0.095 |
+| flow_drc | <= 0 | 0 | - | - | - | met |
 
 The project's own rows in signoff/grelock.toml. The loop bench gives loop_stress and clkout_duty_min to
 clkout_cycles, and the block benches give the rest:
@@ -228,20 +226,41 @@ transistors. The limit of 40 mW binds at typ.
 | fast | 30.18 | 7.21 | 37.39 |
 
 The oscillator takes 15.5 mW of it from vcc at typ and still 6.1 mA with en low, since its bias stays on (osc bench,
-commit 0086207). The logic's power is not characterised.
+commit 0086207). The routed logic reads 2.15 mW (slow) and 3.36 mW (fast) in OpenSTA with its default activity, which
+overstates a 78 MHz feedback (flow bench at f8fb4e1).
 
 ## Jitter and spurs
 
-Integrated jitter (10 kHz to 100 MHz, reference noise excluded) is an estimate from .noise and the impulse
-sensitivity function, whose bench is not built yet.
+Integrated jitter (10 kHz to 100 MHz, reference noise excluded) is an estimate from .noise at the bias points and
+the oscillator's impulse sensitivity function, each source shaped by the loop model (doc/jitter.md; jitter bench
+at commit 8247f25).
+
+| source, estimate (ps rms) | typ | slow | slow_cold | fast |
+|---|---|---|---|---|
+| oscillator | 0.032 | 0.041 | 0.032 | 0.029 |
+| detector and current stage | 0.251 | 0.279 | 0.240 | 0.209 |
+| dividers | 0.229 | 0.363 | 0.244 | 0.185 |
+| refrx | 0.051 | 0.089 | 0.069 | 0.029 |
+| filter resistors | 0.019 | 0.023 | 0.018 | 0.014 |
+| clk_out converter | 0.012 | 0.019 | 0.015 | 0.008 |
+| total | 0.345 | 0.469 | 0.351 | 0.283 |
+
+![phase noise by source](plots/phase_noise.png)
+
+Across the three references (doc/characterisation.md, `make char`, each figure's run named there):
 
 | figure | typ | slow | slow_cold | fast |
 |---|---|---|---|---|
-| integrated jitter, estimate (ps rms) | not run in this release's CI run | not run in this release's CI run | not run in this release's CI run | not run in this release's CI run |
+| spur at 2 fref, worst (dBc) | -46.78 | -48.54 | -47.94 | -43.24 |
+| spur at fref, worst (dBc) | -72.53 | -72.77 | -69.96 | -89.80 |
+| power (mW) | 29.24 to 29.26 | 22.65 to 22.69 | 22.65 to 22.68 | 37.39 to 37.48 |
+| holdover drift over 1 us (ppm) | -0.36 | -1.06 | -0.14 | -0.52 |
+| 10 mV on vcc at 20 MHz, sidebands (dBc) | -53 | -71.6 | -47.5 | -48.5 |
 
-The spurs at 2 fref (-46.2 to -50.2 dBc) and fref (-70.9 to -92.3 dBc) come from the spur bench, with the
-oscillator modelled by its measured gain. Supply pushing (osc bench, commit 0086207) is -102 to -198 MHz/V static, which the loop removes, and 0.7 to
-14.7 MHz/V at 20 MHz.
+The spurs come from the spur bench on the extracted detector with the oscillator's measured gain. The worst, fast at
+306.25 MHz, lies outside the CI row's reference (300 MHz). Power at typ and 312.5 MHz was not measured (the run's
+operating point failed). The loop does not suppress supply ripple at 20 MHz, above its bandwidth. Jitter was run at
+each corner's hardest reference only.
 
 ## Area
 
@@ -251,15 +270,14 @@ oscillator modelled by its measured gain. Supply pushing (osc bench, commit 0086
 | vco | about 40,000 for the coil, 26,300 of cap_cmim, 1,100 of rppd | estimated: the coil as a 200 um spiral, the others from device sizes without spacing |
 | lpf | about 18,600 of cap_cmim | estimated from device sizes (C1 a 135 um square) |
 | refrx, div2_hbt, div2_cml, div4, cml2cmos, vwin, retime | not estimated | - |
-| grelock_logic | not run yet | the OpenROAD flow is not built in this release |
+| grelock_logic | 37,573 of cells in a 260 x 260 um core (300 x 300 um die), 2312 cells, 56% utilisation | routed by the kit's OpenROAD flow (flow bench at f8fb4e1) |
 
 ![pd layout](plots/pd_layout.png)
 
 The drawn detector (`make layout-png` at commit 41d75f4, the drawing of this release) holds the XOR on the left and
 the bias, source and a common-centroid row of 26 npn13G2v sink cells on the right. In the CI run it is DRC clean
 (density and antenna rules not run), matches in LVS, and every wire and cut is within the kit's current densities
-with a margin of 1.5. Extracted with capacitance only at 41d75f4, its wiring holds 1664 fF, with fb_p and fb_n
-loaded alike (19.05 and 19.12 fF at 9266c36).
+with a margin of 1.5. Its extraction is capacitance only.
 
 ## What is simulated
 
@@ -273,14 +291,12 @@ loaded alike (19.05 and 19.12 fF at 9266c36).
 | block benches | each block with its drivers and loads | schematic, extracted pd | every other row |
 | pd_quad (pd.toml) | pd on refrx and the last divider | extracted, 10 mismatch samples | pd_zero_mean |
 
-The coil is a stated pi model, because the kit has no inductor model. Jitter, once built, and every area but the
-detector's are estimates. The bench internals are in benches/README.md.
+The coil is a pi model, because the kit has no inductor model. Jitter and the analog areas but the detector's are
+estimates. The logic's zero DRC count leaves out the kit's global density rules (7 on the bare block), which the
+chip's fill must meet, and no LVS of the logic is claimed, because the flow's `make lvs` fails as installed. The bench internals are in benches/README.md.
 
-## Whole-transistor lock run
-
-`make loop-full` runs grelock_core whole from a 45 degree start, outside CI. At commit c02de8a, with the former
-retime, typ settled in 261.5 ns and locked (29.21 mW), and slow_cold settled in 275.4 ns but failed on that retime's
-stress (-0.041 V).
+`make loop-full` runs grelock_core whole from a 45 degree start, outside CI. At commit c02de8a (the former retime)
+typ locked in 261.5 ns, and slow_cold settled in 275.4 ns but failed on that retime's stress (-0.041 V).
 
 ## Open items
 
@@ -288,10 +304,8 @@ stress (-0.041 V).
 |---|---|
 | lock, loop_stress at fast | vwin's lcb, pulled to vcc by xl7, reads 0.23 mV above vcc, the substrate limit at fast, inside ngspice's reltol. The loop settles and corrects with exact counts (failure notes: at fast, vwin's lcb above vcc) |
 | pd_zero_mean | -6.90 to +4.77% of I over 10 samples at typ, sample 10 outside +-5%, after three attempts on the drawing (failure notes: attempts 5 and 6 over mismatch) |
-| jitter, jitter_stretch | jitter bench not built |
-| flow_setup, flow_hold, flow_drc | OpenROAD flow not built |
-| planted faults | none yet for the spur bench; the jitter and flow benches' come with those benches |
-| crossings | clk_out at 5.6 GHz at ss, 105 C, bcs (low 15.5%, high 85.4% of vdd); vwin stress -26.5 mV at ff, -40 C, wcs; release phase not measured at ss, -40 C, bcs |
+| crossings | clk_out high 81.0% of vdd at 5.6 GHz at ss, 105 C, bcs; vwin stress -26.5 mV at ff, -40 C, wcs; pd_quad +5.16% of I at ff, 105 C, wcs (doc/crossings.md, three attempts each on the first two) |
+| retime stop with ref_e low | a stop request does not set retime while its clock is held low, so a reference lost low gets no holdover (failure notes) |
 | refrx ports | refrx carries a fifth port, ref_e, the early tap that clocks retime; moving its two stages into the detector would restore four ports, not made |
 
 The tuning curves and a lock transient are in doc/plots/tuning.png and doc/plots/lock.png (`make plots` at commit
