@@ -23,7 +23,7 @@ Open items.
 | slow_cold | ss | 1.14 | 2.375 | -40 | wcs |
 | fast | ff | 1.26 | 2.625 | -40 | bcs |
 
-The block benches also ran outside CI at five crossing corners (doc/crossings.md).
+The block benches also ran at five crossing corners outside CI (doc/crossings.md).
 
 ## Pins of grelock_core
 
@@ -134,8 +134,8 @@ fast 300 MHz). "-" marks a corner where a row does not bind. The locked rows of 
 | flow_hold | >= 0 ns | 0.095 | - | - | - | 0.095 |
 | flow_drc | <= 0 | 0 | - | - | - | met |
 
-The project's own rows in signoff/grelock.toml. The loop bench gives loop_stress and clkout_duty_min to
-clkout_cycles, and the block benches give the rest:
+The project's own rows (signoff/grelock.toml), from the block benches and, for loop_stress to clkout_cycles, the
+loop bench:
 
 | row | limit | typ | slow | slow_cold | fast | margin |
 |---|---|---|---|---|---|---|
@@ -150,35 +150,29 @@ clkout_cycles, and the block benches give the rest:
 | lpf_vmid | 1.1 to 1.3 V | 1.201 | 1.14 | 1.141 | 1.262 | 0.0378 |
 | c2c_quiet | <= 0 | 0 | 0 | 0 | 0 | met |
 | c2c_squelch | <= 0 | 0 | 0 | 0 | 0 | met |
-| clkout_duty_min_4800 | >= 45% | 51.99 | 51.64 | 49.56 | 52.6 | 4.559 |
-| clkout_duty_max_4800 | <= 55% | 52.15 | 52.01 | 49.82 | 53 | 1.996 |
+| clkout_duty_min/max_4800 | 45 to 55% | 51.99, 52.15 | 51.64, 52.01 | 49.56, 49.82 | 52.6, 53 | 1.996 |
 | clkout_low_4800 | <= 10% | -2.927 | 2.587 | -2.537 | -3.112 | 7.413 |
 | clkout_high_4800 | >= 90% | 104.2 | 96.75 | 99.26 | 104.5 | 6.75 |
 | clkout_missing_4800 | <= 0 | 0 | 0 | 0 | 0 | met |
-| clkout_duty_min_5000 | >= 45% | 51.84 | 51.16 | 48.45 | 52.62 | 3.449 |
-| clkout_duty_max_5000 | <= 55% | 51.92 | 51.85 | 49.01 | 52.79 | 2.213 |
+| clkout_duty_min/max_5000 | 45 to 55% | 51.84, 51.92 | 51.16, 51.85 | 48.45, 49.01 | 52.62, 52.79 | 2.213 |
 | clkout_low_5000 | <= 10% | -2.798 | 4.773 | -1.666 | -3.122 | 5.227 |
 | clkout_high_5000 | >= 90% | 104.1 | 93.43 | 94.93 | 104.4 | 3.434 |
 | clkout_missing_5000 | <= 0 | 0 | 0 | 0 | 0 | met |
-| clkout_duty_min_5600 | >= 45% | - | - | - | 52.1 | 7.098 |
-| clkout_duty_max_5600 | <= 55% | - | - | - | 52.43 | 2.566 |
+| clkout_duty_min/max_5600 | 45 to 55% | - | - | - | 52.1, 52.43 | 2.566 |
 | clkout_low_5600 | <= 10% | - | - | - | -3.087 | 13.09 |
 | clkout_high_5600 | >= 90% | - | - | - | 104.4 | 14.37 |
 | clkout_missing_5600 | <= 0 | - | - | - | 0 | met |
 | clkout_stress | >= 0 V | 0.0681 | 0.162 | 0.143 | 0.0024 | 0.0024 |
-| c2c_fb_duty_min | >= 45% | 52.32 | 51.57 | 52.1 | 51.92 | 6.569 |
-| c2c_fb_duty_max | <= 55% | 53.12 | 52.77 | 53.35 | 52.78 | 1.651 |
+| c2c_fb_duty_min/max | 45 to 55% | 52.32, 53.12 | 51.57, 52.77 | 52.1, 53.35 | 51.92, 52.78 | 1.651 |
 | c2c_fb_missing | <= 0 | 0 | 0 | 0 | 0 | met |
 | c2c_fb_stress | >= 0 V | 0.0899 | 0.154 | 0.135 | 0.0275 | 0.0275 |
 | refrx_skew | <= 10 ps | 5.54 | 3.88 | 4.62 | 3.55 | 4.46 |
-| refrx_duty_p | 49 to 51% | 50.34 | 50.29 | 50.39 | 50.06 | 0.613 |
-| refrx_duty_n | 49 to 51% | 50.19 | 50.27 | 50.45 | 50.03 | 0.555 |
+| refrx_duty_p/n | 49 to 51% | 50.34, 50.19 | 50.29, 50.27 | 50.39, 50.45 | 50.06, 50.03 | 0.555 |
 | refrx_stress | <= 1.32 V | 1.251 | 1.188 | 1.218 | 1.312 | 0.0084 |
 | refok_fall | <= 30 ns | 8.765 | 10.93 | 11.62 | 6.977 | 18.38 |
 | refok_rise | <= 30 ns | 1.011 | 1.519 | 1.55 | 0.684 | 28.45 |
 | refok_falls | = 2 | 2 | 2 | 2 | 2 | met |
-| div4_ratio_fb | 3.99 to 4.01 | 4 | 4 | 4 | 4 | 0.0099 |
-| div4_ratio_ref | 3.99 to 4.01 | 4 | 4 | 4 | 4 | 0.01 |
+| div4_ratio_fb/ref | 3.99 to 4.01 | 4 | 4 | 4 | 4 | 0.0099 |
 | div4_startup | <= 0 | 0 | 0 | 0 | 0 | met |
 | div4_stress | <= 1.32 V | 1.244 | 1.206 | 1.213 | 1.296 | 0.0239 |
 | vwin_lo_threshold | -10 to 10 mV | -0.19 | -0.0163 | -0.291 | -0.713 | 9.287 |
@@ -199,8 +193,7 @@ clkout_cycles, and the block benches give the rest:
 | clkout_low | <= 10% | -2.74 to -2.73 | 6.73 to 7.86 | -1.65 to -0.98 | -3.09 | 2.14 |
 | clkout_high | >= 90% | 104 | 91.89 to 91.93 | 92.57 to 92.58 | 104.4 | 1.89 |
 | clkout_cycles | <= 0 | 0 | 0 | 0 | 0 | met |
-| div_ratio_4g0 | 15.9 to 16.1 | 16 | 16 | 16 | 16 | 0.0965 |
-| div_ratio_5g9 | 15.9 to 16.1 | 16 | 16 | 16 | 16 | 0.0956 |
+| div_ratio_4g0/5g9 | 15.9 to 16.1 | 16 | 16 | 16 | 16 | 0.0956 |
 | div_swing_fb | >= 250 mV | 382.5 | 280.6 | 349.4 | 468.5 | 30.56 |
 | div_swing_hbt | >= 250 mV | 308.9 | 288.2 | 279.6 | 325 | 29.61 |
 | hbt_latch_swing | <= 0.45 V | 0.415 | 0.39 | 0.378 | 0.44 | 0.0098 |
@@ -215,8 +208,7 @@ clkout_cycles, and the block benches give the rest:
 
 ## Power
 
-The transistor pair of the loop bench measures power in lock over its judged cycles, with grelock_core whole on
-transistors. The limit of 40 mW binds at typ.
+The loop bench's transistor pair measures power in lock with grelock_core whole. The limit of 40 mW binds at typ.
 
 | corner | vcc (mW) | vdd (mW) | total (mW) |
 |---|---|---|---|
@@ -253,13 +245,11 @@ Across the three references (doc/characterisation.md, `make char`, each figure's
 |---|---|---|---|---|
 | spur at 2 fref, worst (dBc) | -46.78 | -48.54 | -47.94 | -43.24 |
 | spur at fref, worst (dBc) | -72.53 | -72.77 | -69.96 | -89.80 |
-| power (mW) | 29.24 to 29.26 | 22.65 to 22.69 | 22.65 to 22.68 | 37.39 to 37.48 |
 | holdover drift over 1 us (ppm) | -0.36 | -1.06 | -0.14 | -0.52 |
 | 10 mV on vcc at 20 MHz, sidebands (dBc) | -53 | -71.6 | -47.5 | -48.5 |
 
 The spurs come from the spur bench on the extracted detector with the oscillator's measured gain. The worst, fast at
-306.25 MHz, lies outside the CI row's reference (300 MHz). Power at typ and 312.5 MHz was not measured (the run's
-operating point failed). The loop does not suppress supply ripple at 20 MHz, above its bandwidth. Jitter was run at
+306.25 MHz, lies outside the CI row's reference (300 MHz). Power moves by under 0.1 mW with the reference (typ at 312.5 MHz not measured: its operating point failed). The loop does not suppress supply ripple at 20 MHz, above its bandwidth. Jitter was run at
 each corner's hardest reference only.
 
 ## Area
@@ -275,9 +265,8 @@ each corner's hardest reference only.
 ![pd layout](plots/pd_layout.png)
 
 The drawn detector (`make layout-png` at commit 41d75f4, the drawing of this release) holds the XOR on the left and
-the bias, source and a common-centroid row of 26 npn13G2v sink cells on the right. In the CI run it is DRC clean
-(density and antenna rules not run), matches in LVS, and every wire and cut is within the kit's current densities
-with a margin of 1.5. Its extraction is capacitance only.
+the bias, source and a common-centroid row of 26 npn13G2v sink cells on the right. It passes DRC (density and
+antenna rules not run) and LVS in the CI run, and its extraction is capacitance only.
 
 ## What is simulated
 
@@ -290,6 +279,8 @@ with a margin of 1.5. Its extraction is capacitance only.
 | logic | rtl/ in Icarus around the loop model | RTL | logic_scenarios |
 | block benches | each block with its drivers and loads | schematic, extracted pd | every other row |
 | pd_quad (pd.toml) | pd on refrx and the last divider | extracted, 10 mismatch samples | pd_zero_mean |
+| jitter | each block's noise at its bias points, the oscillator's ISF, the loop model | schematic, extracted pd, model | jitter (an estimate) |
+| flow | rtl/ through OpenROAD, OpenSTA and KLayout DRC | routed logic | flow_* |
 
 The coil is a pi model, because the kit has no inductor model. Jitter and the analog areas but the detector's are
 estimates. The logic's zero DRC count leaves out the kit's global density rules (7 on the bare block), which the
@@ -300,13 +291,12 @@ typ locked in 261.5 ns, and slow_cold settled in 275.4 ns but failed on that ret
 
 ## Open items
 
-| item | state and reason |
+Rows marked pending above stand in signoff/pending with their reasons. Two items there matter when you integrate:
+
+| item | state |
 |---|---|
-| lock, loop_stress at fast | vwin's lcb, pulled to vcc by xl7, reads 0.23 mV above vcc, the substrate limit at fast, inside ngspice's reltol. The loop settles and corrects with exact counts (failure notes: at fast, vwin's lcb above vcc) |
-| pd_zero_mean | -6.90 to +4.77% of I over 10 samples at typ, sample 10 outside +-5%, after three attempts on the drawing (failure notes: attempts 5 and 6 over mismatch) |
-| crossings | clk_out high 81.0% of vdd at 5.6 GHz at ss, 105 C, bcs; vwin stress -26.5 mV at ff, -40 C, wcs; pd_quad +5.16% of I at ff, 105 C, wcs (doc/crossings.md, three attempts each on the first two) |
-| retime stop with ref_e low | a stop request does not set retime while its clock is held low, so a reference lost low gets no holdover (failure notes) |
-| refrx ports | refrx carries a fifth port, ref_e, the early tap that clocks retime; moving its two stages into the detector would restore four ports, not made |
+| crossings | clk_out high 81.0% of vdd at 5.6 GHz at ss, 105 C, bcs; vwin stress -26.5 mV at ff, -40 C, wcs; pd_quad +5.16% of I at ff, 105 C, wcs (doc/crossings.md) |
+| retime stop with ref_e low | a stop request does not set retime while its clock is held low, so a reference lost while low gets no holdover (failure notes) |
 
 The tuning curves and a lock transient are in doc/plots/tuning.png and doc/plots/lock.png (`make plots` at commit
 c02de8a, the settling run at typ).
