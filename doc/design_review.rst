@@ -162,7 +162,7 @@ Second review of the plan
      - No row checked clk_out; the jitter estimate left out its converter.
      - medium
      - rows on clk_out's cycles, levels and duty into 50 fF; the jitter bench holds the output converter.
-     - rows clkout_* (loop bench) and clkout_* (benches/clkout.sp) at every corner; jitter pending. Fixed for clk_out: rows clkout_* of the clkout deck and of the loop bench met at every corner in the CI sign-off run at commit dc5671d (duty 47.3 to 52.5% in the loop); the jitter part is not built yet (pending: jitter).
+     - rows clkout_* (loop bench) and clkout_* (benches/clkout.sp) at every corner; jitter pending. Fixed for clk_out: rows clkout_* of the clkout deck and of the loop bench met at every corner in the CI sign-off run at commit dc5671d (duty 47.3 to 52.5% in the loop). The jitter bench holds the clk_out converter as an unshaped source: 0.008 to 0.019 ps of the 0.283 to 0.469 ps estimate (jitter bench at 8247f25, doc/jitter.md).
 
 Reviews of the landed design with its drawn detector and of the revised plan
 -----------------------------------------------------------------------------
