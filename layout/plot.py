@@ -6,30 +6,38 @@ import tempfile
 import klayout.db as db
 import klayout.lay as lay
 
-gds, png = sys.argv[1], sys.argv[2]
-caption = sys.argv[3] if len(sys.argv) > 3 else ""
 
-# copy the layout and write the caption below it on a spare layer
-layout = db.Layout()
-layout.read(gds)
-top = layout.top_cell()
-box = top.dbbox()
-if caption:
-    text = db.DText(f"pd, build/layout/pd.gds, {caption}", db.DTrans(box.left, box.bottom - 6.0))
-    text.size = 3.0
-    top.shapes(layout.layer(255, 0)).insert(text)
-tmp = os.path.join(tempfile.mkdtemp(), "caption.gds")
-layout.write(tmp)
+def picture(layout, png, width, caption="", caption_size=3.0, margin=2.0):
+    """Draw every level of the layout's top cell into a PNG `width` pixels wide, the caption below it."""
+    top = layout.top_cell()
+    box = top.dbbox()
 
-# draw every level at a width of 1100 pixels, the height as the layout's
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-font", "1")
-view.set_config("apply-text-trans", "true")
-view.load_layout(tmp, True)
-view.max_hier()
-b = top.dbbox().enlarged(2.0, 2.0)
-view.zoom_box(b)
-view.save_image(png, 1100, int(1100 * b.height() / b.width()))
-os.remove(tmp)
+    # write the caption below the layout on a spare layer
+    if caption:
+        text = db.DText(caption, db.DTrans(box.left, box.bottom - 2 * caption_size))
+        text.size = caption_size
+        top.shapes(layout.layer(255, 0)).insert(text)
+    tmp = os.path.join(tempfile.mkdtemp(), "picture.gds")
+    layout.write(tmp)
+
+    # draw at the given width, the height as the layout's
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-font", "1")
+    view.set_config("apply-text-trans", "true")
+    view.load_layout(tmp, True)
+    view.max_hier()
+    frame = top.dbbox().enlarged(margin, margin)
+    view.zoom_box(frame)
+    view.save_image(png, width, int(width * frame.height() / frame.width()))
+    os.remove(tmp)
+    print(f"{png}: {os.path.getsize(png)} bytes")
+
+
+if __name__ == "__main__":
+    gds, png = sys.argv[1], sys.argv[2]
+    stamp = sys.argv[3] if len(sys.argv) > 3 else ""
+    layout = db.Layout()
+    layout.read(gds)
+    picture(layout, png, 1100, f"pd, build/layout/pd.gds, {stamp}" if stamp else "")
