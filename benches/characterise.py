@@ -345,6 +345,21 @@ def ci_log(ci_run, bench, corner):
     return os.path.join(ci_run, "spec", bench, corner, "command.log")
 
 
+def case_run(char, bench, corner, fref, failed, label):
+    """A make target's case: its log and run, or None and the reason, the failure recorded."""
+    log, txt = case_log(char, bench, corner, fref)
+    try:
+        rc, commit = run_commit(txt)
+    except (OSError, ValueError):
+        failed.append(f"{label} at {corner}, {fref:g} MHz: not run")
+        return None, "not run"
+    where = f"make char-{bench} at {commit}"
+    if rc != 0 or not os.path.exists(log):
+        failed.append(f"{label} at {corner}, {fref:g} MHz: exit {rc} ({txt})")
+        return None, f"failed, {where}"
+    return log, where
+
+
 def table(head, rows):
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     lines += ["| " + " | ".join(str(x) for x in r) + " |" for r in rows]
@@ -386,17 +401,9 @@ def spur_table(ci_run, ci_commit, char):
             if is_hardest(corner, f):
                 log, where = ci_log(ci_run, "spur", corner), f"CI run of {ci_commit}"
             else:
-                log, txt = case_log(char, "spur", corner, f)
-                try:
-                    rc, commit = run_commit(txt)
-                except (OSError, ValueError):
-                    failed.append(f"spur bench at {corner}, {f:g} MHz: not run")
-                    rows.append((corner, f"{f:g}", "-", "-", "-", "-", "-", "not run"))
-                    continue
-                where = f"make char-spur at {commit}"
-                if rc != 0 or not os.path.exists(log):
-                    failed.append(f"spur bench at {corner}, {f:g} MHz: exit {rc} ({txt})")
-                    rows.append((corner, f"{f:g}", "-", "-", "-", "-", "-", f"failed, {where}"))
+                log, where = case_run(char, "spur", corner, f, failed, "spur bench")
+                if log is None:
+                    rows.append((corner, f"{f:g}", "-", "-", "-", "-", "-", where))
                     continue
             figs = figures(read(log))
             s2, s1 = one(figs, "spur2_dbc"), one(figs, "spur1_dbc")
@@ -419,17 +426,9 @@ def power_table(ci_run, ci_commit, char):
             if is_hardest(corner, f):
                 log, where = ci_log(ci_run, "loop", corner), f"loop bench, run tplus, CI run of {ci_commit}"
             else:
-                log, txt = case_log(char, "power", corner, f)
-                try:
-                    rc, commit = run_commit(txt)
-                except (OSError, ValueError):
-                    failed.append(f"power run at {corner}, {f:g} MHz: not run")
-                    rows.append((corner, f"{f:g}", "-", "-", "-", "-", "not run"))
-                    continue
-                where = f"make char-power at {commit}"
-                if rc != 0 or not os.path.exists(log):
-                    failed.append(f"power run at {corner}, {f:g} MHz: exit {rc} ({txt})")
-                    rows.append((corner, f"{f:g}", "-", "-", "-", "-", f"failed, {where}"))
+                log, where = case_run(char, "power", corner, f, failed, "power run")
+                if log is None:
+                    rows.append((corner, f"{f:g}", "-", "-", "-", "-", where))
                     continue
             text = read(log)
             figs = figures(text)
