@@ -5,7 +5,7 @@ slow, slow_cold, fast) and at the three references (300, 306.25 and 312.5 MHz). 
 at the corner's hardest reference only (typ 306.25 MHz, slow and slow_cold 312.5 MHz, fast 300 MHz). The make
 targets below run the other references outside CI, and a table then merges both. Every figure names its run: the CI
 run of c3a6a99 (`.ci/run` on a clean clone, `signoff run` on signoff/grelock.toml) or a make target at the commit
-that it records beside its run folder. Integrated jitter is not filled in this run.
+that it records beside its run folder.
 
 ## Running the characterisation
 
@@ -176,8 +176,9 @@ lower sidebands).
 
 ## Jitter
 
-Not filled in this run. Integrated jitter at every corner and reference comes from the jitter bench (.noise and
-the impulse sensitivity function), which is not built yet, and is an estimate when it is.
+Integrated jitter is an estimate from .noise and the oscillator's impulse sensitivity function (doc/jitter.md). The
+jitter bench ran at each corner's hardest reference only (commit 8247f25): 0.345 ps at typ (306.25 MHz), 0.469 ps at
+slow and 0.351 ps at slow_cold (312.5 MHz) and 0.283 ps at fast (300 MHz). The other references were not run.
 
 ## Runs
 
