@@ -167,7 +167,7 @@ The whole of `.ci/run` took 89 minutes 17 seconds (grelock's faults group 1539 s
 Tools the project needs on PATH: ngspice 45, Icarus Verilog, Magic and netgen (the drawn detector), `signoff` (the
 project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all
 that failed stands on the pending list), a Python with the klayout module ($PYTHON_EXE), and the IHP SG13G2 kit under
-$PDK_ROOT. Each command checks the tools first and sets up what it needs (a local Python
+$PDK_ROOT, and OpenROAD, Yosys and OpenROAD-flow-scripts ($FLOW_HOME) for the logic's flow. Each command checks the tools first and sets up what it needs (a local Python
 environment, .venv, from requirements.txt).
 
 | command | what it does | wall time (8 cores) |
@@ -180,6 +180,10 @@ environment, .venv, from requirements.txt).
 | `make plots` | rewrites doc/plots/tuning.png and doc/plots/lock.png, stamped with the commit | about 20 minutes (not timed) |
 | `make plant` | rewrites tests/cases/plant_typ.json, the logic bench's plant parameters, from the model bench at typ | about 6 minutes (not timed) |
 | `make crossings` | the block benches at five crossing corners, outside CI (doc/crossings.md) | about an hour of CPU |
+| `make flow` | the logic through the kit's OpenROAD flow, OpenSTA at the slow and fast libraries and the kit's KLayout DRC, into build/flow/ (the flow bench runs the same script) | about 15 minutes on 3 cores (`make flow` at 6937e87) |
+| `make flow-png` | rewrites doc/plots/logic_layout.png from the routed logic | seconds |
+| `make plot-jitter` | the jitter bench at slow, then doc/plots/phase_noise.png (phase noise by source, an estimate) | about 7 CPU minutes |
+| `make char` | the characterisation across corners and references, outside CI: cold start, spurs, power, holdover, then the tables of doc/characterisation.md | several CPU hours (each case's cost in doc/characterisation.md) |
 
 While designing, run one bench at one corner: `signoff sim signoff/grelock.toml loop --corner typ`.
 
@@ -191,7 +195,8 @@ While designing, run one bench at one corner: `signoff sim signoff/grelock.toml 
 | blocks/ | one block a file (refrx, vco, coil, div2_hbt, div2_cml, retime, pd, lpf, vwin, div4, cml2cmos) and grelock_core.spice, the analog top |
 | rtl/ | the logic in SystemVerilog |
 | model/ | the loop model (loop.py) and its parameter runs at the corner (params.py) |
-| benches/ | osc.py (oscillator bench), loop.py (model and loop benches, with the settling run's bench models), lockcheck.py (the lock verdicts), spur.py (the spur bench), spicelib.py (raw files, progress, device stress), the block decks, the plot scripts |
-| tests/ | behavioural/ (the loop on ideal blocks), logic/ (the cocotb bench), test_model.py, test_lock.py (the lock verdicts), test_layout.py (the current report), test_spur.py (the spur measurement), cases/ (kvco.toml, the oscillator gain bench that test_model.py runs), faults/ (planted test bugs) |
+| benches/ | osc.py (oscillator bench), loop.py (model and loop benches, with the settling run's bench models), lockcheck.py (the lock verdicts), spur.py (the spur bench), jitter.py (the jitter estimate), characterise.py (`make char`), spicelib.py (raw files, progress, device stress), the block decks, the plot scripts; README.md says how each bench works |
+| flow/ | flow.py (the logic through OpenROAD, OpenSTA and KLayout DRC), config.mk, constraint.sdc and the flow's Tcl hooks, plot.py (the routed logic's picture) |
+| tests/ | behavioural/ (the loop on ideal blocks), logic/ (the cocotb bench), test_model.py, test_lock.py (the lock verdicts), test_layout.py (the current report), test_spur.py (the spur measurement), test_jitter.py (the jitter integration and ISF), test_flow.py (the flow's report readers), test_characterise.py, cases/ (kvco.toml, the oscillator gain bench that test_model.py runs), faults/ (planted test bugs) |
 | signoff/ | grelock.limits.toml and pd.limits.toml (locked), grelock.toml (cells, benches, rows, faults), pd.toml (the drawn detector: DRC, LVS, extraction, its row over mismatch, its layout fault), crossings.toml, pending |
-| doc/ | datasheet.md, design_review.rst (the reviews' findings and the runs that cover them), failures.md, crossings.md, plots/ |
+| doc/ | datasheet.md, design_review.rst (the reviews' findings and the runs that cover them), failures.md, crossings.md, jitter.md, characterisation.md, plots/ |
