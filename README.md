@@ -24,9 +24,12 @@ ref_in ─► refrx ─ref_p/n────────────────�
 
 ## Results
 
-The table below is from the CI run of commit c3a6a99: `.ci/run` on a clean clone, which runs pytest, draws the
+The table below is from the CI run of commit ac08ed4: `.ci/run` on a clean clone, which runs pytest, draws the
 detector and then `signoff run` on signoff/grelock.toml (every row at every corner) beside signoff/pd.toml (the drawn
-detector). Only SIGNOFF PASS is signed off. Both ended SIGNOFF OPEN: every row that missed stands on the pending list with its reason, and the three planted faults of signoff/grelock.toml and the one of signoff/pd.toml were caught; `.ci/run` passed. Each corner runs the loop at its hardest
+detector). Only SIGNOFF PASS is signed off. Both ended SIGNOFF OPEN: every row that missed stands on the pending list
+with its reason, and the four planted faults of signoff/grelock.toml and the one of signoff/pd.toml were caught;
+`.ci/run` passed. Jitter is an estimate from .noise and the impulse sensitivity function (doc/jitter.md), never a
+measured random jitter. Each corner runs the loop at its hardest
 reference (typ 306.25 MHz, slow and slow_cold 312.5 MHz, fast 300 MHz); the model bench gives its rows at 300,
 306.25 and 312.5 MHz at every corner, shown as a range. "-" is a corner where a row does not bind.
 
@@ -44,22 +47,22 @@ feedback converter included) for ten reference cycles from +5 and -5 degrees. lo
 | lock_typ | >= 1 | 1 | - | - | - | met | loop bench: settling run and transistor pair, extracted pd |
 | lock | >= 1 | 1 | 1 | 1 | 0 | pending at fast: vwin lcb 0.23 mV over vcc | loop bench: settling run and transistor pair, extracted pd |
 | model_agreement | <= 20 % | 2.26 | 6.38 | 4.67 | 5.39 | met | loop bench: settling run against the model |
-| relock | <= 400 ns | 260 to 264.2 | 340.4 to 352.8 | 333.9 to 365.6 | 212 to 224.2 | met | model bench, three references |
+| relock | <= 400 ns | 263.2 to 268.6 | 340.4 to 352.8 | 333.9 to 362.4 | 215.2 to 224.2 | met | model bench, three references |
 | coldstart | <= 10 us | 8.258 | 8.093 | 8.093 | 8.43 | met | model bench, RTL on the model |
 | bandwidth_min | >= 8 MHz | 12.23 to 14.4 | 12.1 to 13.51 | 11.17 to 13.23 | 11.07 to 15.4 | met | model bench, three references |
 | bandwidth_max | <= 16 MHz | 12.23 to 14.4 | 12.1 to 13.51 | 11.17 to 13.23 | 11.07 to 15.4 | met | model bench, three references |
 | peaking | <= 2 dB | 1.409 to 1.544 | 1.271 to 1.371 | 1.256 to 1.398 | 1.626 to 1.926 | met | model bench, three references |
 | phase_margin | >= 45 deg | 60.23 to 60.77 | 59.54 to 60.39 | 61.48 to 62.19 | 58.77 to 59.5 | met | model bench, three references |
-| jitter | <= 1.5 ps | - | - | - | - | pending: not built | not built |
+| jitter | <= 1.5 ps | 0.3452 | 0.469 | 0.3513 | 0.2828 | met (an estimate) | jitter bench: .noise and the oscillator's ISF, shaped by the loop model |
 | spur_2fref | <= -40 dBc | -46.92 | -50.22 | -48.87 | -46.2 | met | spur bench, extracted pd |
 | power | <= 40 mW | 29.24 to 29.26 | - | - | - | met | loop bench: transistor pair |
 | spur_fref | <= -45 dBc | -72.99 | -74.36 | -70.85 | -92.26 | met | spur bench, extracted pd (stretch) |
-| jitter_stretch | <= 1 ps | - | - | - | - | not built (stretch) | not built (stretch) |
+| jitter_stretch | <= 1 ps | 0.3452 | 0.469 | 0.3513 | 0.2828 | met (stretch, an estimate) | jitter bench |
 | osc_stress | >= 0 V | 0.1031 | 0.1639 | 0.1607 | 0.0369 | met | osc bench |
 | logic_scenarios | <= 0 | 0 | - | - | - | met | logic bench (cocotb on Icarus) |
-| flow_setup | >= 0 ns | - | - | - | - | pending: not built | not built |
-| flow_hold | >= 0 ns | - | - | - | - | pending: not built | not built |
-| flow_drc | <= 0 | - | - | - | - | pending: not built | not built |
+| flow_setup | >= 0 ns | 1.48 | - | - | - | met | flow bench: OpenSTA on the routed logic, worst of slow and fast |
+| flow_hold | >= 0 ns | 0.095 | - | - | - | met | flow bench: OpenSTA on the routed logic, worst of slow and fast |
+| flow_drc | <= 0 | 0 | - | - | - | met (global density rules left out) | flow bench: the kit's KLayout deck |
 | pd_quad | >= -5 and <= 5 % | 1.487 | 0.6896 | -0.5586 | 1.633 | met | pd_quad bench, extracted pd on refrx and the last divider |
 | loop_stress | >= 0 V | 0.0547 | 0.0865 | 0.0779 | -0.0003 | pending at fast: vwin lcb 0.23 mV over vcc | loop bench: all three runs |
 
@@ -71,7 +74,12 @@ What is open:
 - pd_zero_mean (signoff/pd.toml, 10 mismatch samples at typ): -6.90 to +4.77% of I in the CI run of f0295ff, sample
   10 outside +-5%. The schematic reads -1.21 to +6.00% in the same bench; three attempts on the drawing are in the
   failure notes.
-- Integrated jitter is not built yet.
+- The crossings (doc/crossings.md): clk_out's high level at 5.6 GHz at ss, 105 C, bcs (81.0% of vdd), vwin's stress
+  at ff, -40 C, wcs (-26.5 mV) and pd_quad at ff, 105 C, wcs (+5.16% of I), each after three recorded attempts or on
+  the drawn detector.
+- retime takes no stop request while its clock is held low, so a reference lost while ref_in is low gets no holdover
+  (failure notes). Found outside CI, not mended.
+- refrx's fifth port, ref_e, beyond the block table.
 
 The block and project rows of signoff/grelock.toml, from the same run (block benches on the schematic of each block, pd extracted):
 
@@ -144,23 +152,22 @@ The block and project rows of signoff/grelock.toml, from the same run (block ben
 | div_stress_vce | V | 1.214 | 1.12 | 1.238 | 1.296 |
 | div_stress_vcs | V | 2.46 | 2.339 | 2.345 | 2.58 |
 | div_stress_mos | V | 1.205 | 1.14 | 1.145 | 1.267 |
-| release_phase | deg | 13.34 | 24.34 | 28.61 | 28.3 |
-| release_spread | ns | 0.02124 | 0.03248 | 0.03494 | 0.01615 |
-| hold_open | ns | 0.2901 | 0.321 | 0.2983 | 0.2578 |
+| release_phase | deg | 10.63 | 24.16 | 28.43 | 28.39 |
+| release_spread | ns | 0.02124 | 0.03248 | 0.03494 | 0.01614 |
+| hold_open | ns | 0.2897 | 0.321 | 0.2983 | 0.253 |
 
 The plots in doc/plots/ are older than this run: tuning.png and lock.png come from `make plots` at commit c02de8a (the two-run loop bench's settling run, the retuned filter), pd_layout.png from `make layout-png` at commit 41d75f4 (the drawing of this tree). `make plots` rewrites the first two.
 
 ### Run time
 
-CPU minutes a corner, from each bench's log in the CI run of c3a6a99 (typ / slow / slow_cold / fast): loop 50.0 /
-44.6 / 57.6 / 55.0 against the 45 allowed (each transistor run 12 to 14, the settling run about 10, the pre-run 3.6
-to 4.4), model 27.9 / 26.4 / 31.1 / 30.4, osc 6.8 / 6.0 / 7.3 / 7.5, spur 7.1 / 6.1 / 6.1 / 6.0. About 25 ngspice
-runs shared the 8 cores, and the same runs read about half as many CPU minutes with fewer beside them (loop 35.9 to
-46.5, model 12 to 15, osc 3.5 to 4: `signoff sim` runs of this session). The rows come to about 400 CPU minutes as
-logged, against the 240 aimed at. The critical path is grelock's spec group (3741 s on 8 cores, set by the loop
-bench at slow_cold and fast), then its faults; pd.toml's run ends inside it.
-The whole of `.ci/run` took 89 minutes 17 seconds (grelock's faults group 1539 s), so the sign-off misses the
-60 minutes it must end within on this machine.
+CPU minutes a corner, from each bench's log in the CI run of ac08ed4 (typ / slow / slow_cold / fast): loop 41.5 /
+39.6 / 51.4 / 49.3 against the 45 allowed (each transistor run 11.7 to 16.7, the settling run 9.4 to 9.8, the
+pre-run 4.1 to 6.2), model 26.6 / 25.7 / 30.2 / 29.4, osc 6.9 / 6.6 / 8.2 / 8.0, jitter 5.5 / 6.5 / 7.2 / 7.5, spur
+6.6 / 6.7 / 7.4 / 7.4. The flow bench took 1029 s wall on 3 cores. Up to 25 ngspice runs shared the 8 cores, and the
+same runs read about half as many CPU minutes with fewer beside them. The critical path is grelock's spec group
+(4270 s, set by the loop bench at slow_cold, 54 minutes wall), then its faults group (1473 s, set by the model bench
+under the fault pd_current_halved); pd.toml's run (3850 s) ends inside it. The whole of `.ci/run` took 96 minutes 49
+seconds, so the sign-off misses the 60 minutes it must end within on this machine.
 
 ## Use
 
