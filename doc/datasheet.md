@@ -10,7 +10,7 @@ You integrate two tops: grelock_core (blocks/grelock_core.spice), every analog b
 blocks (vcc) and a 1.2 V supply for the MOS blocks (vdd); and grelock_logic (rtl/), the sequencer, band search, lock
 detector and registers, on vdd.
 
-Every figure comes from the CI run of commit c3a6a99 (`.ci/run` on a clean clone) unless it names another run. Both
+Every figure comes from the CI run of commit ac08ed4 (`.ci/run` on a clean clone) unless it names another run. Both
 configurations ended SIGNOFF OPEN, so this release is not signed off. Each miss stands in signoff/pending and under
 Open items.
 
@@ -98,7 +98,7 @@ of 0.1% or more fails) and vctrl stayed inside the window.
 |---|---|---|
 | cold start | the sequence above | 8.09 to 8.43 us to locked (row coldstart) |
 | reference lost | locked falls, ref_lost rises, the detector stops and the dividers reset; C1 holds vctrl | ref_ok falls within 12 ns |
-| reference back | release from the same band and vctrl after 2 + 6 cycles | settled within 366 ns (row relock), locked 4.04 us after a 1 us outage (logic bench, typ) |
+| reference back | release from the same band and vctrl after 2 + 6 cycles | settled within 363 ns (row relock), locked 4.04 us after a 1 us outage (logic bench, typ) |
 | slip of 3 counts | status lost lock; release again, then a new search | - |
 | vctrl leaves the window while locked | status drift; locked stays | - |
 | out of reach | out_of_range after vwin_hi in band 15, vwin_lo in band 0, or four failed releases | - |
@@ -117,7 +117,7 @@ fast 300 MHz). "-" marks a corner where a row does not bind. The locked rows of 
 | lock_typ | >= 1 | 1 | - | - | - | met |
 | lock | >= 1 | 1 | 1 | 1 | 0 | missed at fast (pending) |
 | model_agreement | <= 20% | 2.26 | 6.38 | 4.67 | 5.39 | 13.62 |
-| relock | <= 400 ns | 260 to 264.2 | 340.4 to 352.8 | 333.9 to 365.6 | 212 to 224.2 | 34.41 |
+| relock | <= 400 ns | 263.2 to 268.6 | 340.4 to 352.8 | 333.9 to 362.4 | 215.2 to 224.2 | 37.61 |
 | coldstart | <= 10 us | 8.258 | 8.093 | 8.093 | 8.43 | 1.57 |
 | bandwidth_min | >= 8 MHz | 12.23 to 14.4 | 12.1 to 13.51 | 11.17 to 13.23 | 11.07 to 15.4 | 3.067 |
 | bandwidth_max | <= 16 MHz | 12.23 to 14.4 | 12.1 to 13.51 | 11.17 to 13.23 | 11.07 to 15.4 | 0.603 |
@@ -201,10 +201,10 @@ loop bench:
 | div_stress_vce | <= 1.6 V | 1.214 | 1.12 | 1.238 | 1.296 | 0.304 |
 | div_stress_vcs | <= 2.625 V | 2.46 | 2.339 | 2.345 | 2.58 | 0.0453 |
 | div_stress_mos | <= 1.32 V | 1.205 | 1.14 | 1.145 | 1.267 | 0.0526 |
-| release_phase | <= 30 deg | 13.34 | 24.34 | 28.61 | 28.3 | 1.386 |
+| release_phase | <= 30 deg | 10.63 | 24.16 | 28.43 | 28.39 | 1.568 |
 | release_spread | <= 1 ns | 0.0212 | 0.0325 | 0.0349 | 0.0161 | 0.965 |
-| hold_open | <= 1 ns | 0.29 | 0.321 | 0.298 | 0.258 | 0.679 |
-| release_stress | >= 0 V | 0.0682 | 0.119 | 0.0804 | 0.0105 | 0.0105 |
+| hold_open | <= 1 ns | 0.29 | 0.321 | 0.298 | 0.253 | 0.679 |
+| release_stress | >= 0 V | 0.0676 | 0.119 | 0.0804 | 0.0115 | 0.0115 |
 
 ## Power
 
@@ -225,7 +225,7 @@ overstates a 78 MHz feedback (flow bench at f8fb4e1).
 
 Integrated jitter (10 kHz to 100 MHz, reference noise excluded) is an estimate from .noise at the bias points and
 the oscillator's impulse sensitivity function, each source shaped by the loop model (doc/jitter.md; jitter bench
-at commit 8247f25).
+at commit 8247f25, and the same figures in the CI run).
 
 | source, estimate (ps rms) | typ | slow | slow_cold | fast |
 |---|---|---|---|---|
