@@ -308,8 +308,9 @@ Reviews of the landed design with its drawn detector and of the revised plan
        run side by side; both configurations within 60 minutes with the faults, aiming at 30; each job costed from
        its logged rate with the critical path named.
      - each bench's CPU minutes a corner in its log; the sign-off's wall time in CI.
-       Status: loop bench within 45 CPU minutes a corner; the sign-off's spec group took 2108 s and the whole sign-off
-       about 360 CPU minutes against the 240 aimed at (README, Run time).
+       Status: not met. In the CI run of ac08ed4 the loop bench took 41.5, 39.6, 51.4 and 49.3 CPU minutes a corner
+       as logged beside up to 25 ngspice runs, the spec group 4270 s and the faults group 1473 s, and `.ci/run` 96
+       minutes 49 seconds against 60 (README, Run time).
    * - DR-33
      - A 5 deg start corrects no faster than the oscillator's method offset (0.25%, about 0.9 deg a cycle):
        healthy, dead and reversed detectors all end the -5 deg run near +2.5 deg.
