@@ -360,6 +360,13 @@ def case_run(char, bench, corner, fref, failed, label):
     return log, where
 
 
+def case_or_ci(ci_run, ci_commit, char, bench, corner, fref, failed, label, ci_bench=None, ci_run_name=""):
+    """The CI run's log at the corner's hardest reference, else the make target's case."""
+    if is_hardest(corner, fref):
+        return ci_log(ci_run, ci_bench or bench, corner), f"{ci_run_name}CI run of {ci_commit}"
+    return case_run(char, bench, corner, fref, failed, label)
+
+
 def table(head, rows):
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     lines += ["| " + " | ".join(str(x) for x in r) + " |" for r in rows]
@@ -398,13 +405,10 @@ def spur_table(ci_run, ci_commit, char):
     rows, failed, worst2 = [], [], []
     for corner in CORNERS:
         for f in REFERENCES_MHZ:
-            if is_hardest(corner, f):
-                log, where = ci_log(ci_run, "spur", corner), f"CI run of {ci_commit}"
-            else:
-                log, where = case_run(char, "spur", corner, f, failed, "spur bench")
-                if log is None:
-                    rows.append((corner, f"{f:g}", "-", "-", "-", "-", "-", where))
-                    continue
+            log, where = case_or_ci(ci_run, ci_commit, char, "spur", corner, f, failed, "spur bench")
+            if log is None:
+                rows.append((corner, f"{f:g}") + ("-",) * 5 + (where,))
+                continue
             figs = figures(read(log))
             s2, s1 = one(figs, "spur2_dbc"), one(figs, "spur1_dbc")
             worst2.append((s2, f"{corner}, {f:g} MHz"))
@@ -423,13 +427,11 @@ def power_table(ci_run, ci_commit, char):
     rows, failed = [], []
     for corner in CORNERS:
         for f in REFERENCES_MHZ:
-            if is_hardest(corner, f):
-                log, where = ci_log(ci_run, "loop", corner), f"loop bench, run tplus, CI run of {ci_commit}"
-            else:
-                log, where = case_run(char, "power", corner, f, failed, "power run")
-                if log is None:
-                    rows.append((corner, f"{f:g}", "-", "-", "-", "-", where))
-                    continue
+            log, where = case_or_ci(ci_run, ci_commit, char, "power", corner, f, failed, "power run",
+                                    ci_bench="loop", ci_run_name="loop bench, run tplus, ")
+            if log is None:
+                rows.append((corner, f"{f:g}") + ("-",) * 4 + (where,))
+                continue
             text = read(log)
             figs = figures(text)
             p_vcc, p_vdd = one(figs, "power_vcc_mw"), one(figs, "power_vdd_mw")
