@@ -1,11 +1,10 @@
 # grelock characterisation
 
-This document gives grelock's relock, cold start, spurs, power, holdover and supply pushing at every corner (typ,
-slow, slow_cold, fast) and at the three references (300, 306.25 and 312.5 MHz). The sign-off run gives most of them
-at the corner's hardest reference only (typ 306.25 MHz, slow and slow_cold 312.5 MHz, fast 300 MHz). The make
-targets below run the other references outside CI, and a table then merges both. Every figure names its run: the CI
-run of c3a6a99 (`.ci/run` on a clean clone, `signoff run` on signoff/grelock.toml) or a make target at the commit
-that it records beside its run folder.
+grelock is signed off at each corner's hardest reference (typ 306.25 MHz, slow and slow_cold 312.5 MHz, fast 300
+MHz). Its relock, cold start, spurs, power, holdover and supply pushing at the other two references come from make
+targets outside CI, and the tables below merge both. Every figure names its run: the CI run of c3a6a99 (`.ci/run` on
+a clean clone, `signoff run` on signoff/grelock.toml) or a make target at the commit that it records beside its run
+folder.
 
 ## Running the characterisation
 
