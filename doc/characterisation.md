@@ -1,6 +1,6 @@
 # grelock characterisation
 
-grelock is signed off at each corner's hardest reference (typ 306.25 MHz, slow and slow_cold 312.5 MHz, fast 300
+grelock's sign-off runs each corner at its hardest reference (typ 306.25 MHz, slow and slow_cold 312.5 MHz, fast 300
 MHz). Its relock, cold start, spurs, power, holdover and supply pushing at the other two references come from make
 targets outside CI, and the tables below merge both. Every figure names its run: the CI run of c3a6a99 (`.ci/run` on
 a clean clone, `signoff run` on signoff/grelock.toml) or a make target at the commit that it records beside its run
