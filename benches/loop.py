@@ -52,7 +52,8 @@ FIT_GRID = [0.5, 0.7, 0.85, 1.0, 1.15, 1.3, 1.45, 1.6, 1.7, 1.9]
 T_FIT, T_FIT_MEAS = 8e-9, 3e-9    # a held level of the band fit and its measured tail
 SETTLE_STEP = 10e-12         # the settling run's step (behavioural oscillator, as the spur bench)
 T_EN = 4e-9                  # the settling run's detector enable
-T_LOCK = 370e-9              # settle within 270 ns, then stay 100 ns
+T_RELOCK = 400e-9            # the specification's relock time
+T_LOCK = T_RELOCK + T_STAY   # settle within the relock time from the start, then stay 100 ns
 START_DEG = 45.0             # the settling run's least start error
 START_MARGIN_DEG = 1.5       # its aim beyond START_DEG: the lock estimate reads within a degree of the final phase
 T_PRESETTLE = 120e-9         # the settling deck's pre-run from quadrature, which gives the lock estimate
@@ -882,7 +883,9 @@ def stage_loop(c):
     print(f"start_error_deg_settle = {(settle['lag_start'] - v['final_s']) * c.fref * 360:.1f}")
     print(f"lock_phase_deg_settle = {settle['lock_deg']:.2f}")
     if np.isfinite(v["settle_s"]):
+        print(f"# settling run: settled within 5 ps of the final phase, against the {T_RELOCK * 1e9:.0f} ns relock time")
         print(f"settle_ns = {v['settle_s'] * 1e9:.1f}")
+        print(f"settle_margin_ns = {(T_RELOCK - v['settle_s']) * 1e9:.1f}")
     else:
         print("# settle_ns: the lag never settled in the settling run")
     print(f"stay_drift_ps_settle = {v['drift_s'] * 1e12:.2f}")

@@ -78,7 +78,7 @@ The settling run holds refrx, pd and lpf on transistors:
 | bench models | the oscillator as a phase integrator on the band curve with its measured port capacitance; the dividers as a delayed tanh pair behind the last stage's 6.25 kOhm loads, fitted to the chain's run |
 | lock estimate | the settling deck run 120 ns from quadrature |
 | settle | C1, icp and vctrl preset at the lock voltage, the detector enabled at 4 ns, 45 degrees from the lock estimate; gear at 10 ps |
-| judgement | final phase the mean lag over 30 ns after a 100 ns stay window, every lag of the window within 5 ps of it, its mean period within 100 ppm |
+| judgement | final phase the mean lag over 30 ns after a 100 ns stay window, which begins 400 ns (the specification's relock time) after the enable; every lag of the window within 5 ps of it, its mean period within 100 ppm; settle_ns and its margin to 400 ns printed |
 | step | the reference advanced 10 degrees, and the model run at the same band and lock voltage (model_error_pct) |
 
 The transistor pair holds grelock_core whole:
@@ -99,7 +99,7 @@ carry no breakpoints (the reference is a tanh of a sine, the enable a tanh ramp)
 its Newton iteration where a breakpoint cuts the step.
 
 `make loop-full CORNER=C` runs the former single-run form outside CI: grelock_core whole with the extracted detector,
-preset from the deck's own band runs, a 45 degree start, a 370 ns lock window and the 10 degree step against the
+preset from the deck's own band runs, a 45 degree start, a 500 ns lock window (settle within 400 ns, stay 100 ns) and the 10 degree step against the
 model. It is one ngspice run of 60 to 80 CPU minutes a corner. lockcheck.py holds the lock verdicts of both forms.
 
 ## spur (spur.py)
