@@ -1,0 +1,195 @@
+"""grelock supply-ramp bench"""
+import os
+import re
+import sys
+import threading
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import loop  # noqa: E402
+import spicelib  # noqa: E402
+
+T_RAMP = 1e-6                # each supply's ramp from 0 to its corner value
+T_SECOND = 2e-6              # the second supply's ramp starts here, after the first has stood a microsecond
+T_SETTLE = 15e-6             # after the second ramp: eight time constants of the slowest bias, vco's varactor feed (1.8 us)
+T_DRIFT = 1e-6               # the drift window at the end
+R_SUPPLY = 1.0               # the regulator's output and the bond wires
+# en low, so the oscillator and dividers are still. At 5 ns the run stopped as vdd rose (timestep too small in the
+# detector's master mirror), and trtol=1 did not help.
+MAX_STEP = 1e-9
+# rshunt at 1 GOhm: with rshunt 1e12 the slow_cold run stopped as vdd rose, in an HBT whose emitter or base floats
+# while vdd is low (the feedback converter's input pair, the detector's mirrors); gmin 1e-11 stopped it too
+OPTIONS = loop.OPTIONS.replace("rshunt=1e12", "rshunt=1e9")
+FORWARD_LIMIT = 0.4          # a well or body this far below its source or drain starts to conduct
+BIAS_LIMIT_MV = 1.0          # the detector's sink current moves 4% a mV of vbr
+
+# the hold values of the logic and the SoC during power-up: the logic in reset (rtl/), en low, band 8
+PINS = {"en": 0, "fb_en": 0, "pd_en": 0, "hold": 1, "fb_rst": 1, "b0": 0, "b1": 0, "b2": 0, "b3": 1}
+
+BIAS = {
+    "pd": ["pg", "v0", "s", "vbr", "vq", "vls", "lr", "nb", "na"],
+    "vwin": ["pb", "nb", "t1", "t2", "t3", "t4", "rl", "rh"],
+    "vco": ["pg1", "pg2", "vbt", "er", "ct", "vbc", "vnw", "vs1", "vs2", "vs3", "xbuf.vbf"],
+    "d1": ["nrt", "nrs2", "vbck", "vcb"],
+    "d2": ["nb"], "d3": ["nb"], "d4": ["nb"],
+    "lpf": ["vmid", "c1t"],
+    # the converters' nr is left out: with en low its bias switch is off and the node floats
+    "cout": ["vi"], "cfb": ["vi"],
+}
+ORDERS = {"vcc_first": ("vcc", "vdd"), "vdd_first": ("vdd", "vcc")}
+
+
+def bias_nodes():
+    return [f"xcore.x{block}.{n}" for block, names in BIAS.items() for n in names] + ["xcore.vctrl"]
+
+
+def say(text):
+    print(f"# {text}", flush=True)
+
+
+def supplies(c, order):
+    """Both supplies through R_SUPPLY: DC at the corner, or ramped in the order given."""
+    level = {"vcc": c.vcc, "vdd": c.vdd}
+    lines = []
+    for rail in ("vcc", "vdd"):
+        if order is None:
+            lines.append(f"v{rail} {rail}_in 0 {level[rail]}")
+        else:
+            points = [(0.0, 0.0), (T_RAMP, level[rail])]
+            if ORDERS[order][1] == rail:
+                points = [(0.0, 0.0), (T_SECOND, 0.0), (T_SECOND + T_RAMP, level[rail])]
+            pwl = " ".join(f"{t:.4e} {v}" for t, v in points)
+            lines.append(f"v{rail} {rail}_in 0 pwl({pwl})")
+        lines.append(f"r{rail} {rail}_in {rail} {R_SUPPLY}")
+    return lines
+
+
+def held_pin(name, level):
+    """A logic output held at its reset value through the loop bench's driver; its high level is vdd as it ramps."""
+    source = f"b{name} {name}_drv 0 v = v(vdd)" if level else f"v{name} {name}_drv 0 0"
+    return [source, f"r{name} {name}_drv {name} {loop.R_LOGIC}"]
+
+
+def deck(c, name, order, control, nodesets=()):
+    lines = [f"* grelock ramp bench, {name}, corner {c.name}", f".include {c.header}", f".include {c.netlist}",
+             f".include {loop.CORE}"] + supplies(c, order)
+
+    # hold the reference low at its driver
+    lines += ["vref ref_drv 0 0", f"rref ref_drv ref_in {loop.R_REF}"]
+    for pin, level in PINS.items():
+        lines += held_pin(pin, level)
+    lines += [loop.TOP] + loop.CORE_LOADS + list(nodesets) + [OPTIONS, ".control"] + control
+    return lines
+
+
+def full_supply_op(c):
+    """The deck's operating point at full supply; where it fails, again with the detector's own operating point
+    as .nodeset, as the loop bench's pre-run does."""
+    save = " ".join(f"v({n})" for n in bias_nodes())
+    control = ["op", f"write NAME.raw {save}"]
+    for name, nodesets in (("op_full", ()), ("op_full_nodeset", None)):
+        if nodesets is None:
+            say("full-supply operating point failed; again with the detector's operating point as .nodeset")
+            v_mid = 0.48 * c.vcc
+            nodesets = loop.pd_nodesets(c, v_mid)
+        lines = deck(c, name, None, [x.replace("NAME", name) for x in control], nodesets)
+        try:
+            loop.run_deck(c, name, lines)
+        except spicelib.SimError as e:
+            if "operating point" not in str(e) or name == "op_full_nodeset":
+                raise
+            continue
+        raw = loop.raw_of(c, name)
+        return name, {n: float(raw[f"v({n})"][0]) for n in bias_nodes()}
+    raise spicelib.SimError("no full-supply operating point")
+
+
+def forward_checks(devices):
+    """A well or body more than FORWARD_LIMIT below a p-type terminal, or above an n-type one, as stress checks."""
+    out = []
+
+    def v(node):
+        return "0" if node == "0" else f"v({node})"
+
+    for d in devices:
+        n = {k: v(x) for k, x in d.nodes.items()}
+        if d.model in spicelib.MOS_MODELS:
+            kind = spicelib.MOS_MODELS[d.model][0]
+            for a in "ds":
+                if d.nodes[a] == d.nodes["b"]:
+                    continue
+                if kind == "p":
+                    out.append((f"{n[a]}-{n['b']}", FORWARD_LIMIT, f"{d.path} {d.model} {a} to n-well forward"))
+                else:
+                    out.append((f"{n['b']}-{n[a]}", FORWARD_LIMIT, f"{d.path} {d.model} body to {a} forward"))
+        else:
+            out.append((f"{n['bn']}-{n['c']}", FORWARD_LIMIT, f"{d.path} {d.model} substrate to collector forward"))
+    return [x for x in out if "v(" in x[0]]
+
+
+def ramp_run(c, order, checks):
+    name = f"ramp_{order}"
+    tstop = T_SECOND + T_RAMP + T_SETTLE
+    save = " ".join(f"v({n})" for n in ["vcc", "vdd"] + bias_nodes())
+    control = [f"tran {MAX_STEP / 5:.3e} {tstop:.4e} 0 {MAX_STEP:.3e}"] + spicelib.stress_control(checks) + [
+        f"write {name}.raw time {save}", "rusage time totiter traniter tranpoints accept rejected"]
+    first, second = ORDERS[order]
+    say(f"{name}: {first} 0 to {T_RAMP * 1e6:.0f} us, {second} {T_SECOND * 1e6:.0f} to "
+        f"{(T_SECOND + T_RAMP) * 1e6:.0f} us, settle to {tstop * 1e6:.0f} us")
+    log = loop.run_deck(c, name, deck(c, name, order, control), progress=f"{name} run", every=1e-6)
+    margin, worst = spicelib.stress_from_log(checks, log)
+    return loop.raw_of(c, name), margin, worst, tstop, log
+
+
+def failing(checks, log):
+    """Every check past its limit, worst first."""
+    peaks = dict(re.findall(r"^stress_(\d+) = (\S+)", log, re.M))
+    over = [(float(peaks[str(k)]) - lim, f"{what} peak {float(peaks[str(k)]):.3f} V, limit {lim} V")
+            for k, (_, lim, what) in enumerate(checks) if float(peaks[str(k)]) > lim]
+    return [text for _, text in sorted(over, reverse=True)]
+
+
+def at(raw, node, t):
+    return float(np.interp(t, raw["time"], raw[f"v({node})"]))
+
+
+def main():
+    c = loop.Corner()
+    loop.SLOTS = threading.BoundedSemaphore(1)
+    try:
+        say(f"corner {c.name}: vcc {c.vcc} V, vdd {c.vdd} V, the core whole with en low and the logic in reset")
+        op_name, op = full_supply_op(c)
+        say(f"full-supply operating point from {op_name}")
+        stress = loop.core_stress(c)
+        forward = forward_checks(spicelib.kit_devices(open(c.netlist).read() + open(loop.CORE).read(), [loop.TOP]))
+        say(f"{len(stress)} stress checks and {len(forward)} forward-bias checks")
+        worst_all = np.inf
+        for order in ORDERS:
+            checks_all = stress + forward
+            raw, margin, worst, tstop, log = ramp_run(c, order, checks_all)
+            errors = {n: at(raw, n, tstop) - v for n, v in op.items()}
+            drift = {n: at(raw, n, tstop) - at(raw, n, tstop - T_DRIFT) for n in op}
+            node = max(errors, key=lambda n: abs(errors[n]))
+            moving = max(drift, key=lambda n: abs(drift[n]))
+            print(f"# {order}: worst bias {node} {at(raw, node, tstop):.4f} V against {op[node]:.4f} V at full supply")
+            for n in sorted(errors, key=lambda n: -abs(errors[n]))[:5]:
+                print(f"#   {n}: ramp {at(raw, n, tstop):.4f} V, full supply {op[n]:.4f} V")
+            print(f"bias_error_mv = {abs(errors[node]) * 1e3:.3f}")
+            print(f"# {order}: largest drift over the last {T_DRIFT * 1e6:.0f} us, {moving}")
+            print(f"bias_drift_mv = {abs(drift[moving]) * 1e3:.3f}")
+            print(f"stress_margin_v = {margin:.4f}")
+            print(f"# {order}: worst stress {worst}")
+            for text in failing(checks_all, log):
+                print(f"#   {order}: {text}")
+            worst_all = min(worst_all, margin)
+        for name, minutes in loop.COST:
+            print(f"# cost: {name} {minutes:.2f} CPU minutes")
+        print(f"cpu_min = {loop.cpu_min():.1f}", flush=True)
+    except (spicelib.SimError, ValueError, KeyError) as e:
+        sys.exit(f"ramp bench: {e}")
+
+
+if __name__ == "__main__":
+    main()
