@@ -13,7 +13,7 @@ import spicelib  # noqa: E402
 
 T_RAMP = 1e-6                # each supply's ramp from 0 to its corner value
 T_SECOND = 2e-6              # the second supply's ramp starts here, after the first has stood a microsecond
-T_SETTLE = 15e-6             # after the second ramp: eight time constants of the slowest bias, vco's varactor feed (1.8 us)
+T_SETTLE = 15e-6             # eight time constants of the slowest bias, vco's varactor feed (about 1.8 us)
 T_DRIFT = 1e-6               # the drift window at the end
 R_SUPPLY = 1.0               # the regulator's output and the bond wires
 # en low, so the oscillator and dividers are still. At 5 ns the run stopped as vdd rose (timestep too small in the
@@ -23,14 +23,13 @@ MAX_STEP = 1e-9
 # while vdd is low (the feedback converter's input pair, the detector's mirrors); gmin 1e-11 stopped it too
 OPTIONS = loop.OPTIONS.replace("rshunt=1e12", "rshunt=1e9")
 FORWARD_LIMIT = 0.4          # a well or body this far below its source or drain starts to conduct
-BIAS_LIMIT_MV = 1.0          # the detector's sink current moves 4% a mV of vbr
 
 # the hold values of the logic and the SoC during power-up: the logic in reset (rtl/), en low, band 8
 PINS = {"en": 0, "fb_en": 0, "pd_en": 0, "hold": 1, "fb_rst": 1, "b0": 0, "b1": 0, "b2": 0, "b3": 1}
 
 BIAS = {
     "pd": ["pg", "v0", "s", "vbr", "vq", "vls", "lr", "nb", "na"],
-    "vwin": ["pb", "nb", "t1", "t2", "t3", "t4", "rl", "rh"],
+    "vwin": ["pb", "nb", "t1", "t2", "t3", "t4"],
     "vco": ["pg1", "pg2", "vbt", "er", "ct", "vbc", "vnw", "vs1", "vs2", "vs3", "xbuf.vbf"],
     "d1": ["nrt", "nrs2", "vbck", "vcb"],
     "d2": ["nb"], "d3": ["nb"], "d4": ["nb"],
@@ -38,6 +37,9 @@ BIAS = {
     # the converters' nr is left out: with en low its bias switch is off and the node floats
     "cout": ["vi"], "cfb": ["vi"],
 }
+# states beside the biases: the retimed requests, the comparators' chosen thresholds, the dividers' outputs
+STATES = ["xcore.fb_rst_q", "xcore.hold_q", "xcore.pd_en_q", "xcore.xvwin.rl", "xcore.xvwin.rh", "xcore.d1_p",
+          "xcore.d1_n", "xcore.d2_p", "xcore.d2_n", "xcore.fb_p", "xcore.fb_n"]
 ORDERS = {"vcc_first": ("vcc", "vdd"), "vdd_first": ("vdd", "vcc")}
 
 
@@ -87,7 +89,7 @@ def deck(c, name, order, control, nodesets=()):
 def full_supply_op(c):
     """The deck's operating point at full supply; where it fails, again with the detector's own operating point
     as .nodeset, as the loop bench's pre-run does."""
-    save = " ".join(f"v({n})" for n in bias_nodes())
+    save = " ".join(f"v({n})" for n in bias_nodes() + STATES)
     control = ["op", f"write NAME.raw {save}"]
     for name, nodesets in (("op_full", ()), ("op_full_nodeset", None)):
         if nodesets is None:
@@ -102,7 +104,7 @@ def full_supply_op(c):
                 raise
             continue
         raw = loop.raw_of(c, name)
-        return name, {n: float(raw[f"v({n})"][0]) for n in bias_nodes()}
+        return name, {n: float(raw[f"v({n})"][0]) for n in bias_nodes() + STATES}
     raise spicelib.SimError("no full-supply operating point")
 
 
@@ -132,7 +134,7 @@ def forward_checks(devices):
 def ramp_run(c, order, checks):
     name = f"ramp_{order}"
     tstop = T_SECOND + T_RAMP + T_SETTLE
-    save = " ".join(f"v({n})" for n in ["vcc", "vdd"] + bias_nodes())
+    save = " ".join(f"v({n})" for n in ["vcc", "vdd"] + bias_nodes() + STATES)
     control = [f"tran {MAX_STEP / 5:.3e} {tstop:.4e} 0 {MAX_STEP:.3e}"] + spicelib.stress_control(checks) + [
         f"write {name}.raw time {save}", "rusage time totiter traniter tranpoints accept rejected"]
     first, second = ORDERS[order]
@@ -165,12 +167,14 @@ def main():
         stress = loop.core_stress(c)
         forward = forward_checks(spicelib.kit_devices(open(c.netlist).read() + open(loop.CORE).read(), [loop.TOP]))
         say(f"{len(stress)} stress checks and {len(forward)} forward-bias checks")
-        worst_all = np.inf
         for order in ORDERS:
             checks_all = stress + forward
             raw, margin, worst, tstop, log = ramp_run(c, order, checks_all)
-            errors = {n: at(raw, n, tstop) - v for n, v in op.items()}
-            drift = {n: at(raw, n, tstop) - at(raw, n, tstop - T_DRIFT) for n in op}
+            errors = {n: at(raw, n, tstop) - op[n] for n in bias_nodes()}
+            drift = {n: at(raw, n, tstop) - at(raw, n, tstop - T_DRIFT) for n in bias_nodes()}
+            print(f"# {order}: states at the end against the full-supply operating point")
+            for n in STATES:
+                print(f"#   {n}: ramp {at(raw, n, tstop):.4f} V, full supply {op[n]:.4f} V")
             node = max(errors, key=lambda n: abs(errors[n]))
             moving = max(drift, key=lambda n: abs(drift[n]))
             print(f"# {order}: worst bias {node} {at(raw, node, tstop):.4f} V against {op[node]:.4f} V at full supply")
@@ -183,7 +187,6 @@ def main():
             print(f"# {order}: worst stress {worst}")
             for text in failing(checks_all, log):
                 print(f"#   {order}: {text}")
-            worst_all = min(worst_all, margin)
         for name, minutes in loop.COST:
             print(f"# cost: {name} {minutes:.2f} CPU minutes")
         print(f"cpu_min = {loop.cpu_min():.1f}", flush=True)
