@@ -102,6 +102,36 @@ its Newton iteration where a breakpoint cuts the step.
 preset from the deck's own band runs, a 45 degree start, a 370 ns lock window and the 10 degree step against the
 model. It is one ngspice run of 60 to 80 CPU minutes a corner. lockcheck.py holds the lock verdicts of both forms.
 
+## ramp (ramp.py)
+
+The ramp bench powers up grelock_core whole from cold, with every leaf block on transistors and the extracted
+detector, at typ and slow_cold. Each supply comes from a source behind 1 Ohm and ramps from 0 to its corner value
+over 1 us. In the run vcc_first, vcc ramps from 0 to 1 us and vdd from 2 to 3 us, and the run vdd_first swaps them,
+so one supply stands alone for a whole microsecond. Both runs then settle for 15 us. The logic's pins are held at
+their reset values through the logic's 1 kOhm driver, whose high level is vdd as it ramps (hold and fb_rst high,
+pd_en and fb_en low, band 8), en is held low as the SoC holds it, and ref_in is held low behind its 200 Ohm driver.
+
+| check | how the bench reads it |
+|---|---|
+| bias_error_mv | every bias node at the end of the run against the same deck's operating point at full supply, the worst |
+| bias_drift_mv | the largest change of a bias node over the last microsecond (printed, not judged) |
+| stress_margin_v | the stress limits of the table above, and every well or body more than 0.4 V below a p-type terminal or above an n-type one, over the whole run |
+
+The bias nodes are those that set a block's currents or levels: the detector's pg, v0, s, vbr, vq, vls, lr, nb and
+na, vwin's pb, nb and threshold taps t1 to t4, the oscillator's mirror (pg1, pg2, vbt, er), centre tap and base
+bias (ct, vbc), its varactor biases (vnw, vs1 to vs3) and its buffer's vbf, div2_hbt's nrt, nrs2, vbck and vcb,
+each div2_cml's nb, lpf's vmid, c1t and vctrl, and each converter's vi. The converters' nr floats with en low and
+vwin's chosen thresholds rl and rh are comparator states, so they are printed with the retimed requests and the
+dividers' outputs as states and not judged. The bench also prints the five worst nodes and every check past its
+limit.
+
+With en low the oscillator and dividers are still, so the runs use gear at a 1 ns maximum step, and the step
+cannot represent the 5 GHz tank: the run says nothing about whether the oscillator starts while vdd is absent.
+At 5 ns the run stopped as vdd rose (timestep too small in the detector's master mirror). With rshunt 1e12 the
+slow_cold run stopped in the feedback converter's input pair, whose bases float while vdd is low, so the bench's
+decks use rshunt 1e9; the operating point at full supply uses the same deck and options. A run costs 3.5 to 4
+CPU minutes, one ngspice run at a time.
+
 ## spur (spur.py)
 
 The spur bench trims the band as the logic's search does, takes the lock voltage and the local Kvco as the model
