@@ -387,3 +387,29 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   with the feedback low stopped in xpd.x265 at slow (make char-holdover at 1965c69), while the one with the feedback
   high converged. Fix: the low state's operating point starts from the high state's nodes as .nodeset (1617474),
   which carried slow through.
+
+## Power-up (benches/ramp.py)
+- **The oscillator's pass device forward-biased with vcc first** (typ, 0.760 V source to n-well). xmpt had its
+  well on vdd while its source, vbt, stands about 1 V up as soon as vcc does. Fix: its well on its own source,
+  vbt. The osc bench at typ read the same before and after (f_low_ghz 4.4739 and 4.4738, f_high_ghz 5.3157,
+  overlap_pct 52.739, stress_margin_v 0.1031).
+- **The ramp stopped as vdd rose** (typ, 5 ns maximum step, timestep too small at 2.64 us in the detector's master
+  mirror). trtol 1 stopped at the same place. Fix: a 1 ns maximum step.
+- **The slow_cold ramp stopped as vdd rose** (1 ns, rshunt 1e12, at 2.73 us in the feedback converter's input pair).
+  The converter's bias is charged while vdd is low and then left floating when its switch turns off. A 0.5 ns step
+  and rshunt 1e9 each carried it through, gmin 1e-11 did not, and breakpoints every 0.5 ns on the ramps with a 2 ns
+  step stopped at 0.92 us in the detector's helper HBT. Fix: rshunt 1e9 in the ramp bench's decks.
+- **The detector's master loop is open while vdd is absent.** The replica switch xmrep in its emitter path has its
+  gate on vdd, so with vcc first vq rose to 2.22 V and vbr to 1.29 V (typ) until vdd rose. The loop recovers, and
+  the ramp ends at the operating point. Not changed.
+- **The detector's dump PMOS forward-biased with vdd first** (typ 1.185 V, slow_cold 1.130 V, source to n-well).
+  xdmp has its source on vdd and its well on vcc, so with vcc absent 6.6 mA (typ) flows from vdd into the vcc rail,
+  and the detector's other hv PMOS read 0.78 V forward through so2. Not changed.
+- **Lv devices past 1.32 V while one supply is absent.** vwin's xha3 and xla3 read up to 1.42 and 1.34 V drain to
+  source (typ, either order; xla3 1.33 V at slow_cold with vdd first), and the output converter's bias switch xsw 1.38 V drain to source and drain to gate with vcc first (typ).
+  At slow_cold xsw's drain reads 0.55 V above its well with vcc first. The cause is not traced yet. Not changed.
+- **The operating point at full supply lands in a false state at slow_cold.** With the reference held low, the
+  operating point has fb_rst_q low, every divider balanced and vwin's high comparator balanced (rh 1.137 V, equal to
+  vctrl), while the ramp ends with fb_rst_q high, the dividers in their reset state and rh at t4. The dividers' nb
+  then differ by 26 mV. The operating point shows the retime's stop with its clock low (signoff/pending, retime_stop_ref_low). Not
+  changed.
