@@ -120,17 +120,20 @@ pd_en and fb_en low, band 8), en is held low as the SoC holds it, and ref_in is 
 The bias nodes are those that set a block's currents or levels: the detector's pg, v0, s, vbr, vq, vls, lr, nb and
 na, vwin's pb, nb and threshold taps t1 to t4, the oscillator's mirror (pg1, pg2, vbt, er), centre tap and base
 bias (ct, vbc), its varactor biases (vnw, vs1 to vs3) and its buffer's vbf, div2_hbt's nrt, nrs2, vbck and vcb,
-each div2_cml's nb, lpf's vmid, c1t and vctrl, and each converter's vi. The converters' nr floats with en low and
-vwin's chosen thresholds rl and rh are comparator states, so they are printed with the retimed requests and the
-dividers' outputs as states and not judged. The bench also prints the five worst nodes and every check past its
-limit.
+each div2_cml's nb, lpf's vmid, c1t and vctrl, and each converter's vi. The converters' nr floats with en low and is
+left out. vwin's chosen thresholds rl and rh are comparator states, and the bench prints them beside the retimed
+requests and the dividers' outputs without judging them. It also prints the five worst nodes and every check past
+its limit.
 
-With en low the oscillator and dividers are still, so the runs use gear at a 1 ns maximum step, and the step
-cannot represent the 5 GHz tank: the run says nothing about whether the oscillator starts while vdd is absent.
+With en low the oscillator and dividers are still, and the runs use gear at a 1 ns maximum step. That step cannot
+represent the 5 GHz tank, and the run says nothing about whether the oscillator starts while vdd is absent.
 At 5 ns the run stopped as vdd rose (timestep too small in the detector's master mirror). With rshunt 1e12 the
 slow_cold run stopped in the feedback converter's input pair, whose bases float while vdd is low, so the bench's
-decks use rshunt 1e9; the operating point at full supply uses the same deck and options. A run costs 3.5 to 4
-CPU minutes, one ngspice run at a time.
+decks use rshunt 1e9; the operating point at full supply uses the same deck and options. At typ, rshunt 1e12
+and 1e9 read bias_error_mv 0.111 and 0.106 mV (vcc first) and 0.344 and 0.328 mV (vdd first), and the same stress
+margin with vdd first. The shunts move the varactor biases by 9 mV in the operating point and the ramp alike, and
+they discharge floating nodes, so the output converter's floating bias switch read 1.377 V against 1.423 V with
+vcc first. A ramp run costs 3.4 to 3.7 CPU minutes, and a corner 7.2 to 7.3 with one ngspice run at a time.
 
 ## spur (spur.py)
 
