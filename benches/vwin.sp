@@ -17,14 +17,18 @@ clo lo 0 10f
 chi hi 0 10f
 
 * integrate with gear: trap rings over the comparators' regenerative edges
-.options method=gear
+* The output inverters' kicks last about a nanosecond, and the 2 ns step limit alone misreads them (ld read
+* 87 mV below gnd at fast, 31 mV at a 50 ps step). The tighter error tolerances cut the step over each edge.
+.options method=gear trtol=1 reltol=1e-4
 * start the operating point with both outputs low, as at vctrl 1.2 V
 * Each comparator's hysteresis switches feed its output stage back to its reference, and Newton started from 0 V
 * does not find that loop's one state at 1.2 V (source stepping failed at fast). Each comparator's nodes are set
-* near it, as fractions of vcc, and Newton gets up to 1000 iterations, so the operating points converge directly.
+* near it, as fractions of vcc, and Newton gets up to 1000 iterations. The 1.2 V operating points converge
+* directly; the transient's own needs gmin stepping at typ and fast and the transient fallback at slow_cold.
 .options itl1=1000
-.nodeset v(lo)=0 v(hi)=0 v(xw.la)={0.32*vcc} v(xw.lb)={0.86*vcc} v(xw.lc)=0 v(xw.lcb)={vcc}
-.nodeset v(xw.ha)={0.63*vcc} v(xw.hb)={0.165*vcc} v(xw.hc)={vcc} v(xw.hcb)=0
+.nodeset v(lo)=0 v(hi)=0 v(xw.rail)={0.94*vcc}
+.nodeset v(xw.la)={0.3*vcc} v(xw.lb)={0.81*vcc} v(xw.lc)=0 v(xw.lcb)={0.94*vcc}
+.nodeset v(xw.ha)={0.58*vcc} v(xw.hb)={0.16*vcc} v(xw.hc)={0.93*vcc} v(xw.hcb)=0
 .control
 echo "# vctrl load at 1.2 V, 10 MHz"
 alter vvc dc = 1.2
@@ -136,9 +140,21 @@ let a = maximum(abs(v(hi) - v(xw.hib)))
 let lv = (a gt lv) ? a : lv
 let hv = maximum(v(vctrl))
 let hv = (vsup gt hv) ? vsup : hv
-let m1 = 1.32 - lv
-let m2 = 3.6 - hv
-let stress_margin_v = (m1 lt m2) ? m1 : m2
+* stress: every drain, source and well against the substrate, 2.625 V
+let sub = 0
+foreach nd rail pb nb tl la lb lc lcb t1 t2 t3 t4 rl rh th ha hb hc hcb ld ldb hd hdb lob lx hib hx
+  let a = maximum(v(xw.{$nd}))
+  let sub = (a gt sub) ? a : sub
+end
+foreach nd lo hi vdd
+  let a = maximum(v($nd))
+  let sub = (a gt sub) ? a : sub
+end
+let lv_margin_v = 1.32 - lv
+let hv_margin_v = 3.6 - hv
+let substrate_margin_v = 2.625 - sub
+let stress_margin_v = (lv_margin_v lt hv_margin_v) ? lv_margin_v : hv_margin_v
+let stress_margin_v = (substrate_margin_v lt stress_margin_v) ? substrate_margin_v : stress_margin_v
 echo lo_up_v = $&lo_up_v
 echo lo_dn_v = $&lo_dn_v
 echo hi_up_v = $&hi_up_v
@@ -155,6 +171,9 @@ echo power_mw = $&power_mw
 echo power_off_uw = $&power_off_uw
 echo lo_off_v = $&lo_off_v
 echo hi_off_v = $&hi_off_v
+echo lv_margin_v = $&lv_margin_v
+echo hv_margin_v = $&hv_margin_v
+echo substrate_margin_v = $&substrate_margin_v
 echo stress_margin_v = $&stress_margin_v
 .endc
 .end
