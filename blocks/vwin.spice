@@ -11,9 +11,9 @@ xr2 t2 t1 gnd rppd w=0.5u l=3.6u                    ; 2 kOhm: 20 mV of hysteresi
 xr1 t1 gnd gnd rppd w=0.5u l=132.4u                 ; 69 kOhm
 
 * feed the comparators from vcc through a resistor
-* Every PMOS source and well sits on rail, which the bias currents (14 to 21 uA at typ) hold about 0.1 V under
-* vcc. Pull-ups that carry no DC current (xl7, xh7, xl6, xh4, xlt) rest at rail, so their kicks stay clear of the
-* substrate limit, which is vcc itself at fast.
+* Every PMOS source and well sits on rail, which the comparators' own currents hold 0.09 to 0.17 V under vcc.
+* The pull-ups that carry no DC current in one state (xlt, xl6, xl7, xh4, xh5, xh7) leave their nodes at rail,
+* and the output inverters' kicks (up to 55 mV) then stay under the substrate limit, which is vcc at fast.
 xrr vcc rail gnd rppd w=0.5u l=17u                  ; 9 kOhm
 xcr rail gnd cap_cmim w=26u l=26u                   ; 1 pF
 
