@@ -50,6 +50,10 @@ stress limits at the high supplies (fast transistors at the low supplies are fas
 | 21 | `signoff sim signoff/crossings.toml clkout --corner ss_bcs_hot,fast -j 2` on three copies of cml2cmos | 5a6b07b and the copies | clk_out attempts 1 to 3 (failure notes), none kept | about 3 min |
 | 22 | `signoff sim signoff/crossings.toml vwin --corner ff_wcs_cold` | 5a6b07b | vwin as it stands, to compare with runs 16 and 18 | under 1 min |
 | 23 | `signoff sim signoff/crossings.toml release --corner fast_hot_low,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 2` | 0a0d364 | the release of run 17 at the other four crossing corners | about 16 min |
+| 24 | `signoff sim signoff/crossings.toml vwin --corner fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 2 --out build/signoff/crossings_vwin` | 0a749ea | vwin on its rail under vcc, its stress check with the substrate rule and its step cut over the output edges | about 1 min |
+| 25 | `signoff sim signoff/grelock.toml vwin --corner typ,slow,slow_cold,fast` | 0a749ea | the same vwin at the four locked corners | about 1 min |
+| 26 | run 24's ff_wcs_cold deck with a fixed 50 ps step and the default tolerances, by hand | 0a749ea | the step check of vwin's stress reading | 7.2 min |
+| 27 | run 24's ff_wcs_cold deck on the former vwin, by hand | bench 0a749ea, block 03d26b7 | the former block with the present stress check and step | under 1 min |
 
 All runs are on the schematics, with the kit's models at each corner. Every figure below names its run by number. The
 tables are the runs' spec/values.csv, one column a corner, with each row's limit beside it.
@@ -132,22 +136,30 @@ transient's at ss_bcs_hot, which needs dynamic gmin stepping.
 | release_spread | <= 1 ns | 0.02279 | 0.02786 | 0.03037 | 0.0183 | 0.0198 |
 | hold_open | <= 1 ns | 0.2251 | 0.1841 | 0.202 | 0.2293 | 0.2571 |
 
-### vwin (run 4: the crossing corners; the locked corners of the same run read typ 0.0387, slow 0.117, slow_cold 0.120, fast 0.0284 V of stress margin, every other row met)
+### vwin (run 24; the locked corners in run 25 read vwin_stress typ 0.0857, slow 0.147, slow_cold 0.142 and fast 0.0240 V, every other row met)
 
 | row | limit | fast_hot_low | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|
-| vwin_lo_threshold | -10 to 10 mV | -0.0248 | -0.3298 | -0.0033 | -0.513 | -0.03985 |
-| vwin_hi_threshold | -10 to 10 mV | 0.31 | 0.196 | 0.2005 | 0.2505 | 0.2875 |
-| vwin_lo_hysteresis | 15 to 25 mV | 21.58 | 21.53 | 21.88 | 23.24 | 23.31 |
-| vwin_hi_hysteresis | 15 to 25 mV | 21.41 | 21.22 | 21.59 | 22.89 | 23.2 |
+| vwin_lo_threshold | -10 to 10 mV | -0.0152 | -0.3064 | 0.0177 | -0.4677 | -0.0394 |
+| vwin_hi_threshold | -10 to 10 mV | 0.279 | 0.173 | 0.1765 | 0.2235 | 0.245 |
+| vwin_lo_hysteresis | 15 to 25 mV | 21.7 | 21.64 | 22.01 | 23.31 | 23.46 |
+| vwin_hi_hysteresis | 15 to 25 mV | 21.53 | 21.31 | 21.7 | 22.98 | 23.34 |
 | vwin_chatter | 0 to 0 | 0 | 0 | 0 | 0 | 0 |
-| vwin_response | <= 100 ns | 24.43 | 20.42 | 26.94 | 20.86 | 26.43 |
-| vwin_load | <= 20 fF | 10.71 | 10.68 | 10.74 | 10.12 | 10.34 |
-| vwin_dc | <= 1 nA | 3.469e-09 | 6.939e-09 | 3.469e-09 | 0.001059 | 6.939e-09 |
-| vwin_power | <= 0.2 mW | 0.0608 | 0.05912 | 0.05649 | 0.06996 | 0.0665 |
+| vwin_response | <= 100 ns | 26.08 | 22.67 | 28.19 | 22.97 | 28.12 |
+| vwin_load | <= 20 fF | 10.78 | 10.77 | 10.8 | 10.32 | 10.48 |
+| vwin_dc | <= 1 nA | 6.939e-09 | 6.939e-09 | 6.939e-09 | 6.939e-09 | 6.939e-09 |
+| vwin_power | <= 0.2 mW | 0.05774 | 0.05628 | 0.05395 | 0.06539 | 0.06262 |
 | vwin_off_lo | <= 0.1 V | 1.271e-05 | 1.382e-09 | 3.202e-07 | 4.911e-08 | 1.24e-05 |
 | vwin_off_hi | <= 0.1 V | 1.271e-05 | 1.382e-09 | 3.202e-07 | 4.911e-08 | 1.239e-05 |
-| vwin_stress | >= 0 V | 0.1511 | 0.0951 | 0.1261 | **-0.02651** | 0.004852 |
+| vwin_stress | >= 0 V | 0.1504 | 0.1379 | 0.1434 | 0.02791 | 0.03286 |
+
+vwin_stress is now the least of three margins, each printed by the bench: the sg13_lv terminal pairs against
+1.32 V, the hv nodes against 3.6 V, and every node of the block against the substrate limit of 2.625 V. At
+ff_wcs_cold they read 27.9, 975 and 77.0 mV, and at fast 24.0, 975 and 70.2 mV. The lv pairs set the row at every
+corner. The highest node is hcb (2.551 V at ff_wcs_cold), kicked about 55 mV over the rail as hc rises. Run 26 reads
+28.3 mV for the lv pairs and 74.5 mV for the substrate at ff_wcs_cold with a fixed 50 ps step, so the bench's
+step reads both within 2.5 mV. In run 24 the transient's operating point needs the transient fallback at ss_bcs_cold
+and ff_wcs_cold and source stepping at ss_bcs_hot (failure notes).
 
 ## Misses
 
@@ -157,7 +169,13 @@ Each stands in signoff/pending under a key with no colon, and in the failure not
 |---|---|---|---|---|
 | ff_wcs_hot | pd_quad | +5.16% of I (run 19, extracted pd; +7.36% on the schematic in run 1) | -5 to 5% | the sink's turn-on trim is a MOS inverter's delay, short at ff; the sink's switching and current follow the wcs HBT and passives. Over the nine corners the mean spans -3.6% (slow_cold, ss_bcs_cold) to +7.4% on the schematic (run 1), wider than the row's 10%, so no delay trim holds them all. The drawn detector is not changed here |
 | ss_bcs_hot | clkout_high_5600 | 81.0% of vdd (run 20; low 8.43%, met; run 12 read 15.5% and 85.4% on the former bench) | 90% at least | these rows bind the fast corner only, as no other corner's oscillator reached 5.6 GHz; with fast passives the ss oscillator does (reach_max_ghz 5.604), and the ss converter does not swing fully at 5.6 GHz. Three wider drivers (run 21) lift the high level to 88.8% at most, and the widest that does so takes clkout_stress to -2.4 mV at fast. None was kept |
-| ff_wcs_cold | vwin_stress | -26.5 mV (runs 4, 13, 14 and 22) | 0 at least | ld, a down-shift node, falls 87 mV below gnd when lcb's fall kicks it through xls1's gate-drain capacitance, so the lv PMOS xlp1 sees 1.347 V drain to source at vdd 1.26 V (run 9, each terminal pair read). Three attempts on the down-shift nodes' capacitors: 15 fF, whose operating point did not converge there; 20 fF on all four (run 16), +11.2 mV there but the transient stops at fast_hot_low; 20 fF on ld and ldb only (run 18), every vwin row met at the nine corners (+11.2 mV there). The loop bench, which holds vwin, was not rerun on it, so none was kept |
+
+vwin_stress at ff_wcs_cold is no longer a miss. Its -26.5 mV of runs 4 to 22 came from the bench's 2 ns step
+limit, over which ld's undershoot read 87 mV under gnd; with the step cut over the output edges the former block
+reads +28.8 mV for the lv pairs there, and ld falls 28 mV under gnd (run 27). The same run shows that the former block's
+lcb and hcb rose to 2.661 and 2.683 V at ff_wcs_cold, over the substrate limit, which the former stress check did
+not hold. vwin now runs its comparators from a rail under vcc, and every vwin row is met at the nine corners (runs
+24 and 25). The 20 fF of attempt 3 was not needed and is not in the block.
 
 The release deck's stop at ss_bcs_cold (run 11) came from its start at 0 V, and the deck now starts its operating
 point from slow_cold's (failure notes). With the reference through its driver's 200 Ohm it reads release_phase
@@ -176,4 +194,5 @@ benches are not block benches and were not run at the crossings. The cells at th
 schematics, except the detector in run 19, which is its extracted netlist.
 
 The vwin and cml2cmos attempts of runs 16, 18 and 21 were run on their own block benches only; the model and loop
-benches, which hold both blocks, were not rerun on them. The clkout attempts ran at ss_bcs_hot and fast alone.
+benches, which hold both blocks, were not rerun on them. vwin on its rail (runs 24 to 26) was run on its own bench only; the model and
+loop benches, which hold it, were not rerun on it. The clkout attempts ran at ss_bcs_hot and fast alone.

@@ -348,6 +348,31 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   the next clock rise. A reference lost with ref_in low leaves ref_e low, and the holdover's pd_en fall and fb_rst
   are then not applied. Not mended here (retime is not a crossing block); listed (retime_stop_ref_low).
 
+## vwin's pull-ups and its stress check (vwin, benches/vwin.sp)
+- **lcb and hcb over vcc, and lc, hb, lb and tl resting at it (design review DR-38, DR-57).** Each node was pulled
+  to vcc by a PMOS that carries no DC current in one state (xl7, xh7, xl6, xh4, xlt), and the output inverters'
+  gate-drain coupling kicked lcb and hcb over vcc as each comparator switched. With the bench's step cut over the
+  edges (below), the former block reads lcb 2.661 V and hcb 2.683 V at ff_wcs_cold, 58 mV over the substrate limit
+  of 2.625 V (Crossings run 27). A first rail at 6 kOhm read hcb 52 mV over the rail and 31 mV under the limit at
+  fast with a 50 ps step. Fix (0a749ea): every PMOS source and well of the comparators on a rail fed from vcc
+  through 9 kOhm with 1 pF, 0.09 to 0.17 V under vcc; the substrate margin reads 70.2 mV at fast and 77.0 mV at
+  ff_wcs_cold (74.5 at a 50 ps step); hysteresis, thresholds and response at fast and the crossing corners move
+  by under 0.2 mV, 0.1 mV and 3 ns; power
+  0.046 to 0.077 mW.
+- **vwin's stress check had no substrate rule.** It held the lv pairs and the hv nodes only, so lcb over vcc passed.
+  Fix (0a749ea): every node of the block (drains, sources and wells) against 2.625 V, printed as
+  substrate_margin_v beside lv_margin_v and hv_margin_v; vwin_stress is the least of the three.
+- **ld's 87 mV undershoot at ff_wcs_cold came from the bench's step.** The 2 ns step limit jumped over lcb's
+  1 ns fall; the rail alone moved the same -87 mV reading to fast, and a fixed 50 ps step read -31 mV there. trtol 1
+  and reltol 1e-4 read ld, lcb and hcb within 2 mV of the 50 ps run at about the same cost (16 against 15 CPU
+  seconds; the 50 ps run took 8.6 minutes). Fix (0a749ea): those tolerances in the bench. The former block then reads
+  +28.8 mV for the lv pairs at ff_wcs_cold (Crossings run 27), so attempt 3's 20 fF is not needed.
+- **The transient's operating point needs stepping with the rail.** The transient's own operating point, at the
+  same vctrl of 1.2 V as the two operating points that converge directly, needs dynamic gmin stepping at typ and
+  fast, source stepping at ss_bcs_hot and the transient fallback at slow_cold, ss_bcs_cold and ff_wcs_cold (runs
+  of 0a749ea). The deck's operating point alone converges directly at every corner, and a node set on every bias
+  node, or reltol back at 1e-3, did not help. The cause is not found; not mended.
+
 ## The logic's OpenROAD flow (flow/)
 - **Global density on the bare block.** The first routed logic (the configuration committed at 5786fea, die 300 by
   300 um, the flow's own metal fill on) read seven violations in the kit's KLayout deck, all global density rules
