@@ -31,7 +31,8 @@ module grelock_seq (
   localparam logic [7:0] T_PRE    = 8'd6;   // dividers held before a release
   localparam logic [2:0] MAX_QUAL = 3'd4;   // release attempts after a search
   localparam logic [1:0] L_SYNC   = 2'd2;   // count latency after a release
-  // The steady span holds 1020 counts, so a loop that slips by 0.1% or more moves the count by at least one.
+  // The steady span holds 1020 counts, so a slip of 0.2% or more moves the count by at least two, past the one
+  // count that a feedback edge in the synchroniser's aperture can add or take away in a locked loop.
   localparam logic [7:0] T_STEADY = 8'd255;
 
   typedef enum logic [2:0] {
@@ -57,6 +58,7 @@ module grelock_seq (
   logic [9:0]         count;
   logic signed [10:0] diff;
   logic signed [9:0]  acc;
+  logic signed [10:0] moved;
   logic               acc_ok, steady;
   logic [7:0]         step_len;
   logic [3:0]         res_n;
@@ -70,7 +72,8 @@ module grelock_seq (
   // accumulate phase since the release
   assign acc    = $signed(fbsum - expect_sum);
   assign acc_ok = (acc >= -10'sd2) && (acc <= 10'sd2);
-  assign steady = !qwin || (acc == acc_ref);
+  assign moved  = acc - acc_ref;
+  assign steady = !qwin || ((moved >= -11'sd1) && (moved <= 11'sd1));
 
   // shorten the coarse search windows
   always_comb
@@ -265,7 +268,7 @@ module grelock_seq (
             end
           end
 
-          // qualify: a settling half window, then a steady span with the count unmoved
+          // qualify: a settling half window, then a steady span with the count held within one
           S_QUAL: begin
             vlo_seen <= lo;
             vhi_seen <= hi;

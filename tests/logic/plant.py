@@ -1,5 +1,6 @@
 # Plant of the logic bench: the analog loop around the logic
 import json
+import random
 
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
@@ -11,6 +12,7 @@ HYST_V = 0.02           # vwin's hysteresis
 READ_AT = 0.25          # requests read a quarter cycle after the reference edge
 EDGE_AT = (0.70, 0.95)  # feedback edges placed within each half of a reference cycle
 STEPS_PER_REF = 8       # model steps a reference cycle
+APERTURE_PS = 1         # a feedback edge this far before or after the reference edge, in aperture mode
 
 
 def load(path):
@@ -51,6 +53,8 @@ class Plant:
         self.offset_step_hz = 0.0
         self.offset_limit_hz = 0.0
         self.icp_zero = False
+        self.resolve = None
+        self.pending = 0
 
     # drive the pins to their idle levels
     def idle(self):
@@ -73,6 +77,21 @@ class Plant:
         self.offset_step_hz = step_hz_per_cycle
         self.offset_limit_hz = limit_hz
 
+    def aperture(self, seed):
+        """Place every feedback edge on the next reference edge, 1 ps before or after it as a seeded generator draws.
+
+        One reference edge in four is a clk_ref rise, so the synchronisers take the new count or the old one at
+        random, as a locked loop whose feedback edge sits in their aperture would make them."""
+        self.resolve = random.Random(seed)
+
+    async def _feedback(self, n):
+        for k in range(n):
+            if k:
+                await Timer(100, "ps")
+            self.fb_div = (self.fb_div + 1) % 4
+            self.dut.fb_q0.value = 1 if self.fb_div in (1, 2) else 0
+            self.dut.fb_q1.value = 1 if self.fb_div in (2, 3) else 0
+
     async def wait(self, ref_cycles):
         await Timer(round(ref_cycles * self.tref_ps), "ps")
 
@@ -90,6 +109,13 @@ class Plant:
         self.t0_ps = get_sim_time("ps") + t_ref
         while True:
             t = self.t0_ps + self.cycle * t_ref
+
+            # pass the feedback edges held for this reference edge, before it or after it
+            late = self.pending and self.resolve.random() < 0.5
+            if self.pending and not late:
+                await self._at(t - APERTURE_PS)
+                await self._feedback(self.pending)
+                self.pending = 0
             await self._at(t)
 
             # step the reference divider
@@ -106,6 +132,10 @@ class Plant:
             if not self.ref_on and t - self.last_edge_ps >= REF_OK_NS * 1e3:
                 self.ref_ok = 0
             d.ref_ok.value = self.ref_ok
+            if late:
+                await self._at(t + APERTURE_PS)
+                await self._feedback(self.pending)
+                self.pending = 0
 
             # read the logic's requests
             await self._at(t + READ_AT * t_ref)
@@ -138,12 +168,9 @@ class Plant:
                 cur = self.sim.fb_cycles
                 n = cur - self.fb_prev if cur > self.fb_prev else 0
                 self.fb_prev = cur
-                if n and fb_en:
+                if n and fb_en and self.resolve:
+                    self.pending += n
+                elif n and fb_en:
                     await self._at(t + frac * t_ref)
-                    for k in range(n):
-                        if k:
-                            await Timer(100, "ps")
-                        self.fb_div = (self.fb_div + 1) % 4
-                        d.fb_q0.value = 1 if self.fb_div in (1, 2) else 0
-                        d.fb_q1.value = 1 if self.fb_div in (2, 3) else 0
+                    await self._feedback(n)
             self.cycle += 1

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 SCENARIOS = ["reset_x", "coldstart", "ref_loss", "relock_holdover", "relock_search", "temp_ramp", "slow_slip",
              "far_280", "far_330", "half_rate", "beyond_low", "beyond_high", "edge_300", "edge_312",
              "slip_loss", "en_regs", "rst_mid_search", "en_low_start",
-             "nearest_neighbour", "nearest_trial", "slip_fast", "slip_slow"]
+             "nearest_neighbour", "nearest_trial", "slip_fast", "slip_slow", "aperture"]
 
 
 def outcome(xml):

@@ -3,7 +3,7 @@ import os
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer, ValueChange, with_timeout
+from cocotb.triggers import FallingEdge, RisingEdge, SimTimeoutError, Timer, ValueChange, with_timeout
 from cocotb.utils import get_sim_time
 
 from model.loop import fvco_hz
@@ -16,6 +16,9 @@ OUT = os.environ.get("LOGIC_OUT")
 COLDSTART_US = 10.0     # the specification's cold-start limit
 EDGE_V = 0.03           # a window end's band: vwin's 20 mV hysteresis and its threshold's spread
 WINDOW_REF = 4 * 84     # one lock window in reference cycles
+APERTURE_SEED = 5       # the synchronisers' resolution in the aperture scenario
+APERTURE_STARTS = 8
+S_QUAL = 4              # grelock_seq's qualifying state
 A_CTRL, A_BAND, A_STATUS, A_WINLEN, A_DIFF = range(5)
 ST_LOST, ST_REF, ST_OOR, ST_DRIFT, ST_DONE = (1 << k for k in range(1, 6))
 OUTPUTS = ["ack", "rdata", "b0", "b1", "b2", "b3", "pd_en", "hold", "fb_rst", "fb_en",
@@ -494,11 +497,46 @@ async def dead_slip(dut, offset):
 
 @cocotb.test()
 async def slip_fast(dut):
-    """Detector current at zero, oscillator 0.1% fast: vctrl inside the window, locked never rises."""
-    await dead_slip(dut, 0.001)
+    """Detector current at zero, oscillator 0.3% fast: vctrl inside the window, locked never rises."""
+    await dead_slip(dut, 0.003)
 
 
 @cocotb.test()
 async def slip_slow(dut):
-    """Detector current at zero, oscillator 0.1% slow: vctrl inside the window, locked never rises."""
-    await dead_slip(dut, -0.001)
+    """Detector current at zero, oscillator 0.3% slow: vctrl inside the window, locked never rises."""
+    await dead_slip(dut, -0.003)
+
+
+async def steady_moves(dut, moves):
+    """Record how far the count moved over each steady span that ends."""
+    seq = dut.u_seq
+    while True:
+        await RisingEdge(dut.clk_ref)
+        if int(seq.st.value) == S_QUAL and int(seq.wend.value) and int(seq.qwin.value):
+            moves.append(seq.acc.value.to_signed() - seq.acc_ref.value.to_signed())
+
+
+@cocotb.test()
+async def aperture(dut):
+    """Feedback edges on the clk_ref edge, resolved either way: every start locks at its first release and holds."""
+    plant = await start(dut)
+    plant.aperture(APERTURE_SEED)
+    oor = Watch(dut.out_of_range)
+    pd_en = Watch(dut.pd_en)
+    moves = []
+    cocotb.start_soon(steady_moves(dut, moves))
+    for attempt in range(1, APERTURE_STARTS + 1):
+        t0 = now_us()
+        try:
+            await lock(dut, plant)
+        except SimTimeoutError:
+            check(False, f"start {attempt}: not locked within {COLDSTART_US:g} us")
+        releases = sum(1 for t, v in pd_en.changes if v == "1" and t >= t0)
+        check(releases == 1, f"start {attempt}: locked after {releases} releases")
+        locked = Watch(dut.locked)
+        await plant.wait(2 * WINDOW_REF)
+        check(not locked.fell(), f"start {attempt}: locked fell")
+        pins(dut, locked=1, out_of_range=0)
+        await access(dut, A_CTRL, 0x05)
+    check(not oor.rose(), "out_of_range rose")
+    note(f"aperture: {APERTURE_STARTS} starts, the count moved by {moves} over the steady spans")
