@@ -22,6 +22,23 @@ set_input_delay [expr {$clk_period * 0.2}] -clock clk_ref [all_inputs -no_clocks
 set_output_delay [expr {$clk_period * 0.2}] -clock clk_ref [all_outputs]
 set_load 0.01 [all_outputs]
 
+# retime's clock
+# ref_e is refrx's early tap of the reference, at fref, and the reference div4 makes clk_ref from the same edges.
+# ref_e's rise leads clk_ref's at the logic's pin by 0.29 (fast), 0.42 (typ), 0.61 (slow_cold) and 0.63 ns (slow),
+# from flow/ref_e.sp (refrx, the div4 and retime with grelock_core's loads at 312.5 MHz). The early latency takes the
+# largest lead with margin (setup) and the late one a lead below the least (hold). The flow propagates every
+# clock and then drops a virtual clock's network latency, so the lead is given as source latency.
+create_clock -name ref_e -period [expr {$clk_period / 4}]
+set_clock_latency -source -early -0.70 [get_clocks ref_e]
+set_clock_latency -source -late -0.25 [get_clocks ref_e]
+
+# Retime takes the release requests on the first ref_e rise after clk_ref's, so that all three release on one
+# reference cycle. In the same deck a request at retime's pin 0.10 (fast), 0.14 (typ, slow) and 0.23 ns (slow_cold)
+# ahead of that rise left the outputs undelayed, and none after it was taken on it. These replace the clk_ref
+# delays above with a 0.3 ns setup and no hold.
+set_output_delay -max 0.3 -clock ref_e [get_ports {pd_en hold fb_rst}]
+set_output_delay -min 0 -clock ref_e [get_ports {pd_en hold fb_rst}]
+
 # Asserted at any time and released through grelock_rsync, so only the release is timed.
 set_false_path -from [get_ports {rst_n en ref_ok}]
 

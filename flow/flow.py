@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 STEPS = ["synth", "floorplan", "place", "cts", "route", "finish"]
 CORNERS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
-CORES = 3
+# FLOW_CORES caps the flow and DRC where the machine is shared
+CORES = int(os.environ.get("FLOW_CORES", "3"))
 
 
 def worst_slack(text, kind):

@@ -129,7 +129,8 @@ own simulation with seed 1, and the bench prints scenario_failures, coldstart_us
 | slip_loss | the oscillator moved 150 MHz while locked: lost lock, locked again |
 | en_regs, en_low_start, rst_mid_search | enable through ctrl and through en, reset during the search |
 | nearest_neighbour, nearest_trial | the search ends on the nearer band |
-| slip_fast, slip_slow | the detector's current held at zero with the oscillator 0.1% off: locked never rises, out_of_range |
+| slip_fast, slip_slow | the detector's current held at zero with the oscillator 0.3% off: locked never rises, out_of_range |
+| aperture | every feedback edge on a reference edge, taken before or after it at random: eight starts, each locked at its first release and held over two windows, out_of_range never |
 
 ## Block decks
 

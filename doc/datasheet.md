@@ -91,8 +91,9 @@ feedback counts (0.3% a count at W = 84), and a clk_ref cycle is 12.8 to 13.3 ns
 | dividers held, then released with hold and pd_en on a reference edge | fb_rst, then pd_en | 6 + 1 |
 | qualification | closed loop | W/2, then 255 |
 
-locked rises when the count difference is within +-2 after W/2, has not moved after the next 255 cycles (so any slip
-of 0.1% or more fails) and vctrl stayed inside the window.
+locked rises when the count difference is within +-2 after W/2, has moved by at most one count after the next 255
+cycles (so a slip of 0.2% or more fails) and vctrl stayed inside the window. The one count allows for a feedback edge
+in the synchronisers' aperture.
 
 | event | response | time |
 |---|---|---|

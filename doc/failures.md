@@ -129,6 +129,11 @@ with a commit is where the failure was seen.
   Fix: the sink inverter's pull-up narrowed, -3.6% at slow_cold.
 - **A loop slipping by 0.1% read as locked** (slip_fast, slip_slow at 1eb2f4d). +-2 over 672 counts passes slips
   under 0.45%. Fix: a W/2 window then a 255-cycle steady span whose count must not move; cold start 6.57 to 8.26 us.
+- **The steady span's exact count failed a locked loop** (design review DR-43, the aperture scenario on the RTL of
+  4a28d27). In lock a feedback edge that lands in the synchronisers' aperture moves the count by one at random, and
+  the fixed-phase release repeats that phase at every attempt, so a locked loop fails about half its
+  qualifications. Fix: the steady span's count may move by one count either way. A slip of 0.2% or more still moves
+  it by two, and the slip scenarios run at 0.3%.
 - **vwin bench's operating point only by the transient fallback at fast.** Newton from 0 V misses the hysteresis
   state. Fix: the comparators' nodes set near their state at 1.2 V, 1000 iterations (crossing run 14).
 
@@ -355,6 +360,11 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   to 33.7% (M1.j to M5.j, 35%). Every other rule read 0. The kit's filler script added nothing, because it fills only
   inside a seal ring. Fix: none on the block. The flow bench counts the deck without its density rules and prints
   the bare block's density count beside it, so the chip's fill, inside its seal ring, must meet those rules.
+
+- **The release outputs timed against clk_ref only** (design review DR-44). pd_en, hold and fb_rst had the 2.56 ns
+  output delay of every output, so STA accepted them up to 10.24 ns after clk_ref's rise, while retime takes them on
+  the next ref_e rise, 2.6 to 2.9 ns after it. Fix: a virtual clock ref_e at fref, with ref_e's lead on clk_ref
+  (0.29 to 0.63 ns over the corners, flow/ref_e.sp) as source latency, and retime's setup as the outputs' delay.
 
 ## The jitter estimate (benches/jitter.py)
 

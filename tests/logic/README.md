@@ -22,9 +22,18 @@ nearer) or a quarter of the way (nearest_trial, band k stays). The band on b0..b
 must be the nearest at vmid.
 
 Two scenarios check the count threshold. The plant holds the detector's current at zero, so vctrl stays at vmid
-inside the window, and places the oscillator 0.1% fast (slip_fast) or slow (slip_slow) in the lock band.
+inside the window, and places the oscillator 0.3% fast (slip_fast) or slow (slip_slow) in the lock band.
 locked must never rise and vwin must never fire, so only the count can hold locked low. The logic then raises
 out_of_range after four releases in the lock band.
+
+## Feedback edges in the synchronisers' aperture
+
+A locked loop can place a feedback edge on clk_ref's rise, and the synchronisers then take the old count or the new
+one. In the aperture scenario the plant holds every feedback edge for the next reference edge and passes it 1 ps
+before or after that edge, as a generator with a fixed seed draws. One reference edge in four is a clk_ref rise, so
+each count the logic reads can be one short at random. The logic is started eight times through ctrl.restart. Each
+start must lock at its first release and stay locked over two windows, and out_of_range must never rise. The bench
+notes how far the count moved over each steady span (one count either way at seed 5).
 
 These four scenarios were run on scratch copies of the tree with one change each, none of them committed
 (`.venv/bin/python tests/logic/run.py` on each copy, commit 4a28d27):
@@ -39,3 +48,13 @@ These four scenarios were run on scratch copies of the tree with one change each
 | tests/faults/locked_kept_on_ref_loss.patch applied | ref_loss |
 
 Every other scenario passed on each copy. On the real RTL every scenario passes.
+
+These copies of commit c50405b ran the scenarios named in the table alone:
+
+| change | scenario | result |
+|---|---|---|
+| the steady span's exact count (rtl/grelock_seq.sv of 4a28d27) | aperture | fail, start 3 not locked within 10 us |
+| the steady span's exact count | coldstart | pass |
+| lock threshold +-40 counts, the steady span's one count unchanged | slip_fast, slip_slow | pass (the steady span alone holds locked low) |
+| lock threshold +-40 counts, the steady span's one count unchanged | slip_loss | fail |
+| slip_fast and slip_slow at 0.1% | slip_fast, slip_slow | fail, locked rose |
