@@ -34,8 +34,8 @@ set_clock_latency -source -late -0.25 [get_clocks ref_e]
 
 # Retime takes the release requests on the first ref_e rise after clk_ref's, so that all three release on one
 # reference cycle. In the same deck a request at retime's pin 0.10 (fast), 0.14 (typ, slow) and 0.23 ns (slow_cold)
-# ahead of that rise left the outputs undelayed, and none after it was taken on it. These replace the clk_ref
-# delays above with a 0.3 ns setup and no hold.
+# ahead of that rise left the outputs undelayed, and at typ no request up to 0.22 ns after it was taken on it. These
+# replace the clk_ref delays above with a 0.3 ns setup and no hold.
 set_output_delay -max 0.3 -clock ref_e [get_ports {pd_en hold fb_rst}]
 set_output_delay -min 0 -clock ref_e [get_ports {pd_en hold fb_rst}]
 
