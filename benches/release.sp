@@ -13,7 +13,20 @@ vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 
 * drive the reference through the SoC driver's 200 Ohm with 100 ps edges
-vref ref_src 0 pulse(0 {vdd} 0 100p 100p {tref/2-100p} {tref})
+* A stop run holds the reference from tcut on, low after the third fall or high after the third rise, and asks the
+* stop at treq, 2 ns after the third fall.
+.param stop = 0
+.param tcut = {stop == 1 ? 2.5*tref+100p : (stop == 2 ? 2*tref+100p : 1)}
+.param level_held = {stop == 2 ? vdd : 0}
+.param treq = {stop == 0 ? 1 : 2.5*tref+2n}
+.func level(t, v) {t >= tcut ? level_held : v}
+vref ref_src 0 pwl(0 0 100p {level(100p, vdd)} {tref/2} {level(tref/2, vdd)} {tref/2+100p} {level(tref/2+100p, 0)}
++ {tref} {level(tref, 0)} {tref+100p} {level(tref+100p, vdd)} {1.5*tref} {level(1.5*tref, vdd)}
++ {1.5*tref+100p} {level(1.5*tref+100p, 0)} {2*tref} {level(2*tref, 0)} {2*tref+100p} {level(2*tref+100p, vdd)}
++ {2.5*tref} {level(2.5*tref, vdd)} {2.5*tref+100p} {level(2.5*tref+100p, 0)} {3*tref} {level(3*tref, 0)}
++ {3*tref+100p} {level(3*tref+100p, vdd)} {3.5*tref} {level(3.5*tref, vdd)} {3.5*tref+100p} {level(3.5*tref+100p, 0)}
++ {4*tref} {level(4*tref, 0)} {4*tref+100p} {level(4*tref+100p, vdd)} {4.5*tref} {level(4.5*tref, vdd)}
++ {4.5*tref+100p} {level(4.5*tref+100p, 0)} {5*tref} {level(5*tref, 0)})
 rref ref_src ref_in 200
 
 * drive the chain at 16 fref through the oscillator's emitter followers (35 Ohm)
@@ -22,10 +35,11 @@ vin src_n 0 sin(1.6 -0.25 {16*fref} 0 0 {ph})
 rip src_p in_p 35
 rin src_n in_n 35
 
-* request the release half a reference cycle before the third ref_p rise, from the logic's outputs (1 kOhm)
-vpd pd_en_src 0 pwl(0 0 {1.5*tref} 0 {1.5*tref+100p} {vdd})
-vho hold_src 0 pwl(0 {vdd} {1.5*tref} {vdd} {1.5*tref+100p} 0)
-vrs fb_rst_src 0 pwl(0 {vdd} {1.5*tref} {vdd} {1.5*tref+100p} 0)
+* request the release half a reference cycle before the third ref_p rise, and a stop run's stop, from the logic's
+* outputs (1 kOhm)
+vpd pd_en_src 0 pwl(0 0 {1.5*tref} 0 {1.5*tref+100p} {vdd} {treq} {vdd} {treq+100p} 0)
+vho hold_src 0 pwl(0 {vdd} {1.5*tref} {vdd} {1.5*tref+100p} 0 {treq} 0 {treq+100p} {vdd})
+vrs fb_rst_src 0 pwl(0 {vdd} {1.5*tref} {vdd} {1.5*tref+100p} 0 {treq} 0 {treq+100p} {vdd})
 rpd pd_en_src pd_en_req 1k
 rho hold_src hold_req 1k
 rrs fb_rst_src fb_rst_req 1k
@@ -110,12 +124,64 @@ let ph_max = 0
 let spread_max = 0
 let open_max = 0
 let stress_peak = 0
-foreach p 0 45 90 135 180 225 270 315
-  alterparam ph=$p
+let stop_low = 0
+let stop_high = 0
+foreach p 0 45 90 135 180 225 270 315 stop_low stop_high
+  * pick the run: a release at an oscillator phase, or a stop with the reference held low or high
+  set stop_run = 0
+  strcmp is_low $p stop_low
+  strcmp is_high $p stop_high
+  if $is_low = 0
+    set stop_run = 1
+  end
+  if $is_high = 0
+    set stop_run = 2
+  end
+  if $stop_run = 0
+    alterparam ph=$p
+  else
+    alterparam ph=0
+  end
+  alterparam stop=$stop_run
   reset
-  tran 4p 12n
+  if $stop_run = 0
+    tran 4p 12n
+  else
+    tran 4p 13n
+  end
   meas tran vdd_v avg v(vdd)
   let vh = vdd_v/2
+  let v_hi = 0.9*vdd_v
+  let v_lo = 0.1*vdd_v
+
+  if $stop_run > 0
+    * time each retime output from the request at the logic pin's source to its last crossing of 0.9 vdd (0.1 vdd
+    * for pd_en); an output that ends on the wrong side, or last crosses before the request, reads 99 ns
+    meas tran treq when v(hold_src)=$&vh rise=1
+    let t_last = 0
+    foreach n xrt.q1 xrt.q2 xrt.q3 hold fb_rst pd_en
+      let t_n = 0
+      let end_v = v($n)[length(v($n))-1]
+      strcmp is_pd_en $n pd_en
+      if $is_pd_en = 0
+        if end_v lt v_lo
+          meas tran t_n when v($n)=$&v_lo fall=LAST
+        end
+      else
+        if end_v gt v_hi
+          meas tran t_n when v($n)=$&v_hi rise=LAST
+        end
+      end
+      let delay = t_n - treq
+      if delay lt 0
+        let delay = 99e-9
+      end
+      let v = 1e9*delay
+      echo "# $p: $n settled $&v ns after the request"
+      let t_last = max(t_last, delay)
+    end
+    let $p = 1e9*t_last
+  else
 
   * find the releasing ref_p rise at the detector and the first feedback rise after it
   meas tran tr2 when v(ref_p)=$&vh rise=2
@@ -137,6 +203,7 @@ foreach p 0 45 90 135 180 225 270 315
   let spread = max(max(tpd, tho), trs) - min(min(tpd, tho), trs)
   let spread_max = max(spread_max, spread)
   let open_max = max(open_max, tsw - tho)
+  end
 
   * check the retime devices
   * Each word is one pair of terminals of a retime device (gate to drain, source and body, drain to source), as
@@ -147,33 +214,37 @@ foreach p 0 45 90 135 180 225 270 315
 + abs(v(hold)-v(xrt.o2)) abs(v(hold_req)) abs(v(hold_req)-v(vdd)) abs(v(hold_req)-v(xrt.a2b))
 + abs(v(hold_req)-v(xrt.xf2.ma)) abs(v(pd_en)) abs(v(pd_en)-v(vdd)) abs(v(pd_en)-v(xrt.o1b)) abs(v(pd_en_req))
 + abs(v(pd_en_req)-v(vdd)) abs(v(pd_en_req)-v(xrt.a1)) abs(v(pd_en_req)-v(xrt.ck)) abs(v(pd_en_req)-v(xrt.ckb))
-+ abs(v(pd_en_req)-v(xrt.q1)) abs(v(pd_en_req)-v(xrt.xf1.ma)) abs(v(ref_e)) abs(v(ref_e)-v(vdd))
-+ abs(v(ref_e)-v(xrt.ck1)) abs(v(ref_e)-v(xrt.ckb1)) abs(v(vdd)) abs(v(vdd)-v(xrt.a1)) abs(v(vdd)-v(xrt.a2b))
-+ abs(v(vdd)-v(xrt.a3b)) abs(v(vdd)-v(xrt.ck)) abs(v(vdd)-v(xrt.ck1)) abs(v(vdd)-v(xrt.ckb)) abs(v(vdd)-v(xrt.ckb1))
-+ abs(v(vdd)-v(xrt.o1)) abs(v(vdd)-v(xrt.o1b)) abs(v(vdd)-v(xrt.o2)) abs(v(vdd)-v(xrt.o3)) abs(v(vdd)-v(xrt.q1))
-+ abs(v(vdd)-v(xrt.q2)) abs(v(vdd)-v(xrt.q3)) abs(v(vdd)-v(xrt.xf1.ma)) abs(v(vdd)-v(xrt.xf1.mab))
-+ abs(v(vdd)-v(xrt.xf2.ma)) abs(v(vdd)-v(xrt.xf2.mab)) abs(v(vdd)-v(xrt.xf3.ma)) abs(v(vdd)-v(xrt.xf3.mab))
++ abs(v(pd_en_req)-v(xrt.q1)) abs(v(pd_en_req)-v(xrt.xf1.ma)) abs(v(pd_en_req)-v(xrt.xf1.qk)) abs(v(ref_e))
++ abs(v(ref_e)-v(vdd)) abs(v(ref_e)-v(xrt.ck1)) abs(v(ref_e)-v(xrt.ckb1)) abs(v(vdd)) abs(v(vdd)-v(xrt.a1))
++ abs(v(vdd)-v(xrt.a2b)) abs(v(vdd)-v(xrt.a3b)) abs(v(vdd)-v(xrt.ck)) abs(v(vdd)-v(xrt.ck1)) abs(v(vdd)-v(xrt.ckb))
++ abs(v(vdd)-v(xrt.ckb1)) abs(v(vdd)-v(xrt.o1)) abs(v(vdd)-v(xrt.o1b)) abs(v(vdd)-v(xrt.o2)) abs(v(vdd)-v(xrt.o3))
++ abs(v(vdd)-v(xrt.q1)) abs(v(vdd)-v(xrt.q2)) abs(v(vdd)-v(xrt.q3)) abs(v(vdd)-v(xrt.xf1.ma))
++ abs(v(vdd)-v(xrt.xf1.mab)) abs(v(vdd)-v(xrt.xf1.qk)) abs(v(vdd)-v(xrt.xf2.ma)) abs(v(vdd)-v(xrt.xf2.mab))
++ abs(v(vdd)-v(xrt.xf2.qk)) abs(v(vdd)-v(xrt.xf3.ma)) abs(v(vdd)-v(xrt.xf3.mab)) abs(v(vdd)-v(xrt.xf3.qk))
 + abs(v(xrt.a1)) abs(v(xrt.a1)-v(xrt.xf1.ma)) abs(v(xrt.a2b)) abs(v(xrt.a2b)-v(xrt.ck)) abs(v(xrt.a2b)-v(xrt.ckb))
-+ abs(v(xrt.a2b)-v(xrt.q2)) abs(v(xrt.a2b)-v(xrt.xf2.ma)) abs(v(xrt.a3b)) abs(v(xrt.a3b)-v(xrt.ck))
-+ abs(v(xrt.a3b)-v(xrt.ckb)) abs(v(xrt.a3b)-v(xrt.q3)) abs(v(xrt.a3b)-v(xrt.xf3.ma)) abs(v(xrt.ck))
-+ abs(v(xrt.ck)-v(xrt.ck1)) abs(v(xrt.ck)-v(xrt.q1)) abs(v(xrt.ck)-v(xrt.q2)) abs(v(xrt.ck)-v(xrt.q3))
-+ abs(v(xrt.ck)-v(xrt.xf1.ma)) abs(v(xrt.ck)-v(xrt.xf1.mab)) abs(v(xrt.ck)-v(xrt.xf2.ma))
-+ abs(v(xrt.ck)-v(xrt.xf2.mab)) abs(v(xrt.ck)-v(xrt.xf3.ma)) abs(v(xrt.ck)-v(xrt.xf3.mab)) abs(v(xrt.ck1))
-+ abs(v(xrt.ckb)) abs(v(xrt.ckb)-v(xrt.ckb1)) abs(v(xrt.ckb)-v(xrt.q1)) abs(v(xrt.ckb)-v(xrt.q2))
-+ abs(v(xrt.ckb)-v(xrt.q3)) abs(v(xrt.ckb)-v(xrt.xf1.ma)) abs(v(xrt.ckb)-v(xrt.xf1.mab)) abs(v(xrt.ckb)-v(xrt.xf2.ma))
-+ abs(v(xrt.ckb)-v(xrt.xf2.mab)) abs(v(xrt.ckb)-v(xrt.xf3.ma)) abs(v(xrt.ckb)-v(xrt.xf3.mab)) abs(v(xrt.ckb1))
-+ abs(v(xrt.o1)) abs(v(xrt.o1)-v(xrt.o1b)) abs(v(xrt.o1)-v(xrt.q1)) abs(v(xrt.o1b)) abs(v(xrt.o2))
-+ abs(v(xrt.o2)-v(xrt.q2)) abs(v(xrt.o3)) abs(v(xrt.o3)-v(xrt.q3)) abs(v(xrt.q1)) abs(v(xrt.q1)-v(xrt.xf1.mab))
-+ abs(v(xrt.q2)) abs(v(xrt.q2)-v(xrt.xf2.mab)) abs(v(xrt.q3)) abs(v(xrt.q3)-v(xrt.xf3.mab)) abs(v(xrt.xf1.ma))
-+ abs(v(xrt.xf1.ma)-v(xrt.xf1.mab)) abs(v(xrt.xf1.mab)) abs(v(xrt.xf2.ma)) abs(v(xrt.xf2.ma)-v(xrt.xf2.mab))
-+ abs(v(xrt.xf2.mab)) abs(v(xrt.xf3.ma)) abs(v(xrt.xf3.ma)-v(xrt.xf3.mab)) abs(v(xrt.xf3.mab))
++ abs(v(xrt.a2b)-v(xrt.q2)) abs(v(xrt.a2b)-v(xrt.xf2.ma)) abs(v(xrt.a2b)-v(xrt.xf2.qk)) abs(v(xrt.a3b))
++ abs(v(xrt.a3b)-v(xrt.ck)) abs(v(xrt.a3b)-v(xrt.ckb)) abs(v(xrt.a3b)-v(xrt.q3)) abs(v(xrt.a3b)-v(xrt.xf3.ma))
++ abs(v(xrt.a3b)-v(xrt.xf3.qk)) abs(v(xrt.ck)) abs(v(xrt.ck)-v(xrt.ck1)) abs(v(xrt.ck)-v(xrt.q1))
++ abs(v(xrt.ck)-v(xrt.q2)) abs(v(xrt.ck)-v(xrt.q3)) abs(v(xrt.ck)-v(xrt.xf1.ma)) abs(v(xrt.ck)-v(xrt.xf1.mab))
++ abs(v(xrt.ck)-v(xrt.xf2.ma)) abs(v(xrt.ck)-v(xrt.xf2.mab)) abs(v(xrt.ck)-v(xrt.xf3.ma))
++ abs(v(xrt.ck)-v(xrt.xf3.mab)) abs(v(xrt.ck1)) abs(v(xrt.ckb)) abs(v(xrt.ckb)-v(xrt.ckb1)) abs(v(xrt.ckb)-v(xrt.q1))
++ abs(v(xrt.ckb)-v(xrt.q2)) abs(v(xrt.ckb)-v(xrt.q3)) abs(v(xrt.ckb)-v(xrt.xf1.ma)) abs(v(xrt.ckb)-v(xrt.xf1.mab))
++ abs(v(xrt.ckb)-v(xrt.xf2.ma)) abs(v(xrt.ckb)-v(xrt.xf2.mab)) abs(v(xrt.ckb)-v(xrt.xf3.ma))
++ abs(v(xrt.ckb)-v(xrt.xf3.mab)) abs(v(xrt.ckb1)) abs(v(xrt.o1)) abs(v(xrt.o1)-v(xrt.o1b)) abs(v(xrt.o1)-v(xrt.q1))
++ abs(v(xrt.o1)-v(xrt.xf1.qk)) abs(v(xrt.o1b)) abs(v(xrt.o2)) abs(v(xrt.o2)-v(xrt.q2)) abs(v(xrt.o2)-v(xrt.xf2.qk))
++ abs(v(xrt.o3)) abs(v(xrt.o3)-v(xrt.q3)) abs(v(xrt.o3)-v(xrt.xf3.qk)) abs(v(xrt.q1)) abs(v(xrt.q1)-v(xrt.xf1.mab))
++ abs(v(xrt.q1)-v(xrt.xf1.qk)) abs(v(xrt.q2)) abs(v(xrt.q2)-v(xrt.xf2.mab)) abs(v(xrt.q2)-v(xrt.xf2.qk))
++ abs(v(xrt.q3)) abs(v(xrt.q3)-v(xrt.xf3.mab)) abs(v(xrt.q3)-v(xrt.xf3.qk)) abs(v(xrt.xf1.ma))
++ abs(v(xrt.xf1.ma)-v(xrt.xf1.mab)) abs(v(xrt.xf1.mab)) abs(v(xrt.xf1.qk)) abs(v(xrt.xf2.ma))
++ abs(v(xrt.xf2.ma)-v(xrt.xf2.mab)) abs(v(xrt.xf2.mab)) abs(v(xrt.xf2.qk)) abs(v(xrt.xf3.ma))
++ abs(v(xrt.xf3.ma)-v(xrt.xf3.mab)) abs(v(xrt.xf3.mab)) abs(v(xrt.xf3.qk))
     let pk = vecmax($e)
     if pk gt stress_peak
       let stress_peak = pk
       set stress_pair = $e
     end
   end
-  echo "# oscillator phase $p: retime's worst pair so far $stress_pair at $&stress_peak V"
+  echo "# run $p: retime's worst pair so far $stress_pair at $&stress_peak V"
 end
 let v = ph_min
 echo release_phase_min_deg = $&v
@@ -186,5 +257,7 @@ let v = 1e9*open_max
 echo hold_open_ns = $&v
 let v = 1.32 - stress_peak
 echo stress_margin_v = $&v
+echo stop_low_ns = $&stop_low
+echo stop_high_ns = $&stop_high
 .endc
 .end

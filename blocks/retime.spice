@@ -68,8 +68,15 @@ xmsn ma a gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 * slave, open while ck is high: q = not ma, pulled high at once by a
 xt2n mab ck q gnd sg13_lv_nmos w=0.7u l=0.13u
 xt2p mab ckb q vdd sg13_lv_pmos w=1.4u l=0.13u
+
+* keep q, cut while a stop is requested
+* With ck low the slave is shut and only xqsp sets q, which loses to a full keeper: xqcn cuts the keeper's pull-down
+* while a is high, and xqcp holds the cut node at vdd so it never floats.
 xqkp q qb vdd vdd sg13_lv_pmos w=0.15u l=0.5u            ; weak: the release pulls q low through it
-xqkn q qb gnd gnd sg13_lv_nmos w=0.15u l=0.13u           ; short: with it long the core's operating point failed at fast
+xqkn q qb qk gnd sg13_lv_nmos w=0.15u l=0.13u            ; short: with it long the core's operating point failed at fast
+xqcn qk ab gnd gnd sg13_lv_nmos w=0.5u l=0.13u             ; wide: the keeper keeps most of its strength
+xqcp qk ab vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xcqk qk gnd cap_cmim w=1.5u l=1.5u                         ; 3.4 fF: without it ab's rise kicks qk 0.1 V over vdd
 xqsp q ab vdd vdd sg13_lv_pmos w=0.3u l=0.13u              ; small: ab's edge couples little into q
 
 .ends retime_flop
