@@ -116,52 +116,160 @@ def model_point(ci_run, corner):
     return p, path
 
 
-def holdover_deck(c, v_lock, c_vco, fb_high, nodesets=(), op_only=False):
-    """The detector off and the filter with vctrl's loads, started at the lock voltage, over T_HOLD: the reference
-    stopped low at refrx's outputs, the divider chain held in reset at its fixed state, pd_en and hold low."""
-    fb = (params.FB_CM + params.FB_SWING, params.FB_CM - params.FB_SWING)
-    if not fb_high:
-        fb = fb[::-1]
+RELEASE_DECK = os.path.join(ROOT, "benches", "release.sp")
+LOSS_CYCLES = 6              # reference cycles before the loss
+T_LOSS_RUN = 25e-9           # the loss run after the last reference edge: ref_ok's fall, the stop and the settling
+LOSS_STEP = 4e-12
+# retime's hold flop released: with its clock stopped it holds either state, and gmin stepping at the operating
+# point found it set (hold high, the filter tied to vmid) with the reference held high
+HOLD_RELEASED = ".ic v(xrt.q2)=0 v(xrt.xf2.ma)={vdd}"
+HOLD_FORCED = ["vfq2 xrt.q2 0 0", "vfma xrt.xf2.ma 0 {vdd}"]
+
+
+def release_nodesets(keep):
+    """The release deck's .nodeset terms for the nodes whose names pass keep(name)."""
+    import re
+    terms = []
+    for line in open(RELEASE_DECK):
+        if line.startswith(".nodeset"):
+            terms += [t for t in re.findall(r"v\(([a-z_0-9.]+)\)=(\S+)", line) if keep(t[0])]
+    if not terms:
+        raise OSError(f"no node set in {RELEASE_DECK}")
+    return [".nodeset " + " ".join(f"v({n})={v}" for n, v in terms[k:k + 6]) for k in range(0, len(terms), 6)]
+
+
+def logic_gates():
+    """The logic's asynchronous gating of ref_ok, in kit transistors: pd_en = pd_en_q and ref_ok, fb_rst = fb_rst_q
+    or not ref_ok, each behind a logic pin's 1 kOhm; hold follows hold_q alone."""
+    return [
+        "xga1p pd_na pd_en_q vdd vdd sg13_lv_pmos w=1u l=0.13u", "xga2p pd_na ref_ok vdd vdd sg13_lv_pmos w=1u l=0.13u",
+        "xga1n pd_na pd_en_q pd_nm 0 sg13_lv_nmos w=1u l=0.13u", "xga2n pd_nm ref_ok 0 0 sg13_lv_nmos w=1u l=0.13u",
+        "xga3p pd_out pd_na vdd vdd sg13_lv_pmos w=1u l=0.13u", "xga3n pd_out pd_na 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+        "xgo1p rs_out fb_rst_qb vdd vdd sg13_lv_pmos w=1u l=0.13u",
+        "xgo2p rs_out ref_ok vdd vdd sg13_lv_pmos w=1u l=0.13u",
+        "xgo1n rs_out fb_rst_qb rs_nm 0 sg13_lv_nmos w=1u l=0.13u", "xgo2n rs_nm ref_ok 0 0 sg13_lv_nmos w=1u l=0.13u",
+        f"rpd pd_out pd_en_req {R_LOGIC}", f"rrs rs_out fb_rst_req {R_LOGIC}", f"rho hold_q hold_req {R_LOGIC}"]
+
+
+def holdover_top(c, c_vco):
+    """refrx, retime, the detector, the filter and vwin as in grelock_core, with the core's loads."""
     route = params.route_capacitance
-    lines = [
-        # drive the detector's inputs through their sources' resistances
-        "vsrp srp 0 0", f"vsrn srn 0 {c.vdd}", f"vsfp sfp 0 {fb[0]}", f"vsfn sfn 0 {fb[1]}",
-        "vsen sen 0 0", "vshold shold 0 0", f"vswen swen 0 {c.vdd}",
-        f"rrp srp ref_p {R_RX}", f"rrn srn ref_n {R_RX}", f"rfp sfp fb_p {R_FB}", f"rfn sfn fb_n {R_FB}",
-        f"ren sen en {R_LOGIC}", f"rhold shold hold {R_LOGIC}", f"rwen swen wen {R_LOGIC}",
-        # hold the loop's charge
-        "xpd ref_p ref_n fb_p fb_n en icp vdd vcc 0 pd",
+    return [
+        "xrx ref_in ref_p ref_n ref_e ref_ok vdd 0 refrx",
+        "xdref ref_p clk_ref ref_q1 vdd 0 div4",
+        "xrt ref_e pd_en_req hold_req fb_rst_req pd_en hold fb_rst vdd 0 retime",
+        "xpd ref_p ref_n fb_p fb_n pd_en icp vdd vcc 0 pd",
         "xlpf icp vctrl hold vcc 0 lpf",
-        f"vicp icp 0 {v_lock:.5f}" if op_only else "* icp free",
         "xvwin vctrl wen lo hi vdd vcc 0 vwin",
+        f"vswen swen 0 {c.vdd}", f"rwen swen wen {R_LOGIC}",
         f"clo lo 0 {C_VWIN_OUT}", f"chi hi 0 {C_VWIN_OUT}",
+        "cw_ref_p ref_p 0 20f", "cw_ref_n ref_n 0 12f", "cw_ref_e ref_e 0 12f", "cw_ok ref_ok 0 20f",
+        "cw_hold hold 0 8f", "cw_rst fb_rst 0 30f",
         f"cl_icp icp 0 {route('icp'):.4e}",
-        f"cl_vctrl vctrl 0 {route('vctrl') + c_vco:.4e}",
+        f"cl_vctrl vctrl 0 {route('vctrl') + c_vco:.4e}"]
+
+
+def reference_pwl(fref, vdd, high, cycles=LOSS_CYCLES):
+    """The reference with 100 ps edges, lost after `cycles` cycles: held high from its next rise or low from the
+    fall after it. Returns the source's points and the time of the last edge's end."""
+    tref, edge = 1 / fref, 100e-12
+    points = []
+    for k in range(cycles + 1):
+        t = k * tref
+        points += [(t, 0.0), (t + edge, vdd), (t + tref / 2, vdd), (t + tref / 2 + edge, 0.0)]
+    points = points[:-2] if high else points
+    return " ".join(f"{t:.5e} {v:g}" for t, v in points), points[-1][0]
+
+
+def loss_deck(c, fref, v_lock, c_vco, high, nodesets=()):
+    """The loss run: the loop released at a fixed phase as in the release deck, the detector on, then the reference
+    lost; refrx's ref_ok falls, the logic's gates request the stop and retime switches the detector off and resets
+    the divider chain. The filter starts at the lock voltage."""
+    tref = 1 / fref
+    ref, t_loss = reference_pwl(fref, c.vdd, high)
+    t_rel = 1.5 * tref
+    keep = lambda n: n.startswith(("xd1.", "xd2.", "xd3.", "xd4.", "d1", "d2", "d3", "fb_", "xdref.", "xrx."))
+    lines = [
+        # drive the reference, the chain and the logic's internal states
+        f"vref ref_src 0 pwl({ref})", "rref ref_src ref_in 200",
+        f"vip src_p 0 sin(1.6 0.25 {16 * fref:.6e} 0 0 0)", f"vin src_n 0 sin(1.6 -0.25 {16 * fref:.6e} 0 0 0)",
+        "rip src_p in_p 35", "rin src_n in_n 35",
+        f"vpdq pd_en_q 0 pwl(0 0 {t_rel:.5e} 0 {t_rel + 100e-12:.5e} {c.vdd})",
+        f"vrsq fb_rst_qb 0 pwl(0 0 {t_rel:.5e} 0 {t_rel + 100e-12:.5e} {c.vdd})",
+        "vhoq hold_q 0 0",
+        *logic_gates(), *holdover_top(c, c_vco),
+        "xd1 in_p in_n fb_rst d1p d1n vcc 0 div2_hbt",
+        "xd2 d1p d1n fb_rst d2p d2n vdd 0 div2_cml s=1",
+        "xd3 d2p d2n fb_rst d3p d3n vdd 0 div2_cml s=0.5",
+        "xd4 d3p d3n fb_rst fb_n fb_p vdd 0 div2_cml s=0.4",
+        "cw_d1p d1p 0 8f", "cw_d1n d1n 0 8f", "cw_d2p d2p 0 4f", "cw_d2n d2n 0 4f", "cw_d3p d3p 0 4f", "cw_d3n d3n 0 4f",
+        "cfb_p fb_p 0 42f", "cfb_n fb_n 0 42f",
+        # start stopped with hold low, the retime flop of hold released and the filter at the lock voltage
+        *(nodesets or release_nodesets(keep)), HOLD_RELEASED,
         f".ic v(vctrl)={v_lock:.5f} v(icp)={v_lock:.5f} v(xlpf.c1t)={v_lock:.5f}",
-        *nodesets,
-        ".options gmin=1e-11" if c.name == "fast" else "* gmin at its default",
-        ".options method=gear rshunt=1e12 abstol=1e-10 vntol=1e-5",
+        ".options gmin=1e-11 method=gear rshunt=1e12 abstol=1e-10 vntol=1e-5",
         ".control",
-        f"tran 1e-9 {T_HOLD:.3e} 0 10e-9",
-        "let dv = v(vctrl)[length(v(vctrl))-1]-v(vctrl)[0]",
-        "let dv1 = v(xlpf.c1t)[length(v(vctrl))-1]-v(xlpf.c1t)[0]",
-        "echo vctrl_move_v = $&dv",
-        "echo c1_move_v = $&dv1",
+        f"tran {LOSS_STEP:.0e} {t_loss + T_LOSS_RUN:.5e}",
+        "meas tran vdd_v avg v(vdd)",
+        "let v_lo = 0.1*vdd_v",
+        "let vh = 0.5*vdd_v",
+        "let t_ok = 0", "let t_off = 0",
+        "meas tran t_ok when v(ref_ok)=$&vh fall=LAST",
+        "meas tran t_off when v(pd_en)=$&v_lo fall=LAST",
+        "meas tran c1_at_off find v(xlpf.c1t) when v(pd_en)=$&v_lo fall=LAST",
+        "meas tran icp_at_off find v(icp) when v(pd_en)=$&v_lo fall=LAST",
+        "meas tran vctrl_at_off find v(vctrl) when v(pd_en)=$&v_lo fall=LAST",
+        f"meas tran c1_at_loss find v(xlpf.c1t) at={t_loss:.5e}",
+        f"meas tran icp_at_loss find v(icp) at={t_loss:.5e}",
+        f"meas tran vctrl_at_loss find v(vctrl) at={t_loss:.5e}",
+        "let last = length(v(vctrl))-1",
+        "let c1_end = v(xlpf.c1t)[last]", "let icp_end = v(icp)[last]", "let vctrl_end = v(vctrl)[last]",
+        "let pd_en_end = v(pd_en)[last]", "let hold_end = v(hold)[last]",
+        "let fb_diff_end = v(fb_p)[last]-v(fb_n)[last]",
+        *[f"echo {k} = $&{k}" for k in (
+            "t_ok", "t_off", "c1_at_loss", "icp_at_loss", "vctrl_at_loss", "c1_at_off", "icp_at_off", "vctrl_at_off",
+            "c1_end", "icp_end", "vctrl_end",
+            "pd_en_end", "hold_end", "fb_diff_end")],
+        f"echo t_loss = {t_loss:.6e}",
         ".endc"]
-    if op_only:
-        # the operating point with icp held, as .nodeset for the run: the run's own operating point failed in the
-        # detector's HBTs without it (typ), as the loop bench's core decks do
-        name = f"holdover_op_fb{'high' if fb_high else 'low'}"
-        lines = [x for x in lines if not x.startswith(".ic")]
-        lines[lines.index(".control") + 1:] = ["op", f"print all > {name}.txt", "let ileak = i(vicp)",
-                                               "echo ileak_a = $&ileak", ".endc"]
     return lines
 
 
-def detector_nodesets(c, v_lock, c_vco, fb_high, seed=()):
+def hold_deck(c, level_high, start, c_vco, fb_high, t_run, nodesets=()):
+    """The hold run: the reference held at its level, ref_ok low, the stop standing in retime, the divider chain's
+    reset levels on fb_p and fb_n behind the last divider's 6.25 kOhm, the filter from the loss run's end."""
+    fb = (params.FB_CM + params.FB_SWING, params.FB_CM - params.FB_SWING)
+    if not fb_high:
+        fb = fb[::-1]
+    lines = [
+        f"vref ref_src 0 {c.vdd if level_high else 0}", "rref ref_src ref_in 200",
+        f"vpdq pd_en_q 0 {c.vdd}", f"vrsq fb_rst_qb 0 {c.vdd}", "vhoq hold_q 0 0",
+        f"vsfp sfp 0 {fb[0]}", f"vsfn sfn 0 {fb[1]}", f"rfp sfp fb_p {R_FB}", f"rfn sfn fb_n {R_FB}",
+        *logic_gates(), *holdover_top(c, c_vco),
+        f".ic v(vctrl)={start['vctrl']:.6f} v(icp)={start['icp']:.6f} v(xlpf.c1t)={start['c1']:.6f}",
+        *nodesets, HOLD_RELEASED,
+        ".options gmin=1e-11" if c.name == "fast" else "* gmin at its default",
+        ".options method=gear rshunt=1e12 abstol=1e-10 vntol=1e-5",
+        ".control",
+        f"tran 1e-9 {t_run:.4e} 0 10e-9",
+        "let last = length(v(vctrl))-1",
+        "let c1_end = v(xlpf.c1t)[last]", "let icp_end = v(icp)[last]", "let vctrl_end = v(vctrl)[last]",
+        "let pd_en_max = vecmax(v(pd_en))",
+        "echo c1_end = $&c1_end", "echo icp_end = $&icp_end", "echo vctrl_end = $&vctrl_end",
+        "echo pd_en_max = $&pd_en_max",
+        ".endc"]
+    return lines
+
+
+def operating_nodesets(c, name, lines, v_icp):
+    """Every node of a deck's operating point with icp held at v_icp, as .nodeset for its run, and the current that
+    the detector and vwin draw from icp there. The run's own operating point with the filter set by .ic failed in
+    the detector's HBTs (typ), so the loop bench's core decks start the same way."""
     import re
-    name = f"holdover_op_fb{'high' if fb_high else 'low'}"
-    log = params.run_deck(c, name, holdover_deck(c, v_lock, c_vco, fb_high, seed, op_only=True), "grelock holdover")
+    op = [x for x in lines if not x.startswith(".ic")]
+    op[op.index(".control"):] = [f"vicp icp 0 {v_icp:.6f}", *HOLD_FORCED, ".control", "op", f"print all > {name}.txt",
+                                 "let ileak = i(vicp)", "echo ileak_a = $&ileak", ".endc"]
+    log = params.run_deck(c, name, op, "grelock holdover")
     text = open(os.path.join(c.dir, f"{name}.txt")).read()
     nodes = re.findall(r"^([a-z_0-9.]+) = (\S+)$", text, re.M)
     if sum(n.startswith("xpd.") for n, _ in nodes) < 50:
@@ -169,6 +277,14 @@ def detector_nodesets(c, v_lock, c_vco, fb_high, seed=()):
     sets = [f"v({n})={float(v):.4f}" for n, v in nodes if n not in ("icp", "vctrl", "xlpf.c1t")]
     leak = float(re.search(r"^ileak_a = (\S+)", log, re.M).group(1))
     return [".nodeset " + " ".join(sets[k:k + 8]) for k in range(0, len(sets), 8)], leak
+
+
+def filter_level(caps, c1, icp, vctrl):
+    """The filter's charge over its whole capacitance: the level that vctrl settles to once the detector is off."""
+    c1_f, c2_f, c3_f = caps
+    if min(caps) <= 0:
+        raise ValueError(f"the filter's capacitances must be positive, not {caps}")
+    return (c1_f * c1 + c2_f * icp + c3_f * vctrl) / (c1_f + c2_f + c3_f)
 
 
 def vco_draw_deck(c, band, v_lock):
@@ -188,49 +304,90 @@ def drift_ppm(dv_v, kvco_hz_per_v, f_out_hz):
     return dv_v * kvco_hz_per_v / f_out_hz * 1e6
 
 
+def echoed_all(log, names, where):
+    import re
+    out = {}
+    for k in names:
+        m = re.search(rf"^{k} = (\S+)", log, re.M)
+        if not m:
+            raise OSError(f"{k} missing from the {where}")
+        out[k] = float(m.group(1))
+    return out
+
+
 def stage_holdover(ci_run):
     import re
     from concurrent.futures import ThreadPoolExecutor
     c = params.Corner(os.environ["SIGNOFF_DIR"])
     p, path = model_point(ci_run, c.name)
     v_lock, kvco, band, fref = p["vctrl_lock_v"], p["kvco_hz_per_v"], p["lock_band"], p["fref_hz"]
+    caps = (p["c1_f"], p["c2_f"], p["c3_f"])
     print(f"# corner {c.name}: lock at {v_lock:.4f} V on band {band}, Kvco {kvco / 1e6:.1f} MHz/V at "
           f"{fref / 1e6:.2f} MHz (model bench, {path})", flush=True)
 
-    # take the operating point with the feedback high, then low from it: at slow the low state's own operating
-    # point failed in the detector's HBTs
-    ops = {True: detector_nodesets(c, v_lock, p["c_vco_f"], True)}
-    ops[False] = detector_nodesets(c, v_lock, p["c_vco_f"], False, ops[True][0])
-
-    # run both states of the detector's XOR side by side
-    def one(state):
-        name = f"holdover_fb{'high' if state else 'low'}"
-        sets, leak = ops[state]
-        log = params.run_deck(c, name, holdover_deck(c, v_lock, p["c_vco_f"], state, sets), "grelock holdover")
-        out = {k: float(re.search(rf"^{k}_v = (\S+)", log, re.M).group(1)) for k in ("vctrl_move", "c1_move")}
-        out["leak"] = leak
-        return out
+    # lose the reference low and high, the stop through ref_ok and retime
+    def loss(high):
+        tag = "high" if high else "low"
+        sets, _ = operating_nodesets(c, f"loss_op_{tag}", loss_deck(c, fref, v_lock, p["c_vco_f"], high), v_lock)
+        log = params.run_deck(c, f"loss_{tag}", loss_deck(c, fref, v_lock, p["c_vco_f"], high, sets),
+                              "grelock holdover")
+        r = echoed_all(log, ("t_loss", "t_ok", "t_off", "c1_at_loss", "icp_at_loss", "vctrl_at_loss", "c1_at_off",
+                             "icp_at_off", "vctrl_at_off", "c1_end", "icp_end", "vctrl_end", "pd_en_end", "hold_end",
+                             "fb_diff_end"), f"loss run {tag}")
+        if not (r["t_ok"] > r["t_loss"] and r["t_off"] > r["t_ok"]) or r["pd_en_end"] > 0.1 * c.vdd:
+            raise ValueError(f"lost {tag}: the detector was not switched off after the loss (ref_ok falls at "
+                             f"{r['t_ok'] * 1e9:.2f} ns, pd_en at {r['t_off'] * 1e9:.2f} ns, ends at "
+                             f"{r['pd_en_end']:.3f} V; the last reference edge at {r['t_loss'] * 1e9:.2f} ns)")
+        if r["hold_end"] > 0.1 * c.vdd:
+            raise ValueError(f"lost {tag}: hold ends at {r['hold_end']:.3f} V, the filter is not free")
+        print(f"# lost {tag}: last edge at {r['t_loss'] * 1e9:.2f} ns, ref_ok low {(r['t_ok'] - r['t_loss']) * 1e9:.2f} "
+              f"ns later, pd_en low {(r['t_off'] - r['t_ok']) * 1e9:.3f} ns after ref_ok", flush=True)
+        return r
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(one, (True, False)))
+        losses = dict(zip(("low", "high"), pool.map(loss, (False, True))))
+
+    # hold each from the loss run's end to 1 us after the last edge
+    def hold(tag):
+        r = losses[tag]
+        start = {"c1": r["c1_end"], "icp": r["icp_end"], "vctrl": r["vctrl_end"]}
+        fb_high = r["fb_diff_end"] > 0
+        t_run = T_HOLD - T_LOSS_RUN
+        sets, leak = operating_nodesets(c, f"hold_op_{tag}", hold_deck(c, tag == "high", start, p["c_vco_f"], fb_high,
+                                                                       t_run), start["icp"])
+        log = params.run_deck(c, f"hold_{tag}", hold_deck(c, tag == "high", start, p["c_vco_f"], fb_high, t_run, sets),
+                              "grelock holdover")
+        e = echoed_all(log, ("c1_end", "icp_end", "vctrl_end", "pd_en_max"), f"hold run {tag}")
+        if e["pd_en_max"] > 0.1 * c.vdd:
+            raise ValueError(f"lost {tag}: pd_en rises to {e['pd_en_max']:.3f} V in the hold run")
+        return {"leak": leak, "fb_high": fb_high, **{k: e[k] for k in ("c1_end", "icp_end", "vctrl_end")}}
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        holds = dict(zip(("low", "high"), pool.map(hold, ("low", "high"))))
     log = params.run_deck(c, "vco_draw", vco_draw_deck(c, band, v_lock), "grelock holdover")
     i_vco = float(re.search(r"^ivct_a = (\S+)", log, re.M).group(1))
 
-    # the oscillator's draw on the filter's whole capacitance
-    c_total = p["c1_f"] + p["c2_f"] + p["c3_f"]
-    dv_vco = -i_vco * T_HOLD / c_total
-    _, k = worst([(abs(r["vctrl_move"]), k) for k, r in enumerate(runs)], "max")
-    dv = runs[k]["vctrl_move"] + dv_vco
+    # the moves of the filter's level, the oscillator's draw on the filter's whole capacitance
+    dv_vco = -i_vco * T_HOLD / sum(caps)
     f_out = params.N * fref
-    for r, tag in zip(runs, ("fbhigh", "fblow")):
-        print(f"vctrl_move_uv_{tag} = {r['vctrl_move'] * 1e6:.2f}")
-        print(f"c1_move_uv_{tag} = {r['c1_move'] * 1e6:.2f}")
-        print(f"# {tag}: the detector and vwin draw {r['leak'] * 1e9:.4f} nA from icp and vctrl held at the lock "
-              f"voltage (operating point), {r['leak'] * T_HOLD / c_total * 1e6:.2f} uV over 1 us on the filter")
     print(f"vco_draw_na = {i_vco * 1e9:.4f}")
     print(f"vco_move_uv = {dv_vco * 1e6:.2f}")
-    print(f"holdover_move_uv = {dv * 1e6:.2f}")
-    print(f"holdover_ppm = {drift_ppm(dv, kvco, f_out):.3f}")
+    for tag in ("low", "high"):
+        r, h = losses[tag], holds[tag]
+        at_loss = filter_level(caps, r["c1_at_loss"], r["icp_at_loss"], r["vctrl_at_loss"])
+        at_off = filter_level(caps, r["c1_at_off"], r["icp_at_off"], r["vctrl_at_off"])
+        after = filter_level(caps, r["c1_end"], r["icp_end"], r["vctrl_end"])
+        end = filter_level(caps, h["c1_end"], h["icp_end"], h["vctrl_end"])
+        dv = end - at_loss + dv_vco
+        print(f"# lost {tag}: the divider chain rests with fb_p {'high' if h['fb_high'] else 'low'}; the detector and "
+              f"vwin draw {h['leak'] * 1e9:.4f} nA from icp held at the loss run's end (operating point)")
+        print(f"stop_after_loss_ns_{tag} = {(r['t_off'] - r['t_loss']) * 1e9:.3f}")
+        print(f"# lost {tag}: the filter's level moves {(at_off - at_loss) * 1e6:.1f} uV until pd_en falls and "
+              f"{(after - at_off) * 1e6:.1f} uV in the loss run after it")
+        print(f"loss_move_uv_{tag} = {(after - at_loss) * 1e6:.2f}")
+        print(f"hold_move_uv_{tag} = {(end - after) * 1e6:.2f}")
+        print(f"holdover_move_uv_{tag} = {dv * 1e6:.2f}")
+        print(f"holdover_ppm_{tag} = {drift_ppm(dv, kvco, f_out):.3f}")
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -457,20 +614,24 @@ def holdover_table(ci_run, ci_commit, char):
             rc, commit = run_commit(txt)
         except (OSError, ValueError):
             failed.append(f"holdover at {corner}: not run")
-            rows.append((corner, "-", "-", "-", "-", "-", "not run"))
+            rows.append((corner,) + ("-",) * 8 + ("not run",))
             continue
         if rc != 0 or not os.path.exists(log):
             failed.append(f"holdover at {corner}: exit {rc} ({txt})")
-            rows.append((corner, "-", "-", "-", "-", "-", f"failed, make char-holdover at {commit}"))
+            rows.append((corner,) + ("-",) * 8 + (f"failed, make char-holdover at {commit}",))
             continue
         figs = figures(read(log))
         p = params.load(os.path.join(ci_run, "spec", "model", corner, "params.json"))
+        level = [(f"{one(figs, 'stop_after_loss_ns_' + tag):.2f}", f"{one(figs, 'loss_move_uv_' + tag):.1f}",
+                  f"{one(figs, 'holdover_move_uv_' + tag):.1f}") for tag in ("low", "high")]
         rows.append((corner, f"{p['vctrl_lock_v']:.3f}", f"{p['kvco_hz_per_v'] / 1e6:.1f}",
-                     f"{one(figs, 'vctrl_move_uv_fbhigh'):.1f} / {one(figs, 'vctrl_move_uv_fblow'):.1f}",
-                     f"{one(figs, 'vco_draw_na'):.3f}", f"{one(figs, 'holdover_ppm'):.3f}",
+                     f"{level[0][0]} / {level[1][0]}", f"{level[0][1]} / {level[1][1]}",
+                     f"{level[0][2]} / {level[1][2]}", f"{one(figs, 'vco_draw_na'):.3f}",
+                     f"{one(figs, 'holdover_ppm_low'):.3f}", f"{one(figs, 'holdover_ppm_high'):.3f}",
                      f"make char-holdover at {commit}; lock point and Kvco from the model bench, CI run of {ci_commit}"))
-    head = ("corner", "vctrl at lock (V)", "Kvco (MHz/V)", "vctrl move over 1 us, XOR states (uV)",
-            "oscillator's draw on vctrl (nA)", "drift (ppm)", "run")
+    head = ("corner", "vctrl at lock (V)", "Kvco (MHz/V)", "detector off after the last edge, low / high (ns)",
+            "move until then, low / high (uV)", "move over 1 us, low / high (uV)", "oscillator's draw on vctrl (nA)",
+            "drift lost low (ppm)", "drift lost high (ppm)", "run")
     return table(head, rows), failed
 
 

@@ -156,3 +156,26 @@ def test_spur_reference():
     for text in ("299", "fast"):
         with pytest.raises(SystemExit):
             spur.reference_hz(text)
+
+
+def test_filter_level():
+    print("the filter's level is its charge over its whole capacitance")
+    assert ch.filter_level((27e-12, 0.78e-12, 0.43e-12), 1.2, 1.2, 1.2) == pytest.approx(1.2)
+    assert ch.filter_level((2e-12, 1e-12, 1e-12), 1.0, 0.0, 0.0) == pytest.approx(0.5)
+    assert ch.filter_level((2e-12, 1e-12, 1e-12), 0.0, 0.0, 1.0) == pytest.approx(0.25)
+    assert ch.filter_level((2e-12, 1e-12, 1e-12), 0.0, 1.0, 0.0) == pytest.approx(0.25)
+    with pytest.raises(ValueError):
+        ch.filter_level((2e-12, 0.0, 1e-12), 1.0, 1.0, 1.0)
+
+
+def test_reference_lost_at_either_level():
+    print("the lost reference ends at its level, after its last edge")
+    tref = 1 / 300e6
+    for high, level, t_last in ((True, 1.2, 2 * tref + 100e-12), (False, 0.0, 2.5 * tref + 100e-12)):
+        text, t_end = ch.reference_pwl(300e6, 1.2, high, cycles=2)
+        values = [float(x) for x in text.split()]
+        times, levels = values[0::2], values[1::2]
+        assert t_end == pytest.approx(t_last)
+        assert times[-1] == pytest.approx(t_last) and levels[-1] == level
+        assert all(b > a for a, b in zip(times, times[1:]))
+        assert sum(1 for a, b in zip(levels, levels[1:]) if b > a) == 3

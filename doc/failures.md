@@ -185,6 +185,19 @@ with a commit is where the failure was seen.
   leads more at slow than at fast. Met at every corner, 12.5 to 27.4 degrees. The release bench needed a .nodeset of
   refrx's nodes.
 
+- **The keeper cut at a stop (design review DR-37).** A stop requested with the clock held low did not set retime
+  (Crossing misses, below). Fix: the slave keeper's pull-down xqkn runs through xqcn, an NMOS gated by the inverted
+  request, so the set PMOS xqsp meets only the weak xqkp while a stop stands; xqcp holds the cut node qk at vdd so it
+  never floats. The release deck's new stop runs hold the reference low or high through its 200 Ohm driver and ask
+  the stop 2 ns after the third fall: q1 to q3, hold and fb_rst pass 0.9 vdd and pd_en falls through 0.1 vdd within
+  0.30 to 0.56 ns with ref_e low and 0.23 to 0.41 ns with ref_e high over typ, slow, slow_cold and fast, and the release
+  rows read as before (`signoff sim signoff/grelock.toml release --corner typ,slow,slow_cold,fast -j 2` at 23f1a43).
+- **The keeper cut's node kicked over vdd.** The first form of the cut had no capacitor on qk. When a release raises
+  the inverted request, xqcn's and xqcp's gate overlaps lift qk before xqcn conducts, 1.303 V at typ (0.10 V over
+  vdd), which took retime's stress margin at typ from 0.068 to 0.017 V in the release runs. Fix: 3.4 fF of MIM on
+  qk (1.239 V at typ); a wider xqcp raised the kick, since its gate overlap grows with it. The stop runs now set
+  retime's least margin at fast (8.7 mV, ckb 51 mV over vdd as the three q nodes rise with the slave shut, against
+  11.5 mV in the release runs).
 ## Integration (the analog top with every block, the sign-off runs)
 - **The loop bench on the whole top cost 75 to 119 CPU minutes a corner** (design review DR-11, attempt 3, 00a0d8c).
   Fix then: the logic's side of the top left out of the lock run (later restored in the transistor pair).
@@ -346,7 +359,7 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   (slow_cold), and hold and fb_rst stay low and pd_en high. With the clock phases stopped (ck low), the set device
   xqsp (0.3 um PMOS) loses its ratio against the slave's keeper xqkn, which o holds on, so a stop takes effect only at
   the next clock rise. A reference lost with ref_in low leaves ref_e low, and the holdover's pd_en fall and fb_rst
-  are then not applied. Not mended here (retime is not a crossing block); listed (retime_stop_ref_low).
+  are then not applied. Mended in retime (design review DR-37): see the release section, the keeper cut at a stop.
 
 ## The logic's OpenROAD flow (flow/)
 - **Global density on the bare block.** The first routed logic (the configuration committed at 5786fea, die 300 by
