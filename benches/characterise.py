@@ -126,6 +126,11 @@ HOLD_RELEASED = ".ic v(xrt.q2)=0 v(xrt.xf2.ma)={vdd}"
 HOLD_FORCED = ["vfq2 xrt.q2 0 0", "vfma xrt.xf2.ma 0 {vdd}"]
 
 
+def chain_node(name):
+    """The nodes of the divider chain, refrx and the reference div4, which the release deck's node set covers."""
+    return name.startswith(("xd1.", "xd2.", "xd3.", "xd4.", "d1", "d2", "d3", "fb_", "xdref.", "xrx."))
+
+
 def release_nodesets(keep):
     """The release deck's .nodeset terms for the nodes whose names pass keep(name)."""
     import re
@@ -188,7 +193,6 @@ def loss_deck(c, fref, v_lock, c_vco, high, nodesets=()):
     tref = 1 / fref
     ref, t_loss = reference_pwl(fref, c.vdd, high)
     t_rel = 1.5 * tref
-    keep = lambda n: n.startswith(("xd1.", "xd2.", "xd3.", "xd4.", "d1", "d2", "d3", "fb_", "xdref.", "xrx."))
     lines = [
         # drive the reference, the chain and the logic's internal states
         f"vref ref_src 0 pwl({ref})", "rref ref_src ref_in 200",
@@ -205,7 +209,7 @@ def loss_deck(c, fref, v_lock, c_vco, high, nodesets=()):
         "cw_d1p d1p 0 8f", "cw_d1n d1n 0 8f", "cw_d2p d2p 0 4f", "cw_d2n d2n 0 4f", "cw_d3p d3p 0 4f", "cw_d3n d3n 0 4f",
         "cfb_p fb_p 0 42f", "cfb_n fb_n 0 42f",
         # start stopped with hold low, the retime flop of hold released and the filter at the lock voltage
-        *(nodesets or release_nodesets(keep)), HOLD_RELEASED,
+        *nodesets, HOLD_RELEASED,
         f".ic v(vctrl)={v_lock:.5f} v(icp)={v_lock:.5f} v(xlpf.c1t)={v_lock:.5f}",
         ".options gmin=1e-11 method=gear rshunt=1e12 abstol=1e-10 vntol=1e-5",
         ".control",
@@ -261,7 +265,7 @@ def hold_deck(c, level_high, start, c_vco, fb_high, t_run, nodesets=()):
     return lines
 
 
-def operating_nodesets(c, name, lines, v_icp):
+def operating_nodesets(c, name, lines, v_icp, keep=lambda n: True):
     """Every node of a deck's operating point with icp held at v_icp, as .nodeset for its run, and the current that
     the detector and vwin draw from icp there. The run's own operating point with the filter set by .ic failed in
     the detector's HBTs (typ), so the loop bench's core decks start the same way."""
@@ -274,7 +278,7 @@ def operating_nodesets(c, name, lines, v_icp):
     nodes = re.findall(r"^([a-z_0-9.]+) = (\S+)$", text, re.M)
     if sum(n.startswith("xpd.") for n, _ in nodes) < 50:
         raise OSError(f"the detector's operating point gave {len(nodes)} nodes (see {name}.sp.log)")
-    sets = [f"v({n})={float(v):.4f}" for n, v in nodes if n not in ("icp", "vctrl", "xlpf.c1t")]
+    sets = [f"v({n})={float(v):.4f}" for n, v in nodes if n not in ("icp", "vctrl", "xlpf.c1t") and keep(n)]
     leak = float(re.search(r"^ileak_a = (\S+)", log, re.M).group(1))
     return [".nodeset " + " ".join(sets[k:k + 8]) for k in range(0, len(sets), 8)], leak
 
@@ -325,10 +329,17 @@ def stage_holdover(ci_run):
     print(f"# corner {c.name}: lock at {v_lock:.4f} V on band {band}, Kvco {kvco / 1e6:.1f} MHz/V at "
           f"{fref / 1e6:.2f} MHz (model bench, {path})", flush=True)
 
+    # seed the detector's operating point from the hold deck's, reference low and feedback high: the loss deck's own
+    # operating point stopped in the detector's HBTs at slow
+    at_lock = {"c1": v_lock, "icp": v_lock, "vctrl": v_lock}
+    seed, _ = operating_nodesets(c, "seed_op", hold_deck(c, False, at_lock, p["c_vco_f"], True, 0), v_lock,
+                                 keep=lambda n: n.startswith(("xpd.", "xvwin.")))
+
     # lose the reference low and high, the stop through ref_ok and retime
     def loss(high):
         tag = "high" if high else "low"
-        sets, _ = operating_nodesets(c, f"loss_op_{tag}", loss_deck(c, fref, v_lock, p["c_vco_f"], high), v_lock)
+        start = release_nodesets(chain_node) + seed
+        sets, _ = operating_nodesets(c, f"loss_op_{tag}", loss_deck(c, fref, v_lock, p["c_vco_f"], high, start), v_lock)
         log = params.run_deck(c, f"loss_{tag}", loss_deck(c, fref, v_lock, p["c_vco_f"], high, sets),
                               "grelock holdover")
         r = echoed_all(log, ("t_loss", "t_ok", "t_off", "c1_at_loss", "icp_at_loss", "vctrl_at_loss", "c1_at_off",
@@ -354,7 +365,7 @@ def stage_holdover(ci_run):
         fb_high = r["fb_diff_end"] > 0
         t_run = T_HOLD - T_LOSS_RUN
         sets, leak = operating_nodesets(c, f"hold_op_{tag}", hold_deck(c, tag == "high", start, p["c_vco_f"], fb_high,
-                                                                       t_run), start["icp"])
+                                                                       t_run, seed), start["icp"])
         log = params.run_deck(c, f"hold_{tag}", hold_deck(c, tag == "high", start, p["c_vco_f"], fb_high, t_run, sets),
                               "grelock holdover")
         e = echoed_all(log, ("c1_end", "icp_end", "vctrl_end", "pd_en_max"), f"hold run {tag}")
