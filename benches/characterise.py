@@ -393,9 +393,8 @@ def stage_holdover(ci_run):
         print(f"# lost {tag}: the divider chain rests with fb_p {'high' if h['fb_high'] else 'low'}; the detector and "
               f"vwin draw {h['leak'] * 1e9:.4f} nA from icp held at the loss run's end (operating point)")
         print(f"stop_after_loss_ns_{tag} = {(r['t_off'] - r['t_loss']) * 1e9:.3f}")
-        print(f"# lost {tag}: the filter's level moves {(at_off - at_loss) * 1e6:.1f} uV until pd_en falls and "
-              f"{(after - at_off) * 1e6:.1f} uV in the loss run after it")
-        print(f"loss_move_uv_{tag} = {(after - at_loss) * 1e6:.2f}")
+        print(f"move_before_stop_uv_{tag} = {(at_off - at_loss) * 1e6:.2f}")
+        print(f"move_at_stop_uv_{tag} = {(after - at_off) * 1e6:.2f}")
         print(f"hold_move_uv_{tag} = {(end - after) * 1e6:.2f}")
         print(f"holdover_move_uv_{tag} = {dv * 1e6:.2f}")
         print(f"holdover_ppm_{tag} = {drift_ppm(dv, kvco, f_out):.3f}")
@@ -625,24 +624,23 @@ def holdover_table(ci_run, ci_commit, char):
             rc, commit = run_commit(txt)
         except (OSError, ValueError):
             failed.append(f"holdover at {corner}: not run")
-            rows.append((corner,) + ("-",) * 8 + ("not run",))
+            rows.append((corner,) + ("-",) * 7 + ("not run",))
             continue
         if rc != 0 or not os.path.exists(log):
             failed.append(f"holdover at {corner}: exit {rc} ({txt})")
-            rows.append((corner,) + ("-",) * 8 + (f"failed, make char-holdover at {commit}",))
+            rows.append((corner,) + ("-",) * 7 + (f"failed, make char-holdover at {commit}",))
             continue
         figs = figures(read(log))
         p = params.load(os.path.join(ci_run, "spec", "model", corner, "params.json"))
-        level = [(f"{one(figs, 'stop_after_loss_ns_' + tag):.2f}", f"{one(figs, 'loss_move_uv_' + tag):.1f}",
-                  f"{one(figs, 'holdover_move_uv_' + tag):.1f}") for tag in ("low", "high")]
+        def pair(name, scale, digits):
+            return " / ".join(f"{one(figs, f'{name}_{tag}') * scale:.{digits}f}" for tag in ("low", "high"))
         rows.append((corner, f"{p['vctrl_lock_v']:.3f}", f"{p['kvco_hz_per_v'] / 1e6:.1f}",
-                     f"{level[0][0]} / {level[1][0]}", f"{level[0][1]} / {level[1][1]}",
-                     f"{level[0][2]} / {level[1][2]}", f"{one(figs, 'vco_draw_na'):.3f}",
-                     f"{one(figs, 'holdover_ppm_low'):.3f}", f"{one(figs, 'holdover_ppm_high'):.3f}",
-                     f"make char-holdover at {commit}; lock point and Kvco from the model bench, CI run of {ci_commit}"))
-    head = ("corner", "vctrl at lock (V)", "Kvco (MHz/V)", "detector off after the last edge, low / high (ns)",
-            "move until then, low / high (uV)", "move over 1 us, low / high (uV)", "oscillator's draw on vctrl (nA)",
-            "drift lost low (ppm)", "drift lost high (ppm)", "run")
+                     pair("stop_after_loss_ns", 1, 2), pair("move_before_stop_uv", 1e-3, 2),
+                     pair("move_at_stop_uv", 1e-3, 2), pair("hold_move_uv", 1, 1), pair("holdover_ppm", 1, 1),
+                     f"make char-holdover at {commit}; lock point and Kvco from the model bench at {ci_commit}"))
+    head = ("corner", "vctrl at lock (V)", "Kvco (MHz/V)", "pd_en low after the last edge (ns)",
+            "move until pd_en falls (mV)", "move after pd_en falls, in the loss run (mV)",
+            "move over the rest of 1 us (uV)", "drift over 1 us (ppm)", "run")
     return table(head, rows), failed
 
 
