@@ -50,6 +50,7 @@ stress limits at the high supplies (fast transistors at the low supplies are fas
 | 21 | `signoff sim signoff/crossings.toml clkout --corner ss_bcs_hot,fast -j 2` on three copies of cml2cmos | 5a6b07b and the copies | clk_out attempts 1 to 3 (failure notes), none kept | about 3 min |
 | 22 | `signoff sim signoff/crossings.toml vwin --corner ff_wcs_cold` | 5a6b07b | vwin as it stands, to compare with runs 16 and 18 | under 1 min |
 | 23 | `signoff sim signoff/crossings.toml release --corner fast_hot_low,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 2` | 0a0d364 | the release of run 17 at the other four crossing corners | about 16 min |
+| 24 | `signoff sim signoff/crossings.toml release --corner fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 2 --out build/signoff/crossings` | 23f1a43 | the release deck with its stop runs (reference held low and high), retime with its keeper cut | 13.6 min |
 
 All runs are on the schematics, with the kit's models at each corner. Every figure below names its run by number. The
 tables are the runs' spec/values.csv, one column a corner, with each row's limit beside it.
@@ -165,6 +166,22 @@ point from slow_cold's (failure notes). With the reference through its driver's 
 slow_cold and fast (run 17), so it is no longer a miss. At the other crossing corners the same deck reads 29.70
 (fast_hot_low), 27.08 (ss_bcs_hot), 12.08 (ff_wcs_cold) and 14.94 deg (ff_wcs_hot), met, and release_stress
 +5.6 mV at ff_wcs_hot, the least (run 23).
+
+retime's keeper cut at a stop and the release deck's two stop runs (Crossings run 24) leave the release rows as in
+runs 17 and 23 and meet the stop rows at every crossing corner:
+
+| row | limit | fast_hot_low | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|
+| release_phase | <= 30 deg | 29.70 | 20.63 | 27.08 | 12.08 | 14.94 |
+| release_spread | <= 1 ns | 0.02062 | 0.03519 | 0.03275 | 0.01624 | 0.0165 |
+| hold_open | <= 1 ns | 0.2846 | 0.2387 | 0.256 | 0.2953 | 0.3263 |
+| release_stress | >= 0 V | 0.1335 | 0.08136 | 0.1181 | 0.0092 | 0.005672 |
+| stop_low | <= 1 ns | 0.3757 | 0.5454 | 0.5609 | 0.3003 | 0.3329 |
+| stop_high | <= 1 ns | 0.277 | 0.399 | 0.409 | 0.2267 | 0.2401 |
+
+The least stress margin is still the release's at ff_wcs_hot (fb_rst_req to xf3's master node). At ff_wcs_cold the
+stop runs set it, 9.2 mV against 11.5 mV in the release runs, as the three q nodes rise with the slave shut and kick
+ckb 51 mV over vdd.
 
 At ss_bcs_cold clkout_high_5600 read 80.5% of vdd (run 12; 82.3% in run 1; not rerun on the present bench), but there the oscillator reaches only 5.554 GHz (osc bench), so
 the converter never sees 5.6 GHz at that corner; it is not listed.
