@@ -330,10 +330,14 @@ def stage_holdover(ci_run):
           f"{fref / 1e6:.2f} MHz (model bench, {path})", flush=True)
 
     # seed the detector's operating point from the hold deck's, reference low and feedback high: the loss deck's own
-    # operating point stopped in the detector's HBTs at slow
+    # operating point stopped in the detector's HBTs at slow, and this one at typ, where the loss deck's converged
     at_lock = {"c1": v_lock, "icp": v_lock, "vctrl": v_lock}
-    seed, _ = operating_nodesets(c, "seed_op", hold_deck(c, False, at_lock, p["c_vco_f"], True, 0), v_lock,
-                                 keep=lambda n: n.startswith(("xpd.", "xvwin.")))
+    try:
+        seed, _ = operating_nodesets(c, "seed_op", hold_deck(c, False, at_lock, p["c_vco_f"], True, 0), v_lock,
+                                     keep=lambda n: n.startswith(("xpd.", "xvwin.")))
+    except spicelib.SimError as e:
+        print(f"# the seed's operating point failed, the decks start without it ({e})", flush=True)
+        seed = []
 
     # lose the reference low and high, the stop through ref_ok and retime
     def loss(high):

@@ -18,7 +18,7 @@ as failed.
 | make char-coldstart | the logic's cold-start scenario (cocotb on Icarus) on the CI run's model parameters, taken at each reference that the model bench does not start from | a few CPU seconds |
 | make char-spur | the spur bench with SPUR_FREF_MHZ at each reference other than the corner's hardest (`make layout` first) | 4.5 to 7 CPU minutes |
 | make char-power | grelock_core whole on transistors at a reference, CHAR_POWER_CASES (corner:reference) | 11 to 18 CPU minutes |
-| make char-holdover | the detector (off), the filter and vwin over a 1 us loss of reference at each corner | five short decks (not logged) |
+| make char-holdover | a 1 us loss of reference, lost low and lost high, through refrx, the logic's gating and retime, at each corner | HOLDOVER_COST |
 | make char-tables | the tables below, into build/char/tables.md | none |
 
 `make char` runs all five. The targets run one case at a time, and a case runs at most two or three ngspice decks
@@ -115,31 +115,37 @@ Power hardly moves with the reference (within 0.1 mW at each corner). The highes
 
 ## Holdover
 
-When the reference is lost, the logic lowers pd_en and asserts fb_rst, and C1 keeps its charge. The output then
-drifts as the detector's off-state leakage and the filter's own leakage move vctrl. The holdover deck holds the
-extracted detector with en low behind a logic pin's 1 kOhm, its inputs held at the lost reference's levels behind
-refrx's 500 Ohm and at the reset divider's levels behind the last divider's 6.25 kOhm, the filter with hold low,
-vwin enabled on vctrl, and vctrl loaded with its route and the oscillator's port capacitance. C1, icp and vctrl start
-at the lock voltage that the model bench found at the corner's hardest reference. The deck runs 1 us in gear, once
-with the feedback held high and once low. The oscillator's own DC current from vctrl, from an operating point of the
-vco at the lock band and voltage, is added on the filter's whole capacitance. The drift in ppm is the move of vctrl
-times the model bench's Kvco at that reference over 16 fref.
+When the reference is lost, refrx's ref_ok falls once one of its ramps passes its threshold, about 9 ns after the
+last edge. The logic then lowers pd_en and raises fb_rst at once (hold stays low, so C1 keeps its charge and stays on
+vctrl), and retime applies both whatever level the reference stopped at. Until ref_ok falls the detector runs on the
+stopped reference and the running feedback, and while its enable takes effect it sees the feedback already reset.
+The charge that it delivers in those few nanoseconds sets the holdover error; after it the detector's and vwin's
+leakage and the oscillator's draw move vctrl by tens of microvolts in 1 us.
 
-The deck's own operating point failed in the detector's HBTs with the filter's nodes set by .ic, so the operating
-point is first taken with icp held by a source and every node of it is given to the run as .nodeset. That operating
-point also gives the leakage from icp directly, and it agrees with the run (at typ 0.34 nA, 11.8 uV on C1 over 1 us
-from both). At slow the low state's operating point failed in the same way and now starts from the high state's.
+`make char-holdover` runs two decks for each level at which the reference is lost, low and high. The loss run holds
+refrx (the reference through its 200 Ohm driver), the reference div4, retime, the divider chain driven at 16 fref
+through the oscillator's 35 Ohm, the extracted detector, the filter and vwin, with the core's loads. The logic's
+asynchronous gating of ref_ok (pd_en = pd_en_q and ref_ok, fb_rst = fb_rst_q or not ref_ok) is a NAND and an
+inverter in kit transistors behind a logic pin's 1 kOhm. The filter starts at the lock voltage that the model bench
+found at the corner's hardest reference, the loop is released at the third reference rise as in the release deck,
+and the reference is lost after six cycles. The run goes on 25 ns past the last edge, in gear at 4 ps. The hold run
+then continues from the loss run's end for the rest of the 1 us with the reference held, the divider chain's reset
+levels on fb_p and fb_n behind the last divider's 6.25 kOhm, and gear at 1 ns. The oscillator's own DC current
+from vctrl is added on the filter's whole capacitance.
 
-| corner | vctrl at lock (V) | Kvco (MHz/V) | vctrl move over 1 us, XOR states (uV) | oscillator's draw on vctrl (nA) | drift (ppm) | run |
-|---|---|---|---|---|---|---|
-| typ | 1.255 | 133.4 | -12.9 / -12.9 | 0.009 | -0.359 | make char-holdover at 3470e9d; lock point and Kvco from the model bench, CI run of c3a6a99 |
-| slow | 1.284 | 141.8 | -37.0 / -37.0 | 0.009 | -1.057 | make char-holdover at 1617474; lock point and Kvco from the model bench, CI run of c3a6a99 |
-| slow_cold | 1.271 | 141.4 | -4.7 / -4.7 | 0.009 | -0.139 | make char-holdover at 1965c69; lock point and Kvco from the model bench, CI run of c3a6a99 |
-| fast | 1.374 | 105.7 | -23.2 / -23.2 | 0.010 | -0.519 | make char-holdover at 1965c69; lock point and Kvco from the model bench, CI run of c3a6a99 |
+Each move is that of the filter's level, the charge on C1, C2 and C3 over their sum, so the ripple on icp and vctrl
+at the instant read does not enter it. The drift in ppm is the level's move from the last reference edge to 1 us
+later, times the model bench's Kvco over 16 fref. Note that the loop is not in lock before the loss: the oscillator
+is an ideal source at 16 fref and the first feedback rise lands within the release rows' 30 degrees of quadrature,
+which moves where in a feedback cycle the detector stops by up to about a tenth of a cycle.
 
-Over 1 us the output falls by 0.14 to 1.06 ppm (slow is the worst, where vctrl falls 37 uV). The detector's inputs do
-not matter with en low, so both XOR states read the same move. The detector's and vwin's leakage set the drift, and
-the oscillator's own draw from vctrl adds under 0.3 uV.
+Every operating point is taken with icp held by a source, and given to the run as .nodeset (the detector's HBTs
+stopped it otherwise, failure notes). retime's hold flop holds either state with its clock stopped, so it is set
+released by .ic, and held so by sources in the operating point.
+
+HOLDOVER_TABLE
+
+HOLDOVER_TEXT
 
 ## Supply pushing
 
