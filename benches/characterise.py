@@ -342,8 +342,16 @@ def stage_holdover(ci_run):
     # lose the reference low and high, the stop through ref_ok and retime
     def loss(high):
         tag = "high" if high else "low"
-        start = release_nodesets(chain_node) + seed
-        sets, _ = operating_nodesets(c, f"loss_op_{tag}", loss_deck(c, fref, v_lock, p["c_vco_f"], high, start), v_lock)
+        start = release_nodesets(chain_node)
+        try:
+            sets, _ = operating_nodesets(c, f"loss_op_{tag}", loss_deck(c, fref, v_lock, p["c_vco_f"], high,
+                                                                        start + seed), v_lock)
+        except spicelib.SimError as e:
+            if not seed:
+                raise
+            print(f"# lost {tag}: the seeded operating point failed, once more without the seed ({e})", flush=True)
+            sets, _ = operating_nodesets(c, f"loss_op_{tag}", loss_deck(c, fref, v_lock, p["c_vco_f"], high, start),
+                                         v_lock)
         log = params.run_deck(c, f"loss_{tag}", loss_deck(c, fref, v_lock, p["c_vco_f"], high, sets),
                               "grelock holdover")
         r = echoed_all(log, ("t_loss", "t_ok", "t_off", "c1_at_loss", "icp_at_loss", "vctrl_at_loss", "c1_at_off",
