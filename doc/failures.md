@@ -400,3 +400,20 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   with the feedback low stopped in xpd.x265 at slow (make char-holdover at 1965c69), while the one with the feedback
   high converged. Fix: the low state's operating point starts from the high state's nodes as .nodeset (1617474),
   which carried slow through.
+- **The holdover deck left out the loss itself (design review DR-37).** The deck held en low from its start with the
+  detector's inputs on fixed sources, so it read the leakage alone (-0.14 to -1.06 ppm over 1 us) and no stop at
+  all. The detector runs on until ref_ok falls (9 ns at typ, 11.6 ns at slow after the last edge), and with the
+  reference stopped it puts the running feedback's partial cycle onto the filter, up to I for half a reference cycle
+  (about 29 mV on the filter's 28.5 pF). Fix: a loss run with refrx, the logic's gating, retime and the divider chain
+  running until its reset, then the hold run (make char-holdover at 70d4cc6, slow: +29.9 and +31.1 mV before pd_en
+  falls, +8.0 and +8.9 mV after it, -0.25 mV over the rest of 1 us, +1068 and +1127 ppm lost low and high). The
+  charge after pd_en's fall comes from the detector's own turn-off, which the reset feedback then meets at a fixed
+  XOR state. Not mended: the holdover error is set by the detector's charge between the loss and its turn-off.
+- **The hold run found retime's hold flop set.** With the reference held high and the clock stopped, the hold
+  flop holds either state, and the operating point (through dynamic gmin stepping) found it set, so hold tied vctrl
+  to vmid (-18.9 mV, 3.2 uA from icp at typ, on a trial with the committed typ plant). Fix: the flop's nodes by .ic
+  in the run and by sources in the operating point (-0.34 nA, as lost low).
+- **The loss deck's operating point at slow.** It stopped in xpd.x265 with icp held (make char-holdover at 76b004b).
+  Fix: the detector's and vwin's nodes from the hold deck's operating point (reference low, feedback high) as a
+  seed (2601999). At typ that seed's own operating point stopped in xpd.x265 while the unseeded loss deck converged,
+  so a failed seed is left out (d583fdf).
