@@ -403,8 +403,9 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
 - **The holdover deck left out the loss itself (design review DR-37).** The deck held en low from its start with the
   detector's inputs on fixed sources, so it read the leakage alone (-0.14 to -1.06 ppm over 1 us) and no stop at
   all. The detector runs on until ref_ok falls (9 ns at typ, 11.6 ns at slow after the last edge), and with the
-  reference stopped it puts the running feedback's partial cycle onto the filter, up to I for half a reference cycle
-  (about 29 mV on the filter's 28.5 pF). Fix: a loss run with refrx, the logic's gating, retime and the divider chain
+  reference stopped its output follows the running feedback, so the filter takes the feedback's partial cycle and
+  any duty error over those cycles (I is 0.42 mA at slow, so half a reference cycle of it is 21 mV on the filter's
+  31.6 pF). Fix: a loss run with refrx, the logic's gating, retime and the divider chain
   running until its reset, then the hold run (make char-holdover at 70d4cc6, slow: +29.9 and +31.1 mV before pd_en
   falls, +8.0 and +8.9 mV after it, -0.25 mV over the rest of 1 us, +1068 and +1127 ppm lost low and high). The
   charge after pd_en's fall comes from the detector's own turn-off, which the reset feedback then meets at a fixed
