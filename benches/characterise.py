@@ -283,6 +283,27 @@ def operating_nodesets(c, name, lines, v_icp, keep=lambda n: True):
     return [".nodeset " + " ".join(sets[k:k + 8]) for k in range(0, len(sets), 8)], leak
 
 
+def seed_deck(c, v_lock, c_vco):
+    """The detector off with its inputs on sources at the lost reference's levels and the reset feedback's, the filter
+    and vwin: the deck whose operating point converged in the former holdover characterisation."""
+    fb = (params.FB_CM + params.FB_SWING, params.FB_CM - params.FB_SWING)
+    route = params.route_capacitance
+    return [
+        "vsrp srp 0 0", f"vsrn srn 0 {c.vdd}", f"vsfp sfp 0 {fb[0]}", f"vsfn sfn 0 {fb[1]}",
+        "vsen sen 0 0", "vshold shold 0 0", f"vswen swen 0 {c.vdd}",
+        f"rrp srp ref_p {R_RX}", f"rrn srn ref_n {R_RX}", f"rfp sfp fb_p {R_FB}", f"rfn sfn fb_n {R_FB}",
+        f"ren sen pd_en {R_LOGIC}", f"rhold shold hold {R_LOGIC}", f"rwen swen wen {R_LOGIC}",
+        "xpd ref_p ref_n fb_p fb_n pd_en icp vdd vcc 0 pd",
+        "xlpf icp vctrl hold vcc 0 lpf",
+        "xvwin vctrl wen lo hi vdd vcc 0 vwin",
+        f"clo lo 0 {C_VWIN_OUT}", f"chi hi 0 {C_VWIN_OUT}",
+        f"cl_icp icp 0 {route('icp'):.4e}",
+        f"cl_vctrl vctrl 0 {route('vctrl') + c_vco:.4e}",
+        ".options gmin=1e-11" if c.name == "fast" else "* gmin at its default",
+        ".options method=gear rshunt=1e12 abstol=1e-10 vntol=1e-5",
+        ".control", ".endc"]
+
+
 def filter_level(caps, c1, icp, vctrl):
     """The filter's charge over its whole capacitance: the level that vctrl settles to once the detector is off."""
     c1_f, c2_f, c3_f = caps
@@ -332,12 +353,16 @@ def stage_holdover(ci_run):
     # seed the detector's operating point from the hold deck's, reference low and feedback high: the loss deck's own
     # operating point stopped in the detector's HBTs at slow, and this one at typ, where the loss deck's converged
     at_lock = {"c1": v_lock, "icp": v_lock, "vctrl": v_lock}
-    try:
-        seed, _ = operating_nodesets(c, "seed_op", hold_deck(c, False, at_lock, p["c_vco_f"], True, 0), v_lock,
-                                     keep=lambda n: n.startswith(("xpd.", "xvwin.")))
-    except spicelib.SimError as e:
-        print(f"# the seed's operating point failed, the decks start without it ({e})", flush=True)
-        seed = []
+    seed = []
+    for name, deck in (("seed_op", hold_deck(c, False, at_lock, p["c_vco_f"], True, 0)),
+                       ("seed_op_sources", seed_deck(c, v_lock, p["c_vco_f"]))):
+        try:
+            seed, _ = operating_nodesets(c, name, deck, v_lock, keep=lambda n: n.startswith(("xpd.", "xvwin.")))
+            break
+        except spicelib.SimError as e:
+            print(f"# the seed {name} failed ({e})", flush=True)
+    if not seed:
+        print("# the decks start without a seed", flush=True)
 
     # lose the reference low and high, the stop through ref_ok and retime
     def loss(high):
