@@ -120,6 +120,10 @@ RELEASE_DECK = os.path.join(ROOT, "benches", "release.sp")
 LOSS_CYCLES = 6              # reference cycles before the loss
 T_LOSS_RUN = 25e-9           # the loss run after the last reference edge: ref_ok's fall, the stop and the settling
 LOSS_STEP = 4e-12
+# icp's offsets from its value for an operating point that stops in the detector's HBTs: the run itself starts
+# from .ic at the value, so the operating point serves only as its node set (typ stopped at 1.2553 V and converged
+# at 1.241 V)
+OP_SHIFTS_V = (0.0, -0.015, 0.015)
 # retime's hold flop released: with its clock stopped it holds either state, and gmin stepping at the operating
 # point found it set (hold high, the filter tied to vmid) with the reference held high
 HOLD_RELEASED = ".ic v(xrt.q2)=0 v(xrt.xf2.ma)={vdd}"
@@ -270,10 +274,19 @@ def operating_nodesets(c, name, lines, v_icp, keep=lambda n: True):
     the detector and vwin draw from icp there. The run's own operating point with the filter set by .ic failed in
     the detector's HBTs (typ), so the loop bench's core decks start the same way."""
     import re
-    op = [x for x in lines if not x.startswith(".ic")]
-    op[op.index(".control"):] = [f"vicp icp 0 {v_icp:.6f}", *HOLD_FORCED, ".control", "op", f"print all > {name}.txt",
-                                 "let ileak = i(vicp)", "echo ileak_a = $&ileak", ".endc"]
-    log = params.run_deck(c, name, op, "grelock holdover")
+    for shift in OP_SHIFTS_V:
+        op = [x for x in lines if not x.startswith(".ic")]
+        op[op.index(".control"):] = [f"vicp icp 0 {v_icp + shift:.6f}", *HOLD_FORCED, ".control", "op",
+                                     f"print all > {name}.txt", "let ileak = i(vicp)", "echo ileak_a = $&ileak", ".endc"]
+        try:
+            log = params.run_deck(c, name, op, "grelock holdover")
+            break
+        except spicelib.SimError as e:
+            if shift == OP_SHIFTS_V[-1]:
+                raise
+            print(f"# {name}: no operating point with icp at {v_icp + shift:.4f} V ({str(e)[:120]})", flush=True)
+    if shift:
+        print(f"# {name}: operating point taken with icp at {v_icp + shift:.4f} V", flush=True)
     text = open(os.path.join(c.dir, f"{name}.txt")).read()
     nodes = re.findall(r"^([a-z_0-9.]+) = (\S+)$", text, re.M)
     if sum(n.startswith("xpd.") for n, _ in nodes) < 50:
