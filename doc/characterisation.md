@@ -18,7 +18,7 @@ as failed.
 | make char-coldstart | the logic's cold-start scenario (cocotb on Icarus) on the CI run's model parameters, taken at each reference that the model bench does not start from | a few CPU seconds |
 | make char-spur | the spur bench with SPUR_FREF_MHZ at each reference other than the corner's hardest (`make layout` first) | 4.5 to 7 CPU minutes |
 | make char-power | grelock_core whole on transistors at a reference, CHAR_POWER_CASES (corner:reference) | 11 to 18 CPU minutes |
-| make char-holdover | a 1 us loss of reference, lost low and lost high, through refrx, the logic's gating and retime, at each corner | HOLDOVER_COST |
+| make char-holdover | a 1 us loss of reference, lost low and lost high, through refrx, the logic's gating and retime, at each corner | about 6 CPU minutes at fast (two decks at once) |
 | make char-tables | the tables below, into build/char/tables.md | none |
 
 `make char` runs all five. The targets run one case at a time, and a case runs at most two or three ngspice decks
@@ -143,9 +143,25 @@ Every operating point is taken with icp held by a source, and given to the run a
 stopped it otherwise, failure notes). retime's hold flop holds either state with its clock stopped, so it is set
 released by .ic, and held so by sources in the operating point.
 
-HOLDOVER_TABLE
+Each cell gives the reference lost low, then lost high. The lock point and Kvco come from a model bench run at
+23f1a43, named in each row and given as CI_RUN, because no CI run of the present retime was at hand.
 
-HOLDOVER_TEXT
+| corner | vctrl at lock (V) | Kvco (MHz/V) | pd_en low after the last edge (ns) | move until pd_en falls (mV) | move after pd_en falls, in the loss run (mV) | move over the rest of 1 us (uV) | drift over 1 us (ppm) | run |
+|---|---|---|---|---|---|---|---|---|
+| typ | 1.255 | 133.4 | 9.20 / 9.29 | -9.04 / -10.71 | 17.90 / 18.29 | -50.3 / -46.6 | 240.1 / 205.0 | make char-holdover at 7130340; lock point and Kvco from `signoff sim signoff/grelock.toml model --corner typ,slow,slow_cold,fast -j 1 --out build/signoff/grelock` at 23f1a43 |
+| slow | 1.284 | 141.8 | 11.62 / 11.69 | 29.94 / 31.10 | 7.97 / 8.90 | -249.2 / -258.9 | 1067.9 / 1127.0 | make char-holdover at 70d4cc6; lock point and Kvco from `signoff sim signoff/grelock.toml model --corner typ,slow,slow_cold,fast -j 1 --out build/signoff/grelock` at 23f1a43 |
+| slow_cold | 1.271 | 141.4 | 12.29 / 12.35 | 32.58 / 33.51 | 7.20 / 8.21 | -99.8 / -97.9 | 1121.8 / 1177.0 | make char-holdover at 2e9aa0e; lock point and Kvco from `signoff sim signoff/grelock.toml model --corner typ,slow,slow_cold,fast -j 1 --out build/signoff/grelock` at 23f1a43 |
+| fast | 1.374 | 105.7 | 7.22 / 7.34 | -11.70 / -9.83 | 13.62 / 12.68 | -9.0 / -7.6 | 42.3 / 62.7 | make char-holdover at 2e9aa0e; lock point and Kvco from `signoff sim signoff/grelock.toml model --corner typ,slow,slow_cold,fast -j 1 --out build/signoff/grelock` at 23f1a43 |
+
+Over 1 us the output moves by +42 to +63 ppm at fast, +205 to +240 ppm at typ and about +1070 to +1180 ppm at slow
+and slow_cold, nearly the same for either level. Two charges set it, both within 13 ns of the last edge. Until pd_en
+falls, the detector follows the running feedback against the stopped reference, and the filter keeps
+the partial feedback cycle: -9 to -12 mV at typ and fast, +30 to +34 mV at slow and slow_cold, where ref_ok takes
+11.6 to 12.4 ns. After pd_en falls, the detector is still on for about a nanosecond while the feedback already sits
+at its reset level, so it adds +7 to +18 mV in one direction. The leakage over the rest of the microsecond moves the
+level by 8 to 260 uV, under 8 ppm. Note that the first charge depends on where in a feedback cycle the stop lands,
+which the fixed release and the six cycles before the loss set here. Other alignments give other figures, and the
+runs do not sweep them.
 
 ## Supply pushing
 
