@@ -417,4 +417,6 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
 - **The loss deck's operating point at slow.** It stopped in xpd.x265 with icp held (make char-holdover at 76b004b).
   Fix: the detector's and vwin's nodes from the hold deck's operating point (reference low, feedback high) as a
   seed (2601999). At typ that seed's own operating point stopped in xpd.x265 while the unseeded loss deck converged,
-  so a failed seed is left out (d583fdf).
+  so a failed seed is left out (d583fdf). With the model bench's typ lock point (1.2553 V) every operating point
+  at typ stopped there, the former holdover deck's too, and each converged with icp held 15 mV lower (7130340);
+  the run itself starts from .ic at the lock point, so that operating point serves only as its node set.
