@@ -190,6 +190,19 @@ with a commit is where the failure was seen.
   leads more at slow than at fast. Met at every corner, 12.5 to 27.4 degrees. The release bench needed a .nodeset of
   refrx's nodes.
 
+- **The keeper cut at a stop (design review DR-37).** A stop requested with the clock held low did not set retime
+  (Crossing misses, below). Fix: the slave keeper's pull-down xqkn runs through xqcn, an NMOS gated by the inverted
+  request, so the set PMOS xqsp meets only the weak xqkp while a stop stands; xqcp holds the cut node qk at vdd so it
+  never floats. The release deck's new stop runs hold the reference low or high through its 200 Ohm driver and ask
+  the stop 2 ns after the third fall: q1 to q3, hold and fb_rst pass 0.9 vdd and pd_en falls through 0.1 vdd within
+  0.30 to 0.56 ns with ref_e low and 0.23 to 0.41 ns with ref_e high over typ, slow, slow_cold and fast, and the release
+  rows read as before (`signoff sim signoff/grelock.toml release --corner typ,slow,slow_cold,fast -j 2` at 23f1a43).
+- **The keeper cut's node kicked over vdd.** The first form of the cut had no capacitor on qk. When a release raises
+  the inverted request, xqcn's and xqcp's gate overlaps lift qk before xqcn conducts, 1.303 V at typ (0.10 V over
+  vdd), which took retime's stress margin at typ from 0.068 to 0.017 V in the release runs. Fix: 3.4 fF of MIM on
+  qk (1.239 V at typ); a wider xqcp raised the kick, since its gate overlap grows with it. The stop runs now set
+  retime's least margin at fast (8.7 mV, ckb 51 mV over vdd as the three q nodes rise with the slave shut, against
+  11.5 mV in the release runs).
 ## Integration (the analog top with every block, the sign-off runs)
 - **The loop bench on the whole top cost 75 to 119 CPU minutes a corner** (design review DR-11, attempt 3, 00a0d8c).
   Fix then: the logic's side of the top left out of the lock run (later restored in the transistor pair).
@@ -351,7 +364,7 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   (slow_cold), and hold and fb_rst stay low and pd_en high. With the clock phases stopped (ck low), the set device
   xqsp (0.3 um PMOS) loses its ratio against the slave's keeper xqkn, which o holds on, so a stop takes effect only at
   the next clock rise. A reference lost with ref_in low leaves ref_e low, and the holdover's pd_en fall and fb_rst
-  are then not applied. Not mended here (retime is not a crossing block); listed (retime_stop_ref_low).
+  are then not applied. Mended in retime (design review DR-37): see the release section, the keeper cut at a stop.
 
 ## vwin's pull-ups and its stress check (vwin, benches/vwin.sp)
 - **lcb and hcb over vcc, and lc, hb, lb and tl resting at it (design review DR-38, DR-57).** Each node was pulled
@@ -422,6 +435,7 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   with the feedback low stopped in xpd.x265 at slow (make char-holdover at 1965c69), while the one with the feedback
   high converged. Fix: the low state's operating point starts from the high state's nodes as .nodeset (1617474),
   which carried slow through.
+<<<<<<< HEAD
 
 ## Power-up (benches/ramp.py)
 - **The oscillator's pass device forward-biased with vcc first** (typ, 0.760 V source to n-well). xmpt had its
@@ -448,3 +462,25 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   vctrl), while the ramp ends with fb_rst_q high, the dividers in their reset state and rh at t4. The dividers' nb
   then differ by 26 mV. The operating point shows the retime's stop with its clock low (signoff/pending, retime_stop_ref_low). Not
   changed.
+=======
+- **The holdover deck left out the loss itself (design review DR-37).** The deck held en low from its start with the
+  detector's inputs on fixed sources, so it read the leakage alone (-0.14 to -1.06 ppm over 1 us) and no stop at
+  all. The detector runs on until ref_ok falls (9 ns at typ, 11.6 ns at slow after the last edge), and with the
+  reference stopped its output follows the running feedback, so the filter takes the feedback's partial cycle and
+  any duty error over those cycles (I is 0.42 mA at slow, so half a reference cycle of it is 21 mV on the filter's
+  31.6 pF). Fix: a loss run with refrx, the logic's gating, retime and the divider chain
+  running until its reset, then the hold run (make char-holdover at 70d4cc6, slow: +29.9 and +31.1 mV before pd_en
+  falls, +8.0 and +8.9 mV after it, -0.25 mV over the rest of 1 us, +1068 and +1127 ppm lost low and high). The
+  charge after pd_en's fall comes from the detector's own turn-off, which the reset feedback then meets at a fixed
+  XOR state. Not mended: the holdover error is set by the detector's charge between the loss and its turn-off.
+- **The hold run found retime's hold flop set.** With the reference held high and the clock stopped, the hold
+  flop holds either state, and the operating point (through dynamic gmin stepping) found it set, so hold tied vctrl
+  to vmid (-18.9 mV, 3.2 uA from icp at typ, on a trial with the committed typ plant). Fix: the flop's nodes by .ic
+  in the run and by sources in the operating point (-0.34 nA, as lost low).
+- **The loss deck's operating point at slow.** It stopped in xpd.x265 with icp held (make char-holdover at 76b004b).
+  Fix: the detector's and vwin's nodes from the hold deck's operating point (reference low, feedback high) as a
+  seed (2601999). At typ that seed's own operating point stopped in xpd.x265 while the unseeded loss deck converged,
+  so a failed seed is left out (d583fdf). With the model bench's typ lock point (1.2553 V) every operating point
+  at typ stopped there, the former holdover deck's too, and each converged with icp held 15 mV lower (7130340);
+  the run itself starts from .ic at the lock point, so that operating point serves only as its node set.
+>>>>>>> retime
