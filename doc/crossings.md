@@ -50,14 +50,11 @@ stress limits at the high supplies (fast transistors at the low supplies are fas
 | 21 | `signoff sim signoff/crossings.toml clkout --corner ss_bcs_hot,fast -j 2` on three copies of cml2cmos | 5a6b07b and the copies | clk_out attempts 1 to 3 (failure notes), none kept | about 3 min |
 | 22 | `signoff sim signoff/crossings.toml vwin --corner ff_wcs_cold` | 5a6b07b | vwin as it stands, to compare with runs 16 and 18 | under 1 min |
 | 23 | `signoff sim signoff/crossings.toml release --corner fast_hot_low,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 2` | 0a0d364 | the release of run 17 at the other four crossing corners | about 16 min |
-<<<<<<< HEAD
 | 24 | `signoff sim signoff/crossings.toml vwin --corner fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 2 --out build/signoff/crossings_vwin` | 0a749ea | vwin on its rail under vcc, its stress check with the substrate rule and its step cut over the output edges | about 1 min |
 | 25 | `signoff sim signoff/grelock.toml vwin --corner typ,slow,slow_cold,fast` | 0a749ea | the same vwin at the four locked corners | about 1 min |
 | 26 | run 24's ff_wcs_cold deck with a fixed 50 ps step and the default tolerances, by hand | 0a749ea | the step check of vwin's stress reading | 7.2 min |
 | 27 | run 24's ff_wcs_cold deck on the former vwin, by hand | bench 0a749ea, block 03d26b7 | the former block with the present stress check and step | under 1 min |
-=======
-| 24 | `signoff sim signoff/crossings.toml release --corner fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 2 --out build/signoff/crossings` | 23f1a43 | the release deck with its stop runs (reference held low and high), retime with its keeper cut | 13.6 min |
->>>>>>> retime
+| 28 | `signoff sim signoff/crossings.toml release --corner fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 2 --out build/signoff/crossings` | 23f1a43 | the release deck with its stop runs (reference held low and high), retime with its keeper cut | 13.6 min |
 
 All runs are on the schematics, with the kit's models at each corner. Every figure below names its run by number. The
 tables are the runs' spec/values.csv, one column a corner, with each row's limit beside it.
@@ -188,7 +185,7 @@ slow_cold and fast (run 17), so it is no longer a miss. At the other crossing co
 (fast_hot_low), 27.08 (ss_bcs_hot), 12.08 (ff_wcs_cold) and 14.94 deg (ff_wcs_hot), met, and release_stress
 +5.6 mV at ff_wcs_hot, the least (run 23).
 
-retime's keeper cut at a stop and the release deck's two stop runs (Crossings run 24) leave the release rows as in
+retime's keeper cut at a stop and the release deck's two stop runs (Crossings run 28) leave the release rows as in
 runs 17 and 23 and meet the stop rows at every crossing corner:
 
 | row | limit | fast_hot_low | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |

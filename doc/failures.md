@@ -435,7 +435,26 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   with the feedback low stopped in xpd.x265 at slow (make char-holdover at 1965c69), while the one with the feedback
   high converged. Fix: the low state's operating point starts from the high state's nodes as .nodeset (1617474),
   which carried slow through.
-<<<<<<< HEAD
+- **The holdover deck left out the loss itself (design review DR-37).** The deck held en low from its start with the
+  detector's inputs on fixed sources, so it read the leakage alone (-0.14 to -1.06 ppm over 1 us) and no stop at
+  all. The detector runs on until ref_ok falls (9 ns at typ, 11.6 ns at slow after the last edge), and with the
+  reference stopped its output follows the running feedback, so the filter takes the feedback's partial cycle and
+  any duty error over those cycles (I is 0.42 mA at slow, so half a reference cycle of it is 21 mV on the filter's
+  31.6 pF). Fix: a loss run with refrx, the logic's gating, retime and the divider chain
+  running until its reset, then the hold run (make char-holdover at 70d4cc6, slow: +29.9 and +31.1 mV before pd_en
+  falls, +8.0 and +8.9 mV after it, -0.25 mV over the rest of 1 us, +1068 and +1127 ppm lost low and high). The
+  charge after pd_en's fall comes from the detector's own turn-off, which the reset feedback then meets at a fixed
+  XOR state. Not mended: the holdover error is set by the detector's charge between the loss and its turn-off.
+- **The hold run found retime's hold flop set.** With the reference held high and the clock stopped, the hold
+  flop holds either state, and the operating point (through dynamic gmin stepping) found it set, so hold tied vctrl
+  to vmid (-18.9 mV, 3.2 uA from icp at typ, on a trial with the committed typ plant). Fix: the flop's nodes by .ic
+  in the run and by sources in the operating point (-0.34 nA, as lost low).
+- **The loss deck's operating point at slow.** It stopped in xpd.x265 with icp held (make char-holdover at 76b004b).
+  Fix: the detector's and vwin's nodes from the hold deck's operating point (reference low, feedback high) as a
+  seed (2601999). At typ that seed's own operating point stopped in xpd.x265 while the unseeded loss deck converged,
+  so a failed seed is left out (d583fdf). With the model bench's typ lock point (1.2553 V) every operating point
+  at typ stopped there, the former holdover deck's too, and each converged with icp held 15 mV lower (7130340);
+  the run itself starts from .ic at the lock point, so that operating point serves only as its node set.
 
 ## Power-up (benches/ramp.py)
 - **The oscillator's pass device forward-biased with vcc first** (typ, 0.760 V source to n-well). xmpt had its
@@ -462,25 +481,3 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   vctrl), while the ramp ends with fb_rst_q high, the dividers in their reset state and rh at t4. The dividers' nb
   then differ by 26 mV. The operating point shows the retime's stop with its clock low (signoff/pending, retime_stop_ref_low). Not
   changed.
-=======
-- **The holdover deck left out the loss itself (design review DR-37).** The deck held en low from its start with the
-  detector's inputs on fixed sources, so it read the leakage alone (-0.14 to -1.06 ppm over 1 us) and no stop at
-  all. The detector runs on until ref_ok falls (9 ns at typ, 11.6 ns at slow after the last edge), and with the
-  reference stopped its output follows the running feedback, so the filter takes the feedback's partial cycle and
-  any duty error over those cycles (I is 0.42 mA at slow, so half a reference cycle of it is 21 mV on the filter's
-  31.6 pF). Fix: a loss run with refrx, the logic's gating, retime and the divider chain
-  running until its reset, then the hold run (make char-holdover at 70d4cc6, slow: +29.9 and +31.1 mV before pd_en
-  falls, +8.0 and +8.9 mV after it, -0.25 mV over the rest of 1 us, +1068 and +1127 ppm lost low and high). The
-  charge after pd_en's fall comes from the detector's own turn-off, which the reset feedback then meets at a fixed
-  XOR state. Not mended: the holdover error is set by the detector's charge between the loss and its turn-off.
-- **The hold run found retime's hold flop set.** With the reference held high and the clock stopped, the hold
-  flop holds either state, and the operating point (through dynamic gmin stepping) found it set, so hold tied vctrl
-  to vmid (-18.9 mV, 3.2 uA from icp at typ, on a trial with the committed typ plant). Fix: the flop's nodes by .ic
-  in the run and by sources in the operating point (-0.34 nA, as lost low).
-- **The loss deck's operating point at slow.** It stopped in xpd.x265 with icp held (make char-holdover at 76b004b).
-  Fix: the detector's and vwin's nodes from the hold deck's operating point (reference low, feedback high) as a
-  seed (2601999). At typ that seed's own operating point stopped in xpd.x265 while the unseeded loss deck converged,
-  so a failed seed is left out (d583fdf). With the model bench's typ lock point (1.2553 V) every operating point
-  at typ stopped there, the former holdover deck's too, and each converged with icp held 15 mV lower (7130340);
-  the run itself starts from .ic at the lock point, so that operating point serves only as its node set.
->>>>>>> retime
