@@ -11,7 +11,8 @@ xr2 t2 t1 gnd rppd w=0.5u l=3.6u                    ; 2 kOhm: 20 mV of hysteresi
 xr1 t1 gnd gnd rppd w=0.5u l=132.4u                 ; 69 kOhm
 
 * feed the comparators from vcc through a resistor
-* Every PMOS source and well sits on rail, which the comparators' own currents hold 0.09 to 0.17 V under vcc.
+* Every PMOS source sits on rail, which the comparators' own currents hold 0.09 to 0.17 V under vcc. The wells
+* stay on vcc: with them on rail the operating point failed every stepping at fast.
 * The pull-ups that carry no DC current in one state (xlt, xl6, xl7, xh4, xh5, xh7) leave their nodes at rail,
 * and the output inverters' kicks (up to 55 mV) then stay under the substrate limit, which is vcc at fast.
 xrr vcc rail gnd rppd w=0.5u l=17u                  ; 9 kOhm
@@ -19,19 +20,19 @@ xcr rail gnd cap_cmim w=26u l=26u                   ; 1 pF
 
 * bias both rails
 xrb pb gnd gnd rppd w=0.5u l=385u                   ; 200 kOhm: about 7 uA, 5 uA at slow_cold
-xbp pb pb rail rail sg13_hv_pmos w=2u l=4u
-xbq nb pb rail rail sg13_hv_pmos w=1u l=4u
+xbp pb pb rail vcc sg13_hv_pmos w=2u l=4u
+xbq nb pb rail vcc sg13_hv_pmos w=1u l=4u
 xbn nb nb gnd gnd sg13_hv_nmos w=0.5u l=4u
 
 * compare vctrl low: hv PMOS pair, NMOS mirror
-xlt tl pb rail rail sg13_hv_pmos w=1u l=4u
-xl1 la vctrl tl rail sg13_hv_pmos w=2u l=1u
-xl2 lb rl tl rail sg13_hv_pmos w=2u l=1u
+xlt tl pb rail vcc sg13_hv_pmos w=1u l=4u
+xl1 la vctrl tl vcc sg13_hv_pmos w=2u l=1u
+xl2 lb rl tl vcc sg13_hv_pmos w=2u l=1u
 xl3 la la gnd gnd sg13_hv_nmos w=1u l=2u
 xl4 lb la gnd gnd sg13_hv_nmos w=1u l=2u
 xl5 lc lb gnd gnd sg13_hv_nmos w=1u l=1u
-xl6 lc pb rail rail sg13_hv_pmos w=1u l=4u
-xl7 lcb lc rail rail sg13_hv_pmos w=0.5u l=2u
+xl6 lc pb rail vcc sg13_hv_pmos w=1u l=4u
+xl7 lcb lc rail vcc sg13_hv_pmos w=0.5u l=2u
 xl8 lcb lc gnd gnd sg13_hv_nmos w=0.5u l=2u
 
 * move the low threshold with the output
@@ -43,16 +44,16 @@ xcl rl gnd cap_cmim w=26u l=26u                     ; 1 pF: absorbs the switches
 xht th nb gnd gnd sg13_hv_nmos w=0.5u l=4u
 xh1 ha vctrl th gnd sg13_hv_nmos w=2u l=1u
 xh2 hb rh th gnd sg13_hv_nmos w=2u l=1u
-xh3 ha ha rail rail sg13_hv_pmos w=2u l=2u
-xh4 hb ha rail rail sg13_hv_pmos w=2u l=2u
-xh5 hc hb rail rail sg13_hv_pmos w=2u l=1u
+xh3 ha ha rail vcc sg13_hv_pmos w=2u l=2u
+xh4 hb ha rail vcc sg13_hv_pmos w=2u l=2u
+xh5 hc hb rail vcc sg13_hv_pmos w=2u l=1u
 xh6 hc nb gnd gnd sg13_hv_nmos w=0.5u l=4u
-xh7 hcb hc rail rail sg13_hv_pmos w=0.5u l=2u
+xh7 hcb hc rail vcc sg13_hv_pmos w=0.5u l=2u
 xh8 hcb hc gnd gnd sg13_hv_nmos w=0.5u l=2u
 
 * move the high threshold with the output
-xm3p t4 hcb rh rail sg13_hv_pmos w=0.5u l=0.45u
-xm4p t3 hc rh rail sg13_hv_pmos w=0.5u l=0.45u
+xm3p t4 hcb rh vcc sg13_hv_pmos w=0.5u l=0.45u
+xm4p t3 hc rh vcc sg13_hv_pmos w=0.5u l=0.45u
 xch rh gnd cap_cmim w=26u l=26u
 
 * shift both outputs down to vdd
