@@ -102,6 +102,22 @@ its Newton iteration where a breakpoint cuts the step.
 preset from the deck's own band runs, a 45 degree start, a 370 ns lock window and the 10 degree step against the
 model. It is one ngspice run of 60 to 80 CPU minutes a corner. lockcheck.py holds the lock verdicts of both forms.
 
+## core_op (core_op.py)
+
+The core_op bench solves the operating point of grelock_core whole on the loop bench's deck, with the same pins,
+drivers, loads and options and the same .ic presets of C1, icp, vctrl, the retimed requests and the div4 latches.
+It drops the deck's receiver .nodeset and its gmin of 1e-11 at fast, so the deck is the plain one, with no nodeset
+and gmin at its default. The bench first finds the lock band at 300, 306.25
+and 312.5 MHz by the logic's search at vmid, using the oscillator alone in the deck's method (gear at 4 ps, 16 ns a
+run). The lock voltage comes from one secant step on that band, and each neighbouring band is preset at the voltage
+that would give the same output with the lock band's gain, clipped to 0.3 to 2.2 V. Every reference and band is then
+solved twice, with the reference starting at its low and at its high level, because the level moves the failures.
+
+Each operating point is the initial point of a two-step transient, since ngspice holds .ic nodes only there. The
+bench prints a `#` line for each case, one line for each failure with the case and the device or node that ngspice
+names after "trouble with", and `failures = N`. The core_op row requires 0. It costs 4 to 6 CPU minutes a corner on a
+shared machine, of which the eleven oscillator runs take about 1.5.
+
 ## spur (spur.py)
 
 The spur bench trims the band as the logic's search does, takes the lock voltage and the local Kvco as the model
