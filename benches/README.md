@@ -115,8 +115,9 @@ solved twice, with the reference starting at its low and at its high level, beca
 
 Each operating point is the initial point of a two-step transient, since ngspice holds .ic nodes only there. The
 bench prints a `#` line for each case, one line for each failure with the case and the device or node that ngspice
-names after "trouble with", and `failures = N`. The core_op row requires 0. It costs 4 to 6 CPU minutes a corner on a
-shared machine, of which the eleven oscillator runs take about 1.5.
+names after "trouble with", and `failures = N`. The core_op row requires 0. It took 3.6 (typ) to 8.7 (fast) CPU
+minutes a corner on a shared machine, against a budget of 2. The ten or eleven oscillator runs take 1.0 to 1.3 of
+that, a converged case about 0.13 and a failing case about 0.6.
 
 ## spur (spur.py)
 

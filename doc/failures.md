@@ -230,18 +230,23 @@ with a commit is where the failure was seen.
   ngspice accepts a node within reltol of its solution. reltol 1e-4 and a stronger xl7 each broke the operating
   point, and trtol 1 read the same. Not mended: lock and loop_stress stay listed at fast.
 - **The whole core's operating point fails on the plain deck in the detector's master loop** (core_op bench, no
-  nodeset, gmin at its default). ngspice names a master npn (xqr) or the helper xqh after every stepping has failed,
-  in 1 (typ), 1 (slow) and 4 (fast) of each corner's 18 cases. No bias loop of the detector has a second DC
-  solution: from zero current the OTA pulls pg down, and the follower xqh lifts vbr as soon as vq rises. The only
-  node found without a DC path is es2 (with es) while the switch xmsw is off. Which case fails moves with any change
-  to the deck. In a failing typ deck, 1 MOhm from es2 to gnd, selft=0 on the detector's HBTs or dropping the
-  receiver's nodeset each gave convergence, while .ic on the div4's TSPC nodes or 1 MOhm on the enable gate's nx
-  did not. Over five failing fast and slow decks, selft=0 on the detector's HBTs left one failing and 1 MOhm from
-  vq to vbr left three. Not mended: the loop decks keep their nodeset retry and the gmin of 1e-11 at fast.
+  nodeset, gmin at its default). ngspice names a master npn (xqr), the helper xqh or, twice at slow_cold, the
+  feedback converter's xqr, after every stepping has failed or at the first time step. Of each corner's 18 cases,
+  1 fails at typ, 1 at slow, 17 at slow_cold and 4 at fast. No bias loop of the detector has a second DC
+  solution: from zero current the OTA pulls pg down, and the follower xqh lifts vbr as soon as vq rises. Two
+  conditions make the master loop's operating point hard to find. First, es2 (with es) has no DC path while the
+  switch xmsw is off. Second, the helper xqh is saturated at every corner, because xmhc's threshold drop puts hc
+  below vq (Vce 0.40 V at typ, 0.33 at slow, 0.17 at slow_cold, 0.48 at fast). Which case fails moves with any
+  change to the deck. In a failing typ deck, 1 MOhm from es2 to gnd, selft=0 on the detector's HBTs or dropping the
+  receiver's nodeset each gave convergence, while .ic on the div4's TSPC nodes or 1 MOhm on the enable gate's nx did
+  not. Over the four failing fast decks and the failing slow one, selft=0 on the detector's HBTs left one failing
+  and 1 MOhm from vq to vbr left three. With hc tied to vcc, two of five failing fast, slow and slow_cold decks
+  still failed. Not mended: the loop decks keep their nodeset retry and the
+  gmin of 1e-11 at fast.
 - **Attempt 1 on the core's operating point: 180 kOhm from vdd to es2** (not kept). With it es2 rests at vdd while
-  the switch is off. core_op still failed in 5 cases at typ (one in xqr) and in 16 at slow_cold (in xqh at the first
-  time step), and at typ pd_off rose from 0.027 to 0.659 uA, because the sinks conduct inversely from es2 into icp
-  when icp lies below vbr. pd_quad read 2.04% of I.
+  the switch is off. core_op still failed in 5 cases at typ and 16 at slow_cold, and at typ pd_off rose from 0.027
+  to 0.659 uA, because a DC path on es2 lets the sinks conduct inversely into icp when icp lies below vbr. pd_quad
+  read 2.04% of I.
 - **The detector's sink HBT over its c-e limit at slow_cold** (settling run, 2.229 V against 2.2 V). Listed then; the
   CI run of c3a6a99 reads a positive margin there.
 - **model_agreement 22.12% at slow** (50221f7). The model's step response crossed zero later. Cause not found; the
