@@ -245,8 +245,8 @@ with a commit is where the failure was seen.
   gmin of 1e-11 at fast.
 - **Attempt 1 on the core's operating point: 180 kOhm from vdd to es2** (not kept). With it es2 rests at vdd while
   the switch is off. core_op still failed in 5 cases at typ and 16 at slow_cold, and at typ pd_off rose from 0.027
-  to 0.659 uA, because a DC path on es2 lets the sinks conduct inversely into icp when icp lies below vbr. pd_quad
-  read 2.04% of I.
+  to 0.659 uA, because a DC path on es2 lets the sinks conduct inversely into icp when icp lies below vbr, and
+  pd_quad moved from 1.49 to 2.04% of I.
 - **The detector's sink HBT over its c-e limit at slow_cold** (settling run, 2.229 V against 2.2 V). Listed then; the
   CI run of c3a6a99 reads a positive margin there.
 - **model_agreement 22.12% at slow** (50221f7). The model's step response crossed zero later. Cause not found; the
