@@ -241,8 +241,7 @@ with a commit is where the failure was seen.
   receiver's nodeset each gave convergence, while .ic on the div4's TSPC nodes or 1 MOhm on the enable gate's nx did
   not. Over the four failing fast decks and the failing slow one, selft=0 on the detector's HBTs left one failing
   and 1 MOhm from vq to vbr left three. With hc tied to vcc, two of five failing fast, slow and slow_cold decks
-  still failed. Not mended: the loop decks keep their nodeset retry and the
-  gmin of 1e-11 at fast.
+  still failed. Not mended: the loop decks keep their nodeset retry and the gmin of 1e-11 at fast.
 - **Attempt 1 on the core's operating point: 180 kOhm from vdd to es2** (not kept). With it es2 rests at vdd while
   the switch is off. core_op still failed in 5 cases at typ and 16 at slow_cold, and at typ pd_off rose from 0.027
   to 0.659 uA, because a DC path on es2 lets the sinks conduct inversely into icp when icp lies below vbr, and
