@@ -115,9 +115,10 @@ solved twice, with the reference starting at its low and at its high level, beca
 
 Each operating point is the initial point of a two-step transient, since ngspice holds .ic nodes only there. The
 bench prints a `#` line for each case, one line for each failure with the case and the device or node that ngspice
-names after "trouble with", and `failures = N`. The core_op row requires 0. It took 3.6 (typ) to 8.7 (fast) CPU
-minutes a corner on a shared machine, against a budget of 2. The ten or eleven oscillator runs take 1.0 to 1.3 of
-that, a converged case about 0.13 and a failing case about 0.6.
+names after "trouble with", and `failures = N`. The core_op row requires 0. It took 3.8 (typ) to 5.4 (slow_cold)
+CPU minutes a corner on a shared machine, against a budget of 2, and 17.5 at fast, where one case ran on for 12
+minutes in ngspice's transient operating point. The ten or eleven oscillator runs take 1.0 to 1.3 CPU minutes, a
+converged case about 0.13 and a failing case about 0.6.
 
 ## spur (spur.py)
 

@@ -232,7 +232,7 @@ with a commit is where the failure was seen.
 - **The whole core's operating point fails on the plain deck in the detector's master loop** (core_op bench, no
   nodeset, gmin at its default). ngspice names a master npn (xqr), the helper xqh or, twice at slow_cold, the
   feedback converter's xqr, after every stepping has failed or at the first time step. Of each corner's 18 cases,
-  1 fails at typ, 1 at slow, 17 at slow_cold and 4 at fast. No bias loop of the detector has a second DC
+  1 failed at typ, 1 at slow, 17 at slow_cold and 4 at fast. No bias loop of the detector has a second DC
   solution: from zero current the OTA pulls pg down, and the follower xqh lifts vbr as soon as vq rises. Two
   conditions make the master loop's operating point hard to find. First, es2 (with es) has no DC path while the
   switch xmsw is off. Second, the helper xqh is saturated at every corner, because xmhc's threshold drop puts hc
@@ -241,11 +241,19 @@ with a commit is where the failure was seen.
   receiver's nodeset each gave convergence, while .ic on the div4's TSPC nodes or 1 MOhm on the enable gate's nx did
   not. Over the four failing fast decks and the failing slow one, selft=0 on the detector's HBTs left one failing
   and 1 MOhm from vq to vbr left three. With hc tied to vcc, two of five failing fast, slow and slow_cold decks
-  still failed. Not mended: the loop decks keep their nodeset retry and the gmin of 1e-11 at fast.
+  still failed. Mended in part by attempt 2.
 - **Attempt 1 on the core's operating point: 180 kOhm from vdd to es2** (not kept). With it es2 rests at vdd while
   the switch is off. core_op still failed in 5 cases at typ and 16 at slow_cold, and at typ pd_off rose from 0.027
   to 0.659 uA, because a DC path on es2 lets the sinks conduct inversely into icp when icp lies below vbr, and
   pd_quad moved from 1.49 to 2.04% of I.
+- **Attempt 2: the helper xqh's collector on vcc, xmhc removed** (kept). Its Vce becomes vcc less vbr, 1.5 to 1.7 V
+  over the corners. On the schematic detector at slow_cold, core_op's failures fell from 16 to 4, and every failure
+  in xqh went. On the drawn detector core_op then failed in 0 cases at typ (1 before), 2 at slow (1), 4 at
+  slow_cold (17) and 6 at fast (4). Every case left fails in a master npn (xqr), 11 of the 12 with the reference
+  starting low. One fast case (300 MHz, band 3, reference low) ran on in ngspice's transient operating point after
+  source stepping had failed, and was stopped after 12 minutes. At typ pd_quad reads 1.35% of I (1.49 before) and pd_icp is unchanged (pd_off
+  0.027 uA, stress margin 0.098 V). Not mended: the loop decks keep their nodeset retry and the gmin of 1e-11 at
+  fast.
 - **The detector's sink HBT over its c-e limit at slow_cold** (settling run, 2.229 V against 2.2 V). Listed then; the
   CI run of c3a6a99 reads a positive margin there.
 - **model_agreement 22.12% at slow** (50221f7). The model's step response crossed zero later. Cause not found; the
