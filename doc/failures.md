@@ -251,9 +251,9 @@ with a commit is where the failure was seen.
   in xqh went. On the drawn detector core_op then failed in 0 cases at typ (1 before), 2 at slow (1), 4 at
   slow_cold (17) and 6 at fast (4). Every case left fails in a master npn (xqr), 11 of the 12 with the reference
   starting low. One fast case (300 MHz, band 3, reference low) ran on in ngspice's transient operating point after
-  source stepping had failed, and was stopped after 12 minutes. At typ pd_quad reads 1.35% of I (1.49 before) and pd_icp is unchanged (pd_off
-  0.027 uA, stress margin 0.098 V). Not mended: the loop decks keep their nodeset retry and the gmin of 1e-11 at
-  fast.
+  source stepping had failed, and was stopped after 12 minutes. At typ pd_quad reads 1.35% of I (1.49 before)
+  and pd_icp is unchanged (pd_off 0.027 uA, stress margin 0.098 V). Not mended: the loop decks keep their nodeset
+  retry and the gmin of 1e-11 at fast.
 - **The detector's sink HBT over its c-e limit at slow_cold** (settling run, 2.229 V against 2.2 V). Listed then; the
   CI run of c3a6a99 reads a positive margin there.
 - **model_agreement 22.12% at slow** (50221f7). The model's step response crossed zero later. Cause not found; the
