@@ -10,13 +10,14 @@ xr3 t3 t2 gnd rppd w=0.5u l=188u                    ; 98 kOhm
 xr2 t2 t1 gnd rppd w=0.5u l=3.6u                    ; 2 kOhm: 20 mV of hysteresis
 xr1 t1 gnd gnd rppd w=0.5u l=132.4u                 ; 69 kOhm
 
-* feed the comparators from vcc through a resistor
-* Every PMOS source sits on rail, which the comparators' own currents hold 0.09 to 0.17 V under vcc. The wells
-* stay on vcc: with them on rail the operating point failed every stepping at fast.
-* The pull-ups that carry no DC current in one state (xlt, xl6, xl7, xh4, xh5, xh7) leave their nodes at rail,
-* and the output inverters' kicks (up to 55 mV) then stay under the substrate limit, which is vcc at fast.
-xrr vcc rail gnd rppd w=0.5u l=17u                  ; 9 kOhm
-xcr rail gnd cap_cmim w=26u l=26u                   ; 1 pF
+* divide vcc for the pull-ups' rail
+* The bias, the low pair's tail and the pull-ups that carry no DC current in one state run from rail, 0.1 to 0.2 V under
+* vcc, so the nodes they hold high stay clear of the substrate limit (vcc at fast) when an edge kicks them. A
+* divider, not a series resistor from vcc: with every comparator device on a resistor-fed rail the operating point
+* failed every stepping at fast.
+xrrt vcc rail gnd rppd w=0.5u l=12.9u               ; 6.7 kOhm: 70 to 140 mV of drop
+xrrb rail gnd gnd rppd w=0.5u l=461.5u              ; 240 kOhm: about 10 uA keeps rail stiff
+xcr rail gnd cap_cmim w=26u l=26u                   ; 1 pF: the pull-ups' switching charge
 
 * bias both rails
 xrb pb gnd gnd rppd w=0.5u l=385u                   ; 200 kOhm: about 7 uA, 5 uA at slow_cold
