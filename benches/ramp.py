@@ -16,9 +16,10 @@ T_SECOND = 2e-6              # the second supply's ramp starts here, after the f
 T_SETTLE = 15e-6             # eight time constants of the slowest bias, vco's varactor feed (about 1.8 us)
 T_DRIFT = 1e-6               # the drift window at the end
 R_SUPPLY = 1.0               # the regulator's output and the bond wires
-# en low, so the oscillator and dividers are still. At 5 ns the run stopped as vdd rose (timestep too small in the
-# detector's master mirror), and trtol=1 did not help.
-MAX_STEP = 1e-9
+# en low, so the oscillator and dividers are still. The run stopped as vdd rose (timestep too small in the
+# detector's master mirror) at 5 ns, where trtol=1 did not help, and again at 1 ns (typ, vcc first, 2.65 us) once the
+# converters' bias bleed went in. 0.5 ns carried it through.
+MAX_STEP = 0.5e-9
 # rshunt at 1 GOhm: with rshunt 1e12 the slow_cold run stopped as vdd rose, in an HBT whose emitter or base floats
 # while vdd is low (the feedback converter's input pair, the detector's mirrors); gmin 1e-11 stopped it too
 OPTIONS = loop.OPTIONS.replace("rshunt=1e12", "rshunt=1e9")

@@ -12,6 +12,11 @@ xrr ns nr gnd rppd w=1u l={(1200/s-70)/260*1u}         ; 1.2 kOhm/s: the referen
 xqr nr nbr gnd gnd npn13G2 Nx=1                        ; same device as the gain npn
 xrbr nr nbr gnd rppd w=0.5u l={50u/sqrt(s)}            ; as xrbp: equal Ib drops
 
+* bleed the bias network while the switch is off
+* Without it ns, nr and both bases float and follow the input caps, 0.55 V above vdd with vdd absent (slow_cold)
+* and 0.18 V below ground as the buffer's level settles with en low.
+xrsl ns gnd gnd rppd w=0.5u l=192u                     ; 100 kOhm: 12 uA while enabled, 1.5% of the switch's drop at s = 1
+
 * feed stages 2 and 3 from a filtered rail
 xrv vdd vi gnd rppd w={20u*s} l=0.9u                   ; 15 Ohm/s: ~20 mV below vdd keeps their edges' kicks under vdd + 60 mV
 xcv vi gnd cap_cmim w={sqrt(5000*s/1.5)*1u} l={sqrt(5000*s/1.5)*1u}   ; 5 pF x s: ripple under 10 mV at 5 GHz

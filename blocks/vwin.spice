@@ -74,12 +74,16 @@ xla1 lob ld vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xla2 lob en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xla3 lob en lx gnd sg13_lv_nmos w=0.5u l=0.13u
 xla4 lx ld gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+* Hold each stack node with a capacitor. With en low, lx floats once ld falls, and xla4's gate charge took it
+* 0.19 V below ground, so xla3 saw 1.38 V drain to source (hx and xha3 alike, 1.42 V).
+xlxc lx gnd cap_cmim w=1.8u l=1.8u                  ; 5 fF against about 1 fF of the stack
 xlo1 lo lob vdd vdd sg13_lv_pmos w=1u l=0.13u
 xlo2 lo lob gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 xha1 hib hd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xha2 hib en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xha3 hib en hx gnd sg13_lv_nmos w=0.5u l=0.13u
 xha4 hx hd gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xhxc hx gnd cap_cmim w=1.8u l=1.8u                  ; as xlxc
 xhi1 hi hib vdd vdd sg13_lv_pmos w=1u l=0.13u
 xhi2 hi hib gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
