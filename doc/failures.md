@@ -430,9 +430,27 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
 - **The detector's dump PMOS forward-biased with vdd first** (typ 1.185 V, slow_cold 1.130 V, source to n-well).
   xdmp has its source on vdd and its well on vcc, so with vcc absent 6.6 mA (typ) flows from vdd into the vcc rail,
   and the detector's other hv PMOS read 0.78 V forward through so2. Not changed.
-- **Lv devices past 1.32 V while one supply is absent.** vwin's xha3 and xla3 read up to 1.42 and 1.34 V drain to
-  source (typ, either order; xla3 1.33 V at slow_cold with vdd first), and the output converter's bias switch xsw 1.38 V drain to source and drain to gate with vcc first (typ).
-  At slow_cold xsw's drain reads 0.55 V above its well with vcc first. The cause is not traced yet. Not changed.
+- **vwin's output gates past 1.32 V as the level shifters flip** (typ, 1.42 V drain to source on xha3 with vcc
+  first, 1.38 V on xla3 with vdd first, 1.33 V at slow_cold). With en low the middle node of each gate's NMOS stack
+  floats once the level shifter's output falls, and the lower device's gate charge took it 0.22 V below ground, so
+  the upper device saw vdd plus that. No supply was absent at those instants. Fix: 5 fF from each stack node to
+  ground. The typ ramp then read 1.23 V on xha3 at most, and the vwin bench met every row at typ and fast.
+- **The output converter's bias switch past 1.32 V and forward-biased** (typ 1.38 V drain to source with vcc first,
+  slow_cold 0.55 V from drain to well). With en low xsw is off, and ns, nr and both bases float on the input
+  capacitors. The buffer's rising level lifted them up to a base-emitter drop with vdd absent, and its slow
+  settling with en low pulled them 0.18 V below ground later. Fix: 100 kOhm from ns to ground, which carries 12 uA
+  while the converter runs. clkout, c2c_fb and cml2cmos_quiet met every row at typ and fast. The ramp then read no
+  converter device among its failures at typ or slow_cold.
+- **The ramp stopped as vdd rose, again** (typ, vcc first, 1 ns, timestep too small at 2.65 us in the detector's sink
+  npn13G2v) once the converters' bleed went in. Fix: a 0.5 ns maximum step. A corner costs 12 CPU minutes.
+- **The detector's en_b above its well with vcc first** (slow_cold 0.415 V, typ 0.372 V). With vdd absent the
+  inverter that drives en_b is unpowered, and the charge coupled from l through xls2's gate overlap as l rises with
+  vcc lifts en_b onto xiep's drain junction. Not changed yet.
+- **vwin's high comparator balanced in the full-supply operating point** (typ, either order, ramp_bias 10.4 mV).
+  The operating point rests with hc at 0.95 V, hcb at 1.97 V and rh at 1.196 V, equal to vctrl, so both hysteresis
+  switches are nearly off and rh floats at the comparator's balance. The ramp ends with hc at rail and rh at t4, and
+  vwin's pb then differs by 10 mV. This is the regenerative loop's unstable equilibrium, which the vwin bench avoids
+  with nodesets. Not changed.
 - **The operating point at full supply lands in a false state at slow_cold.** With the reference held low, the
   operating point has fb_rst_q low, every divider balanced and vwin's high comparator balanced (rh 1.137 V, equal to
   vctrl), while the ramp ends with fb_rst_q high, the dividers in their reset state and rh at t4. The dividers' nb
