@@ -18,7 +18,8 @@ T_DRIFT = 1e-6               # the drift window at the end
 R_SUPPLY = 1.0               # the regulator's output and the bond wires
 # en low, so the oscillator and dividers are still. The run stopped as vdd rose (timestep too small in the
 # detector's master mirror) at 5 ns, where trtol=1 did not help, and again at 1 ns (typ, vcc first, 2.65 us) once the
-# converters' bias bleed went in. 0.5 ns carried it through.
+# converters' bias bleed went in. 0.5 ns carried it through, but with the retime's stop fix typ stops at that
+# instant at every step tried, as div2_hbt regenerates into reset (failure notes, Power-up).
 MAX_STEP = 0.5e-9
 # rshunt at 1 GOhm: with rshunt 1e12 the slow_cold run stopped as vdd rose, in an HBT whose emitter or base floats
 # while vdd is low (the feedback converter's input pair, the detector's mirrors); gmin 1e-11 stopped it too

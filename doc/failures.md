@@ -485,7 +485,11 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   while the converter runs. clkout, c2c_fb and cml2cmos_quiet met every row at typ and fast. The ramp then read no
   converter device among its failures at typ or slow_cold.
 - **The ramp stopped as vdd rose, again** (typ, vcc first, 1 ns, timestep too small at 2.65 us in the detector's sink
-  npn13G2v) once the converters' bleed went in. Fix: a 0.5 ns maximum step. A corner costs 12 CPU minutes.
+  npn13G2v) once the converters' bleed went in. A 0.5 ns maximum step carried both corners through, at 12 CPU
+  minutes a corner. With the retime's stop fix merged, typ stopped at the same instant at 0.5 ns (in the detector's
+  helper xqh), at 1 ns (in div2_hbt's xql_mp), and at 0.5 ns with reltol 1e-4 (in the detector's x265). At that
+  instant vdd and fb_rst_q stand at 0.775 V, and div2_hbt's outputs are regenerating into the reset state (d1_p and
+  d1_n 94 mV apart and diverging faster) while the detector's master loop closes. Not fixed.
 - **The detector's en_b above its well with vcc first** (slow_cold 0.415 V, typ 0.372 V). With vdd absent the
   inverter that drives en_b is unpowered, and the charge coupled from l through xls2's gate overlap as l rises with
   vcc lifts en_b onto xiep's drain junction. Not changed yet.
