@@ -17,13 +17,14 @@ T_SETTLE = 15e-6             # eight time constants of the slowest bias, vco's v
 T_DRIFT = 1e-6               # the drift window at the end
 R_SUPPLY = 1.0               # the regulator's output and the bond wires
 # en low, so the oscillator and dividers are still. The run stopped as vdd rose (timestep too small in the
-# detector's master mirror) at 5 ns, where trtol=1 did not help, and again at 1 ns (typ, vcc first, 2.65 us) once the
-# converters' bias bleed went in. 0.5 ns carried it through, but with the retime's stop fix typ stops at that
-# instant at every step tried, as div2_hbt regenerates into reset (failure notes, Power-up).
+# detector's master mirror) at 5 ns, where trtol=1 did not help, and at 1 ns (typ, vcc first, 2.65 us) once the
+# converters' bias bleed went in.
 MAX_STEP = 0.5e-9
 # rshunt at 1 GOhm: with rshunt 1e12 the slow_cold run stopped as vdd rose, in an HBT whose emitter or base floats
 # while vdd is low (the feedback converter's input pair, the detector's mirrors); gmin 1e-11 stopped it too
-OPTIONS = loop.OPTIONS.replace("rshunt=1e12", "rshunt=1e9")
+# Keep the default abstol and vntol, tighter than the loop decks'. With the loop's, typ stopped at 2.65 us at every
+# step tried, as div2_hbt regenerates into reset with fb_rst_q at 0.775 V.
+OPTIONS = ".options method=gear rshunt=1e9"
 FORWARD_LIMIT = 0.4          # a well or body this far below its source or drain starts to conduct
 
 # the hold values of the logic and the SoC during power-up: the logic in reset (rtl/), en low, band 8
