@@ -135,6 +135,24 @@ margin with vdd first. The shunts move the varactor biases by 9 mV in the operat
 they discharge floating nodes, so the output converter's floating bias switch read 1.377 V against 1.423 V with
 vcc first. A ramp run costs 3.4 to 3.7 CPU minutes, and a corner 7.2 to 7.3 with one ngspice run at a time.
 
+## core_op (core_op.py)
+
+The core_op bench solves the operating point of grelock_core whole on the loop bench's deck, with the same pins,
+drivers, loads and options and the same .ic presets of C1, icp, vctrl, the retimed requests and the div4 latches.
+It drops the deck's receiver .nodeset and its gmin of 1e-11 at fast, so the deck is the plain one, with no nodeset
+and gmin at its default. The bench first finds the lock band at 300, 306.25
+and 312.5 MHz by the logic's search at vmid, using the oscillator alone in the deck's method (gear at 4 ps, 16 ns a
+run). The lock voltage comes from one secant step on that band, and each neighbouring band is preset at the voltage
+that would give the same output with the lock band's gain, clipped to 0.3 to 2.2 V. Every reference and band is then
+solved twice, with the reference starting at its low and at its high level, because the level moves the failures.
+
+Each operating point is the initial point of a two-step transient, since ngspice holds .ic nodes only there. The
+bench prints a `#` line for each case, one line for each failure with the case and the device or node that ngspice
+names after "trouble with", and `failures = N`. The core_op row requires 0. It took 3.8 (typ) to 5.4 (slow_cold)
+CPU minutes a corner on a shared machine, against a budget of 2, and 17.5 at fast, where one case ran on for 12
+minutes in ngspice's transient operating point. The ten or eleven oscillator runs take 1.0 to 1.3 CPU minutes, a
+converged case about 0.13 and a failing case about 0.6.
+
 ## spur (spur.py)
 
 The spur bench trims the band as the logic's search does, takes the lock voltage and the local Kvco as the model
