@@ -77,7 +77,7 @@ def held_pin(name, level):
     return [source, f"r{name} {name}_drv {name} {loop.R_LOGIC}"]
 
 
-def deck(c, name, order, control, nodesets=()):
+def deck(c, name, order, control):
     lines = [f"* grelock ramp bench, {name}, corner {c.name}", f".include {c.header}", f".include {c.netlist}",
              f".include {loop.CORE}"] + supplies(c, order)
 
@@ -85,30 +85,16 @@ def deck(c, name, order, control, nodesets=()):
     lines += ["vref ref_drv 0 0", f"rref ref_drv ref_in {loop.R_REF}"]
     for pin, level in PINS.items():
         lines += held_pin(pin, level)
-    lines += [loop.TOP] + loop.CORE_LOADS + list(nodesets) + [OPTIONS, ".control"] + control
+    lines += [loop.TOP] + loop.CORE_LOADS + [OPTIONS, ".control"] + control
     return lines
 
 
 def full_supply_op(c):
-    """The deck's operating point at full supply; where it fails, again with the detector's own operating point
-    as .nodeset, as the loop bench's pre-run does."""
+    """The plain deck's operating point at full supply; a failure is the bench's failure."""
     save = " ".join(f"v({n})" for n in bias_nodes() + STATES)
-    control = ["op", f"write NAME.raw {save}"]
-    for name, nodesets in (("op_full", ()), ("op_full_nodeset", None)):
-        if nodesets is None:
-            say("full-supply operating point failed; again with the detector's operating point as .nodeset")
-            v_mid = 0.48 * c.vcc
-            nodesets = loop.pd_nodesets(c, v_mid)
-        lines = deck(c, name, None, [x.replace("NAME", name) for x in control], nodesets)
-        try:
-            loop.run_deck(c, name, lines)
-        except spicelib.SimError as e:
-            if "operating point" not in str(e) or name == "op_full_nodeset":
-                raise
-            continue
-        raw = loop.raw_of(c, name)
-        return name, {n: float(raw[f"v({n})"][0]) for n in bias_nodes() + STATES}
-    raise spicelib.SimError("no full-supply operating point")
+    loop.run_deck(c, "op_full", deck(c, "op_full", None, ["op", f"write op_full.raw {save}"]))
+    raw = loop.raw_of(c, "op_full")
+    return "op_full", {n: float(raw[f"v({n})"][0]) for n in bias_nodes() + STATES}
 
 
 def forward_checks(devices):
