@@ -22,8 +22,8 @@ R_SUPPLY = 1.0               # the regulator's output and the bond wires
 MAX_STEP = 0.5e-9
 # rshunt at 1 GOhm: with rshunt 1e12 the slow_cold run stopped as vdd rose, in an HBT whose emitter or base floats
 # while vdd is low (the feedback converter's input pair, the detector's mirrors); gmin 1e-11 stopped it too
-# Keep the default abstol and vntol, tighter than the loop decks'. With the loop's, typ stopped at 2.65 us at every
-# step tried, as div2_hbt regenerates into reset with fb_rst_q at 0.775 V.
+# The default abstol and vntol, tighter than the loop decks'. At typ, vcc first, the run still stops at 2.65 us with
+# either set and at 0.5 or 1 ns, as div2_hbt regenerates into reset with fb_rst_q at 0.775 V (failure notes).
 OPTIONS = ".options method=gear rshunt=1e9"
 FORWARD_LIMIT = 0.4          # a well or body this far below its source or drain starts to conduct
 

@@ -514,7 +514,9 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   minutes a corner. With the retime's stop fix merged, typ stopped at the same instant at 0.5 ns (in the detector's
   helper xqh), at 1 ns (in div2_hbt's xql_mp), and at 0.5 ns with reltol 1e-4 (in the detector's x265). At that
   instant vdd and fb_rst_q stand at 0.775 V, and div2_hbt's outputs are regenerating into the reset state (d1_p and
-  d1_n 94 mV apart and diverging faster) while the detector's master loop closes. Not fixed.
+  d1_n 94 mV apart and diverging faster) while the detector's master loop closes. ngspice's default abstol and
+  vntol carried that deck through at 0.5 and 1 ns, but with the start-up change merged typ stopped at the same
+  instant with them too (0.5 ns, in the oscillator buffer's xqf1). Not fixed: typ gives no ramp figure.
 - **The detector's en_b above its well with vcc first** (slow_cold 0.415 V, typ 0.372 V). With vdd absent the
   inverter that drives en_b is unpowered, and the charge coupled from l through xls2's gate overlap as l rises with
   vcc lifts en_b onto xiep's drain junction. Not changed yet.
