@@ -125,15 +125,15 @@ left out. vwin's chosen thresholds rl and rh are comparator states, and the benc
 requests and the dividers' outputs without judging them. It also prints the five worst nodes and every check past
 its limit.
 
-With en low the oscillator and dividers are still, and the runs use gear at a 1 ns maximum step. That step cannot
-represent the 5 GHz tank, and the run says nothing about whether the oscillator starts while vdd is absent.
-At 5 ns the run stopped as vdd rose (timestep too small in the detector's master mirror). With rshunt 1e12 the
-slow_cold run stopped in the feedback converter's input pair, whose bases float while vdd is low, so the bench's
-decks use rshunt 1e9; the operating point at full supply uses the same deck and options. At typ, rshunt 1e12
-and 1e9 read bias_error_mv 0.111 and 0.106 mV (vcc first) and 0.344 and 0.328 mV (vdd first), and the same stress
-margin with vdd first. The shunts move the varactor biases by 9 mV in the operating point and the ramp alike, and
-they discharge floating nodes, so the output converter's floating bias switch read 1.377 V against 1.423 V with
-vcc first. A ramp run costs 3.4 to 3.7 CPU minutes, and a corner 7.2 to 7.3 with one ngspice run at a time.
+With en low the oscillator and dividers are still, and the runs use gear at a 0.5 ns maximum step with ngspice's
+default abstol and vntol. That step cannot represent the 5 GHz tank, and the run says nothing about whether the
+oscillator starts while vdd is absent. At 5 ns, and later at 1 ns, the run stopped as vdd rose (timestep too small).
+With rshunt 1e12 the slow_cold run stopped in the feedback converter's input pair, whose bases float while vdd is
+low, so the bench's decks use rshunt 1e9. The operating point at full supply is the plain deck's, with the same
+options, and a failure there fails the bench. At typ, rshunt 1e12 and 1e9 read bias_error_mv 0.111 and 0.106 mV
+(vcc first) and 0.344 and 0.328 mV (vdd first), and the same stress margin with vdd first. The shunts move the
+varactor biases by 9 mV in the operating point and the ramp alike. A ramp run costs about 6 CPU minutes, and a
+corner 12 with one ngspice run at a time.
 
 ## core_op (core_op.py)
 
