@@ -497,7 +497,10 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   the ramp ends at the operating point. Not changed.
 - **The detector's dump PMOS forward-biased with vdd first** (typ 1.185 V, slow_cold 1.130 V, source to n-well).
   xdmp has its source on vdd and its well on vcc, so with vcc absent 6.6 mA (typ) flows from vdd into the vcc rail,
-  and the detector's other hv PMOS read 0.78 V forward through so2. Not changed.
+  and the detector's other hv PMOS read 0.78 V forward through so2. A dump into 2.4 kOhm of rppd to ground in
+  place of vdd (0.144 of xrset at ten times its current, so the dump node sits at 0.48 vcc) read no forward bias
+  on the schematic at slow_cold with vdd first (stress_margin_v 0.125), and pd_icp and pd_quad met every row at typ
+  and fast. Not changed yet, because the layout is not redrawn.
 - **vwin's output gates past 1.32 V as the level shifters flip** (typ, 1.42 V drain to source on xha3 with vcc
   first, 1.38 V on xla3 with vdd first, 1.33 V at slow_cold). With en low the middle node of each gate's NMOS stack
   floats once the level shifter's output falls, and the lower device's gate charge took it 0.22 V below ground, so
@@ -519,7 +522,8 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   instant with them too (0.5 ns, in the oscillator buffer's xqf1). Not fixed: typ gives no ramp figure.
 - **The detector's en_b above its well with vcc first** (slow_cold 0.415 V, typ 0.372 V). With vdd absent the
   inverter that drives en_b is unpowered, and the charge coupled from l through xls2's gate overlap as l rises with
-  vcc lifts en_b onto xiep's drain junction. Not changed yet.
+  vcc lifts en_b onto xiep's drain junction. 100 fF from en_b to ground read 0.0245 V of margin in the slow_cold
+  ramp with the schematic detector (vcc first). Not changed yet, because the layout is not redrawn.
 - **vwin's high comparator balanced in the full-supply operating point** (typ, either order, ramp_bias 10.4 mV).
   The operating point rests with hc at 0.95 V, hcb at 1.97 V and rh at 1.196 V, equal to vctrl, so both hysteresis
   switches are nearly off and rh floats at the comparator's balance. The ramp ends with hc at rail and rh at t4, and
