@@ -16,12 +16,15 @@ T_SECOND = 2e-6              # the second supply's ramp starts here, after the f
 T_SETTLE = 15e-6             # eight time constants of the slowest bias, vco's varactor feed (about 1.8 us)
 T_DRIFT = 1e-6               # the drift window at the end
 R_SUPPLY = 1.0               # the regulator's output and the bond wires
-# en low, so the oscillator and dividers are still. At 5 ns the run stopped as vdd rose (timestep too small in the
-# detector's master mirror), and trtol=1 did not help.
-MAX_STEP = 1e-9
+# en low, so the oscillator and dividers are still. The run stopped as vdd rose (timestep too small in the
+# detector's master mirror) at 5 ns, where trtol=1 did not help, and at 1 ns (typ, vcc first, 2.65 us) once the
+# converters' bias bleed went in.
+MAX_STEP = 0.5e-9
 # rshunt at 1 GOhm: with rshunt 1e12 the slow_cold run stopped as vdd rose, in an HBT whose emitter or base floats
 # while vdd is low (the feedback converter's input pair, the detector's mirrors); gmin 1e-11 stopped it too
-OPTIONS = loop.OPTIONS.replace("rshunt=1e12", "rshunt=1e9")
+# The default abstol and vntol, tighter than the loop decks'. At typ, vcc first, the run still stops at 2.65 us with
+# either set and at 0.5 or 1 ns, as div2_hbt regenerates into reset with fb_rst_q at 0.775 V (failure notes).
+OPTIONS = ".options method=gear rshunt=1e9"
 FORWARD_LIMIT = 0.4          # a well or body this far below its source or drain starts to conduct
 
 # the hold values of the logic and the SoC during power-up: the logic in reset (rtl/), en low, band 8
@@ -74,7 +77,7 @@ def held_pin(name, level):
     return [source, f"r{name} {name}_drv {name} {loop.R_LOGIC}"]
 
 
-def deck(c, name, order, control, nodesets=()):
+def deck(c, name, order, control):
     lines = [f"* grelock ramp bench, {name}, corner {c.name}", f".include {c.header}", f".include {c.netlist}",
              f".include {loop.CORE}"] + supplies(c, order)
 
@@ -82,30 +85,16 @@ def deck(c, name, order, control, nodesets=()):
     lines += ["vref ref_drv 0 0", f"rref ref_drv ref_in {loop.R_REF}"]
     for pin, level in PINS.items():
         lines += held_pin(pin, level)
-    lines += [loop.TOP] + loop.CORE_LOADS + list(nodesets) + [OPTIONS, ".control"] + control
+    lines += [loop.TOP] + loop.CORE_LOADS + [OPTIONS, ".control"] + control
     return lines
 
 
 def full_supply_op(c):
-    """The deck's operating point at full supply; where it fails, again with the detector's own operating point
-    as .nodeset, as the loop bench's pre-run does."""
+    """The plain deck's operating point at full supply; a failure is the bench's failure."""
     save = " ".join(f"v({n})" for n in bias_nodes() + STATES)
-    control = ["op", f"write NAME.raw {save}"]
-    for name, nodesets in (("op_full", ()), ("op_full_nodeset", None)):
-        if nodesets is None:
-            say("full-supply operating point failed; again with the detector's operating point as .nodeset")
-            v_mid = 0.48 * c.vcc
-            nodesets = loop.pd_nodesets(c, v_mid)
-        lines = deck(c, name, None, [x.replace("NAME", name) for x in control], nodesets)
-        try:
-            loop.run_deck(c, name, lines)
-        except spicelib.SimError as e:
-            if "operating point" not in str(e) or name == "op_full_nodeset":
-                raise
-            continue
-        raw = loop.raw_of(c, name)
-        return name, {n: float(raw[f"v({n})"][0]) for n in bias_nodes() + STATES}
-    raise spicelib.SimError("no full-supply operating point")
+    loop.run_deck(c, "op_full", deck(c, "op_full", None, ["op", f"write op_full.raw {save}"]))
+    raw = loop.raw_of(c, "op_full")
+    return "op_full", {n: float(raw[f"v({n})"][0]) for n in bias_nodes() + STATES}
 
 
 def forward_checks(devices):
