@@ -55,6 +55,7 @@ stress limits at the high supplies (fast transistors at the low supplies are fas
 | 26 | run 24's ff_wcs_cold deck with a fixed 50 ps step and the default tolerances, by hand | 0a749ea | the step check of vwin's stress reading | 7.2 min |
 | 27 | run 24's ff_wcs_cold deck on the former vwin, by hand | bench 0a749ea, block 03d26b7 | the former block with the present stress check and step | under 1 min |
 | 28 | `signoff sim signoff/crossings.toml release --corner fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 2 --out build/signoff/crossings` | 23f1a43 | the release deck with its stop runs (reference held low and high), retime with its keeper cut | 13.6 min |
+| 29 | `signoff sim signoff/crossings.toml vwin --corner fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 2 --out build/sim/crossings_vwin_final` | 5ee81b4 | vwin on its divided rail with wells on vcc, the block as it stands | about 1 min |
 
 All runs are on the schematics, with the kit's models at each corner. Every figure below names its run by number. The
 tables are the runs' spec/values.csv, one column a corner, with each row's limit beside it.
@@ -137,30 +138,28 @@ transient's at ss_bcs_hot, which needs dynamic gmin stepping.
 | release_spread | <= 1 ns | 0.02279 | 0.02786 | 0.03037 | 0.0183 | 0.0198 |
 | hold_open | <= 1 ns | 0.2251 | 0.1841 | 0.202 | 0.2293 | 0.2571 |
 
-### vwin (run 24; the locked corners in run 25 read vwin_stress typ 0.0857, slow 0.147, slow_cold 0.142 and fast 0.0240 V, every other row met)
+### vwin (run 29; the four locked corners, `signoff sim signoff/grelock.toml vwin --corner typ,slow,slow_cold,fast` at 5ee81b4, read vwin_stress typ 0.0846, slow 0.146, slow_cold 0.142 and fast 0.0239 V, every other row met)
 
-| row | limit | fast_hot_low | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
+| row | unit | fast_hot_low | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|
-| vwin_lo_threshold | -10 to 10 mV | -0.0152 | -0.3064 | 0.0177 | -0.4677 | -0.0394 |
-| vwin_hi_threshold | -10 to 10 mV | 0.279 | 0.173 | 0.1765 | 0.2235 | 0.245 |
-| vwin_lo_hysteresis | 15 to 25 mV | 21.7 | 21.64 | 22.01 | 23.31 | 23.46 |
-| vwin_hi_hysteresis | 15 to 25 mV | 21.53 | 21.31 | 21.7 | 22.98 | 23.34 |
-| vwin_chatter | 0 to 0 | 0 | 0 | 0 | 0 | 0 |
-| vwin_response | <= 100 ns | 26.08 | 22.67 | 28.19 | 22.97 | 28.12 |
-| vwin_load | <= 20 fF | 10.78 | 10.77 | 10.8 | 10.32 | 10.48 |
-| vwin_dc | <= 1 nA | 6.939e-09 | 6.939e-09 | 6.939e-09 | 6.939e-09 | 6.939e-09 |
-| vwin_power | <= 0.2 mW | 0.05774 | 0.05628 | 0.05395 | 0.06539 | 0.06262 |
-| vwin_off_lo | <= 0.1 V | 1.271e-05 | 1.382e-09 | 3.202e-07 | 4.911e-08 | 1.24e-05 |
-| vwin_off_hi | <= 0.1 V | 1.271e-05 | 1.382e-09 | 3.202e-07 | 4.911e-08 | 1.239e-05 |
-| vwin_stress | >= 0 V | 0.1504 | 0.1379 | 0.1434 | 0.02791 | 0.03286 |
+| vwin_lo_threshold | mV | 0.01385 | -0.2569 | 0.05435 | -0.4231 | -0.01445 |
+| vwin_hi_threshold | mV | 0.339 | 0.218 | 0.2245 | 0.292 | 0.3185 |
+| vwin_lo_hysteresis | mV | 21.83 | 21.76 | 22.17 | 23.39 | 23.59 |
+| vwin_hi_hysteresis | mV | 21.51 | 21.32 | 21.7 | 22.96 | 23.31 |
+| vwin_chatter |  | 0 | 0 | 0 | 0 | 0 |
+| vwin_response | ns | 28.07 | 24.43 | 30.53 | 24.61 | 30.22 |
+| vwin_load | fF | 10.81 | 10.87 | 10.82 | 10.39 | 10.49 |
+| vwin_dc | nA | 6.939e-09 | 6.939e-09 | 6.939e-09 | 6.939e-09 | 6.939e-09 |
+| vwin_power | mW | 0.07981 | 0.07905 | 0.07625 | 0.08748 | 0.08428 |
+| vwin_off_lo | V | 1.271e-05 to 1.271e-05 | 1.382e-09 to 1.382e-09 | 3.202e-07 to 3.202e-07 | 4.911e-08 | 1.24e-05 to 1.24e-05 |
+| vwin_off_hi | V | 1.271e-05 to 1.271e-05 | 1.382e-09 to 1.382e-09 | 3.202e-07 to 3.202e-07 | 4.911e-08 to 4.911e-08 | 1.239e-05 to 1.239e-05 |
+| vwin_stress | V | 0.1506 | 0.1372 | 0.1427 | 0.02685 | 0.03301 |
 
-vwin_stress is now the least of three margins, each printed by the bench: the sg13_lv terminal pairs against
-1.32 V, the hv nodes against 3.6 V, and every node of the block against the substrate limit of 2.625 V. At
-ff_wcs_cold they read 27.9, 975 and 77.0 mV, and at fast 24.0, 975 and 70.2 mV. The lv pairs set the row at every
-corner. The highest node is hcb (2.551 V at ff_wcs_cold), kicked about 55 mV over the rail as hc rises. Run 26 reads
-28.3 mV for the lv pairs and 74.5 mV for the substrate at ff_wcs_cold with a fixed 50 ps step, so the bench's
-step reads both within 2.5 mV. In run 24 the transient's operating point needs the transient fallback at ss_bcs_cold
-and ff_wcs_cold and source stepping at ss_bcs_hot (failure notes).
+vwin_stress is the least of three margins, each printed by the bench: the sg13_lv terminal pairs against 1.32 V,
+the hv nodes against 3.6 V, and every node of the block against the substrate limit of 2.625 V. At ff_wcs_cold they
+read 26.8, 975 and 102 mV, and at fast 23.9, 975 and 96.9 mV, so the lv pairs set the row. Runs 24 to 27 were on the
+first rail (every comparator device fed through 9 kOhm), which broke the whole core's operating point at fast and was
+replaced by the divided rail of run 29 (failure notes).
 
 ## Misses
 

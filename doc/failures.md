@@ -415,6 +415,19 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   fast, source stepping at ss_bcs_hot and the transient fallback at slow_cold, ss_bcs_cold and ff_wcs_cold (runs
   of 0a749ea). The deck's operating point alone converges directly at every corner, and a node set on every bias
   node, or reltol back at 1e-3, did not help. The cause is not found; not mended.
+- **The rail broke the whole core's operating point at fast.** With the comparators' wells on the resistor-fed rail,
+  the loop bench's pre-run at fast ran 17 minutes in ngspice's transient operating point without ending (loop bench at
+  7c86a01, stopped), and vwin alone at fast at vctrl 1.3 V failed every stepping into the transient fallback, where
+  the former block's dynamic gmin stepping completes. Wells back on vcc (bbb7dd3) let vwin alone converge by dynamic
+  gmin stepping, but 11 of 12 core_op cases at fast still failed against 2 of 4 on the former vwin. Fix (this
+  block): the former comparators with only their bias (xbp, xbq), the low pair's tail xlt and the pull-ups that rest
+  high (xl6, xl7, xh3 to xh5, xh7) on a rail from a divider of vcc, 6.7 kOhm over 240 kOhm with 1 pF, 0.1 to 0.2 V
+  under vcc, wells on vcc. With the bias and xlt left on vcc, tl and lb rested at vcc (2.6249 V at fast, substrate
+  margin 0.08 mV), so they moved too. Every vwin row met at the four corners (vwin_stress 23.9 mV at fast, the lv
+  pairs; `signoff sim signoff/grelock.toml vwin --corner typ,slow,slow_cold,fast` at 5ee81b4) and at the five crossing corners (Crossings run 29,
+  26.8 mV at ff_wcs_cold); power 0.064 to 0.105 mW. The loop bench's pre-run at fast then converged by dynamic gmin
+  stepping (its own deck, gmin 1e-11 and the receiver's node set). core_op at fast is still not clean (The loop
+  bench in two runs, the core's operating point).
 
 ## The logic's OpenROAD flow (flow/)
 - **Global density on the bare block.** The first routed logic (the configuration committed at 5786fea, die 300 by
