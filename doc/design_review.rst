@@ -2,7 +2,7 @@ grelock design review table
 ===========================
 
 Each finding of the plan's three reviews (findings DR-1 to DR-19), each case of the second review of the plan
-(cases 1 to 5), and each finding of the reviews of the landed design and of the revised plan (DR-20 to DR-36), in
+(cases 1 to 5), and each finding of the reviews of the landed design and of the revised plan (DR-20 to DR-58), in
 our words: the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Severity: *high* breaks a binding row or the chip's function; *medium* breaks a row at a corner or
 a mode; *low* costs margin or review effort. The status names the run that shows it; "pending" names the row or
@@ -68,7 +68,7 @@ Reviews of the plan and of the first build
      - high
      - fixed-phase release of the four dividers with hold and pd_en, retimed by ref_p; filter retuned.
      - model row relock (worst over the release spread and both offset signs) at every corner; row release_phase
-       (benches/release.sp). Fixed: the release is retimed on refrx's early reference tap, two inverters ahead of the detector's ref_p, the dividers leave reset at full swing and the filter is retuned; the first feedback rise lies 12.5 (typ), 23.1 (slow), 27.4 (slow_cold) and 26.6 degrees (fast) from quadrature (row release_phase met at every corner, the CI sign-off run at commit dc5671d). The early tap is a fifth port of refrx, ref_e, which the plan's block table does not have (pending: refrx_ports). The model's relock takes the spread the release deck measures at each corner: 221 to 334 ns (row relock, same run).
+       (benches/release.sp). Fixed: the release is retimed on refrx's early reference tap, two inverters ahead of the detector's ref_p, the dividers leave reset at full swing and the filter is retuned; the first feedback rise lies 12.5 (typ), 23.1 (slow), 27.4 (slow_cold) and 26.6 degrees (fast) from quadrature (row release_phase met at every corner, the CI sign-off run at commit dc5671d). The early tap is refrx's fifth port, ref_e, which the block table now lists. The model's relock takes the spread the release deck measures at each corner: 221 to 334 ns (row relock, same run).
    * - DR-10
      - The loop deck stopped with "timestep too small" in div2_hbt's HBTs at legal conditions; the latch swing
        was 0.645 V at fast.
@@ -350,3 +350,166 @@ Reviews of the landed design with its drawn detector and of the revised plan
        Status: met: counts exact at every corner; the count windows sit midway between the counted rises, because a
        feedback rise can fall within a picosecond of an oscillator rise (a slow run read 17 with clk_out at 16);
        tests/test_lock.py.
+
+Review of the landed two-run sign-off and of the revised plan
+-------------------------------------------------------------
+
+Findings DR-37 to DR-58. The rows marked open are not yet built; each names what stands in signoff/pending or in
+the README's open list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 6 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - DR-37
+     - retime alone with ref_e held at 0 V through 200 Ohm and a stop requested: 9 ns later q2 reads 0.32 V (typ),
+       0.42 V (fast) and 0.27 V (slow_cold), hold and fb_rst stay low and pd_en high, so a reference lost while low
+       gets no holdover.
+     - high
+     - the slave keeper's pull-down runs through an NMOS gated by the inverted request, its node held at vdd by a
+       PMOS with 3.4 fF against the release's kick.
+     - release-deck rows stop_low and stop_high (the reference stopped low or high through refrx, the last of q1 to
+       q3, hold and fb_rst above 0.9 vdd and pd_en below 0.1 vdd, at most 1 ns); `make char-holdover` lost low and
+       lost high.
+       Status: met: stop_low 0.30 to 0.56 ns and stop_high 0.23 to 0.41 ns at the four corners (`signoff sim ...
+       release` at 23f1a43) and at the five crossing corners (Crossings run 28). The holdover figures are in the
+       characterisation: the output moves +42 to +1177 ppm in the first microsecond, set by the detector's charge
+       between the loss and its turn-off, not by leakage (under 8 ppm).
+   * - DR-38
+     - lcb is pulled to vcc by xl7 with no DC current, and gate-drain coupling kicks it over vcc (2.6425 V at fast,
+       2.661 V at ff_wcs_cold once the bench's step is cut); vwin's stress check had no substrate rule, and in the
+       loop 0.23 mV over vcc held lock and loop_stress open at fast.
+     - medium
+     - the pull-ups that rest high, the bias and the low pair's tail run from a rail divided from vcc (6.7 kOhm over
+       240 kOhm with 1 pF, 0.1 to 0.2 V under vcc), wells on vcc; the bench checks every node against 2.625 V. A
+       first rail fed through 9 kOhm with the wells on it broke the core's operating point at fast (failure notes).
+     - vwin_stress with the substrate rule at every corner and the crossings; rows lock and loop_stress at fast.
+       Status: vwin rows met at the four corners (vwin_stress 23.9 mV at fast) and the five crossing corners
+       (Crossings run 29); lock and loop_stress at fast from the loop bench (README, results).
+   * - DR-39
+     - the loop bench's pre-run stops at its operating point in the detector's master loop; on the plain deck the
+       core's operating point failed in 1 (typ), 1 (slow), 17 (slow_cold) and 4 (fast) of 18 cases a corner.
+     - high
+     - xqh's collector on vcc, so the helper no longer saturates (Vce 0.17 to 0.48 V before). Open: the master
+       loop's remaining Newton failures, and the ramp's faults below.
+     - core_op bench (benches/core_op.py, row core_op) at every corner; ramp bench (rows ramp_bias and ramp_stress)
+       at typ and slow_cold.
+       Status: open (pending core_op, ramp_bias, ramp_stress); the loop decks keep their nodeset retry and gmin of
+       1e-11 at fast. The ramp mended vco's pass device (well on its own source), the output converter's floating
+       bias network (100 kOhm to gnd) and vwin's output-gate stack nodes (5 fF each); the detector's dump into vdd and
+       its en_b kick are open.
+   * - DR-40
+     - model_agreement compares the model with the settling run, whose oscillator is the model's own band curve.
+     - medium
+     - compare the model with the transistor pair's phase-step response.
+     - open: not yet built; model_agreement still comes from the settling run, which its figure names.
+   * - DR-41
+     - the pair passes with the feedback converter's input tied low or a 270 deg lock.
+     - medium
+     - judge the logic's inputs over the pair and the lock phase in a window.
+     - open: not yet built.
+   * - DR-42
+     - the pair and the settling run sit one band apart at typ, slow and fast, and the settling run idealises
+       retime, vwin and the converter.
+     - medium
+     - both runs in the converged method's band and lock voltage, retime, vwin and the converter on transistors.
+     - open: not yet built; each run prints its band and lock voltage.
+   * - DR-43
+     - the steady span demanded an exact count; a feedback edge in the synchronisers' aperture moves a locked loop's
+       count by one at random, so four failures in a row could raise out_of_range on a locked loop.
+     - low
+     - the steady span's count may move by one count either way; a slip of 0.2% or more still moves it by two; the
+       slip scenarios run at 0.3%.
+     - the logic bench's aperture scenario (feedback edges on the reference edge, resolved either way by a seeded
+       generator; eight starts each lock and hold, out_of_range never rises); slip_fast and slip_slow at 0.3%.
+       Status: met: scenario_failures 0 (`signoff sim ... logic` at c50405b); the exact check fails the aperture
+       scenario on a scratch copy.
+   * - DR-44
+     - pd_en, hold and fb_rst were timed against clk_ref with a 2.56 ns output delay, while retime takes them on the
+       next ref_e rise.
+     - medium
+     - a virtual clock ref_e at clk_ref's period over 4 with ref_e's lead on clk_ref (0.29 to 0.63 ns, measured by
+       flow/ref_e.sp) as source latency; retime's setup (0.3 ns) as the three outputs' output delay.
+     - rows flow_setup and flow_hold at slow and fast.
+       Status: met: setup 0.808 ns (the pd_en release path at slow), hold 0.102 ns, drc 0 (`signoff sim ... flow`
+       at 3e6bfa2).
+   * - DR-45
+     - the flow's DRC figure leaves out the density deck's maximum-density and slit rules and the antenna deck.
+     - medium
+     - run the antenna deck and count density by rule.
+     - open: not yet built; the datasheet states the global density rules left out.
+   * - DR-46
+     - five logic mutants pass all scenarios.
+     - medium
+     - scenarios for each.
+     - open: not yet built.
+   * - DR-47
+     - pd_zero_mean spreads from the conversion mirrors and the master against the sink.
+     - high
+     - a larger master and conversion mirrors.
+     - open: pending pd_zero_mean.
+   * - DR-48
+     - the RC extraction cannot see the HBTs' terminal nets.
+     - low
+     - a hand network of the emitter wiring.
+     - open: not yet built.
+   * - DR-49
+     - the layout fault moves shapes outside its net.
+     - low
+     - a forgotten via on ln alone.
+     - open: not yet built.
+   * - DR-50
+     - the settling run had to settle within 270 ns; slow_cold settled in 269.2 ns.
+     - low
+     - the stay window begins 400 ns (the specification's relock time) after the enable; settle_ns and its margin
+       printed.
+     - settle_ns and settle_margin_ns at every corner (loop bench).
+       Status: met at every corner in the CI run (README, results).
+   * - DR-51
+     - the documents promise holdover without condition and omit open items.
+     - medium
+     - every figure from one named run, conditions stated.
+     - read at review: the holdover now states its measured drift and its cause.
+   * - DR-52
+     - the sign-off costs 329 CPU minutes on a clean clone.
+     - high
+     - aim faults at short benches, measure only what rows need.
+     - open: the README gives this run's wall and CPU minutes.
+   * - DR-53
+     - the budget did not add up and a third configuration sat in signoff/.
+     - medium
+     - cost every bench from logged rates; crossings outside signoff/.
+     - open: not yet built.
+   * - DR-54
+     - an RMS comparison over ten cycles passes 0.6 of the gain.
+     - medium
+     - the worst per-cycle difference.
+     - open: not yet built.
+   * - DR-55
+     - larger conversion mirrors add capacitance on n.
+     - medium
+     - measure before redrawing.
+     - open: not yet built.
+   * - DR-56
+     - the drawn oscillator's range, Kvco at fast and tank resistance.
+     - medium
+     - widen the bank's steps if needed, budget the middle nodes, a hand network for the tank.
+     - open: the oscillator core is not drawn.
+   * - DR-57
+     - xh7 pulls hcb to vcc with no DC current (2.683 V at ff_wcs_cold with the step cut); lc and hb rest at vcc.
+     - medium
+     - xh7, xh3 to xh5 and xl6 on the same divided rail as DR-38.
+     - vwin_stress with the substrate rule at every corner.
+       Status: met: hcb peaks under the limit at every corner; substrate margin 96.9 mV at fast and 102 mV at
+       ff_wcs_cold (Crossings run 29).
+   * - DR-58
+     - clkout_missing counts oscillator rises between the first and last clk_out rise, so a converter delay near a
+       whole oscillator period reads 1.
+     - medium
+     - match each clk_out rise to the oscillator rise that caused it.
+     - open: not yet built.
