@@ -246,11 +246,15 @@ Across the three references (doc/characterisation.md, `make char`, each figure's
 |---|---|---|---|---|
 | spur at 2 fref, worst (dBc) | -46.78 | -48.54 | -47.94 | -43.24 |
 | spur at fref, worst (dBc) | -72.53 | -72.77 | -69.96 | -89.80 |
-| holdover drift over 1 us (ppm) | -0.36 | -1.06 | -0.14 | -0.52 |
+| holdover: output move over 1 us after a loss, lost low / lost high (ppm) | +240 / +205 | +1068 / +1127 | +1122 / +1177 | +42 / +63 |
 | 10 mV on vcc at 20 MHz, sidebands (dBc) | -53 | -71.6 | -47.5 | -48.5 |
 
 The spurs come from the spur bench on the extracted detector with the oscillator's measured gain. The worst, fast at
-306.25 MHz, lies outside the CI row's reference (300 MHz). Power moves by under 0.1 mW with the reference (typ at 312.5 MHz not measured: its operating point failed). The loop does not suppress supply ripple at 20 MHz, above its bandwidth. Jitter was run at
+306.25 MHz, lies outside the CI row's reference (300 MHz). Power moves by under 0.1 mW with the reference (typ at 312.5 MHz not measured: its operating point failed).
+When the reference is lost, at either level, ref_ok falls 7 to 12 ns after its last edge and retime switches the
+detector off within a nanosecond. Until then the detector compares the running feedback with the stopped reference,
+and that charge moves the output by +42 to +1177 ppm (fast to slow_cold, `make char-holdover`); leakage adds under
+8 ppm over the rest of the microsecond. The relock that follows starts well inside its 0.5% offset. The loop does not suppress supply ripple at 20 MHz, above its bandwidth. Jitter was run at
 each corner's hardest reference only.
 
 ## Area
@@ -292,12 +296,13 @@ typ locked in 261.5 ns, and slow_cold settled in 275.4 ns but failed on that ret
 
 ## Open items
 
-Rows marked pending above stand in signoff/pending with their reasons. Two items there matter when you integrate:
+Rows marked pending above stand in signoff/pending with their reasons. These items matter when you integrate:
 
 | item | state |
 |---|---|
-| crossings | clk_out high 81.0% of vdd at 5.6 GHz at ss, 105 C, bcs; vwin stress -26.5 mV at ff, -40 C, wcs; pd_quad +5.16% of I at ff, 105 C, wcs (doc/crossings.md) |
-| retime stop with ref_e low | a stop request does not set retime while its clock is held low, so a reference lost while low gets no holdover (failure notes) |
+| crossings | clk_out high 81.0% of vdd at 5.6 GHz at ss, 105 C, bcs; pd_quad +5.16% of I at ff, 105 C, wcs (doc/crossings.md) |
+| operating point | the whole core's operating point on the plain deck fails in some cases at slow, slow_cold and fast, in the detector's master loop; the loop bench retries with the detector's own operating point as node set (core_op row) |
+| power-up | with vdd first the detector's dump PMOS is forward-biased from vdd into the vcc rail (1.2 V at typ); with vcc first its en_b is kicked 0.42 V forward at slow_cold, and the typ vcc-first ramp run stops as div2_hbt's reset engages (ramp rows) |
 
 The tuning curves and a lock transient are in doc/plots/tuning.png and doc/plots/lock.png (`make plots` at commit
 c02de8a, the settling run at typ).
