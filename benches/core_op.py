@@ -16,7 +16,7 @@ REFERENCES = (300e6, 306.25e6, 312.5e6)
 LEVELS = ("low", "high")     # the reference's level at the operating point
 VMID_SHARE = 0.48            # hold level of vctrl, as a share of vcc
 WORKERS = 2                  # ngspice runs at once
-OPTRAN = "optran 1 1 1 100n 1u 0"   # first iteration, gmin and source stepping, then at most ten 100 ns steps
+OPTRAN = "optran 1 1 1 1n 10n 0"    # first iteration, gmin and source stepping, then at most 10 ns of transient
 
 say = loop.say
 
@@ -74,8 +74,8 @@ def case_deck(c, name, band, v_lock, level):
     lines = [l for l in lines if not l.startswith(".nodeset") and not l.startswith(".options gmin")]
 
     # bound the transient operating point by its step count
-    # Its default 10 us at 100 ns ran on past 30 minutes at fast, where the oscillator starts in it; 1 us keeps a
-    # failing case to minutes and leaves the case counted as failed.
+    # Its default 10 us at 100 ns ran on past 30 minutes at fast, where the oscillator starts in it; 10 ns ends a
+    # failing case in about a minute, and a case that needs a longer transient counts as failed.
     k = lines.index(".control")
     lines.insert(k + 1, OPTRAN)
     return lines

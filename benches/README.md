@@ -146,7 +146,7 @@ run). The lock voltage comes from one secant step on that band, and each neighbo
 that would give the same output with the lock band's gain, clipped to 0.3 to 2.2 V. Every reference and band is then
 solved twice, with the reference starting at its low and at its high level, because the level moves the failures.
 
-Each operating point is the initial point of a two-step transient, since ngspice holds .ic nodes only there. The
+Each operating point is the initial point of a two-step transient, since ngspice holds .ic nodes only there. ngspice's last resort, a transient operating point, is held to 10 ns at 1 ns steps (`optran 1 1 1 1n 10n 0`): its default of 10 us ran past 30 minutes at fast, where the oscillator starts in it, so a case that needs it for longer counts as failed. The
 bench prints a `#` line for each case, one line for each failure with the case and the device or node that ngspice
 names after "trouble with", and `failures = N`. The core_op row requires 0. It took 3.8 (typ) to 5.4 (slow_cold)
 CPU minutes a corner on a shared machine, against a budget of 2, and 17.5 at fast, where one case ran on for 12
