@@ -20,11 +20,12 @@ R_SUPPLY = 1.0               # the regulator's output and the bond wires
 # detector's master mirror) at 5 ns, where trtol=1 did not help, and at 1 ns (typ, vcc first, 2.65 us) once the
 # converters' bias bleed went in.
 MAX_STEP = 0.5e-9
-# Keep rshunt at the loop decks' 1e12. With 1e9 the typ run stopped at 2.646 us (timestep too small, vcc first) as
-# the noise and NQS unknowns inside the band switches (rfmode=1) ran away once their gates rose with vdd. With 1e12,
-# with no shunt, or with those switches at rfmode=0 the same deck ran through. The default abstol and vntol are
-# tighter than the loop decks'.
-OPTIONS = ".options method=gear rshunt=1e12"
+# rshunt at 1 GOhm: with rshunt 1e12 the slow_cold run stopped as vdd rose, in an HBT whose emitter or base floats
+# while vdd is low (the feedback converter's input pair, the detector's mirrors); gmin 1e-11 stopped it too
+# The default abstol and vntol, tighter than the loop decks'. At typ, vcc first, the run still stops at 2.646 us with
+# either set and at 0.5 or 1 ns, because internal unknowns of the oscillator's band switches (rfmode=1) run away
+# once vdd turns them on (failure notes). A shunt of 1e12 only moves that stop.
+OPTIONS = ".options method=gear rshunt=1e9"
 FORWARD_LIMIT = 0.4          # a well or body this far below its source or drain starts to conduct
 
 # the hold values of the logic and the SoC during power-up: the logic in reset (rtl/), en low, band 8
