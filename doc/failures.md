@@ -520,16 +520,19 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   d1_n 94 mV apart and diverging faster) while the detector's master loop closes. ngspice's default abstol and
   vntol carried that deck through at 0.5 and 1 ns, but with the start-up change merged typ stopped at the same
   instant with them too (0.5 ns, in the oscillator buffer's xqf1).
-- **The typ ramp stopped in the band switches' internal unknowns** (vcc first, 2.646 us, timestep too small). A run
-  to 2.645 us that saved every node showed the cause in xms0 to xms2, the oscillator's band switches that band 8
-  turns on as vdd rises. Once their gates passed threshold, three internal unknowns of each switch's rfmode=1 model
-  (its noise branch and two body nodes) fell without limit at a steady rate, the body nodes to -0.51 V by 2.645 us
-  and -1.58 V by 3.0 us while the switch's terminals sat at 0.08 V. The devices that ngspice named were only where
-  the failing Newton step landed. With fb_rst held low the run stopped at the same instant, so div2_hbt's reset is
-  not the cause. With those four switches at rfmode=0 the same deck ran through. rshunt 1e12 or no rshunt also
-  carried it past 2.646 us, but with 1e12 the unknowns ran away exactly as before, so the shunt only moved the
-  stop. The kit's open issue "Transient simulation stops early when rfmode=1 for sg13_lv_nmos/pmos" reports the
-  same model in a transient. Not fixed: the model choice belongs to the oscillator, and the ramp bench is unchanged.
+- **The typ ramp stopped in the band switches' internal unknowns** (vcc first, 2.646 us, timestep too small). A run to
+  2.645 us that saved every node showed the cause in xms0 to xms2, the oscillator's band switches that band 8 turns on
+  as vdd rises. Once their gates passed threshold, internal unknowns of each switch's rfmode=1 model (its noise branch
+  and its internal body nodes) fell without limit at a steady rate, the body nodes to -0.51 V by 2.645 us and -1.58 V by
+  3.0 us while the switch's terminals sat at 0.08 V. The devices that ngspice named were only where the failing Newton
+  step landed. With fb_rst held low the run stopped at the same instant, so div2_hbt's reset is not the cause. With
+  those four switches at rfmode=0 the same deck ran its whole 18 us (6.9 CPU minutes), and every bias node ended within
+  0.105 mV of the full-supply operating point except vwin's pb and nb (8.1 and 2.9 mV, from the balanced comparator in
+  that operating point, see below). rshunt 1e12 or no rshunt also carried the rfmode=1 deck past 2.646 us, but with 1e12
+  the unknowns ran away exactly as before, so the shunt only moved the stop. The bench with 1e12 then ran vcc first to
+  its end (bias_error_mv 0.111, stress_margin_v 0.0114). The kit's open issue "Transient simulation stops early when
+  rfmode=1 for sg13_lv_nmos/pmos" reports the same model in a transient. Not fixed: the model choice belongs to the
+  oscillator, and the ramp bench is unchanged.
 - **The detector's en_b above its well with vcc first** (slow_cold 0.415 V, typ 0.372 V). With vdd absent the
   inverter that drives en_b is unpowered, and the charge coupled from l through xls2's gate overlap as l rises with
   vcc lifts en_b onto xiep's drain junction. 100 fF from en_b to ground read 0.0245 V of margin in the slow_cold
