@@ -402,7 +402,7 @@ the README's open list.
        Status: open (pending core_op, ramp_bias, ramp_stress); the loop decks keep their nodeset retry and gmin of
        1e-11 at fast. The ramp mended vco's pass device (well on its own source), the output converter's floating
        bias network (100 kOhm to gnd) and vwin's output-gate stack nodes (5 fF each); the detector's dump into vdd and
-       its en_b kick are open.
+       its en_b kick are open, and the typ vcc-first run stops as the band switches' rfmode=1 unknowns run away when vdd turns them on (with rfmode=0 on them it ends).
    * - DR-40
      - model_agreement compares the model with the settling run, whose oscillator is the model's own band curve.
      - medium

@@ -302,7 +302,7 @@ Rows marked pending above stand in signoff/pending with their reasons. These ite
 |---|---|
 | crossings | clk_out high 81.0% of vdd at 5.6 GHz at ss, 105 C, bcs; pd_quad +5.16% of I at ff, 105 C, wcs (doc/crossings.md) |
 | operating point | the whole core's operating point on the plain deck fails in some cases at slow, slow_cold and fast, in the detector's master loop; the loop bench retries with the detector's own operating point as node set (core_op row) |
-| power-up | with vdd first the detector's dump PMOS is forward-biased from vdd into the vcc rail (1.2 V at typ); with vcc first its en_b is kicked 0.42 V forward at slow_cold, and the typ vcc-first ramp run stops as div2_hbt's reset engages (ramp rows) |
+| power-up | with vdd first the detector's dump PMOS is forward-biased from vdd into the vcc rail (1.2 V at typ); with vcc first its en_b is kicked 0.42 V forward at slow_cold, and the typ vcc-first ramp run stops as the oscillator's band switches (rfmode=1) run away in the simulator when vdd turns them on (ramp rows) |
 
 The tuning curves and a lock transient are in doc/plots/tuning.png and doc/plots/lock.png (`make plots` at commit
 c02de8a, the settling run at typ).
