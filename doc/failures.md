@@ -272,6 +272,13 @@ with a commit is where the failure was seen.
   source stepping had failed, and was stopped after 12 minutes. At typ pd_quad reads 1.35% of I (1.49 before)
   and pd_icp is unchanged (pd_off 0.027 uA, stress margin 0.098 V). Not mended: the loop decks keep their nodeset
   retry and the gmin of 1e-11 at fast.
+- **Attempt 3: 1 MOhm from es2 to vbr** (drawn on branch pd2 as sixty 32 um rppd segments over the helper, with
+  the dump into a vcc-derived node and 100 fF on en_b, DRC and LVS clean; not merged). With the switch off the
+  sinks' emitters rest at their base. core_op at slow_cold read 0 failures of 18 before and after, pd_quad 1.17% of
+  I at typ (1.35 before) and 1.43% at fast (1.52), but pd_off rose from 0.027 to 0.520 uA at typ, because with icp
+  below vbr the sinks conduct inversely, fed from vbr through the bleed, and at fast core_op still failed in 5 of
+  the first 8 cases, each in a master npn. Not merged: it does not mend fast and it costs pd_off; the other corners,
+  the loop and the ramp were not run on it.
 - **The detector's sink HBT over its c-e limit at slow_cold** (settling run, 2.229 V against 2.2 V). Listed then; the
   CI run of c3a6a99 reads a positive margin there.
 - **model_agreement 22.12% at slow** (50221f7). The model's step response crossed zero later. Cause not found; the
