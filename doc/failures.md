@@ -264,7 +264,7 @@ with a commit is where the failure was seen.
   the switch is off. core_op still failed in 5 cases at typ and 16 at slow_cold, and at typ pd_off rose from 0.027
   to 0.659 uA, because a DC path on es2 lets the sinks conduct inversely into icp when icp lies below vbr, and
   pd_quad moved from 1.49 to 2.04% of I.
-- **Attempt 2: the helper xqh's collector on vcc, xmhc removed** (kept). Its Vce becomes vcc less vbr, 1.5 to 1.7 V
+- **Attempt 2: the helper xqh's collector on vcc, xmhc removed** (kept at 3133970, reverted after the CI run of fb28acf, below). Its Vce becomes vcc less vbr, 1.5 to 1.7 V
   over the corners. On the schematic detector at slow_cold, core_op's failures fell from 16 to 4, and every failure
   in xqh went. On the drawn detector core_op then failed in 0 cases at typ (1 before), 2 at slow (1), 4 at
   slow_cold (17) and 6 at fast (4). Every case left fails in a master npn (xqr), 11 of the 12 with the reference
@@ -272,6 +272,14 @@ with a commit is where the failure was seen.
   source stepping had failed, and was stopped after 12 minutes. At typ pd_quad reads 1.35% of I (1.49 before)
   and pd_icp is unchanged (pd_off 0.027 uA, stress margin 0.098 V). Not mended: the loop decks keep their nodeset
   retry and the gmin of 1e-11 at fast.
+- **The CI run of fb28acf failed on operating points that attempt 2 and the pass device's well moved.** At slow the
+  model bench's lock-phase pre-run and the jitter bench's edge run stopped at their operating points (trouble in the
+  oscillator's mirror npn xqr), and at fast the jitter bench's edge run stopped at 13.3 ns in a detector sink npn.
+  On scratch copies of that commit, the jitter bench read: with the pass device's well back on vdd alone, fast 0.2830
+  ps and slow still failing; with the detector of 03d26b7 alone, slow 0.4688 ps and fast still failing; with both,
+  slow 0.4690 and fast 0.2832 ps, as in the CI run of ac08ed4. Fix: both reverted, so xqh is saturated again and the
+  pass device forward-biases with vcc first (ramp rows). Not mended: DR-39's operating point, and the pass device's
+  well, whose change needs its own run of every bench that holds the oscillator.
 - **Attempt 3: 1 MOhm from es2 to vbr** (drawn on branch pd2 as sixty 32 um rppd segments over the helper, with
   the dump into a vcc-derived node and 100 fF on en_b, DRC and LVS clean; not merged). With the switch off the
   sinks' emitters rest at their base. core_op at slow_cold read 0 failures of 18 before and after, pd_quad 1.17% of
@@ -503,9 +511,10 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
 
 ## Power-up (benches/ramp.py)
 - **The oscillator's pass device forward-biased with vcc first** (typ, 0.760 V source to n-well). xmpt had its
-  well on vdd while its source, vbt, stands about 1 V up as soon as vcc does. Fix: its well on its own source,
+  well on vdd while its source, vbt, stands about 1 V up as soon as vcc does. Tried: its well on its own source,
   vbt. The osc bench at typ read the same before and after (f_low_ghz 4.4739 and 4.4738, f_high_ghz 5.3157,
-  overlap_pct 52.739, stress_margin_v 0.1031).
+  overlap_pct 52.739, stress_margin_v 0.1031), but the jitter bench at fast then stopped in a transient (CI run of
+  fb28acf), so it was reverted (The loop bench in two runs). Not mended.
 - **The ramp stopped as vdd rose** (typ, 5 ns maximum step, timestep too small at 2.64 us in the detector's master
   mirror). trtol 1 stopped at the same place. Fix: a 1 ns maximum step.
 - **The slow_cold ramp stopped as vdd rose** (1 ns, rshunt 1e12, at 2.73 us in the feedback converter's input pair).
