@@ -24,14 +24,18 @@ ref_in ─► refrx ─ref_p/n────────────────�
 
 ## Results
 
-The table below is from the CI run of commit ac08ed4: `.ci/run` on a clean clone, which runs pytest, draws the
+The table below is from the CI run of commit fb28acf: `.ci/run` on a clean clone, which runs pytest, draws the
 detector and then `signoff run` on signoff/grelock.toml (every row at every corner) beside signoff/pd.toml (the drawn
-detector). Only SIGNOFF PASS is signed off. Both ended SIGNOFF OPEN: every row that missed stands on the pending list
-with its reason, and the four planted faults of signoff/grelock.toml and the one of signoff/pd.toml were caught;
-`.ci/run` passed. Jitter is an estimate from .noise and the impulse sensitivity function (doc/jitter.md), never a
-measured random jitter. Each corner runs the loop at its hardest
-reference (typ 306.25 MHz, slow and slow_cold 312.5 MHz, fast 300 MHz); the model bench gives its rows at 300,
-306.25 and 312.5 MHz at every corner, shown as a range. "-" is a corner where a row does not bind.
+detector). Only SIGNOFF PASS is signed off. That run FAILED. grelock's spec group ended in ERROR: at slow the model
+bench's lock-phase pre-run and the jitter bench's edge run stopped at their operating points, the jitter bench at
+fast stopped in a transient, and the ramp bench at typ stopped at 2.646 us. Its faults group failed only because
+pd_current_halved's row, bandwidth_min, had no value at slow without the fault; the other three faults were caught.
+signoff/pd.toml ended SIGNOFF OPEN (pd_zero_mean pending), its fault caught. The operating-point stops at slow come
+from the detector's helper collector moved to vcc in that commit: with it back, the jitter bench at slow reads
+0.469 ps again on a scratch copy (What is open). Jitter is an estimate from .noise and the impulse sensitivity function
+(doc/jitter.md), never a measured random jitter. Each corner runs the loop at its hardest reference (typ 306.25 MHz,
+slow and slow_cold 312.5 MHz, fast 300 MHz); the model bench gives its rows at 300, 306.25 and 312.5 MHz at every
+corner, shown as a range. "-" is a corner where a row does not bind or, where the status says so, gave no value.
 
 Every grelock bench that holds the detector simulates its extraction (Magic, capacitance only); the other blocks are
 their SPICE netlists. The loop bench is the specification's two-run form. The settling run holds refrx, the
@@ -45,76 +49,87 @@ feedback converter included) for ten reference cycles from +5 and -5 degrees. lo
 | band_high | >= 5 GHz | 5.316 | 5.146 | 5.148 | 5.453 | met | osc bench, oscillator on transistors |
 | band_overlap | >= 25 % | 52.74 | 48.45 | 51.37 | 56.43 | met | osc bench, oscillator on transistors |
 | lock_typ | >= 1 | 1 | - | - | - | met | loop bench: settling run and transistor pair, extracted pd |
-| lock | >= 1 | 1 | 1 | 1 | 0 | pending at fast: vwin lcb 0.23 mV over vcc | loop bench: settling run and transistor pair, extracted pd |
-| model_agreement | <= 20 % | 2.26 | 6.38 | 4.67 | 5.39 | met | loop bench: settling run against the model |
-| relock | <= 400 ns | 263.2 to 268.6 | 340.4 to 352.8 | 333.9 to 362.4 | 215.2 to 224.2 | met | model bench, three references |
-| coldstart | <= 10 us | 8.258 | 8.093 | 8.093 | 8.43 | met | model bench, RTL on the model |
-| bandwidth_min | >= 8 MHz | 12.23 to 14.4 | 12.1 to 13.51 | 11.17 to 13.23 | 11.07 to 15.4 | met | model bench, three references |
-| bandwidth_max | <= 16 MHz | 12.23 to 14.4 | 12.1 to 13.51 | 11.17 to 13.23 | 11.07 to 15.4 | met | model bench, three references |
-| peaking | <= 2 dB | 1.409 to 1.544 | 1.271 to 1.371 | 1.256 to 1.398 | 1.626 to 1.926 | met | model bench, three references |
-| phase_margin | >= 45 deg | 60.23 to 60.77 | 59.54 to 60.39 | 61.48 to 62.19 | 58.77 to 59.5 | met | model bench, three references |
-| jitter | <= 1.5 ps | 0.3452 | 0.469 | 0.3513 | 0.2828 | met (an estimate) | jitter bench: .noise and the oscillator's ISF, shaped by the loop model |
-| spur_2fref | <= -40 dBc | -46.92 | -50.22 | -48.87 | -46.2 | met | spur bench, extracted pd |
-| power | <= 40 mW | 29.24 to 29.26 | - | - | - | met | loop bench: transistor pair |
-| spur_fref | <= -45 dBc | -72.99 | -74.36 | -70.85 | -92.26 | met | spur bench, extracted pd (stretch) |
-| jitter_stretch | <= 1 ps | 0.3452 | 0.469 | 0.3513 | 0.2828 | met (stretch, an estimate) | jitter bench |
-| osc_stress | >= 0 V | 0.1031 | 0.1639 | 0.1607 | 0.0369 | met | osc bench |
+| lock | >= 1 | 1 | 1 | 1 | 1 | met | loop bench: settling run and transistor pair, extracted pd |
+| model_agreement | <= 20 % | 2.03 | 6.13 | 3.51 | 5.34 | met | loop bench: settling run against the model |
+| relock | <= 400 ns | 263.2 to 267.5 | - | 333.9 to 362.4 | 215.2 to 224.2 | no value at slow (operating point) | model bench, three references |
+| coldstart | <= 10 us | 8.258 | - | 8.093 | 8.43 | no value at slow (operating point) | model bench, RTL on the model |
+| bandwidth_min | >= 8 MHz | 12.24 to 14.4 | - | 11.18 to 13.21 | 11.07 to 15.39 | no value at slow (operating point) | model bench, three references |
+| bandwidth_max | <= 16 MHz | 12.24 to 14.4 | - | 11.18 to 13.21 | 11.07 to 15.39 | no value at slow (operating point) | model bench, three references |
+| peaking | <= 2 dB | 1.408 to 1.544 | - | 1.257 to 1.398 | 1.626 to 1.926 | no value at slow (operating point) | model bench, three references |
+| phase_margin | >= 45 deg | 60.22 to 60.77 | - | 61.49 to 62.2 | 58.77 to 59.5 | no value at slow (operating point) | model bench, three references |
+| jitter | <= 1.5 ps | 0.3452 | - | 0.3516 | - | no value at slow (operating point) and fast (transient stop); an estimate | jitter bench: .noise and the oscillator's ISF, shaped by the loop model |
+| spur_2fref | <= -40 dBc | -46.9 | -50.21 | -48.59 | -46.19 | met | spur bench, extracted pd |
+| power | <= 40 mW | 29.28 to 29.3 | - | - | - | met | loop bench: transistor pair |
+| spur_fref | <= -45 dBc | -72.99 | -74.35 | -70.82 | -92.26 | met | spur bench, extracted pd (stretch) |
+| jitter_stretch | <= 1 ps | 0.3452 | - | 0.3516 | - | as jitter (stretch, an estimate) | jitter bench |
+| osc_stress | >= 0 V | 0.1031 | 0.164 | 0.1607 | 0.0369 | met | osc bench |
 | logic_scenarios | <= 0 | 0 | - | - | - | met | logic bench (cocotb on Icarus) |
-| flow_setup | >= 0 ns | 1.48 | - | - | - | met | flow bench: OpenSTA on the routed logic, worst of slow and fast |
-| flow_hold | >= 0 ns | 0.095 | - | - | - | met | flow bench: OpenSTA on the routed logic, worst of slow and fast |
+| flow_setup | >= 0 ns | 0.808 | - | - | - | met | flow bench: OpenSTA on the routed logic, worst of slow and fast |
+| flow_hold | >= 0 ns | 0.102 | - | - | - | met | flow bench: OpenSTA on the routed logic, worst of slow and fast |
 | flow_drc | <= 0 | 0 | - | - | - | met (global density rules left out) | flow bench: the kit's KLayout deck |
-| pd_quad | >= -5 and <= 5 % | 1.487 | 0.6896 | -0.5586 | 1.633 | met | pd_quad bench, extracted pd on refrx and the last divider |
-| loop_stress | >= 0 V | 0.0547 | 0.0865 | 0.0779 | -0.0003 | pending at fast: vwin lcb 0.23 mV over vcc | loop bench: all three runs |
+| pd_quad | >= -5 and <= 5 % | 1.35 | 0.5285 | -2.597 | 1.516 | met | pd_quad bench, extracted pd on refrx and the last divider |
+| loop_stress | >= 0 V | 0.0545 | 0.0865 | 0.0784 | 0 | met (the detector's wells at vcc) | loop bench: all three runs |
 
 What is open:
-- lock and loop_stress at fast, by 0.0003 V: in the transistor pair, vwin's lcb, pulled to vcc by xl7, reads up to
-  0.23 mV above vcc, which at fast is 2.625 V, the substrate limit itself; that is inside ngspice's tolerance of the
-  node (failure notes: at fast, vwin's lcb above vcc). The feedback div4's -9.7 mV there is mended (larger MIMs on its
-  flops' floating nodes), and the loop locks at typ, slow and slow_cold.
+- The last CI run (fb28acf) failed, and the full CI has not been run since. After it, the detector's helper
+  collector and the oscillator pass device's well went back to their 03d26b7 form, with which scratch copies read
+  the jitter bench at slow 0.4690 ps and at fast 0.2832 ps; the model bench at slow was rerun on such a copy (failure
+  notes). Every other figure below is from the failed run, on a tree that differs from this one in those two
+  changes.
+- core_op: the whole core's operating point on the plain deck still fails in some cases at slow, slow_cold and fast,
+  each in the detector's master loop, and which case fails moves with any change to the deck; the loop bench keeps
+  its retry with the detector's own operating point as node set. Three attempts are in the failure notes; the one
+  in the CI run of fb28acf (the helper's collector on vcc) stopped the model and jitter benches at slow and is
+  reverted.
+- ramp_bias and ramp_stress (typ and slow_cold): with vdd first the detector's dump PMOS is forward-biased from vdd
+  into the vcc rail, and the typ vcc-first run stops as the oscillator's band switches (rfmode=1) run away in the
+  simulator when vdd turns them on. The output converter's bias and vwin's output gates are mended; the oscillator's
+  pass device is forward-biased with vcc first (a fix was reverted, as it stopped the jitter bench at fast); a drawn fix of the dump, en_b and es2 waits on branch pd2 (failure notes, attempt 3).
 - pd_zero_mean (signoff/pd.toml, 10 mismatch samples at typ): -6.90 to +4.77% of I in the CI run of f0295ff, sample
   10 outside +-5%. The schematic reads -1.21 to +6.00% in the same bench; three attempts on the drawing are in the
   failure notes.
-- The crossings (doc/crossings.md): clk_out's high level at 5.6 GHz at ss, 105 C, bcs (81.0% of vdd), vwin's stress
-  at ff, -40 C, wcs (-26.5 mV) and pd_quad at ff, 105 C, wcs (+5.16% of I), each after three recorded attempts or on
-  the drawn detector.
-- retime takes no stop request while its clock is held low, so a reference lost while ref_in is low gets no holdover
-  (failure notes). Found outside CI, not mended.
-- refrx's fifth port, ref_e, beyond the block table.
+- The crossings (doc/crossings.md): clk_out's high level at 5.6 GHz at ss, 105 C, bcs (81.0% of vdd) and pd_quad at
+  ff, 105 C, wcs (+5.16% of I), each after three recorded attempts or on the drawn detector. vwin's stress at ff,
+  -40 C, wcs is met on its divided rail (Crossings run 29).
+- Holdover: a reference lost at either level now stops the detector within a nanosecond of ref_ok falling, but the
+  detector's charge before ref_ok falls moves the output +42 to +1177 ppm (doc/characterisation.md).
+- The sign-off's time: 77.6 minutes and 447 CPU minutes in the CI run of fb28acf, against 30 minutes and 240 CPU
+  minutes.
 
 The block and project rows of signoff/grelock.toml, from the same run (block benches on the schematic of each block, pd extracted):
 
 | row | unit | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|
 | pd_iup_flat | % | 0.7688 | 1.888 | 1.063 | 0.5804 |
-| pd_idn_flat | % | 1.337 | 2.354 | 1.526 | 1.152 |
-| pd_off | uA | 0.02691 | 0.1808 | 0.002724 | 0.002787 |
-| pd_stress | V | 0.09833 | 0.103 | 0.09339 | 0.06 |
+| pd_idn_flat | % | 1.337 | 2.354 | 1.525 | 1.152 |
+| pd_off | uA | 0.02691 | 0.1809 | 0.002728 | 0.002787 |
+| pd_stress | V | 0.09834 | 0.103 | 0.09344 | 0.06 |
 | lpf_z1m | % | -0.2915 | -4.095 | -4.767 | 6.043 |
 | lpf_z10m | % | -0.1385 | 10.44 | 7.971 | -9.852 |
 | lpf_z100m | % | -2.327 | -3.097 | -3.929 | -3.099 |
 | lpf_vmid | V | 1.201 | 1.14 | 1.141 | 1.262 |
 | c2c_quiet |  | 0 | 0 | 0 | 0 |
 | c2c_squelch |  | 0 | 0 | 0 | 0 |
-| clkout_duty_min_4800 | % | 51.99 | 51.64 | 49.56 | 52.6 |
-| clkout_duty_max_4800 | % | 52.15 | 52.01 | 49.82 | 53 |
-| clkout_low_4800 | % | -2.927 | 2.587 | -2.537 | -3.112 |
-| clkout_high_4800 | % | 104.2 | 96.75 | 99.26 | 104.5 |
+| clkout_duty_min_4800 | % | 51.99 | 51.64 | 49.55 | 52.6 |
+| clkout_duty_max_4800 | % | 52.14 | 52 | 49.82 | 53 |
+| clkout_low_4800 | % | -2.925 | 2.588 | -2.539 | -3.114 |
+| clkout_high_4800 | % | 104.3 | 96.74 | 99.24 | 104.5 |
 | clkout_missing_4800 |  | 0 | 0 | 0 | 0 |
-| clkout_duty_min_5000 | % | 51.84 | 51.16 | 48.45 | 52.62 |
-| clkout_duty_max_5000 | % | 51.92 | 51.85 | 49.01 | 52.79 |
-| clkout_low_5000 | % | -2.798 | 4.773 | -1.666 | -3.122 |
-| clkout_high_5000 | % | 104.1 | 93.43 | 94.93 | 104.4 |
+| clkout_duty_min_5000 | % | 51.83 | 51.15 | 48.44 | 52.62 |
+| clkout_duty_max_5000 | % | 51.92 | 51.85 | 48.99 | 52.79 |
+| clkout_low_5000 | % | -2.797 | 4.772 | -1.677 | -3.121 |
+| clkout_high_5000 | % | 104.1 | 93.42 | 94.91 | 104.4 |
 | clkout_missing_5000 |  | 0 | 0 | 0 | 0 |
 | clkout_duty_min_5600 | % | - | - | - | 52.1 |
 | clkout_duty_max_5600 | % | - | - | - | 52.43 |
-| clkout_low_5600 | % | - | - | - | -3.087 |
+| clkout_low_5600 | % | - | - | - | -3.086 |
 | clkout_high_5600 | % | - | - | - | 104.4 |
 | clkout_missing_5600 |  | - | - | - | 0 |
-| clkout_stress | V | 0.06814 | 0.1619 | 0.1427 | 0.002429 |
-| c2c_fb_duty_min | % | 52.32 | 51.57 | 52.1 | 51.92 |
-| c2c_fb_duty_max | % | 53.12 | 52.77 | 53.35 | 52.78 |
+| clkout_stress | V | 0.06813 | 0.1619 | 0.1427 | 0.002423 |
+| c2c_fb_duty_min | % | 52.35 | 51.54 | 52.09 | 51.95 |
+| c2c_fb_duty_max | % | 53.15 | 52.78 | 53.4 | 52.82 |
 | c2c_fb_missing |  | 0 | 0 | 0 | 0 |
-| c2c_fb_stress | V | 0.08985 | 0.1537 | 0.135 | 0.02755 |
+| c2c_fb_stress | V | 0.09008 | 0.1537 | 0.135 | 0.02755 |
 | refrx_skew | ps | 5.54 | 3.88 | 4.62 | 3.55 |
 | refrx_duty_p | % | 50.34 | 50.29 | 50.39 | 50.06 |
 | refrx_duty_n | % | 50.19 | 50.27 | 50.45 | 50.03 |
@@ -126,22 +141,22 @@ The block and project rows of signoff/grelock.toml, from the same run (block ben
 | div4_ratio_ref |  | 4 | 4 | 4 | 4 |
 | div4_startup |  | 0 | 0 | 0 | 0 |
 | div4_stress | V | 1.244 | 1.206 | 1.213 | 1.296 |
-| vwin_lo_threshold | mV | -0.1898 | -0.0163 | -0.2906 | -0.7134 |
-| vwin_hi_threshold | mV | 0.229 | 0.1705 | 0.158 | 0.3025 |
-| vwin_lo_hysteresis | mV | 22.45 | 21.78 | 21.33 | 23.8 |
-| vwin_hi_hysteresis | mV | 22.21 | 21.57 | 21.1 | 23.02 |
+| vwin_lo_threshold | mV | -0.1464 | 0.02735 | -0.2451 | -0.5539 |
+| vwin_hi_threshold | mV | 0.2585 | 0.1835 | 0.176 | 0.3415 |
+| vwin_lo_hysteresis | mV | 22.69 | 22.09 | 21.58 | 23.8 |
+| vwin_hi_hysteresis | mV | 22.29 | 21.67 | 21.2 | 23.12 |
 | vwin_chatter |  | 0 | 0 | 0 | 0 |
-| vwin_response | ns | 22.44 | 29.24 | 22.43 | 18.72 |
-| vwin_load | fF | 10.48 | 10.63 | 10.57 | 10.26 |
+| vwin_response | ns | 26.99 | 33.15 | 26.69 | 22.46 |
+| vwin_load | fF | 10.63 | 10.73 | 10.79 | 10.48 |
 | vwin_dc | nA | 6.939e-09 | 6.939e-09 | 6.939e-09 | 6.939e-09 |
-| vwin_power | mW | 0.06282 | 0.04828 | 0.05012 | 0.08249 |
+| vwin_power | mW | 0.08161 | 0.064 | 0.06608 | 0.1046 |
 | vwin_off_lo | V | 7.729e-08 | 3.202e-07 | 1.382e-09 | 4.911e-08 |
 | vwin_off_hi | V | 7.729e-08 | 3.202e-07 | 1.382e-09 | 4.911e-08 |
-| vwin_stress | V | 0.0387 | 0.1166 | 0.1201 | 0.02835 |
-| clkout_duty_min | % | 51.54 to 51.59 | 49.66 to 49.75 | 46.72 to 46.75 | 52.29 to 52.3 |
-| clkout_duty_max | % | 51.85 to 52.02 | 54.32 to 54.91 | 49.38 to 49.83 | 52.51 to 52.55 |
-| clkout_low | % | -2.74 to -2.73 | 6.73 to 7.86 | -1.65 to -0.98 | -3.09 |
-| clkout_high | % | 104 | 91.89 to 91.93 | 92.57 to 92.58 | 104.4 |
+| vwin_stress | V | 0.08464 | 0.146 | 0.1416 | 0.02387 |
+| clkout_duty_min | % | 51.55 to 51.59 | 49.52 to 49.71 | 46.67 to 46.77 | 52.3 |
+| clkout_duty_max | % | 51.86 to 52 | 54.29 to 54.77 | 49.4 to 49.84 | 52.52 to 52.54 |
+| clkout_low | % | -2.74 to -2.73 | 6.74 to 7.7 | -1.6 to -1 | -3.09 |
+| clkout_high | % | 104 | 91.78 to 91.94 | 92.48 to 92.64 | 104.4 |
 | clkout_cycles |  | 0 | 0 | 0 | 0 |
 | div_ratio_4g0 |  | 16 | 16 | 16 | 16 |
 | div_ratio_5g9 |  | 16 | 16 | 16 | 16 |
@@ -153,21 +168,25 @@ The block and project rows of signoff/grelock.toml, from the same run (block ben
 | div_stress_vcs | V | 2.46 | 2.339 | 2.345 | 2.58 |
 | div_stress_mos | V | 1.205 | 1.14 | 1.145 | 1.267 |
 | release_phase | deg | 10.63 | 24.16 | 28.43 | 28.39 |
-| release_spread | ns | 0.02124 | 0.03248 | 0.03494 | 0.01614 |
-| hold_open | ns | 0.2897 | 0.321 | 0.2983 | 0.253 |
+| release_spread | ns | 0.02123 | 0.03247 | 0.03493 | 0.01613 |
+| hold_open | ns | 0.2897 | 0.3209 | 0.2983 | 0.2529 |
+| release_stress | V | 0.06334 | 0.118 | 0.08134 | 0.008658 |
+| stop_low | ns | 0.4124 | 0.5643 | 0.5482 | 0.2984 |
+| stop_high | ns | 0.3006 | 0.4101 | 0.3998 | 0.2261 |
+| core_op |  | 13 | 10 | 0 | 8 |
+| ramp_bias | mV | no value (run stopped) | - | 0.515 and 1.320 | - |
+| ramp_stress | V | no value (run stopped) | - | -0.016 and -0.730 | - |
 
 The plots in doc/plots/ are older than this run: tuning.png and lock.png come from `make plots` at commit c02de8a (the two-run loop bench's settling run, the retuned filter), pd_layout.png from `make layout-png` at commit 41d75f4 (the drawing of this tree). `make plots` rewrites the first two.
 
 ### Run time
 
-CPU minutes a corner, from each bench's log in the CI run of ac08ed4 (typ / slow / slow_cold / fast): loop 41.5 /
-39.6 / 51.4 / 49.3 against the 45 allowed (each transistor run 11.7 to 16.7, the settling run 9.4 to 9.8, the
-pre-run 4.1 to 6.2), model 26.6 / 25.7 / 30.2 / 29.4, osc 6.9 / 6.6 / 8.2 / 8.0, jitter 5.5 / 6.5 / 7.2 / 7.5, spur
-6.6 / 6.7 / 7.4 / 7.4. The flow bench took 1029 s wall on 3 cores. Up to 25 ngspice runs shared the 8 cores, and the
-same runs read about half as many CPU minutes with fewer beside them. The critical path is grelock's spec group
-(4270 s, set by the loop bench at slow_cold, 54 minutes wall), then its faults group (1473 s, set by the model bench
-under the fault pd_current_halved); pd.toml's run (3850 s) ends inside it. The whole of `.ci/run` took 96 minutes 49
-seconds, so the sign-off misses the 60 minutes it must end within on this machine.
+The CI run of fb28acf took 77 minutes 39 seconds of wall time and 447 CPU minutes (user and system time of `.ci/run`
+and every process under it), on 8 cores with other work on the machine for its first 15 minutes. grelock's spec
+group took 3767 s and its faults group 844 s; pd.toml's run (2492 s for its row) ended inside them. CPU minutes a
+corner from the benches' logs (typ / slow / slow_cold / fast): loop 32.3 / 29.3 / 37.6 / 36.1, core_op 8.5 / 7.9 /
+4.3 / 11.1, spur 3.5 / 3.3 / 3.5 / 3.4, jitter 3.6 / - / 3.9 / -, ramp 15.3 at slow_cold (typ stopped). The
+sign-off misses both its 30 minutes on 8 cores and its 240 CPU minutes.
 
 ## Use
 
