@@ -73,9 +73,8 @@ feedback converter included) for ten reference cycles from +5 and -5 degrees. lo
 What is open:
 - The last CI run (fb28acf) failed, and the full CI has not been run since. After it, the detector's helper
   collector and the oscillator pass device's well went back to their 03d26b7 form, with which scratch copies read
-  the jitter bench at slow 0.4690 ps and at fast 0.2832 ps; the model bench at slow was rerun on such a copy (failure
-  notes). Every other figure below is from the failed run, on a tree that differs from this one in those two
-  changes.
+  the jitter bench at slow 0.4690 ps and at fast 0.2832 ps (failure notes). Every other figure below is from the
+  failed run, on a tree that differs from this one in those two changes.
 - core_op: the whole core's operating point on the plain deck still fails in some cases at slow, slow_cold and fast,
   each in the detector's master loop, and which case fails moves with any change to the deck; the loop bench keeps
   its retry with the detector's own operating point as node set. Three attempts are in the failure notes; the one
