@@ -27,7 +27,7 @@ let up = i(vicp)*1e6
 let icpv = v(icp)
 let st_qs = vecmax(v(icp)-v(xpd.es))
 let st_qr = vecmax(v(xpd.vq)-v(xpd.er))
-let st_qh = vecmax(v(xpd.hc)-v(xpd.vbr))
+let st_qh = vecmax(v(vcc)-v(xpd.vbr))
 let st_lv = vecmax(v(xpd.es2))
 let st_vb = vecmax(v(xpd.vbr))
 * hold the XOR low
@@ -39,7 +39,7 @@ let ivdd_l = -i(vdd)
 dc vicp 0.3 2.2 0.1
 let dn = -i(vicp)*1e6
 let st_qs2 = vecmax(v(icp)-v(xpd.es))
-let st_qh2 = vecmax(v(xpd.hc)-v(xpd.vbr))
+let st_qh2 = vecmax(v(vcc)-v(xpd.vbr))
 let st_lv2 = vecmax(v(xpd.es2))
 let st_vb2 = vecmax(v(xpd.vbr))
 * disable the stage
@@ -47,7 +47,7 @@ alter ven dc = 0
 dc vicp 0.3 2.2 0.1
 let off = abs(i(vicp))*1e6
 let st_qs3 = vecmax(v(icp)-v(xpd.es))
-let st_qh3 = vecmax(v(xpd.hc)-v(xpd.vbr))
+let st_qh3 = vecmax(v(vcc)-v(xpd.vbr))
 let st_qr3 = vecmax(v(xpd.vq)-v(xpd.er))
 * collect figures at 0.4, 1.2, 2.0 V
 let upv = dc1.up

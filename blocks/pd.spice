@@ -35,8 +35,7 @@ xqr2 vq vbr er gnd npn13G2v Nx=1 le=2.5u                       ; as xqr1
 xqr3 vq vbr er gnd npn13G2v Nx=1 le=2.5u                       ; as xqr1
 xqr4 vq vbr er gnd npn13G2v Nx=1 le=2.5u                       ; as xqr1
 * supply the sink's base current
-xqh hc vq vbr gnd npn13G2v Nx=1 le=2.5u                        ; 200 uA: vbr within 1 mV
-xmhc vcc vcc hc gnd sg13_hv_nmos w=10u l=0.5u                  ; caps the helper's Vce near 2 V
+xqh vcc vq vbr gnd npn13G2v Nx=1 le=2.5u                       ; 200 uA: vbr within 1 mV; on vcc, as a threshold below it saturated
 xrh vbr gnd gnd rppd w=2u l=32u                                ; 4 kOhm: 200 uA, stiff against the icp ripple
 xcvbr vbr gnd cap_cmim w=25.8u l=25.8u                         ; 1 pF: holds vbr while the sink switches
 xrer er er2 gnd rppd w=4u l=3.7u                               ; xres scaled 1:5

@@ -19,7 +19,9 @@ xcbt  vbt gnd cap_cmim w=20u l=20u           ; 0.6 pF
 xmpe  enb en vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmne  enb en gnd gnd sg13_lv_nmos w=1u l=0.13u
 xcen  enb gnd cap_cmim w=4.5u l=4.5u         ; 30 fF: keeps en's edge from kicking enb above vdd
-xmpt  vtb enb vbt vdd sg13_lv_pmos w=20u l=0.13u ; pass: under 10 mV for the tail's base current, on within 1 ns
+* The pass has its well on its own source, vbt. With the well on vdd, vbt (about 1 V, fed from vcc)
+* forward-biased it while vcc stood up before vdd.
+xmpt  vtb enb vbt vbt sg13_lv_pmos w=20u l=0.13u ; pass: under 10 mV for the tail's base current, on within 1 ns
 xmoff vtb enb gnd gnd sg13_lv_nmos w=1u l=0.13u
 
 * feed the tank from a current source into a shunt

@@ -395,16 +395,17 @@ the README's open list.
      - the loop bench's pre-run stops at its operating point in the detector's master loop; on the plain deck the
        core's operating point failed in 1 (typ), 1 (slow), 17 (slow_cold) and 4 (fast) of 18 cases a corner.
      - high
-     - not found yet. Three attempts on the detector (failure notes): the helper's collector on vcc (core_op at the
-       CI run of fb28acf 13, 10, 0 and 8 failures at typ, slow, slow_cold and fast, but the model and jitter benches
-       stopped at slow, so reverted), 180 kOhm from vdd to es2 (pd_off 0.66 uA), 1 MOhm from es2 to vbr (drawn on
-       branch pd2, fast still failing, pd_off 0.52 uA). The ramp's faults below.
+     - not found yet. Three attempts on the detector (failure notes): the helper's collector on vcc (kept; core_op at
+       the CI run of fb28acf 13, 10, 0 and 8 failures at typ, slow, slow_cold and fast, and the model and jitter
+       benches stopped at slow; without it the loop bench's pre-run stops at typ and fast), 180 kOhm from vdd to es2
+       (pd_off 0.66 uA), 1 MOhm from es2 to vbr (drawn on branch pd2, fast still failing, pd_off 0.52 uA). The ramp's
+       faults below.
      - core_op bench (benches/core_op.py, row core_op) at every corner; ramp bench (rows ramp_bias and ramp_stress)
        at typ and slow_cold.
        Status: open (pending core_op, ramp_bias, ramp_stress); the loop decks keep their nodeset retry and gmin of
-       1e-11 at fast. The ramp mended the output converter's floating bias network (100 kOhm to gnd) and vwin's
-       output-gate stack nodes (5 fF each). Open: vco's pass device forward-biased with vcc first (its well on its
-       source was tried and reverted, as the jitter bench then stopped at fast), the detector's dump into vdd and its
+       1e-11 at fast. The ramp mended vco's pass device (well on its own source; with it the jitter bench stops at
+       fast), the output converter's floating bias network (100 kOhm to gnd) and vwin's output-gate stack nodes (5 fF
+       each). Open: the detector's dump into vdd and its
        en_b kick (drawn on branch pd2, not merged), and the typ vcc-first run's stop as the band switches' rfmode=1
        unknowns run away when vdd turns them on (with rfmode=0 on them it ends).
    * - DR-40

@@ -527,7 +527,7 @@ namespace eval stage {
         return [list $x1 [expr {max($x1 + 1.5, [lindex $b 2])}] [list [lindex [pin rd R2_8] 0] [lindex [pin rset R2_2] 0] $x1]]
     }
 
-    # draw the sink master's helpers: xqh beside the sink row, xmhc capping its Vce, xrh loading vbr
+    # draw the sink master's helpers: xqh beside the sink row, its collector on vcc, xrh loading vbr
     proc helper {xq yq yline ystrap ybase yvq} {
         variable mos
         variable res
@@ -557,37 +557,22 @@ namespace eval stage {
         off
         set pb [pin rh R2]
         vw m2 [lindex $pb 0] 1.5 [lindex $pb 1]
-        # hc: the helper's collector to xmhc's source, on a line at yline
+        # hc: the helper's collector along a line at yline and up to the vcc strap
         set xc [expr {$xc + 0.9}]
-        dev mhc sg13g2::sg13_hv_nmos [expr {$xq + 14}] [expr {$yline + 0.5}] w 10 l 0.5 {*}$mos
+        set xd [expr {$xq + 15}]
         on hc 0.45
         pair 1 $xc $yc
         vw m2 $xc $yc $yline
         pair 2 $xc $yline
-        set ps [pin mhc S]
-        vw m2 [lindex $ps 0] $yline [lindex $ps 1]
-        pair 2 [lindex $ps 0] $yline
-        hw m3 $yline $xc [strip mhc 1 1]
+        hw m3 $yline $xc $xd
+        pair 2 $xd $yline
+        vw m2 $xd $yline [expr {$ystrap + 1.5}]
         off
-        # xmhc's substrate ring out to its right and down to the gnd strap
-        lassign [bb mhc] a b c
-        set xt [expr {$c + 0.5}]
-        on gnd 0.01
-        hw m1 [expr {$b + 0.15}] [expr {$c - 0.3}] [expr {$xt + 0.15}] 0.3
-        off
-        ringtie $xt [expr {$b + 0.3}] [expr {$b - 1.2}]
-        via 1 $xt [expr {$b - 1.0}]
-        vw m2 $xt 1.5 [expr {$b - 1.0}]
-        # xmhc's drain and gate up to the vcc strap
-        set xd [strip mhc 0 1]
-        vw m2 $xd [lindex [pin mhc D] 1] [expr {$ystrap + 1.5}]
-        set g [gateout mhc 1]
-        vw m2 [lindex $g 0] [lindex $g 1] [expr {$ystrap + 1.5}]
         # vq: the helper's base up on Metal4 to the master's collector line
         stack $xbq $yb 1 4
         vw m4 $xbq $yb $yvq
         via 3 $xbq $yvq
-        return [list $xbq $yvq [lindex [bb mhc] 2] $yvb]
+        return [list $xbq $yvq $xd $yvb]
     }
 
     # draw the cell

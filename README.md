@@ -30,9 +30,8 @@ detector). Only SIGNOFF PASS is signed off. That run FAILED. grelock's spec grou
 bench's lock-phase pre-run and the jitter bench's edge run stopped at their operating points, the jitter bench at
 fast stopped in a transient, and the ramp bench at typ stopped at 2.646 us. Its faults group failed only because
 pd_current_halved's row, bandwidth_min, had no value at slow without the fault; the other three faults were caught.
-signoff/pd.toml ended SIGNOFF OPEN (pd_zero_mean pending), its fault caught. The operating-point stops at slow come
-from the detector's helper collector moved to vcc in that commit: with it back, the jitter bench at slow reads
-0.469 ps again on a scratch copy (What is open). Jitter is an estimate from .noise and the impulse sensitivity function
+signoff/pd.toml ended SIGNOFF OPEN (pd_zero_mean pending), its fault caught. The operating-point stops are DR-39's
+open fault (What is open). Jitter is an estimate from .noise and the impulse sensitivity function
 (doc/jitter.md), never a measured random jitter. Each corner runs the loop at its hardest reference (typ 306.25 MHz,
 slow and slow_cold 312.5 MHz, fast 300 MHz); the model bench gives its rows at 300, 306.25 and 312.5 MHz at every
 corner, shown as a range. "-" is a corner where a row does not bind or, where the status says so, gave no value.
@@ -71,19 +70,19 @@ feedback converter included) for ten reference cycles from +5 and -5 degrees. lo
 | loop_stress | >= 0 V | 0.0545 | 0.0865 | 0.0784 | 0 | met (the detector's wells at vcc) | loop bench: all three runs |
 
 What is open:
-- The last CI run (fb28acf) failed, and the full CI has not been run since. After it, the detector's helper
-  collector and the oscillator pass device's well went back to their 03d26b7 form, with which scratch copies read
-  the jitter bench at slow 0.4690 ps and at fast 0.2832 ps (failure notes). Every other figure below is from the
-  failed run, on a tree that differs from this one in those two changes.
+- The last CI run (fb28acf) failed, and the full CI has not been run since; the blocks and benches of this tree are
+  those of fb28acf (later commits change documents, pending reasons and a comment). Its failure: at slow the model
+  bench's lock-phase pre-run and the jitter bench's edge run stop at their operating points, and at fast the jitter
+  bench stops in a transient. Reverting the detector's helper collector and the oscillator pass device's well mends
+  those (jitter 0.3453 / 0.4690 / 0.3513 / 0.2832 ps, every model row read), but then the loop bench's pre-run stops
+  at typ and fast, so both changes stay (failure notes: the CI run of fb28acf). This is DR-39 unmended.
 - core_op: the whole core's operating point on the plain deck still fails in some cases at slow, slow_cold and fast,
   each in the detector's master loop, and which case fails moves with any change to the deck; the loop bench keeps
-  its retry with the detector's own operating point as node set. Three attempts are in the failure notes; the one
-  in the CI run of fb28acf (the helper's collector on vcc) stopped the model and jitter benches at slow and is
-  reverted.
+  its retry with the detector's own operating point as node set. Three attempts are in the failure notes.
 - ramp_bias and ramp_stress (typ and slow_cold): with vdd first the detector's dump PMOS is forward-biased from vdd
   into the vcc rail, and the typ vcc-first run stops as the oscillator's band switches (rfmode=1) run away in the
-  simulator when vdd turns them on. The output converter's bias and vwin's output gates are mended; the oscillator's
-  pass device is forward-biased with vcc first (a fix was reverted, as it stopped the jitter bench at fast); a drawn fix of the dump, en_b and es2 waits on branch pd2 (failure notes, attempt 3).
+  simulator when vdd turns them on. The oscillator's pass device, the output converter's bias and vwin's output gates
+  are mended; a drawn fix of the dump, en_b and es2 waits on branch pd2 (failure notes, attempt 3).
 - pd_zero_mean (signoff/pd.toml, 10 mismatch samples at typ): -6.90 to +4.77% of I in the CI run of f0295ff, sample
   10 outside +-5%. The schematic reads -1.21 to +6.00% in the same bench; three attempts on the drawing are in the
   failure notes.

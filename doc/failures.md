@@ -264,7 +264,7 @@ with a commit is where the failure was seen.
   the switch is off. core_op still failed in 5 cases at typ and 16 at slow_cold, and at typ pd_off rose from 0.027
   to 0.659 uA, because a DC path on es2 lets the sinks conduct inversely into icp when icp lies below vbr, and
   pd_quad moved from 1.49 to 2.04% of I.
-- **Attempt 2: the helper xqh's collector on vcc, xmhc removed** (kept at 3133970, reverted after the CI run of fb28acf, below). Its Vce becomes vcc less vbr, 1.5 to 1.7 V
+- **Attempt 2: the helper xqh's collector on vcc, xmhc removed** (kept; see the CI run of fb28acf below). Its Vce becomes vcc less vbr, 1.5 to 1.7 V
   over the corners. On the schematic detector at slow_cold, core_op's failures fell from 16 to 4, and every failure
   in xqh went. On the drawn detector core_op then failed in 0 cases at typ (1 before), 2 at slow (1), 4 at
   slow_cold (17) and 6 at fast (4). Every case left fails in a master npn (xqr), 11 of the 12 with the reference
@@ -277,9 +277,13 @@ with a commit is where the failure was seen.
   oscillator's mirror npn xqr), and at fast the jitter bench's edge run stopped at 13.3 ns in a detector sink npn.
   On scratch copies of that commit, the jitter bench read: with the pass device's well back on vdd alone, fast 0.2830
   ps and slow still failing; with the detector of 03d26b7 alone, slow 0.4688 ps and fast still failing; with both,
-  slow 0.4690 and fast 0.2832 ps, as in the CI run of ac08ed4. Fix: both reverted, so xqh is saturated again and the
-  pass device forward-biases with vcc first (ramp rows). Not mended: DR-39's operating point, and the pass device's
-  well, whose change needs its own run of every bench that holds the oscillator.
+  slow 0.4690 and fast 0.2832 ps, as in the CI run of ac08ed4. Both were reverted (35068d4), and a run of the osc,
+  model, loop, jitter, spur, core_op, pd_icp and pd_quad benches at the four corners on a clean clone of that commit
+  then read the model and jitter rows at every corner (jitter 0.3453 / 0.4690 / 0.3513 / 0.2832 ps), but the loop
+  bench's pre-run stopped at its operating point at typ and fast, its nodeset retry too (trouble in a detector
+  master npn, x265), so lock failed at two corners. Not mended: both changes are back as in fb28acf, whose CI run
+  locks at every corner and stops the model and jitter benches at slow (and jitter at fast). DR-39's operating point
+  decides which bench stops, and no form of the detector tried here converges everywhere.
 - **Attempt 3: 1 MOhm from es2 to vbr** (drawn on branch pd2 as sixty 32 um rppd segments over the helper, with
   the dump into a vcc-derived node and 100 fF on en_b, DRC and LVS clean; not merged). With the switch off the
   sinks' emitters rest at their base. core_op at slow_cold read 0 failures of 18 before and after, pd_quad 1.17% of
@@ -514,7 +518,7 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   well on vdd while its source, vbt, stands about 1 V up as soon as vcc does. Tried: its well on its own source,
   vbt. The osc bench at typ read the same before and after (f_low_ghz 4.4739 and 4.4738, f_high_ghz 5.3157,
   overlap_pct 52.739, stress_margin_v 0.1031), but the jitter bench at fast then stopped in a transient (CI run of
-  fb28acf), so it was reverted (The loop bench in two runs). Not mended.
+  fb28acf); the revert stopped the loop bench's pre-run instead (The loop bench in two runs), so the well stays on vbt.
 - **The ramp stopped as vdd rose** (typ, 5 ns maximum step, timestep too small at 2.64 us in the detector's master
   mirror). trtol 1 stopped at the same place. Fix: a 1 ns maximum step.
 - **The slow_cold ramp stopped as vdd rose** (1 ns, rshunt 1e12, at 2.73 us in the feedback converter's input pair).
