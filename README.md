@@ -50,13 +50,13 @@ feedback converter included) for ten reference cycles from +5 and -5 degrees. lo
 | lock_typ | >= 1 | 1 | - | - | - | met | loop bench: settling run and transistor pair, extracted pd |
 | lock | >= 1 | 1 | 1 | 1 | 1 | met | loop bench: settling run and transistor pair, extracted pd |
 | model_agreement | <= 20 % | 2.03 | 6.13 | 3.51 | 5.34 | met | loop bench: settling run against the model |
-| relock | <= 400 ns | 263.2 to 267.5 | - | 333.9 to 362.4 | 215.2 to 224.2 | no value at slow (operating point) | model bench, three references |
-| coldstart | <= 10 us | 8.258 | - | 8.093 | 8.43 | no value at slow (operating point) | model bench, RTL on the model |
-| bandwidth_min | >= 8 MHz | 12.24 to 14.4 | - | 11.18 to 13.21 | 11.07 to 15.39 | no value at slow (operating point) | model bench, three references |
-| bandwidth_max | <= 16 MHz | 12.24 to 14.4 | - | 11.18 to 13.21 | 11.07 to 15.39 | no value at slow (operating point) | model bench, three references |
-| peaking | <= 2 dB | 1.408 to 1.544 | - | 1.257 to 1.398 | 1.626 to 1.926 | no value at slow (operating point) | model bench, three references |
-| phase_margin | >= 45 deg | 60.22 to 60.77 | - | 61.49 to 62.2 | 58.77 to 59.5 | no value at slow (operating point) | model bench, three references |
-| jitter | <= 1.5 ps | 0.3452 | - | 0.3516 | - | no value at slow (operating point) and fast (transient stop); an estimate | jitter bench: .noise and the oscillator's ISF, shaped by the loop model |
+| relock | <= 400 ns | 263.2 to 267.5 | - | 333.9 to 362.4 | 215.2 to 224.2 | pending: no value at slow (operating point, DR-39) | model bench, three references |
+| coldstart | <= 10 us | 8.258 | - | 8.093 | 8.43 | pending: no value at slow (operating point, DR-39) | model bench, RTL on the model |
+| bandwidth_min | >= 8 MHz | 12.24 to 14.4 | - | 11.18 to 13.21 | 11.07 to 15.39 | pending: no value at slow (operating point, DR-39) | model bench, three references |
+| bandwidth_max | <= 16 MHz | 12.24 to 14.4 | - | 11.18 to 13.21 | 11.07 to 15.39 | pending: no value at slow (operating point, DR-39) | model bench, three references |
+| peaking | <= 2 dB | 1.408 to 1.544 | - | 1.257 to 1.398 | 1.626 to 1.926 | pending: no value at slow (operating point, DR-39) | model bench, three references |
+| phase_margin | >= 45 deg | 60.22 to 60.77 | - | 61.49 to 62.2 | 58.77 to 59.5 | pending: no value at slow (operating point, DR-39) | model bench, three references |
+| jitter | <= 1.5 ps | 0.3452 | - | 0.3516 | - | pending: no value at slow (operating point) and fast (transient stop), DR-39; an estimate | jitter bench: .noise and the oscillator's ISF, shaped by the loop model |
 | spur_2fref | <= -40 dBc | -46.9 | -50.21 | -48.59 | -46.19 | met | spur bench, extracted pd |
 | power | <= 40 mW | 29.28 to 29.3 | - | - | - | met | loop bench: transistor pair |
 | spur_fref | <= -45 dBc | -72.99 | -74.35 | -70.82 | -92.26 | met | spur bench, extracted pd (stretch) |
@@ -75,7 +75,8 @@ What is open:
   bench's lock-phase pre-run and the jitter bench's edge run stop at their operating points, and at fast the jitter
   bench stops in a transient. Reverting the detector's helper collector and the oscillator pass device's well mends
   those (jitter 0.3453 / 0.4690 / 0.3513 / 0.2832 ps, every model row read), but then the loop bench's pre-run stops
-  at typ and fast, so both changes stay (failure notes: the CI run of fb28acf). This is DR-39 unmended.
+  at typ and fast, so both changes stay (failure notes: the CI run of fb28acf). This is DR-39 unmended; the model
+  rows at slow, jitter at slow and fast, and the fault pd_current_halved now stand in signoff/pending for it.
 - core_op: the whole core's operating point on the plain deck still fails in some cases at slow, slow_cold and fast,
   each in the detector's master loop, and which case fails moves with any change to the deck; the loop bench keeps
   its retry with the detector's own operating point as node set. Three attempts are in the failure notes.
