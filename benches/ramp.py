@@ -27,6 +27,8 @@ MAX_STEP = 0.5e-9
 # once vdd turns them on (failure notes). A shunt of 1e12 only moves that stop.
 OPTIONS = ".options method=gear rshunt=1e9"
 FORWARD_LIMIT = 0.4          # a well or body this far below its source or drain starts to conduct
+SUPPLY_MIN = {"vcc": 2.375, "vdd": 1.14}   # the supply range's low ends, -5%
+SETTLE_TOL = 10e-3           # the oscillator's bias counts as settled within this of its level at the run's end
 
 # the hold values of the logic and the SoC during power-up: the logic in reset (rtl/), en low, band 8
 PINS = {"en": 0, "fb_en": 0, "pd_en": 0, "hold": 1, "fb_rst": 1, "b0": 0, "b1": 0, "b2": 0, "b3": 1}
@@ -143,6 +145,25 @@ def failing(checks, log):
     return [text for _, text in sorted(over, reverse=True)]
 
 
+def in_range(c, order):
+    """When the later supply's source reaches the low end of its range, so both supplies are within range."""
+    rail = ORDERS[order][1]
+    level = {"vcc": c.vcc, "vdd": c.vdd}[rail]
+    return T_SECOND + T_RAMP * min(1.0, SUPPLY_MIN[rail] / level)
+
+
+def osc_settle(raw, tstop):
+    """The last time any of the oscillator's bias nodes stood more than SETTLE_TOL from its level at tstop."""
+    t = raw["time"]
+    last = {}
+    for n in BIAS["vco"]:
+        v = raw[f"v(xcore.xvco.{n})"]
+        out = np.nonzero(np.abs(v - at(raw, f"xcore.xvco.{n}", tstop)) > SETTLE_TOL)[0]
+        last[n] = t[min(out[-1] + 1, len(t) - 1)] if len(out) else 0.0
+    node = max(last, key=last.get)
+    return last[node], node
+
+
 def at(raw, node, t):
     return float(np.interp(t, raw["time"], raw[f"v({node})"]))
 
@@ -150,27 +171,45 @@ def at(raw, node, t):
 def main():
     c = loop.Corner()
     loop.SLOTS = threading.BoundedSemaphore(1)
+    stops = []
     try:
         say(f"corner {c.name}: vcc {c.vcc} V, vdd {c.vdd} V, the core whole with en low and the logic in reset")
-        op_name, op = full_supply_op(c)
-        say(f"full-supply operating point from {op_name}")
+        try:
+            op_name, op = full_supply_op(c)
+            say(f"full-supply operating point from {op_name}")
+        except spicelib.SimError as e:
+            op = None
+            stops.append(f"full-supply operating point: {e}")
+            say("the full-supply operating point failed: no bias_error_mv; the ramps still run")
         stress = loop.core_stress(c)
         forward = forward_checks(spicelib.kit_devices(open(c.netlist).read() + open(loop.CORE).read(), [loop.TOP]))
         say(f"{len(stress)} stress checks and {len(forward)} forward-bias checks")
         for order in ORDERS:
             checks_all = stress + forward
-            raw, margin, worst, tstop, log = ramp_run(c, order, checks_all)
-            errors = {n: at(raw, n, tstop) - op[n] for n in bias_nodes()}
+            try:
+                raw, margin, worst, tstop, log = ramp_run(c, order, checks_all)
+            except spicelib.SimError as e:
+                stops.append(f"{order}: {e}")
+                say(f"{order} stopped; the other order still runs")
+                continue
+            t_settle, last = osc_settle(raw, tstop)
+            t_range = in_range(c, order)
+            print(f"# {order}: both supplies within range at {t_range * 1e6:.3f} us; the oscillator's bias within "
+                  f"{SETTLE_TOL * 1e3:.0f} mV of its end level from {t_settle * 1e6:.3f} us (last {last}), "
+                  f"{(t_settle - t_range) * 1e6:.3f} us after")
+            if op is not None:
+                errors = {n: at(raw, n, tstop) - op[n] for n in bias_nodes()}
+                print(f"# {order}: states at the end against the full-supply operating point")
+                for n in STATES:
+                    print(f"#   {n}: ramp {at(raw, n, tstop):.4f} V, full supply {op[n]:.4f} V")
+                node = max(errors, key=lambda n: abs(errors[n]))
+                print(f"# {order}: worst bias {node} {at(raw, node, tstop):.4f} V against {op[node]:.4f} V at full "
+                      f"supply")
+                for n in sorted(errors, key=lambda n: -abs(errors[n]))[:5]:
+                    print(f"#   {n}: ramp {at(raw, n, tstop):.4f} V, full supply {op[n]:.4f} V")
+                print(f"bias_error_mv = {abs(errors[node]) * 1e3:.3f}")
             drift = {n: at(raw, n, tstop) - at(raw, n, tstop - T_DRIFT) for n in bias_nodes()}
-            print(f"# {order}: states at the end against the full-supply operating point")
-            for n in STATES:
-                print(f"#   {n}: ramp {at(raw, n, tstop):.4f} V, full supply {op[n]:.4f} V")
-            node = max(errors, key=lambda n: abs(errors[n]))
             moving = max(drift, key=lambda n: abs(drift[n]))
-            print(f"# {order}: worst bias {node} {at(raw, node, tstop):.4f} V against {op[node]:.4f} V at full supply")
-            for n in sorted(errors, key=lambda n: -abs(errors[n]))[:5]:
-                print(f"#   {n}: ramp {at(raw, n, tstop):.4f} V, full supply {op[n]:.4f} V")
-            print(f"bias_error_mv = {abs(errors[node]) * 1e3:.3f}")
             print(f"# {order}: largest drift over the last {T_DRIFT * 1e6:.0f} us, {moving}")
             print(f"bias_drift_mv = {abs(drift[moving]) * 1e3:.3f}")
             print(f"stress_margin_v = {margin:.4f}")
@@ -182,6 +221,8 @@ def main():
         print(f"cpu_min = {loop.cpu_min():.1f}", flush=True)
     except (spicelib.SimError, ValueError, KeyError) as e:
         sys.exit(f"ramp bench: {e}")
+    if stops:
+        sys.exit("ramp bench: " + "; ".join(stops))
 
 
 if __name__ == "__main__":

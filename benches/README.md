@@ -116,6 +116,7 @@ pd_en and fb_en low, band 8), en is held low as the SoC holds it, and ref_in is 
 | bias_error_mv | every bias node at the end of the run against the same deck's operating point at full supply, the worst |
 | bias_drift_mv | the largest change of a bias node over the last microsecond (printed, not judged) |
 | stress_margin_v | the stress limits of the table above, and every well or body more than 0.4 V below a p-type terminal or above an n-type one, over the whole run |
+| oscillator settle (printed, not judged) | the time from both supplies within range (the later source at the range's low end, -5%) until every oscillator bias node stays within 10 mV of its level at the run's end |
 
 The bias nodes are those that set a block's currents or levels: the detector's pg, v0, s, vbr, vq, vls, lr, nb and
 na, vwin's pb, nb and threshold taps t1 to t4, the oscillator's mirror (pg1, pg2, vbt, er), centre tap and base
@@ -130,7 +131,8 @@ default abstol and vntol. That step cannot represent the 5 GHz tank, and the run
 oscillator starts while vdd is absent. At 5 ns, and later at 1 ns, the run stopped as vdd rose (timestep too small).
 With rshunt 1e12 the slow_cold run stopped in the feedback converter's input pair, whose bases float while vdd is
 low, so the bench's decks use rshunt 1e9. The operating point at full supply is the plain deck's, with the same
-options, and a failure there fails the bench. At typ, rshunt 1e12 and 1e9 read bias_error_mv 0.111 and 0.106 mV
+options, and a failure there fails the bench, after the ramps have run and printed all but bias_error_mv. A run that
+stops fails the bench too, after the other order has run. At typ, rshunt 1e12 and 1e9 read bias_error_mv 0.111 and 0.106 mV
 (vcc first) and 0.344 and 0.328 mV (vdd first), and the same stress margin with vdd first. The shunts move the
 varactor biases by 9 mV in the operating point and the ramp alike. A ramp run costs about 6 CPU minutes, and a
 corner 12 with one ngspice run at a time.
