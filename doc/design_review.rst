@@ -2,7 +2,7 @@ grelock design review table
 ===========================
 
 Each finding of the plan's three reviews (findings DR-1 to DR-19), each case of the second review of the plan
-(cases 1 to 5), and each finding of the reviews of the landed design and of the revised plan (DR-20 to DR-58), in
+(cases 1 to 5), and each finding of the reviews of the landed design and of the revised plan (DR-20 to DR-59), in
 our words: the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Severity: *high* breaks a binding row or the chip's function; *medium* breaks a row at a corner or
 a mode; *low* costs margin or review effort. The status names the run that shows it; "pending" names the row or
@@ -354,7 +354,7 @@ Reviews of the landed design with its drawn detector and of the revised plan
 Review of the landed two-run sign-off and of the revised plan
 -------------------------------------------------------------
 
-Findings DR-37 to DR-58. The rows marked open are not yet built; each names what stands in signoff/pending or in
+Findings DR-37 to DR-59. The rows marked open are not yet built; each names what stands in signoff/pending or in
 the README's open list.
 
 .. list-table::
@@ -518,3 +518,8 @@ the README's open list.
      - medium
      - match each clk_out rise to the oscillator rise that caused it.
      - open: not yet built.
+   * - DR-59
+     - rst_n released as supplies arrive: the search counts an oscillator whose bias still rises.
+     - high
+     - the datasheet asks 12 us from both supplies in range to rst_n.
+     - ramp bench at aad2a80, four corners: bias settles 6.99 to 10.71 us after.

@@ -52,7 +52,7 @@ beside grelock_core.
 | pin | dir | function |
 |---|---|---|
 | clk_ref, fb_q0, fb_q1, ref_ok, vwin_lo, vwin_hi | in | from grelock_core; clk_ref clocks the main domain and stops with the reference |
-| rst_n | in | asserted at once, released on the second edge of each domain's clock |
+| rst_n | in | asserted at once, released on the second edge of each domain's clock; release it at least 12 us after vcc and vdd are within range (Start-up and relock) |
 | en | in | the same net as grelock_core's en; low acts at once: hold = 1, pd_en = 0, fb_rst = 1, fb_en = 0, locked = 0 |
 | req, we, addr[2:0], wdata[7:0] | in | register access |
 | ack, rdata[7:0] | out | acknowledge; rdata valid while ack is high |
@@ -80,8 +80,23 @@ must reach both tops.
 
 ## Start-up and relock
 
-You start grelock by releasing rst_n with en high and a running reference. A window of W clk_ref cycles expects 4W
-feedback counts (0.3% a count at W = 84), and a clk_ref cycle is 12.8 to 13.3 ns.
+You start grelock by releasing rst_n with en high and a running reference. Release rst_n at least 12 us after vcc
+and vdd are within range. Before that the oscillator's bias is still rising, and the band search can end out of
+range. The oscillator's bias runs with en low, so the wait counts from the supplies, whatever en does.
+
+| ramp bench run | typ | slow | slow_cold | fast |
+|---|---|---|---|---|
+| vdd first | 9.00 us | 10.71 us | 10.45 us | 6.99 us |
+| vcc first | stops at 2.646 us | stops at 2.682 us | 8.61 us | stops at 2.616 us |
+
+Each cell is the time from both supplies within range (the later one past its -5% end) until every bias node of the
+oscillator stays within 10 mV of its level at the run's end, 18 us; the varactor feed's vs1 settles last in every
+run, after pg2 and ct (ramp bench at aad2a80, `signoff sim signoff/grelock.toml ramp --corner C` at each corner). The
+vcc-first runs that stop do so as vdd rises, before any figure (failure notes, Power-up). 12 us is the largest,
+10.71 us, rounded up.
+
+A window of W clk_ref cycles expects 4W feedback counts (0.3% a count at W = 84), and a clk_ref cycle is 12.8 to
+13.3 ns.
 
 | step | requests | clk_ref cycles |
 |---|---|---|
@@ -97,7 +112,7 @@ in the synchronisers' aperture.
 
 | event | response | time |
 |---|---|---|
-| cold start | the sequence above | 8.09 to 8.43 us to locked (row coldstart) |
+| cold start | the sequence above | 8.09 to 8.43 us from rst_n's release to locked (row coldstart) |
 | reference lost | locked falls, ref_lost rises, the detector stops and the dividers reset; C1 holds vctrl | ref_ok falls within 12 ns |
 | reference back | release from the same band and vctrl after 2 + 6 cycles | settled within 363 ns (row relock), locked 4.04 us after a 1 us outage (logic bench, typ) |
 | slip of 3 counts | status lost lock; release again, then a new search | - |
