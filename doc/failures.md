@@ -580,3 +580,9 @@ mismatch samples). Figures are imean_pct, % of I, nominal as typ / slow / slow_c
   vctrl), while the ramp ends with fb_rst_q high, the dividers in their reset state and rh at t4. The dividers' nb
   then differ by 26 mV. The operating point shows the retime's stop with its clock low (signoff/pending, retime_stop_ref_low). Not
   changed.
+- **The ramp stopped at slow and fast too** (vcc first, 0.5 ns, timestep too small at 2.682 us in the detector's
+  x264 at slow and at 2.616 us in the oscillator's xqr at fast, ramp bench at aad2a80), and the full-supply operating
+  point failed at both corners in x264, DR-39's master loop. The stops fall where typ's does, with vdd part-way up;
+  whether the band switches' unknowns run away there as at typ was not checked. Not fixed: the bench now runs the
+  vdd-first order after a stop and then fails, which gave the oscillator's settling at every corner (datasheet,
+  Start-up and relock).
