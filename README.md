@@ -24,14 +24,15 @@ ref_in ─► refrx ─ref_p/n────────────────�
 
 ## Results
 
-The table below is from the CI run of commit fb28acf: `.ci/run` on a clean clone, which runs pytest, draws the
+The table below is from the CI run of commit 4c27718: `.ci/run` on a clean clone, which runs pytest, draws the
 detector and then `signoff run` on signoff/grelock.toml (every row at every corner) beside signoff/pd.toml (the drawn
-detector). Only SIGNOFF PASS is signed off. That run FAILED. grelock's spec group ended in ERROR: at slow the model
-bench's lock-phase pre-run and the jitter bench's edge run stopped at their operating points, the jitter bench at
-fast stopped in a transient, and the ramp bench at typ stopped at 2.646 us. Its faults group failed only because
-pd_current_halved's row, bandwidth_min, had no value at slow without the fault; the other three faults were caught.
-signoff/pd.toml ended SIGNOFF OPEN (pd_zero_mean pending), its fault caught. The operating-point stops are DR-39's
-open fault (What is open). Jitter is an estimate from .noise and the impulse sensitivity function
+detector). Only SIGNOFF PASS is signed off. That run passed (exit 0) with both verdicts SIGNOFF OPEN, which is not a
+sign-off: every miss stands in signoff/pending. grelock's spec group read 88 of 98 items: at slow the model bench's
+lock-phase pre-run and the jitter bench's edge run stop at their operating points, the jitter bench at fast stops in
+a transient, the ramp bench at typ stops at 2.646 us, and core_op fails. Its faults group caught three faults;
+pd_current_halved stays pending because its row, bandwidth_min, has no value at slow without the fault.
+signoff/pd.toml read pd_zero_mean outside its limit (pending) and caught its fault. The operating-point stops are
+DR-39's open fault (What is open). Jitter is an estimate from .noise and the impulse sensitivity function
 (doc/jitter.md), never a measured random jitter. Each corner runs the loop at its hardest reference (typ 306.25 MHz,
 slow and slow_cold 312.5 MHz, fast 300 MHz); the model bench gives its rows at 300, 306.25 and 312.5 MHz at every
 corner, shown as a range. "-" is a corner where a row does not bind or, where the status says so, gave no value.
@@ -70,29 +71,31 @@ feedback converter included) for ten reference cycles from +5 and -5 degrees. lo
 | loop_stress | >= 0 V | 0.0545 | 0.0865 | 0.0784 | 0 | met (the detector's wells at vcc) | loop bench: all three runs |
 
 What is open:
-- The last CI run (fb28acf) failed, and the full CI has not been run since; the blocks and benches of this tree are
-  those of fb28acf (later commits change documents, pending reasons and a comment). Its failure: at slow the model
-  bench's lock-phase pre-run and the jitter bench's edge run stop at their operating points, and at fast the jitter
-  bench stops in a transient. Reverting the detector's helper collector and the oscillator pass device's well mends
-  those (jitter 0.3453 / 0.4690 / 0.3513 / 0.2832 ps, every model row read), but then the loop bench's pre-run stops
-  at typ and fast, so both changes stay (failure notes: the CI run of fb28acf). This is DR-39 unmended; the model
-  rows at slow, jitter at slow and fast, and the fault pd_current_halved now stand in signoff/pending for it.
-- core_op: the whole core's operating point on the plain deck still fails in some cases at slow, slow_cold and fast,
-  each in the detector's master loop, and which case fails moves with any change to the deck; the loop bench keeps
-  its retry with the detector's own operating point as node set. Three attempts are in the failure notes.
+- DR-39, the core's operating point: at slow the model bench's lock-phase pre-run and the jitter bench's edge run
+  stop at their operating points, and at fast the jitter bench stops in a transient. Reverting the detector's helper
+  collector and the oscillator pass device's well mends those (jitter 0.3453 / 0.4690 / 0.3513 / 0.2832 ps, every
+  model row read), but then the loop bench's pre-run stops at typ and fast, so both changes stay (failure notes: the
+  CI run of fb28acf). The model rows at slow, jitter at slow and fast, and the fault pd_current_halved stand in
+  signoff/pending for it.
+- core_op: the whole core's operating point on the plain deck still fails in 13, 10 and 8 of 18 cases at typ, slow
+  and fast (none at slow_cold), 24 in the detector's master npn x264 and 7 in the oscillator's xqt, xqr and xq1; which
+  case fails moves with any change to the deck, and the loop bench keeps its retry with the detector's own operating
+  point as node set. Three attempts are in the failure notes.
 - ramp_bias and ramp_stress (typ and slow_cold): with vdd first the detector's dump PMOS is forward-biased from vdd
   into the vcc rail, and the typ vcc-first run stops as the oscillator's band switches (rfmode=1) run away in the
   simulator when vdd turns them on. The oscillator's pass device, the output converter's bias and vwin's output gates
-  are mended; a drawn fix of the dump, en_b and es2 waits on branch pd2 (failure notes, attempt 3).
-- pd_zero_mean (signoff/pd.toml, 10 mismatch samples at typ): -6.90 to +4.77% of I in the CI run of f0295ff, sample
-  10 outside +-5%. The schematic reads -1.21 to +6.00% in the same bench; three attempts on the drawing are in the
+  are mended; a drawn fix of the dump, en_b and es2 waits on branch pd2 (failure notes, attempt 3). Outside CI the
+  vcc-first runs stop at slow and fast as well, and the full-supply operating point fails there; the vdd-first runs
+  at all four corners give the datasheet's power-up wait (Start-up and relock).
+- pd_zero_mean (signoff/pd.toml, 10 mismatch samples at typ): -2.43 to +5.88% of I in the CI run of 4c27718, sample
+  2 outside +-5%. The schematic reads -1.21 to +6.00% in the same bench; three attempts on the drawing are in the
   failure notes.
 - The crossings (doc/crossings.md): clk_out's high level at 5.6 GHz at ss, 105 C, bcs (81.0% of vdd) and pd_quad at
   ff, 105 C, wcs (+5.16% of I), each after three recorded attempts or on the drawn detector. vwin's stress at ff,
   -40 C, wcs is met on its divided rail (Crossings run 29).
 - Holdover: a reference lost at either level now stops the detector within a nanosecond of ref_ok falling, but the
   detector's charge before ref_ok falls moves the output +42 to +1177 ppm (doc/characterisation.md).
-- The sign-off's time: 77.6 minutes and 447 CPU minutes in the CI run of fb28acf, against 30 minutes and 240 CPU
+- The sign-off's time: 66.3 minutes and 409 CPU minutes in the CI run of 4c27718, against 30 minutes and 240 CPU
   minutes.
 
 The block and project rows of signoff/grelock.toml, from the same run (block benches on the schematic of each block, pd extracted):
@@ -173,19 +176,22 @@ The block and project rows of signoff/grelock.toml, from the same run (block ben
 | stop_low | ns | 0.4124 | 0.5643 | 0.5482 | 0.2984 |
 | stop_high | ns | 0.3006 | 0.4101 | 0.3998 | 0.2261 |
 | core_op |  | 13 | 10 | 0 | 8 |
-| ramp_bias | mV | no value (run stopped) | - | 0.515 and 1.320 | - |
-| ramp_stress | V | no value (run stopped) | - | -0.016 and -0.730 | - |
+| ramp_bias | mV | no value (vcc first stopped; vdd first 8.070) | - | 0.515 and 1.320 | - |
+| ramp_stress | V | no value (vcc first stopped; vdd first -0.785) | - | -0.016 and -0.730 | - |
 
 The plots in doc/plots/ are older than this run: tuning.png and lock.png come from `make plots` at commit c02de8a (the two-run loop bench's settling run, the retuned filter), pd_layout.png from `make layout-png` at commit 41d75f4 (the drawing of this tree). `make plots` rewrites the first two.
 
 ### Run time
 
-The CI run of fb28acf took 77 minutes 39 seconds of wall time and 447 CPU minutes (user and system time of `.ci/run`
-and every process under it), on 8 cores with other work on the machine for its first 15 minutes. grelock's spec
-group took 3767 s and its faults group 844 s; pd.toml's run (2492 s for its row) ended inside them. CPU minutes a
-corner from the benches' logs (typ / slow / slow_cold / fast): loop 32.3 / 29.3 / 37.6 / 36.1, core_op 8.5 / 7.9 /
-4.3 / 11.1, spur 3.5 / 3.3 / 3.5 / 3.4, jitter 3.6 / - / 3.9 / -, ramp 15.3 at slow_cold (typ stopped). The
-sign-off misses both its 30 minutes on 8 cores and its 240 CPU minutes.
+The CI run of 4c27718 took 66 minutes 19 seconds of wall time and 409 CPU minutes (user and system time of `.ci/run`
+and every process under it, from the shell's `times`), on 8 cores with nothing else running. grelock's spec group
+took 3192 s and its faults group 734 s; pd.toml's run (2140 s for its row) ended inside them. CPU minutes a corner
+from the benches' own cpu_min lines (typ / slow / slow_cold / fast): loop 29.8 / 27.3 / 34.6 / 33.0, core_op 6.7 /
+6.2 / 3.5 / 9.3, spur 3.04 / 2.90 / 2.96 / 2.95, jitter 3.2 / - / 3.5 / - (stopped at slow and fast), ramp 7.9 at typ
+and 13.0 at slow_cold. The other benches log no CPU time; the wall time of each corner's run folder, first file to
+last, in minutes: model 20.8 / 16.1 / 21.4 / 20.8, osc 7.5 / 6.6 / 8.1 / 8.3, release 3.1 / 3.9 / 3.5 / 2.7, pd_quad
+3.1 / 3.0 / 3.6 / 3.4, div_range, refrx, vwin, clkout, c2c_fb, pd_icp, div4 under 1 each, flow 9.4 and logic 1.9
+once. The sign-off misses both its 30 minutes on 8 cores and its 240 CPU minutes.
 
 ## Use
 
